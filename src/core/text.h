@@ -1,0 +1,31 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace ec {
+
+std::string trim(const std::string& text);
+std::vector<std::string> split(const std::string& text, char separator);
+std::vector<std::string> splitWhitespace(const std::string& text);
+std::string toLower(std::string text);
+bool startsWith(const std::string& text, const std::string& prefix);
+
+// Strict number parsing: the whole field must be a number, or Error is thrown with `where`.
+double parseNumber(const std::string& field, const std::string& where);
+
+// SPICE number with an optional scale suffix (f p n u m k meg g t) and trailing unit letters.
+double parseSpiceNumber(const std::string& field, const std::string& where);
+
+// Shortest text that reads back to the same double.
+std::string formatNumber(double value);
+
+std::string readFile(const std::string& path);
+bool fileExists(const std::string& path);
+void makeDirectories(const std::string& path);
+
+// Writes to a temporary file beside `path` and renames it into place.
+void writeFileAtomic(const std::string& path, const std::string& contents);
+
+}  // namespace ec

@@ -1,0 +1,64 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace ec::spice {
+
+// One ngspice batch run. Every name in `results` must be printed by the deck as "name = value".
+struct Deck {
+    std::string name;
+    std::string text;
+    std::vector<std::string> results;
+    double expectedCpuSeconds = 5.0;  // the CPU-time guard ends the run at ten times this
+};
+
+struct DeckResult {
+    std::string name;
+    bool ok = false;
+    bool cached = false;
+    std::string error;                     // names the deck and says why it failed
+    std::map<std::string, double> values;  // every declared name, and only when ok
+
+    // Throws Error naming the deck when the deck failed or lacks the value.
+    double value(const std::string& name) const;
+};
+
+struct RunnerOptions {
+    std::string buildDir = "build";
+    int workers = 0;        // 0 takes the number of cores
+    bool useCache = true;
+};
+
+// A fixed pool of workers, each with its own run folder build/runs/w<k>. A worker writes the deck
+// there beside a copy of the kit's .spiceinit and runs `ngspice -b` with one thread.
+class Runner {
+public:
+    explicit Runner(RunnerOptions options = {});
+    std::vector<DeckResult> run(const std::vector<Deck>& decks);
+    DeckResult runOne(const Deck& deck);
+
+private:
+    RunnerOptions options_;
+};
+
+// Result lines of an ngspice log. Throws Error when a declared name is missing, not a finite
+// number, or when the log shows an ngspice error.
+std::map<std::string, double> parseResults(const std::string& log,
+                                           const std::vector<std::string>& declared);
+
+// spice/<name>.sp from the project root (the working folder).
+std::string loadTemplate(const std::string& name);
+
+// Fills every {{field}}. An unfilled field or an unused value is an error. The rendered deck
+// starts with the title line "* extractcalc <name> kit=<stamp>".
+std::string render(const std::string& templateName, const std::map<std::string, std::string>& fields);
+
+// SHA-256 over the kit's model files, its standard-cell netlist and the ngspice version line.
+std::string kitStamp();
+
+// A resistor below this value merges its two nodes, in our networks and in every deck.
+constexpr double kMergeOhms = 1e-3;
+
+}  // namespace ec::spice

@@ -1,0 +1,68 @@
+#pragma once
+
+#include "cell/stage.h"
+
+#include <string>
+#include <vector>
+
+namespace ec::timing {
+
+enum class Edge { Rise, Fall };
+
+// Piecewise-linear waveform, times strictly increasing. Held constant outside its points.
+struct Pwl {
+    std::vector<double> t;
+    std::vector<double> v;
+
+    double at(double time) const;
+    // First time the waveform crosses `level` in the given direction; Error if it never does.
+    double crossing(double level, Edge direction) const;
+};
+
+struct PiLoad {
+    double c1 = 0.0;  // F at the driving point
+    double r = 0.0;   // ohm
+    double c2 = 0.0;  // F at the far node
+};
+
+// Per-arc calibration factors; 1, 1, 1, 0 is the bare closed form.
+struct Factors {
+    double kdrive = 1.0;
+    double km = 1.0;
+    double kout = 1.0;
+    double dvth = 0.0;  // V, added to the opening device's threshold
+};
+
+// Liberty thresholds as fractions of the supply.
+struct Thresholds {
+    double inputRise = 0.5, inputFall = 0.5;
+    double outputRise = 0.5, outputFall = 0.5;
+    double slewLowerRise = 0.2, slewLowerFall = 0.2;
+    double slewUpperRise = 0.8, slewUpperFall = 0.8;
+    double slewDerate = 1.0;
+};
+
+struct StageResponse {
+    Pwl driving;                 // v1(t)
+    Pwl far;                     // v2(t)
+    std::vector<std::string> regions;  // region names in the order they occurred
+    double shortCircuitCharge = 0.0;   // C, through the closing device
+};
+
+struct ArcTiming {
+    double delayDriving = 0.0, slewDriving = 0.0;
+    double delayFar = 0.0, slewFar = 0.0;
+};
+
+// Input ramp for a Liberty slew index: the ramp spans the full swing in slew / (upper - lower).
+Pwl rampInput(double slew, Edge inputEdge, double vdd, const Thresholds& thresholds, double start = 0.0);
+
+// Closed-form driving-point and far-node response of one stage to a piecewise-linear input.
+StageResponse solveStage(const cell::SwitchingPair& pair, Edge outputEdge, const Pwl& input,
+                         const PiLoad& load, const Factors& factors);
+
+// Delay from the input's threshold crossing to the output's, and the output slew (derated).
+ArcTiming measureArc(const Pwl& input, Edge inputEdge, const StageResponse& response,
+                     Edge outputEdge, double vdd, const Thresholds& thresholds);
+
+}  // namespace ec::timing
