@@ -1,0 +1,607 @@
+#include "cell/reduce.h"
+
+#include "core/error.h"
+#include "core/text.h"
+
+#include <algorithm>
+#include <functional>
+#include <numeric>
+#include <set>
+
+namespace ec::cell {
+
+// Expressions
+
+Expr Expr::var(const std::string& name)
+{
+    Expr expr;
+    expr.name = name;
+    return expr;
+}
+
+Expr Expr::negate(Expr operand)
+{
+    if (operand.op == Op::Not)
+        return operand.operands.front();
+    Expr expr;
+    expr.op = Op::Not;
+    expr.operands.push_back(std::move(operand));
+    return expr;
+}
+
+Expr Expr::join(Op op, std::vector<Expr> operands)
+{
+    if (operands.size() == 1)
+        return operands.front();
+    Expr expr;
+    expr.op = op;
+    for (Expr& operand : operands) {
+        if (operand.op == op)
+            expr.operands.insert(expr.operands.end(), operand.operands.begin(), operand.operands.end());
+        else
+            expr.operands.push_back(std::move(operand));
+    }
+    auto key = [](const Expr& e) {
+        std::string text = e.liberty();
+        text.erase(std::remove_if(text.begin(), text.end(), [](char c) { return c == '!' || c == '('; }),
+                   text.end());
+        return text;
+    };
+    std::stable_sort(expr.operands.begin(), expr.operands.end(),
+                     [&](const Expr& a, const Expr& b) { return key(a) < key(b); });
+    return expr;
+}
+
+bool Expr::evaluate(const std::map<std::string, bool>& values) const
+{
+    switch (op) {
+    case Op::Var: {
+        auto it = values.find(name);
+        if (it == values.end())
+            throw Error("expression needs a value for " + name);
+        return it->second;
+    }
+    case Op::Not:
+        return !operands.front().evaluate(values);
+    case Op::And:
+        return std::all_of(operands.begin(), operands.end(),
+                           [&](const Expr& e) { return e.evaluate(values); });
+    case Op::Or:
+        return std::any_of(operands.begin(), operands.end(),
+                           [&](const Expr& e) { return e.evaluate(values); });
+    }
+    return false;
+}
+
+std::string Expr::liberty() const
+{
+    auto grouped = [](const Expr& e) {
+        return e.op == Op::And || e.op == Op::Or ? "(" + e.liberty() + ")" : e.liberty();
+    };
+    switch (op) {
+    case Op::Var:
+        return name;
+    case Op::Not:
+        return "!" + grouped(operands.front());
+    case Op::And:
+    case Op::Or: {
+        std::string text;
+        for (const Expr& operand : operands) {
+            if (!text.empty())
+                text += op == Op::And ? "&" : "|";
+            text += grouped(operand);
+        }
+        return text;
+    }
+    }
+    return "";
+}
+
+namespace {
+
+bool isSupply(const CellAnalysis& cell, const std::string& net)
+{
+    return net == cell.supply || net == cell.ground;
+}
+
+bool conducts(const Device& device, const std::map<std::string, bool>& values)
+{
+    auto it = values.find(device.gate);
+    if (it == values.end())
+        throw Error("no value for gate net " + device.gate + " of " + device.name);
+    return deviceKindName(device.model) == "nmos" ? it->second : !it->second;
+}
+
+// Nets reached from `start` through conducting devices, never passing a supply.
+std::set<std::string> reachable(const CellAnalysis& cell, const std::vector<size_t>& devices,
+                                const std::string& start, const std::map<std::string, bool>& values)
+{
+    std::set<std::string> seen = {start};
+    std::vector<std::string> open = {start};
+    while (!open.empty()) {
+        std::string net = open.back();
+        open.pop_back();
+        if (isSupply(cell, net))
+            continue;
+        for (size_t index : devices) {
+            const Device& device = cell.netlist.devices[index];
+            if (!conducts(device, values))
+                continue;
+            std::string other;
+            if (device.drain == net)
+                other = device.source;
+            else if (device.source == net)
+                other = device.drain;
+            else
+                continue;
+            if (seen.insert(other).second)
+                open.push_back(other);
+        }
+    }
+    return seen;
+}
+
+// Conduction of the stage's pull-down network between its output and ground, reduced as a
+// series-parallel network.
+Expr pullDownExpression(const CellAnalysis& cell, const Stage& stage)
+{
+    struct Edge {
+        std::string a, b;
+        Expr expr;
+    };
+    std::vector<Edge> edges;
+    for (size_t index : stage.devices) {
+        const Device& device = cell.netlist.devices[index];
+        if (device.drain == cell.supply || device.source == cell.supply)
+            continue;
+        if (deviceKindName(device.model) != "nmos")
+            continue;
+        edges.push_back({device.drain, device.source, Expr::var(device.gate)});
+    }
+
+    auto terminal = [&](const std::string& net) { return net == stage.output || net == cell.ground; };
+    bool changed = true;
+    while (changed) {
+        changed = false;
+
+        // parallel
+        for (size_t i = 0; i < edges.size() && !changed; ++i)
+            for (size_t j = i + 1; j < edges.size(); ++j) {
+                bool same = (edges[i].a == edges[j].a && edges[i].b == edges[j].b) ||
+                            (edges[i].a == edges[j].b && edges[i].b == edges[j].a);
+                if (!same)
+                    continue;
+                edges[i].expr = Expr::join(Expr::Op::Or, {edges[i].expr, edges[j].expr});
+                edges.erase(edges.begin() + static_cast<long>(j));
+                changed = true;
+                break;
+            }
+        if (changed)
+            continue;
+
+        // series and dangling
+        std::map<std::string, std::vector<size_t>> incident;
+        for (size_t i = 0; i < edges.size(); ++i) {
+            incident[edges[i].a].push_back(i);
+            incident[edges[i].b].push_back(i);
+        }
+        for (const auto& [net, list] : incident) {
+            if (terminal(net))
+                continue;
+            if (list.size() == 1) {
+                edges.erase(edges.begin() + static_cast<long>(list[0]));
+                changed = true;
+                break;
+            }
+            if (list.size() == 2) {
+                Edge& first = edges[list[0]];
+                const Edge& second = edges[list[1]];
+                std::string far = second.a == net ? second.b : second.a;
+                if (first.a == net)
+                    first.a = far;
+                else
+                    first.b = far;
+                first.expr = Expr::join(Expr::Op::And, {first.expr, second.expr});
+                edges.erase(edges.begin() + static_cast<long>(list[1]));
+                changed = true;
+                break;
+            }
+        }
+    }
+
+    if (edges.size() != 1 || !((edges[0].a == stage.output && edges[0].b == cell.ground) ||
+                               (edges[0].b == stage.output && edges[0].a == cell.ground)))
+        throw Error(cell.netlist.name + ": pull-down network of " + stage.output +
+                    " is not series-parallel");
+    return edges[0].expr;
+}
+
+std::vector<std::map<std::string, bool>> allVectors(const std::vector<std::string>& names)
+{
+    if (names.size() > 16)
+        throw Error("too many inputs to enumerate");
+    std::vector<std::map<std::string, bool>> vectors;
+    for (unsigned code = 0; code < (1u << names.size()); ++code) {
+        std::map<std::string, bool> values;
+        for (size_t i = 0; i < names.size(); ++i)
+            values[names[i]] = (code >> (names.size() - 1 - i)) & 1u;
+        vectors.push_back(values);
+    }
+    return vectors;
+}
+
+std::string describe(const std::map<std::string, bool>& values)
+{
+    std::string text;
+    for (const auto& [name, value] : values)
+        text += (text.empty() ? "" : " ") + name + "=" + (value ? "1" : "0");
+    return text;
+}
+
+void findStages(CellAnalysis& cell)
+{
+    const Subcircuit& netlist = cell.netlist;
+
+    // union of nets joined by channels
+    std::map<std::string, std::string> parent;
+    std::function<std::string(const std::string&)> root = [&](const std::string& net) {
+        if (!parent.count(net))
+            parent[net] = net;
+        return parent[net] == net ? net : parent[net] = root(parent[net]);
+    };
+    for (const Device& device : netlist.devices) {
+        bool drainSupply = isSupply(cell, device.drain);
+        bool sourceSupply = isSupply(cell, device.source);
+        if (drainSupply && sourceSupply)
+            throw Error(netlist.name + ": device " + device.name + " joins two supplies");
+        if (!drainSupply && !sourceSupply)
+            parent[root(device.drain)] = root(device.source);
+        else
+            root(drainSupply ? device.source : device.drain);
+    }
+
+    std::map<std::string, Stage> byRoot;
+    for (size_t i = 0; i < netlist.devices.size(); ++i) {
+        const Device& device = netlist.devices[i];
+        std::string channelNet = isSupply(cell, device.drain) ? device.source : device.drain;
+        Stage& stage = byRoot[root(channelNet)];
+        stage.devices.push_back(i);
+        if (std::find(stage.inputs.begin(), stage.inputs.end(), device.gate) == stage.inputs.end())
+            stage.inputs.push_back(device.gate);
+    }
+
+    std::set<std::string> gateNets;
+    for (const Device& device : netlist.devices)
+        gateNets.insert(device.gate);
+
+    std::vector<Stage> stages;
+    for (auto& [key, stage] : byRoot) {
+        std::set<std::string> nets;
+        for (size_t index : stage.devices) {
+            const Device& device = netlist.devices[index];
+            for (const std::string& net : {device.drain, device.source})
+                if (!isSupply(cell, net))
+                    nets.insert(net);
+        }
+        std::vector<std::string> outputs;
+        for (const std::string& net : nets) {
+            bool port = std::find(cell.outputs.begin(), cell.outputs.end(), net) != cell.outputs.end();
+            if (port || gateNets.count(net))
+                outputs.push_back(net);
+            else
+                stage.internal.push_back(net);
+        }
+        if (outputs.size() != 1)
+            throw Error(netlist.name + ": a stage has " + std::to_string(outputs.size()) +
+                        " output nets");
+        stage.output = outputs.front();
+        stages.push_back(stage);
+    }
+
+    // order of evaluation
+    std::set<std::string> known(cell.inputs.begin(), cell.inputs.end());
+    while (!stages.empty()) {
+        auto ready = std::find_if(stages.begin(), stages.end(), [&](const Stage& stage) {
+            return std::all_of(stage.inputs.begin(), stage.inputs.end(),
+                               [&](const std::string& net) { return known.count(net) > 0; });
+        });
+        if (ready == stages.end())
+            throw Error(netlist.name + ": stages form a loop or use an undriven net");
+        known.insert(ready->output);
+        cell.stages.push_back(*ready);
+        stages.erase(ready);
+    }
+}
+
+void findFunctions(CellAnalysis& cell)
+{
+    std::map<std::string, Expr> composed;
+    for (const std::string& input : cell.inputs)
+        composed[input] = Expr::var(input);
+
+    for (Stage& stage : cell.stages)
+        stage.function = Expr::negate(pullDownExpression(cell, stage));
+
+    // Conduction is checked over the cell's own input vectors only, because a stage alone can
+    // float for inner-net values that never occur (S and Sb of mux2 both low).
+    for (auto values : allVectors(cell.inputs)) {
+        for (const Stage& stage : cell.stages) {
+            std::set<std::string> reached = reachable(cell, stage.devices, stage.output, values);
+            bool up = reached.count(cell.supply) > 0;
+            bool down = reached.count(cell.ground) > 0;
+            if (up == down)
+                throw Error(cell.netlist.name + ": stage " + stage.output +
+                            (up ? " fights" : " floats") + " at " + describe(values));
+            if (stage.function.evaluate(values) != up)
+                throw Error(cell.netlist.name + ": stage " + stage.output +
+                            " pull-up and pull-down networks disagree at " + describe(values));
+            values[stage.output] = up;
+        }
+    }
+
+    for (Stage& stage : cell.stages) {
+        // substitute driving stages
+        std::function<Expr(const Expr&)> substitute = [&](const Expr& expr) -> Expr {
+            if (expr.op == Expr::Op::Var)
+                return composed.at(expr.name);
+            std::vector<Expr> operands;
+            for (const Expr& operand : expr.operands)
+                operands.push_back(substitute(operand));
+            if (expr.op == Expr::Op::Not)
+                return Expr::negate(operands.front());
+            return Expr::join(expr.op, operands);
+        };
+        composed[stage.output] = substitute(stage.function);
+    }
+
+    for (const std::string& output : cell.outputs)
+        cell.functions[output] = composed.at(output);
+}
+
+void findArcs(CellAnalysis& cell)
+{
+    for (const std::string& output : cell.outputs) {
+        const Stage& last = cell.stageOf(output);
+        for (const std::string& input : cell.inputs) {
+            std::vector<std::string> others;
+            for (const std::string& name : cell.inputs)
+                if (name != input)
+                    others.push_back(name);
+            bool single = std::find(last.inputs.begin(), last.inputs.end(), input) != last.inputs.end();
+
+            for (const auto& side : allVectors(others)) {
+                std::map<std::string, bool> values = side;
+                values[input] = false;
+                bool low = cell.evaluate(output, values);
+                values[input] = true;
+                bool high = cell.evaluate(output, values);
+                if (low == high)
+                    continue;
+                for (timing::Edge inputEdge : {timing::Edge::Rise, timing::Edge::Fall}) {
+                    Arc arc;
+                    arc.input = input;
+                    arc.output = output;
+                    arc.sideState = side;
+                    arc.inputEdge = inputEdge;
+                    bool after = inputEdge == timing::Edge::Rise ? high : low;
+                    arc.outputEdge = after ? timing::Edge::Rise : timing::Edge::Fall;
+                    arc.singleStage = single;
+                    cell.arcs.push_back(arc);
+                }
+            }
+        }
+    }
+}
+
+const device::DeviceKind& kindOf(const DeviceKinds& kinds, const Device& device)
+{
+    std::string name = deviceKindName(device.model);
+    auto it = kinds.find(name);
+    if (it == kinds.end())
+        throw Error("no device kind '" + name + "' for " + device.name);
+    return it->second;
+}
+
+double gateCapacitance(const Device& device, const device::CapacitanceModel& model)
+{
+    double width = device.w * device.m;
+    return model.gatePerArea * width * device.l + 2.0 * model.overlapPerWidth * width;
+}
+
+// Devices that connect `node` straight to `rail` under `values`; a conducting path through an
+// inner node of the stage is a stack.
+std::vector<size_t> conductingPath(const CellAnalysis& cell, const Stage& stage, const std::string& rail,
+                                   const std::map<std::string, bool>& values, const std::string& what)
+{
+    std::vector<size_t> direct;
+    for (size_t index : stage.devices) {
+        const Device& device = cell.netlist.devices[index];
+        if (!conducts(device, values))
+            continue;
+        bool joins = (device.drain == stage.output && device.source == rail) ||
+                     (device.source == stage.output && device.drain == rail);
+        if (joins)
+            direct.push_back(index);
+    }
+
+    std::set<std::string> reached = reachable(cell, stage.devices, stage.output, values);
+    for (const std::string& net : stage.internal) {
+        if (!reached.count(net))
+            continue;
+        for (size_t index : stage.devices) {
+            const Device& device = cell.netlist.devices[index];
+            bool toRail = (device.drain == net && device.source == rail) ||
+                          (device.source == net && device.drain == rail);
+            if (toRail && conducts(device, values))
+                throw Error(cell.netlist.name + ": " + what + " is a series path; stack kinds not built");
+        }
+    }
+    if (direct.empty())
+        throw Error(cell.netlist.name + ": " + what + " does not conduct");
+    return direct;
+}
+
+device::Geometry combine(const CellAnalysis& cell, const std::vector<size_t>& devices, const std::string& what)
+{
+    device::Geometry geometry;
+    geometry.fingers = 0;
+    for (size_t index : devices) {
+        const Device& device = cell.netlist.devices[index];
+        if (geometry.length > 0 && std::abs(device.l - geometry.length) > 1e-12)
+            throw Error(cell.netlist.name + ": parallel devices of " + what + " differ in length");
+        geometry.length = device.l;
+        geometry.width += device.w * device.m;
+        geometry.fingers += device.ng * device.m;
+    }
+    return geometry;
+}
+
+}  // namespace
+
+bool CellAnalysis::evaluate(const std::string& output, const std::map<std::string, bool>& values) const
+{
+    auto it = functions.find(output);
+    if (it == functions.end())
+        throw Error(netlist.name + ": no output " + output);
+    return it->second.evaluate(values);
+}
+
+const Stage& CellAnalysis::stageOf(const std::string& net) const
+{
+    for (const Stage& stage : stages)
+        if (stage.output == net)
+            return stage;
+    throw Error(netlist.name + ": no stage drives " + net);
+}
+
+std::string CellAnalysis::timingSense(const std::string& input, const std::string& output) const
+{
+    bool positive = false, negative = false;
+    for (const Arc& arc : arcs) {
+        if (arc.input != input || arc.output != output)
+            continue;
+        (arc.inputEdge == arc.outputEdge ? positive : negative) = true;
+    }
+    if (!positive && !negative)
+        throw Error(netlist.name + ": no arc from " + input + " to " + output);
+    if (positive && negative)
+        return "non_unate";
+    return positive ? "positive_unate" : "negative_unate";
+}
+
+CellAnalysis analyzeCell(const Subcircuit& netlist)
+{
+    CellAnalysis cell;
+    cell.netlist = netlist;
+    for (const std::string& port : netlist.ports) {
+        if (port == "VDD" || port == "VSS")
+            continue;
+        bool channel = false, gate = false;
+        for (const Device& device : netlist.devices) {
+            channel = channel || device.drain == port || device.source == port;
+            gate = gate || device.gate == port;
+        }
+        if (channel)
+            cell.outputs.push_back(port);
+        else if (gate)
+            cell.inputs.push_back(port);
+        else
+            throw Error(netlist.name + ": port " + port + " connects to nothing");
+    }
+    if (std::find(netlist.ports.begin(), netlist.ports.end(), "VDD") == netlist.ports.end() ||
+        std::find(netlist.ports.begin(), netlist.ports.end(), "VSS") == netlist.ports.end())
+        throw Error(netlist.name + ": ports lack VDD or VSS");
+    if (cell.outputs.empty() || cell.inputs.empty())
+        throw Error(netlist.name + ": no input or no output port");
+
+    findStages(cell);
+    findFunctions(cell);
+    findArcs(cell);
+    return cell;
+}
+
+SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const DeviceKinds& kinds, double vdd)
+{
+    if (!arc.singleStage)
+        throw Error(cell.netlist.name + ": arc " + arc.input + " to " + arc.output +
+                    " crosses stages; chains are not built");
+    const Stage& stage = cell.stageOf(arc.output);
+
+    std::map<std::string, bool> before = arc.sideState, after = arc.sideState;
+    before[arc.input] = arc.inputEdge == timing::Edge::Fall;
+    after[arc.input] = arc.inputEdge == timing::Edge::Rise;
+    bool falling = arc.outputEdge == timing::Edge::Fall;
+
+    // The opening path conducts after the edge, the closing path before it.
+    std::string label = arc.input + " to " + arc.output;
+    std::vector<size_t> down = conductingPath(cell, stage, cell.ground, falling ? after : before,
+                                              "pull-down of " + label);
+    std::vector<size_t> up = conductingPath(cell, stage, cell.supply, falling ? before : after,
+                                            "pull-up of " + label);
+
+    SwitchingPair pair;
+    pair.vdd = vdd;
+    pair.pullDown = combine(cell, down, "pull-down of " + label);
+    pair.pullUp = combine(cell, up, "pull-up of " + label);
+    pair.pullDownKind = kindOf(kinds, cell.netlist.devices[down.front()]);
+    pair.pullUpKind = kindOf(kinds, cell.netlist.devices[up.front()]);
+    for (size_t index : down)
+        if (kindOf(kinds, cell.netlist.devices[index]).name != pair.pullDownKind.name)
+            throw Error(cell.netlist.name + ": mixed device kinds in pull-down of " + label);
+    for (size_t index : up)
+        if (kindOf(kinds, cell.netlist.devices[index]).name != pair.pullUpKind.name)
+            throw Error(cell.netlist.name + ": mixed device kinds in pull-up of " + label);
+
+    // output node
+    for (const Device& device : cell.netlist.devices) {
+        const device::CapacitanceModel& model = kindOf(kinds, device).capacitance;
+        if (device.drain == stage.output)
+            pair.outputCapacitance += device.m * (model.junctionPerArea * device.ad +
+                                                  model.junctionPerPerimeter * device.pd);
+        if (device.source == stage.output)
+            pair.outputCapacitance += device.m * (model.junctionPerArea * device.as +
+                                                  model.junctionPerPerimeter * device.ps);
+        if (device.gate == stage.output)
+            pair.outputCapacitance += gateCapacitance(device, model);
+
+        bool onOutput = device.drain == stage.output || device.source == stage.output;
+        if (!onOutput)
+            continue;
+        double overlap = model.overlapPerWidth * device.w * device.m;
+        // A side input's overlap couples the output to a quiet net, so it loads the node.
+        if (device.gate == arc.input)
+            pair.millerCapacitance += overlap;
+        else if (device.gate != stage.output)
+            pair.outputCapacitance += overlap;
+    }
+    return pair;
+}
+
+double pinCapacitance(const CellAnalysis& cell, const std::string& pin, const DeviceKinds& kinds)
+{
+    if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
+        throw Error(cell.netlist.name + ": no input pin " + pin);
+    double total = 0.0;
+    for (const Device& device : cell.netlist.devices)
+        if (device.gate == pin)
+            total += gateCapacitance(device, kindOf(kinds, device).capacitance);
+    return total;
+}
+
+std::string whenCondition(const std::map<std::string, bool>& state)
+{
+    std::string text;
+    for (const auto& [name, value] : state)
+        text += (text.empty() ? "" : "&") + std::string(value ? "" : "!") + name;
+    return text;
+}
+
+std::string sdfCondition(const std::map<std::string, bool>& state)
+{
+    std::string text;
+    for (const auto& [name, value] : state)
+        text += (text.empty() ? "" : " && ") + name + " == 1'b" + (value ? "1" : "0");
+    return text;
+}
+
+}  // namespace ec::cell

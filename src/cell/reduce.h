@@ -1,0 +1,78 @@
+#pragma once
+
+#include "cell/netlist.h"
+#include "cell/stage.h"
+#include "device/law.h"
+#include "timing/waveform.h"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace ec::cell {
+
+// Boolean expression over net names, printed in Liberty syntax.
+struct Expr {
+    enum class Op { Var, Not, And, Or };
+    Op op = Op::Var;
+    std::string name;
+    std::vector<Expr> operands;
+
+    static Expr var(const std::string& name);
+    static Expr negate(Expr operand);   // folds a double negation
+    static Expr join(Op op, std::vector<Expr> operands);  // flattens nested And or Or
+
+    bool evaluate(const std::map<std::string, bool>& values) const;
+    std::string liberty() const;
+};
+
+// Channel-connected devices between the supplies and one output net.
+struct Stage {
+    std::string output;
+    std::vector<std::string> inputs;     // gate nets, in order of first use
+    std::vector<size_t> devices;         // indices into Subcircuit::devices
+    std::vector<std::string> internal;   // nets joining devices of the stage only
+    Expr function;                       // of `inputs`, checked against conduction
+};
+
+struct Arc {
+    std::string input, output;
+    std::map<std::string, bool> sideState;   // every other input of the cell
+    timing::Edge inputEdge = timing::Edge::Rise;
+    timing::Edge outputEdge = timing::Edge::Fall;
+    bool singleStage = false;                // the input gates the output's own stage
+};
+
+struct CellAnalysis {
+    Subcircuit netlist;
+    std::string supply = "VDD", ground = "VSS";
+    std::vector<std::string> inputs, outputs;   // in port order
+    std::vector<Stage> stages;                  // in order of evaluation
+    std::map<std::string, Expr> functions;      // output port -> function of the inputs
+    std::vector<Arc> arcs;                      // per output, input, side state, edge
+
+    bool evaluate(const std::string& output, const std::map<std::string, bool>& inputs) const;
+    const Stage& stageOf(const std::string& net) const;
+    // positive_unate, negative_unate or non_unate over every side state
+    std::string timingSense(const std::string& input, const std::string& output) const;
+};
+
+CellAnalysis analyzeCell(const Subcircuit& netlist);
+
+// Keyed by deviceKindName: "nmos", "pmos".
+using DeviceKinds = std::map<std::string, device::DeviceKind>;
+
+// Equivalent devices and node capacitances of a single-stage arc. A series path is an Error
+// until stack kinds exist.
+SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const DeviceKinds& kinds,
+                            double vdd);
+
+// Gate area plus both overlaps of every device gated by `pin`, in F.
+double pinCapacitance(const CellAnalysis& cell, const std::string& pin, const DeviceKinds& kinds);
+
+// Side state as a Liberty `when` ("B&!C") and as an SDF condition ("B == 1'b1 && C == 1'b0").
+// Both are empty for a cell with one input.
+std::string whenCondition(const std::map<std::string, bool>& state);
+std::string sdfCondition(const std::map<std::string, bool>& state);
+
+}  // namespace ec::cell

@@ -1,0 +1,230 @@
+#include "cell/netlist.h"
+#include "cell/reduce.h"
+#include "core/error.h"
+#include "core/text.h"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+
+using namespace ec;
+using namespace ec::cell;
+
+namespace {
+
+std::string kitNetlist()
+{
+    return kitStdcellPath("spice/sg13g2_stdcell.spice");
+}
+
+DeviceKinds testKinds()
+{
+    DeviceKinds kinds;
+    kinds["nmos"].name = "nmos";
+    kinds["nmos"].type = device::Type::Nmos;
+    kinds["nmos"].capacitance = {1e-2, 3e-10, 1e-3, 1e-10};
+    kinds["pmos"].name = "pmos";
+    kinds["pmos"].type = device::Type::Pmos;
+    kinds["pmos"].capacitance = {1.1e-2, 4e-10, 2e-3, 0.5e-10};
+    return kinds;
+}
+
+bool truth(const CellAnalysis& cell, const std::string& output, std::map<std::string, bool> values)
+{
+    return cell.evaluate(output, values);
+}
+
+}  // namespace
+
+TEST(Netlist, ReadsKitInverter)
+{
+    Subcircuit inv = readSubcircuit(kitNetlist(), "sg13g2_inv_1");
+    EXPECT_EQ(inv.ports, (std::vector<std::string>{"Y", "A", "VDD", "VSS"}));
+    ASSERT_EQ(inv.devices.size(), 2u);
+    const Device& n = inv.devices[0];
+    EXPECT_EQ(n.name, "XN0");
+    EXPECT_EQ(n.drain, "Y");
+    EXPECT_EQ(n.gate, "A");
+    EXPECT_EQ(n.source, "VSS");
+    EXPECT_EQ(n.bulk, "VSS");
+    EXPECT_EQ(n.model, "sg13_lv_nmos");
+    EXPECT_DOUBLE_EQ(n.w, 740e-9);
+    EXPECT_DOUBLE_EQ(n.l, 130e-9);
+    EXPECT_EQ(n.ng, 1);
+    EXPECT_DOUBLE_EQ(n.ad, 2.516e-13);
+    EXPECT_DOUBLE_EQ(n.ps, 2.16e-6);
+    EXPECT_EQ(n.m, 1);
+    EXPECT_TRUE(startsWith(inv.text, ".subckt sg13g2_inv_1 Y A VDD VSS\n"));
+    EXPECT_NE(inv.text.find(".ends\n"), std::string::npos);
+    EXPECT_EQ(inv.text.find("sg13g2_inv_16"), std::string::npos);
+}
+
+TEST(Netlist, ContinuationLines)
+{
+    Subcircuit cell = readSubcircuit("tests/cases/netlist/continued.spice", "cont_inv");
+    ASSERT_EQ(cell.devices.size(), 2u);
+    EXPECT_DOUBLE_EQ(cell.devices[0].pd, 2.16e-6);
+    EXPECT_EQ(cell.devices[0].line, 3);
+    EXPECT_EQ(cell.devices[1].ng, 2);
+    EXPECT_EQ(cell.devices[1].m, 2);
+    EXPECT_DOUBLE_EQ(cell.devices[1].ps, 2.92e-6);
+}
+
+TEST(Netlist, GarbledInputsFailWithFileAndLine)
+{
+    const std::string path = "tests/cases/netlist/garbled.spice";
+    auto message = [&](const std::string& cell) {
+        try {
+            readSubcircuit(path, cell);
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+    EXPECT_NE(message("bad_param").find(path + ":3:"), std::string::npos) << message("bad_param");
+    EXPECT_NE(message("bad_number").find(path + ":7:"), std::string::npos) << message("bad_number");
+    EXPECT_NE(message("bad_element").find(path + ":12:"), std::string::npos) << message("bad_element");
+    EXPECT_NE(message("bad_model").find("nokit_nmos"), std::string::npos);
+    EXPECT_NE(message("no_length").find(path + ":18:"), std::string::npos) << message("no_length");
+    EXPECT_NE(message("no_end").find("no .ends"), std::string::npos) << message("no_end");
+    EXPECT_THROW(readSubcircuit(path, "missing_cell"), Error);
+    EXPECT_THROW(readSubcircuit("tests/cases/netlist/none.spice", "bad_param"), Error);
+}
+
+TEST(Netlist, MissingKitRootIsAnError)
+{
+    std::string saved = std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "";
+    unsetenv("PDK_ROOT");
+    EXPECT_THROW(kitStdcellPath("spice/sg13g2_stdcell.spice"), Error);
+    setenv("PDK_ROOT", saved.c_str(), 1);
+}
+
+TEST(Reduce, InverterFunctionArcsAndPair)
+{
+    CellAnalysis inv = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_inv_1"));
+    EXPECT_EQ(inv.inputs, std::vector<std::string>{"A"});
+    EXPECT_EQ(inv.outputs, std::vector<std::string>{"Y"});
+    ASSERT_EQ(inv.stages.size(), 1u);
+    EXPECT_EQ(inv.functions.at("Y").liberty(), "!A");
+    EXPECT_EQ(inv.timingSense("A", "Y"), "negative_unate");
+    ASSERT_EQ(inv.arcs.size(), 2u);
+
+    DeviceKinds kinds = testKinds();
+    for (const Arc& arc : inv.arcs) {
+        EXPECT_TRUE(arc.singleStage);
+        EXPECT_TRUE(arc.sideState.empty());
+        EXPECT_NE(arc.inputEdge, arc.outputEdge);
+        SwitchingPair pair = switchingPair(inv, arc, kinds, 1.2);
+        EXPECT_DOUBLE_EQ(pair.vdd, 1.2);
+        EXPECT_EQ(pair.pullDownKind.name, "nmos");
+        EXPECT_EQ(pair.pullUpKind.name, "pmos");
+        EXPECT_DOUBLE_EQ(pair.pullDown.width, 740e-9);
+        EXPECT_DOUBLE_EQ(pair.pullDown.length, 130e-9);
+        EXPECT_DOUBLE_EQ(pair.pullUp.width, 1.12e-6);
+        EXPECT_EQ(pair.pullUp.fingers, 1);
+        // hand values from the kit's ad, pd and the test capacitance models
+        EXPECT_NEAR(pair.outputCapacitance, 1.3752e-15, 1e-21);
+        EXPECT_NEAR(pair.millerCapacitance, 6.70e-16, 1e-21);
+    }
+    EXPECT_NEAR(pinCapacitance(inv, "A", kinds), 3.9036e-15, 1e-21);
+    EXPECT_THROW(pinCapacitance(inv, "Y", kinds), Error);
+
+    kinds.erase("pmos");
+    EXPECT_THROW(switchingPair(inv, inv.arcs[0], kinds, 1.2), Error);
+}
+
+TEST(Reduce, FunctionsOfTheOtherCells)
+{
+    CellAnalysis nand2 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_nand2_2"));
+    EXPECT_EQ(nand2.functions.at("Y").liberty(), "!(A&B)");
+    EXPECT_EQ(nand2.arcs.size(), 4u);
+    for (const Arc& arc : nand2.arcs)
+        EXPECT_TRUE(arc.sideState.begin()->second);
+
+    CellAnalysis nor3 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_nor3_1"));
+    EXPECT_EQ(nor3.functions.at("Y").liberty(), "!(A|B|C)");
+    EXPECT_EQ(nor3.arcs.size(), 6u);
+
+    CellAnalysis a21oi = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_a21oi_1"));
+    EXPECT_EQ(a21oi.inputs, (std::vector<std::string>{"A1", "A2", "B1"}));
+    // B1 switches Y with A1&A2 false in three side states; A1 and A2 in one each
+    EXPECT_EQ(a21oi.arcs.size(), 2u * (3 + 1 + 1));
+    for (int code = 0; code < 8; ++code) {
+        bool a1 = code & 4, a2 = code & 2, b1 = code & 1;
+        EXPECT_EQ(truth(a21oi, "Y", {{"A1", a1}, {"A2", a2}, {"B1", b1}}), !((a1 && a2) || b1));
+    }
+
+    CellAnalysis mux2 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_mux2_1"));
+    EXPECT_EQ(mux2.stages.size(), 3u);
+    EXPECT_EQ(mux2.timingSense("S", "X"), "non_unate");
+    EXPECT_EQ(mux2.timingSense("A0", "X"), "positive_unate");
+    for (int code = 0; code < 8; ++code) {
+        bool a0 = code & 4, a1 = code & 2, s = code & 1;
+        EXPECT_EQ(truth(mux2, "X", {{"A0", a0}, {"A1", a1}, {"S", s}}), s ? a1 : a0);
+    }
+
+    CellAnalysis buf8 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_buf_8"));
+    EXPECT_EQ(buf8.functions.at("X").liberty(), "A");
+    EXPECT_EQ(buf8.stages.size(), 2u);
+    EXPECT_EQ(buf8.stages[0].output, "net1");
+    for (const Arc& arc : buf8.arcs)
+        EXPECT_FALSE(arc.singleStage);
+}
+
+TEST(Reduce, SeriesPathsAndChainsAreNotBuilt)
+{
+    DeviceKinds kinds = testKinds();
+    CellAnalysis nand2 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_nand2_2"));
+    for (const Arc& arc : nand2.arcs) {
+        try {
+            switchingPair(nand2, arc, kinds, 1.2);
+            ADD_FAILURE() << "nand2 arc reduced";
+        } catch (const Error& error) {
+            EXPECT_NE(std::string(error.what()).find("stack kinds not built"), std::string::npos);
+        }
+    }
+    CellAnalysis buf8 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_buf_8"));
+    EXPECT_THROW(switchingPair(buf8, buf8.arcs[0], kinds, 1.2), Error);
+}
+
+TEST(Reduce, ParallelDevicesAddWidths)
+{
+    // nor3 output rise is a stack; its falls open one device and close the pull-up stack
+    CellAnalysis nor3 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_nor3_1"));
+    EXPECT_THROW(switchingPair(nor3, nor3.arcs[0], testKinds(), 1.2), Error);
+
+    std::string text = readFile("tests/cases/netlist/continued.spice");
+    CellAnalysis inv = analyzeCell(parseSubcircuit(text, "cont_inv", "continued.spice"));
+    SwitchingPair pair = switchingPair(inv, inv.arcs[0], testKinds(), 1.2);
+    EXPECT_DOUBLE_EQ(pair.pullUp.width, 2 * 1.12e-6);
+    EXPECT_EQ(pair.pullUp.fingers, 4);
+}
+
+TEST(Reduce, ContentionIsAnError)
+{
+    EXPECT_THROW(analyzeCell(readSubcircuit("tests/cases/netlist/contention.spice", "fight")), Error);
+}
+
+namespace ec {
+int runNetlists(const std::vector<std::string>& args);
+}
+
+TEST(NetlistsCommand, CopiesTextUnchanged)
+{
+    ASSERT_EQ(runNetlists({"--cells", "sg13g2_inv_1,sg13g2_mux2_1"}), 0);
+    for (const std::string& name : {"sg13g2_inv_1", "sg13g2_mux2_1"}) {
+        std::string copy = readFile("build/netlists/" + name + ".spice");
+        size_t firstEnd = copy.find('\n');
+        EXPECT_TRUE(startsWith(copy, "* " + name + " copied by extractcalc netlists from $PDK_ROOT/"));
+        EXPECT_EQ(copy.substr(firstEnd + 1), readSubcircuit(kitNetlist(), name).text);
+        EXPECT_EQ(readSubcircuit("build/netlists/" + name + ".spice", name).devices.size(),
+                  readSubcircuit(kitNetlist(), name).devices.size());
+    }
+    EXPECT_THROW(runNetlists({"--cells", "sg13g2_nokit_1"}), Error);
+    EXPECT_THROW(runNetlists({"--cell", "sg13g2_inv_1"}), Error);
+
+    std::string saved = std::getenv("PDK_ROOT");
+    unsetenv("PDK_ROOT");
+    EXPECT_THROW(runNetlists({}), Error);
+    setenv("PDK_ROOT", saved.c_str(), 1);
+}
