@@ -1,0 +1,46 @@
+#pragma once
+
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace ec::liberty {
+
+// NLDM table in SI units: index1 input slew (s), index2 load (F), values[i][j] at (index1[i], index2[j]).
+struct Table {
+    std::vector<double> index1, index2;
+    std::vector<std::vector<double>> values;
+
+    // Bilinear inside the grid, linear extrapolation from the end intervals outside it.
+    double at(double slew, double load) const;
+};
+
+struct GridSpec {
+    double slewMin = 10e-12, slewMax = 2.6e-9;
+    double loadMin = 0.5e-15, loadMax = 300e-15;
+    int startPoints = 8;
+    int maxPoints = 24;
+    double relativeTolerance = 0.0025;
+    double absoluteTolerance = 0.1e-12;   // s
+
+    // Both load ends scale with the drive multiple (output stage width over inv_1's).
+    static GridSpec forDrive(double driveMultiple);
+};
+
+using TableFunction = std::function<double(double slew, double load)>;
+
+struct RefinedTables {
+    std::vector<double> index1, index2;
+    std::vector<Table> tables;   // one per function, all on index1 x index2
+    int evaluations = 0;
+};
+
+// n points spaced evenly in log between first and last.
+std::vector<double> logSpaced(double first, double last, int n);
+
+// Samples every function on shared indices and inserts index points until bilinear
+// interpolation is within tolerance at every midpoint. Error when an axis would pass maxPoints.
+RefinedTables refineTables(const std::vector<TableFunction>& functions, const GridSpec& spec,
+                           const std::string& what);
+
+}  // namespace ec::liberty
