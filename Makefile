@@ -1,0 +1,64 @@
+# extractcalc: `make` builds and writes the default corner's Liberty, `make test` runs everything CI runs.
+
+CORNER ?= tt_1p20V_27C
+BUILD := build
+CMAKE_DIR ?= $(BUILD)/cmake
+BIN := $(BUILD)/bin/extractcalc
+JOBS ?= $(shell nproc)
+PACKAGES := cmake g++ make libeigen3-dev libgtest-dev ccache python3 tcllib
+
+# ccache keeps its cache inside build/ and rewrites paths below the project root, so a copy of
+# the tree (a planted fault's build) hits the same entries.
+export CCACHE_DIR := $(CURDIR)/$(BUILD)/ccache
+export CCACHE_BASEDIR := $(CURDIR)
+export PDK := ihp-sg13g2
+
+.PHONY: all deps build netlists extract calibrate liberty test unit gates signoff pending faultbuild clean
+
+all: deps build netlists extract calibrate liberty
+
+deps:
+	@missing=""; for p in $(PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing$$missing"; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+
+build:
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
+	@mkdir -p $(BUILD)/bin && cp $(CMAKE_DIR)/extractcalc $(BIN)
+
+netlists: build
+	$(BIN) netlists
+
+extract: netlists
+	$(BIN) extract --corner $(CORNER)
+
+calibrate: extract
+	$(BIN) calibrate --corner $(CORNER)
+
+liberty: calibrate
+	$(BIN) liberty --corner $(CORNER)
+
+unit: build
+	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
+
+gates: liberty
+	$(BIN) calibrate --corner $(CORNER) --check
+
+signoff: liberty
+	signoff run signoff/extractcalc.toml
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: all unit gates pending signoff
+
+# A planted fault's copy builds in a fresh folder, because a CMake cache holds absolute paths.
+faultbuild:
+	rm -rf $(BUILD)/fault-cmake
+	$(MAKE) all CMAKE_DIR=$(BUILD)/fault-cmake
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,201 @@
+#include "timing/arc_deck.h"
+
+#include "core/error.h"
+#include "core/text.h"
+
+#include <algorithm>
+#include <sstream>
+
+namespace ec::timing {
+
+namespace {
+
+double slewSpan(const Thresholds& thresholds, Edge edge)
+{
+    return edge == Edge::Rise ? thresholds.slewUpperRise - thresholds.slewLowerRise
+                              : thresholds.slewUpperFall - thresholds.slewLowerFall;
+}
+
+double rampTime(const ArcPoint& point, const Thresholds& thresholds, Edge inputEdge)
+{
+    return point.slew / thresholds.slewDerate / slewSpan(thresholds, inputEdge);
+}
+
+bool isLumped(const PiLoad& load)
+{
+    return load.r < spice::kMergeOhms || load.c2 <= 0.0;
+}
+
+const char* direction(Edge edge)
+{
+    return edge == Edge::Rise ? "rise" : "fall";
+}
+
+double settleTime(const ArcPoint& point)
+{
+    constexpr double kWeakDrive = 10e3;
+    double total = point.load.c1 + point.load.c2 + 5e-15;
+    return 10.0 * (kWeakDrive * total + point.load.r * point.load.c2) + 200e-12;
+}
+
+// Trigger and target lines of one measurement of delay and slew at `node`.
+void measureLines(std::ostringstream& out, const std::string& suffix, const std::string& node,
+                  const ArcSetup& setup, double vdd)
+{
+    const Thresholds& th = setup.thresholds;
+    bool inputRise = setup.inputEdge == Edge::Rise;
+    bool outputRise = setup.outputEdge == Edge::Rise;
+    double inputLevel = vdd * (inputRise ? th.inputRise : th.inputFall);
+    double outputLevel = vdd * (outputRise ? th.outputRise : th.outputFall);
+    double lower = vdd * (outputRise ? th.slewLowerRise : th.slewLowerFall);
+    double upper = vdd * (outputRise ? th.slewUpperRise : th.slewUpperFall);
+    const char* outDir = direction(setup.outputEdge);
+
+    out << "meas tran delay" << suffix << " trig v(in) val=" << formatNumber(inputLevel) << ' '
+        << direction(setup.inputEdge) << "=1 targ v(" << node << ") val=" << formatNumber(outputLevel)
+        << ' ' << outDir << "=1\n";
+    double first = outputRise ? lower : upper;
+    double second = outputRise ? upper : lower;
+    out << "meas tran slew" << suffix << " trig v(" << node << ") val=" << formatNumber(first) << ' '
+        << outDir << "=1 targ v(" << node << ") val=" << formatNumber(second) << ' ' << outDir << "=1\n";
+}
+
+}  // namespace
+
+double maxTimeStep(const ArcPoint& point, const Thresholds& thresholds, double stepScale)
+{
+    constexpr double kFastDrive = 3e3;
+    double ramp = point.slew / thresholds.slewDerate / slewSpan(thresholds, Edge::Rise);
+    double output = kFastDrive * (point.load.c1 + point.load.c2) + 5e-12;
+    return std::max(0.02e-12, std::min(ramp, output) / 50.0) * stepScale;
+}
+
+std::vector<spice::Deck> arcDecks(const ArcSetup& setup, const std::vector<ArcPoint>& points,
+                                  std::vector<std::vector<size_t>>& pointIndex,
+                                  size_t pointsPerDeck, double stepScale)
+{
+    if (points.empty())
+        throw Error("no points for " + setup.cell + " " + setup.inputPin);
+    double vdd = setup.corner.vdd;
+
+    std::vector<size_t> lumped, pi;
+    for (size_t i = 0; i < points.size(); ++i)
+        (isLumped(points[i].load) ? lumped : pi).push_back(i);
+
+    std::ostringstream portLine;
+    for (const std::string& port : setup.ports) {
+        if (port == setup.inputPin)
+            portLine << "in ";
+        else if (port == setup.outputPin)
+            portLine << "out ";
+        else if (port == "VDD" || port == "VSS")
+            portLine << toLower(port) << ' ';
+        else if (setup.sidePins.count(port))
+            portLine << "side_" << port << ' ';
+        else
+            throw Error(setup.cell + ": port " + port + " has no level in this arc");
+    }
+    std::ostringstream sides;
+    for (const auto& [pin, high] : setup.sidePins)
+        sides << "vside_" << pin << " side_" << pin << " 0 " << (high ? formatNumber(vdd) : "0") << '\n';
+
+    std::vector<spice::Deck> decks;
+    pointIndex.clear();
+    for (int group = 0; group < 2; ++group) {
+        const std::vector<size_t>& members = group == 0 ? lumped : pi;
+        bool hasFar = group == 1;
+        for (size_t first = 0; first < members.size(); first += pointsPerDeck) {
+            size_t last = std::min(members.size(), first + pointsPerDeck);
+            std::ostringstream body;
+            std::vector<std::string> results;
+            std::vector<size_t> index;
+            double cost = 1.0;
+            for (size_t k = first; k < last; ++k) {
+                const ArcPoint& point = points[members[k]];
+                double ramp = rampTime(point, setup.thresholds, setup.inputEdge);
+                double c1 = hasFar ? point.load.c1 : point.load.c1 + point.load.c2;
+                double step = maxTimeStep(point, setup.thresholds, stepScale);
+                double stop = 20e-12 + ramp + settleTime(point);
+                std::string suffix = "_" + std::to_string(k - first);
+                body << "alterparam tramp=" << formatNumber(ramp) << '\n'
+                     << "alterparam c1value=" << formatNumber(c1) << '\n';
+                if (hasFar)
+                    body << "alterparam rvalue=" << formatNumber(point.load.r) << '\n'
+                         << "alterparam c2value=" << formatNumber(point.load.c2) << '\n';
+                body << "reset\n"
+                     << "tran " << formatNumber(step) << ' ' << formatNumber(stop) << " 0 "
+                     << formatNumber(step) << '\n';
+                measureLines(body, "_drv" + suffix, "out", setup, vdd);
+                results.push_back("delay_drv" + suffix);
+                results.push_back("slew_drv" + suffix);
+                if (hasFar) {
+                    measureLines(body, "_far" + suffix, "far", setup, vdd);
+                    results.push_back("delay_far" + suffix);
+                    results.push_back("slew_far" + suffix);
+                }
+                body << "destroy all\n";
+                index.push_back(members[k]);
+                cost += 0.002 * stop / step;
+            }
+            std::string load = hasFar ? "c1 out 0 {c1value}\nr1 out far {rvalue}\nc2 far 0 {c2value}"
+                                      : "c1 out 0 {c1value}";
+            std::map<std::string, std::string> fields = {
+                {"section", setup.corner.section()},
+                {"temperature", formatNumber(setup.corner.temperature)},
+                {"netlist", setup.netlist},
+                {"vdd", formatNumber(vdd)},
+                {"side_sources", sides.str()},
+                {"input_start", setup.inputEdge == Edge::Rise ? "0" : formatNumber(vdd)},
+                {"input_end", setup.inputEdge == Edge::Rise ? formatNumber(vdd) : "0"},
+                {"ports", trim(portLine.str())},
+                {"cell", setup.cell},
+                {"load", load},
+                {"points", body.str()},
+            };
+            spice::Deck deck;
+            deck.name = setup.cell + "_" + setup.inputPin + "_" + setup.outputPin + "_" +
+                        direction(setup.outputEdge) + (hasFar ? "_pi" : "_lumped") + "_" +
+                        std::to_string(first / pointsPerDeck) + "_" + setup.corner.name;
+            deck.text = spice::render("arc_tran", fields);
+            deck.results = results;
+            deck.expectedCpuSeconds = cost;
+            decks.push_back(deck);
+            pointIndex.push_back(index);
+        }
+    }
+    return decks;
+}
+
+std::vector<ArcMeasurement> arcMeasurements(const std::vector<spice::Deck>& decks,
+                                            const std::vector<spice::DeckResult>& results,
+                                            const std::vector<std::vector<size_t>>& pointIndex,
+                                            size_t pointCount, const Thresholds& thresholds)
+{
+    if (decks.size() != results.size() || decks.size() != pointIndex.size())
+        throw Error("arc results do not match their decks");
+    std::vector<ArcMeasurement> measured(pointCount);
+    std::vector<bool> seen(pointCount, false);
+    for (size_t d = 0; d < decks.size(); ++d) {
+        const spice::DeckResult& result = results[d];
+        if (!result.ok)
+            throw Error("deck " + decks[d].name + " failed: " + result.error);
+        for (size_t k = 0; k < pointIndex[d].size(); ++k) {
+            std::string suffix = "_" + std::to_string(k);
+            ArcMeasurement& m = measured.at(pointIndex[d][k]);
+            m.delayDriving = result.value("delay_drv" + suffix);
+            m.slewDriving = result.value("slew_drv" + suffix) * thresholds.slewDerate;
+            if (result.values.count("delay_far" + suffix)) {
+                m.hasFar = true;
+                m.delayFar = result.value("delay_far" + suffix);
+                m.slewFar = result.value("slew_far" + suffix) * thresholds.slewDerate;
+            }
+            seen[pointIndex[d][k]] = true;
+        }
+    }
+    for (size_t i = 0; i < pointCount; ++i)
+        if (!seen[i])
+            throw Error("arc point " + std::to_string(i) + " has no deck");
+    return measured;
+}
+
+}  // namespace ec::timing

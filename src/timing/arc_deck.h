@@ -1,0 +1,55 @@
+#pragma once
+
+#include "core/corner.h"
+#include "spice/runner.h"
+#include "timing/waveform.h"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace ec::timing {
+
+// One point of an arc transient: input slew (Liberty, 20-80 derated) and the load at the output.
+struct ArcPoint {
+    double slew = 0.0;
+    PiLoad load;
+};
+
+// What ngspice measured at one point. The far node is measured only for pi loads.
+struct ArcMeasurement {
+    double delayDriving = 0.0, slewDriving = 0.0;
+    bool hasFar = false;
+    double delayFar = 0.0, slewFar = 0.0;
+};
+
+struct ArcSetup {
+    std::string cell;                     // sg13g2_inv_1
+    std::string netlist;                  // subcircuit text to inline
+    std::vector<std::string> ports;       // subcircuit port order
+    std::string inputPin;
+    std::string outputPin;
+    std::map<std::string, bool> sidePins; // held levels of the other inputs
+    Edge inputEdge = Edge::Rise;
+    Edge outputEdge = Edge::Fall;
+    Corner corner;
+    Thresholds thresholds;
+};
+
+// Longest time step a point may take: a fiftieth of its fastest edge, estimated from the input
+// ramp and a pessimistic 10 kOhm drive into the whole load.
+double maxTimeStep(const ArcPoint& point, const Thresholds& thresholds, double stepScale = 1.0);
+
+// Decks for the points, lumped points (R below the merge value) and pi points apart, at most
+// `pointsPerDeck` points each. The returned index maps each deck's k-th point to `points`.
+std::vector<spice::Deck> arcDecks(const ArcSetup& setup, const std::vector<ArcPoint>& points,
+                                  std::vector<std::vector<size_t>>& pointIndex,
+                                  size_t pointsPerDeck = 24, double stepScale = 1.0);
+
+// Reads the measurements back; a point of a failed deck is an Error naming the deck.
+std::vector<ArcMeasurement> arcMeasurements(const std::vector<spice::Deck>& decks,
+                                            const std::vector<spice::DeckResult>& results,
+                                            const std::vector<std::vector<size_t>>& pointIndex,
+                                            size_t pointCount, const Thresholds& thresholds);
+
+}  // namespace ec::timing

@@ -1,0 +1,217 @@
+#include "timing/calibrate.h"
+
+#include "core/error.h"
+
+#include <Eigen/Dense>
+#include <algorithm>
+#include <array>
+#include <cmath>
+
+namespace ec::timing {
+
+namespace {
+
+constexpr int kFactorCount = 4;
+
+struct Range {
+    double low, high;
+};
+
+std::array<Range, kFactorCount> ranges(const FactorBounds& b)
+{
+    return {{{b.kdriveMin, b.kdriveMax}, {b.kmMin, b.kmMax}, {b.koutMin, b.koutMax}, {b.dvthMin, b.dvthMax}}};
+}
+
+const char* const kFactorNames[kFactorCount] = {"kdrive", "km", "kout", "dvth"};
+
+Factors fromScaled(const Eigen::Vector4d& scaled, const FactorBounds& bounds)
+{
+    auto r = ranges(bounds);
+    double value[kFactorCount];
+    for (int i = 0; i < kFactorCount; ++i)
+        value[i] = r[i].low + scaled[i] * (r[i].high - r[i].low);
+    return {value[0], value[1], value[2], value[3]};
+}
+
+Eigen::Vector4d toScaled(const Factors& factors, const FactorBounds& bounds)
+{
+    auto r = ranges(bounds);
+    double value[kFactorCount] = {factors.kdrive, factors.km, factors.kout, factors.dvth};
+    Eigen::Vector4d scaled;
+    for (int i = 0; i < kFactorCount; ++i)
+        scaled[i] = (value[i] - r[i].low) / (r[i].high - r[i].low);
+    return scaled;
+}
+
+double allowance(double measured)
+{
+    return std::max(0.05 * std::fabs(measured), 2e-12);
+}
+
+Eigen::VectorXd residuals(const ArcModel& model, const std::vector<ArcPoint>& points,
+                          const std::vector<ArcMeasurement>& measured, const Factors& factors)
+{
+    std::vector<double> values;
+    for (size_t i = 0; i < points.size(); ++i) {
+        ArcTiming timing = model(factors, points[i]);
+        const ArcMeasurement& m = measured[i];
+        values.push_back((timing.delayDriving - m.delayDriving) / allowance(m.delayDriving));
+        values.push_back((timing.slewDriving - m.slewDriving) / allowance(m.slewDriving));
+        if (m.hasFar) {
+            values.push_back((timing.delayFar - m.delayFar) / allowance(m.delayFar));
+            values.push_back((timing.slewFar - m.slewFar) / allowance(m.slewFar));
+        }
+    }
+    return Eigen::Map<Eigen::VectorXd>(values.data(), static_cast<Eigen::Index>(values.size()));
+}
+
+double worstPercent(const ArcModel& model, const std::vector<ArcPoint>& points,
+                    const std::vector<ArcMeasurement>& measured, const Factors& factors)
+{
+    double worst = 0.0;
+    auto consider = [&worst](double model, double reference) {
+        worst = std::max(worst, 100.0 * std::fabs(model - reference) / std::fabs(reference));
+    };
+    for (size_t i = 0; i < points.size(); ++i) {
+        ArcTiming timing = model(factors, points[i]);
+        consider(timing.delayDriving, measured[i].delayDriving);
+        consider(timing.slewDriving, measured[i].slewDriving);
+        if (measured[i].hasFar) {
+            consider(timing.delayFar, measured[i].delayFar);
+            consider(timing.slewFar, measured[i].slewFar);
+        }
+    }
+    return worst;
+}
+
+// Small generator of our own, so the drawn points do not depend on a library's distributions.
+class Draw {
+public:
+    explicit Draw(std::uint32_t seed) : state_(seed ? seed : 1u) {}
+    double uniform()
+    {
+        state_ ^= state_ << 13;
+        state_ ^= state_ >> 17;
+        state_ ^= state_ << 5;
+        return (state_ & 0xffffffu) / double(0x1000000);
+    }
+    double logUniform(double low, double high) { return low * std::pow(high / low, uniform()); }
+
+private:
+    std::uint32_t state_;
+};
+
+}  // namespace
+
+std::vector<std::string> factorsOnBound(const Factors& factors, const FactorBounds& bounds)
+{
+    auto r = ranges(bounds);
+    double value[kFactorCount] = {factors.kdrive, factors.km, factors.kout, factors.dvth};
+    std::vector<std::string> names;
+    for (int i = 0; i < kFactorCount; ++i) {
+        double margin = 1e-6 * (r[i].high - r[i].low);
+        if (value[i] <= r[i].low + margin || value[i] >= r[i].high - margin)
+            names.push_back(kFactorNames[i]);
+    }
+    return names;
+}
+
+CalibrationFit fitFactors(const ArcModel& model, const std::vector<ArcPoint>& points,
+                          const std::vector<ArcMeasurement>& measured, const FactorBounds& bounds)
+{
+    if (points.empty() || points.size() != measured.size())
+        throw Error("calibration needs one measurement for every training point");
+
+    Eigen::Vector4d scaled = toScaled(Factors(), bounds);
+    Eigen::VectorXd r = residuals(model, points, measured, fromScaled(scaled, bounds));
+    double cost = r.squaredNorm();
+    double damping = 1e-3;
+    int iteration = 0;
+    constexpr int kMaxIterations = 60;
+    constexpr double kStep = 1e-4;
+
+    for (; iteration < kMaxIterations; ++iteration) {
+        Eigen::MatrixXd jacobian(r.size(), kFactorCount);
+        for (int j = 0; j < kFactorCount; ++j) {
+            Eigen::Vector4d shifted = scaled;
+            double h = shifted[j] + kStep > 1.0 ? -kStep : kStep;
+            shifted[j] += h;
+            jacobian.col(j) = (residuals(model, points, measured, fromScaled(shifted, bounds)) - r) / h;
+        }
+        Eigen::Vector4d gradient = jacobian.transpose() * r;
+
+        // Factors held on a bound by a gradient that points outward stay out of the step.
+        std::array<bool, kFactorCount> free{};
+        for (int j = 0; j < kFactorCount; ++j)
+            free[j] = !((scaled[j] <= 0.0 && gradient[j] > 0.0) || (scaled[j] >= 1.0 && gradient[j] < 0.0));
+
+        bool improved = false;
+        for (int attempt = 0; attempt < 12 && !improved; ++attempt) {
+            Eigen::Matrix4d normal = jacobian.transpose() * jacobian;
+            for (int j = 0; j < kFactorCount; ++j) {
+                normal(j, j) += damping * std::max(normal(j, j), 1e-9);
+                if (!free[j]) {
+                    normal.row(j).setZero();
+                    normal.col(j).setZero();
+                    normal(j, j) = 1.0;
+                }
+            }
+            Eigen::Vector4d rhs = -gradient;
+            for (int j = 0; j < kFactorCount; ++j)
+                if (!free[j])
+                    rhs[j] = 0.0;
+            Eigen::Vector4d step = normal.ldlt().solve(rhs);
+            Eigen::Vector4d trial = (scaled + step).cwiseMax(0.0).cwiseMin(1.0);
+            Eigen::VectorXd trialResiduals = residuals(model, points, measured, fromScaled(trial, bounds));
+            double trialCost = trialResiduals.squaredNorm();
+            if (trialCost < cost) {
+                double change = (trial - scaled).cwiseAbs().maxCoeff();
+                scaled = trial;
+                r = trialResiduals;
+                bool converged = cost - trialCost < 1e-10 * cost || change < 1e-7;
+                cost = trialCost;
+                damping = std::max(damping / 3.0, 1e-9);
+                improved = true;
+                if (converged)
+                    iteration = kMaxIterations;
+            } else {
+                damping *= 4.0;
+            }
+        }
+        if (!improved)
+            break;
+    }
+
+    CalibrationFit fit;
+    fit.factors = fromScaled(scaled, bounds);
+    fit.onBound = factorsOnBound(fit.factors, bounds);
+    fit.worstError = r.size() ? r.cwiseAbs().maxCoeff() : 0.0;
+    fit.worstErrorPercent = worstPercent(model, points, measured, fit.factors);
+    fit.iterations = std::min(iteration, kMaxIterations);
+    return fit;
+}
+
+std::vector<ArcPoint> trainingPoints(double driveMultiple, std::uint32_t seed)
+{
+    std::vector<ArcPoint> points;
+    double maxLoad = kMaxLoad * driveMultiple;
+    for (int i = 0; i < 4; ++i)
+        for (int j = 0; j < 4; ++j) {
+            ArcPoint point;
+            point.slew = kMinSlew * std::pow(kMaxSlew / kMinSlew, i / 3.0);
+            point.load.c1 = kMinLoad * std::pow(maxLoad / kMinLoad, j / 3.0);
+            points.push_back(point);
+        }
+    Draw draw(seed);
+    for (int k = 0; k < 8; ++k) {
+        ArcPoint point;
+        point.slew = draw.logUniform(kMinSlew, kMaxSlew);
+        point.load.c1 = draw.logUniform(kMinLoad, 50e-15 * driveMultiple);
+        point.load.r = draw.logUniform(100.0, 5000.0);
+        point.load.c2 = draw.logUniform(5e-15, maxLoad);
+        points.push_back(point);
+    }
+    return points;
+}
+
+}  // namespace ec::timing

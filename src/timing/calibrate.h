@@ -1,0 +1,49 @@
+#pragma once
+
+#include "timing/arc_deck.h"
+#include "timing/waveform.h"
+
+#include <cstdint>
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace ec::timing {
+
+// A factor beyond these means the reduction is wrong, not a second-order effect.
+struct FactorBounds {
+    double kdriveMin = 0.8, kdriveMax = 1.25;
+    double kmMin = 0.5, kmMax = 2.0;
+    double koutMin = 0.5, koutMax = 2.0;
+    double dvthMin = -0.05, dvthMax = 0.05;
+};
+
+struct CalibrationFit {
+    Factors factors;
+    std::vector<std::string> onBound;  // names of the factors that ended on a bound
+    double worstError = 0.0;           // worst |error| / max(5%, 2 ps) over the points, after the fit
+    double worstErrorPercent = 0.0;    // worst relative error in percent
+    int iterations = 0;
+};
+
+using ArcModel = std::function<ArcTiming(const Factors&, const ArcPoint&)>;
+
+// Bounded Levenberg-Marquardt over the four factors. Each delay and slew residual is scaled by
+// the arc allowance max(5%, 2 ps) of its measured value.
+CalibrationFit fitFactors(const ArcModel& model, const std::vector<ArcPoint>& points,
+                          const std::vector<ArcMeasurement>& measured,
+                          const FactorBounds& bounds = FactorBounds());
+
+// Names of the factors that sit on a bound (within a millionth of the range).
+std::vector<std::string> factorsOnBound(const Factors& factors, const FactorBounds& bounds);
+
+// 4 slews by 4 lumped loads on the range's ends and between, plus 8 pi loads drawn with `seed`.
+std::vector<ArcPoint> trainingPoints(double driveMultiple, std::uint32_t seed);
+
+// Range of the library's indices.
+constexpr double kMinSlew = 10e-12;
+constexpr double kMaxSlew = 2.6e-9;
+constexpr double kMinLoad = 0.5e-15;
+constexpr double kMaxLoad = 300e-15;
+
+}  // namespace ec::timing

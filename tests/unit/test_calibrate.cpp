@@ -1,0 +1,96 @@
+#include "core/error.h"
+#include "timing/calibrate.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+
+using namespace ec::timing;
+
+namespace {
+
+ArcTiming syntheticArc(const Factors& f, const ArcPoint& p)
+{
+    double load = p.load.c1 + p.load.c2 + 2e-15 * f.kout;
+    ArcTiming t;
+    t.delayDriving = 0.35 * p.slew * (1.0 + 4.0 * f.dvth) + 3e3 * load / f.kdrive - 4e-12 * f.km + 10e-12;
+    t.slewDriving = 0.2 * p.slew + 6e3 * load / f.kdrive + 3e-12 * f.km;
+    t.delayFar = t.delayDriving + 0.69 * p.load.r * p.load.c2;
+    t.slewFar = t.slewDriving + 2.2 * p.load.r * p.load.c2;
+    return t;
+}
+
+std::vector<ArcMeasurement> measure(const std::vector<ArcPoint>& points, const Factors& truth)
+{
+    std::vector<ArcMeasurement> measured;
+    for (const ArcPoint& p : points) {
+        ArcTiming t = syntheticArc(truth, p);
+        ArcMeasurement m{t.delayDriving, t.slewDriving, p.load.r > 0, t.delayFar, t.slewFar};
+        measured.push_back(m);
+    }
+    return measured;
+}
+
+}  // namespace
+
+TEST(Calibrate, RecoversKnownFactors)
+{
+    auto points = trainingPoints(1.0, 11u);
+    Factors truth{1.1, 1.3, 0.8, 0.012};
+    CalibrationFit fit = fitFactors(syntheticArc, points, measure(points, truth));
+    EXPECT_NEAR(fit.factors.kdrive, truth.kdrive, 1e-3);
+    EXPECT_NEAR(fit.factors.km, truth.km, 1e-2);
+    EXPECT_NEAR(fit.factors.kout, truth.kout, 1e-2);
+    EXPECT_NEAR(fit.factors.dvth, truth.dvth, 1e-4);
+    EXPECT_TRUE(fit.onBound.empty());
+    EXPECT_LT(fit.worstError, 1e-3);
+}
+
+TEST(Calibrate, DriveBeyondBoundEndsOnIt)
+{
+    auto points = trainingPoints(1.0, 11u);
+    Factors truth{1.6, 1.0, 1.0, 0.0};
+    CalibrationFit fit = fitFactors(syntheticArc, points, measure(points, truth));
+    EXPECT_DOUBLE_EQ(fit.factors.kdrive, 1.25);
+    ASSERT_FALSE(fit.onBound.empty());
+    EXPECT_NE(std::find(fit.onBound.begin(), fit.onBound.end(), "kdrive"), fit.onBound.end());
+}
+
+TEST(Calibrate, BoundDetectionJustInsideAndPast)
+{
+    FactorBounds bounds;
+    EXPECT_TRUE(factorsOnBound({1.0, 1.0, 1.0, 0.0}, bounds).empty());
+    EXPECT_EQ(factorsOnBound({1.25, 1.0, 1.0, 0.0}, bounds), std::vector<std::string>{"kdrive"});
+    EXPECT_TRUE(factorsOnBound({1.2499, 1.0, 1.0, 0.0}, bounds).empty());
+    EXPECT_EQ(factorsOnBound({0.8, 1.0, 1.0, 0.0}, bounds), std::vector<std::string>{"kdrive"});
+    EXPECT_TRUE(factorsOnBound({0.8001, 1.0, 1.0, 0.0}, bounds).empty());
+    EXPECT_EQ(factorsOnBound({1.0, 2.0, 0.5, 0.0}, bounds), (std::vector<std::string>{"km", "kout"}));
+    EXPECT_EQ(factorsOnBound({1.0, 1.0, 1.0, -0.05}, bounds), std::vector<std::string>{"dvth"});
+    EXPECT_TRUE(factorsOnBound({1.0, 1.0, 1.0, 0.0499}, bounds).empty());
+}
+
+TEST(Calibrate, TrainingPointsCoverRangeEndsAndRepeat)
+{
+    auto first = trainingPoints(1.0, 7u);
+    auto second = trainingPoints(1.0, 7u);
+    ASSERT_EQ(first.size(), 24u);
+    for (size_t i = 0; i < first.size(); ++i) {
+        EXPECT_EQ(first[i].slew, second[i].slew);
+        EXPECT_EQ(first[i].load.c2, second[i].load.c2);
+    }
+    EXPECT_NEAR(first.front().slew, kMinSlew, 1e-18);
+    EXPECT_NEAR(first[15].slew, kMaxSlew, 1e-15);
+    EXPECT_NEAR(first[15].load.c1, kMaxLoad, 1e-20);
+    for (size_t i = 16; i < first.size(); ++i) {
+        EXPECT_GT(first[i].load.r, 0.0);
+        EXPECT_GE(first[i].slew, kMinSlew);
+        EXPECT_LE(first[i].slew, kMaxSlew);
+    }
+}
+
+TEST(Calibrate, RejectsMismatchedMeasurements)
+{
+    auto points = trainingPoints(1.0, 11u);
+    std::vector<ArcMeasurement> measured(3);
+    EXPECT_THROW(fitFactors(syntheticArc, points, measured), ec::Error);
+}
