@@ -40,6 +40,8 @@ public:
     DeckResult runOne(const Deck& deck);
 
 private:
+    DeckResult runInFolder(const Deck& deck, int worker);
+
     RunnerOptions options_;
 };
 
@@ -48,12 +50,22 @@ private:
 std::map<std::string, double> parseResults(const std::string& log,
                                            const std::vector<std::string>& declared);
 
+// The first line of a log that shows an ngspice error, or "".
+std::string firstErrorLine(const std::string& log);
+
 // spice/<name>.sp from the project root (the working folder).
 std::string loadTemplate(const std::string& name);
 
 // Fills every {{field}}. An unfilled field or an unused value is an error. The rendered deck
 // starts with the title line "* extractcalc <name> kit=<stamp>".
 std::string render(const std::string& templateName, const std::map<std::string, std::string>& fields);
+
+// As render, with the template text given.
+std::string renderText(const std::string& templateName, const std::string& templateText,
+                       const std::map<std::string, std::string>& fields);
+
+// Cache key of a deck: SHA-256 of its text.
+std::string deckHash(const std::string& deckText);
 
 // SHA-256 over the kit's model files, its standard-cell netlist and the ngspice version line.
 std::string kitStamp();
