@@ -72,7 +72,16 @@ KitHeader parseKitHeader(const std::string& text, const std::string& sourceName)
                 break;
             }
             size_t colon = code.find(':');
-            if (colon != std::string::npos && code.find('{') == std::string::npos) {
+            size_t open = code.find('(');
+            bool group = code.find('{') != std::string::npos;
+            if (!group && open != std::string::npos && (colon == std::string::npos || open < colon) &&
+                code.back() == ';') {
+                // complex attribute, e.g. capacitive_load_unit (1,pf);
+                size_t close = code.rfind(')');
+                if (close == std::string::npos || close < open)
+                    throw Error(sourceName + ":" + std::to_string(i + 1) + ": cannot read '" + code + "'");
+                header.attributes[trim(code.substr(0, open))] = trim(code.substr(open + 1, close - open - 1));
+            } else if (colon != std::string::npos && !group) {
                 std::string name = trim(code.substr(0, colon));
                 std::string value = code.substr(colon + 1);
                 if (value.empty() || value.back() != ';')
@@ -109,6 +118,25 @@ KitHeader parseKitHeader(const std::string& text, const std::string& sourceName)
     t.slewUpperFall = percent("slew_upper_threshold_pct_fall");
     t.slewDerate = number("slew_derate_from_library");
     return header;
+}
+
+void requireWriterUnits(const KitHeader& header)
+{
+    const std::map<std::string, std::string> units = {
+        {"time_unit", "1ns"},          {"voltage_unit", "1V"},
+        {"current_unit", "1uA"},       {"leakage_power_unit", "1pW"},
+        {"pulling_resistance_unit", "1kohm"}, {"capacitive_load_unit", "1,pf"},
+    };
+    for (const auto& [name, unit] : units) {
+        auto it = header.attributes.find(name);
+        std::string found = it == header.attributes.end() ? "nothing" : it->second;
+        std::string compact;
+        for (char c : found)
+            if (c != ' ')
+                compact += c;
+        if (toLower(compact) != toLower(unit))
+            throw Error(header.libraryName + ": " + name + " is " + found + ", the writer uses " + unit);
+    }
 }
 
 KitHeader readKitHeader(const std::string& path)

@@ -7,7 +7,8 @@
 
 namespace ec::liberty {
 
-// Simple attributes of a library group up to its first cell, text as written ("50", "1pW").
+// Simple and complex attributes of a library group up to its first cell, text as written
+// ("50", "1pW", "1,pf").
 struct KitHeader {
     std::string libraryName;
     std::map<std::string, std::string> attributes;
@@ -20,5 +21,8 @@ std::string kitLibraryPath(const std::string& process);
 
 KitHeader parseKitHeader(const std::string& text, const std::string& sourceName);
 KitHeader readKitHeader(const std::string& path);
+
+// Error unless the kit's units are the writer's (ns, V, uA, pW, kohm, pF).
+void requireWriterUnits(const KitHeader& header);
 
 }  // namespace ec::liberty

@@ -22,6 +22,8 @@ TEST(KitHeader, ThresholdsOfEachProcess)
         EXPECT_DOUBLE_EQ(header.thresholds.slewDerate, 1.0);
         EXPECT_EQ(header.attributes.at("time_unit"), "1ns");
         EXPECT_EQ(header.attributes.count("area"), 0u);
+        EXPECT_EQ(header.attributes.at("capacitive_load_unit"), "1,pf");
+        EXPECT_NO_THROW(requireWriterUnits(header));
     }
     EXPECT_EQ(readKitHeader(kitLibraryPath("ss")).attributes.at("nom_voltage"), "1.08");
     EXPECT_THROW(kitLibraryPath("nokit"), Error);
@@ -40,6 +42,7 @@ TEST(KitHeader, EveryThresholdReadSeparately)
     EXPECT_DOUBLE_EQ(t.slewUpperRise, 0.90);
     EXPECT_DOUBLE_EQ(t.slewUpperFall, 0.70);
     EXPECT_DOUBLE_EQ(t.slewDerate, 0.6);
+    EXPECT_THROW(requireWriterUnits(header), Error);
 }
 
 TEST(KitHeader, MissingThresholdIsAnError)

@@ -7,6 +7,8 @@
 #include <array>
 #include <cmath>
 #include <cstdio>
+#include <map>
+#include <set>
 
 using namespace ec;
 using namespace ec::liberty;
@@ -160,4 +162,79 @@ TEST(LibertyWriter, OpenStaAndYosysReadWithoutWarning)
 
     std::string missing = run("sta -no_init -no_splash -exit build/scratch/writer/none.tcl; echo status=$?");
     EXPECT_EQ(missing.find("status=0"), std::string::npos) << missing;
+}
+
+#include "cell/reduce.h"
+#include "liberty/header.h"
+#include "liberty/lef.h"
+
+// Real function, conditions, areas and thresholds around made-up timing and capacitance.
+TEST(LibertyWriter, AnalysedCellsReadByOpenSta)
+{
+    KitHeader kit = readKitHeader(kitLibraryPath("tt"));
+    LibraryData library;
+    library.corner = "tt_1p20V_27C";
+    library.voltage = 1.2;
+    library.temperature = 27;
+    library.thresholds = kit.thresholds;
+
+    TableFunction delay = [](double slew, double load) { return 8e-12 + 0.25 * slew + 6e3 * load; };
+    TableFunction transition = [](double slew, double load) { return 10e-12 + 0.05 * slew + 11e3 * load; };
+    RefinedTables refined = refineTables({delay, delay, transition, transition}, GridSpec{}, "made-up");
+
+    for (const std::string& name : cell::coveredCells()) {
+        cell::CellAnalysis analysis =
+            cell::analyzeCell(cell::readSubcircuit(cell::kitStdcellPath("spice/sg13g2_stdcell.spice"), name));
+        CellData cell;
+        cell.name = name;
+        cell.area = readMacroSize(kitLefPath(), name).area();
+        cell.leakagePower = 50e-12;
+        for (const std::string& input : analysis.inputs)
+            cell.pins.push_back(PinData{input, false, 2e-15, 0.0, 0.0, "", 0.0, {}});
+        for (const std::string& output : analysis.outputs) {
+            PinData pin{output, true, 0.0, 0.0, 0.0, analysis.functions.at(output).liberty(), 300e-15, {}};
+            for (const std::string& input : analysis.inputs) {
+                ArcData arc;
+                arc.relatedPin = input;
+                arc.timingSense = analysis.timingSense(input, output);
+                arc.cellRise = refined.tables[0];
+                arc.cellFall = refined.tables[1];
+                arc.riseTransition = refined.tables[2];
+                arc.fallTransition = refined.tables[3];
+                pin.timing.push_back(arc);
+
+                std::map<std::map<std::string, bool>, std::set<bool>> sides;
+                for (const cell::Arc& each : analysis.arcs)
+                    if (each.input == input && each.output == output && !each.sideState.empty())
+                        sides[each.sideState].insert(each.inputEdge == each.outputEdge);
+                for (const auto& [side, positive] : sides) {
+                    ArcData conditional = arc;
+                    conditional.when = cell::whenCondition(side);
+                    conditional.sdfCond = cell::sdfCondition(side);
+                    conditional.timingSense = positive.size() == 2 ? "non_unate"
+                                              : *positive.begin() ? "positive_unate" : "negative_unate";
+                    pin.timing.push_back(conditional);
+                }
+            }
+            cell.pins.push_back(pin);
+        }
+        library.cells.push_back(cell);
+    }
+
+    makeDirectories("build/scratch/writer");
+    std::string text = writeLibrary(library);
+    EXPECT_NE(text.find("function : \"!((A1&A2)|B1)\";"), std::string::npos);
+    EXPECT_NE(text.find("when : \"!A1&A2\";"), std::string::npos);
+    writeFileAtomic("build/scratch/writer/analysed.lib", text);
+    writeFileAtomic("build/scratch/writer/analysed.tcl",
+                    "read_liberty build/scratch/writer/analysed.lib\n"
+                    "puts \"cells [llength [get_lib_cells extractcalc_tt_1p20V_27C/*]]\"\n"
+                    "exit\n");
+    std::string sta = run("sta -no_init -no_splash -exit build/scratch/writer/analysed.tcl; echo status=$?");
+    EXPECT_NE(sta.find("cells 6"), std::string::npos) << sta;
+    EXPECT_NE(sta.find("status=0"), std::string::npos) << sta;
+    EXPECT_EQ(toLower(sta).find("warning"), std::string::npos) << sta;
+    std::string yosys = run("yosys -q -p 'read_liberty -lib build/scratch/writer/analysed.lib' ; echo status=$?");
+    EXPECT_NE(yosys.find("status=0"), std::string::npos) << yosys;
+    EXPECT_EQ(toLower(yosys).find("warning"), std::string::npos) << yosys;
 }
