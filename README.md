@@ -1,0 +1,39 @@
+# extractcalc
+
+extractcalc computes gate delay, slew and short-circuit charge of IHP SG13G2 standard cells that drive long resistive nets. Each cell arc is reduced to one switching pair of transistors driving a CRC π load, and the driving-point waveform follows from closed-form expressions in the manner of Hirata, Onodera and Tamaru, "Analytical Formulas of Output Waveform and Short-Circuit Power Dissipation for Static CMOS Gates Driving a CRC π Load" (IEICE Trans. Fundamentals E81-A(3), 1998). Device parameters are fitted to our own ngspice sweeps of the kit's PSP models, and a few bounded factors per arc are calibrated against ngspice transients of the cell.
+
+The program writes a device model file, Liberty libraries and short reports, and the machine's `signoff` command judges the Liberty against fresh ngspice runs and the kit's own tables. doc/method.rst gives the derivation and doc/design_review.rst the review findings with the test or run that covers each.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | installs missing Debian packages, builds, extracts the default corner tt_1p20V_27C and writes its Liberty to build/liberty/ |
+| `make test` | all of the above, the unit tests, our own gates, the unmet list and `signoff run signoff/extractcalc.toml` |
+
+`make CORNER=<name>` works on another corner. The program itself is build/bin/extractcalc:
+
+| Subcommand | Purpose |
+|---|---|
+| `netlists` | copies each cell's subcircuit from the kit into build/netlists/ |
+| `extract --corner C` | I-V and C-V sweeps, law fit, held-out playback, build/models/C.model and build/reports/extract_C.txt |
+| `calibrate --corner C [--check]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound |
+| `liberty --corner C` | build/liberty/extractcalc_C.lib |
+| `delay --cell X --arc A:Y --edge fall --slew S --c1 C --r R --c2 C` | delay and slew at the driving point and the far node |
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with the kit's OSDI models | every simulation |
+| the IHP SG13G2 kit in $PDK_ROOT | models, cell netlists, LEF and the Liberty headers whose thresholds we copy |
+| `signoff` | the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands on signoff/pending |
+| OpenSTA (`sta`) and Yosys | read the written Liberty in the tests |
+
+Debian packages (cmake, g++, libeigen3-dev, libgtest-dev, ccache, python3, tcllib) are installed by `make` and by .ci/run when missing.
+
+## What is not met
+
+signoff/pending is the one list of what is not built or not met, and `make test` prints it. No release is cut while it holds a row.
+
+## CI time
