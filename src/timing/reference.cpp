@@ -1,0 +1,79 @@
+#include "timing/reference.h"
+
+#include "core/error.h"
+#include "timing/stage_equations.h"
+
+#include <cmath>
+
+namespace ec::timing {
+
+StageResponse integrateStage(const cell::SwitchingPair& pair, Edge outputEdge, const Pwl& input,
+                             const PiLoad& load, const Factors& factors, double step,
+                             double duration)
+{
+    if (!(step > 0.0) || !(duration > 0.0) || !std::isfinite(step) || !std::isfinite(duration))
+        throw Error("reference: step and duration must be positive");
+    auto steps = static_cast<long>(std::ceil(duration / step));
+    if (steps > 50000000)
+        throw Error("reference: too many steps");
+
+    detail::StageEquations eq = detail::makeEquations(pair, outputEdge, input, load, factors);
+    const bool lumped = eq.lumped();
+    const double capacitance = eq.lumpedCapacitance();
+
+    struct State {
+        double v1, v2;
+    };
+    auto derivative = [&](double time, const State& x, double inputSlope) {
+        double vin = eq.input.at(time);
+        double current = eq.netCurrent(vin, x.v1);
+        if (lumped) {
+            double slope = (eq.miller * inputSlope + current) / capacitance;
+            return State{slope, slope};
+        }
+        double resistorCurrent = (x.v1 - x.v2) / eq.r;
+        return State{(eq.miller * inputSlope + current - resistorCurrent) / capacitance,
+                     resistorCurrent / eq.c2};
+    };
+    // The input slope is taken at each stage's own time, so a step that straddles an input
+    // point sees both slopes.
+    auto slopeAt = [&](double time) { return detail::slopeAfter(eq.input, time); };
+
+    double time = eq.input.t.front();
+    State x{eq.vdd + eq.initialJump(), 0.0};
+    x.v2 = lumped ? x.v1 : eq.vdd;
+
+    StageResponse response;
+    response.driving.t.reserve(static_cast<size_t>(steps) + 1);
+    response.far.t.reserve(static_cast<size_t>(steps) + 1);
+    auto record = [&]() {
+        response.driving.t.push_back(time);
+        response.driving.v.push_back(eq.frame(x.v1));
+        response.far.t.push_back(time);
+        response.far.v.push_back(eq.frame(x.v2));
+    };
+    record();
+
+    double shortCircuit = eq.closingCurrent(eq.input.at(time), x.v1);
+    for (long i = 0; i < steps; ++i) {
+        double h = step;
+        State k1 = derivative(time, x, slopeAt(time));
+        State x2{x.v1 + 0.5 * h * k1.v1, x.v2 + 0.5 * h * k1.v2};
+        State k2 = derivative(time + 0.5 * h, x2, slopeAt(time + 0.5 * h));
+        State x3{x.v1 + 0.5 * h * k2.v1, x.v2 + 0.5 * h * k2.v2};
+        State k3 = derivative(time + 0.5 * h, x3, slopeAt(time + 0.5 * h));
+        State x4{x.v1 + h * k3.v1, x.v2 + h * k3.v2};
+        State k4 = derivative(time + h, x4, slopeAt(time + h));
+        x.v1 += h / 6.0 * (k1.v1 + 2.0 * k2.v1 + 2.0 * k3.v1 + k4.v1);
+        x.v2 = lumped ? x.v1 : x.v2 + h / 6.0 * (k1.v2 + 2.0 * k2.v2 + 2.0 * k3.v2 + k4.v2);
+        time = eq.input.t.front() + static_cast<double>(i + 1) * h;
+        record();
+
+        double shortCircuitEnd = eq.closingCurrent(eq.input.at(time), x.v1);
+        response.shortCircuitCharge += 0.5 * (shortCircuit + shortCircuitEnd) * h;
+        shortCircuit = shortCircuitEnd;
+    }
+    return response;
+}
+
+}  // namespace ec::timing

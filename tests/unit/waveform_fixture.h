@@ -1,0 +1,40 @@
+#pragma once
+
+#include "cell/stage.h"
+#include "timing/waveform.h"
+
+namespace ec::test {
+
+// inv_1-like pair with made-up law numbers (Ion of the 0.74 um NMOS near 350 uA at 1.2 V).
+inline cell::SwitchingPair inverterPair()
+{
+    cell::SwitchingPair pair;
+    pair.pullDownKind.name = "nmos";
+    pair.pullDownKind.type = device::Type::Nmos;
+    pair.pullDownKind.law.vth = 0.40;
+    pair.pullDownKind.law.b = 8.2e-5;
+    pair.pullDownKind.law.n = 1.3;
+    pair.pullDownKind.law.k = 0.5;
+    pair.pullDownKind.law.m = 0.6;
+    pair.pullDownKind.law.lambda = 0.08;
+    pair.pullDownKind.law.sigma = 0.03;
+    pair.pullDown = {0.74e-6, 0.13e-6, 1};
+
+    pair.pullUpKind.name = "pmos";
+    pair.pullUpKind.type = device::Type::Pmos;
+    pair.pullUpKind.law.vth = 0.42;
+    pair.pullUpKind.law.b = 3.6e-5;
+    pair.pullUpKind.law.n = 1.4;
+    pair.pullUpKind.law.k = 0.6;
+    pair.pullUpKind.law.m = 0.55;
+    pair.pullUpKind.law.lambda = 0.1;
+    pair.pullUpKind.law.sigma = 0.02;
+    pair.pullUp = {1.12e-6, 0.13e-6, 1};
+
+    pair.outputCapacitance = 1.0e-15;
+    pair.millerCapacitance = 0.3e-15;
+    pair.vdd = 1.2;
+    return pair;
+}
+
+}  // namespace ec::test
