@@ -241,6 +241,7 @@ StageResponse StageSolver::solve()
     region_ = Region::Off;
     resolveRegion();
     response.regions.push_back(regionName(region_));
+    response.regionStarts.push_back(time_);
     record(response, time_, v1_, v2_);
 
     double vin = input.at(time_);
@@ -350,8 +351,10 @@ StageResponse StageSolver::solve()
 
         Region before = region_;
         resolveRegion();
-        if (region_ != before)
+        if (region_ != before) {
             response.regions.push_back(regionName(region_));
+            response.regionStarts.push_back(time_);
+        }
         if (region_ == Region::LinearSettled && std::abs(v1_) <= kSettled * eq_.vdd &&
             std::abs(v2_) <= kSettled * eq_.vdd)
             break;

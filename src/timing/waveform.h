@@ -46,6 +46,7 @@ struct StageResponse {
     Pwl driving;                 // v1(t)
     Pwl far;                     // v2(t)
     std::vector<std::string> regions;  // region names in the order they occurred
+    std::vector<double> regionStarts;  // s, when each of those regions began
     double shortCircuitCharge = 0.0;   // C, through the closing device
 };
 
@@ -54,14 +55,20 @@ struct ArcTiming {
     double delayFar = 0.0, slewFar = 0.0;
 };
 
-// Input ramp for a Liberty slew index: the ramp spans the full swing in slew / (upper - lower).
+// Input ramp for a Liberty slew index. The ramp spans the full swing in slew * derate / (upper - lower),
+// so 10 ps at 20-80% and derate 1 gives 16.7 ps. A slew of 0 gives a step, a single point at the final level.
 Pwl rampInput(double slew, Edge inputEdge, double vdd, const Thresholds& thresholds, double start = 0.0);
 
 // Closed-form driving-point and far-node response of one stage to a piecewise-linear input.
+// The stage is inverting and starts at rest with its input at the opposite rail, so an input whose
+// first point is elsewhere steps there at that point. Both waveforms end when v1 and v2 are within
+// 0.1% of the final rail.
 StageResponse solveStage(const cell::SwitchingPair& pair, Edge outputEdge, const Pwl& input,
                          const PiLoad& load, const Factors& factors);
 
-// Delay from the input's threshold crossing to the output's, and the output slew (derated).
+// Delay from the input's threshold crossing to the output's, and the output slew as Liberty states it
+// (the measured threshold-to-threshold time divided by the derate). An input that starts past its
+// threshold is taken as a step at its first point.
 ArcTiming measureArc(const Pwl& input, Edge inputEdge, const StageResponse& response,
                      Edge outputEdge, double vdd, const Thresholds& thresholds);
 
