@@ -1,0 +1,208 @@
+Driving-point waveform method
+=============================
+
+Each stage is one switching pair driving a CRC π load (C1 at the driving point, R, C2 at the far
+node). For a falling output the two node equations are::
+
+    (C1 + Cout + Cm) dv1/dt = Cm dvin/dt + Ip(t) - In(vin, v1) - (v1 - v2) / R
+    R C2 dv2/dt = v1 - v2
+
+In is the current of the opening device (the pull-down for a falling output, gate at vin, drain at
+v1) and Ip the current of the closing device (the pull-up, gate drive VDD - vin, drain voltage
+VDD - v1) into node 1. Both come from the fitted current law of device/law.h. The stage starts at
+rest with v1 = v2 = VDD and the input low.
+
+The rising output is solved by the same code. Every voltage is taken from VDD (u = VDD - v) and the
+two devices exchange roles, so in that frame the output always falls and the input always rises.
+The code in src/timing/waveform.cpp, src/timing/linear_piece.cpp and
+src/timing/stage_equations.cpp works in that frame only and converts at the end.
+
+The paper behind the method is Hirata, Onodera and Tamaru, "Analytical Formulas of Output Waveform
+and Short-Circuit Power Dissipation for Static CMOS Gates Driving a CRC π Load", IEICE Trans.
+Fundamentals E81-A(3), 1998. Only its abstract was available to us. The derivation below is our
+own, and the last section lists where it departs from what the abstract describes.
+
+Calibration factors
+-------------------
+
+The four per-arc factors enter the equations as follows.
+
+======== =======================================================================
+Factor   Effect
+======== =======================================================================
+kdrive   multiplies the opening device current
+km       multiplies Cm, both in the Miller term and in the node capacitance
+kout     multiplies Cout
+dvth     is added to the opening device's threshold (a copy of the law is shifted)
+======== =======================================================================
+
+Regions
+-------
+
+The transition is split into regions at the instants where the opening device changes its
+operating region. The region names are returned in order in ``StageResponse::regions``, together
+with their start times.
+
+==================== =================================================== ===========================
+Region               Condition                                           Ends when
+==================== =================================================== ===========================
+off                  input below the opening device's threshold          the input reaches it
+saturated-ramp       v1 above Vdsat(vin), input still moving             input settles, or v1 = Vdsat
+saturated-settled    v1 above Vdsat, input settled                       v1 = Vdsat
+linear-ramp          v1 below Vdsat, input still moving                  input settles
+linear-settled       v1 below Vdsat, input settled                       both nodes within 0.1% of 0
+==================== =================================================== ===========================
+
+The input is taken as settled after its last point. The threshold crossing is placed exactly on
+the input waveform, using the threshold at the drain voltage of that moment. The crossing of Vdsat
+is found inside the piece by regula falsi (Illinois) on the closed form, and the next piece starts
+just on the linear side.
+
+Which order occurs depends on whether v1 reaches Vdsat before the input settles:
+
+=========== ==================================================================
+Case        Order
+=========== ==================================================================
+fast input  off, saturated-ramp, saturated-settled, linear-settled
+slow input  off, saturated-ramp, linear-ramp, linear-settled
+step input  saturated-settled, linear-settled
+=========== ==================================================================
+
+With the test law of tests/unit/waveform_fixture.h, 10 ps into 5 fF and 10 ps into the DR-07 π
+(C1 0.5 fF, R 5 kΩ, C2 300 fF) both take the fast order, and 2.6 ns into 0.5 fF and 650 ps into
+4 fF, 2 kΩ, 20 fF take the slow order, on both edges.
+
+Pieces
+------
+
+Within a region the device pair is represented on short pieces by a current that is linear in time
+and in v1::
+
+    Ip - In  ≈  F0 + s (t - t0) - g (v1 - v10)
+
+so that the state x = (v1, v2) obeys a linear system with a forcing linear in time::
+
+    x' = A x + b0 + b1 (t - t0)
+
+    A = | -(g + 1/R) / C     1 / (R C)  |        b1 = | s / C |
+        |  1 / (R C2)       -1 / (R C2) |             |   0   |
+
+with C = C1 + Cout + Cm. Written for the change y = x - x(t0), the exact solution is::
+
+    y(τ) = τ φ1(A τ) x'(t0) + τ² φ2(A τ) b1,     φ1(z) = (e^z - 1) / z,   φ2(z) = (e^z - 1 - z) / z²
+
+where x'(t0) is the slope of both nodes at the piece start. A is a positive diagonal matrix times a
+symmetric one, so its two eigenvalues λ1 and λ2 are real. For the 2 by 2 matrix M = A τ a function
+is f(M) = f(μ1) I + f[μ1, μ2] (M - μ1 I), with μi = λi τ and the divided difference
+f[μ1, μ2] = (f(μ1) - f(μ2)) / (μ1 - μ2). When the two are closer than 1e-6 the divided difference
+is replaced by the derivative at their midpoint, φk' = φk - k φ(k+1). The φ functions are summed
+as a series for |z| < 0.5, where the closed forms cancel. This form needs no inverse of A, so it
+also holds where the device pair conducts nothing (g = 0).
+
+With R = 0 the two capacitors are one node of C + C2, and with C2 = 0 node 1 carries C alone. Both
+are the scalar case y(τ) = τ φ1(a τ) v1'(t0) + τ² φ2(a τ) s / C with a = -g / C, and v2 follows v1.
+
+The linearisation of each piece is built in two steps:
+
+1. g is the secant conductance of the device pair over the previous piece's voltage change, taken
+   at that piece's end time (on the first piece, a probe of 1e-4 VDD). It is re-linearised on every
+   piece, so in the settled linear region it follows the device from Vdsat down to 0 V.
+2. A predictor takes s as the time secant at fixed v1. The corrector then sets s so that the linear
+   current equals the device current at the predicted end of the piece, which makes the piece
+   second-order accurate in its length.
+
+A piece ends at the next input point, at the threshold crossing in the off region, or after a
+change of 1% of VDD at v1 or v2 or 3% of VDD at the input, whichever comes first. A piece whose
+voltage change exceeds 1.5 times the allowance is shortened and solved again.
+
+In the settled linear region the input is constant, so s only carries the curvature of the device
+current along the trajectory, and each piece is the exact two-pole response of C, R and C2 with the
+device's conductance. The region has no end, and a straight resistor current cannot span it: with
+inv_1 at 10 ps into C1 = 0.5 fF, R = 5 kΩ, C2 = 300 fF the far-node delay of 1.31 ns falls entirely
+in this region (DR-07). With our test law the far-node delay is 1.195 ns, and the last region
+starts 17.6 ps after the ramp begins.
+
+Output
+------
+
+Both waveforms are returned as piecewise-linear waveforms with a point at every piece end and one
+at every piece middle, so linear interpolation between points sees at most about 0.5% of VDD of
+change. The short-circuit charge is the integral of Ip over the transition, with Ip taken as linear
+in time on each piece (trapezoids of the device current at the piece ends).
+
+A drain voltage below 0 (v1 above VDD through the Miller kick, for the closing device) swaps source
+and drain, and the current is reversed with the gate drive taken from the other terminal. An input
+whose first point is not at the starting rail is a step at that point, and its Miller charge
+Cm ΔVin is shared at once by node 1 (and by C2 when R is 0). A Liberty slew of 0 gives such a
+one-point step.
+
+Measurement
+-----------
+
+Delay is the output threshold crossing (outputFall or outputRise times VDD) minus the input
+threshold crossing (inputRise or inputFall). For a step input the input crossing is the step's
+time. Slew is the time between the slew thresholds divided by the slew derate, which is how Liberty
+states a slew. The input ramp for a Liberty slew s spans the full swing in s · derate /
+(upper - lower), so 10 ps at 20-80% with derate 1 gives 16.7 ps, and measuring that ramp returns s.
+Both measurements are made on v1 (driving point) and v2 (far node).
+
+Checks
+------
+
+tests/unit/test_waveform_stage.cpp integrates the same equations by fixed-step RK4 (step 0.01 ps,
+src/timing/reference.cpp) and compares delay and slew at both nodes within 0.5% or 0.1 ps, and the
+short-circuit charge within 1% or 0.01 fC. The last runs gave these differences, closed form minus
+RK4, for the falling output (the rising output is of the same size):
+
+=================================== ========== ========== ========== ========== ==========
+Point                               v1 delay   v1 slew    v2 delay   v2 slew    charge
+=================================== ========== ========== ========== ========== ==========
+10 ps, 5 fF                         -0.014%    +0.007%    same       same       0.0001 fC
+2.6 ns, 0.5 fF                      +0.012%    +0.083%    same       same       0.15 fC
+10 ps, 0.5 fF, 5 kΩ, 300 fF         -0.011%    +0.029%    +0.001%    +0.005%    0.0005 fC
+650 ps, 4 fF, 2 kΩ, 20 fF           -0.062%    +0.056%    -0.047%    +0.053%    0.04 fC
+=================================== ========== ========== ========== ========== ==========
+
+The largest errors come from slow inputs into light loads, where v1 follows the balance of the two
+device currents and the linear representation in v1 is coarsest in the middle of a piece. Halving
+the node allowance to 0.5% would cut them by about four and double the cost.
+
+The limits are tested as well. R = 0 gives the lumped C1 + C2, and R = 1 Ω approaches it within
+0.1%. C2 = 0 gives C1 alone, and C2 = 1e-20 F approaches it within 0.1%. Ramps of 4, 1, 0.25 and
+0.0625 ps approach the step, and the gap shrinks in proportion to the ramp time with no offset left
+(0.30 ps at 1 ps, 0.019 ps at 0.0625 ps). With R C2 of 50 gate delays the driving point behaves as
+C1 alone only if R's own current stays small against the device: at R = 100 kΩ the driving-point
+delay is within 1% of C1 alone, while at R = 5 kΩ it is 19% above it, because the resistor then
+draws current from node 1 toward the far node's held voltage.
+
+One solve of the closed form took 100 to 400 µs on the build machine (200 to 420 waveform points),
+shared with other jobs. The cost is dominated by the current law's ``pow`` calls, four per device
+pair evaluation and three evaluations per piece.
+
+Departures from the abstract
+----------------------------
+
+The abstract states that the short-circuit current and the current in the π resistance are
+represented as piecewise linear in time, which gives a closed-form formula. We depart from that as
+follows.
+
+1. The resistor current is not represented as piecewise linear. The R-C2 branch is solved exactly
+   together with node 1, so every piece is an exact two-pole solution.
+2. The short-circuit current is piecewise linear in time only in the charge integral. In the node
+   equation both device currents are linearised together, in time and in v1, on each piece.
+3. The opening device is not integrated analytically in each region. Its fitted law is linearised
+   on pieces of bounded voltage change, so a region holds many closed-form pieces rather than one
+   formula.
+4. The last region replaces the device by a conductance that is re-linearised on every piece,
+   rather than fixed at the region's start.
+5. The device law is our own fitted nth-power law with a moderate-inversion term, and it conducts
+   in reverse when a drain voltage changes sign.
+6. Cout, the Miller capacitance Cm with its input coupling, and the four calibration factors are
+   ours.
+7. The input may be any piecewise-linear waveform, so a stage can be driven by the waveform of the
+   stage before it, and a step is allowed.
+8. The transition ends when both nodes are within 0.1% of the final rail.
+
+The abstract reports a gate-delay error below 8% against SPICE. We make no claim from it; the
+accuracy against ngspice is judged by calibration and signoff, and the RK4 comparison above checks
+only the algebra of the closed form.
