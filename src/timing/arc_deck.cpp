@@ -18,7 +18,7 @@ double slewSpan(const Thresholds& thresholds, Edge edge)
 
 double rampTime(const ArcPoint& point, const Thresholds& thresholds, Edge inputEdge)
 {
-    return point.slew / thresholds.slewDerate / slewSpan(thresholds, inputEdge);
+    return point.slew * thresholds.slewDerate / slewSpan(thresholds, inputEdge);
 }
 
 bool isLumped(const PiLoad& load)
@@ -65,7 +65,7 @@ void measureLines(std::ostringstream& out, const std::string& suffix, const std:
 double maxTimeStep(const ArcPoint& point, const Thresholds& thresholds, double stepScale)
 {
     constexpr double kFastDrive = 3e3;
-    double ramp = point.slew / thresholds.slewDerate / slewSpan(thresholds, Edge::Rise);
+    double ramp = point.slew * thresholds.slewDerate / slewSpan(thresholds, Edge::Rise);
     double output = kFastDrive * (point.load.c1 + point.load.c2) + 5e-12;
     return std::max(0.02e-12, std::min(ramp, output) / 50.0) * stepScale;
 }
@@ -183,11 +183,11 @@ std::vector<ArcMeasurement> arcMeasurements(const std::vector<spice::Deck>& deck
             std::string suffix = "_" + std::to_string(k);
             ArcMeasurement& m = measured.at(pointIndex[d][k]);
             m.delayDriving = result.value("delay_drv" + suffix);
-            m.slewDriving = result.value("slew_drv" + suffix) * thresholds.slewDerate;
+            m.slewDriving = result.value("slew_drv" + suffix) / thresholds.slewDerate;
             if (result.values.count("delay_far" + suffix)) {
                 m.hasFar = true;
                 m.delayFar = result.value("delay_far" + suffix);
-                m.slewFar = result.value("slew_far" + suffix) * thresholds.slewDerate;
+                m.slewFar = result.value("slew_far" + suffix) / thresholds.slewDerate;
             }
             seen[pointIndex[d][k]] = true;
         }
