@@ -1,13 +1,195 @@
 #include "core/error.h"
+#include "core/options.h"
+#include "core/text.h"
+#include "liberty/header.h"
+#include "liberty/leakage.h"
+#include "liberty/lef.h"
+#include "liberty/writer.h"
+#include "spice/runner.h"
+#include "timing/characterise.h"
 
+#include <algorithm>
+#include <cstdio>
+#include <map>
 #include <string>
+#include <tuple>
 #include <vector>
 
 namespace ec {
 
-int runLiberty(const std::vector<std::string>&)
+namespace {
+
+// Solves each (slew, load, edge) once for all four tables of a timing group.
+class ArcTables {
+public:
+    ArcTables(const std::vector<cell::SwitchingPair>& pairs, const std::vector<cell::Arc>& arcs,
+              const std::vector<timing::Factors>& factors, const timing::CornerData& data)
+        : pairs_(pairs), arcs_(arcs), factors_(factors), data_(data)
+    {
+    }
+
+    // Slowest side state of the output edge: the largest delay, and the transition of that state.
+    timing::ArcTiming at(double slew, double load, timing::Edge edge)
+    {
+        auto key = std::make_tuple(slew, load, edge == timing::Edge::Rise);
+        auto found = memo_.find(key);
+        if (found != memo_.end())
+            return found->second;
+        bool any = false;
+        timing::ArcTiming worst;
+        for (size_t i = 0; i < arcs_.size(); ++i) {
+            if (arcs_[i].outputEdge != edge)
+                continue;
+            timing::ArcPoint point;
+            point.slew = slew;
+            point.load.c1 = load;
+            timing::ArcTiming timing = timing::evaluateArc(pairs_[i], arcs_[i], factors_[i], point, data_);
+            if (!any || timing.delayDriving > worst.delayDriving)
+                worst = timing;
+            any = true;
+        }
+        if (!any)
+            throw Error("no transition for this output edge");
+        memo_[key] = worst;
+        return worst;
+    }
+
+private:
+    std::vector<cell::SwitchingPair> pairs_;
+    std::vector<cell::Arc> arcs_;
+    std::vector<timing::Factors> factors_;
+    const timing::CornerData& data_;
+    std::map<std::tuple<double, double, bool>, timing::ArcTiming> memo_;
+};
+
+liberty::ArcData timingGroup(ArcTables& tables, const liberty::GridSpec& spec, const std::string& what)
 {
-    throw Error("not built yet");
+    using timing::Edge;
+    std::vector<liberty::TableFunction> functions = {
+        [&](double s, double c) { return tables.at(s, c, Edge::Rise).delayDriving; },
+        [&](double s, double c) { return tables.at(s, c, Edge::Fall).delayDriving; },
+        [&](double s, double c) { return tables.at(s, c, Edge::Rise).slewDriving; },
+        [&](double s, double c) { return tables.at(s, c, Edge::Fall).slewDriving; },
+    };
+    liberty::RefinedTables refined = liberty::refineTables(functions, spec, what);
+    liberty::ArcData arc;
+    arc.cellRise = refined.tables[0];
+    arc.cellFall = refined.tables[1];
+    arc.riseTransition = refined.tables[2];
+    arc.fallTransition = refined.tables[3];
+    std::printf("%s: %zu x %zu points, %d evaluations\n", what.c_str(), refined.index1.size(),
+                refined.index2.size(), refined.evaluations);
+    return arc;
+}
+
+}  // namespace
+
+int runLiberty(const std::vector<std::string>& args)
+{
+    Options options(args, {"corner", "cells", "workers", "out"});
+    std::string cornerName = options.text("corner", defaultCorner().name);
+    timing::CornerData data = timing::loadCorner(cornerName);
+    auto calibration = timing::readCalibration(timing::calibrationPath(cornerName));
+    liberty::KitHeader header = liberty::readKitHeader(liberty::kitLibraryPath(data.corner.process));
+    liberty::requireWriterUnits(header);
+
+    liberty::LibraryData library;
+    library.corner = cornerName;
+    library.voltage = data.corner.vdd;
+    library.temperature = data.corner.temperature;
+    library.thresholds = data.thresholds;
+    library.maxTransition = timing::kMaxSlew;
+
+    spice::RunnerOptions runnerOptions;
+    runnerOptions.workers = options.integer("workers", 0);
+    spice::Runner runner(runnerOptions);
+
+    for (const std::string& cellName : timing::cellList(options.text("cells", ""))) {
+        cell::CellAnalysis analysis = timing::loadCell(cellName);
+        liberty::CellData cellData;
+        cellData.name = cellName;
+        cellData.area = liberty::readMacroSize(liberty::kitLefPath(), cellName).area();
+
+        // leakage per state
+        std::vector<spice::Deck> leakageDecks = liberty::leakageDecks(analysis.netlist, analysis.inputs, data.corner);
+        liberty::CellLeakage leakage = liberty::collectLeakage(liberty::leakageStates(analysis.inputs),
+                                                               runner.run(leakageDecks));
+        cellData.leakage = leakage.states;
+        cellData.leakagePower = leakage.average;
+
+        for (const std::string& input : analysis.inputs) {
+            liberty::PinData pin;
+            pin.name = input;
+            pin.capacitance = cell::pinCapacitance(analysis, input, data.kinds);
+            cellData.pins.push_back(pin);
+        }
+
+        for (const std::string& output : analysis.outputs) {
+            liberty::PinData pin;
+            pin.name = output;
+            pin.output = true;
+            pin.function = analysis.functions.at(output).liberty();
+            for (const std::string& input : analysis.inputs) {
+                // every side state of this input, and the factors calibrated for each
+                std::vector<cell::Arc> arcs;
+                std::vector<cell::SwitchingPair> pairs;
+                std::vector<timing::Factors> factors;
+                std::map<std::string, std::vector<size_t>> bySide;
+                for (const cell::Arc& arc : analysis.arcs) {
+                    if (arc.input != input || arc.output != output)
+                        continue;
+                    std::string key = timing::transitionKey(cellName, arc);
+                    auto row = calibration.find(key);
+                    if (row == calibration.end())
+                        throw Error("no calibration for " + key + " in " + timing::calibrationPath(cornerName));
+                    bySide[cell::whenCondition(arc.sideState)].push_back(arcs.size());
+                    arcs.push_back(arc);
+                    pairs.push_back(cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd));
+                    factors.push_back(row->second.factors);
+                }
+                if (arcs.empty())
+                    continue;
+                double drive = timing::driveMultiple(pairs.front());
+                liberty::GridSpec spec = liberty::GridSpec::forDrive(drive);
+                pin.maxCapacitance = spec.loadMax;
+                std::string sense = analysis.timingSense(input, output);
+
+                ArcTables all(pairs, arcs, factors, data);
+                liberty::ArcData group = timingGroup(all, spec, cellName + " " + input + " to " + output);
+                group.relatedPin = input;
+                group.timingSense = sense;
+                pin.timing.push_back(group);
+
+                if (bySide.size() > 1) {
+                    for (const auto& [when, members] : bySide) {
+                        std::vector<cell::Arc> sideArcs;
+                        std::vector<cell::SwitchingPair> sidePairs;
+                        std::vector<timing::Factors> sideFactors;
+                        for (size_t member : members) {
+                            sideArcs.push_back(arcs[member]);
+                            sidePairs.push_back(pairs[member]);
+                            sideFactors.push_back(factors[member]);
+                        }
+                        ArcTables side(sidePairs, sideArcs, sideFactors, data);
+                        liberty::ArcData conditional =
+                            timingGroup(side, spec, cellName + " " + input + " to " + output + " when " + when);
+                        conditional.relatedPin = input;
+                        conditional.timingSense = sense;
+                        conditional.when = when;
+                        conditional.sdfCond = cell::sdfCondition(sideArcs.front().sideState);
+                        pin.timing.push_back(conditional);
+                    }
+                }
+            }
+            cellData.pins.push_back(pin);
+        }
+        library.cells.push_back(cellData);
+    }
+
+    std::string path = options.text("out", "build/liberty/extractcalc_" + cornerName + ".lib");
+    writeFileAtomic(path, liberty::writeLibrary(library));
+    std::printf("wrote %s\n", path.c_str());
+    return 0;
 }
 
 }  // namespace ec

@@ -1,0 +1,110 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work, and the findings below each changed it. This table is
+our own record of them. The last column names the test or run that covers each finding today, or the
+row of signoff/pending that stands for the part not built yet.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-01
+     - nand2_2 B to Y falling. A two-high NMOS stack carries 0.62 of the current of one device of twice the
+       length, so a single equivalent device would need Kdrive near 0.65 on every stacked arc.
+     - high
+     - Stacks are device kinds of their own, fitted per corner, with a two-high stack in the held-out playback.
+     - not built yet: ``step:stack-kinds``, ``step:other-cells``
+   * - DR-02
+     - R read in kΩ as Ω went unseen because the calculator and the reference decks shared one parsed value.
+     - high
+     - The unseen π set is written twice, as KOHM SPEF and as literal ohm element lines.
+     - not built yet: ``step:spef-reader``, ``step:pi-unseen-gate``, ``fault:r_kohm_as_ohm``
+   * - DR-03
+     - The load charge on a falling output was taken as the change of C1 and C2, giving +64.6 fC where ngspice
+       shows 1.45 fC returned to VDD, and internal power took the load out twice.
+     - high
+     - Load charge is what enters C1 and C2 from VDD, the model adds the input's coupling charge, and
+       internal power takes the load out once.
+     - not built yet: ``step:short-circuit-charge``, ``step:internal-power``
+   * - DR-04
+     - An arc left out of the Liberty was still written to the SDF and OpenSTA found no paths.
+     - medium
+     - annotate reads the written Liberty, and a missing instance arc is an error naming the unmet row.
+     - not built yet: ``step:sdf-annotate``
+   * - DR-05
+     - inv_1 falling at 10 ps into 0.5 fF: 1.9 ps from the gate and 0.5 ps from interpolation pass every own
+       gate but not signoff's 2 ps.
+     - medium
+     - The interpolation share is 0.25% or 0.1 ps, checked at every midpoint, and the unseen set holds the range
+       corners.
+     - ``Grid.QuarterPercentDecidesAnInsertion``, ``Grid.CurvedFunctionReachesTheBound``,
+       ``Grid.StepCannotReachTheBound``, the refinement run of every table in ``extractcalc liberty``;
+       range corners: ``step:pi-unseen-gate``
+   * - DR-06
+     - A π deck with R = 0 failed its operating point or ran for minutes, and voided its whole deck.
+     - high
+     - A resistor below 1 mΩ merges its nodes in our networks and in every deck, and a CPU-time guard ends a
+       hung ngspice as a failed deck.
+     - ``SpiceRunner.ZeroResistancePi``, ``SpiceRunner.GuardEndsLongDeck``, ``SpiceNetwork.KeepsResistorsAtTheLimit``,
+       ``ArcDeck.LumpedAndPiPointsGoToSeparateDecks``
+   * - DR-07
+     - inv_1 falling at 10 ps into 0.5 fF, 5 kΩ, 300 fF. The far node's delay falls in the last region, which has
+       no end, and a straight resistor current there is 21% high at 1 ns.
+     - high
+     - The resistor branch is solved exactly in every piece, and the settled linear region uses the device's
+       conductance, renewed on every piece.
+     - ``StageAgainstReference.LargeFarCapacitance``, ``StageLimits.SlowFarBranchIsolatesC2``;
+       unseen π points: ``step:pi-unseen-gate``
+   * - DR-08
+     - With the device sets exchanged, inv_1 needs Kdrive 1.85 falling and 0.54 rising. A dropped arc or a crash
+       would not count as a catch.
+     - medium
+     - A fit that ends on a bound is reported and written clamped, the build exits 0, and
+       ``calibrate --check`` fails with "calibration bound".
+     - ``Calibrate.DriveBeyondBoundEndsOnIt``, ``Calibrate.BoundDetectionJustInsideAndPast``, the
+       ``swapped_device_sets`` fault in signoff/extractcalc.toml
+   * - DR-09
+     - Leaving out one arc of a21oi_1 keeps failing through the unconditional arc, so the row flips on and off.
+     - medium
+     - The unit left out is a whole cell at a corner, and left-out cells are judged by a second, non-gating
+       configuration whose figures are printed beside the row.
+     - not built yet: ``step:unmet-config``
+   * - DR-10
+     - A bound of 5% of Ion allowed most of the current where the output switches, and the check left out the
+       band near threshold where 1.26 fC of short-circuit charge flows.
+     - high
+     - 3% local or 0.2% of Ion from Vth - 0.1 V up, with the near-threshold band held out and a moderate-inversion
+       term in the law.
+     - the held-out playback of ``extractcalc extract`` and its histograms in build/reports/extract_<corner>.txt;
+       slow-input light-load unseen points: ``step:pi-unseen-gate``
+   * - DR-11
+     - buf_8 with its inner node replaced by an equivalent ramp gives the output slew 15% low.
+     - high
+     - The inner waveform is kept piecewise linear with six or more segments.
+     - ``StageAgainstReference.ChainedWaveformInput`` for the solver; the cells: ``step:stage-chains``
+   * - DR-12
+     - 5% per cell and 5% for π against RC make 10.25% per stage, and D2M reads a uniform line 24% low under a
+       slow driving ramp.
+     - medium
+     - π against full RC at 2% or 1 ps, sink waveforms from a two-pole model driven by the piecewise-linear
+       driving point, and a written path budget.
+     - not built yet: ``step:pi-playback-gate``, ``step:sink-two-pole``, ``step:timed-paths``
+   * - DR-13
+     - The CI estimate missed transitions, mux2_1's cost and the fault rebuilds, and came to 52 to 57 minutes.
+     - high
+     - CI runs a fixed sample, ccache keeps fault rebuilds short, and measured step times replace estimates.
+     - the CI time table in README.md
+   * - DR-14
+     - OpenSTA's default report prints 10 ps steps, too coarse for a 0.01 ps comparison.
+     - low
+     - SDF in ps with three decimals, OpenSTA with ``-digits 6``, numbers compared rather than text.
+     - not built yet: ``step:opensta-sdf-compare``

@@ -1,0 +1,139 @@
+#include "timing/characterise.h"
+
+#include "core/error.h"
+#include "core/text.h"
+#include "liberty/header.h"
+
+#include <sstream>
+
+namespace ec::timing {
+
+const std::vector<std::string>& builtCells()
+{
+    static const std::vector<std::string> cells = {"sg13g2_inv_1"};
+    return cells;
+}
+
+std::vector<std::string> cellList(const std::string& option)
+{
+    if (option.empty())
+        return builtCells();
+    std::vector<std::string> cells;
+    for (const std::string& name : split(option, ','))
+        if (!trim(name).empty())
+            cells.push_back(trim(name));
+    if (cells.empty())
+        throw Error("no cells named");
+    return cells;
+}
+
+CornerData loadCorner(const std::string& cornerName, const std::string& buildDir)
+{
+    CornerData data;
+    data.corner = findCorner(cornerName);
+    liberty::KitHeader header = liberty::readKitHeader(liberty::kitLibraryPath(data.corner.process));
+    data.thresholds = header.thresholds;
+    data.model = device::readModelFile(buildDir + "/models/" + cornerName + ".model");
+    if (data.model.corner != cornerName)
+        throw Error("model file of corner " + data.model.corner + " read for " + cornerName);
+    for (const char* name : {"nmos", "pmos"})
+        data.kinds[name] = data.model.kind(name);
+    return data;
+}
+
+cell::CellAnalysis loadCell(const std::string& cellName, const std::string& buildDir)
+{
+    return cell::analyzeCell(cell::readSubcircuit(buildDir + "/netlists/" + cellName + ".spice", cellName));
+}
+
+std::string transitionKey(const std::string& cell, const cell::Arc& arc)
+{
+    std::string side;
+    for (const auto& [pin, high] : arc.sideState)
+        side += (side.empty() ? "" : ",") + pin + "=" + (high ? "1" : "0");
+    return cell + "/" + arc.input + ":" + arc.output + "/" + (side.empty() ? "-" : side) + "/" +
+           (arc.outputEdge == Edge::Rise ? "rise" : "fall");
+}
+
+double driveMultiple(const cell::SwitchingPair& pair)
+{
+    constexpr double kInverterWidth = 0.74e-6;
+    return pair.pullDown.width / kInverterWidth;
+}
+
+ArcTiming evaluateArc(const cell::SwitchingPair& pair, const cell::Arc& arc, const Factors& factors,
+                      const ArcPoint& point, const CornerData& data)
+{
+    Pwl input = rampInput(point.slew, arc.inputEdge, data.corner.vdd, data.thresholds, 0.0);
+    StageResponse response = solveStage(pair, arc.outputEdge, input, point.load, factors);
+    return measureArc(input, arc.inputEdge, response, arc.outputEdge, data.corner.vdd, data.thresholds);
+}
+
+std::string calibrationPath(const std::string& cornerName, const std::string& buildDir)
+{
+    return buildDir + "/calibration/" + cornerName + ".cal";
+}
+
+void writeCalibration(const std::string& path, const std::string& cornerName,
+                      const std::vector<CalibrationRow>& rows, const std::string& command)
+{
+    std::ostringstream out;
+    out << "# corner " << cornerName << "\n# written by " << command << "\n"
+        << "# transition kdrive km kout dvth on_bound worst_training_error_pct\n";
+    for (const CalibrationRow& row : rows) {
+        std::string bound;
+        for (const std::string& name : row.onBound)
+            bound += (bound.empty() ? "" : ",") + name;
+        out << row.key << ' ' << formatNumber(row.factors.kdrive) << ' ' << formatNumber(row.factors.km)
+            << ' ' << formatNumber(row.factors.kout) << ' ' << formatNumber(row.factors.dvth) << ' '
+            << (bound.empty() ? "none" : bound) << ' ' << formatNumber(row.worstPercent) << '\n';
+    }
+    writeFileAtomic(path, out.str());
+}
+
+std::map<std::string, CalibrationRow> readCalibration(const std::string& path)
+{
+    std::istringstream in(readFile(path));
+    std::map<std::string, CalibrationRow> rows;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::string where = path + ":" + std::to_string(number);
+        if (trim(line).empty() || trim(line)[0] == '#')
+            continue;
+        auto fields = splitWhitespace(line);
+        if (fields.size() != 7)
+            throw Error(where + ": expected 7 fields, found " + std::to_string(fields.size()));
+        CalibrationRow row;
+        row.key = fields[0];
+        row.factors = {parseNumber(fields[1], where), parseNumber(fields[2], where),
+                       parseNumber(fields[3], where), parseNumber(fields[4], where)};
+        if (fields[5] != "none")
+            row.onBound = split(fields[5], ',');
+        row.worstPercent = parseNumber(fields[6], where);
+        if (!rows.emplace(row.key, row).second)
+            throw Error(where + ": transition " + row.key + " appears twice");
+    }
+    if (rows.empty())
+        throw Error(path + ": no calibration rows");
+    return rows;
+}
+
+ArcSetup arcSetup(const cell::CellAnalysis& cell, const cell::Arc& arc, const CornerData& data)
+{
+    ArcSetup setup;
+    setup.cell = cell.netlist.name;
+    setup.netlist = cell.netlist.text;
+    setup.ports = cell.netlist.ports;
+    setup.inputPin = arc.input;
+    setup.outputPin = arc.output;
+    setup.sidePins = arc.sideState;
+    setup.inputEdge = arc.inputEdge;
+    setup.outputEdge = arc.outputEdge;
+    setup.corner = data.corner;
+    setup.thresholds = data.thresholds;
+    return setup;
+}
+
+}  // namespace ec::timing

@@ -1,0 +1,57 @@
+#pragma once
+
+#include "cell/reduce.h"
+#include "core/corner.h"
+#include "device/model_file.h"
+#include "timing/arc_deck.h"
+#include "timing/calibrate.h"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace ec::timing {
+
+// Cells whose every arc reduces to a switching pair today. The others stand on signoff/pending.
+const std::vector<std::string>& builtCells();
+std::vector<std::string> cellList(const std::string& option);
+
+// What every command of one corner reads: the model file, the kit's thresholds and the kinds.
+struct CornerData {
+    Corner corner;
+    Thresholds thresholds;
+    device::DeviceModel model;
+    cell::DeviceKinds kinds;
+};
+
+CornerData loadCorner(const std::string& cornerName, const std::string& buildDir = "build");
+
+// Our netlist copy of a cell and its analysis.
+cell::CellAnalysis loadCell(const std::string& cellName, const std::string& buildDir = "build");
+
+// Key of one transition: cell, input, output, side state and output edge.
+std::string transitionKey(const std::string& cell, const cell::Arc& arc);
+
+// Ratio of the output stage's pull-down width to inv_1's 0.74 um.
+double driveMultiple(const cell::SwitchingPair& pair);
+
+ArcTiming evaluateArc(const cell::SwitchingPair& pair, const cell::Arc& arc, const Factors& factors,
+                      const ArcPoint& point, const CornerData& data);
+
+// One line per transition in build/calibration/<corner>.cal.
+struct CalibrationRow {
+    std::string key;
+    Factors factors;
+    std::vector<std::string> onBound;
+    double worstPercent = 0.0;
+};
+
+std::string calibrationPath(const std::string& cornerName, const std::string& buildDir = "build");
+void writeCalibration(const std::string& path, const std::string& cornerName,
+                      const std::vector<CalibrationRow>& rows, const std::string& command);
+std::map<std::string, CalibrationRow> readCalibration(const std::string& path);
+
+// Transitions of a cell's arcs whose setup for ngspice uses our netlist copy.
+ArcSetup arcSetup(const cell::CellAnalysis& cell, const cell::Arc& arc, const CornerData& data);
+
+}  // namespace ec::timing
