@@ -1,5 +1,7 @@
 #include "device/law.h"
 
+#include "core/text.h"
+
 #include <algorithm>
 #include <cmath>
 
@@ -7,33 +9,51 @@ namespace ec::device {
 
 namespace {
 
-// Below this overdrive the power law hands over to an exponential with the same slope.
-constexpr double kModerateOverdrive = 0.1;
-
-double overdriveCurrent(const CurrentLaw& law, double overdrive)
+double lengthFactor(const Geometry& geometry)
 {
-    if (overdrive >= kModerateOverdrive)
-        return std::pow(overdrive, law.n);
-    double joint = std::pow(kModerateOverdrive, law.n);
-    return joint * std::exp(law.n / kModerateOverdrive * (overdrive - kModerateOverdrive));
+    return 1.0 - kReferenceLength / geometry.length;
 }
 
-double overdriveSaturation(const CurrentLaw& law, double overdrive)
+double saturationAt(const CurrentLaw& law, double overdrive)
 {
     double clipped = std::max(overdrive, kModerateOverdrive);
-    return law.k * std::pow(clipped, law.m);
+    return law.k * std::pow(clipped, law.m) / (1.0 + law.kappa * clipped);
 }
 
 }  // namespace
 
-double CurrentLaw::threshold(const Geometry&, double vds) const
+double CurrentLaw::effectiveOverdrive(double overdrive) const
 {
-    return vth - sigma * vds;
+    return std::max(overdrive, 0.0) + moderateWidth * std::log1p(std::exp(-std::fabs(overdrive) / moderateWidth));
+}
+
+double CurrentLaw::exponent(const Geometry& geometry) const
+{
+    return n + nLength * lengthFactor(geometry);
+}
+
+double CurrentLaw::outputSlope(const Geometry& geometry) const
+{
+    return lambda + lambdaLength * lengthFactor(geometry);
+}
+
+double CurrentLaw::sigmaAt(const Geometry& geometry) const
+{
+    return sigma + sigmaLength * lengthFactor(geometry);
+}
+
+double CurrentLaw::threshold(const Geometry& geometry, double vds) const
+{
+    return vth + vthLength * lengthFactor(geometry) - sigmaAt(geometry) * vds;
 }
 
 double CurrentLaw::saturationVoltage(const Geometry& geometry, double vgs) const
 {
-    return overdriveSaturation(*this, vgs - threshold(geometry, 0.0));
+    // Vdsat and the DIBL threshold depend on each other; a few passes settle to well below 1 uV.
+    double vdsat = saturationAt(*this, vgs - threshold(geometry, 0.0));
+    for (int pass = 0; pass < 8; ++pass)
+        vdsat = saturationAt(*this, vgs - threshold(geometry, vdsat));
+    return vdsat;
 }
 
 double CurrentLaw::current(const Geometry& geometry, double vgs, double vds) const
@@ -42,12 +62,33 @@ double CurrentLaw::current(const Geometry& geometry, double vgs, double vds) con
     double width = (fingerWidth - dw) * geometry.fingers;
     double length = geometry.length - dl;
     double overdrive = vgs - threshold(geometry, vds);
-    double saturated = b * width / length * overdriveCurrent(*this, overdrive);
-    double vdsat = overdriveSaturation(*this, overdrive);
-    if (vds >= vdsat)
-        return saturated * (1.0 + lambda * (vds - vdsat));
-    double ratio = vds / vdsat;
-    return saturated * (2.0 - ratio) * ratio;
+    double effective = effectiveOverdrive(overdrive);
+    double saturated = b * width / length * std::pow(effective, exponent(geometry)) / (1.0 + theta * effective);
+    double ratio = vds / saturationAt(*this, overdrive);
+    double transition = ratio / std::pow(1.0 + std::pow(ratio, shape), 1.0 / shape);
+    return saturated * (1.0 + outputSlope(geometry) * vds) * transition;
+}
+
+std::string behaviouralExpression(const CurrentLaw& law, const Geometry& geometry,
+                                  const std::string& vgs, const std::string& vds)
+{
+    auto number = [](double value) {
+        return value < 0.0 ? "(" + formatNumber(value) + ")" : formatNumber(value);
+    };
+    double fingerWidth = geometry.width / geometry.fingers;
+    double scale = law.b * (fingerWidth - law.dw) * geometry.fingers / (geometry.length - law.dl);
+    std::string drain = "max(" + vds + ",0)";
+    std::string overdrive = "((" + vgs + ")-(" + number(law.threshold(geometry, 0.0)) + "-" +
+                            number(law.sigmaAt(geometry)) + "*" + drain + "))";
+    std::string width = number(law.moderateWidth);
+    std::string effective = "(max(" + overdrive + ",0)+" + width + "*ln(1+exp(-abs(" + overdrive + ")/" + width + ")))";
+    std::string clipped = "max(" + overdrive + "," + number(kModerateOverdrive) + ")";
+    std::string vdsat = "(" + number(law.k) + "*pwr(" + clipped + "," + number(law.m) + ")/(1+" + number(law.kappa) +
+                        "*" + clipped + "))";
+    std::string ratio = "(" + drain + "/" + vdsat + ")";
+    return number(scale) + "*pwr(" + effective + "," + number(law.exponent(geometry)) + ")/(1+" + number(law.theta) +
+           "*" + effective + ")*(1+" + number(law.outputSlope(geometry)) + "*" + drain + ")*" + ratio + "/pwr(1+pwr(" +
+           ratio + "," + number(law.shape) + ")," + number(1.0 / law.shape) + ")";
 }
 
 }  // namespace ec::device

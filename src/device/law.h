@@ -14,8 +14,17 @@ struct Geometry {
     int fingers = 1;
 };
 
-// Fitted nth-power law with a moderate-inversion term below Vth + 0.1 V. Magnitudes only,
-// so one set of code serves NMOS and PMOS.
+// Length at which vth and sigma hold as written; other lengths shift them by the length terms.
+constexpr double kReferenceLength = 0.13e-6;
+
+// Clip of the overdrive in the saturation voltage, where the moderate-inversion term has taken over.
+constexpr double kModerateOverdrive = 0.1;
+
+// Fitted nth-power law with a threshold that moves with Vds (DIBL) and with length. The overdrive
+// passes through a softplus of width `moderateWidth`, which is the moderate-inversion term: it
+// leaves the power law within 1% from about Vth + 0.3 V up and turns exponential below threshold.
+// The linear region uses the smooth saturation r / (1 + r^shape)^(1/shape) of r = Vds / Vdsat.
+// Magnitudes only, so one set of code serves NMOS and PMOS.
 struct CurrentLaw {
     double vth = 0.4;      // V
     double b = 1e-4;       // A/V^n for a square device
@@ -25,17 +34,33 @@ struct CurrentLaw {
     double lambda = 0.0;   // 1/V
     double dw = 0.0;       // m, per finger
     double dl = 0.0;       // m
-    double sigma = 0.0;    // threshold drop per volt of Vds
+    double sigma = 0.0;    // threshold drop per volt of Vds at the reference length
+
+    double vthLength = 0.0;      // V, threshold shift times (1 - Lref/L)
+    double sigmaLength = 0.0;    // DIBL change times (1 - Lref/L)
+    double lambdaLength = 0.0;   // 1/V, lambda change times (1 - Lref/L)
+    double nLength = 0.0;        // exponent change times (1 - Lref/L)
+    double theta = 0.0;          // 1/V, high-field bending of the saturation current
+    double kappa = 0.0;          // 1/V, bending of Vdsat = K Vov^m / (1 + kappa Vov)
+    double shape = 2.0;          // sharpness of the linear to saturation transition
+    double moderateWidth = 0.05; // V, softplus width of the overdrive
 
     // Drain current magnitude in A for |Vgs| and |Vds| >= 0.
     double current(const Geometry& geometry, double vgs, double vds) const;
+    // Vdsat at the overdrive that the threshold has at Vds = Vdsat.
     double saturationVoltage(const Geometry& geometry, double vgs) const;
     double threshold(const Geometry& geometry, double vds) const;
+
+    double effectiveOverdrive(double overdrive) const;
+    double exponent(const Geometry& geometry) const;
+    double outputSlope(const Geometry& geometry) const;
+    double sigmaAt(const Geometry& geometry) const;
 };
 
 // Charge-equivalent capacitances over a full swing.
 struct CapacitanceModel {
     double gatePerArea = 0.0;             // F/m^2
+    double gatePerWidth = 0.0;            // F/m, both overlaps and fringe with drain and source tied
     double overlapPerWidth = 0.0;         // F/m, gate to drain (Miller)
     double junctionPerArea = 0.0;         // F/m^2, applied to ad and as
     double junctionPerPerimeter = 0.0;    // F/m, applied to pd and ps
@@ -47,5 +72,10 @@ struct DeviceKind {
     CurrentLaw law;
     CapacitanceModel capacitance;
 };
+
+// The same law as an ngspice B-source expression of the magnitudes `vgs` and `vds`, which are
+// expressions themselves (for example "v(g,s)"). The geometry is folded into the constants.
+std::string behaviouralExpression(const CurrentLaw& law, const Geometry& geometry,
+                                  const std::string& vgs, const std::string& vds);
 
 }  // namespace ec::device

@@ -1,0 +1,199 @@
+#include "device/fit.h"
+
+#include "core/error.h"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+
+namespace ec::device {
+
+double boundRatio(double law, double real, double ion)
+{
+    double allowed = std::max(kLocalBound * std::fabs(real), kIonBound * std::fabs(ion));
+    return std::fabs(law - real) / allowed;
+}
+
+MinimizerResult levenbergMarquardt(const Residuals& residuals, Eigen::VectorXd start, int maxIterations)
+{
+    const int p = static_cast<int>(start.size());
+    Eigen::VectorXd x = start;
+    Eigen::VectorXd r(residuals.count);
+    residuals.evaluate(x, r);
+    if (!r.allFinite())
+        throw Error("fit: residuals at the start point are not finite");
+    double cost = 0.5 * r.squaredNorm();
+    double damping = 1e-3;
+
+    MinimizerResult result;
+    Eigen::MatrixXd jacobian(residuals.count, p);
+    Eigen::VectorXd shifted(residuals.count);
+    Eigen::VectorXd trial(residuals.count);
+    int iteration = 0;
+    for (; iteration < maxIterations; ++iteration) {
+        // Jacobian by forward differences
+        for (int j = 0; j < p; ++j) {
+            double step = 1e-6 * std::max(1.0, std::fabs(x[j]));
+            Eigen::VectorXd probe = x;
+            probe[j] += step;
+            residuals.evaluate(probe, shifted);
+            jacobian.col(j) = (shifted - r) / step;
+        }
+        Eigen::MatrixXd normal = jacobian.transpose() * jacobian;
+        Eigen::VectorXd gradient = jacobian.transpose() * r;
+        Eigen::VectorXd diagonal = normal.diagonal().cwiseMax(1e-12);
+
+        bool accepted = false;
+        double previous = cost;
+        for (int attempt = 0; attempt < 16 && !accepted; ++attempt) {
+            Eigen::MatrixXd damped = normal;
+            damped.diagonal() += damping * diagonal;
+            Eigen::VectorXd dx = damped.ldlt().solve(-gradient);
+            Eigen::VectorXd candidate = x + dx;
+            residuals.evaluate(candidate, trial);
+            double trialCost = trial.allFinite() ? 0.5 * trial.squaredNorm() : std::numeric_limits<double>::infinity();
+            if (trialCost < cost) {
+                x = candidate;
+                r = trial;
+                cost = trialCost;
+                damping = std::max(damping / 3.0, 1e-9);
+                accepted = true;
+            } else {
+                damping *= 4.0;
+            }
+        }
+        if (!accepted || previous - cost < 1e-12 * previous)
+            break;
+    }
+    result.x = x;
+    result.cost = cost;
+    result.iterations = iteration + 1;
+    return result;
+}
+
+namespace {
+
+constexpr int kParameterCount = 17;
+
+// Scaled parameter vector: every entry of order one.
+Eigen::VectorXd pack(const CurrentLaw& law)
+{
+    Eigen::VectorXd x(kParameterCount);
+    x << law.vth, std::log(law.b), law.n, law.k, law.m, law.lambda, law.dw * 1e6, law.dl * 1e6, law.sigma,
+        law.vthLength, law.sigmaLength, law.lambdaLength, law.nLength, std::log(law.moderateWidth), law.theta, law.shape, law.kappa;
+    return x;
+}
+
+CurrentLaw unpack(const Eigen::VectorXd& x)
+{
+    CurrentLaw law;
+    law.vth = x[0];
+    law.b = std::exp(x[1]);
+    law.n = x[2];
+    law.k = x[3];
+    law.m = x[4];
+    law.lambda = x[5];
+    law.dw = x[6] * 1e-6;
+    law.dl = x[7] * 1e-6;
+    law.sigma = x[8];
+    law.vthLength = x[9];
+    law.sigmaLength = x[10];
+    law.lambdaLength = x[11];
+    law.nLength = x[12];
+    law.moderateWidth = std::exp(x[13]);
+    law.theta = x[14];
+    law.shape = x[15];
+    law.kappa = x[16];
+    return law;
+}
+
+bool plausible(const CurrentLaw& law)
+{
+    return law.n > 0.3 && law.n < 4.0 && law.k > 0.01 && law.m > 0.05 && law.m < 2.0 &&
+           law.moderateWidth > 1e-3 && law.moderateWidth < 1.0 && law.dl < 0.1e-6 && law.dw < 0.3e-6 &&
+           law.theta > -0.5 && law.shape > 0.5 && law.shape < 20.0 && law.kappa > -0.5;
+}
+
+void ratios(const CurrentLaw& law, const std::vector<IvPoint>& points, const std::vector<double>& weights,
+            Eigen::VectorXd& out)
+{
+    if (!plausible(law)) {
+        out.setConstant(1e6);
+        return;
+    }
+    for (size_t i = 0; i < points.size(); ++i) {
+        const IvPoint& point = points[i];
+        double allowed = std::max(kLocalBound * point.id, kIonBound * point.ion);
+        out[static_cast<Eigen::Index>(i)] =
+            weights[i] * (law.current(point.geometry, point.vgs, point.vds) - point.id) / allowed;
+    }
+}
+
+double startScale(const std::vector<IvPoint>& points, double vdd, double vth, double n)
+{
+    std::vector<double> scales;
+    for (const IvPoint& point : points)
+        scales.push_back(point.ion * point.geometry.length / (point.geometry.width * std::pow(vdd - vth, n)));
+    std::nth_element(scales.begin(), scales.begin() + scales.size() / 2, scales.end());
+    return scales[scales.size() / 2];
+}
+
+}  // namespace
+
+LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
+{
+    if (points.size() < 50)
+        throw Error("fit: too few I-V points (" + std::to_string(points.size()) + ")");
+    std::vector<double> weights(points.size(), 1.0);
+    Residuals residuals;
+    residuals.count = static_cast<int>(points.size());
+    residuals.evaluate = [&](const Eigen::VectorXd& x, Eigen::VectorXd& out) {
+        ratios(unpack(x), points, weights, out);
+    };
+
+    // starts across the threshold range
+    MinimizerResult best;
+    best.cost = std::numeric_limits<double>::infinity();
+    for (double vth : {0.25, 0.35, 0.45, 0.55}) {
+        CurrentLaw start;
+        start.vth = vth;
+        start.n = 1.3;
+        start.b = startScale(points, vdd, vth, start.n);
+        start.k = 0.5;
+        start.m = 0.6;
+        start.lambda = 0.05;
+        start.sigma = 0.02;
+        MinimizerResult trial = levenbergMarquardt(residuals, pack(start));
+        if (trial.cost < best.cost)
+            best = trial;
+    }
+
+    // reweighting rounds towards the worst points
+    Eigen::VectorXd current(residuals.count);
+    for (int round = 0; round < 6; ++round) {
+        std::fill(weights.begin(), weights.end(), 1.0);
+        residuals.evaluate(best.x, current);
+        double rms = std::sqrt(current.squaredNorm() / current.size());
+        if (!(rms > 0.0))
+            break;
+        for (size_t i = 0; i < points.size(); ++i)
+            weights[i] = std::clamp(std::fabs(current[static_cast<Eigen::Index>(i)]) / rms, 1.0, 4.0);
+        MinimizerResult refined = levenbergMarquardt(residuals, best.x);
+        std::fill(weights.begin(), weights.end(), 1.0);
+        Eigen::VectorXd before = current;
+        residuals.evaluate(refined.x, current);
+        if (current.cwiseAbs().maxCoeff() < before.cwiseAbs().maxCoeff())
+            best = refined;
+    }
+
+    LawFit fit;
+    fit.law = unpack(best.x);
+    fit.iterations = best.iterations;
+    std::fill(weights.begin(), weights.end(), 1.0);
+    residuals.evaluate(best.x, current);
+    fit.rmsRatio = std::sqrt(current.squaredNorm() / current.size());
+    fit.worstRatio = current.cwiseAbs().maxCoeff();
+    return fit;
+}
+
+}  // namespace ec::device

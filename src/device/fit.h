@@ -1,0 +1,53 @@
+#pragma once
+
+#include "device/law.h"
+
+#include <Eigen/Dense>
+
+#include <functional>
+#include <vector>
+
+namespace ec::device {
+
+// Local playback bound: 3% of Id, or 0.2% of Ion where that is larger.
+constexpr double kLocalBound = 0.03;
+constexpr double kIonBound = 0.002;
+
+// Error of `law` against `real` as a fraction of the allowed error (1.0 is exactly on the bound).
+double boundRatio(double law, double real, double ion);
+
+struct Residuals {
+    std::function<void(const Eigen::VectorXd& x, Eigen::VectorXd& residual)> evaluate;
+    int count = 0;
+};
+
+struct MinimizerResult {
+    Eigen::VectorXd x;
+    double cost = 0.0;  // half the sum of squared residuals
+    int iterations = 0;
+};
+
+// Levenberg-Marquardt with a forward-difference Jacobian. Parameters should be scaled to order one.
+MinimizerResult levenbergMarquardt(const Residuals& residuals, Eigen::VectorXd start, int maxIterations = 200);
+
+struct IvPoint {
+    Geometry geometry;
+    double vgs = 0.0;   // V, magnitude
+    double vds = 0.0;   // V, magnitude
+    double id = 0.0;    // A, magnitude
+    double ion = 0.0;   // A, same geometry at |Vgs| = |Vds| = VDD
+};
+
+struct LawFit {
+    CurrentLaw law;
+    double rmsRatio = 0.0;    // over the fitted points, in units of the bound
+    double worstRatio = 0.0;
+    int iterations = 0;
+};
+
+// Fits every law parameter to `points`. Each residual is the error in units of the playback bound,
+// so it is relative above the Ion floor. A few reweighting rounds then lean the least-squares fit
+// towards the worst points.
+LawFit fitLaw(const std::vector<IvPoint>& points, double vdd);
+
+}  // namespace ec::device
