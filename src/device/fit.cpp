@@ -111,7 +111,7 @@ bool plausible(const CurrentLaw& law)
 {
     return law.n > 0.3 && law.n < 4.0 && law.k > 0.01 && law.m > 0.05 && law.m < 2.0 &&
            law.moderateWidth > 1e-3 && law.moderateWidth < 1.0 && law.dl < 0.1e-6 && law.dw < 0.3e-6 &&
-           law.theta > -0.5 && law.shape > 0.5 && law.shape < 20.0 && law.kappa > -0.5;
+           law.theta > -0.5 && law.shape > 0.5 && law.shape < 20.0 && law.kappa > -0.7;
 }
 
 void ratios(const CurrentLaw& law, const std::vector<IvPoint>& points, const std::vector<double>& weights,

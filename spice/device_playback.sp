@@ -1,0 +1,30 @@
+* fitted law played back as a B source beside the device, same sweep as device_iv
+.lib cornerMOSlv.lib {{section}}
+.temp {{temperature}}
+
+vsupply s 0 {{source_voltage}}
+vgate g s 0
+vdrain d s 0
+xdevice d g s s {{device}} w={{width}} l={{length}} ng=1
+
+* the law sits on its own copy of the drain node, so its current has its own branch
+elaw dlaw s d s 1
+blaw {{law_nodes}} i={{law_current}}
+
+.control
+set num_threads=1
+dc vdrain 0 {{stop}} {{step}} vgate 0 {{stop}} {{step}}
+let real = {{sign}}*i(vdrain)
+let law = {{sign}}*i(elaw)
+let total = length(real)
+echo "points = $&total"
+let k = 0
+while k < total
+  let value = real[k]
+  echo "real_$&k = $&value"
+  let value = law[k]
+  echo "law_$&k = $&value"
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,539 @@
+#include "device/extract.h"
+
+#include "core/error.h"
+#include "core/text.h"
+
+#include <Eigen/Dense>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <random>
+
+namespace ec::device {
+
+namespace {
+
+std::string micro(double metres)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.2fu", metres * 1e6);
+    return text;
+}
+
+std::string geometryName(const Geometry& geometry)
+{
+    return "w=" + micro(geometry.width) + " l=" + micro(geometry.length);
+}
+
+std::string biasName(const Geometry& geometry, double vgs, double vds)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, " vgs=%.2f vds=%.2f", vgs, vds);
+    return geometryName(geometry) + text;
+}
+
+std::map<std::string, std::string> commonFields(const Corner& corner, Type type, const BiasGrid& grid)
+{
+    bool pmos = type == Type::Pmos;
+    // ngspice steps the sweep by repeated addition; a stop a quarter step past the last point
+    // keeps the point count exact
+    double stop = (grid.count - 1) * grid.step + 0.25 * grid.step;
+    return {
+        {"section", corner.section()},
+        {"temperature", formatNumber(corner.temperature)},
+        {"source_voltage", pmos ? formatNumber(corner.vdd) : "0"},
+        {"stop", formatNumber(pmos ? -stop : stop)},
+        {"step", formatNumber(pmos ? -grid.step : grid.step)},
+        {"sign", pmos ? "1" : "-1"},
+    };
+}
+
+std::vector<std::string> indexedNames(const std::string& prefix, int count)
+{
+    std::vector<std::string> names;
+    names.reserve(count);
+    for (int i = 0; i < count; ++i)
+        names.push_back(prefix + std::to_string(i));
+    return names;
+}
+
+// charge-equivalent capacitance over 0..VDD by the trapezoid rule
+double chargeEquivalent(const spice::DeckResult& result, const std::string& prefix, int count, double step)
+{
+    double charge = 0.0;
+    for (int i = 1; i < count; ++i)
+        charge += 0.5 * (result.value(prefix + std::to_string(i - 1)) + result.value(prefix + std::to_string(i))) * step;
+    return charge / ((count - 1) * step);
+}
+
+struct CvCase {
+    Geometry geometry;
+    double ad = 0.0;
+    double pd = 0.0;
+    bool heldOut = false;
+    double gate = 0.0;
+    double miller = 0.0;
+    double junction = 0.0;
+};
+
+CvCase cvCase(const Geometry& geometry, double extent, bool heldOut)
+{
+    CvCase entry;
+    entry.geometry = geometry;
+    entry.ad = geometry.width * extent;
+    entry.pd = 2.0 * (geometry.width + extent);
+    entry.heldOut = heldOut;
+    return entry;
+}
+
+spice::Deck cvDeck(const std::string& name, const Corner& corner, const KindSpec& kind, const CvCase& entry,
+                   int count)
+{
+    auto fields = commonFields(corner, kind.type, BiasGrid{});
+    fields.erase("stop");
+    fields["step"] = formatNumber(kSweepStep);
+    fields["device"] = kind.subcircuit;
+    fields["width"] = formatNumber(entry.geometry.width);
+    fields["length"] = formatNumber(entry.geometry.length);
+    fields["ad"] = formatNumber(entry.ad);
+    fields["pd"] = formatNumber(entry.pd);
+    fields["count"] = std::to_string(count);
+    fields["vdd"] = formatNumber(corner.vdd);
+    spice::Deck deck;
+    deck.name = name;
+    deck.text = spice::render("device_cv", fields);
+    for (const char* prefix : {"cgg_", "cgd_", "cdb_"})
+        for (const std::string& value : indexedNames(prefix, count))
+            deck.results.push_back(value);
+    deck.expectedCpuSeconds = 5.0;
+    return deck;
+}
+
+Eigen::VectorXd leastSquares(const Eigen::MatrixXd& a, const Eigen::VectorXd& b)
+{
+    // rows scaled to relative error, so small devices count as much as large ones
+    Eigen::MatrixXd scaled = a;
+    Eigen::VectorXd target = b;
+    for (Eigen::Index i = 0; i < a.rows(); ++i) {
+        scaled.row(i) /= b[i];
+        target[i] = 1.0;
+    }
+    return scaled.colPivHouseholderQr().solve(target);
+}
+
+double gateModel(const CapacitanceModel& c, const Geometry& g) { return c.gatePerArea * g.width * g.length + c.gatePerWidth * g.width; }
+double millerModel(const CapacitanceModel& c, const Geometry& g) { return c.overlapPerWidth * g.width; }
+double junctionModel(const CapacitanceModel& c, double ad, double pd) { return c.junctionPerArea * ad + c.junctionPerPerimeter * pd; }
+
+CapacitanceModel fitCapacitance(const std::vector<CvCase>& cases)
+{
+    std::vector<const CvCase*> gateRows, junctionRows;
+    for (const CvCase& entry : cases) {
+        if (entry.heldOut)
+            continue;
+        junctionRows.push_back(&entry);
+        if (std::fabs(entry.ad - entry.geometry.width * kDiffusionExtent) < 1e-18)
+            gateRows.push_back(&entry);
+    }
+    if (gateRows.size() < 3 || junctionRows.size() < 3)
+        throw Error("capacitance fit: too few training geometries");
+
+    CapacitanceModel model;
+    Eigen::MatrixXd a(gateRows.size(), 2);
+    Eigen::VectorXd b(gateRows.size());
+    Eigen::MatrixXd am(gateRows.size(), 1);
+    Eigen::VectorXd bm(gateRows.size());
+    for (size_t i = 0; i < gateRows.size(); ++i) {
+        const Geometry& g = gateRows[i]->geometry;
+        a.row(i) << g.width * g.length, g.width;
+        b[i] = gateRows[i]->gate;
+        am(i, 0) = g.width;
+        bm[i] = gateRows[i]->miller;
+    }
+    Eigen::VectorXd gate = leastSquares(a, b);
+    model.gatePerArea = gate[0];
+    model.gatePerWidth = gate[1];
+    model.overlapPerWidth = leastSquares(am, bm)[0];
+
+    Eigen::MatrixXd aj(junctionRows.size(), 2);
+    Eigen::VectorXd bj(junctionRows.size());
+    for (size_t i = 0; i < junctionRows.size(); ++i) {
+        aj.row(i) << junctionRows[i]->ad, junctionRows[i]->pd;
+        bj[i] = junctionRows[i]->junction;
+    }
+    Eigen::VectorXd junction = leastSquares(aj, bj);
+    model.junctionPerArea = junction[0];
+    model.junctionPerPerimeter = junction[1];
+    return model;
+}
+
+spice::Deck playbackDeck(const std::string& name, const Corner& corner, const KindSpec& kind,
+                         const Geometry& geometry, const CurrentLaw& law, const BiasGrid& grid,
+                         const std::vector<std::string>& declared)
+{
+    auto fields = commonFields(corner, kind.type, grid);
+    bool pmos = kind.type == Type::Pmos;
+    fields["device"] = kind.subcircuit;
+    fields["width"] = formatNumber(geometry.width);
+    fields["length"] = formatNumber(geometry.length);
+    fields["law_nodes"] = pmos ? "s dlaw" : "dlaw s";
+    fields["law_current"] = pmos ? behaviouralExpression(law, geometry, "v(s,g)", "v(s,dlaw)")
+                                 : behaviouralExpression(law, geometry, "v(g,s)", "v(dlaw,s)");
+    spice::Deck deck;
+    deck.name = name;
+    deck.text = spice::render("device_playback", fields);
+    deck.results = declared;
+    deck.expectedCpuSeconds = 10.0;
+    return deck;
+}
+
+std::string failures(const std::vector<spice::DeckResult>& results)
+{
+    std::string text;
+    for (const spice::DeckResult& result : results)
+        if (!result.ok)
+            text += "\n  deck " + result.name + ": " + result.error;
+    return text;
+}
+
+}  // namespace
+
+BiasGrid biasGrid(const Corner& corner)
+{
+    BiasGrid grid;
+    grid.count = static_cast<int>(std::floor(1.1 * corner.vdd / kSweepStep + 1e-9)) + 1;
+    return grid;
+}
+
+std::vector<bool> heldOutBias(const BiasGrid& grid)
+{
+    // Fisher-Yates on raw mt19937 words, because std::uniform_int_distribution differs between
+    // standard libraries and would move the held-out set
+    std::mt19937 generator(20240607u);
+    std::vector<bool> heldOut(grid.size(), false);
+    int perRow = (grid.count + 2) / 4;
+    std::vector<int> order(grid.count);
+    for (int gate = 0; gate < grid.count; ++gate) {
+        for (int i = 0; i < grid.count; ++i)
+            order[i] = i;
+        for (int i = grid.count - 1; i > 0; --i) {
+            uint32_t word = generator();
+            std::swap(order[i], order[word % static_cast<uint32_t>(i + 1)]);
+        }
+        for (int i = 0; i < perRow; ++i)
+            heldOut[grid.index(gate, order[i])] = true;
+    }
+    return heldOut;
+}
+
+const std::vector<KindSpec>& singleKinds()
+{
+    static const std::vector<KindSpec> kinds = {
+        {"nmos", Type::Nmos, "sg13_lv_nmos"},
+        {"pmos", Type::Pmos, "sg13_lv_pmos"},
+    };
+    return kinds;
+}
+
+std::vector<double> trainingWidths() { return {0.55e-6, 0.74e-6, 1.12e-6}; }
+std::vector<double> heldOutWidths() { return {0.84e-6, 1.0e-6}; }
+std::vector<double> sweepLengths() { return {0.13e-6, 0.26e-6}; }
+
+std::string deviceLine(const KindSpec& kind, const Geometry& geometry)
+{
+    return "xdevice d g s s " + kind.subcircuit + " w=" + formatNumber(geometry.width) +
+           " l=" + formatNumber(geometry.length) + " ng=" + std::to_string(geometry.fingers);
+}
+
+spice::Deck ivDeck(const std::string& name, const Corner& corner, Type type, const std::string& device,
+                   const BiasGrid& grid)
+{
+    auto fields = commonFields(corner, type, grid);
+    fields["device"] = device;
+    spice::Deck deck;
+    deck.name = name;
+    deck.text = spice::render("device_iv", fields);
+    deck.results = indexedNames("id_", grid.size());
+    deck.results.push_back("points");
+    deck.expectedCpuSeconds = 5.0;
+    return deck;
+}
+
+std::vector<double> ivCurrents(const spice::DeckResult& result, const BiasGrid& grid)
+{
+    double points = result.value("points");
+    if (static_cast<int>(points) != grid.size())
+        throw Error("deck " + result.name + ": sweep has " + formatNumber(points) + " points, expected " +
+                    std::to_string(grid.size()));
+    std::vector<double> currents(grid.size());
+    for (int i = 0; i < grid.size(); ++i)
+        currents[i] = result.value("id_" + std::to_string(i));
+    return currents;
+}
+
+std::vector<IvPoint> trainingPoints(const Geometry& geometry, const std::vector<double>& currents,
+                                    const BiasGrid& grid, double vdd)
+{
+    std::vector<bool> heldOut = heldOutBias(grid);
+    int full = static_cast<int>(std::lround(vdd / grid.step));
+    double ion = currents[grid.index(full, full)];
+    std::vector<IvPoint> points;
+    for (int gate = 0; gate < grid.count; ++gate)
+        for (int drain = 0; drain < grid.count; ++drain) {
+            int i = grid.index(gate, drain);
+            if (!heldOut[i])
+                points.push_back({geometry, grid.voltage(gate), grid.voltage(drain), currents[i], ion});
+        }
+    return points;
+}
+
+PointError worstError(const std::vector<PointError>& errors)
+{
+    if (errors.empty())
+        throw Error("worst error: no points checked");
+    const PointError* worst = &errors.front();
+    for (const PointError& error : errors)
+        if (error.ratio > worst->ratio)
+            worst = &error;
+    return *worst;
+}
+
+std::string histogram(const std::vector<PointError>& errors)
+{
+    const std::vector<double> edges = {0.1, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0};
+    std::vector<int> counts(edges.size() + 1, 0);
+    for (const PointError& error : errors) {
+        size_t bin = 0;
+        while (bin < edges.size() && error.ratio >= edges[bin])
+            ++bin;
+        ++counts[bin];
+    }
+    int largest = std::max(1, *std::max_element(counts.begin(), counts.end()));
+    std::string text;
+    for (size_t bin = 0; bin < counts.size(); ++bin) {
+        char label[48];
+        if (bin == 0)
+            std::snprintf(label, sizeof label, "        < %4.2f", edges[0]);
+        else if (bin == edges.size())
+            std::snprintf(label, sizeof label, "       >= %4.2f", edges.back());
+        else
+            std::snprintf(label, sizeof label, "%4.2f .. %4.2f", edges[bin - 1], edges[bin]);
+        int bar = static_cast<int>(std::lround(50.0 * counts[bin] / largest));
+        char line[160];
+        std::snprintf(line, sizeof line, "    %s  %6d  %s\n", label, counts[bin], std::string(bar, '#').c_str());
+        text += line;
+    }
+    return text;
+}
+
+ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
+{
+    spice::RunnerOptions runnerOptions;
+    runnerOptions.buildDir = options.buildDir;
+    runnerOptions.workers = options.workers;
+    spice::Runner runner(runnerOptions);
+
+    BiasGrid grid = biasGrid(corner);
+    int full = static_cast<int>(std::lround(corner.vdd / grid.step));
+    if (full >= grid.count || std::fabs(full * grid.step - corner.vdd) > 1e-9)
+        throw Error("corner " + corner.name + ": VDD is not on the 20 mV grid");
+    int cvCount = full + 1;
+
+    // decks of the first pass: I-V of training geometries, C-V of all
+    std::vector<spice::Deck> decks;
+    std::vector<std::vector<CvCase>> cvCases(singleKinds().size());
+    for (size_t k = 0; k < singleKinds().size(); ++k) {
+        const KindSpec& kind = singleKinds()[k];
+        for (double length : sweepLengths()) {
+            for (double width : trainingWidths()) {
+                Geometry geometry{width, length, 1};
+                decks.push_back(ivDeck("iv_" + kind.name + "_" + corner.name + "_" + geometryName(geometry),
+                                       corner, kind.type, deviceLine(kind, geometry), grid));
+                cvCases[k].push_back(cvCase(geometry, kDiffusionExtent, false));
+                if (length == sweepLengths().front())
+                    cvCases[k].push_back(cvCase(geometry, 2.0 * kDiffusionExtent, false));
+            }
+            for (double width : heldOutWidths())
+                cvCases[k].push_back(cvCase({width, length, 1}, kDiffusionExtent, true));
+        }
+        for (size_t c = 0; c < cvCases[k].size(); ++c)
+            decks.push_back(cvDeck("cv_" + kind.name + "_" + corner.name + "_" + std::to_string(c), corner, kind,
+                                   cvCases[k][c], cvCount));
+    }
+    std::vector<spice::DeckResult> first = runner.run(decks);
+    std::string failed = failures(first);
+    if (!failed.empty())
+        throw Error("extract " + corner.name + ": decks failed:" + failed);
+
+    ExtractResult result;
+    result.corner = corner;
+    result.model.corner = corner.name;
+    result.model.kitStamp = spice::kitStamp();
+
+    size_t next = 0;
+    for (size_t k = 0; k < singleKinds().size(); ++k) {
+        KindResult entry;
+        entry.spec = singleKinds()[k];
+        entry.kind.name = entry.spec.name;
+        entry.kind.type = entry.spec.type;
+
+        std::vector<IvPoint> training;
+        for (double length : sweepLengths())
+            for (double width : trainingWidths()) {
+                std::vector<double> currents = ivCurrents(first[next++], grid);
+                std::vector<IvPoint> points = trainingPoints({width, length, 1}, currents, grid, corner.vdd);
+                training.insert(training.end(), points.begin(), points.end());
+            }
+        entry.fit = fitLaw(training, corner.vdd);
+        entry.kind.law = entry.fit.law;
+
+        for (CvCase& c : cvCases[k]) {
+            const spice::DeckResult& deck = first[next++];
+            c.gate = chargeEquivalent(deck, "cgg_", cvCount, kSweepStep);
+            c.miller = chargeEquivalent(deck, "cgd_", cvCount, kSweepStep);
+            c.junction = chargeEquivalent(deck, "cdb_", cvCount, kSweepStep);
+        }
+        entry.kind.capacitance = fitCapacitance(cvCases[k]);
+        for (const CvCase& c : cvCases[k]) {
+            if (!c.heldOut)
+                continue;
+            const CapacitanceModel& model = entry.kind.capacitance;
+            std::string where = geometryName(c.geometry);
+            entry.charges.push_back({"gate", where, c.gate, gateModel(model, c.geometry)});
+            entry.charges.push_back({"miller", where, c.miller, millerModel(model, c.geometry)});
+            entry.charges.push_back({"junction", where, c.junction, junctionModel(model, c.ad, c.pd)});
+        }
+        entry.chargeMet = true;
+        for (const ChargeCheck& check : entry.charges)
+            if (!(std::fabs(check.error()) <= kChargeBound))
+                entry.chargeMet = false;
+        result.model.kinds.push_back(entry.kind);
+        result.kinds.push_back(entry);
+    }
+
+    // playback: held-out bias points at training widths, every point at held-out widths
+    std::vector<bool> heldOut = heldOutBias(grid);
+    struct PlaybackCase {
+        size_t kind;
+        Geometry geometry;
+        std::vector<int> points;
+    };
+    std::vector<PlaybackCase> cases;
+    std::vector<spice::Deck> playback;
+    for (size_t k = 0; k < result.kinds.size(); ++k)
+        for (double length : sweepLengths()) {
+            std::vector<double> widths = trainingWidths();
+            for (double width : heldOutWidths())
+                widths.push_back(width);
+            std::sort(widths.begin(), widths.end());
+            for (double width : widths) {
+                PlaybackCase entry{k, {width, length, 1}, {}};
+                std::vector<double> unseen = heldOutWidths();
+                bool widthHeldOut = std::count(unseen.begin(), unseen.end(), width) > 0;
+                for (int i = 0; i < grid.size(); ++i)
+                    if (widthHeldOut || heldOut[i])
+                        entry.points.push_back(i);
+                std::vector<std::string> declared = {"points", "real_" + std::to_string(grid.index(full, full))};
+                for (int i : entry.points) {
+                    declared.push_back("real_" + std::to_string(i));
+                    declared.push_back("law_" + std::to_string(i));
+                }
+                std::sort(declared.begin(), declared.end());
+                declared.erase(std::unique(declared.begin(), declared.end()), declared.end());
+                const KindResult& kind = result.kinds[k];
+                playback.push_back(playbackDeck("playback_" + kind.spec.name + "_" + corner.name + "_" +
+                                                    geometryName(entry.geometry),
+                                                corner, kind.spec, entry.geometry, kind.kind.law, grid, declared));
+                cases.push_back(entry);
+            }
+        }
+    std::vector<spice::DeckResult> second = runner.run(playback);
+    failed = failures(second);
+    if (!failed.empty())
+        throw Error("extract " + corner.name + ": playback decks failed:" + failed);
+
+    for (size_t c = 0; c < cases.size(); ++c) {
+        const PlaybackCase& entry = cases[c];
+        const spice::DeckResult& deck = second[c];
+        KindResult& kind = result.kinds[entry.kind];
+        if (static_cast<int>(deck.value("points")) != grid.size())
+            throw Error("deck " + deck.name + ": sweep length does not match the grid");
+        double ion = deck.value("real_" + std::to_string(grid.index(full, full)));
+        for (int i : entry.points) {
+            double vgs = grid.voltage(i / grid.count);
+            double vds = grid.voltage(i % grid.count);
+            if (vgs < kind.kind.law.threshold(entry.geometry, vds) - 0.1)
+                continue;
+            double real = deck.value("real_" + std::to_string(i));
+            double law = deck.value("law_" + std::to_string(i));
+            double own = kind.kind.law.current(entry.geometry, vgs, vds);
+            std::string where = biasName(entry.geometry, vgs, vds);
+            double percent = real > 0.0 ? 100.0 : 0.0;
+            kind.playback.spice.push_back({boundRatio(law, real, ion), real > 0 ? percent * (law - real) / real : 0.0, where});
+            kind.playback.own.push_back({boundRatio(own, real, ion), real > 0 ? percent * (own - real) / real : 0.0, where});
+            kind.playback.lawDisagreement = std::max(kind.playback.lawDisagreement, boundRatio(law, own, ion));
+        }
+    }
+    for (KindResult& kind : result.kinds)
+        kind.lawMet = worstError(kind.playback.spice).ratio <= 1.0 && worstError(kind.playback.own).ratio <= 1.0;
+    return result;
+}
+
+std::string formatReport(const ExtractResult& result)
+{
+    const Corner& corner = result.corner;
+    bool inside = corner.temperature >= kModelMinTemperature && corner.temperature <= kModelMaxTemperature;
+    char line[512];
+    std::string text = "Device extraction at " + corner.name + " (" + corner.section() + ", VDD " +
+                       formatNumber(corner.vdd) + " V, " + formatNumber(corner.temperature) + " C)\n\n";
+    std::snprintf(line, sizeof line, "The corner temperature of %g C lies %s the model's %g to %g C range.\n\n",
+                  corner.temperature, inside ? "inside" : "OUTSIDE", kModelMinTemperature, kModelMaxTemperature);
+    text += line;
+
+    std::string model = formatModelFile(result.model, "report");
+    for (const KindResult& kind : result.kinds) {
+        text += "Kind " + kind.spec.name + " (" + kind.spec.subcircuit + ")\n";
+        text += "  parameters\n";
+        for (const std::string& entry : split(model, '\n'))
+            if (startsWith(entry, kind.spec.name + "."))
+                text += "    " + entry + "\n";
+        std::snprintf(line, sizeof line, "  fit on training points: rms %.3f, worst %.3f of the bound\n",
+                      kind.fit.rmsRatio, kind.fit.worstRatio);
+        text += line;
+
+        PointError spiceWorst = worstError(kind.playback.spice);
+        PointError ownWorst = worstError(kind.playback.own);
+        std::snprintf(line, sizeof line, "  playback over %zu held-out points, |Vgs| from Vth - 0.1 V to 1.1 VDD\n",
+                      kind.playback.spice.size());
+        text += line;
+        text += "  error over the allowed error (3% of Id, or 0.2% of Ion where larger), ngspice B source:\n";
+        text += histogram(kind.playback.spice);
+        std::snprintf(line, sizeof line, "  worst, ngspice B source: %.3f of the bound (%+.2f%% of Id) at %s\n",
+                      spiceWorst.ratio, spiceWorst.percent, spiceWorst.where.c_str());
+        text += line;
+        std::snprintf(line, sizeof line, "  worst, own arithmetic:   %.3f of the bound (%+.2f%% of Id) at %s\n",
+                      ownWorst.ratio, ownWorst.percent, ownWorst.where.c_str());
+        text += line;
+        std::snprintf(line, sizeof line, "  B source against own arithmetic: largest difference %.2g of the bound\n",
+                      kind.playback.lawDisagreement);
+        text += line;
+        text += std::string("  current law: ") + (kind.lawMet ? "pass" : "miss") + "\n";
+
+        text += "  charge over a full swing at held-out geometries (bound 3%)\n";
+        double worstCharge = 0.0;
+        for (const ChargeCheck& check : kind.charges) {
+            std::snprintf(line, sizeof line, "    %-8s %-20s measured %.4g F  model %.4g F  error %+.2f%%\n",
+                          check.quantity.c_str(), check.where.c_str(), check.measured, check.model,
+                          100.0 * check.error());
+            text += line;
+            worstCharge = std::max(worstCharge, std::fabs(check.error()));
+        }
+        std::snprintf(line, sizeof line, "  charge: worst %.2f%%, %s\n\n", 100.0 * worstCharge,
+                      kind.chargeMet ? "pass" : "miss");
+        text += line;
+    }
+    return text;
+}
+
+}  // namespace ec::device

@@ -1,0 +1,156 @@
+#include "device/model_file.h"
+
+#include "core/error.h"
+#include "core/text.h"
+
+#include <functional>
+#include <map>
+#include <set>
+
+namespace ec::device {
+
+namespace {
+
+struct Parameter {
+    const char* name;
+    const char* unit;
+    std::function<double&(DeviceKind&)> field;
+};
+
+const std::vector<Parameter>& parameters()
+{
+    static const std::vector<Parameter> table = {
+        {"vth", "V", [](DeviceKind& d) -> double& { return d.law.vth; }},
+        {"b", "A/V^n", [](DeviceKind& d) -> double& { return d.law.b; }},
+        {"n", "1", [](DeviceKind& d) -> double& { return d.law.n; }},
+        {"k", "V^(1-m)", [](DeviceKind& d) -> double& { return d.law.k; }},
+        {"m", "1", [](DeviceKind& d) -> double& { return d.law.m; }},
+        {"kappa", "1/V", [](DeviceKind& d) -> double& { return d.law.kappa; }},
+        {"lambda", "1/V", [](DeviceKind& d) -> double& { return d.law.lambda; }},
+        {"dw", "m", [](DeviceKind& d) -> double& { return d.law.dw; }},
+        {"dl", "m", [](DeviceKind& d) -> double& { return d.law.dl; }},
+        {"sigma", "V/V", [](DeviceKind& d) -> double& { return d.law.sigma; }},
+        {"vth_length", "V", [](DeviceKind& d) -> double& { return d.law.vthLength; }},
+        {"sigma_length", "V/V", [](DeviceKind& d) -> double& { return d.law.sigmaLength; }},
+        {"lambda_length", "1/V", [](DeviceKind& d) -> double& { return d.law.lambdaLength; }},
+        {"n_length", "1", [](DeviceKind& d) -> double& { return d.law.nLength; }},
+        {"theta", "1/V", [](DeviceKind& d) -> double& { return d.law.theta; }},
+        {"shape", "1", [](DeviceKind& d) -> double& { return d.law.shape; }},
+        {"moderate_width", "V", [](DeviceKind& d) -> double& { return d.law.moderateWidth; }},
+        {"cgate", "F/m^2", [](DeviceKind& d) -> double& { return d.capacitance.gatePerArea; }},
+        {"cgate_width", "F/m", [](DeviceKind& d) -> double& { return d.capacitance.gatePerWidth; }},
+        {"coverlap", "F/m", [](DeviceKind& d) -> double& { return d.capacitance.overlapPerWidth; }},
+        {"cjunction_area", "F/m^2", [](DeviceKind& d) -> double& { return d.capacitance.junctionPerArea; }},
+        {"cjunction_perimeter", "F/m", [](DeviceKind& d) -> double& { return d.capacitance.junctionPerPerimeter; }},
+    };
+    return table;
+}
+
+Type typeOfKind(const std::string& kind, const std::string& where)
+{
+    if (startsWith(kind, "nmos"))
+        return Type::Nmos;
+    if (startsWith(kind, "pmos"))
+        return Type::Pmos;
+    throw Error(where + ": kind '" + kind + "' is neither nmos nor pmos");
+}
+
+}  // namespace
+
+const DeviceKind& DeviceModel::kind(const std::string& name) const
+{
+    for (const DeviceKind& entry : kinds)
+        if (entry.name == name)
+            return entry;
+    throw Error("device model " + corner + " has no kind '" + name + "'");
+}
+
+std::string formatModelFile(const DeviceModel& model, const std::string& command)
+{
+    std::string text = "# corner " + model.corner + "\n# kit " + model.kitStamp + "\n# written by " + command + "\n";
+    for (DeviceKind kind : model.kinds)
+        for (const Parameter& parameter : parameters())
+            text += kind.name + "." + parameter.name + " " + formatNumber(parameter.field(kind)) + " " +
+                    parameter.unit + "\n";
+    return text;
+}
+
+void writeModelFile(const std::string& path, const DeviceModel& model, const std::string& command)
+{
+    writeFileAtomic(path, formatModelFile(model, command));
+}
+
+DeviceModel parseModelFile(const std::string& text, const std::string& path)
+{
+    std::map<std::string, const Parameter*> byName;
+    for (const Parameter& parameter : parameters())
+        byName[parameter.name] = &parameter;
+
+    DeviceModel model;
+    std::map<std::string, size_t> kindIndex;
+    std::map<std::string, std::set<std::string>> seen;
+    std::map<std::string, int> firstLine;
+    int lineNumber = 0;
+    for (const std::string& raw : split(text, '\n')) {
+        ++lineNumber;
+        std::string where = path + ":" + std::to_string(lineNumber);
+        std::string line = trim(raw);
+        if (line.empty())
+            continue;
+        if (line[0] == '#') {
+            std::vector<std::string> words = splitWhitespace(line.substr(1));
+            if (words.size() == 2 && words[0] == "corner")
+                model.corner = words[1];
+            else if (words.size() == 2 && words[0] == "kit")
+                model.kitStamp = words[1];
+            continue;
+        }
+
+        std::vector<std::string> fields = splitWhitespace(line);
+        if (fields.size() != 3)
+            throw Error(where + ": expected 'name value unit', got '" + line + "'");
+        size_t dot = fields[0].find('.');
+        if (dot == std::string::npos || dot == 0)
+            throw Error(where + ": parameter '" + fields[0] + "' has no kind prefix");
+        std::string kindName = fields[0].substr(0, dot);
+        auto found = byName.find(fields[0].substr(dot + 1));
+        if (found == byName.end())
+            throw Error(where + ": unknown parameter '" + fields[0] + "'");
+        const Parameter& parameter = *found->second;
+        double value = parseNumber(fields[1], where);
+        if (fields[2] != parameter.unit)
+            throw Error(where + ": " + fields[0] + " has unit '" + fields[2] + "', expected '" + parameter.unit + "'");
+
+        if (!kindIndex.count(kindName)) {
+            DeviceKind kind;
+            kind.name = kindName;
+            kind.type = typeOfKind(kindName, where);
+            kindIndex[kindName] = model.kinds.size();
+            model.kinds.push_back(kind);
+            firstLine[kindName] = lineNumber;
+        }
+        if (!seen[kindName].insert(parameter.name).second)
+            throw Error(where + ": " + fields[0] + " given twice");
+        parameter.field(model.kinds[kindIndex[kindName]]) = value;
+    }
+
+    if (model.corner.empty())
+        throw Error(path + ":1: no '# corner' header line");
+    if (model.kinds.empty())
+        throw Error(path + ":" + std::to_string(lineNumber) + ": no parameters");
+    for (const auto& [kindName, names] : seen)
+        for (const Parameter& parameter : parameters())
+            if (!names.count(parameter.name))
+                throw Error(path + ":" + std::to_string(lineNumber) + ": kind " + kindName + " (from line " +
+                            std::to_string(firstLine[kindName]) + ") lacks " + kindName + "." + parameter.name);
+    return model;
+}
+
+DeviceModel readModelFile(const std::string& path)
+{
+    if (!fileExists(path))
+        throw Error(path + ":0: model file not found");
+    return parseModelFile(readFile(path), path);
+}
+
+}  // namespace ec::device
