@@ -123,8 +123,11 @@ Eigen::VectorXd leastSquares(const Eigen::MatrixXd& a, const Eigen::VectorXd& b)
 }
 
 double gateModel(const CapacitanceModel& c, const Geometry& g) { return c.gatePerArea * g.width * g.length + c.gatePerWidth * g.width; }
-double millerModel(const CapacitanceModel& c, const Geometry& g) { return c.overlapPerWidth * g.width; }
-double junctionModel(const CapacitanceModel& c, double ad, double pd) { return c.junctionPerArea * ad + c.junctionPerPerimeter * pd; }
+double millerModel(const CapacitanceModel& c, const Geometry& g) { return c.overlapPerWidth * g.width + c.millerPerArea * g.width * g.length; }
+double junctionModel(const CapacitanceModel& c, const Geometry& g, double ad, double pd)
+{
+    return c.junctionPerArea * ad + c.junctionPerPerimeter * pd + c.drainPerArea * g.width * g.length;
+}
 
 CapacitanceModel fitCapacitance(const std::vector<CvCase>& cases)
 {
@@ -142,29 +145,33 @@ CapacitanceModel fitCapacitance(const std::vector<CvCase>& cases)
     CapacitanceModel model;
     Eigen::MatrixXd a(gateRows.size(), 2);
     Eigen::VectorXd b(gateRows.size());
-    Eigen::MatrixXd am(gateRows.size(), 1);
+    Eigen::MatrixXd am(gateRows.size(), 2);
     Eigen::VectorXd bm(gateRows.size());
     for (size_t i = 0; i < gateRows.size(); ++i) {
         const Geometry& g = gateRows[i]->geometry;
         a.row(i) << g.width * g.length, g.width;
         b[i] = gateRows[i]->gate;
-        am(i, 0) = g.width;
+        am.row(i) << g.width, g.width * g.length;
         bm[i] = gateRows[i]->miller;
     }
     Eigen::VectorXd gate = leastSquares(a, b);
     model.gatePerArea = gate[0];
     model.gatePerWidth = gate[1];
-    model.overlapPerWidth = leastSquares(am, bm)[0];
+    Eigen::VectorXd miller = leastSquares(am, bm);
+    model.overlapPerWidth = miller[0];
+    model.millerPerArea = miller[1];
 
-    Eigen::MatrixXd aj(junctionRows.size(), 2);
+    Eigen::MatrixXd aj(junctionRows.size(), 3);
     Eigen::VectorXd bj(junctionRows.size());
     for (size_t i = 0; i < junctionRows.size(); ++i) {
-        aj.row(i) << junctionRows[i]->ad, junctionRows[i]->pd;
+        const Geometry& g = junctionRows[i]->geometry;
+        aj.row(i) << junctionRows[i]->ad, junctionRows[i]->pd, g.width * g.length;
         bj[i] = junctionRows[i]->junction;
     }
     Eigen::VectorXd junction = leastSquares(aj, bj);
     model.junctionPerArea = junction[0];
     model.junctionPerPerimeter = junction[1];
+    model.drainPerArea = junction[2];
     return model;
 }
 
@@ -402,7 +409,7 @@ ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
             std::string where = geometryName(c.geometry);
             entry.charges.push_back({"gate", where, c.gate, gateModel(model, c.geometry)});
             entry.charges.push_back({"miller", where, c.miller, millerModel(model, c.geometry)});
-            entry.charges.push_back({"junction", where, c.junction, junctionModel(model, c.ad, c.pd)});
+            entry.charges.push_back({"junction", where, c.junction, junctionModel(model, c.geometry, c.ad, c.pd)});
         }
         entry.chargeMet = true;
         for (const ChargeCheck& check : entry.charges)

@@ -62,8 +62,10 @@ struct CapacitanceModel {
     double gatePerArea = 0.0;             // F/m^2
     double gatePerWidth = 0.0;            // F/m, both overlaps and fringe with drain and source tied
     double overlapPerWidth = 0.0;         // F/m, gate to drain (Miller)
+    double millerPerArea = 0.0;           // F/m^2, channel share of gate to drain in saturation
     double junctionPerArea = 0.0;         // F/m^2, applied to ad and as
     double junctionPerPerimeter = 0.0;    // F/m, applied to pd and ps
+    double drainPerArea = 0.0;            // F/m^2 of W L, drain to bulk through the off channel
 };
 
 struct DeviceKind {

@@ -40,6 +40,8 @@ const std::vector<Parameter>& parameters()
         {"cgate", "F/m^2", [](DeviceKind& d) -> double& { return d.capacitance.gatePerArea; }},
         {"cgate_width", "F/m", [](DeviceKind& d) -> double& { return d.capacitance.gatePerWidth; }},
         {"coverlap", "F/m", [](DeviceKind& d) -> double& { return d.capacitance.overlapPerWidth; }},
+        {"cmiller_area", "F/m^2", [](DeviceKind& d) -> double& { return d.capacitance.millerPerArea; }},
+        {"cdrain_area", "F/m^2", [](DeviceKind& d) -> double& { return d.capacitance.drainPerArea; }},
         {"cjunction_area", "F/m^2", [](DeviceKind& d) -> double& { return d.capacitance.junctionPerArea; }},
         {"cjunction_perimeter", "F/m", [](DeviceKind& d) -> double& { return d.capacitance.junctionPerPerimeter; }},
     };

@@ -1,0 +1,110 @@
+#include "core/corner.h"
+#include "core/error.h"
+#include "device/extract.h"
+#include "device/fit.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+using namespace ec;
+using namespace ec::device;
+
+TEST(DevicePlaybackBound, LocalShareJustPastTheLimit)
+{
+    double real = 100e-6;
+    double ion = 200e-6;
+    EXPECT_GT(boundRatio(real * 1.0301, real, ion), 1.0);
+    EXPECT_LT(boundRatio(real * 1.0299, real, ion), 1.0);
+    EXPECT_GT(boundRatio(real * 0.9699, real, ion), 1.0);
+    EXPECT_LT(boundRatio(real * 0.9701, real, ion), 1.0);
+}
+
+TEST(DevicePlaybackBound, IonShareBothWays)
+{
+    double ion = 500e-6;
+    double real = 1e-6;   // 3% of it is far below 0.2% of Ion
+    EXPECT_LT(boundRatio(real + 0.00199 * ion, real, ion), 1.0);
+    EXPECT_GT(boundRatio(real + 0.00201 * ion, real, ion), 1.0);
+    EXPECT_LT(boundRatio(real - 0.00199 * ion, real, ion), 1.0);
+    EXPECT_GT(boundRatio(real - 0.00201 * ion, real, ion), 1.0);
+}
+
+TEST(DevicePlaybackBound, WorstErrorInBothOrders)
+{
+    PointError small{0.4, 1.2, "small"};
+    PointError large{1.3, 3.9, "large"};
+    EXPECT_EQ(worstError({small, large}).where, "large");
+    EXPECT_EQ(worstError({large, small}).where, "large");
+    EXPECT_THROW(worstError({}), Error);
+}
+
+TEST(DeviceBiasGrid, SeededQuarterInEveryGateRow)
+{
+    BiasGrid grid = biasGrid(defaultCorner());
+    EXPECT_EQ(grid.count, 67);
+    std::vector<bool> first = heldOutBias(grid);
+    EXPECT_EQ(first, heldOutBias(grid));
+    for (int gate = 0; gate < grid.count; ++gate) {
+        int held = 0;
+        for (int drain = 0; drain < grid.count; ++drain)
+            held += first[grid.index(gate, drain)] ? 1 : 0;
+        EXPECT_EQ(held, 17) << "row " << gate;
+    }
+}
+
+TEST(DeviceLaw, ContinuousAcrossModerateInversionAndSaturation)
+{
+    CurrentLaw law;
+    law.sigma = 0.05;
+    law.theta = 0.3;
+    law.shape = 2.0;
+    Geometry geometry{0.74e-6, 0.13e-6, 1};
+    double previous = law.current(geometry, 0.0, 0.6);
+    for (double vgs = 0.001; vgs < 1.32; vgs += 0.001) {
+        double current = law.current(geometry, vgs, 0.6);
+        EXPECT_GT(current, previous);
+        EXPECT_LT(current / previous, 1.05) << vgs;
+        previous = current;
+    }
+}
+
+TEST(DeviceFit, RecoversSyntheticLaw)
+{
+    CurrentLaw truth;
+    truth.vth = 0.45;
+    truth.b = 3e-5;
+    truth.n = 1.5;
+    truth.k = 0.35;
+    truth.m = 0.55;
+    truth.kappa = 0.1;
+    truth.lambda = 0.08;
+    truth.dw = 0.02e-6;
+    truth.dl = 0.01e-6;
+    truth.sigma = 0.06;
+    truth.vthLength = 0.04;
+    truth.sigmaLength = 0.03;
+    truth.lambdaLength = 0.02;
+    truth.nLength = 0.1;
+    truth.theta = 0.4;
+    truth.shape = 2.2;
+    truth.moderateWidth = 0.07;
+
+    std::vector<IvPoint> points;
+    for (double length : sweepLengths())
+        for (double width : trainingWidths()) {
+            Geometry geometry{width, length, 1};
+            double ion = truth.current(geometry, 1.2, 1.2);
+            for (double vgs = 0.0; vgs < 1.33; vgs += 0.04)
+                for (double vds = 0.0; vds < 1.33; vds += 0.04)
+                    points.push_back({geometry, vgs, vds, truth.current(geometry, vgs, vds), ion});
+        }
+    LawFit fit = fitLaw(points, 1.2);
+    EXPECT_LT(fit.worstRatio, 0.01);
+    EXPECT_NEAR(fit.law.vth, truth.vth, 1e-3);
+    EXPECT_NEAR(fit.law.n, truth.n, 1e-2);
+    EXPECT_NEAR(fit.law.sigma, truth.sigma, 1e-3);
+    EXPECT_NEAR(fit.law.vthLength, truth.vthLength, 1e-3);
+    EXPECT_NEAR(fit.law.dw, truth.dw, 1e-9);
+    EXPECT_NEAR(fit.law.dl, truth.dl, 1e-9);
+}

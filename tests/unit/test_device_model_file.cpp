@@ -1,0 +1,120 @@
+#include "core/error.h"
+#include "core/text.h"
+#include "device/model_file.h"
+
+#include <gtest/gtest.h>
+
+using namespace ec;
+using namespace ec::device;
+
+namespace {
+
+DeviceModel sampleModel()
+{
+    DeviceModel model;
+    model.corner = "tt_1p20V_27C";
+    model.kitStamp = "0123abcd";
+    DeviceKind nmos;
+    nmos.name = "nmos";
+    nmos.law.vth = 0.41;
+    nmos.law.b = 2.5e-4;
+    nmos.capacitance.gatePerArea = 8e-3;
+    DeviceKind pmos = nmos;
+    pmos.name = "pmos";
+    pmos.type = Type::Pmos;
+    pmos.law.vth = 0.37;
+    model.kinds = {nmos, pmos};
+    return model;
+}
+
+std::vector<std::string> sampleLines()
+{
+    return split(formatModelFile(sampleModel(), "extractcalc extract --corner tt_1p20V_27C"), '\n');
+}
+
+std::string join(const std::vector<std::string>& lines)
+{
+    std::string text;
+    for (const std::string& line : lines)
+        text += line + "\n";
+    return text;
+}
+
+// index of the line that starts with `prefix`
+size_t lineOf(const std::vector<std::string>& lines, const std::string& prefix)
+{
+    for (size_t i = 0; i < lines.size(); ++i)
+        if (startsWith(lines[i], prefix))
+            return i;
+    ADD_FAILURE() << "no line " << prefix;
+    return 0;
+}
+
+std::string failureOf(const std::string& text)
+{
+    try {
+        parseModelFile(text, "sample.model");
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+}  // namespace
+
+TEST(DeviceModelFile, RoundTrip)
+{
+    DeviceModel model = parseModelFile(join(sampleLines()), "sample.model");
+    EXPECT_EQ(model.corner, "tt_1p20V_27C");
+    EXPECT_EQ(model.kitStamp, "0123abcd");
+    ASSERT_EQ(model.kinds.size(), 2u);
+    EXPECT_EQ(model.kind("pmos").type, Type::Pmos);
+    EXPECT_DOUBLE_EQ(model.kind("nmos").law.vth, 0.41);
+    EXPECT_DOUBLE_EQ(model.kind("nmos").law.b, 2.5e-4);
+    EXPECT_DOUBLE_EQ(model.kind("pmos").law.vth, 0.37);
+    EXPECT_DOUBLE_EQ(model.kind("nmos").capacitance.gatePerArea, 8e-3);
+    EXPECT_THROW(model.kind("nokind"), Error);
+}
+
+TEST(DeviceModelFile, MissingParameter)
+{
+    std::vector<std::string> lines = sampleLines();
+    lines.erase(lines.begin() + lineOf(lines, "pmos.theta "));
+    std::string message = failureOf(join(lines));
+    EXPECT_NE(message.find("sample.model:"), std::string::npos) << message;
+    EXPECT_NE(message.find("pmos.theta"), std::string::npos) << message;
+}
+
+TEST(DeviceModelFile, GarbledNumber)
+{
+    std::vector<std::string> lines = sampleLines();
+    size_t at = lineOf(lines, "nmos.vth ");
+    lines[at] = "nmos.vth 0.4.1 V";
+    std::string message = failureOf(join(lines));
+    EXPECT_NE(message.find("sample.model:" + std::to_string(at + 1) + ":"), std::string::npos) << message;
+}
+
+TEST(DeviceModelFile, WrongUnit)
+{
+    std::vector<std::string> lines = sampleLines();
+    size_t at = lineOf(lines, "nmos.cgate ");
+    lines[at] = "nmos.cgate 0.008 F/m";
+    std::string message = failureOf(join(lines));
+    EXPECT_NE(message.find("sample.model:" + std::to_string(at + 1) + ":"), std::string::npos) << message;
+    EXPECT_NE(message.find("unit"), std::string::npos) << message;
+}
+
+TEST(DeviceModelFile, UnknownName)
+{
+    std::vector<std::string> lines = sampleLines();
+    size_t at = lineOf(lines, "nmos.b ");
+    lines.insert(lines.begin() + at, "nmos.beta 1e-4 A/V^n");
+    std::string message = failureOf(join(lines));
+    EXPECT_NE(message.find("sample.model:" + std::to_string(at + 1) + ":"), std::string::npos) << message;
+    EXPECT_NE(message.find("nmos.beta"), std::string::npos) << message;
+}
+
+TEST(DeviceModelFile, MissingFile)
+{
+    EXPECT_THROW(readModelFile("tests/cases/no_such.model"), Error);
+}
