@@ -402,10 +402,9 @@ const device::DeviceKind& kindOf(const DeviceKinds& kinds, const Device& device)
     return it->second;
 }
 
-double gateCapacitance(const Device& device, const device::CapacitanceModel& model)
+device::Geometry geometryOf(const Device& device)
 {
-    double width = device.w * device.m;
-    return model.gatePerArea * width * device.l + 2.0 * model.overlapPerWidth * width;
+    return {device.w * device.m, device.l, device.ng * static_cast<int>(device.m)};
 }
 
 // Devices that connect `node` straight to `rail` under `values`; a conducting path through an
@@ -555,24 +554,23 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
     // output node
     for (const Device& device : cell.netlist.devices) {
         const device::CapacitanceModel& model = kindOf(kinds, device).capacitance;
+        device::Geometry geometry = geometryOf(device);
         if (device.drain == stage.output)
-            pair.outputCapacitance += device.m * (model.junctionPerArea * device.ad +
-                                                  model.junctionPerPerimeter * device.pd);
+            pair.outputCapacitance += device::junctionCapacitance(model, geometry, device.m * device.ad, device.m * device.pd);
         if (device.source == stage.output)
-            pair.outputCapacitance += device.m * (model.junctionPerArea * device.as +
-                                                  model.junctionPerPerimeter * device.ps);
+            pair.outputCapacitance += device::junctionCapacitance(model, geometry, device.m * device.as, device.m * device.ps);
         if (device.gate == stage.output)
-            pair.outputCapacitance += gateCapacitance(device, model);
+            pair.outputCapacitance += device::gateCapacitance(model, geometry);
 
         bool onOutput = device.drain == stage.output || device.source == stage.output;
         if (!onOutput)
             continue;
-        double overlap = model.overlapPerWidth * device.w * device.m;
-        // A side input's overlap couples the output to a quiet net, so it loads the node.
+        // Every overlap loads the node, and the switching input's devices also couple their
+        // gate swing into it through the whole drain-to-gate transcapacitance.
+        if (device.gate != stage.output)
+            pair.outputCapacitance += model.overlapPerWidth * geometry.width;
         if (device.gate == arc.input)
-            pair.millerCapacitance += overlap;
-        else if (device.gate != stage.output)
-            pair.outputCapacitance += overlap;
+            pair.millerCapacitance += device::millerCapacitance(model, geometry);
     }
     return pair;
 }
@@ -581,10 +579,21 @@ double pinCapacitance(const CellAnalysis& cell, const std::string& pin, const De
 {
     if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
         throw Error(cell.netlist.name + ": no input pin " + pin);
+    // The output swings against the input, so the gate-drain charge of a device on a stage
+    // output counts twice over the swing.
+    std::set<std::string> outputs;
+    for (const Stage& stage : cell.stages)
+        outputs.insert(stage.output);
     double total = 0.0;
-    for (const Device& device : cell.netlist.devices)
-        if (device.gate == pin)
-            total += gateCapacitance(device, kindOf(kinds, device).capacitance);
+    for (const Device& device : cell.netlist.devices) {
+        if (device.gate != pin)
+            continue;
+        const device::CapacitanceModel& model = kindOf(kinds, device).capacitance;
+        device::Geometry geometry = geometryOf(device);
+        total += device::gateCapacitance(model, geometry);
+        if (outputs.count(device.drain) || outputs.count(device.source))
+            total += device::millerCapacitance(model, geometry);
+    }
     return total;
 }
 

@@ -12,8 +12,8 @@ struct SwitchingPair {
     device::Geometry pullDown;
     device::DeviceKind pullUpKind;
     device::Geometry pullUp;
-    double outputCapacitance = 0.0;  // F, junctions on the output node
-    double millerCapacitance = 0.0;  // F, gate-drain overlap of the switching input's devices
+    double outputCapacitance = 0.0;  // F, junctions, overlaps and driven gates on the output node
+    double millerCapacitance = 0.0;  // F, drain-to-gate transcapacitance of the switching input's devices
     double vdd = 0.0;
 };
 

@@ -122,12 +122,6 @@ Eigen::VectorXd leastSquares(const Eigen::MatrixXd& a, const Eigen::VectorXd& b)
     return scaled.colPivHouseholderQr().solve(target);
 }
 
-double gateModel(const CapacitanceModel& c, const Geometry& g) { return c.gatePerArea * g.width * g.length + c.gatePerWidth * g.width; }
-double millerModel(const CapacitanceModel& c, const Geometry& g) { return c.overlapPerWidth * g.width + c.millerPerArea * g.width * g.length; }
-double junctionModel(const CapacitanceModel& c, const Geometry& g, double ad, double pd)
-{
-    return c.junctionPerArea * ad + c.junctionPerPerimeter * pd + c.drainPerArea * g.width * g.length;
-}
 
 CapacitanceModel fitCapacitance(const std::vector<CvCase>& cases)
 {
@@ -407,9 +401,9 @@ ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
                 continue;
             const CapacitanceModel& model = entry.kind.capacitance;
             std::string where = geometryName(c.geometry);
-            entry.charges.push_back({"gate", where, c.gate, gateModel(model, c.geometry)});
-            entry.charges.push_back({"miller", where, c.miller, millerModel(model, c.geometry)});
-            entry.charges.push_back({"junction", where, c.junction, junctionModel(model, c.geometry, c.ad, c.pd)});
+            entry.charges.push_back({"gate", where, c.gate, gateCapacitance(model, c.geometry)});
+            entry.charges.push_back({"miller", where, c.miller, millerCapacitance(model, c.geometry)});
+            entry.charges.push_back({"junction", where, c.junction, junctionCapacitance(model, c.geometry, c.ad, c.pd)});
         }
         entry.chargeMet = true;
         for (const ChargeCheck& check : entry.charges)

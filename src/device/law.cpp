@@ -91,4 +91,20 @@ std::string behaviouralExpression(const CurrentLaw& law, const Geometry& geometr
            ratio + "," + number(law.shape) + ")," + number(1.0 / law.shape) + ")";
 }
 
+double gateCapacitance(const CapacitanceModel& model, const Geometry& geometry)
+{
+    return model.gatePerArea * geometry.width * geometry.length + model.gatePerWidth * geometry.width;
+}
+
+double millerCapacitance(const CapacitanceModel& model, const Geometry& geometry)
+{
+    return model.overlapPerWidth * geometry.width + model.millerPerArea * geometry.width * geometry.length;
+}
+
+double junctionCapacitance(const CapacitanceModel& model, const Geometry& geometry, double area, double perimeter)
+{
+    return model.junctionPerArea * area + model.junctionPerPerimeter * perimeter +
+           model.drainPerArea * geometry.width * geometry.length;
+}
+
 }  // namespace ec::device

@@ -68,6 +68,13 @@ struct CapacitanceModel {
     double drainPerArea = 0.0;            // F/m^2 of W L, drain to bulk through the off channel
 };
 
+// Gate to drain, source and bulk tied, over a full swing.
+double gateCapacitance(const CapacitanceModel& model, const Geometry& geometry);
+// Gate to drain with the drain at the far rail (Miller).
+double millerCapacitance(const CapacitanceModel& model, const Geometry& geometry);
+// Drain to bulk with the gate off, for the drain's own area and perimeter.
+double junctionCapacitance(const CapacitanceModel& model, const Geometry& geometry, double area, double perimeter);
+
 struct DeviceKind {
     std::string name;   // nmos, pmos; stacks later
     Type type = Type::Nmos;

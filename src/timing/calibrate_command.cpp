@@ -5,6 +5,7 @@
 #include "timing/characterise.h"
 
 #include <cstdio>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -76,6 +77,8 @@ int runCalibrate(const std::vector<std::string>& args)
     std::vector<spice::DeckResult> results = runner.run(decks);
 
     std::vector<timing::CalibrationRow> rows;
+    std::ostringstream report;
+    report << "Calibration at " << cornerName << " on training points (ngspice on our netlist copies)\n\n";
     int failed = 0;
     for (const Job& job : jobs) {
         std::string key = timing::transitionKey(job.cell.netlist.name, job.arc);
@@ -98,12 +101,38 @@ int runCalibrate(const std::vector<std::string>& args)
                     fit.factors.kdrive, fit.factors.km, fit.factors.kout, fit.factors.dvth,
                     fit.worstErrorPercent, fit.onBound.empty() ? "" : "  (ended on a bound)");
         rows.push_back(row);
+
+        report << key << "  kdrive " << formatNumber(fit.factors.kdrive) << " km " << formatNumber(fit.factors.km)
+               << " kout " << formatNumber(fit.factors.kout) << " dvth " << formatNumber(fit.factors.dvth) << '\n';
+        char line[256];
+        std::snprintf(line, sizeof line, "  %9s %8s %8s %8s | %9s %9s %9s %9s | %7s %7s %7s %7s\n", "slew_ps",
+                      "c1_fF", "r_ohm", "c2_fF", "delay_sp", "slew_sp", "delay_far", "slew_far", "bare_d%",
+                      "bare_s%", "cal_d%", "cal_s%");
+        report << line;
+        for (size_t i = 0; i < job.points.size(); ++i) {
+            const timing::ArcPoint& p = job.points[i];
+            const timing::ArcMeasurement& m = measured[i];
+            timing::ArcTiming bare = model(timing::Factors(), p);
+            timing::ArcTiming calibrated = model(fit.factors, p);
+            auto percent = [](double value, double reference) { return 100.0 * (value - reference) / reference; };
+            std::snprintf(line, sizeof line,
+                          "  %9.2f %8.2f %8.1f %8.2f | %9.2f %9.2f %9.2f %9.2f | %+7.2f %+7.2f %+7.2f %+7.2f\n",
+                          p.slew * 1e12, p.load.c1 * 1e15, p.load.r, p.load.c2 * 1e15, m.delayDriving * 1e12,
+                          m.slewDriving * 1e12, m.hasFar ? m.delayFar * 1e12 : 0.0, m.hasFar ? m.slewFar * 1e12 : 0.0,
+                          percent(bare.delayDriving, m.delayDriving), percent(bare.slewDriving, m.slewDriving),
+                          percent(calibrated.delayDriving, m.delayDriving),
+                          percent(calibrated.slewDriving, m.slewDriving));
+            report << line;
+        }
+        report << '\n';
     }
     if (failed)
         throw Error(std::to_string(failed) + " transitions have failed decks; no calibration written");
     std::string command = "extractcalc calibrate --corner " + cornerName;
     timing::writeCalibration(timing::calibrationPath(cornerName), cornerName, rows, command);
-    std::printf("wrote %s\n", timing::calibrationPath(cornerName).c_str());
+    std::string reportPath = "build/reports/calibrate_" + cornerName + ".txt";
+    writeFileAtomic(reportPath, report.str());
+    std::printf("wrote %s and %s\n", timing::calibrationPath(cornerName).c_str(), reportPath.c_str());
     return 0;
 }
 

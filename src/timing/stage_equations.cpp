@@ -92,7 +92,9 @@ StageEquations makeEquations(const cell::SwitchingPair& pair, Edge outputEdge, c
     equations.closing = equations.mirrored ? pair.pullDown : pair.pullUp;
     equations.vdd = pair.vdd;
     equations.miller = factors.km * pair.millerCapacitance;
-    equations.capacitance = load.c1 + factors.kout * pair.outputCapacitance + equations.miller;
+    // The coupling Cm is the drain charge's transcapacitance to the gate, which carries the
+    // channel share in saturation. The node's own overlap capacitance is part of Cout.
+    equations.capacitance = load.c1 + factors.kout * pair.outputCapacitance;
     equations.r = load.r;
     equations.c2 = load.c2;
     if (!(equations.lumpedCapacitance() > 0.0))

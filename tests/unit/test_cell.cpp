@@ -17,15 +17,29 @@ std::string kitNetlist()
     return kitStdcellPath("spice/sg13g2_stdcell.spice");
 }
 
+device::CapacitanceModel capacitances(double gateArea, double gateWidth, double overlap, double millerArea,
+                                       double junctionArea, double junctionPerimeter, double drainArea)
+{
+    device::CapacitanceModel model;
+    model.gatePerArea = gateArea;
+    model.gatePerWidth = gateWidth;
+    model.overlapPerWidth = overlap;
+    model.millerPerArea = millerArea;
+    model.junctionPerArea = junctionArea;
+    model.junctionPerPerimeter = junctionPerimeter;
+    model.drainPerArea = drainArea;
+    return model;
+}
+
 DeviceKinds testKinds()
 {
     DeviceKinds kinds;
     kinds["nmos"].name = "nmos";
     kinds["nmos"].type = device::Type::Nmos;
-    kinds["nmos"].capacitance = {1e-2, 3e-10, 1e-3, 1e-10};
+    kinds["nmos"].capacitance = capacitances(1e-2, 3e-10, 1e-10, 1e-3, 1e-3, 1e-10, 2e-4);
     kinds["pmos"].name = "pmos";
     kinds["pmos"].type = device::Type::Pmos;
-    kinds["pmos"].capacitance = {1.1e-2, 4e-10, 2e-3, 0.5e-10};
+    kinds["pmos"].capacitance = capacitances(1.1e-2, 4e-10, 0.5e-10, 2e-3, 2e-3, 0.5e-10, 1e-4);
     return kinds;
 }
 
@@ -123,10 +137,10 @@ TEST(Reduce, InverterFunctionArcsAndPair)
         EXPECT_DOUBLE_EQ(pair.pullUp.width, 1.12e-6);
         EXPECT_EQ(pair.pullUp.fingers, 1);
         // hand values from the kit's ad, pd and the test capacitance models
-        EXPECT_NEAR(pair.outputCapacitance, 1.3752e-15, 1e-21);
-        EXPECT_NEAR(pair.millerCapacitance, 6.70e-16, 1e-21);
+        EXPECT_NEAR(pair.outputCapacitance, 1.53900e-15, 1e-21);
+        EXPECT_NEAR(pair.millerCapacitance, 5.174e-16, 1e-21);
     }
-    EXPECT_NEAR(pinCapacitance(inv, "A", kinds), 3.9036e-15, 1e-21);
+    EXPECT_NEAR(pinCapacitance(inv, "A", kinds), 3.7510e-15, 1e-21);
     EXPECT_THROW(pinCapacitance(inv, "Y", kinds), Error);
 
     kinds.erase("pmos");
