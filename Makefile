@@ -13,7 +13,7 @@ export CCACHE_DIR := $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export PDK := ihp-sg13g2
 
-.PHONY: all deps build netlists extract calibrate liberty test unit gates signoff pending faultbuild clean
+.PHONY: all deps build netlists extract calibrate liberty test unit gates signoff signoff-unmet pending faultbuild clean
 
 all: deps build netlists extract calibrate liberty
 
@@ -46,19 +46,28 @@ unit: build
 
 gates: liberty
 	$(BIN) calibrate --corner $(CORNER) --check
+	$(BIN) pending --corners $(CORNER)
 
 signoff: liberty
 	signoff run signoff/extractcalc.toml
 
+# Cells left out of the libraries, judged without gating so their current figures are printed.
+signoff-unmet: liberty
+	-signoff run signoff/unmet.toml -v
+
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: all unit gates pending signoff
+test: all unit gates pending signoff-unmet signoff
 
 # A planted fault's copy builds in a fresh folder, because a CMake cache holds absolute paths.
+# The faults planted so far touch what calibration and the Liberty writer read, so the copy's
+# device models are kept.
 faultbuild:
 	rm -rf $(BUILD)/fault-cmake
-	$(MAKE) all CMAKE_DIR=$(BUILD)/fault-cmake
+	$(MAKE) build CMAKE_DIR=$(BUILD)/fault-cmake
+	$(BIN) calibrate --corner $(CORNER)
+	$(BIN) liberty --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

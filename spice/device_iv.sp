@@ -1,6 +1,7 @@
 * device I-V sweep of one geometry, |Vgs| outer and |Vds| inner, source and bulk tied
 .lib cornerMOSlv.lib {{section}}
 .temp {{temperature}}
+.option reltol=1e-6 abstol=1e-15
 
 vsupply s 0 {{source_voltage}}
 vgate g s 0

@@ -1,6 +1,7 @@
 * fitted law played back as a B source beside the device, same sweep as device_iv
 .lib cornerMOSlv.lib {{section}}
 .temp {{temperature}}
+.option reltol=1e-6 abstol=1e-15
 
 vsupply s 0 {{source_voltage}}
 vgate g s 0

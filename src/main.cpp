@@ -12,6 +12,7 @@ int runExtract(const std::vector<std::string>& args);
 int runDelay(const std::vector<std::string>& args);
 int runCalibrate(const std::vector<std::string>& args);
 int runLiberty(const std::vector<std::string>& args);
+int runPending(const std::vector<std::string>& args);
 }
 
 namespace {
@@ -29,6 +30,7 @@ const std::map<std::string, Command>& commands()
         {"delay", {ec::runDelay, "delay and slew of one arc into a CRC pi load"}},
         {"calibrate", {ec::runCalibrate, "fit per-arc factors to ngspice on training points (--check)"}},
         {"liberty", {ec::runLiberty, "write the Liberty library of a corner"}},
+        {"pending", {ec::runPending, "compare signoff/pending with the measured misses of extract and liberty"}},
     };
     return table;
 }

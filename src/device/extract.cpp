@@ -6,6 +6,7 @@
 #include <Eigen/Dense>
 
 #include <algorithm>
+#include <future>
 #include <cmath>
 #include <cstdio>
 #include <random>
@@ -372,13 +373,11 @@ ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
     result.model.corner = corner.name;
     result.model.kitStamp = spice::kitStamp();
 
+    // The kinds' fits are independent and take most of the run, so they go in parallel.
+    std::vector<std::future<LawFit>> fits;
+    std::vector<size_t> cvStart;
     size_t next = 0;
     for (size_t k = 0; k < singleKinds().size(); ++k) {
-        KindResult entry;
-        entry.spec = singleKinds()[k];
-        entry.kind.name = entry.spec.name;
-        entry.kind.type = entry.spec.type;
-
         std::vector<IvPoint> training;
         for (double length : sweepLengths())
             for (double width : trainingWidths()) {
@@ -386,8 +385,20 @@ ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
                 std::vector<IvPoint> points = trainingPoints({width, length, 1}, currents, grid, corner.vdd);
                 training.insert(training.end(), points.begin(), points.end());
             }
-        entry.fit = fitLaw(training, corner.vdd);
+        cvStart.push_back(next);
+        next += cvCases[k].size();
+        double vdd = corner.vdd;
+        fits.push_back(std::async(std::launch::async, [training, vdd]() { return fitLaw(training, vdd); }));
+    }
+
+    for (size_t k = 0; k < singleKinds().size(); ++k) {
+        KindResult entry;
+        entry.spec = singleKinds()[k];
+        entry.kind.name = entry.spec.name;
+        entry.kind.type = entry.spec.type;
+        entry.fit = fits[k].get();
         entry.kind.law = entry.fit.law;
+        next = cvStart[k];
 
         for (CvCase& c : cvCases[k]) {
             const spice::DeckResult& deck = first[next++];

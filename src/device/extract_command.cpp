@@ -3,6 +3,7 @@
 #include "core/options.h"
 #include "core/text.h"
 #include "device/extract.h"
+#include "report/unmet.h"
 
 #include <cstdio>
 #include <string>
@@ -31,17 +32,28 @@ int runExtract(const std::vector<std::string>& args)
     writeFileAtomic(reportPath, device::formatReport(result));
     std::printf("wrote %s and %s\n", modelPath.c_str(), reportPath.c_str());
 
+    std::vector<report::Outcome> outcomes;
     for (const device::KindResult& kind : result.kinds) {
         device::PointError worst = device::worstError(kind.playback.spice);
         device::PointError own = device::worstError(kind.playback.own);
         if (own.ratio > worst.ratio)
             worst = own;
-        if (!kind.lawMet)
-            std::printf("unmet device:%s/%s worst %.2f%% at %s (%.2f of the bound)\n", kind.spec.name.c_str(),
-                        corner.name.c_str(), worst.percent, worst.where.c_str(), worst.ratio);
+        std::string key = "device:" + kind.spec.name + "/" + corner.name;
+        std::string reason;
+        if (!kind.lawMet) {
+            char text[256];
+            std::snprintf(text, sizeof text, "current law worst %.2f%% at %s (%.2f of the bound)", worst.percent,
+                          worst.where.c_str(), worst.ratio);
+            reason = text;
+        }
         if (!kind.chargeMet)
-            std::printf("unmet device:%s/%s charge error above 3%%\n", kind.spec.name.c_str(), corner.name.c_str());
+            reason += std::string(reason.empty() ? "" : ", ") + "charge error above 3%";
+        outcomes.push_back({key, reason.empty(), reason});
+        if (!reason.empty())
+            std::printf("unmet %s %s\n", key.c_str(), reason.c_str());
     }
+    writeFileAtomic(extractOptions.buildDir + "/reports/unmet_extract_" + corner.name + ".txt",
+                    report::formatOutcomes(outcomes));
     return 0;
 }
 

@@ -21,10 +21,11 @@ size_t interval(const std::vector<double>& index, double x)
     return std::min(i, index.size() - 2);
 }
 
-bool misses(double interpolated, double exact, const GridSpec& spec)
+// Interpolation error over its allowance; above 1 is a miss.
+double missRatio(double interpolated, double exact, const GridSpec& spec)
 {
     double bound = std::max(spec.relativeTolerance * std::abs(exact), spec.absoluteTolerance);
-    return std::abs(interpolated - exact) > bound;
+    return std::abs(interpolated - exact) / bound;
 }
 
 }  // namespace
@@ -66,13 +67,91 @@ std::vector<double> logSpaced(double first, double last, int n)
     return points;
 }
 
-// All tables of one timing group (delay and transition, rise and fall) share one pair of
-// indices, because the writer then needs one template per arc and a point that one table needs
-// costs the others only cheap calculator runs. Each check takes the midpoints of every edge
-// and the centre of every grid cell. A miss on an edge splits that edge's interval. A miss at
-// the centre alone splits the axis with the larger one-dimensional error there.
+// Points a unit of index needs, from the midpoint misses of a fine pilot grid. A miss ratio r
+// over an interval of width h asks for h / sqrt(r), because bilinear error grows with h squared.
+struct Density {
+    std::vector<double> slew, load;        // pilot points
+    std::vector<double> weight1, weight2;  // sqrt of the worst miss ratio of each pilot interval
+    double total1 = 0.0, total2 = 0.0;
+};
+
+template <typename Sample>
+Density pilotDensity(Sample& sample, const GridSpec& spec, size_t tables)
+{
+    constexpr int kPilotPoints = 49;
+    constexpr int kCrossPoints = 13;
+    // a floor keeps a flat stretch from swallowing a whole axis in one interval
+    constexpr double kFloor = 0.01;
+    Density density;
+    density.slew = logSpaced(spec.slewMin, spec.slewMax, kPilotPoints);
+    density.load = logSpaced(spec.loadMin, spec.loadMax, kPilotPoints);
+    std::vector<double> crossSlew = logSpaced(spec.slewMin, spec.slewMax, kCrossPoints);
+    std::vector<double> crossLoad = logSpaced(spec.loadMin, spec.loadMax, kCrossPoints);
+
+    auto ratio = [&](const std::vector<double>& a, const std::vector<double>& b, const std::vector<double>& middle) {
+        double worst = 0.0;
+        for (size_t k = 0; k < tables; ++k)
+            worst = std::max(worst, missRatio(0.5 * (a[k] + b[k]), middle[k], spec));
+        return worst;
+    };
+    for (size_t i = 0; i + 1 < density.slew.size(); ++i) {
+        double worst = 0.0;
+        double middle = 0.5 * (density.slew[i] + density.slew[i + 1]);
+        for (double load : crossLoad)
+            worst = std::max(worst, ratio(sample(density.slew[i], load), sample(density.slew[i + 1], load),
+                                          sample(middle, load)));
+        density.weight1.push_back(std::max(std::sqrt(worst), kFloor));
+        density.total1 += density.weight1.back();
+    }
+    for (size_t j = 0; j + 1 < density.load.size(); ++j) {
+        double worst = 0.0;
+        double middle = 0.5 * (density.load[j] + density.load[j + 1]);
+        for (double slew : crossSlew)
+            worst = std::max(worst, ratio(sample(slew, density.load[j]), sample(slew, density.load[j + 1]),
+                                          sample(slew, middle)));
+        density.weight2.push_back(std::max(std::sqrt(worst), kFloor));
+        density.total2 += density.weight2.back();
+    }
+    return density;
+}
+
+// `count` points from the first pilot point to the last with equal shares of the weight between
+// neighbours, the weight spread evenly inside each pilot interval.
+std::vector<double> spaceByDensity(const std::vector<double>& pilot, const std::vector<double>& weight, size_t count)
+{
+    double total = 0.0;
+    for (double w : weight)
+        total += w;
+    std::vector<double> points = {pilot.front()};
+    double target = total / static_cast<double>(count - 1);
+    double reached = 0.0;
+    size_t interval = 0;
+    for (size_t n = 1; n + 1 < count; ++n) {
+        double goal = target * static_cast<double>(n);
+        while (interval < weight.size() && reached + weight[interval] < goal)
+            reached += weight[interval++];
+        double fraction = interval < weight.size() ? (goal - reached) / weight[interval] : 1.0;
+        size_t at = std::min(interval, weight.size() - 1);
+        points.push_back(pilot[at] + fraction * (pilot[at + 1] - pilot[at]));
+    }
+    points.push_back(pilot.back());
+    return points;
+}
+
+// Tables refined together share one pair of indices. Each check takes the midpoints of every edge
+// and the centre of every grid cell. A miss on an edge counts against that edge's interval, and a
+// miss at the centre against the axis with the larger one-dimensional error there.
 RefinedTables refineTables(const std::vector<TableFunction>& functions, const GridSpec& spec,
                            const std::string& what)
+{
+    RefinedTables result = refineTablesBest(functions, spec, what);
+    if (!result.reached)
+        throw Error(result.shortfall);
+    return result;
+}
+
+RefinedTables refineTablesBest(const std::vector<TableFunction>& functions, const GridSpec& spec,
+                               const std::string& what)
 {
     if (functions.empty())
         throw Error(what + ": no table to refine");
@@ -99,6 +178,10 @@ RefinedTables refineTables(const std::vector<TableFunction>& functions, const Gr
         return cache.emplace(key, values).first->second;
     };
 
+    bool placed = false;
+    bool finalPass = false;
+    size_t count1 = 0, count2 = 0;
+    Density placement;
     for (;;) {
         // tables on the current indices
         result.tables.assign(functions.size(), Table{});
@@ -115,8 +198,12 @@ RefinedTables refineTables(const std::vector<TableFunction>& functions, const Gr
                     result.tables[k].values[i][j] = values[k];
             }
 
-        // midpoint checks
-        std::set<size_t> split1, split2;
+        // midpoint checks, worst miss of every interval
+        std::map<size_t, double> miss1, miss2;
+        auto record = [](std::map<size_t, double>& misses, size_t interval, double ratio) {
+            if (ratio > 1.0)
+                misses[interval] = std::max(misses[interval], ratio);
+        };
         for (size_t i = 0; i + 1 < result.index1.size(); ++i)
             for (size_t j = 0; j + 1 < result.index2.size(); ++j) {
                 double s0 = result.index1[i], s1 = result.index1[i + 1];
@@ -125,38 +212,91 @@ RefinedTables refineTables(const std::vector<TableFunction>& functions, const Gr
                 for (size_t k = 0; k < functions.size(); ++k) {
                     const Table& table = result.tables[k];
                     for (double load : {l0, l1})
-                        if (misses(table.at(sm, load), sample(sm, load)[k], spec))
-                            split1.insert(i);
+                        record(miss1, i, missRatio(table.at(sm, load), sample(sm, load)[k], spec));
                     for (double slew : {s0, s1})
-                        if (misses(table.at(slew, lm), sample(slew, lm)[k], spec))
-                            split2.insert(j);
+                        record(miss2, j, missRatio(table.at(slew, lm), sample(slew, lm)[k], spec));
                     double centre = sample(sm, lm)[k];
-                    if (!misses(table.at(sm, lm), centre, spec))
+                    double ratio = missRatio(table.at(sm, lm), centre, spec);
+                    if (ratio <= 1.0)
                         continue;
                     double alongSlew = std::abs(centre - 0.5 * (sample(s0, lm)[k] + sample(s1, lm)[k]));
                     double alongLoad = std::abs(centre - 0.5 * (sample(sm, l0)[k] + sample(sm, l1)[k]));
-                    (alongSlew >= alongLoad ? split1 : split2).insert(alongSlew >= alongLoad ? i : j);
+                    if (alongSlew >= alongLoad)
+                        record(miss1, i, ratio);
+                    else
+                        record(miss2, j, ratio);
                 }
             }
-        if (split1.empty() && split2.empty())
+        if (miss1.empty() && miss2.empty())
             return result;
+        if (finalPass) {
+            result.reached = false;
+            for (const auto& [interval, ratio] : miss1)
+                result.worstRatio = std::max(result.worstRatio, ratio);
+            for (const auto& [interval, ratio] : miss2)
+                result.worstRatio = std::max(result.worstRatio, ratio);
+            result.shortfall = what + ": tables need more than " + std::to_string(spec.maxPoints) +
+                               " points an axis to interpolate within " +
+                               formatNumber(spec.relativeTolerance * 100) + "% or " +
+                               formatNumber(spec.absoluteTolerance * 1e12) + " ps (" +
+                               std::to_string(miss1.size()) + " slew and " + std::to_string(miss2.size()) +
+                               " load intervals still miss at " + std::to_string(result.index1.size()) + " by " +
+                               std::to_string(result.index2.size()) + ", worst " +
+                               formatNumber(std::round(result.worstRatio * 100) / 100) + " of the allowance)";
+            return result;
+        }
 
+        // One point a pass on each axis that misses, in its worst interval, so the points gather
+        // where the tables bend.
         size_t limit = static_cast<size_t>(spec.maxPoints);
-        if (result.index1.size() + split1.size() > limit || result.index2.size() + split2.size() > limit)
-            throw Error(what + ": tables need more than " + std::to_string(spec.maxPoints) +
-                        " points an axis to interpolate within " +
-                        formatNumber(spec.relativeTolerance * 100) + "% or " +
-                        formatNumber(spec.absoluteTolerance * 1e12) + " ps");
+        bool full1 = !miss1.empty() && result.index1.size() >= limit;
+        bool full2 = !miss2.empty() && result.index2.size() >= limit;
+        if ((full1 || full2) && !placed) {
+            // Bisection has spent the points. Space them again by the curvature that a pilot grid
+            // shows, and count up from the fewest points that spacing predicts.
+            placed = true;
+            Density density = pilotDensity(sample, spec, functions.size());
+            count1 = std::max<size_t>(spec.startPoints, static_cast<size_t>(std::ceil(density.total1)) + 1);
+            count2 = std::max<size_t>(spec.startPoints, static_cast<size_t>(std::ceil(density.total2)) + 1);
+            placement = density;
+            if (count1 <= limit && count2 <= limit) {
+                result.index1 = spaceByDensity(placement.slew, placement.weight1, std::min(count1, limit));
+                result.index2 = spaceByDensity(placement.load, placement.weight2, std::min(count2, limit));
+                continue;
+            }
+        } else if (placed && !(full1 || full2)) {
+            if (!miss1.empty())
+                ++count1;
+            if (!miss2.empty())
+                ++count2;
+            if (count1 <= limit && count2 <= limit) {
+                result.index1 = spaceByDensity(placement.slew, placement.weight1, count1);
+                result.index2 = spaceByDensity(placement.load, placement.weight2, count2);
+                continue;
+            }
+        }
+        if (full1 || full2 || (placed && (count1 > limit || count2 > limit))) {
+            // the best grid at the limit, checked once more for its worst miss
+            finalPass = true;
+            if (placed) {
+                result.index1 = spaceByDensity(placement.slew, placement.weight1, std::min(count1, limit));
+                result.index2 = spaceByDensity(placement.load, placement.weight2, std::min(count2, limit));
+            }
+            continue;
+        }
 
-        auto insert = [](std::vector<double>& index, const std::set<size_t>& split) {
-            std::vector<double> points = index;
-            for (size_t i : split)
-                points.push_back(0.5 * (index[i] + index[i + 1]));
-            std::sort(points.begin(), points.end());
-            index = points;
+        auto insertWorst = [](std::vector<double>& index, const std::map<size_t, double>& misses) {
+            if (misses.empty())
+                return;
+            auto worst = misses.begin();
+            for (auto it = misses.begin(); it != misses.end(); ++it)
+                if (it->second > worst->second)
+                    worst = it;
+            double point = 0.5 * (index[worst->first] + index[worst->first + 1]);
+            index.insert(index.begin() + static_cast<long>(worst->first) + 1, point);
         };
-        insert(result.index1, split1);
-        insert(result.index2, split2);
+        insertWorst(result.index1, miss1);
+        insertWorst(result.index2, miss2);
     }
 }
 

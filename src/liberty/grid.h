@@ -33,6 +33,9 @@ struct RefinedTables {
     std::vector<double> index1, index2;
     std::vector<Table> tables;   // one per function, all on index1 x index2
     int evaluations = 0;
+    bool reached = true;         // false: the grid at the point limit still misses
+    double worstRatio = 0.0;     // worst interpolation miss over its allowance on the final grid
+    std::string shortfall;       // what a grid that did not reach still misses
 };
 
 // n points spaced evenly in log between first and last.
@@ -42,5 +45,10 @@ std::vector<double> logSpaced(double first, double last, int n);
 // interpolation is within tolerance at every midpoint. Error when an axis would pass maxPoints.
 RefinedTables refineTables(const std::vector<TableFunction>& functions, const GridSpec& spec,
                            const std::string& what);
+
+// The same, but a grid that cannot reach the tolerance within maxPoints is returned at the limit
+// with reached false and its worst miss, for cells that are written outside the library.
+RefinedTables refineTablesBest(const std::vector<TableFunction>& functions, const GridSpec& spec,
+                               const std::string& what);
 
 }  // namespace ec::liberty

@@ -5,10 +5,13 @@
 #include "liberty/leakage.h"
 #include "liberty/lef.h"
 #include "liberty/writer.h"
+#include "report/unmet.h"
 #include "spice/runner.h"
 #include "timing/characterise.h"
 
 #include <algorithm>
+#include <cstdio>
+#include <sstream>
 #include <cstdio>
 #include <map>
 #include <string>
@@ -62,7 +65,14 @@ private:
     std::map<std::tuple<double, double, bool>, timing::ArcTiming> memo_;
 };
 
-liberty::ArcData timingGroup(ArcTables& tables, const liberty::GridSpec& spec, const std::string& what)
+// Grid sizes and interpolation misses of every table, for the report.
+struct TableLog {
+    std::vector<std::string> lines;
+    std::vector<std::string> shortfalls;
+};
+
+liberty::ArcData timingGroup(ArcTables& tables, const liberty::GridSpec& spec, const std::string& what,
+                             TableLog& log)
 {
     using timing::Edge;
     std::vector<liberty::TableFunction> functions = {
@@ -71,14 +81,25 @@ liberty::ArcData timingGroup(ArcTables& tables, const liberty::GridSpec& spec, c
         [&](double s, double c) { return tables.at(s, c, Edge::Rise).slewDriving; },
         [&](double s, double c) { return tables.at(s, c, Edge::Fall).slewDriving; },
     };
-    liberty::RefinedTables refined = liberty::refineTables(functions, spec, what);
+    // Each table gets its own indices, because the four bend in different places and a shared
+    // grid would need more points an axis than the limit.
+    static const char* const kNames[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+    std::vector<liberty::Table> refined;
+    for (size_t k = 0; k < functions.size(); ++k) {
+        liberty::RefinedTables one = liberty::refineTablesBest({functions[k]}, spec, what + " " + kNames[k]);
+        char line[256];
+        std::snprintf(line, sizeof line, "%s %s: %zu x %zu points, %s", what.c_str(), kNames[k], one.index1.size(),
+                      one.index2.size(), one.reached ? "within the interpolation share" : "misses the interpolation share");
+        log.lines.push_back(line);
+        if (!one.reached)
+            log.shortfalls.push_back(one.shortfall);
+        refined.push_back(one.tables.front());
+    }
     liberty::ArcData arc;
-    arc.cellRise = refined.tables[0];
-    arc.cellFall = refined.tables[1];
-    arc.riseTransition = refined.tables[2];
-    arc.fallTransition = refined.tables[3];
-    std::printf("%s: %zu x %zu points, %d evaluations\n", what.c_str(), refined.index1.size(),
-                refined.index2.size(), refined.evaluations);
+    arc.cellRise = refined[0];
+    arc.cellFall = refined[1];
+    arc.riseTransition = refined[2];
+    arc.fallTransition = refined[3];
     return arc;
 }
 
@@ -86,7 +107,7 @@ liberty::ArcData timingGroup(ArcTables& tables, const liberty::GridSpec& spec, c
 
 int runLiberty(const std::vector<std::string>& args)
 {
-    Options options(args, {"corner", "cells", "workers", "out"});
+    Options options(args, {"corner", "cells", "workers"});
     std::string cornerName = options.text("corner", defaultCorner().name);
     timing::CornerData data = timing::loadCorner(cornerName);
     auto calibration = timing::readCalibration(timing::calibrationPath(cornerName));
@@ -104,10 +125,16 @@ int runLiberty(const std::vector<std::string>& args)
     runnerOptions.workers = options.integer("workers", 0);
     spice::Runner runner(runnerOptions);
 
+    liberty::LibraryData unmet = library;
+    std::vector<report::Outcome> outcomes;
+    std::ostringstream report;
+    report << "Liberty tables at " << cornerName << ", interpolation share 0.25% or 0.1 ps, 24 points an axis at most\n\n";
+
     for (const std::string& cellName : timing::cellList(options.text("cells", ""))) {
         cell::CellAnalysis analysis = timing::loadCell(cellName);
         liberty::CellData cellData;
         cellData.name = cellName;
+        TableLog log;
         cellData.area = liberty::readMacroSize(liberty::kitLefPath(), cellName).area();
 
         // leakage per state
@@ -155,7 +182,7 @@ int runLiberty(const std::vector<std::string>& args)
                 std::string sense = analysis.timingSense(input, output);
 
                 ArcTables all(pairs, arcs, factors, data);
-                liberty::ArcData group = timingGroup(all, spec, cellName + " " + input + " to " + output);
+                liberty::ArcData group = timingGroup(all, spec, cellName + " " + input + " to " + output, log);
                 group.relatedPin = input;
                 group.timingSense = sense;
                 pin.timing.push_back(group);
@@ -172,7 +199,7 @@ int runLiberty(const std::vector<std::string>& args)
                         }
                         ArcTables side(sidePairs, sideArcs, sideFactors, data);
                         liberty::ArcData conditional =
-                            timingGroup(side, spec, cellName + " " + input + " to " + output + " when " + when);
+                            timingGroup(side, spec, cellName + " " + input + " to " + output + " when " + when, log);
                         conditional.relatedPin = input;
                         conditional.timingSense = sense;
                         conditional.when = when;
@@ -183,12 +210,38 @@ int runLiberty(const std::vector<std::string>& args)
             }
             cellData.pins.push_back(pin);
         }
-        library.cells.push_back(cellData);
+        // A cell with any table outside the interpolation share is left out of the library and
+        // written beside it for the non-gating judgement.
+        report << cellName << '\n';
+        for (const std::string& line : log.lines)
+            report << "  " << line << '\n';
+        std::string key = "extractcalc:liberty:" + cellName + "/" + cornerName + "/present";
+        outcomes.push_back({key, log.shortfalls.empty(), log.shortfalls.empty() ? "" : log.shortfalls.front()});
+        if (log.shortfalls.empty()) {
+            library.cells.push_back(cellData);
+            report << "  written to the library\n\n";
+        } else {
+            unmet.cells.push_back(cellData);
+            std::printf("unmet %s %s\n", key.c_str(), log.shortfalls.front().c_str());
+            report << "  left out of the library:\n";
+            for (const std::string& line : log.shortfalls)
+                report << "    " << line << '\n';
+            report << '\n';
+        }
     }
 
-    std::string path = options.text("out", "build/liberty/extractcalc_" + cornerName + ".lib");
+    std::string path = "build/liberty/extractcalc_" + cornerName + ".lib";
+    std::string unmetPath = "build/liberty/unmet/extractcalc_" + cornerName + ".lib";
+    std::string reportPath = "build/reports/liberty_" + cornerName + ".txt";
     writeFileAtomic(path, liberty::writeLibrary(library));
-    std::printf("wrote %s\n", path.c_str());
+    if (unmet.cells.empty())
+        std::remove(unmetPath.c_str());
+    else
+        writeFileAtomic(unmetPath, liberty::writeLibrary(unmet));
+    writeFileAtomic(reportPath, report.str());
+    writeFileAtomic("build/reports/unmet_liberty_" + cornerName + ".txt", report::formatOutcomes(outcomes));
+    std::printf("wrote %s (%zu cells), %s (%zu cells) and %s\n", path.c_str(), library.cells.size(),
+                unmetPath.c_str(), unmet.cells.size(), reportPath.c_str());
     return 0;
 }
 
