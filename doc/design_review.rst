@@ -108,3 +108,74 @@ Review of the plan
      - low
      - SDF in ps with three decimals, OpenSTA with ``-digits 6``, numbers compared rather than text.
      - not built yet: ``step:opensta-sdf-compare``
+
+Findings since the review
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - The DR-05 share cannot be met by inv_1 at tt_1p20V_27C. Delay and transition bend the same way along
+       both axes, so bilinear error at a cell centre is the sum of the two edge errors. With 24 log-spaced points
+       an axis the worst centre error is about 2 times 0.25% or 0.1 ps, and the best spacing the refinement
+       finds still leaves 1.5 to 1.8 times.
+     - high
+     - None that keeps the share and the 24-point limit. Each table now gets its own indices, spaced by
+       the curvature of a pilot grid when bisection runs out of points, and inv_1 stands out of the library with
+       its measured figure. signoff/unmet.toml judges it without gating.
+     - ``extractcalc liberty`` and build/reports/liberty_tt_1p20V_27C.txt; the row
+       ``extractcalc:liberty:tt_1p20V_27C/present``
+   * - DR-16
+     - The Miller term used the measured drain-to-gate capacitance also as the node's own capacitance. That
+       charge includes the drain's share of the channel in saturation, and calibration drove Kout onto its 0.5
+       floor on both edges of inv_1.
+     - high
+     - The coupling keeps the drain-to-gate transcapacitance, and the node carries only the overlap. Kout now
+       lands at 1.05 and 1.08.
+     - ``Reduce.InverterFunctionArcsAndPair``, ``extractcalc calibrate --check``
+   * - DR-17
+     - The fit of a behavioural device with a known law missed its own 1% recovery check because ngspice
+       solved the I-V decks to its default relative tolerance of 1e-3.
+     - medium
+     - The I-V and playback decks set reltol to 1e-6.
+     - ``DeviceExtraction.RecoversLawOfBehaviouralDevice``
+
+Second review of the plan
+-------------------------
+
+These cases came from a reading of the plan without simulation. Each was checked with the shortest run or
+calculation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Finding
+     - State
+   * - SR-1
+     - Holds. For a driver, 100 Ω, sink A with 5 fF, then 1 kΩ and sink B with 200 fF, matching A's two transfer
+       moments gives b1 = 20.5 ps and b2 = -4000 ps², so one pole is at +0.0186 per ps. Sinks are not built.
+     - The rule stands in ``step:sink-two-pole``: two stable poles from the admittance moments, residues per sink,
+       and a sink gate against the full RC at 2%.
+   * - SR-2
+     - Holds for the plan. A sampled corner that omits a row's failing transition would call the row stale.
+     - The rule stands in ``step:unmet-config``: a row records its failing transitions and points, and only
+       those, rerun and passing, clear it.
+   * - SR-3
+     - Holds. inv_1 falling at 2.6 ns into 0.5 fF in ngspice: 7.39 fC leave VDD until the output is within 1% of
+       VSS at 2.72 ns, and 7.69 fC until the ramp ends at 4.35 ns, so a window that closes on the output misses
+       0.30 fC (4%).
+     - The rule stands in ``step:short-circuit-charge``: the window closes after the input ramp has ended and
+       every node has settled, and the model and internal power use the same window.
+   * - SR-4
+     - Holds. The law now has threshold terms in Vds and in length, and length terms in lambda and n. The worst
+       held-out errors are still 4.87% (NMOS) and 4.73% (PMOS) against 3%.
+     - Listed as ``device:nmos/tt_1p20V_27C`` and ``device:pmos/tt_1p20V_27C`` with their figures.

@@ -233,7 +233,11 @@ int runLiberty(const std::vector<std::string>& args)
     std::string path = "build/liberty/extractcalc_" + cornerName + ".lib";
     std::string unmetPath = "build/liberty/unmet/extractcalc_" + cornerName + ".lib";
     std::string reportPath = "build/reports/liberty_" + cornerName + ".txt";
-    writeFileAtomic(path, liberty::writeLibrary(library));
+    // A library without cells is not written, because its corner is then left out whole.
+    if (library.cells.empty())
+        std::remove(path.c_str());
+    else
+        writeFileAtomic(path, liberty::writeLibrary(library));
     if (unmet.cells.empty())
         std::remove(unmetPath.c_str());
     else

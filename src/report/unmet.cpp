@@ -71,6 +71,27 @@ std::string formatOutcomes(const std::vector<Outcome>& outcomes)
     return out.str();
 }
 
+namespace {
+
+// "NAME:liberty:CELL/CORNER/present" is also covered by the whole corner's row
+// "NAME:liberty:CORNER/present".
+std::string cornerKey(const std::string& key)
+{
+    const std::string marker = ":liberty:";
+    const std::string tail = "/present";
+    size_t at = key.find(marker);
+    if (at == std::string::npos || key.size() < tail.size() ||
+        key.compare(key.size() - tail.size(), tail.size(), tail) != 0)
+        return "";
+    std::string middle = key.substr(at + marker.size(), key.size() - tail.size() - at - marker.size());
+    size_t slash = middle.find('/');
+    if (slash == std::string::npos)
+        return "";
+    return key.substr(0, at + marker.size()) + middle.substr(slash + 1) + tail;
+}
+
+}  // namespace
+
 std::vector<std::string> compareWithPending(const std::vector<PendingRow>& pending,
                                             const std::vector<Outcome>& outcomes)
 {
@@ -78,13 +99,19 @@ std::vector<std::string> compareWithPending(const std::vector<PendingRow>& pendi
     for (const PendingRow& row : pending)
         rows[row.key] = &row;
     std::vector<std::string> problems;
+    std::set<std::string> reported;
     for (const Outcome& outcome : outcomes) {
         auto row = rows.find(outcome.key);
-        if (!outcome.met && row == rows.end())
+        std::string corner = cornerKey(outcome.key);
+        auto cornerRow = corner.empty() ? rows.end() : rows.find(corner);
+        if (!outcome.met && row == rows.end() && cornerRow == rows.end())
             problems.push_back("unmet " + outcome.key + " has no row in signoff/pending (" + outcome.reason + ")");
         if (outcome.met && row != rows.end())
             problems.push_back("stale row " + outcome.key + " at line " + std::to_string(row->second->line) +
                                ": the part is met now, remove the row");
+        if (outcome.met && cornerRow != rows.end() && reported.insert(corner).second)
+            problems.push_back("stale row " + corner + " at line " + std::to_string(cornerRow->second->line) +
+                               ": " + outcome.key + " is met now, so the corner needs its lib");
     }
     return problems;
 }

@@ -46,3 +46,19 @@ TEST(Pending, MissingAndStaleRowsInBothOrders)
     ASSERT_EQ(problems.size(), 1u);
     EXPECT_NE(problems[0].find("stale row device:nmos/tt"), std::string::npos);
 }
+
+TEST(Pending, WholeCornerRowCoversItsCells)
+{
+    auto pending = parsePending("x:liberty:tt/present every cell left out\n", "p");
+    std::vector<Outcome> unmet = {{"x:liberty:inv/tt/present", false, "interpolation"}};
+    EXPECT_TRUE(compareWithPending(pending, unmet).empty());
+
+    std::vector<Outcome> otherCorner = {{"x:liberty:inv/ff/present", false, "interpolation"}};
+    EXPECT_EQ(compareWithPending(pending, otherCorner).size(), 1u);
+
+    std::vector<Outcome> oneMet = {{"x:liberty:inv/tt/present", false, "interpolation"},
+                                   {"x:liberty:nand/tt/present", true, ""}};
+    auto problems = compareWithPending(pending, oneMet);
+    ASSERT_EQ(problems.size(), 1u);
+    EXPECT_NE(problems[0].find("stale row x:liberty:tt/present"), std::string::npos);
+}
