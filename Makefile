@@ -12,6 +12,9 @@ PACKAGES := cmake g++ make libeigen3-dev libgtest-dev ccache python3 tcllib
 export CCACHE_DIR := $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export PDK := ihp-sg13g2
+# ccache hashes the locale, and signoff runs a fault's build under its own, so both are pinned.
+export LC_ALL := C
+export LANG := C
 
 .PHONY: all deps build netlists extract calibrate liberty test unit gates signoff signoff-unmet pending faultbuild clean
 
@@ -51,12 +54,13 @@ gates: liberty
 signoff: liberty
 	signoff run signoff/extractcalc.toml
 
-# Cells left out of the libraries, judged without gating so their current figures are printed.
+# Cells left out of the libraries. While every corner of signoff/extractcalc.toml stands on the
+# list, this run of the same checks on the left-out library gates the tests, so the accuracy
+# gates stay in force.
 signoff-unmet: liberty
-	-signoff run signoff/unmet.toml -v
-
-pending:
-	@echo "== signoff/pending"; cat signoff/pending
+	@status=0; signoff run signoff/unmet.toml -v > $(BUILD)/reports/signoff_unmet.txt 2>&1 || status=$$?; \
+	cat $(BUILD)/reports/signoff_unmet.txt; \
+	test $$status -eq 0 && tail -n 1 $(BUILD)/reports/signoff_unmet.txt | grep -q '^SIGNOFF PASS'
 
 test: all unit gates pending signoff-unmet signoff
 
@@ -65,7 +69,10 @@ test: all unit gates pending signoff-unmet signoff
 # device models are kept.
 faultbuild:
 	rm -rf $(BUILD)/fault-cmake
-	$(MAKE) build CMAKE_DIR=$(BUILD)/fault-cmake
+	cmake -S . -B $(BUILD)/fault-cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD)/fault-cmake --target extractcalc -j $(JOBS)
+	@ccache --show-stats | sed -n 1,3p
+	cp $(BUILD)/fault-cmake/extractcalc $(BIN)
 	$(BIN) calibrate --corner $(CORNER)
 	$(BIN) liberty --corner $(CORNER)
 
