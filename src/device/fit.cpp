@@ -73,14 +73,15 @@ MinimizerResult levenbergMarquardt(const Residuals& residuals, Eigen::VectorXd s
 
 namespace {
 
-constexpr int kParameterCount = 17;
+constexpr int kParameterCount = 19;
 
 // Scaled parameter vector: every entry of order one.
 Eigen::VectorXd pack(const CurrentLaw& law)
 {
     Eigen::VectorXd x(kParameterCount);
     x << law.vth, std::log(law.b), law.n, law.k, law.m, law.lambda, law.dw * 1e6, law.dl * 1e6, law.sigma,
-        law.vthLength, law.sigmaLength, law.lambdaLength, law.nLength, std::log(law.moderateWidth), law.theta, law.shape, law.kappa;
+        law.vthLength, law.sigmaLength, law.lambdaLength, law.nLength, std::log(law.moderateWidth), law.theta, law.shape, law.kappa,
+        law.vthWidth, law.sigmaWidth;
     return x;
 }
 
@@ -104,6 +105,8 @@ CurrentLaw unpack(const Eigen::VectorXd& x)
     law.theta = x[14];
     law.shape = x[15];
     law.kappa = x[16];
+    law.vthWidth = x[17];
+    law.sigmaWidth = x[18];
     return law;
 }
 

@@ -20,6 +20,11 @@ double saturationAt(const CurrentLaw& law, double overdrive)
     return law.k * std::pow(clipped, law.m) / (1.0 + law.kappa * clipped);
 }
 
+double widthFactor(const Geometry& geometry)
+{
+    return kReferenceWidth * geometry.fingers / geometry.width - 1.0;
+}
+
 }  // namespace
 
 double CurrentLaw::effectiveOverdrive(double overdrive) const
@@ -39,12 +44,12 @@ double CurrentLaw::outputSlope(const Geometry& geometry) const
 
 double CurrentLaw::sigmaAt(const Geometry& geometry) const
 {
-    return sigma + sigmaLength * lengthFactor(geometry);
+    return sigma + sigmaLength * lengthFactor(geometry) + sigmaWidth * widthFactor(geometry);
 }
 
 double CurrentLaw::threshold(const Geometry& geometry, double vds) const
 {
-    return vth + vthLength * lengthFactor(geometry) - sigmaAt(geometry) * vds;
+    return vth + vthLength * lengthFactor(geometry) + vthWidth * widthFactor(geometry) - sigmaAt(geometry) * vds;
 }
 
 double CurrentLaw::saturationVoltage(const Geometry& geometry, double vgs) const

@@ -16,6 +16,8 @@ struct Geometry {
 
 // Length at which vth and sigma hold as written; other lengths shift them by the length terms.
 constexpr double kReferenceLength = 0.13e-6;
+// Finger width at which vth and sigma hold as written; narrower fingers shift them by the width terms.
+constexpr double kReferenceWidth = 1.0e-6;
 
 // Clip of the overdrive in the saturation voltage, where the moderate-inversion term has taken over.
 constexpr double kModerateOverdrive = 0.1;
@@ -40,6 +42,8 @@ struct CurrentLaw {
     double sigmaLength = 0.0;    // DIBL change times (1 - Lref/L)
     double lambdaLength = 0.0;   // 1/V, lambda change times (1 - Lref/L)
     double nLength = 0.0;        // exponent change times (1 - Lref/L)
+    double vthWidth = 0.0;       // V, threshold shift times (Wref/Wf - 1)
+    double sigmaWidth = 0.0;     // DIBL change times (Wref/Wf - 1)
     double theta = 0.0;          // 1/V, high-field bending of the saturation current
     double kappa = 0.0;          // 1/V, bending of Vdsat = K Vov^m / (1 + kappa Vov)
     double shape = 2.0;          // sharpness of the linear to saturation transition

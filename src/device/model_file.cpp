@@ -34,6 +34,8 @@ const std::vector<Parameter>& parameters()
         {"sigma_length", "V/V", [](DeviceKind& d) -> double& { return d.law.sigmaLength; }},
         {"lambda_length", "1/V", [](DeviceKind& d) -> double& { return d.law.lambdaLength; }},
         {"n_length", "1", [](DeviceKind& d) -> double& { return d.law.nLength; }},
+        {"vth_width", "V", [](DeviceKind& d) -> double& { return d.law.vthWidth; }},
+        {"sigma_width", "V/V", [](DeviceKind& d) -> double& { return d.law.sigmaWidth; }},
         {"theta", "1/V", [](DeviceKind& d) -> double& { return d.law.theta; }},
         {"shape", "1", [](DeviceKind& d) -> double& { return d.law.shape; }},
         {"moderate_width", "V", [](DeviceKind& d) -> double& { return d.law.moderateWidth; }},
