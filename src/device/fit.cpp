@@ -74,6 +74,9 @@ MinimizerResult levenbergMarquardt(const Residuals& residuals, Eigen::VectorXd s
 namespace {
 
 constexpr int kParameterCount = 19;
+constexpr int kReweightRounds = 10;
+constexpr int kRoundIterations = 40;
+constexpr double kWeightCeiling = 10.0;
 
 // Scaled parameter vector: every entry of order one.
 Eigen::VectorXd pack(const CurrentLaw& law)
@@ -171,22 +174,32 @@ LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
             best = trial;
     }
 
-    // reweighting rounds towards the worst points
+    // Reweighting rounds towards the worst points (Lawson's scheme): the weights accumulate, so
+    // the least-squares fit moves towards the smallest worst error rather than the smallest rms.
     Eigen::VectorXd current(residuals.count);
-    for (int round = 0; round < 6; ++round) {
-        std::fill(weights.begin(), weights.end(), 1.0);
-        residuals.evaluate(best.x, current);
-        double rms = std::sqrt(current.squaredNorm() / current.size());
-        if (!(rms > 0.0))
+    std::vector<double> accumulated(points.size(), 1.0);
+    std::fill(weights.begin(), weights.end(), 1.0);
+    residuals.evaluate(best.x, current);
+    double bestWorst = current.cwiseAbs().maxCoeff();
+    Eigen::VectorXd x = best.x;
+    for (int round = 0; round < kReweightRounds; ++round) {
+        double mean = current.cwiseAbs().mean();
+        if (!(mean > 0.0))
             break;
-        for (size_t i = 0; i < points.size(); ++i)
-            weights[i] = std::clamp(std::fabs(current[static_cast<Eigen::Index>(i)]) / rms, 1.0, 4.0);
-        MinimizerResult refined = levenbergMarquardt(residuals, best.x);
+        for (size_t i = 0; i < points.size(); ++i) {
+            double share = std::fabs(current[static_cast<Eigen::Index>(i)]) / mean;
+            accumulated[i] = std::clamp(accumulated[i] * std::sqrt(share), 1.0, kWeightCeiling);
+        }
+        weights = accumulated;
+        MinimizerResult refined = levenbergMarquardt(residuals, x, kRoundIterations);
+        x = refined.x;
         std::fill(weights.begin(), weights.end(), 1.0);
-        Eigen::VectorXd before = current;
-        residuals.evaluate(refined.x, current);
-        if (current.cwiseAbs().maxCoeff() < before.cwiseAbs().maxCoeff())
+        residuals.evaluate(x, current);
+        double worst = current.cwiseAbs().maxCoeff();
+        if (worst < bestWorst) {
+            bestWorst = worst;
             best = refined;
+        }
     }
 
     LawFit fit;
