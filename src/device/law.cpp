@@ -49,7 +49,7 @@ double CurrentLaw::sigmaAt(const Geometry& geometry) const
 
 double CurrentLaw::threshold(const Geometry& geometry, double vds) const
 {
-    return vth + vthLength * lengthFactor(geometry) + vthWidth * widthFactor(geometry) - sigmaAt(geometry) * vds;
+    return vth + vthLength * lengthFactor(geometry) + vthWidth * widthFactor(geometry) - (sigmaAt(geometry) + sigmaDrain * vds) * vds;
 }
 
 double CurrentLaw::saturationVoltage(const Geometry& geometry, double vgs) const
@@ -84,7 +84,7 @@ std::string behaviouralExpression(const CurrentLaw& law, const Geometry& geometr
     double scale = law.b * (fingerWidth - law.dw) * geometry.fingers / (geometry.length - law.dl);
     std::string drain = "max(" + vds + ",0)";
     std::string overdrive = "((" + vgs + ")-(" + number(law.threshold(geometry, 0.0)) + "-" +
-                            number(law.sigmaAt(geometry)) + "*" + drain + "))";
+                            "(" + number(law.sigmaAt(geometry)) + "+" + number(law.sigmaDrain) + "*" + drain + ")*" + drain + "))";
     std::string width = number(law.moderateWidth);
     std::string effective = "(max(" + overdrive + ",0)+" + width + "*ln(1+exp(-abs(" + overdrive + ")/" + width + ")))";
     std::string clipped = "max(" + overdrive + "," + number(kModerateOverdrive) + ")";

@@ -44,6 +44,7 @@ struct CurrentLaw {
     double nLength = 0.0;        // exponent change times (1 - Lref/L)
     double vthWidth = 0.0;       // V, threshold shift times (Wref/Wf - 1)
     double sigmaWidth = 0.0;     // DIBL change times (Wref/Wf - 1)
+    double sigmaDrain = 0.0;     // 1/V, DIBL change per volt of Vds
     double theta = 0.0;          // 1/V, high-field bending of the saturation current
     double kappa = 0.0;          // 1/V, bending of Vdsat = K Vov^m / (1 + kappa Vov)
     double shape = 2.0;          // sharpness of the linear to saturation transition

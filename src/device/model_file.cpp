@@ -36,6 +36,7 @@ const std::vector<Parameter>& parameters()
         {"n_length", "1", [](DeviceKind& d) -> double& { return d.law.nLength; }},
         {"vth_width", "V", [](DeviceKind& d) -> double& { return d.law.vthWidth; }},
         {"sigma_width", "V/V", [](DeviceKind& d) -> double& { return d.law.sigmaWidth; }},
+        {"sigma_drain", "1/V", [](DeviceKind& d) -> double& { return d.law.sigmaDrain; }},
         {"theta", "1/V", [](DeviceKind& d) -> double& { return d.law.theta; }},
         {"shape", "1", [](DeviceKind& d) -> double& { return d.law.shape; }},
         {"moderate_width", "V", [](DeviceKind& d) -> double& { return d.law.moderateWidth; }},
