@@ -73,7 +73,7 @@ MinimizerResult levenbergMarquardt(const Residuals& residuals, Eigen::VectorXd s
 
 namespace {
 
-constexpr int kParameterCount = 20;
+constexpr int kParameterCount = 21;
 constexpr int kReweightRounds = 10;
 constexpr int kRoundIterations = 40;
 constexpr double kWeightCeiling = 10.0;
@@ -84,7 +84,7 @@ Eigen::VectorXd pack(const CurrentLaw& law)
     Eigen::VectorXd x(kParameterCount);
     x << law.vth, std::log(law.b), law.n, law.k, law.m, law.lambda, law.dw * 1e6, law.dl * 1e6, law.sigma,
         law.vthLength, law.sigmaLength, law.lambdaLength, law.nLength, std::log(law.moderateWidth), law.theta, law.shape, law.kappa,
-        law.vthWidth, law.sigmaWidth, law.sigmaDrain;
+        law.vthWidth, law.sigmaWidth, law.sigmaDrain, law.dwLength * 1e6;
     return x;
 }
 
@@ -111,6 +111,7 @@ CurrentLaw unpack(const Eigen::VectorXd& x)
     law.vthWidth = x[17];
     law.sigmaWidth = x[18];
     law.sigmaDrain = x[19];
+    law.dwLength = x[20] * 1e-6;
     return law;
 }
 

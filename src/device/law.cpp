@@ -16,8 +16,8 @@ double lengthFactor(const Geometry& geometry)
 
 double saturationAt(const CurrentLaw& law, double overdrive)
 {
-    double clipped = std::max(overdrive, kModerateOverdrive);
-    return law.k * std::pow(clipped, law.m) / (1.0 + law.kappa * clipped);
+    double effective = law.effectiveOverdrive(overdrive);
+    return law.k * std::pow(effective, law.m) / (1.0 + law.kappa * effective);
 }
 
 double widthFactor(const Geometry& geometry)
@@ -35,6 +35,11 @@ double CurrentLaw::effectiveOverdrive(double overdrive) const
 double CurrentLaw::exponent(const Geometry& geometry) const
 {
     return n + nLength * lengthFactor(geometry);
+}
+
+double CurrentLaw::widthLoss(const Geometry& geometry) const
+{
+    return dw + dwLength * lengthFactor(geometry);
 }
 
 double CurrentLaw::outputSlope(const Geometry& geometry) const
@@ -64,7 +69,7 @@ double CurrentLaw::saturationVoltage(const Geometry& geometry, double vgs) const
 double CurrentLaw::current(const Geometry& geometry, double vgs, double vds) const
 {
     double fingerWidth = geometry.width / geometry.fingers;
-    double width = (fingerWidth - dw) * geometry.fingers;
+    double width = (fingerWidth - widthLoss(geometry)) * geometry.fingers;
     double length = geometry.length - dl;
     double overdrive = vgs - threshold(geometry, vds);
     double effective = effectiveOverdrive(overdrive);
@@ -81,15 +86,14 @@ std::string behaviouralExpression(const CurrentLaw& law, const Geometry& geometr
         return value < 0.0 ? "(" + formatNumber(value) + ")" : formatNumber(value);
     };
     double fingerWidth = geometry.width / geometry.fingers;
-    double scale = law.b * (fingerWidth - law.dw) * geometry.fingers / (geometry.length - law.dl);
+    double scale = law.b * (fingerWidth - law.widthLoss(geometry)) * geometry.fingers / (geometry.length - law.dl);
     std::string drain = "max(" + vds + ",0)";
     std::string overdrive = "((" + vgs + ")-(" + number(law.threshold(geometry, 0.0)) + "-" +
                             "(" + number(law.sigmaAt(geometry)) + "+" + number(law.sigmaDrain) + "*" + drain + ")*" + drain + "))";
     std::string width = number(law.moderateWidth);
     std::string effective = "(max(" + overdrive + ",0)+" + width + "*ln(1+exp(-abs(" + overdrive + ")/" + width + ")))";
-    std::string clipped = "max(" + overdrive + "," + number(kModerateOverdrive) + ")";
-    std::string vdsat = "(" + number(law.k) + "*pwr(" + clipped + "," + number(law.m) + ")/(1+" + number(law.kappa) +
-                        "*" + clipped + "))";
+    std::string vdsat = "(" + number(law.k) + "*pwr(" + effective + "," + number(law.m) + ")/(1+" + number(law.kappa) +
+                        "*" + effective + "))";
     std::string ratio = "(" + drain + "/" + vdsat + ")";
     return number(scale) + "*pwr(" + effective + "," + number(law.exponent(geometry)) + ")/(1+" + number(law.theta) +
            "*" + effective + ")*(1+" + number(law.outputSlope(geometry)) + "*" + drain + ")*" + ratio + "/pwr(1+pwr(" +

@@ -42,6 +42,7 @@ struct CurrentLaw {
     double sigmaLength = 0.0;    // DIBL change times (1 - Lref/L)
     double lambdaLength = 0.0;   // 1/V, lambda change times (1 - Lref/L)
     double nLength = 0.0;        // exponent change times (1 - Lref/L)
+    double dwLength = 0.0;       // m, width loss change times (1 - Lref/L)
     double vthWidth = 0.0;       // V, threshold shift times (Wref/Wf - 1)
     double sigmaWidth = 0.0;     // DIBL change times (Wref/Wf - 1)
     double sigmaDrain = 0.0;     // 1/V, DIBL change per volt of Vds
@@ -59,6 +60,7 @@ struct CurrentLaw {
     double effectiveOverdrive(double overdrive) const;
     double exponent(const Geometry& geometry) const;
     double outputSlope(const Geometry& geometry) const;
+    double widthLoss(const Geometry& geometry) const;
     double sigmaAt(const Geometry& geometry) const;
 };
 

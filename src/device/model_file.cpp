@@ -34,6 +34,7 @@ const std::vector<Parameter>& parameters()
         {"sigma_length", "V/V", [](DeviceKind& d) -> double& { return d.law.sigmaLength; }},
         {"lambda_length", "1/V", [](DeviceKind& d) -> double& { return d.law.lambdaLength; }},
         {"n_length", "1", [](DeviceKind& d) -> double& { return d.law.nLength; }},
+        {"dw_length", "m", [](DeviceKind& d) -> double& { return d.law.dwLength; }},
         {"vth_width", "V", [](DeviceKind& d) -> double& { return d.law.vthWidth; }},
         {"sigma_width", "V/V", [](DeviceKind& d) -> double& { return d.law.sigmaWidth; }},
         {"sigma_drain", "1/V", [](DeviceKind& d) -> double& { return d.law.sigmaDrain; }},
