@@ -69,6 +69,71 @@ TEST(DeviceLaw, ContinuousAcrossModerateInversionAndSaturation)
     }
 }
 
+TEST(DeviceLaw, WidthTermsVanishAtReferenceFinger)
+{
+    CurrentLaw law;
+    law.vthWidth = 0.02;
+    law.sigmaWidth = 0.01;
+    Geometry reference{kReferenceWidth, 0.13e-6, 1};
+    EXPECT_DOUBLE_EQ(law.threshold(reference, 0.0), law.vth);
+    EXPECT_DOUBLE_EQ(law.sigmaAt(reference), law.sigma);
+
+    // half the finger width, by width and by finger count
+    Geometry narrow{0.5 * kReferenceWidth, 0.13e-6, 1};
+    Geometry fingered{2.0 * kReferenceWidth, 0.13e-6, 4};
+    EXPECT_NEAR(law.threshold(narrow, 0.0), law.vth + 0.02, 1e-12);
+    EXPECT_NEAR(law.threshold(fingered, 0.0), law.vth + 0.02, 1e-12);
+    EXPECT_NEAR(law.sigmaAt(narrow), law.sigma + 0.01, 1e-12);
+}
+
+TEST(DeviceLaw, WidthLossLengthTermVanishesAtReferenceLength)
+{
+    CurrentLaw law;
+    law.dw = 0.04e-6;
+    law.dwLength = -0.02e-6;
+    EXPECT_DOUBLE_EQ(law.widthLoss({0.74e-6, kReferenceLength, 1}), 0.04e-6);
+    EXPECT_NEAR(law.widthLoss({0.74e-6, 2.0 * kReferenceLength, 1}), 0.03e-6, 1e-15);
+
+    // the current follows the width loss of its own length
+    Geometry longer{0.74e-6, 2.0 * kReferenceLength, 1};
+    CurrentLaw plain = law;
+    plain.dwLength = 0.0;
+    double ratio = law.current(longer, 1.0, 0.6) / plain.current(longer, 1.0, 0.6);
+    EXPECT_NEAR(ratio, (0.74 - 0.03) / (0.74 - 0.04), 1e-9);
+}
+
+TEST(DeviceLaw, QuadraticDrainTermOfThreshold)
+{
+    CurrentLaw law;
+    law.sigma = 0.05;
+    law.sigmaDrain = -0.01;
+    Geometry geometry{0.74e-6, 0.13e-6, 1};
+    EXPECT_NEAR(law.threshold(geometry, 1.0), law.vth - 0.05 + 0.01, 1e-12);
+    EXPECT_NEAR(law.threshold(geometry, 0.5), law.vth - 0.025 + 0.0025, 1e-12);
+}
+
+// The saturation voltage passes through the softplus overdrive, so its slope has no step where
+// the old clip at Vth + 0.1 V sat.
+TEST(DeviceLaw, SaturationVoltageSmoothThroughModerateInversion)
+{
+    CurrentLaw law;
+    law.kappa = 0.1;
+    Geometry geometry{0.74e-6, 0.13e-6, 1};
+    const double step = 1e-3;
+    double before = law.saturationVoltage(geometry, law.vth - 0.2);
+    double slope = 0.0;
+    for (double vgs = law.vth - 0.2 + step; vgs < law.vth + 0.3; vgs += step) {
+        double vdsat = law.saturationVoltage(geometry, vgs);
+        double next = (vdsat - before) / step;
+        EXPECT_GT(vdsat, before) << vgs;
+        if (vgs > law.vth - 0.2 + 1.5 * step)
+            EXPECT_LT(std::fabs(next - slope), 0.02) << vgs;
+        slope = next;
+        before = vdsat;
+    }
+    EXPECT_GT(law.saturationVoltage(geometry, law.vth - 0.3), 0.0);
+}
+
 TEST(DeviceFit, RecoversSyntheticLaw)
 {
     CurrentLaw truth;
@@ -89,6 +154,10 @@ TEST(DeviceFit, RecoversSyntheticLaw)
     truth.theta = 0.4;
     truth.shape = 2.2;
     truth.moderateWidth = 0.07;
+    truth.vthWidth = 0.015;
+    truth.sigmaWidth = 0.005;
+    truth.sigmaDrain = -0.01;
+    truth.dwLength = -0.01e-6;
 
     std::vector<IvPoint> points;
     for (double length : sweepLengths())
@@ -107,4 +176,6 @@ TEST(DeviceFit, RecoversSyntheticLaw)
     EXPECT_NEAR(fit.law.vthLength, truth.vthLength, 1e-3);
     EXPECT_NEAR(fit.law.dw, truth.dw, 1e-9);
     EXPECT_NEAR(fit.law.dl, truth.dl, 1e-9);
+    EXPECT_NEAR(fit.law.vthWidth, truth.vthWidth, 1e-3);
+    EXPECT_NEAR(fit.law.dwLength, truth.dwLength, 1e-9);
 }
