@@ -19,12 +19,10 @@ constexpr double kReferenceLength = 0.13e-6;
 // Finger width at which vth and sigma hold as written; narrower fingers shift them by the width terms.
 constexpr double kReferenceWidth = 1.0e-6;
 
-// Clip of the overdrive in the saturation voltage, where the moderate-inversion term has taken over.
-constexpr double kModerateOverdrive = 0.1;
-
 // Fitted nth-power law with a threshold that moves with Vds (DIBL) and with length. The overdrive
 // passes through a softplus of width `moderateWidth`, which is the moderate-inversion term: it
 // leaves the power law within 1% from about Vth + 0.3 V up and turns exponential below threshold.
+// Vdsat takes the same softplus overdrive, so it has no kink near threshold.
 // The linear region uses the smooth saturation r / (1 + r^shape)^(1/shape) of r = Vds / Vdsat.
 // Magnitudes only, so one set of code serves NMOS and PMOS.
 struct CurrentLaw {
