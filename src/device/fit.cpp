@@ -73,14 +73,18 @@ MinimizerResult levenbergMarquardt(const Residuals& residuals, Eigen::VectorXd s
 
 namespace {
 
-constexpr int kParameterCount = 17;
+constexpr int kParameterCount = 21;
+constexpr int kReweightRounds = 10;
+constexpr int kRoundIterations = 40;
+constexpr double kWeightCeiling = 10.0;
 
 // Scaled parameter vector: every entry of order one.
 Eigen::VectorXd pack(const CurrentLaw& law)
 {
     Eigen::VectorXd x(kParameterCount);
     x << law.vth, std::log(law.b), law.n, law.k, law.m, law.lambda, law.dw * 1e6, law.dl * 1e6, law.sigma,
-        law.vthLength, law.sigmaLength, law.lambdaLength, law.nLength, std::log(law.moderateWidth), law.theta, law.shape, law.kappa;
+        law.vthLength, law.sigmaLength, law.lambdaLength, law.nLength, std::log(law.moderateWidth), law.theta, law.shape, law.kappa,
+        law.vthWidth, law.sigmaWidth, law.sigmaDrain, law.dwLength * 1e6;
     return x;
 }
 
@@ -104,6 +108,10 @@ CurrentLaw unpack(const Eigen::VectorXd& x)
     law.theta = x[14];
     law.shape = x[15];
     law.kappa = x[16];
+    law.vthWidth = x[17];
+    law.sigmaWidth = x[18];
+    law.sigmaDrain = x[19];
+    law.dwLength = x[20] * 1e-6;
     return law;
 }
 
@@ -168,22 +176,32 @@ LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
             best = trial;
     }
 
-    // reweighting rounds towards the worst points
+    // Reweighting rounds towards the worst points (Lawson's scheme): the weights accumulate, so
+    // the least-squares fit moves towards the smallest worst error rather than the smallest rms.
     Eigen::VectorXd current(residuals.count);
-    for (int round = 0; round < 6; ++round) {
-        std::fill(weights.begin(), weights.end(), 1.0);
-        residuals.evaluate(best.x, current);
-        double rms = std::sqrt(current.squaredNorm() / current.size());
-        if (!(rms > 0.0))
+    std::vector<double> accumulated(points.size(), 1.0);
+    std::fill(weights.begin(), weights.end(), 1.0);
+    residuals.evaluate(best.x, current);
+    double bestWorst = current.cwiseAbs().maxCoeff();
+    Eigen::VectorXd x = best.x;
+    for (int round = 0; round < kReweightRounds; ++round) {
+        double mean = current.cwiseAbs().mean();
+        if (!(mean > 0.0))
             break;
-        for (size_t i = 0; i < points.size(); ++i)
-            weights[i] = std::clamp(std::fabs(current[static_cast<Eigen::Index>(i)]) / rms, 1.0, 4.0);
-        MinimizerResult refined = levenbergMarquardt(residuals, best.x);
+        for (size_t i = 0; i < points.size(); ++i) {
+            double share = std::fabs(current[static_cast<Eigen::Index>(i)]) / mean;
+            accumulated[i] = std::clamp(accumulated[i] * std::sqrt(share), 1.0, kWeightCeiling);
+        }
+        weights = accumulated;
+        MinimizerResult refined = levenbergMarquardt(residuals, x, kRoundIterations);
+        x = refined.x;
         std::fill(weights.begin(), weights.end(), 1.0);
-        Eigen::VectorXd before = current;
-        residuals.evaluate(refined.x, current);
-        if (current.cwiseAbs().maxCoeff() < before.cwiseAbs().maxCoeff())
+        residuals.evaluate(x, current);
+        double worst = current.cwiseAbs().maxCoeff();
+        if (worst < bestWorst) {
+            bestWorst = worst;
             best = refined;
+        }
     }
 
     LawFit fit;

@@ -16,13 +16,13 @@ struct Geometry {
 
 // Length at which vth and sigma hold as written; other lengths shift them by the length terms.
 constexpr double kReferenceLength = 0.13e-6;
-
-// Clip of the overdrive in the saturation voltage, where the moderate-inversion term has taken over.
-constexpr double kModerateOverdrive = 0.1;
+// Finger width at which vth and sigma hold as written; narrower fingers shift them by the width terms.
+constexpr double kReferenceWidth = 1.0e-6;
 
 // Fitted nth-power law with a threshold that moves with Vds (DIBL) and with length. The overdrive
 // passes through a softplus of width `moderateWidth`, which is the moderate-inversion term: it
 // leaves the power law within 1% from about Vth + 0.3 V up and turns exponential below threshold.
+// Vdsat takes the same softplus overdrive, so it has no kink near threshold.
 // The linear region uses the smooth saturation r / (1 + r^shape)^(1/shape) of r = Vds / Vdsat.
 // Magnitudes only, so one set of code serves NMOS and PMOS.
 struct CurrentLaw {
@@ -40,6 +40,10 @@ struct CurrentLaw {
     double sigmaLength = 0.0;    // DIBL change times (1 - Lref/L)
     double lambdaLength = 0.0;   // 1/V, lambda change times (1 - Lref/L)
     double nLength = 0.0;        // exponent change times (1 - Lref/L)
+    double dwLength = 0.0;       // m, width loss change times (1 - Lref/L)
+    double vthWidth = 0.0;       // V, threshold shift times (Wref/Wf - 1)
+    double sigmaWidth = 0.0;     // DIBL change times (Wref/Wf - 1)
+    double sigmaDrain = 0.0;     // 1/V, DIBL change per volt of Vds
     double theta = 0.0;          // 1/V, high-field bending of the saturation current
     double kappa = 0.0;          // 1/V, bending of Vdsat = K Vov^m / (1 + kappa Vov)
     double shape = 2.0;          // sharpness of the linear to saturation transition
@@ -54,6 +58,7 @@ struct CurrentLaw {
     double effectiveOverdrive(double overdrive) const;
     double exponent(const Geometry& geometry) const;
     double outputSlope(const Geometry& geometry) const;
+    double widthLoss(const Geometry& geometry) const;
     double sigmaAt(const Geometry& geometry) const;
 };
 
