@@ -124,8 +124,8 @@ Findings since the review
    * - DR-15
      - The DR-05 share cannot be met by inv_1 at tt_1p20V_27C. Delay and transition bend the same way along
        both axes, so bilinear error at a cell centre is the sum of the two edge errors. With 24 log-spaced points
-       an axis the worst centre error is about 2 times 0.25% or 0.1 ps, and the best spacing the refinement
-       finds still leaves 1.5 to 1.8 times.
+       an axis the worst centre error is about 2 times 0.25% or 0.1 ps, and the spacing the refinement
+       finds at 24 by 24 still leaves 1.44 to 1.59 times on the four tables.
      - high
      - None that keeps the share and the 24-point limit. Each table now gets its own indices, spaced by
        the curvature of a pilot grid when bisection runs out of points, and inv_1 stands out of the library with
@@ -176,6 +176,8 @@ calculation that shows it.
      - The rule stands in ``step:short-circuit-charge``: the window closes after the input ramp has ended and
        every node has settled, and the model and internal power use the same window.
    * - SR-4
-     - Holds. The law now has threshold terms in Vds and in length, and length terms in lambda and n. The worst
-       held-out errors are still 4.87% (NMOS) and 4.73% (PMOS) against 3%.
-     - Listed as ``device:nmos/tt_1p20V_27C`` and ``device:pmos/tt_1p20V_27C`` with their figures.
+     - Held. With the threshold shifted by Vds and by length alone the worst held-out errors were 4.87% (NMOS)
+       and 4.73% (PMOS) against 3%.
+     - Fixed. The law also carries a quadratic drain term, narrow-width terms and a length-dependent width loss.
+       At tt_1p20V_27C the worst held-out errors are 0.99 (NMOS) and 0.79 (PMOS) of the bound, in
+       build/reports/extract_tt_1p20V_27C.txt.

@@ -4,13 +4,21 @@ Driving-point waveform method
 Each stage is one switching pair driving a CRC π load (C1 at the driving point, R, C2 at the far
 node). For a falling output the two node equations are::
 
-    (C1 + Cout + Cm) dv1/dt = Cm dvin/dt + Ip(t) - In(vin, v1) - (v1 - v2) / R
+    (C1 + Cout) dv1/dt = Cm dvin/dt + Ip(t) - In(vin, v1) - (v1 - v2) / R
     R C2 dv2/dt = v1 - v2
 
 In is the current of the opening device (the pull-down for a falling output, gate at vin, drain at
 v1) and Ip the current of the closing device (the pull-up, gate drive VDD - vin, drain voltage
 VDD - v1) into node 1. Both come from the fitted current law of device/law.h. The stage starts at
 rest with v1 = v2 = VDD and the input low.
+
+Cout holds the junctions, every gate overlap and the gates driven inside the cell on the output node.
+Cm is the drain-to-gate transcapacitance of the switching input's devices, measured in the C-V
+decks as the drain current that a gate excitation causes with the drain at the far rail. In
+saturation it carries the drain's share of the channel charge as well as the overlap. That share
+moves the drain charge when the gate moves, but not when the drain moves, so Cm couples the input
+into node 1 and the node's own capacitance keeps only the overlap. Counting Cm on the left as well
+drove Kout onto its 0.5 floor on both edges of inv_1.
 
 The rising output is solved by the same code. Every voltage is taken from VDD (u = VDD - v) and the
 two devices exchange roles, so in that frame the output always falls and the input always rises.
@@ -31,7 +39,7 @@ The four per-arc factors enter the equations as follows.
 Factor   Effect
 ======== =======================================================================
 kdrive   multiplies the opening device current
-km       multiplies Cm, both in the Miller term and in the node capacitance
+km       multiplies Cm in the coupling term
 kout     multiplies Cout
 dvth     is added to the opening device's threshold (a copy of the law is shifted)
 ======== =======================================================================
@@ -87,7 +95,7 @@ so that the state x = (v1, v2) obeys a linear system with a forcing linear in ti
     A = | -(g + 1/R) / C     1 / (R C)  |        b1 = | s / C |
         |  1 / (R C2)       -1 / (R C2) |             |   0   |
 
-with C = C1 + Cout + Cm. Written for the change y = x - x(t0), the exact solution is::
+with C = C1 + Cout. Written for the change y = x - x(t0), the exact solution is::
 
     y(τ) = τ φ1(A τ) x'(t0) + τ² φ2(A τ) b1,     φ1(z) = (e^z - 1) / z,   φ2(z) = (e^z - 1 - z) / z²
 
@@ -151,17 +159,9 @@ Checks
 
 tests/unit/test_waveform_stage.cpp integrates the same equations by fixed-step RK4 (step 0.01 ps,
 src/timing/reference.cpp) and compares delay and slew at both nodes within 0.5% or 0.1 ps, and the
-short-circuit charge within 1% or 0.01 fC. The last runs gave these differences, closed form minus
-RK4, for the falling output (the rising output is of the same size):
-
-=================================== ========== ========== ========== ========== ==========
-Point                               v1 delay   v1 slew    v2 delay   v2 slew    charge
-=================================== ========== ========== ========== ========== ==========
-10 ps, 5 fF                         -0.014%    +0.007%    same       same       0.0001 fC
-2.6 ns, 0.5 fF                      +0.012%    +0.083%    same       same       0.15 fC
-10 ps, 0.5 fF, 5 kΩ, 300 fF         -0.011%    +0.029%    +0.001%    +0.005%    0.0005 fC
-650 ps, 4 fF, 2 kΩ, 20 fF           -0.062%    +0.056%    -0.047%    +0.053%    0.04 fC
-=================================== ========== ========== ========== ========== ==========
+short-circuit charge within 1% or 0.01 fC, at a fast input (10 ps into 5 fF), a slow input
+(2.6 ns into 0.5 fF), the DR-07 π (10 ps into 0.5 fF, 5 kΩ, 300 fF) and a moderate π (650 ps into
+4 fF, 2 kΩ, 20 fF), on both edges.
 
 The largest errors come from slow inputs into light loads, where v1 follows the balance of the two
 device currents and the linear representation in v1 is coarsest in the middle of a piece. Halving
@@ -169,15 +169,40 @@ the node allowance to 0.5% would cut them by about four and double the cost.
 
 The limits are tested as well. R = 0 gives the lumped C1 + C2, and R = 1 Ω approaches it within
 0.1%. C2 = 0 gives C1 alone, and C2 = 1e-20 F approaches it within 0.1%. Ramps of 4, 1, 0.25 and
-0.0625 ps approach the step, and the gap shrinks in proportion to the ramp time with no offset left
-(0.30 ps at 1 ps, 0.019 ps at 0.0625 ps). With R C2 of 50 gate delays the driving point behaves as
-C1 alone only if R's own current stays small against the device: at R = 100 kΩ the driving-point
-delay is within 1% of C1 alone, while at R = 5 kΩ it is 19% above it, because the resistor then
-draws current from node 1 toward the far node's held voltage.
+0.0625 ps approach the step, and the gap shrinks in proportion to the ramp time with no offset left.
+With R C2 of 50 gate delays the driving point behaves as C1 alone only if R's own current stays
+small against the device, so the test takes R = 100 kΩ. At R = 5 kΩ the resistor still draws
+current from node 1 toward the far node's held voltage.
 
-One solve of the closed form took 100 to 400 µs on the build machine (200 to 420 waveform points),
-shared with other jobs. The cost is dominated by the current law's ``pow`` calls, four per device
-pair evaluation and three evaluations per piece.
+The cost of a solve is dominated by the current law's ``pow`` calls, four per device pair
+evaluation and three evaluations per piece.
+
+Device law
+----------
+
+The law starts from the nth-power law of Sakurai and Newton. Magnitudes are used for both device
+types. For a device of drawn width W, length L and ng fingers (finger width Wf = W / ng)::
+
+    Vth(Vds)  = vth + vth_length (1 - Lref/L) + vth_width (Wref/Wf - 1) - (sigma' + sigma_drain Vds) Vds
+    Vov       = Vgs - Vth(Vds)
+    Veff      = max(Vov, 0) + w ln(1 + exp(-|Vov| / w))
+    Idsat     = B (Wf - dW') ng / (L - dL) Veff^n' / (1 + theta Veff)
+    Vdsat     = K Veff^m / (1 + kappa Veff)
+    r         = Vds / Vdsat
+    Id        = Idsat (1 + lambda' Vds) r / (1 + r^shape)^(1/shape)
+
+with Lref = 0.13 um and Wref = 1 um. The primed terms carry a length term each
+(sigma' = sigma + sigma_length (1 - Lref/L) + sigma_width (Wref/Wf - 1), and likewise n', lambda'
+and dW' = dW + dw_length (1 - Lref/L)). The softplus Veff is the moderate-inversion term. It joins
+the power law smoothly, lies about 15 to 20% above it at Vth + 0.1 V and within 1% from about
+Vth + 0.3 V. The linear region is the smooth r / (1 + r^shape)^(1/shape) in place of the
+parabola, which stayed 12 to 23% off the kit's devices near Vdsat. Vth is a fitted parameter of
+this form, not the device's physical threshold.
+
+The fit weighs every point by the playback bound itself (3% of Id, or 0.2% of Ion where that is
+larger), starts from four points and reweights toward the worst points. The I-V and playback decks
+solve to a relative tolerance of 1e-6, because the default of 1e-3 alone made a behavioural device
+with a known law miss its 1% recovery check.
 
 Departures from the abstract
 ----------------------------
@@ -195,8 +220,8 @@ follows.
    formula.
 4. The last region replaces the device by a conductance that is re-linearised on every piece,
    rather than fixed at the region's start.
-5. The device law is our own fitted nth-power law with a moderate-inversion term, and it conducts
-   in reverse when a drain voltage changes sign.
+5. The device law is our own fitted form of the nth-power law (above), and it conducts in reverse
+   when a drain voltage changes sign.
 6. Cout, the Miller capacitance Cm with its input coupling, and the four calibration factors are
    ours.
 7. The input may be any piecewise-linear waveform, so a stage can be driven by the waveform of the

@@ -255,33 +255,29 @@ RefinedTables refineTablesBest(const std::vector<TableFunction>& functions, cons
             // Bisection has spent the points. Space them again by the curvature that a pilot grid
             // shows, and count up from the fewest points that spacing predicts.
             placed = true;
-            Density density = pilotDensity(sample, spec, functions.size());
-            count1 = std::max<size_t>(spec.startPoints, static_cast<size_t>(std::ceil(density.total1)) + 1);
-            count2 = std::max<size_t>(spec.startPoints, static_cast<size_t>(std::ceil(density.total2)) + 1);
-            placement = density;
-            if (count1 <= limit && count2 <= limit) {
-                result.index1 = spaceByDensity(placement.slew, placement.weight1, std::min(count1, limit));
-                result.index2 = spaceByDensity(placement.load, placement.weight2, std::min(count2, limit));
-                continue;
-            }
-        } else if (placed && !(full1 || full2)) {
-            if (!miss1.empty())
-                ++count1;
-            if (!miss2.empty())
-                ++count2;
-            if (count1 <= limit && count2 <= limit) {
-                result.index1 = spaceByDensity(placement.slew, placement.weight1, count1);
-                result.index2 = spaceByDensity(placement.load, placement.weight2, count2);
-                continue;
-            }
+            placement = pilotDensity(sample, spec, functions.size());
+            auto start = [&](double total) {
+                size_t wanted = static_cast<size_t>(std::ceil(total)) + 1;
+                return std::min(limit, std::max<size_t>(spec.startPoints, wanted));
+            };
+            count1 = start(placement.total1);
+            count2 = start(placement.total2);
+            result.index1 = spaceByDensity(placement.slew, placement.weight1, count1);
+            result.index2 = spaceByDensity(placement.load, placement.weight2, count2);
+            continue;
         }
-        if (full1 || full2 || (placed && (count1 > limit || count2 > limit))) {
-            // the best grid at the limit, checked once more for its worst miss
-            finalPass = true;
-            if (placed) {
-                result.index1 = spaceByDensity(placement.slew, placement.weight1, std::min(count1, limit));
-                result.index2 = spaceByDensity(placement.load, placement.weight2, std::min(count2, limit));
+        if (placed) {
+            bool grow1 = !miss1.empty() && count1 < limit;
+            bool grow2 = !miss2.empty() && count2 < limit;
+            if (!grow1 && !grow2) {
+                // the best grid at the limit, checked once more for its worst miss
+                finalPass = true;
+                continue;
             }
+            count1 += grow1 ? 1 : 0;
+            count2 += grow2 ? 1 : 0;
+            result.index1 = spaceByDensity(placement.slew, placement.weight1, count1);
+            result.index2 = spaceByDensity(placement.load, placement.weight2, count2);
             continue;
         }
 

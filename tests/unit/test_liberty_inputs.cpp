@@ -166,3 +166,20 @@ TEST(Grid, QuarterPercentDecidesAnInsertion)
     EXPECT_EQ(inside.index1.size(), 8u);
     EXPECT_EQ(inside.index2.size(), 8u);
 }
+
+TEST(Grid, BestGridAtTheLimitReportsItsMiss)
+{
+    GridSpec spec;
+    // twenty periods along log slew and flat in load: only the slew axis may grow
+    auto wavy = [&](double slew, double) {
+        double phase = std::log(slew / spec.slewMin) / std::log(spec.slewMax / spec.slewMin);
+        return 1e-9 * (2.0 + std::sin(2.0 * M_PI * 20.0 * phase));
+    };
+    RefinedTables best = refineTablesBest({wavy}, spec, "wavy");
+    EXPECT_FALSE(best.reached);
+    EXPECT_EQ(best.index1.size(), 24u);
+    EXPECT_EQ(best.index2.size(), 8u);
+    EXPECT_GT(best.worstRatio, 1.0);
+    EXPECT_NE(best.shortfall.find("at 24 by 8"), std::string::npos);
+    EXPECT_THROW(refineTables({wavy}, spec, "wavy"), ec::Error);
+}
