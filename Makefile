@@ -5,7 +5,7 @@ BUILD := build
 CMAKE_DIR ?= $(BUILD)/cmake
 BIN := $(BUILD)/bin/extractcalc
 JOBS ?= $(shell nproc)
-PACKAGES := cmake g++ make libeigen3-dev libgtest-dev ccache python3 tcllib
+PACKAGES := cmake g++ make libeigen3-dev libgtest-dev ccache
 
 # ccache keeps its cache inside build/ and rewrites paths below the project root, so a copy of
 # the tree (a planted fault's build) hits the same entries.
@@ -15,6 +15,9 @@ export PDK := ihp-sg13g2
 # ccache hashes the locale, and signoff runs a fault's build under its own, so both are pinned.
 export LC_ALL := C
 export LANG := C
+
+# Each step prints the time it ended, so CI's log gives the time of every step.
+DONE = @echo "== $@ done at $$(date +%H:%M:%S)"
 
 .PHONY: all deps build netlists extract calibrate liberty test unit gates signoff signoff-unmet pending faultbuild clean
 
@@ -26,33 +29,42 @@ deps:
 	  echo "installing$$missing"; \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	fi
+	$(DONE)
 
 build:
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 	@mkdir -p $(BUILD)/bin && cp $(CMAKE_DIR)/extractcalc $(BIN)
+	$(DONE)
 
 netlists: build
 	$(BIN) netlists
+	$(DONE)
 
 extract: netlists
 	$(BIN) extract --corner $(CORNER)
+	$(DONE)
 
 calibrate: extract
 	$(BIN) calibrate --corner $(CORNER)
+	$(DONE)
 
 liberty: calibrate
 	$(BIN) liberty --corner $(CORNER)
+	$(DONE)
 
 unit: build
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
+	$(DONE)
 
 gates: liberty
 	$(BIN) calibrate --corner $(CORNER) --check
 	$(BIN) pending --corners $(CORNER)
+	$(DONE)
 
 signoff: liberty
 	signoff run signoff/extractcalc.toml
+	$(DONE)
 
 # Cells left out of the libraries. While every corner of signoff/extractcalc.toml stands on the
 # list, this run of the same checks on the left-out library gates the tests, so the accuracy
@@ -61,6 +73,7 @@ signoff-unmet: liberty
 	@status=0; signoff run signoff/unmet.toml -v > $(BUILD)/reports/signoff_unmet.txt 2>&1 || status=$$?; \
 	cat $(BUILD)/reports/signoff_unmet.txt; \
 	test $$status -eq 0 && tail -n 1 $(BUILD)/reports/signoff_unmet.txt | grep -q '^SIGNOFF PASS'
+	$(DONE)
 
 test: all unit gates pending signoff-unmet signoff
 
