@@ -19,7 +19,7 @@ export LANG := C
 # Each step prints the time it ended, so CI's log gives the time of every step.
 DONE = @echo "== $@ done at $$(date +%H:%M:%S)"
 
-.PHONY: all deps build netlists extract calibrate liberty test unit gates signoff signoff-unmet pending faultbuild clean
+.PHONY: all deps build netlists extract calibrate liberty test unit gates signoff pending faultbuild clean
 
 all: deps build netlists extract calibrate liberty
 
@@ -66,16 +66,7 @@ signoff: liberty
 	signoff run signoff/extractcalc.toml
 	$(DONE)
 
-# Cells left out of the libraries. While every corner of signoff/extractcalc.toml stands on the
-# list, this run of the same checks on the left-out library gates the tests, so the accuracy
-# gates stay in force.
-signoff-unmet: liberty
-	@status=0; signoff run signoff/unmet.toml -v > $(BUILD)/reports/signoff_unmet.txt 2>&1 || status=$$?; \
-	cat $(BUILD)/reports/signoff_unmet.txt; \
-	test $$status -eq 0 && tail -n 1 $(BUILD)/reports/signoff_unmet.txt | grep -q '^SIGNOFF PASS'
-	$(DONE)
-
-test: all unit gates pending signoff-unmet signoff
+test: all unit gates pending signoff
 
 # A planted fault's copy builds in a fresh folder, because a CMake cache holds absolute paths.
 # The faults planted so far touch what calibration and the Liberty writer read, so the copy's

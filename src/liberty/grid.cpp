@@ -3,8 +3,10 @@
 #include "core/error.h"
 #include "core/text.h"
 
+#include <Eigen/Sparse>
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <map>
 #include <set>
 
@@ -138,6 +140,26 @@ std::vector<double> spaceByDensity(const std::vector<double>& pilot, const std::
     return points;
 }
 
+// Points where a table must agree with the calculator: every grid point, the midpoint of every
+// cell edge and the centre of every cell.
+std::vector<std::pair<double, double>> checkedPoints(const std::vector<double>& index1, const std::vector<double>& index2)
+{
+    auto halves = [](const std::vector<double>& index) {
+        std::vector<double> points;
+        for (size_t i = 0; i < index.size(); ++i) {
+            points.push_back(index[i]);
+            if (i + 1 < index.size())
+                points.push_back(0.5 * (index[i] + index[i + 1]));
+        }
+        return points;
+    };
+    std::vector<std::pair<double, double>> points;
+    for (double slew : halves(index1))
+        for (double load : halves(index2))
+            points.emplace_back(slew, load);
+    return points;
+}
+
 // Tables refined together share one pair of indices. Each check takes the midpoints of every edge
 // and the centre of every grid cell. A miss on an edge counts against that edge's interval, and a
 // miss at the centre against the axis with the larger one-dimensional error there.
@@ -183,22 +205,39 @@ RefinedTables refineTablesBest(const std::vector<TableFunction>& functions, cons
     size_t count1 = 0, count2 = 0;
     Density placement;
     for (;;) {
-        // tables on the current indices
+        // Sampled tables show where each axis bends, and the fitted ones are what gets written.
+        std::vector<Table> sampled(functions.size());
         result.tables.assign(functions.size(), Table{});
+        double worst = 0.0;
         for (size_t k = 0; k < functions.size(); ++k) {
-            Table& table = result.tables[k];
+            auto value = [&](double slew, double load) { return sample(slew, load)[k]; };
+            Table& table = sampled[k];
             table.index1 = result.index1;
             table.index2 = result.index2;
-            table.values.assign(result.index1.size(), std::vector<double>(result.index2.size()));
-        }
-        for (size_t i = 0; i < result.index1.size(); ++i)
-            for (size_t j = 0; j < result.index2.size(); ++j) {
-                const std::vector<double>& values = sample(result.index1[i], result.index2[j]);
-                for (size_t k = 0; k < functions.size(); ++k)
-                    result.tables[k].values[i][j] = values[k];
+            for (double slew : result.index1) {
+                table.values.emplace_back();
+                for (double load : result.index2)
+                    table.values.back().push_back(value(slew, load));
             }
+            result.tables[k] = fitTable(result.index1, result.index2, value, spec);
+            worst = std::max(worst, worstMissRatio(result.tables[k], value, spec));
+        }
+        if (worst <= 1.0)
+            return result;
+        if (finalPass) {
+            result.reached = false;
+            result.worstRatio = worst;
+            result.shortfall = what + ": tables need more than " + std::to_string(spec.maxPoints) +
+                               " points an axis to interpolate within " +
+                               formatNumber(spec.relativeTolerance * 100) + "% or " +
+                               formatNumber(spec.absoluteTolerance * 1e12) + " ps (worst " +
+                               formatNumber(std::round(worst * 100) / 100) + " of the allowance at " +
+                               std::to_string(result.index1.size()) + " by " +
+                               std::to_string(result.index2.size()) + " points)";
+            return result;
+        }
 
-        // midpoint checks, worst miss of every interval
+        // midpoint misses of the sampled tables, worst of every interval
         std::map<size_t, double> miss1, miss2;
         auto record = [](std::map<size_t, double>& misses, size_t interval, double ratio) {
             if (ratio > 1.0)
@@ -210,7 +249,7 @@ RefinedTables refineTablesBest(const std::vector<TableFunction>& functions, cons
                 double l0 = result.index2[j], l1 = result.index2[j + 1];
                 double sm = 0.5 * (s0 + s1), lm = 0.5 * (l0 + l1);
                 for (size_t k = 0; k < functions.size(); ++k) {
-                    const Table& table = result.tables[k];
+                    const Table& table = sampled[k];
                     for (double load : {l0, l1})
                         record(miss1, i, missRatio(table.at(sm, load), sample(sm, load)[k], spec));
                     for (double slew : {s0, s1})
@@ -227,24 +266,9 @@ RefinedTables refineTablesBest(const std::vector<TableFunction>& functions, cons
                         record(miss2, j, ratio);
                 }
             }
+        // The fit starts from the sampled values, so it misses only where they do.
         if (miss1.empty() && miss2.empty())
-            return result;
-        if (finalPass) {
-            result.reached = false;
-            for (const auto& [interval, ratio] : miss1)
-                result.worstRatio = std::max(result.worstRatio, ratio);
-            for (const auto& [interval, ratio] : miss2)
-                result.worstRatio = std::max(result.worstRatio, ratio);
-            result.shortfall = what + ": tables need more than " + std::to_string(spec.maxPoints) +
-                               " points an axis to interpolate within " +
-                               formatNumber(spec.relativeTolerance * 100) + "% or " +
-                               formatNumber(spec.absoluteTolerance * 1e12) + " ps (" +
-                               std::to_string(miss1.size()) + " slew and " + std::to_string(miss2.size()) +
-                               " load intervals still miss at " + std::to_string(result.index1.size()) + " by " +
-                               std::to_string(result.index2.size()) + ", worst " +
-                               formatNumber(std::round(result.worstRatio * 100) / 100) + " of the allowance)";
-            return result;
-        }
+            throw Error(what + ": the fitted table misses where the sampled one does not");
 
         // One point a pass on each axis that misses, in its worst interval, so the points gather
         // where the tables bend.
@@ -256,8 +280,10 @@ RefinedTables refineTablesBest(const std::vector<TableFunction>& functions, cons
             // shows, and count up from the fewest points that spacing predicts.
             placed = true;
             placement = pilotDensity(sample, spec, functions.size());
+            // a fitted table misses about half as much as a sampled one, and the miss falls with the
+            // square of the spacing
             auto start = [&](double total) {
-                size_t wanted = static_cast<size_t>(std::ceil(total)) + 1;
+                size_t wanted = static_cast<size_t>(std::ceil(total / std::sqrt(2.0))) + 1;
                 return std::min(limit, std::max<size_t>(spec.startPoints, wanted));
             };
             count1 = start(placement.total1);
@@ -294,6 +320,119 @@ RefinedTables refineTablesBest(const std::vector<TableFunction>& functions, cons
         insertWorst(result.index1, miss1);
         insertWorst(result.index2, miss2);
     }
+}
+
+// Values that make bilinear interpolation follow `function` over the checked points. A sampled
+// table is exact at the grid points and misses most at the centres, and a convex surface loses about
+// half of that miss when the values are fitted over both. Least squares weighted by each point's
+// allowance, reweighted a few times toward the worst points (Lawson), comes close to the minimax fit.
+Table fitTable(const std::vector<double>& index1, const std::vector<double>& index2,
+               const TableFunction& function, const GridSpec& spec)
+{
+    constexpr int kRounds = 12;
+    const size_t rows = index1.size(), columns = index2.size();
+    auto unknown = [columns](size_t i, size_t j) { return static_cast<int>(i * columns + j); };
+    auto points = checkedPoints(index1, index2);
+
+    // each checked point is a bilinear blend of at most four table entries
+    struct Blend {
+        int entry[4];
+        double weight[4];
+        double target, allowance;
+    };
+    std::vector<Blend> blends;
+    for (const auto& [slew, load] : points) {
+        size_t i = std::min<size_t>(std::upper_bound(index1.begin(), index1.end(), slew) - index1.begin(), rows - 1);
+        size_t j = std::min<size_t>(std::upper_bound(index2.begin(), index2.end(), load) - index2.begin(), columns - 1);
+        i = i == 0 ? 0 : i - 1;
+        j = j == 0 ? 0 : j - 1;
+        double u = (slew - index1[i]) / (index1[i + 1] - index1[i]);
+        double v = (load - index2[j]) / (index2[j + 1] - index2[j]);
+        double target = function(slew, load);
+        Blend blend{{unknown(i, j), unknown(i + 1, j), unknown(i, j + 1), unknown(i + 1, j + 1)},
+                    {(1 - u) * (1 - v), u * (1 - v), (1 - u) * v, u * v},
+                    target,
+                    std::max(spec.relativeTolerance * std::abs(target), spec.absoluteTolerance)};
+        blends.push_back(blend);
+    }
+
+    Eigen::VectorXd values(static_cast<Eigen::Index>(rows * columns));
+    for (size_t i = 0; i < rows; ++i)
+        for (size_t j = 0; j < columns; ++j)
+            values[unknown(i, j)] = function(index1[i], index2[j]);
+
+    // the sampled values are the first candidate, so the fit never does worse than they do
+    auto worstOf = [&](const Eigen::VectorXd& candidate, std::vector<double>* ratios) {
+        double worst = 0.0;
+        for (size_t p = 0; p < blends.size(); ++p) {
+            const Blend& blend = blends[p];
+            double interpolated = 0.0;
+            for (int a = 0; a < 4; ++a)
+                interpolated += blend.weight[a] * candidate[blend.entry[a]];
+            double ratio = std::abs(interpolated - blend.target) / blend.allowance;
+            if (ratios)
+                (*ratios)[p] = ratio;
+            worst = std::max(worst, ratio);
+        }
+        return worst;
+    };
+    std::vector<double> emphasis(blends.size(), 1.0);
+    Eigen::VectorXd best = values;
+    double bestWorst = worstOf(values, nullptr);
+    for (int round = 0; round < kRounds; ++round) {
+        std::vector<Eigen::Triplet<double>> entries;
+        Eigen::VectorXd rhs = Eigen::VectorXd::Zero(values.size());
+        for (size_t p = 0; p < blends.size(); ++p) {
+            const Blend& blend = blends[p];
+            double scale = emphasis[p] / (blend.allowance * blend.allowance);
+            for (int a = 0; a < 4; ++a) {
+                if (blend.weight[a] == 0.0)
+                    continue;
+                rhs[blend.entry[a]] += scale * blend.weight[a] * blend.target;
+                for (int c = 0; c < 4; ++c)
+                    if (blend.weight[c] != 0.0)
+                        entries.emplace_back(blend.entry[a], blend.entry[c], scale * blend.weight[a] * blend.weight[c]);
+            }
+        }
+        Eigen::SparseMatrix<double> normal(values.size(), values.size());
+        normal.setFromTriplets(entries.begin(), entries.end());
+        Eigen::SimplicialLDLT<Eigen::SparseMatrix<double>> solver(normal);
+        if (solver.info() != Eigen::Success)
+            throw Error("table fit: the normal equations cannot be solved");
+        values = solver.solve(rhs);
+
+        std::vector<double> ratio(blends.size());
+        double worst = worstOf(values, &ratio);
+        double mean = 0.0;
+        for (double r : ratio)
+            mean += r;
+        mean /= static_cast<double>(blends.size());
+        if (worst < bestWorst) {
+            bestWorst = worst;
+            best = values;
+        }
+        if (!(mean > 0.0))
+            break;
+        for (size_t p = 0; p < blends.size(); ++p)
+            emphasis[p] = std::min(emphasis[p] * std::max(ratio[p] / mean, 1e-3), 1e6);
+    }
+
+    Table table;
+    table.index1 = index1;
+    table.index2 = index2;
+    table.values.assign(rows, std::vector<double>(columns));
+    for (size_t i = 0; i < rows; ++i)
+        for (size_t j = 0; j < columns; ++j)
+            table.values[i][j] = best[unknown(i, j)];
+    return table;
+}
+
+double worstMissRatio(const Table& table, const TableFunction& function, const GridSpec& spec)
+{
+    double worst = 0.0;
+    for (const auto& [slew, load] : checkedPoints(table.index1, table.index2))
+        worst = std::max(worst, missRatio(table.at(slew, load), function(slew, load), spec));
+    return worst;
 }
 
 }  // namespace ec::liberty

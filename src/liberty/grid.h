@@ -38,6 +38,14 @@ struct RefinedTables {
     std::string shortfall;       // what a grid that did not reach still misses
 };
 
+// Table values fitted so that bilinear interpolation follows `function` at every grid point, edge
+// midpoint and cell centre, weighted by the allowance of each point.
+Table fitTable(const std::vector<double>& index1, const std::vector<double>& index2,
+               const TableFunction& function, const GridSpec& spec);
+
+// Worst interpolation miss of `table` over its allowance at the points fitTable weighs.
+double worstMissRatio(const Table& table, const TableFunction& function, const GridSpec& spec);
+
 // n points spaced evenly in log between first and last.
 std::vector<double> logSpaced(double first, double last, int n);
 

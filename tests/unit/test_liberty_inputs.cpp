@@ -144,27 +144,71 @@ TEST(Grid, StepCannotReachTheBound)
 namespace {
 
 // Flat at 1 ns except at the centre of the first grid cell, where it is `factor` higher.
-RefinedTables bump(double factor)
+// A function that is flat but for one value at the centre of the first grid cell.
+TableFunction bumpAtFirstCentre(double factor)
 {
     std::vector<double> slews = logSpaced(10e-12, 2.6e-9, 8);
     std::vector<double> loads = logSpaced(0.5e-15, 300e-15, 8);
     double sm = 0.5 * (slews[0] + slews[1]), lm = 0.5 * (loads[0] + loads[1]);
-    TableFunction function = [=](double slew, double load) {
+    return [=](double slew, double load) {
         bool centre = std::abs(slew - sm) < 1e-6 * sm && std::abs(load - lm) < 1e-6 * lm;
         return centre ? 1e-9 * factor : 1e-9;
     };
-    return refineTables({function}, GridSpec{}, "bump");
+}
+
+Table sampledStart(const TableFunction& function)
+{
+    Table table;
+    table.index1 = logSpaced(10e-12, 2.6e-9, 8);
+    table.index2 = logSpaced(0.5e-15, 300e-15, 8);
+    for (double slew : table.index1) {
+        table.values.emplace_back();
+        for (double load : table.index2)
+            table.values.back().push_back(function(slew, load));
+    }
+    return table;
 }
 
 }  // namespace
 
-TEST(Grid, QuarterPercentDecidesAnInsertion)
+TEST(Grid, QuarterPercentDecidesAMiss)
 {
-    RefinedTables past = bump(1.00251);
-    EXPECT_EQ(past.index1.size() + past.index2.size(), 18u);
-    RefinedTables inside = bump(1.00249);
-    EXPECT_EQ(inside.index1.size(), 8u);
-    EXPECT_EQ(inside.index2.size(), 8u);
+    GridSpec spec;
+    EXPECT_GT(worstMissRatio(sampledStart(bumpAtFirstCentre(1.00251)), bumpAtFirstCentre(1.00251), spec), 1.0);
+    EXPECT_LT(worstMissRatio(sampledStart(bumpAtFirstCentre(1.00249)), bumpAtFirstCentre(1.00249), spec), 1.0);
+    // 0.1 ps decides where it is the larger allowance
+    auto small = [](double slew, double load) { return slew < 0.0 ? 0.0 : 10e-12 + 0.0 * load; };
+    Table table = sampledStart(small);
+    table.values[3][4] += 0.1001e-12;
+    EXPECT_GT(worstMissRatio(table, small, spec), 1.0);
+    table.values[3][4] -= 0.0002e-12;
+    EXPECT_LT(worstMissRatio(table, small, spec), 1.0);
+}
+
+// The fit spreads a lone bump over its neighbours, so it halves the miss: a bump of 0.4% stays on
+// the start grid, and one of 0.6% needs more points.
+TEST(Grid, FittedValuesHalveALoneBump)
+{
+    GridSpec spec;
+    RefinedTables absorbed = refineTables({bumpAtFirstCentre(1.004)}, spec, "bump");
+    EXPECT_EQ(absorbed.index1.size(), 8u);
+    EXPECT_EQ(absorbed.index2.size(), 8u);
+    EXPECT_LE(worstMissRatio(absorbed.tables[0], bumpAtFirstCentre(1.004), spec), 1.0);
+    RefinedTables grown = refineTables({bumpAtFirstCentre(1.006)}, spec, "bump");
+    EXPECT_GT(grown.index1.size() + grown.index2.size(), 16u);
+    EXPECT_LE(worstMissRatio(grown.tables[0], bumpAtFirstCentre(1.006), spec), 1.0);
+}
+
+TEST(Grid, FittedTableBeatsSamplesOnACurvedSurface)
+{
+    GridSpec spec;
+    auto curved = [](double slew, double load) { return 20e-12 + std::sqrt(slew * 4e-12) + 3e3 * load; };
+    Table sampled = sampledStart(curved);
+    Table fitted = fitTable(sampled.index1, sampled.index2, curved, spec);
+    double sampledMiss = worstMissRatio(sampled, curved, spec);
+    double fittedMiss = worstMissRatio(fitted, curved, spec);
+    EXPECT_GT(sampledMiss, 1.0);
+    EXPECT_LT(fittedMiss, 0.6 * sampledMiss);
 }
 
 TEST(Grid, BestGridAtTheLimitReportsItsMiss)
