@@ -122,16 +122,18 @@ Findings since the review
      - Fix
      - Covered by
    * - DR-15
-     - The DR-05 share cannot be met by inv_1 at tt_1p20V_27C. Delay and transition bend the same way along
-       both axes, so bilinear error at a cell centre is the sum of the two edge errors. With 24 log-spaced points
-       an axis the worst centre error is about 2 times 0.25% or 0.1 ps, and the spacing the refinement
-       finds at 24 by 24 still leaves 1.44 to 1.59 times on the four tables.
-     - high
-     - None that keeps the share and the 24-point limit. Each table now gets its own indices, spaced by
-       the curvature of a pilot grid when bisection runs out of points, and inv_1 stands out of the library with
-       its measured figure. signoff/unmet.toml judges it without gating.
-     - ``extractcalc liberty`` and build/reports/liberty_tt_1p20V_27C.txt; the row
-       ``extractcalc:liberty:tt_1p20V_27C/present``
+     - The DR-05 share could not be met by inv_1 at tt_1p20V_27C with sampled tables. Delay and transition bend
+       the same way along both axes, so bilinear error at a cell centre is the sum of the two edge errors. With
+       24 log-spaced points an axis the worst centre error was about 2 times 0.25% or 0.1 ps, and the best
+       spacing found still left 1.44 to 1.59 times on the four tables.
+     - medium
+     - Table values are fitted so that interpolation follows the calculator at the grid points, edge midpoints
+       and centres together, which about halves the worst miss. Each table has its own indices, spaced by the
+       curvature of a pilot grid once bisection runs out of points. The four tables of inv_1 now meet the share
+       at 21 to 23 points an axis.
+     - ``Grid.FittedTableBeatsSamplesOnACurvedSurface``, ``Grid.FittedValuesHalveALoneBump``,
+       ``Grid.QuarterPercentDecidesAMiss``, ``Grid.BestGridAtTheLimitReportsItsMiss``, and
+       build/reports/liberty_tt_1p20V_27C.txt
    * - DR-16
      - The Miller term used the measured drain-to-gate capacitance also as the node's own capacitance. That
        charge includes the drain's share of the channel in saturation, and calibration drove Kout onto its 0.5

@@ -204,6 +204,24 @@ larger), starts from four points and reweights toward the worst points. The I-V 
 solve to a relative tolerance of 1e-6, because the default of 1e-3 alone made a behavioural device
 with a known law miss its 1% recovery check.
 
+Liberty tables
+--------------
+
+Each of the four tables of a timing group (cell_rise, cell_fall, rise_transition, fall_transition)
+has its own indices, because they bend in different places. A table starts at 8 by 8 log-spaced
+points and gains points until bilinear interpolation is within 0.25% or 0.1 ps of the calculator at
+every grid point, every edge midpoint and every cell centre, up to 24 points an axis. Points are
+first added by bisecting the worst interval of each axis. When an axis reaches 24 the indices are
+spaced again by the curvature a 49-point pilot grid shows, and counted up from there.
+
+The table values are not samples of the calculator. They are fitted, weighted by each point's
+allowance and reweighted toward the worst points, so that interpolation follows the calculator over
+all the checked points together. Delay and transition bend the same way along both axes, so with
+sampled values the error at a cell centre is the sum of the two edge errors, and inv_1 could not
+meet the share with 24 points an axis. The fit spreads the error over grid points and midpoints and
+about halves the worst miss. A grid entry can therefore differ from the calculator by up to the
+share.
+
 Departures from the abstract
 ----------------------------
 
