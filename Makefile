@@ -19,7 +19,7 @@ export LANG := C
 # Each step prints the time it ended, so CI's log gives the time of every step.
 DONE = @echo "== $@ done at $$(date +%H:%M:%S)"
 
-.PHONY: all deps build netlists extract calibrate liberty test unit gates signoff pending faultbuild clean
+.PHONY: all deps build netlists extract calibrate liberty test unit gates signoff pending reports faultbuild clean
 
 all: deps build netlists extract calibrate liberty
 
@@ -67,6 +67,15 @@ signoff: liberty
 	$(DONE)
 
 test: all unit gates pending signoff
+
+# Short reports of the last run at $(CORNER), committed under reports/.
+reports: liberty
+	@mkdir -p reports
+	@for step in extract calibrate liberty; do \
+	  { echo "Copied by make reports from build/reports/$${step}_$(CORNER).txt, written by extractcalc $$step --corner $(CORNER) on $$(date +%Y-%m-%d), $$(sed -n 2p $(BUILD)/models/$(CORNER).model | sed 's/^# //')."; echo; \
+	    cat $(BUILD)/reports/$${step}_$(CORNER).txt; } > reports/$${step}_$(CORNER).txt; \
+	done
+	$(DONE)
 
 # A planted fault's copy builds in a fresh folder, because a CMake cache holds absolute paths.
 # The faults planted so far touch what calibration and the Liberty writer read, so the copy's

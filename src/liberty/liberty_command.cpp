@@ -38,21 +38,16 @@ public:
         auto found = memo_.find(key);
         if (found != memo_.end())
             return found->second;
-        bool any = false;
-        timing::ArcTiming worst;
+        std::vector<timing::ArcTiming> states;
         for (size_t i = 0; i < arcs_.size(); ++i) {
             if (arcs_[i].outputEdge != edge)
                 continue;
             timing::ArcPoint point;
             point.slew = slew;
             point.load.c1 = load;
-            timing::ArcTiming timing = timing::evaluateArc(pairs_[i], arcs_[i], factors_[i], point, data_);
-            if (!any || timing.delayDriving > worst.delayDriving)
-                worst = timing;
-            any = true;
+            states.push_back(timing::evaluateArc(pairs_[i], arcs_[i], factors_[i], point, data_));
         }
-        if (!any)
-            throw Error("no transition for this output edge");
+        timing::ArcTiming worst = timing::slowestTiming(states);
         memo_[key] = worst;
         return worst;
     }

@@ -69,6 +69,17 @@ ArcTiming evaluateArc(const cell::SwitchingPair& pair, const cell::Arc& arc, con
     return measureArc(input, arc.inputEdge, response, arc.outputEdge, data.corner.vdd, data.thresholds);
 }
 
+ArcTiming slowestTiming(const std::vector<ArcTiming>& timings)
+{
+    if (timings.empty())
+        throw Error("no side state to choose the slowest from");
+    ArcTiming slowest = timings.front();
+    for (const ArcTiming& timing : timings)
+        if (timing.delayDriving > slowest.delayDriving)
+            slowest = timing;
+    return slowest;
+}
+
 std::string calibrationPath(const std::string& cornerName, const std::string& buildDir)
 {
     return buildDir + "/calibration/" + cornerName + ".cal";

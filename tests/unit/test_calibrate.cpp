@@ -1,5 +1,6 @@
 #include "core/error.h"
 #include "timing/calibrate.h"
+#include "timing/characterise.h"
 
 #include <gtest/gtest.h>
 
@@ -93,4 +94,14 @@ TEST(Calibrate, RejectsMismatchedMeasurements)
     auto points = trainingPoints(1.0, 11u);
     std::vector<ArcMeasurement> measured(3);
     EXPECT_THROW(fitFactors(syntheticArc, points, measured), ec::Error);
+}
+
+TEST(SlowestTiming, LargestDelayInBothOrders)
+{
+    ArcTiming fast{10e-12, 30e-12, 0, 0};
+    ArcTiming slow{12e-12, 20e-12, 0, 0};
+    EXPECT_EQ(slowestTiming({fast, slow}).slewDriving, 20e-12);
+    EXPECT_EQ(slowestTiming({slow, fast}).slewDriving, 20e-12);
+    EXPECT_EQ(slowestTiming({fast}).delayDriving, 10e-12);
+    EXPECT_THROW(slowestTiming({}), ec::Error);
 }

@@ -11,7 +11,7 @@ The program writes a device model file, Liberty libraries and short reports, and
 | `make` | installs missing Debian packages, builds, extracts the default corner tt_1p20V_27C and writes its Liberty to build/liberty/ |
 | `make test` | all of the above, the unit tests, our own gates, the unmet list and `signoff run signoff/extractcalc.toml` |
 
-`make CORNER=<name>` works on another corner. The program itself is build/bin/extractcalc:
+`make CORNER=<name>` works on another corner, and `make reports` copies the short reports of the last run into reports/. The program itself is build/bin/extractcalc:
 
 | Subcommand | Purpose |
 |---|---|
@@ -20,6 +20,7 @@ The program writes a device model file, Liberty libraries and short reports, and
 | `calibrate --corner C [--check]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound |
 | `liberty --corner C` | build/liberty/extractcalc_C.lib |
 | `delay --cell X --arc A:Y --edge fall --slew S --c1 C --r R --c2 C` | delay and slew at the driving point and the far node |
+| `pending` | compares signoff/pending with what extract and liberty measured, and fails on a missing or stale row |
 
 ## Tools the project needs
 
@@ -37,3 +38,23 @@ Debian packages (cmake, g++, make, libeigen3-dev, libgtest-dev, ccache) are inst
 signoff/pending is the one list of what is not built or not met, and `make test` prints it. No release is cut while it holds a row.
 
 ## CI time
+
+.ci/run installs the packages and calls `make test`, which prints the time each step ends. The
+figures below come from one run of .ci/run on a clean clone of main with an empty HOME, on this
+machine's 8 cores, on 2026-12-20. The ngspice cache started empty.
+
+| Step | Time |
+|---|---|
+| Debian packages (already installed) | 5 s |
+| build (CMake, ccache empty) | 44 s |
+| netlists | under 1 s |
+| extract tt_1p20V_27C (I-V and C-V sweeps, fit, playback) | 71 s |
+| calibrate inv_1 (48 transients) | 16 s |
+| liberty (leakage, table refinement) | 25 s |
+| unit tests | 9 s |
+| own gates (`calibrate --check`, `pending`) | under 1 s |
+| `signoff run signoff/extractcalc.toml`, with the planted fault | 41 s |
+| total | 3 min 31 s |
+
+No run on 2 cores has been measured yet. The extraction's fit runs one thread a device kind, so it
+should take about as long there, and the sweeps and the build up to four times as long.
