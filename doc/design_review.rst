@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and the findings below each changed it. This table is
-our own record of them. The last column names the test or run that covers each finding today, or the
+The findings below come from the design review of the plan, and each of them changed the plan. This
+table is our own record of them. The last column names the test or run that covers each finding today, or the
 row of signoff/pending that stands for the part not built yet.
 
 Review of the plan

@@ -199,7 +199,9 @@ Vth + 0.3 V. The linear region is the smooth r / (1 + r^shape)^(1/shape) in plac
 parabola, which stayed 12 to 23% off the kit's devices near Vdsat. Vth is a fitted parameter of
 this form, not the device's physical threshold.
 
-The fit weighs every point by the playback bound itself (3% of Id, or 0.2% of Ion where that is
+The held-out bias points and widths never enter the fit. The law's form, though, was settled while
+their playback errors were looked at, so they are a check of the fitted parameters and not an
+untouched test of the form. The fit weighs every point by the playback bound itself (3% of Id, or 0.2% of Ion where that is
 larger), starts from four points and reweights toward the worst points. The I-V and playback decks
 solve to a relative tolerance of 1e-6, because the default of 1e-3 alone made a behavioural device
 with a known law miss its 1% recovery check.

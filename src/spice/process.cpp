@@ -6,6 +6,7 @@
 #include <cerrno>
 #include <cstdlib>
 #include <cstring>
+#include <filesystem>
 #include <fcntl.h>
 #include <sys/resource.h>
 #include <sys/time.h>
@@ -116,12 +117,14 @@ ProcessStatus runProcess(const std::vector<std::string>& argv, const std::string
 
 std::string captureOutput(const std::vector<std::string>& argv)
 {
-    char pattern[] = "/tmp/extractcalc-capture-XXXXXX";
-    int file = ::mkstemp(pattern);
+    std::string pattern = (std::filesystem::temp_directory_path() / "extractcalc-capture-XXXXXX").string();
+    std::vector<char> buffer(pattern.begin(), pattern.end());
+    buffer.push_back('\0');
+    int file = ::mkstemp(buffer.data());
     if (file < 0)
         throw Error(std::string("cannot create a temporary file: ") + std::strerror(errno));
     ::close(file);
-    std::string path = pattern;
+    std::string path = buffer.data();
     ProcessStatus status;
     std::string output;
     try {
