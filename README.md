@@ -18,7 +18,7 @@ The program writes a device model file, Liberty libraries and short reports, and
 | `netlists` | copies each cell's subcircuit from the kit into build/netlists/ |
 | `extract --corner C` | I-V and C-V sweeps, law fit, held-out playback, build/models/C.model and build/reports/extract_C.txt |
 | `calibrate --corner C [--check]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound |
-| `liberty --corner C` | build/liberty/extractcalc_C.lib |
+| `liberty --corner C` | build/liberty/extractcalc_C.lib, with cells whose tables miss the interpolation share written to build/liberty/unmet/ instead, and build/reports/liberty_C.txt |
 | `delay --cell X --arc A:Y --edge fall --slew S --c1 C --r R --c2 C` | delay and slew at the driving point and the far node |
 | `pending` | compares signoff/pending with what extract and liberty measured, and fails on a missing or stale row |
 
