@@ -62,10 +62,10 @@ void measureLines(std::ostringstream& out, const std::string& suffix, const std:
 
 }  // namespace
 
-double maxTimeStep(const ArcPoint& point, const Thresholds& thresholds, double stepScale)
+double maxTimeStep(const ArcPoint& point, Edge inputEdge, const Thresholds& thresholds, double stepScale)
 {
     constexpr double kFastDrive = 3e3;
-    double ramp = point.slew * thresholds.slewDerate / slewSpan(thresholds, Edge::Rise);
+    double ramp = rampTime(point, thresholds, inputEdge);
     double output = kFastDrive * (point.load.c1 + point.load.c2) + 5e-12;
     return std::max(0.02e-12, std::min(ramp, output) / 50.0) * stepScale;
 }
@@ -114,7 +114,7 @@ std::vector<spice::Deck> arcDecks(const ArcSetup& setup, const std::vector<ArcPo
                 const ArcPoint& point = points[members[k]];
                 double ramp = rampTime(point, setup.thresholds, setup.inputEdge);
                 double c1 = hasFar ? point.load.c1 : point.load.c1 + point.load.c2;
-                double step = maxTimeStep(point, setup.thresholds, stepScale);
+                double step = maxTimeStep(point, setup.inputEdge, setup.thresholds, stepScale);
                 double stop = 20e-12 + ramp + settleTime(point);
                 std::string suffix = "_" + std::to_string(k - first);
                 body << "alterparam tramp=" << formatNumber(ramp) << '\n'

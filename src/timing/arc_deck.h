@@ -38,7 +38,7 @@ struct ArcSetup {
 
 // Longest time step a point may take: a fiftieth of its fastest edge, estimated from the input
 // ramp and a pessimistic 10 kOhm drive into the whole load.
-double maxTimeStep(const ArcPoint& point, const Thresholds& thresholds, double stepScale = 1.0);
+double maxTimeStep(const ArcPoint& point, Edge inputEdge, const Thresholds& thresholds, double stepScale = 1.0);
 
 // Decks for the points, lumped points (R below the merge value) and pi points apart, at most
 // `pointsPerDeck` points each. The returned index maps each deck's k-th point to `points`.

@@ -1,42 +1,24 @@
+#include "cell/netlist.h"
 #include "core/corner.h"
 #include "core/error.h"
 #include "core/text.h"
 #include "spice/runner.h"
 #include "timing/arc_deck.h"
+#include "temporary_folder.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
-#include <cstdlib>
 #include <functional>
-#include <unistd.h>
 
 using namespace ec;
 using namespace ec::timing;
 
 namespace {
 
-std::string temporaryBuild()
-{
-    std::string pattern = testing::TempDir() + "extractcalc-arc-XXXXXX";
-    std::vector<char> buffer(pattern.begin(), pattern.end());
-    buffer.push_back('\0');
-    if (!::mkdtemp(buffer.data()))
-        throw Error("cannot create a temporary folder");
-    return buffer.data();
-}
-
 std::string kitSubcircuit(const std::string& cell)
 {
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root)
-        throw Error("PDK_ROOT is not set");
-    std::string text = readFile(std::string(root) + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice");
-    size_t begin = text.find(".subckt " + cell + " ");
-    size_t end = text.find(".ends", begin);
-    if (begin == std::string::npos || end == std::string::npos)
-        throw Error("no subcircuit " + cell);
-    return text.substr(begin, end + 5 - begin);
+    return cell::readSubcircuit(cell::kitStdcellPath("spice/sg13g2_stdcell.spice"), cell).text;
 }
 
 ArcSetup inverterSetup(const std::string& netlist, const std::string& cell)
@@ -59,7 +41,7 @@ std::vector<ArcMeasurement> simulate(const ArcSetup& setup, const std::vector<Ar
     std::vector<std::vector<size_t>> index;
     auto decks = arcDecks(setup, points, index, 24, stepScale);
     spice::RunnerOptions options;
-    options.buildDir = temporaryBuild();
+    options.buildDir = temporaryFolder("extractcalc-arc");
     options.workers = 2;
     options.useCache = false;
     auto results = spice::Runner(options).run(decks);

@@ -3,6 +3,7 @@
 #include "spice/network.h"
 #include "spice/runner.h"
 #include "spice/sha256.h"
+#include "temporary_folder.h"
 
 #include <gtest/gtest.h>
 
@@ -14,15 +15,9 @@ using namespace ec::spice;
 
 namespace {
 
-// A build folder of its own under the test temporary directory.
 std::string freshBuildDir()
 {
-    std::string pattern = testing::TempDir() + "extractcalc-runner-XXXXXX";
-    std::vector<char> buffer(pattern.begin(), pattern.end());
-    buffer.push_back('\0');
-    if (!::mkdtemp(buffer.data()))
-        throw Error("cannot create a temporary folder");
-    return buffer.data();
+    return temporaryFolder("extractcalc-runner");
 }
 
 RunnerOptions optionsIn(const std::string& buildDir, int workers = 2)
