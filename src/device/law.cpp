@@ -14,12 +14,6 @@ double lengthFactor(const Geometry& geometry)
     return 1.0 - kReferenceLength / geometry.length;
 }
 
-double saturationAt(const CurrentLaw& law, double overdrive)
-{
-    double effective = law.effectiveOverdrive(overdrive);
-    return law.k * std::pow(effective, law.m) / (1.0 + law.kappa * effective);
-}
-
 double widthFactor(const Geometry& geometry)
 {
     return kReferenceWidth * geometry.fingers / geometry.width - 1.0;
@@ -59,24 +53,76 @@ double CurrentLaw::threshold(const Geometry& geometry, double vds) const
 
 double CurrentLaw::saturationVoltage(const Geometry& geometry, double vgs) const
 {
-    // Vdsat and the DIBL threshold depend on each other; a few passes settle to well below 1 uV.
-    double vdsat = saturationAt(*this, vgs - threshold(geometry, 0.0));
-    for (int pass = 0; pass < 8; ++pass)
-        vdsat = saturationAt(*this, vgs - threshold(geometry, vdsat));
-    return vdsat;
+    return at(geometry).saturationVoltage(vgs);
 }
 
 double CurrentLaw::current(const Geometry& geometry, double vgs, double vds) const
 {
+    return at(geometry).current(vgs, vds);
+}
+
+SizedLaw CurrentLaw::at(const Geometry& geometry) const
+{
     double fingerWidth = geometry.width / geometry.fingers;
     double width = (fingerWidth - widthLoss(geometry)) * geometry.fingers;
-    double length = geometry.length - dl;
-    double overdrive = vgs - threshold(geometry, vds);
-    double effective = effectiveOverdrive(overdrive);
-    double saturated = b * width / length * std::pow(effective, exponent(geometry)) / (1.0 + theta * effective);
-    double ratio = vds / saturationAt(*this, overdrive);
-    double transition = ratio / std::pow(1.0 + std::pow(ratio, shape), 1.0 / shape);
-    return saturated * (1.0 + outputSlope(geometry) * vds) * transition;
+    SizedLaw sized;
+    sized.thresholdZero = vth + vthLength * lengthFactor(geometry) + vthWidth * widthFactor(geometry);
+    sized.sigma = sigmaAt(geometry);
+    sized.sigmaDrain = sigmaDrain;
+    sized.scale = b * width / (geometry.length - dl);
+    sized.exponent = exponent(geometry);
+    sized.outputSlope = outputSlope(geometry);
+    sized.k = k;
+    sized.inverseK = 1.0 / k;
+    sized.m = m;
+    sized.kappa = kappa;
+    sized.theta = theta;
+    sized.shape = shape;
+    sized.inverseShape = 1.0 / shape;
+    sized.moderateWidth = moderateWidth;
+    sized.inverseWidth = 1.0 / moderateWidth;
+    return sized;
+}
+
+double SizedLaw::current(double vgs, double vds) const
+{
+    if (vds == 0.0)
+        return 0.0;
+    double overdrive = vgs - threshold(vds);
+    double effective = std::max(overdrive, 0.0) + moderateWidth * std::log1p(std::exp(-std::fabs(overdrive) * inverseWidth));
+    double logEffective = std::log(effective);
+
+    // Every power goes through the one log of Veff, and Veff^n r / (1 + r^shape)^(1/shape) through
+    // one exp, because pow costs about an exp and a log. log(1 + r^shape) stands in for the slower
+    // log1p. Its error at a small r^shape is absolute in the exponent, so it stays a rounding
+    // error of Id.
+    double logRatio = std::log(vds * (1.0 + kappa * effective) * inverseK) - m * logEffective;
+    double bend = std::log(1.0 + std::exp(shape * logRatio));
+    return scale * (1.0 + outputSlope * vds) / (1.0 + theta * effective) *
+           std::exp(exponent * logEffective + logRatio - inverseShape * bend);
+}
+
+double SizedLaw::saturationVoltage(double vgs) const
+{
+    // Vdsat and the DIBL threshold depend on each other. Newton steps on v = Vdsat(Vgs - Vth(v))
+    // from v = 0 shrink to about 1e-3 and then 1e-8 of v for the fitted laws, and as the
+    // convergence is quadratic the error left after a step below 1e-8 of v is near 1e-16.
+    constexpr int kPasses = 16;
+    double vdsat = 0.0;
+    for (int pass = 0; pass < kPasses; ++pass) {
+        double overdrive = vgs - threshold(vdsat);
+        double decay = std::exp(-std::fabs(overdrive) * inverseWidth);
+        double effective = std::max(overdrive, 0.0) + moderateWidth * std::log1p(decay);
+        double softSlope = (overdrive >= 0.0 ? 1.0 : decay) / (1.0 + decay);
+        double bending = 1.0 + kappa * effective;
+        double target = k * std::exp(m * std::log(effective)) / bending;
+        double slope = target * (m / effective - kappa / bending) * softSlope * (sigma + 2.0 * sigmaDrain * vdsat);
+        double step = (target - vdsat) / (1.0 - slope);
+        vdsat += step;
+        if (std::fabs(step) <= 1e-8 * vdsat)
+            break;
+    }
+    return vdsat;
 }
 
 std::string behaviouralExpression(const CurrentLaw& law, const Geometry& geometry,

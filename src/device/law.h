@@ -19,6 +19,8 @@ constexpr double kReferenceLength = 0.13e-6;
 // Finger width at which vth and sigma hold as written; narrower fingers shift them by the width terms.
 constexpr double kReferenceWidth = 1.0e-6;
 
+struct SizedLaw;
+
 // Fitted nth-power law with a threshold that moves with Vds (DIBL) and with length. The overdrive
 // passes through a softplus of width `moderateWidth`, which is the moderate-inversion term: it
 // leaves the power law within 1% from about Vth + 0.3 V up and turns exponential below threshold.
@@ -54,12 +56,38 @@ struct CurrentLaw {
     // Vdsat at the overdrive that the threshold has at Vds = Vdsat.
     double saturationVoltage(const Geometry& geometry, double vgs) const;
     double threshold(const Geometry& geometry, double vds) const;
+    // The law with the geometry's terms folded in, for many evaluations on one device.
+    SizedLaw at(const Geometry& geometry) const;
 
     double effectiveOverdrive(double overdrive) const;
     double exponent(const Geometry& geometry) const;
     double outputSlope(const Geometry& geometry) const;
     double widthLoss(const Geometry& geometry) const;
     double sigmaAt(const Geometry& geometry) const;
+};
+
+// CurrentLaw with one geometry folded into its constants. CurrentLaw evaluates through it.
+struct SizedLaw {
+    double thresholdZero = 0.0;   // V, threshold at Vds = 0
+    double sigma = 0.0;           // V/V, DIBL with the length and width terms
+    double sigmaDrain = 0.0;      // 1/V
+    double scale = 0.0;           // A/V^n, B (Wf - dW) ng / (L - dL)
+    double exponent = 0.0;
+    double outputSlope = 0.0;     // 1/V
+    double k = 0.0;
+    double inverseK = 0.0;
+    double m = 0.0;
+    double kappa = 0.0;
+    double theta = 0.0;
+    double shape = 0.0;
+    double inverseShape = 0.0;
+    double moderateWidth = 0.0;   // V
+    double inverseWidth = 0.0;    // 1/V
+
+    // Drain current magnitude in A for Vds >= 0.
+    double current(double vgs, double vds) const;
+    double saturationVoltage(double vgs) const;
+    double threshold(double vds) const { return thresholdZero - (sigma + sigmaDrain * vds) * vds; }
 };
 
 // Charge-equivalent capacitances over a full swing.
