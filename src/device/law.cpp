@@ -102,6 +102,35 @@ double SizedLaw::current(double vgs, double vds) const
            std::exp(exponent * logEffective + logRatio - inverseShape * bend);
 }
 
+double SizedLaw::current(double vgs, double vds, double& slopeGate, double& slopeDrain) const
+{
+    double overdrive = vgs - threshold(vds);
+    double decay = std::exp(-std::fabs(overdrive) * inverseWidth);
+    double effective = std::max(overdrive, 0.0) + moderateWidth * std::log1p(decay);
+    double softSlope = (overdrive >= 0.0 ? 1.0 : decay) / (1.0 + decay);
+    double logEffective = std::log(effective);
+    double bending = 1.0 + kappa * effective;
+    double channel = scale / (1.0 + theta * effective);
+    if (vds == 0.0) {
+        slopeGate = 0.0;
+        slopeDrain = channel * std::exp((exponent - m) * logEffective) * bending * inverseK;
+        return 0.0;
+    }
+    double logRatio = std::log(vds * bending * inverseK) - m * logEffective;
+    double power = std::exp(shape * logRatio);
+    double bend = std::log(1.0 + power);
+    double current = channel * (1.0 + outputSlope * vds) * std::exp(exponent * logEffective + logRatio - inverseShape * bend);
+
+    // logarithmic derivatives through Veff and through Vds itself
+    double share = power / (1.0 + power);
+    double perEffective = -theta / (1.0 + theta * effective) + exponent / effective +
+                          (kappa / bending - m / effective) * (1.0 - share);
+    double perDrain = outputSlope / (1.0 + outputSlope * vds) + (1.0 - share) / vds;
+    slopeGate = current * perEffective * softSlope;
+    slopeDrain = current * (perDrain + perEffective * softSlope * (sigma + 2.0 * sigmaDrain * vds));
+    return current;
+}
+
 double SizedLaw::saturationVoltage(double vgs) const
 {
     // Vdsat and the DIBL threshold depend on each other. Newton steps on v = Vdsat(Vgs - Vth(v))

@@ -86,6 +86,8 @@ struct SizedLaw {
 
     // Drain current magnitude in A for Vds >= 0.
     double current(double vgs, double vds) const;
+    // The same current with its partial derivatives in A/V.
+    double current(double vgs, double vds, double& slopeGate, double& slopeDrain) const;
     double saturationVoltage(double vgs) const;
     double threshold(double vds) const { return thresholdZero - (sigma + sigmaDrain * vds) * vds; }
 };

@@ -65,7 +65,8 @@ ArcTiming evaluateArc(const cell::SwitchingPair& pair, const cell::Arc& arc, con
                       const ArcPoint& point, const CornerData& data)
 {
     Pwl input = rampInput(point.slew, arc.inputEdge, data.corner.vdd, data.thresholds, 0.0);
-    StageResponse response = solveStage(pair, arc.outputEdge, input, point.load, factors);
+    StageResponse response =
+        solveStage(pair, arc.outputEdge, input, point.load, factors, measurementOptions(data.thresholds));
     return measureArc(input, arc.inputEdge, response, arc.outputEdge, data.corner.vdd, data.thresholds);
 }
 

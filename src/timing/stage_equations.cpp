@@ -11,12 +11,23 @@ namespace {
 
 // A negative drain voltage swaps source and drain, so the current reverses with the gate taken
 // from the other terminal.
-double channelCurrent(const device::CurrentLaw& law, const device::Geometry& geometry, double vgs,
-                      double vds)
+double channelCurrent(const device::SizedLaw& law, double vgs, double vds)
 {
     if (vds >= 0.0)
-        return law.current(geometry, vgs, vds);
-    return -law.current(geometry, vgs - vds, -vds);
+        return law.current(vgs, vds);
+    return -law.current(vgs - vds, -vds);
+}
+
+// The same with the derivatives by the gate and the drain voltage. A reversed channel takes its
+// gate drive from the other terminal, so the drain voltage moves both of its arguments.
+double channelCurrent(const device::SizedLaw& law, double vgs, double vds, double& slopeGate, double& slopeDrain)
+{
+    if (vds >= 0.0)
+        return law.current(vgs, vds, slopeGate, slopeDrain);
+    double current = -law.current(vgs - vds, -vds, slopeGate, slopeDrain);
+    slopeDrain += slopeGate;
+    slopeGate = -slopeGate;
+    return current;
 }
 
 void checkFinite(double value, const std::string& what, bool positive)
@@ -30,12 +41,25 @@ void checkFinite(double value, const std::string& what, bool positive)
 
 double StageEquations::openingCurrent(double vin, double v1) const
 {
-    return kdrive * channelCurrent(openingLaw, opening, vin, v1);
+    return kdrive * channelCurrent(opening, vin, v1);
 }
 
 double StageEquations::closingCurrent(double vin, double v1) const
 {
-    return channelCurrent(closingLaw, closing, vdd - vin, vdd - v1);
+    return channelCurrent(closing, vdd - vin, vdd - v1);
+}
+
+StageEquations::Currents StageEquations::currents(double vin, double v1) const
+{
+    Currents result;
+    double openingGate = 0.0, openingDrain = 0.0, closingGate = 0.0, closingDrain = 0.0;
+    result.opening = kdrive * channelCurrent(opening, vin, v1, openingGate, openingDrain);
+    result.closing = channelCurrent(closing, vdd - vin, vdd - v1, closingGate, closingDrain);
+    result.closingConductance = closingDrain;
+    result.conductance = closingDrain + kdrive * openingDrain;
+    result.closingInputSlope = -closingGate;
+    result.inputSlope = -closingGate - kdrive * openingGate;
+    return result;
 }
 
 double StageEquations::initialJump() const
@@ -84,12 +108,11 @@ StageEquations makeEquations(const cell::SwitchingPair& pair, Edge outputEdge, c
     equations.mirrored = outputEdge == Edge::Rise;
     const auto& openingKind = equations.mirrored ? pair.pullUpKind : pair.pullDownKind;
     const auto& closingKind = equations.mirrored ? pair.pullDownKind : pair.pullUpKind;
-    equations.openingLaw = openingKind.law;
-    equations.openingLaw.vth += factors.dvth;
-    equations.opening = equations.mirrored ? pair.pullUp : pair.pullDown;
+    device::CurrentLaw openingLaw = openingKind.law;
+    openingLaw.vth += factors.dvth;
+    equations.opening = openingLaw.at(equations.mirrored ? pair.pullUp : pair.pullDown);
     equations.kdrive = factors.kdrive;
-    equations.closingLaw = closingKind.law;
-    equations.closing = equations.mirrored ? pair.pullDown : pair.pullUp;
+    equations.closing = closingKind.law.at(equations.mirrored ? pair.pullDown : pair.pullUp);
     equations.vdd = pair.vdd;
     equations.miller = factors.km * pair.millerCapacitance;
     // The coupling Cm is the drain charge's transcapacitance to the gate, which carries the

@@ -7,11 +7,9 @@ namespace ec::timing::detail {
 // One stage written for a falling output. A rising output is mirrored (every voltage taken from VDD),
 // so the opening device always pulls node 1 from VDD toward 0 while the input rises from 0.
 struct StageEquations {
-    device::CurrentLaw openingLaw;  // threshold already shifted by dvth
-    device::Geometry opening;
+    device::SizedLaw opening;  // threshold already shifted by dvth
     double kdrive = 1.0;
-    device::CurrentLaw closingLaw;
-    device::Geometry closing;
+    device::SizedLaw closing;
     double vdd = 0.0;
     double capacitance = 0.0;  // C1 + kout Cout + km Cm
     double miller = 0.0;       // km Cm
@@ -25,6 +23,18 @@ struct StageEquations {
 
     double openingCurrent(double vin, double v1) const;  // out of node 1
     double closingCurrent(double vin, double v1) const;  // into node 1
+
+    // Both currents with the derivatives that the solver's pieces need.
+    struct Currents {
+        double closing = 0.0;             // into node 1
+        double opening = 0.0;             // out of node 1
+        double conductance = 0.0;         // -d(closing - opening)/dv1
+        double closingConductance = 0.0;  // -d(closing)/dv1
+        double inputSlope = 0.0;          // d(closing - opening)/dvin
+        double closingInputSlope = 0.0;   // d(closing)/dvin
+        double net() const { return closing - opening; }
+    };
+    Currents currents(double vin, double v1) const;
     double netCurrent(double vin, double v1) const
     {
         return closingCurrent(vin, v1) - openingCurrent(vin, v1);

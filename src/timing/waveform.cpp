@@ -94,38 +94,69 @@ const char* regionName(Region region)
     return "";
 }
 
-// Voltage change allowed per piece, as a fraction of VDD, at node 1, node 2 and the input.
-constexpr double kNodeStep = 0.01;
-constexpr double kInputStep = 0.03;
+// Local error allowed per piece at either node, as a fraction of VDD. The estimate is the change
+// that correcting the curvature of the device current makes at the piece end, and the piece kept is
+// the corrected one. With it, tests/unit/test_waveform_stage.cpp stays below a tenth of its bounds.
+constexpr double kTolerance = 5e-4;
+// A piece whose estimate passes the tolerance by this much is solved again, shorter.
+constexpr double kRejection = 4.0;
+// Share of a piece's short-circuit charge, or a floor in C, that its curvature correction may take.
+constexpr double kChargeTolerance = 0.01;
+constexpr double kChargeFloor = 1e-19;
 // The transition ends when both nodes are this close to the final rail.
 constexpr double kSettled = 1e-3;
-constexpr int kCorrectorPasses = 1;
 constexpr int kMaxPieces = 200000;
 constexpr double kMaxDuration = 1e-3;
 
 class StageSolver {
 public:
-    explicit StageSolver(const StageEquations& equations) : eq_(equations) {}
+    StageSolver(const StageEquations& equations, const SolveOptions& options)
+        : eq_(equations), pieceStep_(options.pieceStep), stopAfterLevels_(options.stopAfterLevels),
+          charge_(options.charge)
+    {
+        if (!(pieceStep_ > 0.0 && pieceStep_ <= 0.5))
+            throw Error("stage: the piece step must lie between 0 and half of VDD");
+        for (double level : options.levels) {
+            if (!(level > 0.0 && level < 1.0))
+                throw Error("stage: a marked level must lie strictly between 0 and VDD");
+            levels_.push_back(eq_.frame(level * eq_.vdd));
+        }
+        std::sort(levels_.begin(), levels_.end());
+        levels_.erase(std::unique(levels_.begin(), levels_.end()), levels_.end());
+    }
 
     StageResponse solve();
 
 private:
-    double saturationVoltage(double vin) const
+    using Currents = StageEquations::Currents;
+    // Vdsat of the opening device; the input is often the same as on the last call.
+    double saturationVoltage(double vin)
     {
-        return eq_.openingLaw.saturationVoltage(eq_.opening, vin);
+        if (vin != saturationInput_) {
+            saturationInput_ = vin;
+            saturation_ = eq_.opening.saturationVoltage(vin);
+        }
+        return saturation_;
     }
     double nextInputPoint(double time) const;
     void resolveRegion();
-    double saturationEvent(const LinearPiece& piece, double length) const;
+    double saturationEvent(const LinearPiece& piece, double length);
+    std::vector<double> crossings(const LinearPiece& piece, double length, double end1, double end2) const;
     void record(StageResponse& response, double time, double v1, double v2) const;
 
     const StageEquations& eq_;
+    std::vector<double> levels_;  // solver frame, V
+    double pieceStep_ = 0.1;
+    bool stopAfterLevels_ = false;
+    bool charge_ = true;
     Region region_ = Region::Off;
     double time_ = 0.0;
     double v1_ = 0.0;
     double v2_ = 0.0;
     double turnOn_ = 0.0;
     double settle_ = 0.0;
+    double saturationInput_ = std::numeric_limits<double>::quiet_NaN();
+    double saturation_ = 0.0;
 };
 
 double StageSolver::nextInputPoint(double time) const
@@ -168,49 +199,109 @@ void StageSolver::resolveRegion()
     }
 }
 
-// Offset within the piece where node 1 falls through the opening device's Vdsat, or the
-// piece length when it stays above. Returns the right end of the final bracket, so the next
-// piece starts on the linear side.
-double StageSolver::saturationEvent(const LinearPiece& piece, double length) const
+// Illinois regula falsi for the offset in (left, right) where `function` changes sign; the
+// signs at the two ends differ. Returns the end of the final bracket on the right's side.
+template <typename Function>
+double bracketRoot(Function function, double left, double valueLeft, double right, double valueRight)
 {
-    auto margin = [&](double offset) {
-        return v1_ + piece.at(offset).first - saturationVoltage(eq_.input.at(time_ + offset));
-    };
-    double right = length;
-    double marginRight = margin(right);
-    if (marginRight > 0.0)
-        return length;
-    double left = 0.0;
-    double marginLeft = margin(left);
-    if (marginLeft <= 0.0)
-        return 0.0;
-
-    // Illinois regula falsi
+    double length = right - left;
     int side = 0;
     for (int iteration = 0; iteration < 60 && right - left > 1e-7 * length; ++iteration) {
-        double middle = right - marginRight * (right - left) / (marginRight - marginLeft);
+        double middle = right - valueRight * (right - left) / (valueRight - valueLeft);
         if (!(middle > left && middle < right))
             middle = 0.5 * (left + right);
-        double value = margin(middle);
-        if (value > 0.0) {
+        double value = function(middle);
+        if ((value > 0.0) == (valueLeft > 0.0)) {
             left = middle;
-            marginLeft = value;
+            valueLeft = value;
             if (side == -1)
-                marginRight *= 0.5;
+                valueRight *= 0.5;
             side = -1;
         } else {
             right = middle;
-            marginRight = value;
+            valueRight = value;
             if (side == 1)
-                marginLeft *= 0.5;
+                valueLeft *= 0.5;
             side = 1;
         }
     }
     return right;
 }
 
+// Newton steps for the offset in (left, right) where `valueAndSlope` changes sign, kept inside
+// the bracket by a bisection wherever a step would leave it.
+template <typename Function>
+double newtonRoot(Function valueAndSlope, double left, double valueLeft, double right, double valueRight)
+{
+    double length = right - left;
+    double offset = left - valueLeft * (right - left) / (valueRight - valueLeft);
+    for (int iteration = 0; iteration < 40; ++iteration) {
+        auto [value, slope] = valueAndSlope(offset);
+        if (value == 0.0)
+            return offset;
+        if ((value > 0.0) == (valueLeft > 0.0))
+            left = offset;
+        else
+            right = offset;
+        double next = slope != 0.0 ? offset - value / slope : 0.5 * (left + right);
+        if (!(next > left && next < right))
+            next = 0.5 * (left + right);
+        double step = std::abs(next - offset);
+        offset = next;
+        if (step <= 1e-9 * length || right - left <= 1e-9 * length)
+            break;
+    }
+    return offset;
+}
+
+// Offset within the piece where node 1 falls through the opening device's Vdsat, or the
+// piece length when it stays above. Returns the right end of the final bracket, so the next
+// piece starts on the linear side.
+double StageSolver::saturationEvent(const LinearPiece& piece, double length)
+{
+    auto margin = [&](double offset) {
+        return v1_ + piece.at(offset).first - saturationVoltage(eq_.input.at(time_ + offset));
+    };
+    double marginRight = margin(length);
+    if (marginRight > 0.0)
+        return length;
+    double marginLeft = margin(0.0);
+    if (marginLeft <= 0.0)
+        return 0.0;
+    return bracketRoot(margin, 0.0, marginLeft, length, marginRight);
+}
+
+// Offsets inside the piece where either node passes one of the marked levels, in order. A point
+// placed there lets the measurement read the closed form's own crossing time.
+std::vector<double> StageSolver::crossings(const LinearPiece& piece, double length, double end1,
+                                           double end2) const
+{
+    std::vector<double> offsets;
+    auto search = [&](double start, double end, int node) {
+        for (double level : levels_) {
+            if ((start - level) * (end - level) >= 0.0)
+                continue;
+            auto gap = [&](double offset) {
+                auto basis = piece.basis(offset);
+                auto change = piece.at(basis);
+                auto slope = piece.slope(basis);
+                return node == 0 ? std::make_pair(v1_ + change.first - level, slope.first)
+                                 : std::make_pair(v2_ + change.second - level, slope.second);
+            };
+            offsets.push_back(newtonRoot(gap, 0.0, start - level, length, end - level));
+        }
+    };
+    search(v1_, end1, 0);
+    if (!eq_.lumped())
+        search(v2_, end2, 1);
+    std::sort(offsets.begin(), offsets.end());
+    return offsets;
+}
+
 void StageSolver::record(StageResponse& response, double time, double v1, double v2) const
 {
+    if (!response.driving.t.empty() && !(time > response.driving.t.back()))
+        return;
     response.driving.t.push_back(time);
     response.driving.v.push_back(eq_.frame(v1));
     response.far.t.push_back(time);
@@ -223,15 +314,21 @@ StageResponse StageSolver::solve()
     const Pwl& input = eq_.input;
     const bool lumped = eq_.lumped();
     const double capacitance = lumped ? eq_.lumpedCapacitance() : eq_.capacitance;
-    const double nodeStep = kNodeStep * eq_.vdd;
-    const double inputStep = kInputStep * eq_.vdd;
+    const double nodeStep = pieceStep_ * eq_.vdd;
+    const double tolerance = kTolerance * eq_.vdd;
+    response.driving.t.reserve(64);
+    response.driving.v.reserve(64);
+    response.far.t.reserve(64);
+    response.far.v.reserve(64);
+    if (!charge_)
+        response.shortCircuitCharge = std::numeric_limits<double>::quiet_NaN();
 
     // Initial state, with the Miller charge of an input that starts with a step
     time_ = input.t.front();
     v1_ = eq_.vdd + eq_.initialJump();
     v2_ = lumped ? v1_ : eq_.vdd;
     settle_ = input.t.back();
-    double threshold = eq_.openingLaw.threshold(eq_.opening, v1_);
+    double threshold = eq_.opening.threshold(v1_);
     if (input.v.front() >= threshold)
         turnOn_ = time_;
     else if (input.v.back() >= threshold)
@@ -245,11 +342,9 @@ StageResponse StageSolver::solve()
     record(response, time_, v1_, v2_);
 
     double vin = input.at(time_);
-    double net = eq_.netCurrent(vin, v1_);
-    double shortCircuit = eq_.closingCurrent(vin, v1_);
-    double previousLength = std::numeric_limits<double>::infinity();
-    double conductance = 0.0;
-    bool haveConductance = false;
+    Currents now = eq_.currents(vin, v1_);
+    double nextLength = std::numeric_limits<double>::infinity();
+    double curvature = 0.0, closingCurvature = 0.0;
 
     for (int count = 0;; ++count) {
         if (count >= kMaxPieces || time_ - input.t.front() > kMaxDuration)
@@ -258,95 +353,131 @@ StageResponse StageSolver::solve()
         // Slopes at the piece start
         double inputSlope = detail::slopeAfter(input, time_);
         double resistorCurrent = lumped ? 0.0 : (v1_ - v2_) / eq_.r;
-        double slope1 = (eq_.miller * inputSlope + net - resistorCurrent) / capacitance;
+        double slope1 = (eq_.miller * inputSlope + now.net() - resistorCurrent) / capacitance;
         double slope2 = lumped ? slope1 : resistorCurrent / eq_.c2;
 
-        // Piece length from the allowed voltage changes and the next breakpoint
+        // Piece length from the error estimate of the last piece, the largest voltage change
+        // and the next breakpoint
         double breakpoint = nextInputPoint(time_);
         if (region_ == Region::Off)
             breakpoint = std::min(breakpoint, turnOn_);
-        double length = 4.0 * previousLength;
+        double length = nextLength;
         if (slope1 != 0.0)
             length = std::min(length, nodeStep / std::abs(slope1));
         if (slope2 != 0.0)
             length = std::min(length, nodeStep / std::abs(slope2));
-        if (inputSlope != 0.0)
-            length = std::min(length, inputStep / std::abs(inputSlope));
         if (!std::isfinite(length))
-            length = 1e-12;
+            length = std::min(1e-12, breakpoint - time_);
+        // A piece that would stop just short of a breakpoint goes on to it
+        if (time_ + 1.25 * length >= breakpoint)
+            length = breakpoint - time_;
 
-        // Conductance of the device pair: a probe on the first piece, then the secant over the
-        // previous piece's voltage change at its end time
-        if (!haveConductance) {
-            double probe = -1e-4 * eq_.vdd;
-            conductance = -(eq_.netCurrent(vin, v1_ + probe) - net) / probe;
-            haveConductance = true;
-        }
-
-        LinearPiece piece;
-        double end = 0.0;
-        double endInput = 0.0;
-        double endAtStartVoltage = 0.0;
+        // The device pair is its conductance at the start plus a remainder R(t), which is a
+        // quadratic in time. R starts at the start current with a slope that only the input gives,
+        // and its curvature is first guessed from the last piece and then set so that R meets the
+        // device at the end of the trajectory.
+        const double conductance = now.conductance;
+        const double startSlope = now.inputSlope * inputSlope;
+        const double closingStartSlope = now.closingInputSlope * inputSlope;
+        LinearPiece piece = lumped ? LinearPiece::scalar(conductance, capacitance, slope1)
+                                   : LinearPiece::pi(conductance, capacitance, eq_.r, eq_.c2, slope1, slope2);
+        LinearPiece::Basis endBasis;
+        double end = 0.0, endInput = 0.0, evaluated = 0.0;
+        double quadratic = 0.0, closingQuadratic = 0.0;
         std::pair<double, double> change;
+        Currents last;
+        double estimate = 0.0;
+        const double attempted = length;
         for (int attempt = 0;; ++attempt) {
             end = time_ + length >= breakpoint ? breakpoint : time_ + length;
             length = end - time_;
             endInput = input.at(end);
+            endBasis = piece.basis(length);
 
-            // Predictor with the time slope at fixed node voltage
-            endAtStartVoltage = eq_.netCurrent(endInput, v1_);
-            double timeSlope = (endAtStartVoltage - net) / length;
-            piece = lumped ? LinearPiece::scalar(conductance, capacitance, slope1, timeSlope)
-                           : LinearPiece::pi(conductance, capacitance, eq_.r, eq_.c2, slope1,
-                                             slope2, timeSlope);
-            change = piece.at(length);
-            double largest = std::max(std::abs(change.first), std::abs(change.second));
-            if (largest <= 1.5 * nodeStep || attempt >= 30)
+            // Predict with the last curvature
+            piece.setForcing(startSlope, curvature);
+            auto predicted = piece.at(endBasis);
+            double largest = std::max(std::abs(predicted.first), std::abs(predicted.second));
+            if (largest > 1.5 * nodeStep && attempt < 30) {
+                length *= 0.9 * nodeStep / largest;
+                continue;
+            }
+
+            // Evaluate the device at the predicted end and correct the curvature
+            evaluated = predicted.first;
+            last = eq_.currents(endInput, v1_ + evaluated);
+            double remainderEnd = last.net() + conductance * evaluated;
+            quadratic = (remainderEnd - now.net() - startSlope * length) / (length * length);
+            piece.setForcing(startSlope, quadratic);
+            change = piece.at(endBasis);
+            estimate = std::max(std::abs(change.first - predicted.first), std::abs(change.second - predicted.second)) /
+                       tolerance;
+
+            // The short-circuit charge gets the same correction of its own curvature
+            if (charge_) {
+                double closingEnd = last.closing + now.closingConductance * evaluated;
+                closingQuadratic = (closingEnd - now.closing - closingStartSlope * length) / (length * length);
+                double charge = length * (now.closing + 0.5 * closingStartSlope * length +
+                                          closingQuadratic * length * length / 3.0);
+                double correction = std::abs(closingQuadratic - closingCurvature) * length * length * length / 3.0;
+                estimate = std::max(estimate, correction / (kChargeTolerance * std::abs(charge) + kChargeFloor));
+            }
+            if (estimate <= kRejection || attempt >= 30)
                 break;
-            length *= 0.9 * nodeStep / largest;
+            length *= std::max(0.2, 0.9 * std::sqrt(std::sqrt(1.0 / estimate)));
         }
+        // A piece cut at a breakpoint says little about the length the next one can take
+        double grow = estimate > 0.0 ? 0.9 * std::sqrt(std::sqrt(1.0 / estimate)) : 4.0;
+        nextLength = std::clamp(grow, 0.2, 4.0) * (end == breakpoint ? std::max(length, attempted) : length);
+        curvature = quadratic;
+        closingCurvature = closingQuadratic;
 
-        // Corrector: the time slope that meets the device current at the predicted end
-        double endAtPredicted = 0.0;
-        for (int pass = 0; pass < kCorrectorPasses; ++pass) {
-            double predicted = v1_ + change.first;
-            endAtPredicted = eq_.netCurrent(endInput, predicted);
-            double timeSlope = (endAtPredicted - net + conductance * change.first) / length;
-            piece.setTimeSlope(timeSlope, capacitance);
-            if (pass + 1 < kCorrectorPasses)
-                change = piece.at(length);
-        }
-        double nextConductance = conductance;
-        if (std::abs(change.first) > 1e-6 * eq_.vdd)
-            nextConductance = -(endAtPredicted - endAtStartVoltage) / change.first;
-
+        bool shortened = false;
         if (region_ == Region::SaturatedRamp || region_ == Region::SaturatedSettled) {
             double offset = saturationEvent(piece, length);
             if (offset < length) {
+                shortened = true;
                 length = offset;
                 end = time_ + offset;
                 endInput = input.at(end);
+                endBasis = piece.basis(length);
+                change = piece.at(endBasis);
             }
         }
-        change = piece.at(length);
 
-        // Accept, with a midpoint sample so the waveforms interpolate at half the piece step
+        // Accept, with points at the marked levels, and in the middle unless only the levels count
         if (length > 0.0) {
-            auto middle = piece.at(0.5 * length);
-            record(response, time_ + 0.5 * length, v1_ + middle.first,
-                   lumped ? v1_ + middle.first : v2_ + middle.second);
+            std::vector<double> offsets = crossings(piece, length, v1_ + change.first, v2_ + change.second);
+            if (!stopAfterLevels_)
+                offsets.push_back(0.5 * length);
+            std::sort(offsets.begin(), offsets.end());
+            for (double offset : offsets) {
+                auto at = piece.at(offset);
+                record(response, time_ + offset, v1_ + at.first, lumped ? v1_ + at.first : v2_ + at.second);
+            }
         }
+
+        // Short-circuit charge. The closing device's current relaxes with node 1, so that part is
+        // integrated with the piece's own closed form and only the rest is the quadratic.
+        if (charge_)
+            response.shortCircuitCharge +=
+                length * (now.closing + 0.5 * closingStartSlope * length + closingQuadratic * length * length / 3.0) -
+                now.closingConductance * piece.integral(endBasis);
+
         time_ = end;
         v1_ += change.first;
         v2_ = lumped ? v1_ : v2_ + change.second;
         vin = endInput;
-        double shortCircuitEnd = eq_.closingCurrent(vin, v1_);
-        net = shortCircuitEnd - eq_.openingCurrent(vin, v1_);
-        conductance = nextConductance;
-        response.shortCircuitCharge += 0.5 * (shortCircuit + shortCircuitEnd) * length;
-        shortCircuit = shortCircuitEnd;
-        if (length > 0.0)
-            previousLength = length;
+        // The end lies within the tolerance of where the device was evaluated, and the rest is
+        // carried over with its conductance. A piece cut short is evaluated again.
+        if (shortened) {
+            now = eq_.currents(vin, v1_);
+        } else {
+            double moved = change.first - evaluated;
+            now = last;
+            now.closing -= last.closingConductance * moved;
+            now.opening += (last.conductance - last.closingConductance) * moved;
+        }
         record(response, time_, v1_, v2_);
 
         Region before = region_;
@@ -358,17 +489,31 @@ StageResponse StageSolver::solve()
         if (region_ == Region::LinearSettled && std::abs(v1_) <= kSettled * eq_.vdd &&
             std::abs(v2_) <= kSettled * eq_.vdd)
             break;
+        if (stopAfterLevels_ && time_ >= settle_ && !levels_.empty() && v1_ < levels_.front() &&
+            v2_ < levels_.front())
+            break;
     }
     return response;
 }
 
 }  // namespace
 
+SolveOptions measurementOptions(const Thresholds& thresholds)
+{
+    SolveOptions options;
+    options.levels = {thresholds.outputRise, thresholds.outputFall, thresholds.slewLowerRise,
+                      thresholds.slewUpperRise, thresholds.slewLowerFall, thresholds.slewUpperFall};
+    options.pieceStep = 0.25;
+    options.stopAfterLevels = true;
+    options.charge = false;
+    return options;
+}
+
 StageResponse solveStage(const cell::SwitchingPair& pair, Edge outputEdge, const Pwl& input,
-                         const PiLoad& load, const Factors& factors)
+                         const PiLoad& load, const Factors& factors, const SolveOptions& options)
 {
     StageEquations equations = detail::makeEquations(pair, outputEdge, input, load, factors);
-    return StageSolver(equations).solve();
+    return StageSolver(equations, options).solve();
 }
 
 ArcTiming measureArc(const Pwl& input, Edge inputEdge, const StageResponse& response,
