@@ -5,7 +5,7 @@ BUILD := build
 CMAKE_DIR ?= $(BUILD)/cmake
 BIN := $(BUILD)/bin/extractcalc
 JOBS ?= $(shell nproc)
-PACKAGES := cmake g++ make libeigen3-dev libgtest-dev ccache
+PACKAGES := cmake g++ make libeigen3-dev libgtest-dev libssl-dev ccache
 
 # ccache keeps its cache inside build/ and rewrites paths below the project root, so a copy of
 # the tree (a planted fault's build) hits the same entries.

@@ -2,8 +2,8 @@
 
 #include "core/error.h"
 #include "core/text.h"
+#include "spice/digest.h"
 #include "spice/process.h"
-#include "spice/sha256.h"
 
 #include <cstdlib>
 #include <mutex>

@@ -2,7 +2,6 @@
 #include "core/text.h"
 #include "spice/network.h"
 #include "spice/runner.h"
-#include "spice/sha256.h"
 #include "temporary_folder.h"
 
 #include <gtest/gtest.h>

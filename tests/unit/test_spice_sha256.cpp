@@ -1,4 +1,5 @@
-#include "spice/sha256.h"
+#include "core/error.h"
+#include "spice/digest.h"
 
 #include <gtest/gtest.h>
 
@@ -27,4 +28,13 @@ TEST(Sha256, PiecesMatchWhole)
         hash.update(text.substr(cut));
         EXPECT_EQ(hash.hexDigest(), sha256Hex(text)) << cut;
     }
+}
+
+TEST(Sha256, UseAfterDigestThrows)
+{
+    Sha256 hash;
+    hash.update("abc");
+    EXPECT_EQ(hash.hexDigest(), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+    EXPECT_THROW(hash.update("d"), ec::Error);
+    EXPECT_THROW(hash.hexDigest(), ec::Error);
 }

@@ -1,26 +1,27 @@
 #pragma once
 
 #include <cstddef>
-#include <cstdint>
 #include <string>
+
+struct evp_md_ctx_st;
 
 namespace ec::spice {
 
-// FIPS 180-4 SHA-256, fed in pieces.
+// SHA-256 from OpenSSL's libcrypto, fed in pieces. A failing libcrypto call throws Error.
 class Sha256 {
 public:
     Sha256();
+    ~Sha256();
+    Sha256(const Sha256&) = delete;
+    Sha256& operator=(const Sha256&) = delete;
+
     void update(const void* data, size_t size);
     void update(const std::string& text) { update(text.data(), text.size()); }
     std::string hexDigest();  // ends the hash
 
 private:
-    void compress(const uint8_t* block);
-
-    uint32_t state_[8];
-    uint8_t buffer_[64];
-    size_t buffered_ = 0;
-    uint64_t totalBytes_ = 0;
+    evp_md_ctx_st* context_ = nullptr;
+    bool ended_ = false;
 };
 
 std::string sha256Hex(const std::string& data);

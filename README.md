@@ -31,7 +31,7 @@ The program writes a device model file, Liberty libraries and short reports, and
 | `signoff` | the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands on signoff/pending |
 | OpenSTA (`sta`) and Yosys | read the written Liberty in the tests |
 
-Debian packages (cmake, g++, make, libeigen3-dev, libgtest-dev, ccache) are installed by `make` and by .ci/run when missing.
+Debian packages (cmake, g++, make, libeigen3-dev, libgtest-dev, libssl-dev, ccache) are installed by `make` and by .ci/run when missing.
 
 ## What is not met
 
