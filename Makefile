@@ -19,16 +19,21 @@ export LANG := C
 # Each step prints the time it ended, so CI's log gives the time of every step.
 DONE = @echo "== $@ done at $$(date +%H:%M:%S)"
 
-.PHONY: all deps build netlists extract calibrate liberty test unit gates signoff pending reports faultbuild clean
+.PHONY: all deps build netlists extract calibrate liberty test unit gates signoff pending reports faultbuild bench clean
 
 all: deps build netlists extract calibrate liberty
 
-deps:
-	@missing=""; for p in $(PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+# Installs the Debian packages of the list that are missing.
+define install_missing
+@missing=""; for p in $(1); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
 	if [ -n "$$missing" ]; then \
 	  echo "installing$$missing"; \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	fi
+endef
+
+deps:
+	$(call install_missing,$(PACKAGES))
 	$(DONE)
 
 build:
@@ -67,6 +72,15 @@ signoff: liberty
 	$(DONE)
 
 test: all unit gates pending signoff
+
+# Speed of the closed form against ngspice, and of one law fit. The benchmark stays out of the
+# default build, so make and CI need no libbenchmark-dev, and CI does not run it.
+bench: calibrate
+	$(call install_missing,libbenchmark-dev)
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(CMAKE_DIR) --target extractcalc_bench -j $(JOBS)
+	$(CMAKE_DIR)/extractcalc_bench --corner $(CORNER) --workers $(JOBS)
+	$(DONE)
 
 # Short reports of the last run at $(CORNER), committed under reports/.
 reports: liberty

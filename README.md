@@ -10,6 +10,7 @@ The program writes a device model file, Liberty libraries and short reports, and
 |---|---|
 | `make` | installs missing Debian packages, builds, extracts the default corner tt_1p20V_27C and writes its Liberty to build/liberty/ |
 | `make test` | all of the above, the unit tests, our own gates, the unmet list and `signoff run signoff/extractcalc.toml` |
+| `make bench` | times the closed form and an ngspice transient (CPU time, model load left out) of every built transition at seven fixed points, prints their ratio per point and per cell, and times the nmos law fit on the cached sweeps. It takes 8 to 10 minutes and is not part of CI |
 
 `make CORNER=<name>` works on another corner, and `make reports` copies the short reports of the last run into reports/. The program itself is build/bin/extractcalc:
 
@@ -31,7 +32,7 @@ The program writes a device model file, Liberty libraries and short reports, and
 | `signoff` | the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands on signoff/pending |
 | OpenSTA (`sta`) and Yosys | read the written Liberty in the tests |
 
-Debian packages (cmake, g++, make, libeigen3-dev, libgtest-dev, libssl-dev, ccache) are installed by `make` and by .ci/run when missing.
+Debian packages (cmake, g++, make, libeigen3-dev, libgtest-dev, libssl-dev, ccache) are installed by `make` and by .ci/run when missing, and `make bench` adds libbenchmark-dev (Google Benchmark).
 
 ## What is not met
 
