@@ -9,11 +9,12 @@
 #include "spice/runner.h"
 #include "timing/characterise.h"
 
-#include <algorithm>
+#include <array>
 #include <cstdio>
-#include <sstream>
-#include <cstdio>
+#include <functional>
 #include <map>
+#include <memory>
+#include <sstream>
 #include <string>
 #include <tuple>
 #include <vector>
@@ -22,7 +23,8 @@ namespace ec {
 
 namespace {
 
-// Solves each (slew, load, edge) once for all four tables of a timing group.
+// Solves each (slew, load, edge) once for all four tables of a timing group, which refine on
+// different workers at the same time.
 class ArcTables {
 public:
     ArcTables(const std::vector<cell::SwitchingPair>& pairs, const std::vector<cell::Arc>& arcs,
@@ -34,30 +36,58 @@ public:
     // Slowest side state of the output edge: the largest delay, and the transition of that state.
     timing::ArcTiming at(double slew, double load, timing::Edge edge)
     {
-        auto key = std::make_tuple(slew, load, edge == timing::Edge::Rise);
-        auto found = memo_.find(key);
-        if (found != memo_.end())
-            return found->second;
-        std::vector<timing::ArcTiming> states;
-        for (size_t i = 0; i < arcs_.size(); ++i) {
-            if (arcs_[i].outputEdge != edge)
-                continue;
-            timing::ArcPoint point;
-            point.slew = slew;
-            point.load.c1 = load;
-            states.push_back(timing::evaluateArc(pairs_[i], arcs_[i], factors_[i], point, data_));
-        }
-        timing::ArcTiming worst = timing::slowestTiming(states);
-        memo_[key] = worst;
-        return worst;
+        return memo_.get(std::make_tuple(slew, load, edge == timing::Edge::Rise), [&] {
+            std::vector<timing::ArcTiming> states;
+            for (size_t i = 0; i < arcs_.size(); ++i) {
+                if (arcs_[i].outputEdge != edge)
+                    continue;
+                timing::ArcPoint point;
+                point.slew = slew;
+                point.load.c1 = load;
+                states.push_back(timing::evaluateArc(pairs_[i], arcs_[i], factors_[i], point, data_));
+            }
+            return timing::slowestTiming(states);
+        });
     }
 
 private:
-    std::vector<cell::SwitchingPair> pairs_;
-    std::vector<cell::Arc> arcs_;
-    std::vector<timing::Factors> factors_;
+    const std::vector<cell::SwitchingPair> pairs_;
+    const std::vector<cell::Arc> arcs_;
+    const std::vector<timing::Factors> factors_;
     const timing::CornerData& data_;
-    std::map<std::tuple<double, double, bool>, timing::ArcTiming> memo_;
+    spice::SharedMemo<std::tuple<double, double, bool>, timing::ArcTiming> memo_;
+};
+
+// Each table gets its own indices, because the four bend in different places and a shared grid
+// would need more points an axis than the limit.
+constexpr size_t kTables = 4;
+const char* const kTableNames[kTables] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
+liberty::TableFunction tableFunction(ArcTables& tables, size_t table)
+{
+    using timing::Edge;
+    switch (table) {
+    case 0: return [&tables](double s, double c) { return tables.at(s, c, Edge::Rise).delayDriving; };
+    case 1: return [&tables](double s, double c) { return tables.at(s, c, Edge::Fall).delayDriving; };
+    case 2: return [&tables](double s, double c) { return tables.at(s, c, Edge::Rise).slewDriving; };
+    case 3: return [&tables](double s, double c) { return tables.at(s, c, Edge::Fall).slewDriving; };
+    }
+    throw Error("no table " + std::to_string(table) + " in a timing group");
+}
+
+// A timing group waiting for its tables, and where it sits in its cell.
+struct GroupWork {
+    std::string what;
+    liberty::GridSpec spec;
+    std::unique_ptr<ArcTables> tables;
+    size_t pin = 0;
+    size_t group = 0;
+    std::array<liberty::RefinedTables, kTables> refined;
+};
+
+struct CellWork {
+    liberty::CellData data;
+    std::vector<GroupWork> groups;
 };
 
 // Grid sizes and interpolation misses of every table, for the report.
@@ -65,38 +95,6 @@ struct TableLog {
     std::vector<std::string> lines;
     std::vector<std::string> shortfalls;
 };
-
-liberty::ArcData timingGroup(ArcTables& tables, const liberty::GridSpec& spec, const std::string& what,
-                             TableLog& log)
-{
-    using timing::Edge;
-    std::vector<liberty::TableFunction> functions = {
-        [&](double s, double c) { return tables.at(s, c, Edge::Rise).delayDriving; },
-        [&](double s, double c) { return tables.at(s, c, Edge::Fall).delayDriving; },
-        [&](double s, double c) { return tables.at(s, c, Edge::Rise).slewDriving; },
-        [&](double s, double c) { return tables.at(s, c, Edge::Fall).slewDriving; },
-    };
-    // Each table gets its own indices, because the four bend in different places and a shared
-    // grid would need more points an axis than the limit.
-    static const char* const kNames[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-    std::vector<liberty::Table> refined;
-    for (size_t k = 0; k < functions.size(); ++k) {
-        liberty::RefinedTables one = liberty::refineTablesBest({functions[k]}, spec, what + " " + kNames[k]);
-        char line[256];
-        std::snprintf(line, sizeof line, "%s %s: %zu x %zu points, %s", what.c_str(), kNames[k], one.index1.size(),
-                      one.index2.size(), one.reached ? "within the interpolation share" : "misses the interpolation share");
-        log.lines.push_back(line);
-        if (!one.reached)
-            log.shortfalls.push_back(one.shortfall);
-        refined.push_back(one.tables.front());
-    }
-    liberty::ArcData arc;
-    arc.cellRise = refined[0];
-    arc.cellFall = refined[1];
-    arc.riseTransition = refined[2];
-    arc.fallTransition = refined[3];
-    return arc;
-}
 
 }  // namespace
 
@@ -125,11 +123,13 @@ int runLiberty(const std::vector<std::string>& args)
     std::ostringstream report;
     report << "Liberty tables at " << cornerName << ", interpolation share 0.25% or 0.1 ps, 24 points an axis at most\n\n";
 
+    // cells and their groups in library order, tables still empty
+    std::vector<CellWork> cells;
     for (const std::string& cellName : timing::cellList(options.text("cells", ""))) {
         cell::CellAnalysis analysis = timing::loadCell(cellName);
-        liberty::CellData cellData;
+        CellWork work;
+        liberty::CellData& cellData = work.data;
         cellData.name = cellName;
-        TableLog log;
         cellData.area = liberty::readMacroSize(liberty::kitLefPath(), cellName).area();
 
         // leakage per state
@@ -151,6 +151,17 @@ int runLiberty(const std::vector<std::string>& args)
             pin.name = output;
             pin.output = true;
             pin.function = analysis.functions.at(output).liberty();
+            auto addGroup = [&](liberty::ArcData group, std::unique_ptr<ArcTables> tables,
+                                const liberty::GridSpec& spec, const std::string& what) {
+                GroupWork groupWork;
+                groupWork.what = what;
+                groupWork.spec = spec;
+                groupWork.tables = std::move(tables);
+                groupWork.pin = cellData.pins.size();
+                groupWork.group = pin.timing.size();
+                pin.timing.push_back(group);
+                work.groups.push_back(std::move(groupWork));
+            };
             for (const std::string& input : analysis.inputs) {
                 // every side state of this input, and the factors calibrated for each
                 std::vector<cell::Arc> arcs;
@@ -175,12 +186,12 @@ int runLiberty(const std::vector<std::string>& args)
                 liberty::GridSpec spec = liberty::GridSpec::forDrive(drive);
                 pin.maxCapacitance = spec.loadMax;
                 std::string sense = analysis.timingSense(input, output);
+                std::string what = cellName + " " + input + " to " + output;
 
-                ArcTables all(pairs, arcs, factors, data);
-                liberty::ArcData group = timingGroup(all, spec, cellName + " " + input + " to " + output, log);
+                liberty::ArcData group;
                 group.relatedPin = input;
                 group.timingSense = sense;
-                pin.timing.push_back(group);
+                addGroup(group, std::make_unique<ArcTables>(pairs, arcs, factors, data), spec, what);
 
                 if (bySide.size() > 1) {
                     for (const auto& [when, members] : bySide) {
@@ -192,19 +203,56 @@ int runLiberty(const std::vector<std::string>& args)
                             sidePairs.push_back(pairs[member]);
                             sideFactors.push_back(factors[member]);
                         }
-                        ArcTables side(sidePairs, sideArcs, sideFactors, data);
-                        liberty::ArcData conditional =
-                            timingGroup(side, spec, cellName + " " + input + " to " + output + " when " + when, log);
+                        liberty::ArcData conditional;
                         conditional.relatedPin = input;
                         conditional.timingSense = sense;
                         conditional.when = when;
                         conditional.sdfCond = cell::sdfCondition(sideArcs.front().sideState);
-                        pin.timing.push_back(conditional);
+                        addGroup(conditional, std::make_unique<ArcTables>(sidePairs, sideArcs, sideFactors, data),
+                                 spec, what + " when " + when);
                     }
                 }
             }
             cellData.pins.push_back(pin);
         }
+        cells.push_back(std::move(work));
+    }
+
+    // every table of every group of every cell on the workers
+    std::vector<std::function<void()>> jobs;
+    for (CellWork& cell : cells)
+        for (GroupWork& group : cell.groups)
+            for (size_t table = 0; table < kTables; ++table)
+                jobs.push_back([&group, table] {
+                    group.refined[table] = liberty::refineTablesBest(
+                        {tableFunction(*group.tables, table)}, group.spec, group.what + " " + kTableNames[table]);
+                });
+    runner.runJobs(jobs);
+
+    for (CellWork& cell : cells) {
+        liberty::CellData& cellData = cell.data;
+        const std::string& cellName = cellData.name;
+        TableLog log;
+        for (GroupWork& group : cell.groups) {
+            std::vector<liberty::Table> refined;
+            for (size_t table = 0; table < kTables; ++table) {
+                const liberty::RefinedTables& one = group.refined[table];
+                char line[256];
+                std::snprintf(line, sizeof line, "%s %s: %zu x %zu points, %s", group.what.c_str(), kTableNames[table],
+                              one.index1.size(), one.index2.size(),
+                              one.reached ? "within the interpolation share" : "misses the interpolation share");
+                log.lines.push_back(line);
+                if (!one.reached)
+                    log.shortfalls.push_back(one.shortfall);
+                refined.push_back(one.tables.at(0));
+            }
+            liberty::ArcData& arc = cellData.pins.at(group.pin).timing.at(group.group);
+            arc.cellRise = refined[0];
+            arc.cellFall = refined[1];
+            arc.riseTransition = refined[2];
+            arc.fallTransition = refined[3];
+        }
+
         // A cell with any table outside the interpolation share is left out of the library and
         // written beside it for the non-gating judgement.
         report << cellName << '\n';

@@ -5,7 +5,6 @@
 #include "spice/process.h"
 
 #include <algorithm>
-#include <atomic>
 #include <cctype>
 #include <cerrno>
 #include <cmath>
@@ -15,7 +14,6 @@
 #include <fcntl.h>
 #include <filesystem>
 #include <sys/file.h>
-#include <thread>
 #include <unistd.h>
 
 namespace ec::spice {
@@ -129,31 +127,23 @@ std::string spiceinitPath()
 
 }  // namespace
 
-Runner::Runner(RunnerOptions options) : options_(std::move(options)) {}
+Runner::Runner(RunnerOptions options) : options_(std::move(options)), pool_(options_.workers) {}
 
 DeckResult Runner::runOne(const Deck& deck)
 {
-    return runInFolder(deck, 0);
+    return run({deck}).front();
 }
 
 std::vector<DeckResult> Runner::run(const std::vector<Deck>& decks)
 {
     std::vector<DeckResult> results(decks.size());
-    int workers = options_.workers > 0 ? options_.workers : static_cast<int>(std::thread::hardware_concurrency());
-    workers = std::max(1, std::min<int>(workers, static_cast<int>(decks.size())));
-
-    std::atomic<size_t> next{0};
-    auto work = [&](int worker) {
-        for (size_t index = next++; index < decks.size(); index = next++)
-            results[index] = runInFolder(decks[index], worker);
-    };
-    std::vector<std::thread> threads;
-    for (int worker = 1; worker < workers; ++worker)
-        threads.emplace_back(work, worker);
-    work(0);
-    for (std::thread& thread : threads)
-        thread.join();
+    pool_.forEach(decks.size(), [&](size_t index, int worker) { results[index] = runInFolder(decks[index], worker); });
     return results;
+}
+
+void Runner::runJobs(const std::vector<std::function<void()>>& jobs)
+{
+    pool_.forEach(jobs.size(), [&](size_t index, int) { jobs[index](); });
 }
 
 DeckResult Runner::runInFolder(const Deck& deck, int worker)

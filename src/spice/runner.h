@@ -1,5 +1,8 @@
 #pragma once
 
+#include "spice/pool.h"
+
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -27,7 +30,7 @@ struct DeckResult {
 
 struct RunnerOptions {
     std::string buildDir = "build";
-    int workers = 0;        // 0 takes the number of cores
+    int workers = 0;        // 0 takes the number of cores, a negative count is an error
     bool useCache = true;
 };
 
@@ -39,10 +42,15 @@ public:
     std::vector<DeckResult> run(const std::vector<Deck>& decks);
     DeckResult runOne(const Deck& deck);
 
+    // Other work on the same workers, as Pool::forEach runs it. Jobs may call run().
+    void runJobs(const std::vector<std::function<void()>>& jobs);
+    int workers() const { return pool_.workers(); }
+
 private:
     DeckResult runInFolder(const Deck& deck, int worker);
 
     RunnerOptions options_;
+    Pool pool_;
 };
 
 // Result lines of an ngspice log. Throws Error when a declared name is missing, not a finite

@@ -9,6 +9,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <functional>
 
 using namespace ec;
 using namespace ec::spice;
@@ -72,6 +73,34 @@ TEST_F(SpiceRunner, ResultsInInputOrder)
         EXPECT_THROW(results[i].value("other"), Error);
     }
     EXPECT_TRUE(fileExists(buildDir + "/runs/w1/.spiceinit"));
+}
+
+// Decks run from inside a job stay in that job's run folder, so two workers use two folders.
+TEST_F(SpiceRunner, JobsRunDecksOnTheirOwnWorker)
+{
+    Runner runner(optionsIn(buildDir, 2));
+    EXPECT_EQ(runner.workers(), 2);
+    std::vector<std::vector<DeckResult>> results(4);
+    std::vector<std::function<void()>> jobs;
+    for (size_t job = 0; job < results.size(); ++job)
+        jobs.push_back([&, job] {
+            results[job] = runner.run({dividerDeck("job" + std::to_string(job) + "a", 1000.0 * (job + 1)),
+                                       dividerDeck("job" + std::to_string(job) + "b", 500.0 * (job + 1))});
+        });
+    runner.runJobs(jobs);
+    for (size_t job = 0; job < results.size(); ++job) {
+        ASSERT_EQ(results[job].size(), 2u);
+        ASSERT_TRUE(results[job][0].ok) << results[job][0].error;
+        ASSERT_TRUE(results[job][1].ok) << results[job][1].error;
+        EXPECT_NEAR(results[job][0].value("out"), 1.0 / (job + 2), 1e-6);
+        EXPECT_NEAR(results[job][1].value("out"), 1000.0 / (500.0 * (job + 1) + 1000.0), 1e-6);
+    }
+    EXPECT_FALSE(fileExists(buildDir + "/runs/w2"));
+}
+
+TEST_F(SpiceRunner, NegativeWorkerCountFails)
+{
+    EXPECT_THROW(Runner(optionsIn(buildDir, -1)), Error);
 }
 
 TEST_F(SpiceRunner, CacheHitAndGarbledEntry)
