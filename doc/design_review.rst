@@ -149,6 +149,68 @@ Findings since the review
      - The I-V and playback decks set reltol to 1e-6.
      - ``DeviceExtraction.RecoversLawOfBehaviouralDevice``
 
+Review of the budget change
+---------------------------
+
+After the first landing the plan's budgets were rewritten from measured costs: a speed target for
+the closed form and the law fit, a CI sample, and committed device models for the six corners that
+the kit ships no tables for. A second reading of that change against the budgets and limits gave
+these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-18
+     - Once the models of six corners are committed, a new kit or a rewritten fit leaves stale laws in use.
+       CI extracts only the three kit corners, one recalibrated transition takes up the shift within its
+       Kdrive bound, and a new law miss at another corner never reaches signoff/pending.
+     - high
+     - A committed model file names the kit stamp and a hash of the fitting code, and CI fails when either
+       differs. CI plays every committed law back in ngspice at a fixed subset of the bias points that the
+       fit left out, and those figures refresh the unmet rows. The calibration file records the hash of the
+       model files it was fitted on, and recalibrated factors must agree with the committed ones within 2%.
+     - not built yet: ``step:committed-models``
+   * - DR-19
+     - With both speed targets met, Liberty on one thread still takes about 17 minutes for nine corners, the
+       projection left out signoff, the π and SDF steps and the ngspice transients, and a rule tied to 8
+       cores could fire with nothing left to shrink.
+     - high
+     - The budget is measured on 2 cores (``taskset -c 0,1``) in core-seconds per unit, every step has a row,
+       the table refinement runs on the runner's workers, and the sample shrinks once a 2-core run passes
+       45 minutes.
+     - ``SpicePool.*``, the library diff of ``extractcalc liberty`` at 1, 2 and 8 workers, and the CI time
+       table in README.md from runs on 2 and 8 cores
+   * - DR-20
+     - nor3_1 at a corner outside the kit's: its A, B and C rising transitions switch three different PMOS
+       stack kinds, so one transition per cell leaves two kinds with no playback, unseen gate or charge gate
+       there.
+     - medium
+     - The sample at the six other corners takes one transition for every kind that the arcs use, 9 a
+       corner.
+     - not built yet: ``step:ci-sample``
+   * - DR-21
+     - The plan extracted 12 kinds, but no cell of the six has a three-high NMOS stack. Those kinds cost a
+       quarter of the fit time, and a miss on one would hold back a release while no arc uses it.
+     - medium
+     - The kinds extracted follow from the series paths that the reduction finds, 9 a corner for the six
+       cells.
+     - not built yet: ``step:stack-kinds``
+   * - DR-22
+     - inv_1 already needs 21 to 23 of the 24 points an axis. Bilinear error falls with the square of the
+       spacing, so a cell that bends 10 to 30% more (buf_8 into large loads, mux2_1's chained waveform, the
+       slow corners) cannot meet the interpolation share and leaves the library for a reason that is not a
+       timing miss.
+     - medium
+     - The cap is set again, with margin, from the counts of all built cells at the extreme corners before
+       the chained cells land.
+     - not built yet: ``step:grid-cap``
+
 Second review of the plan
 -------------------------
 

@@ -83,60 +83,74 @@ With the test law of tests/unit/waveform_fixture.h, 10 ps into 5 fF and 10 ps in
 Pieces
 ------
 
-Within a region the device pair is represented on short pieces by a current that is linear in time
-and in v1::
+Within a region the device pair is taken on each piece as its conductance g at the piece start
+plus a remainder that is quadratic in time::
 
-    Ip - In  ≈  F0 + s (t - t0) - g (v1 - v10)
+    Ip - In  =  -g (v1 - v10) + R(t),     R(t) = R0 + a (t - t0) + b (t - t0)^2
 
-so that the state x = (v1, v2) obeys a linear system with a forcing linear in time::
+so that the state x = (v1, v2) obeys a linear system with a forcing quadratic in time::
 
-    x' = A x + b0 + b1 (t - t0)
+    x' = A x + b0 + b1 (t - t0) + b2 (t - t0)^2
 
-    A = | -(g + 1/R) / C     1 / (R C)  |        b1 = | s / C |
-        |  1 / (R C2)       -1 / (R C2) |             |   0   |
+    A = | -(g + 1/R) / C     1 / (R C)  |        b1 = | a / C |     b2 = | b / C |
+        |  1 / (R C2)       -1 / (R C2) |             |   0   |          |   0   |
 
 with C = C1 + Cout. Written for the change y = x - x(t0), the exact solution is::
 
-    y(τ) = τ φ1(A τ) x'(t0) + τ² φ2(A τ) b1,     φ1(z) = (e^z - 1) / z,   φ2(z) = (e^z - 1 - z) / z²
+    y(τ) = τ φ1(A τ) x'(t0) + τ² φ2(A τ) b1 + 2 τ³ φ3(A τ) b2,     φk(z) = Σ z^j / (j + k)!
 
-where x'(t0) is the slope of both nodes at the piece start. A is a positive diagonal matrix times a
-symmetric one, so its two eigenvalues λ1 and λ2 are real. For the 2 by 2 matrix M = A τ a function
-is f(M) = f(μ1) I + f[μ1, μ2] (M - μ1 I), with μi = λi τ and the divided difference
+where x'(t0) is the slope of both nodes at the piece start, and its integral over the piece raises
+every φ by one order and τ by one power. A is a positive diagonal matrix times a symmetric one, so
+its two eigenvalues λ1 and λ2 are real. For the 2 by 2 matrix M = A τ a function is
+f(M) = f(μ1) I + f[μ1, μ2] (M - μ1 I), with μi = λi τ and the divided difference
 f[μ1, μ2] = (f(μ1) - f(μ2)) / (μ1 - μ2). When the two are closer than 1e-6 the divided difference
-is replaced by the derivative at their midpoint, φk' = φk - k φ(k+1). The φ functions are summed
-as a series for |z| < 0.5, where the closed forms cancel. This form needs no inverse of A, so it
-also holds where the device pair conducts nothing (g = 0).
+is replaced by the derivative at their midpoint, φk' = φk - k φ(k+1). For |z| < 1 the φ functions
+come from the series of φ5 and φk = z φ(k+1) + 1/k!, because the closed forms cancel there. This
+form needs no inverse of A, so it also holds where the device pair conducts nothing (g = 0).
 
 With R = 0 the two capacitors are one node of C + C2, and with C2 = 0 node 1 carries C alone. Both
-are the scalar case y(τ) = τ φ1(a τ) v1'(t0) + τ² φ2(a τ) s / C with a = -g / C, and v2 follows v1.
+are the scalar case with a = -g / C, and v2 follows v1.
 
-The linearisation of each piece is built in two steps:
+The law gives the current together with its slopes by gate and drain voltage, so each evaluation
+also gives the conductance g and the input's share of dR/dt. Each piece is built in three steps:
 
-1. g is the secant conductance of the device pair over the previous piece's voltage change, taken
-   at that piece's end time (on the first piece, a probe of 1e-4 VDD). It is re-linearised on every
-   piece, so in the settled linear region it follows the device from Vdsat down to 0 V.
-2. A predictor takes s as the time secant at fixed v1. The corrector then sets s so that the linear
-   current equals the device current at the predicted end of the piece, which makes the piece
-   second-order accurate in its length.
+1. g and R0 are the device's at the piece start. Only the input moves R at the start, so
+   a = (d(Ip - In)/dvin) dvin/dt exactly.
+2. A predictor takes the curvature b of the previous piece.
+3. The device pair is evaluated once, at the predicted end, and b is set so that R meets it there.
 
-A piece ends at the next input point, at the threshold crossing in the off region, or after a
-change of 1% of VDD at v1 or v2 or 3% of VDD at the input, whichever comes first. A piece whose
-voltage change exceeds 1.5 times the allowance is shortened and solved again.
+The change that the correction of b makes at the piece end is the error estimate. The next piece
+is 0.9 (tolerance / estimate)^(1/4) times as long, at most four times, and a piece whose estimate
+passes four tolerances is solved again, shorter. The tolerance is 5e-4 VDD. A piece also ends at the
+next input point and at the threshold crossing in the off region, and it changes v1 or v2 by at most
+a tenth of VDD. A piece that would stop within a quarter of its length of an input point goes on to
+it. The device currents at the end are those of the evaluation, carried over the small distance to
+the corrected end with their conductance, so each piece costs one evaluation of the pair.
 
-In the settled linear region the input is constant, so s only carries the curvature of the device
+In the settled linear region the input is constant, so R only carries the curvature of the device
 current along the trajectory, and each piece is the exact two-pole response of C, R and C2 with the
 device's conductance. The region has no end, and a straight resistor current cannot span it: with
 inv_1 at 10 ps into C1 = 0.5 fF, R = 5 kΩ, C2 = 300 fF the far-node delay of 1.31 ns falls entirely
-in this region (DR-07). With our test law the far-node delay is 1.195 ns, and the last region
-starts 17.6 ps after the ramp begins.
+in this region (DR-07).
 
 Output
 ------
 
 Both waveforms are returned as piecewise-linear waveforms with a point at every piece end and one
-at every piece middle, so linear interpolation between points sees at most about 0.5% of VDD of
-change. The short-circuit charge is the integral of Ip over the transition, with Ip taken as linear
-in time on each piece (trapezoids of the device current at the piece ends).
+at every piece middle. Where a node passes one of the marked levels inside a piece (10, 20, 50, 80
+and 90% of VDD unless the caller gives others), the crossing is found on the closed form by Newton
+steps and kept as a point, so a delay or slew read from the waveform at those levels is the closed
+form's own and not an interpolation.
+
+The short-circuit charge is the integral of Ip. The part of Ip that follows node 1 through the
+closing device's conductance is integrated with the piece's own closed form, and the rest is a
+quadratic in time with the same start slope and end correction as R. Its correction is checked
+against 1% of the piece's charge (or 1e-19 C), like the voltage estimate.
+
+Liberty tables, calibration and ``extractcalc delay`` only need the delays and slews, so they solve
+with the library's thresholds as the marked levels, pieces of up to a quarter of VDD, no
+short-circuit charge (the response holds NaN for it) and an end as soon as the input has settled and
+both nodes are past every threshold.
 
 A drain voltage below 0 (v1 above VDD through the Miller kick, for the closing device) swaps source
 and drain, and the current is reversed with the gate drive taken from the other terminal. An input
@@ -160,12 +174,12 @@ Checks
 tests/unit/test_waveform_stage.cpp integrates the same equations by fixed-step RK4 (step 0.01 ps,
 src/timing/reference.cpp) and compares delay and slew at both nodes within 0.5% or 0.1 ps, and the
 short-circuit charge within 1% or 0.01 fC, at a fast input (10 ps into 5 fF), a slow input
-(2.6 ns into 0.5 fF), the DR-07 π (10 ps into 0.5 fF, 5 kΩ, 300 fF) and a moderate π (650 ps into
-4 fF, 2 kΩ, 20 fF), on both edges.
-
-The largest errors come from slow inputs into light loads, where v1 follows the balance of the two
-device currents and the linear representation in v1 is coarsest in the middle of a piece. Halving
-the node allowance to 0.5% would cut them by about four and double the cost.
+(2.6 ns into 0.5 fF), the DR-07 π (10 ps into 0.5 fF, 5 kΩ, 300 fF), a moderate π (650 ps into
+4 fF, 2 kΩ, 20 fF), calibration factors away from 1 and a stage driven by another stage's
+waveform, on both edges. With the tolerance above, the largest of those errors is 0.08 of its
+bound (the short-circuit charge of the rising output with factors), and the largest on a delay or
+slew is 0.05 of its bound. tests/unit/test_waveform_piece.cpp checks that the measurement solve
+gives the same delays and slews as the whole waveform within 0.1% or 0.02 ps.
 
 The limits are tested as well. R = 0 gives the lumped C1 + C2, and R = 1 Ω approaches it within
 0.1%. C2 = 0 gives C1 alone, and C2 = 1e-20 F approaches it within 0.1%. Ramps of 4, 1, 0.25 and
@@ -174,8 +188,8 @@ With R C2 of 50 gate delays the driving point behaves as C1 alone only if R's ow
 small against the device, so the test takes R = 100 kΩ. At R = 5 kΩ the resistor still draws
 current from node 1 toward the far node's held voltage.
 
-The cost of a solve is dominated by the current law's ``pow`` calls, four per device pair
-evaluation and three evaluations per piece.
+The cost of a solve is about one evaluation of the device pair, two of the φ functions and a few
+hundred other operations per piece. A measurement solve of inv_1 takes 10 to 30 pieces.
 
 Device law
 ----------
@@ -233,11 +247,12 @@ follows.
 
 1. The resistor current is not represented as piecewise linear. The R-C2 branch is solved exactly
    together with node 1, so every piece is an exact two-pole solution.
-2. The short-circuit current is piecewise linear in time only in the charge integral. In the node
-   equation both device currents are linearised together, in time and in v1, on each piece.
-3. The opening device is not integrated analytically in each region. Its fitted law is linearised
-   on pieces of bounded voltage change, so a region holds many closed-form pieces rather than one
-   formula.
+2. The short-circuit current is not piecewise linear in time. In the node equation both device
+   currents are taken together, as a conductance in v1 plus a quadratic in time, on each piece,
+   and the charge integral uses the same split.
+3. The opening device is not integrated analytically in each region. Its fitted law is taken apart
+   on pieces whose length follows an error estimate, so a region holds several closed-form pieces
+   rather than one formula.
 4. The last region replaces the device by a conductance that is re-linearised on every piece,
    rather than fixed at the region's start.
 5. The device law is our own fitted form of the nth-power law (above), and it conducts in reverse
@@ -246,7 +261,8 @@ follows.
    ours.
 7. The input may be any piecewise-linear waveform, so a stage can be driven by the waveform of the
    stage before it, and a step is allowed.
-8. The transition ends when both nodes are within 0.1% of the final rail.
+8. The transition ends when both nodes are within 0.1% of the final rail, or, when only delays
+   and slews are wanted, once both have passed the last threshold.
 
 The abstract reports a gate-delay error below 8% against SPICE. We make no claim from it; the
 accuracy against ngspice is judged by calibration and signoff, and the RK4 comparison above checks

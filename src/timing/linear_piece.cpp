@@ -6,13 +6,13 @@
 
 namespace ec::timing::detail {
 
-void phiFunctions(double z, double phi[5])
+void phiFunctions(double z, double phi[6])
 {
-    // Near 0 the closed forms cancel, so phi5 comes from its series and the others from
+    // Near 0 the closed forms cancel, so phi6 comes from its series and the others from
     // phi_k = z phi_(k+1) + 1/k!, which loses nothing for |z| < 1.
     if (std::abs(z) < 1.0) {
         static const auto inverseFactorial = [] {
-            std::array<double, 24> table{};
+            std::array<double, 25> table{};
             table[0] = 1.0;
             for (size_t i = 1; i < table.size(); ++i)
                 table[i] = table[i - 1] / static_cast<double>(i);
@@ -21,9 +21,9 @@ void phiFunctions(double z, double phi[5])
         constexpr int terms = 17;
         double series = 0.0;
         for (int j = terms - 1; j >= 0; --j)
-            series = series * z + inverseFactorial[j + 5];
-        phi[4] = series;
-        for (int k = 3; k >= 0; --k)
+            series = series * z + inverseFactorial[j + 6];
+        phi[5] = series;
+        for (int k = 4; k >= 0; --k)
             phi[k] = z * phi[k + 1] + inverseFactorial[k + 1];
         return;
     }
@@ -34,6 +34,7 @@ void phiFunctions(double z, double phi[5])
     phi[2] = (phi[1] - 0.5) * inverse;
     phi[3] = (phi[2] - 1.0 / 6.0) * inverse;
     phi[4] = (phi[3] - 1.0 / 24.0) * inverse;
+    phi[5] = (phi[4] - 1.0 / 120.0) * inverse;
 }
 
 LinearPiece LinearPiece::scalar(double conductance, double capacitance, double slope)
@@ -71,8 +72,8 @@ LinearPiece LinearPiece::pi(double conductance, double capacitance, double r, do
     return piece;
 }
 
-// The change is tau phi1(M) x'(0) + tau^2 phi2(M) b1 + 2 tau^3 phi3(M) b2 with M = A tau, and its
-// integral over [0, tau] raises every phi by one order and tau by one power.
+// The change is tau phi1(M) x'(0) + tau^2 phi2(M) b1 + 2 tau^3 phi3(M) b2 + 6 tau^4 phi4(M) b3 with
+// M = A tau, and its integral over [0, tau] raises every phi by one order and tau by one power.
 LinearPiece::Basis LinearPiece::basis(double offset) const
 {
     Basis result;
@@ -81,33 +82,35 @@ LinearPiece::Basis LinearPiece::basis(double offset) const
         return result;
     const double tau = offset;
     const double mu1 = lambda1_ * tau;
-    double phiA[5];
+    double phiA[6];
     phiFunctions(mu1, phiA);
     const double tau2 = tau * tau, tau3 = tau2 * tau, tau4 = tau3 * tau;
     if (scalar_) {
         result.start1 = result.start2 = tau * phiA[0] * slope1_;
         result.linear1 = result.linear2 = tau2 * phiA[1];
         result.quadratic1 = result.quadratic2 = 2.0 * tau3 * phiA[2];
+        result.cubic1 = result.cubic2 = 6.0 * tau4 * phiA[3];
         result.startIntegral = tau2 * phiA[1] * slope1_;
         result.linearIntegral = tau3 * phiA[2];
         result.quadraticIntegral = 2.0 * tau4 * phiA[3];
+        result.cubicIntegral = 6.0 * tau4 * tau * phiA[4];
         return result;
     }
 
     // f(M) v = f(mu1) v + f[mu1, mu2] (M - mu1) v for the 2x2 M = A offset
     const double mu2 = lambda2_ * tau;
-    double divided[4];
+    double divided[5];
     double difference = mu1 - mu2;
     if (std::abs(difference) > 1e-6) {
-        double phiB[5];
+        double phiB[6];
         phiFunctions(mu2, phiB);
-        for (int k = 0; k < 4; ++k)
+        for (int k = 0; k < 5; ++k)
             divided[k] = (phiA[k] - phiB[k]) / difference;
     } else {
         // phi_k' = phi_k - k phi_(k+1), at the midpoint
-        double phiM[5];
+        double phiM[6];
         phiFunctions(0.5 * (mu1 + mu2), phiM);
-        for (int k = 0; k < 4; ++k)
+        for (int k = 0; k < 5; ++k)
             divided[k] = phiM[k] - (k + 1) * phiM[k + 1];
     }
 
@@ -121,16 +124,18 @@ LinearPiece::Basis LinearPiece::basis(double offset) const
     apply(0, slope1_, slope2_, tau, result.start1, result.start2);
     apply(1, 1.0, 0.0, tau2, result.linear1, result.linear2);
     apply(2, 1.0, 0.0, 2.0 * tau3, result.quadratic1, result.quadratic2);
+    apply(3, 1.0, 0.0, 6.0 * tau4, result.cubic1, result.cubic2);
     apply(1, slope1_, slope2_, tau2, result.startIntegral, unused);
     apply(2, 1.0, 0.0, tau3, result.linearIntegral, unused);
     apply(3, 1.0, 0.0, 2.0 * tau4, result.quadraticIntegral, unused);
+    apply(4, 1.0, 0.0, 6.0 * tau4 * tau, result.cubicIntegral, unused);
     return result;
 }
 
 std::pair<double, double> LinearPiece::slope(const Basis& basis) const
 {
     auto change = at(basis);
-    double forcing = linear_ + quadratic_ * basis.offset;
+    double forcing = linear_ + (quadratic_ + cubic_ * basis.offset) * basis.offset;
     if (scalar_) {
         double value = slope1_ + a11_ * change.first + forcing * basis.offset;
         return {value, value};

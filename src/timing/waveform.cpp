@@ -94,10 +94,11 @@ const char* regionName(Region region)
     return "";
 }
 
-// Local error allowed per piece at either node, as a fraction of VDD. The estimate is the change
-// that correcting the curvature of the device current makes at the piece end, and the piece kept is
-// the corrected one. With it, tests/unit/test_waveform_stage.cpp stays below a tenth of its bounds.
-constexpr double kTolerance = 5e-4;
+// Local error allowed per piece at either node, as a fraction of VDD. The estimate is taken from the
+// corrections that the end evaluation makes, and the piece kept is the corrected one, so its own error
+// is smaller. With this value the measurement solves of inv_1 stay within a tenth of the Liberty
+// interpolation share of a solve with pieces of 1% of VDD.
+constexpr double kTolerance = 1e-4;
 // A piece whose estimate passes the tolerance by this much is solved again, shorter.
 constexpr double kRejection = 4.0;
 // Share of a piece's short-circuit charge, or a floor in C, that its curvature correction may take.
@@ -107,6 +108,39 @@ constexpr double kChargeFloor = 1e-19;
 constexpr double kSettled = 1e-3;
 constexpr int kMaxPieces = 200000;
 constexpr double kMaxDuration = 1e-3;
+
+// Terms of a current that grows from its start value as linear t + quadratic t^2 + cubic t^3.
+struct Cubic {
+    double linear = 0.0, quadratic = 0.0, cubic = 0.0;
+    double length = 0.0;  // of the piece that the terms were set on
+
+    // Meets `start` and `startSlope` at 0, and `end` and `endSlope` at `length`.
+    static Cubic hermite(double length, double start, double startSlope, double end, double endSlope)
+    {
+        double rise = end - start - startSlope * length;
+        double turn = endSlope - startSlope;
+        Cubic terms;
+        terms.linear = startSlope;
+        terms.cubic = (turn * length - 2.0 * rise) / (length * length * length);
+        terms.quadratic = (3.0 * rise - turn * length) / (length * length);
+        return terms;
+    }
+
+    // The same curve seen from the end of its piece, with the slope there replaced.
+    Cubic shifted(double startSlope) const
+    {
+        Cubic terms;
+        terms.linear = startSlope;
+        terms.quadratic = quadratic + 3.0 * cubic * length;
+        terms.cubic = cubic;
+        return terms;
+    }
+
+    double integral(double span, double start) const
+    {
+        return span * (start + span * (linear / 2.0 + span * (quadratic / 3.0 + span * cubic / 4.0)));
+    }
+};
 
 class StageSolver {
 public:
@@ -344,7 +378,7 @@ StageResponse StageSolver::solve()
     double vin = input.at(time_);
     Currents now = eq_.currents(vin, v1_);
     double nextLength = std::numeric_limits<double>::infinity();
-    double curvature = 0.0, closingCurvature = 0.0;
+    Cubic previous, previousClosing;
 
     for (int count = 0;; ++count) {
         if (count >= kMaxPieces || time_ - input.t.front() > kMaxDuration)
@@ -372,10 +406,10 @@ StageResponse StageSolver::solve()
         if (time_ + 1.25 * length >= breakpoint)
             length = breakpoint - time_;
 
-        // The device pair is its conductance at the start plus a remainder R(t), which is a
-        // quadratic in time. R starts at the start current with a slope that only the input gives,
-        // and its curvature is first guessed from the last piece and then set so that R meets the
-        // device at the end of the trajectory.
+        // The device pair is its conductance at the start plus a remainder R(t), a cubic in time.
+        // R starts at the start current with a slope that only the input gives. Its curvature and
+        // cubic term are first carried on from the last piece, and then set so that R meets the
+        // device's value and slope at the end of the trajectory (a Hermite cubic).
         const double conductance = now.conductance;
         const double startSlope = now.inputSlope * inputSlope;
         const double closingStartSlope = now.closingInputSlope * inputSlope;
@@ -383,7 +417,7 @@ StageResponse StageSolver::solve()
                                    : LinearPiece::pi(conductance, capacitance, eq_.r, eq_.c2, slope1, slope2);
         LinearPiece::Basis endBasis;
         double end = 0.0, endInput = 0.0, evaluated = 0.0;
-        double quadratic = 0.0, closingQuadratic = 0.0;
+        Cubic remainder, closingRest;
         std::pair<double, double> change;
         Currents last;
         double estimate = 0.0;
@@ -394,8 +428,9 @@ StageResponse StageSolver::solve()
             endInput = input.at(end);
             endBasis = piece.basis(length);
 
-            // Predict with the last curvature
-            piece.setForcing(startSlope, curvature);
+            // Predict with the terms carried on from the last piece
+            Cubic carried = previous.shifted(startSlope);
+            piece.setForcing(carried.linear, carried.quadratic, carried.cubic);
             auto predicted = piece.at(endBasis);
             double largest = std::max(std::abs(predicted.first), std::abs(predicted.second));
             if (largest > 1.5 * nodeStep && attempt < 30) {
@@ -403,34 +438,46 @@ StageResponse StageSolver::solve()
                 continue;
             }
 
-            // Evaluate the device at the predicted end and correct the curvature
+            // Evaluate the device at the predicted end and correct the terms
             evaluated = predicted.first;
             last = eq_.currents(endInput, v1_ + evaluated);
+            double endSlope1 = piece.slope(endBasis).first;
+            remainder = Cubic::hermite(length, now.net(), startSlope, last.net() + conductance * evaluated,
+                                       last.inputSlope * inputSlope + (conductance - last.conductance) * endSlope1);
+            // The error estimate is the larger of two changes at the end: the correction of the
+            // carried terms, and what the end slope adds to a quadratic that meets the end value
             double remainderEnd = last.net() + conductance * evaluated;
-            quadratic = (remainderEnd - now.net() - startSlope * length) / (length * length);
-            piece.setForcing(startSlope, quadratic);
+            piece.setForcing(startSlope, (remainderEnd - now.net() - startSlope * length) / (length * length));
+            auto quadraticOnly = piece.at(endBasis);
+            piece.setForcing(remainder.linear, remainder.quadratic, remainder.cubic);
             change = piece.at(endBasis);
-            estimate = std::max(std::abs(change.first - predicted.first), std::abs(change.second - predicted.second)) /
+            estimate = std::max({std::abs(change.first - predicted.first), std::abs(change.second - predicted.second),
+                                 std::abs(change.first - quadraticOnly.first),
+                                 std::abs(change.second - quadraticOnly.second)}) /
                        tolerance;
 
-            // The short-circuit charge gets the same correction of its own curvature
+            // The short-circuit charge gets the same correction of its own terms
             if (charge_) {
-                double closingEnd = last.closing + now.closingConductance * evaluated;
-                closingQuadratic = (closingEnd - now.closing - closingStartSlope * length) / (length * length);
-                double charge = length * (now.closing + 0.5 * closingStartSlope * length +
-                                          closingQuadratic * length * length / 3.0);
-                double correction = std::abs(closingQuadratic - closingCurvature) * length * length * length / 3.0;
+                closingRest = Cubic::hermite(length, now.closing, closingStartSlope,
+                                             last.closing + now.closingConductance * evaluated,
+                                             last.closingInputSlope * inputSlope +
+                                                 (now.closingConductance - last.closingConductance) * endSlope1);
+                Cubic closingCarried = previousClosing.shifted(closingStartSlope);
+                double charge = closingRest.integral(length, now.closing);
+                double correction = std::abs(charge - closingCarried.integral(length, now.closing));
                 estimate = std::max(estimate, correction / (kChargeTolerance * std::abs(charge) + kChargeFloor));
             }
             if (estimate <= kRejection || attempt >= 30)
                 break;
-            length *= std::max(0.2, 0.9 * std::sqrt(std::sqrt(1.0 / estimate)));
+            length *= std::max(0.2, 0.9 * std::pow(estimate, -0.2));
         }
         // A piece cut at a breakpoint says little about the length the next one can take
-        double grow = estimate > 0.0 ? 0.9 * std::sqrt(std::sqrt(1.0 / estimate)) : 4.0;
+        double grow = estimate > 0.0 ? 0.9 * std::pow(estimate, -0.2) : 4.0;
         nextLength = std::clamp(grow, 0.2, 4.0) * (end == breakpoint ? std::max(length, attempted) : length);
-        curvature = quadratic;
-        closingCurvature = closingQuadratic;
+        previous = remainder;
+        previous.length = length;
+        previousClosing = closingRest;
+        previousClosing.length = length;
 
         bool shortened = false;
         if (region_ == Region::SaturatedRamp || region_ == Region::SaturatedSettled) {
@@ -460,9 +507,8 @@ StageResponse StageSolver::solve()
         // Short-circuit charge. The closing device's current relaxes with node 1, so that part is
         // integrated with the piece's own closed form and only the rest is the quadratic.
         if (charge_)
-            response.shortCircuitCharge +=
-                length * (now.closing + 0.5 * closingStartSlope * length + closingQuadratic * length * length / 3.0) -
-                now.closingConductance * piece.integral(endBasis);
+            response.shortCircuitCharge += closingRest.integral(length, now.closing) -
+                                           now.closingConductance * piece.integral(endBasis);
 
         time_ = end;
         v1_ += change.first;
