@@ -202,9 +202,13 @@ this form, not the device's physical threshold.
 The held-out bias points and widths never enter the fit. The law's form, though, was settled while
 their playback errors were looked at, so they are a check of the fitted parameters and not an
 untouched test of the form. The fit weighs every point by the playback bound itself (3% of Id, or 0.2% of Ion where that is
-larger), starts from four points and reweights toward the worst points. The I-V and playback decks
-solve to a relative tolerance of 1e-6, because the default of 1e-3 alone made a behavioural device
-with a known law miss its 1% recovery check.
+larger), starts from four points and reweights toward the worst points. Each Levenberg-Marquardt
+step takes its Jacobian from the law's own derivatives. They come out of the same pass as the
+current for about a fifth more time, where forward differences would take 21 more evaluations of
+the law. The law takes every power through the one logarithm of Veff, and Vdsat follows from
+Newton steps on its fixed point with the DIBL threshold. The I-V and playback decks solve to a
+relative tolerance of 1e-6, because the default of 1e-3 alone made a behavioural device with a
+known law miss its 1% recovery check.
 
 Liberty tables
 --------------

@@ -16,6 +16,8 @@ double boundRatio(double law, double real, double ion)
 
 MinimizerResult levenbergMarquardt(const Residuals& residuals, Eigen::VectorXd start, int maxIterations)
 {
+    if (!residuals.evaluate || !residuals.jacobian)
+        throw Error("fit: residuals or their Jacobian missing");
     const int p = static_cast<int>(start.size());
     Eigen::VectorXd x = start;
     Eigen::VectorXd r(residuals.count);
@@ -27,19 +29,14 @@ MinimizerResult levenbergMarquardt(const Residuals& residuals, Eigen::VectorXd s
 
     MinimizerResult result;
     Eigen::MatrixXd jacobian(residuals.count, p);
-    Eigen::VectorXd shifted(residuals.count);
     Eigen::VectorXd trial(residuals.count);
     int iteration = 0;
     for (; iteration < maxIterations; ++iteration) {
-        // Jacobian by forward differences
-        for (int j = 0; j < p; ++j) {
-            double step = 1e-6 * std::max(1.0, std::fabs(x[j]));
-            Eigen::VectorXd probe = x;
-            probe[j] += step;
-            residuals.evaluate(probe, shifted);
-            jacobian.col(j) = (shifted - r) / step;
-        }
-        Eigen::MatrixXd normal = jacobian.transpose() * jacobian;
+        residuals.jacobian(x, jacobian);
+
+        // normal equations, lower half only, which is all that ldlt reads
+        Eigen::MatrixXd normal = Eigen::MatrixXd::Zero(p, p);
+        normal.selfadjointView<Eigen::Lower>().rankUpdate(jacobian.transpose());
         Eigen::VectorXd gradient = jacobian.transpose() * r;
         Eigen::VectorXd diagonal = normal.diagonal().cwiseMax(1e-12);
 
@@ -73,22 +70,144 @@ MinimizerResult levenbergMarquardt(const Residuals& residuals, Eigen::VectorXd s
 
 namespace {
 
-constexpr int kParameterCount = 21;
 constexpr int kReweightRounds = 10;
 constexpr int kRoundIterations = 40;
 constexpr double kWeightCeiling = 10.0;
 
-// Scaled parameter vector: every entry of order one.
-Eigen::VectorXd pack(const CurrentLaw& law)
+bool plausible(const CurrentLaw& law)
 {
-    Eigen::VectorXd x(kParameterCount);
+    return law.n > 0.3 && law.n < 4.0 && law.k > 0.01 && law.m > 0.05 && law.m < 2.0 &&
+           law.moderateWidth > 1e-3 && law.moderateWidth < 1.0 && law.dl < 0.1e-6 && law.dw < 0.3e-6 &&
+           law.theta > -0.5 && law.shape > 0.5 && law.shape < 20.0 && law.kappa > -0.7;
+}
+
+bool sameGeometry(const Geometry& a, const Geometry& b)
+{
+    return a.width == b.width && a.length == b.length && a.fingers == b.fingers;
+}
+
+// The sized law of one geometry and the factors that carry slopes of its constants back to the
+// fitted parameters.
+struct ChainTerms {
+    SizedLaw sized;
+    double lengthFactor = 0.0;
+    double widthFactor = 0.0;
+    double scalePerWidthLoss = 0.0;    // A/V^n per um of dW
+    double scalePerLengthLoss = 0.0;   // A/V^n per um of dL
+    double moderateWidth = 0.0;
+};
+
+ChainTerms chainTerms(const CurrentLaw& law, const Geometry& geometry)
+{
+    ChainTerms terms;
+    terms.sized = law.at(geometry);
+    terms.lengthFactor = 1.0 - kReferenceLength / geometry.length;
+    terms.widthFactor = kReferenceWidth * geometry.fingers / geometry.width - 1.0;
+    double channelWidth = geometry.width / geometry.fingers - law.widthLoss(geometry);
+    terms.scalePerWidthLoss = -1e-6 * terms.sized.scale / channelWidth;
+    terms.scalePerLengthLoss = 1e-6 * terms.sized.scale / (geometry.length - law.dl);
+    terms.moderateWidth = law.moderateWidth;
+    return terms;
+}
+
+double parameterSlopes(const ChainTerms& terms, double vgs, double vds, double* slopes)
+{
+    SizedSlopes sized;
+    double id = terms.sized.current(vgs, vds, sized);
+    slopes[0] = sized.thresholdZero;
+    slopes[1] = sized.scale * terms.sized.scale;
+    slopes[2] = sized.exponent;
+    slopes[3] = sized.k;
+    slopes[4] = sized.m;
+    slopes[5] = sized.outputSlope;
+    slopes[6] = sized.scale * terms.scalePerWidthLoss;
+    slopes[7] = sized.scale * terms.scalePerLengthLoss;
+    slopes[8] = sized.sigma;
+    slopes[9] = sized.thresholdZero * terms.lengthFactor;
+    slopes[10] = sized.sigma * terms.lengthFactor;
+    slopes[11] = sized.outputSlope * terms.lengthFactor;
+    slopes[12] = sized.exponent * terms.lengthFactor;
+    slopes[13] = sized.moderateWidth * terms.moderateWidth;
+    slopes[14] = sized.theta;
+    slopes[15] = sized.shape;
+    slopes[16] = sized.kappa;
+    slopes[17] = sized.thresholdZero * terms.widthFactor;
+    slopes[18] = sized.sigma * terms.widthFactor;
+    slopes[19] = sized.sigmaDrain;
+    slopes[20] = sized.scale * terms.scalePerWidthLoss * terms.lengthFactor;
+    return id;
+}
+
+double allowedError(const IvPoint& point)
+{
+    return std::max(kLocalBound * point.id, kIonBound * point.ion);
+}
+
+void ratios(const CurrentLaw& law, const std::vector<IvPoint>& points, const std::vector<double>& weights,
+            Eigen::VectorXd& out)
+{
+    if (!plausible(law)) {
+        out.setConstant(1e6);
+        return;
+    }
+    SizedLaw sized;
+    const Geometry* geometry = nullptr;
+    for (size_t i = 0; i < points.size(); ++i) {
+        const IvPoint& point = points[i];
+        if (!geometry || !sameGeometry(*geometry, point.geometry)) {
+            geometry = &point.geometry;
+            sized = law.at(*geometry);
+        }
+        out[static_cast<Eigen::Index>(i)] =
+            weights[i] * (sized.current(point.vgs, point.vds) - point.id) / allowedError(point);
+    }
+}
+
+void ratioSlopes(const CurrentLaw& law, const std::vector<IvPoint>& points, const std::vector<double>& weights,
+                 Eigen::MatrixXd& out)
+{
+    if (!plausible(law)) {
+        out.setZero();
+        return;
+    }
+    ChainTerms terms;
+    const Geometry* geometry = nullptr;
+    double slopes[kLawParameterCount];
+    for (size_t i = 0; i < points.size(); ++i) {
+        const IvPoint& point = points[i];
+        if (!geometry || !sameGeometry(*geometry, point.geometry)) {
+            geometry = &point.geometry;
+            terms = chainTerms(law, *geometry);
+        }
+        parameterSlopes(terms, point.vgs, point.vds, slopes);
+        double factor = weights[i] / allowedError(point);
+        Eigen::Index row = static_cast<Eigen::Index>(i);
+        for (int j = 0; j < kLawParameterCount; ++j)
+            out(row, j) = factor * slopes[j];
+    }
+}
+
+double startScale(const std::vector<IvPoint>& points, double vdd, double vth, double n)
+{
+    std::vector<double> scales;
+    for (const IvPoint& point : points)
+        scales.push_back(point.ion * point.geometry.length / (point.geometry.width * std::pow(vdd - vth, n)));
+    std::nth_element(scales.begin(), scales.begin() + scales.size() / 2, scales.end());
+    return scales[scales.size() / 2];
+}
+
+}  // namespace
+
+Eigen::VectorXd lawParameters(const CurrentLaw& law)
+{
+    Eigen::VectorXd x(kLawParameterCount);
     x << law.vth, std::log(law.b), law.n, law.k, law.m, law.lambda, law.dw * 1e6, law.dl * 1e6, law.sigma,
         law.vthLength, law.sigmaLength, law.lambdaLength, law.nLength, std::log(law.moderateWidth), law.theta, law.shape, law.kappa,
         law.vthWidth, law.sigmaWidth, law.sigmaDrain, law.dwLength * 1e6;
     return x;
 }
 
-CurrentLaw unpack(const Eigen::VectorXd& x)
+CurrentLaw lawFromParameters(const Eigen::VectorXd& x)
 {
     CurrentLaw law;
     law.vth = x[0];
@@ -115,38 +234,13 @@ CurrentLaw unpack(const Eigen::VectorXd& x)
     return law;
 }
 
-bool plausible(const CurrentLaw& law)
+double currentSlopes(const CurrentLaw& law, const Geometry& geometry, double vgs, double vds,
+                     Eigen::Ref<Eigen::VectorXd> slopes)
 {
-    return law.n > 0.3 && law.n < 4.0 && law.k > 0.01 && law.m > 0.05 && law.m < 2.0 &&
-           law.moderateWidth > 1e-3 && law.moderateWidth < 1.0 && law.dl < 0.1e-6 && law.dw < 0.3e-6 &&
-           law.theta > -0.5 && law.shape > 0.5 && law.shape < 20.0 && law.kappa > -0.7;
+    if (slopes.size() != kLawParameterCount)
+        throw Error("fit: slopes need " + std::to_string(kLawParameterCount) + " entries");
+    return parameterSlopes(chainTerms(law, geometry), vgs, vds, slopes.data());
 }
-
-void ratios(const CurrentLaw& law, const std::vector<IvPoint>& points, const std::vector<double>& weights,
-            Eigen::VectorXd& out)
-{
-    if (!plausible(law)) {
-        out.setConstant(1e6);
-        return;
-    }
-    for (size_t i = 0; i < points.size(); ++i) {
-        const IvPoint& point = points[i];
-        double allowed = std::max(kLocalBound * point.id, kIonBound * point.ion);
-        out[static_cast<Eigen::Index>(i)] =
-            weights[i] * (law.current(point.geometry, point.vgs, point.vds) - point.id) / allowed;
-    }
-}
-
-double startScale(const std::vector<IvPoint>& points, double vdd, double vth, double n)
-{
-    std::vector<double> scales;
-    for (const IvPoint& point : points)
-        scales.push_back(point.ion * point.geometry.length / (point.geometry.width * std::pow(vdd - vth, n)));
-    std::nth_element(scales.begin(), scales.begin() + scales.size() / 2, scales.end());
-    return scales[scales.size() / 2];
-}
-
-}  // namespace
 
 LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
 {
@@ -156,7 +250,10 @@ LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
     Residuals residuals;
     residuals.count = static_cast<int>(points.size());
     residuals.evaluate = [&](const Eigen::VectorXd& x, Eigen::VectorXd& out) {
-        ratios(unpack(x), points, weights, out);
+        ratios(lawFromParameters(x), points, weights, out);
+    };
+    residuals.jacobian = [&](const Eigen::VectorXd& x, Eigen::MatrixXd& out) {
+        ratioSlopes(lawFromParameters(x), points, weights, out);
     };
 
     // starts across the threshold range
@@ -171,7 +268,7 @@ LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
         start.m = 0.6;
         start.lambda = 0.05;
         start.sigma = 0.02;
-        MinimizerResult trial = levenbergMarquardt(residuals, pack(start));
+        MinimizerResult trial = levenbergMarquardt(residuals, lawParameters(start));
         if (trial.cost < best.cost)
             best = trial;
     }
@@ -205,7 +302,7 @@ LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
     }
 
     LawFit fit;
-    fit.law = unpack(best.x);
+    fit.law = lawFromParameters(best.x);
     fit.iterations = best.iterations;
     std::fill(weights.begin(), weights.end(), 1.0);
     residuals.evaluate(best.x, current);

@@ -18,6 +18,8 @@ double boundRatio(double law, double real, double ion);
 
 struct Residuals {
     std::function<void(const Eigen::VectorXd& x, Eigen::VectorXd& residual)> evaluate;
+    // Jacobian at x, one row a residual
+    std::function<void(const Eigen::VectorXd& x, Eigen::MatrixXd& jacobian)> jacobian;
     int count = 0;
 };
 
@@ -27,7 +29,7 @@ struct MinimizerResult {
     int iterations = 0;
 };
 
-// Levenberg-Marquardt with a forward-difference Jacobian. Parameters should be scaled to order one.
+// Levenberg-Marquardt. Parameters should be scaled to order one.
 MinimizerResult levenbergMarquardt(const Residuals& residuals, Eigen::VectorXd start, int maxIterations = 200);
 
 struct IvPoint {
@@ -37,6 +39,16 @@ struct IvPoint {
     double id = 0.0;    // A, magnitude
     double ion = 0.0;   // A, same geometry at |Vgs| = |Vds| = VDD
 };
+
+// The fitted parameters as one vector of entries of order one: log b and log moderateWidth, widths
+// and lengths in um, the rest as they are.
+constexpr int kLawParameterCount = 21;
+Eigen::VectorXd lawParameters(const CurrentLaw& law);
+CurrentLaw lawFromParameters(const Eigen::VectorXd& x);
+
+// Id and its slope with respect to each entry of lawParameters(law).
+double currentSlopes(const CurrentLaw& law, const Geometry& geometry, double vgs, double vds,
+                     Eigen::Ref<Eigen::VectorXd> slopes);
 
 struct LawFit {
     CurrentLaw law;

@@ -102,6 +102,43 @@ double SizedLaw::current(double vgs, double vds) const
            std::exp(exponent * logEffective + logRatio - inverseShape * bend);
 }
 
+double SizedLaw::current(double vgs, double vds, SizedSlopes& slopes) const
+{
+    slopes = SizedSlopes();
+    if (vds == 0.0)
+        return 0.0;
+    double overdrive = vgs - threshold(vds);
+    double decay = std::exp(-std::fabs(overdrive) * inverseWidth);
+    double soft = std::log1p(decay);
+    double effective = std::max(overdrive, 0.0) + moderateWidth * soft;
+    double logEffective = std::log(effective);
+    double bending = 1.0 + kappa * effective;
+    double logRatio = std::log(vds * bending * inverseK) - m * logEffective;
+    double power = std::exp(shape * logRatio);
+    double bend = std::log(1.0 + power);
+    double drain = 1.0 + outputSlope * vds;
+    double saturation = 1.0 + theta * effective;
+    double id = scale * drain / saturation * std::exp(exponent * logEffective + logRatio - inverseShape * bend);
+
+    // through log Id, whose slope against log r is 1 / (1 + r^shape)
+    double linear = 1.0 / (1.0 + power);
+    double perEffective = exponent / effective - theta / saturation + linear * (kappa / bending - m / effective);
+    double perOverdrive = perEffective * (overdrive >= 0.0 ? 1.0 : decay) / (1.0 + decay);
+    slopes.thresholdZero = -id * perOverdrive;
+    slopes.sigma = id * perOverdrive * vds;
+    slopes.sigmaDrain = id * perOverdrive * vds * vds;
+    slopes.scale = id / scale;
+    slopes.exponent = id * logEffective;
+    slopes.outputSlope = id * vds / drain;
+    slopes.k = -id * linear * inverseK;
+    slopes.m = -id * linear * logEffective;
+    slopes.kappa = id * linear * effective / bending;
+    slopes.theta = -id * effective / saturation;
+    slopes.shape = id * inverseShape * (inverseShape * bend - logRatio * power * linear);
+    slopes.moderateWidth = id * perEffective * (soft + decay / (1.0 + decay) * std::fabs(overdrive) * inverseWidth);
+    return id;
+}
+
 double SizedLaw::saturationVoltage(double vgs) const
 {
     // Vdsat and the DIBL threshold depend on each other. Newton steps on v = Vdsat(Vgs - Vth(v))

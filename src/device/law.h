@@ -66,6 +66,22 @@ struct CurrentLaw {
     double sigmaAt(const Geometry& geometry) const;
 };
 
+// Slopes of Id with respect to the constants of a SizedLaw, in A per unit of each.
+struct SizedSlopes {
+    double thresholdZero = 0.0;
+    double sigma = 0.0;
+    double sigmaDrain = 0.0;
+    double scale = 0.0;
+    double exponent = 0.0;
+    double outputSlope = 0.0;
+    double k = 0.0;
+    double m = 0.0;
+    double kappa = 0.0;
+    double theta = 0.0;
+    double shape = 0.0;
+    double moderateWidth = 0.0;
+};
+
 // CurrentLaw with one geometry folded into its constants. CurrentLaw evaluates through it.
 struct SizedLaw {
     double thresholdZero = 0.0;   // V, threshold at Vds = 0
@@ -86,6 +102,8 @@ struct SizedLaw {
 
     // Drain current magnitude in A for Vds >= 0.
     double current(double vgs, double vds) const;
+    // The same current with its slopes, for the fit's Jacobian.
+    double current(double vgs, double vds, SizedSlopes& slopes) const;
     double saturationVoltage(double vgs) const;
     double threshold(double vds) const { return thresholdZero - (sigma + sigmaDrain * vds) * vds; }
 };

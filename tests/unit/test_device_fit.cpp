@@ -10,6 +10,52 @@
 using namespace ec;
 using namespace ec::device;
 
+namespace {
+
+// Every term of the law away from zero
+CurrentLaw syntheticLaw()
+{
+    CurrentLaw law;
+    law.vth = 0.45;
+    law.b = 3e-5;
+    law.n = 1.5;
+    law.k = 0.35;
+    law.m = 0.55;
+    law.kappa = 0.1;
+    law.lambda = 0.08;
+    law.dw = 0.02e-6;
+    law.dl = 0.01e-6;
+    law.sigma = 0.06;
+    law.vthLength = 0.04;
+    law.sigmaLength = 0.03;
+    law.lambdaLength = 0.02;
+    law.nLength = 0.1;
+    law.theta = 0.4;
+    law.shape = 2.2;
+    law.moderateWidth = 0.07;
+    law.vthWidth = 0.015;
+    law.sigmaWidth = 0.005;
+    law.sigmaDrain = -0.01;
+    law.dwLength = -0.01e-6;
+    return law;
+}
+
+std::vector<IvPoint> syntheticPoints(const CurrentLaw& truth, double step)
+{
+    std::vector<IvPoint> points;
+    for (double length : sweepLengths())
+        for (double width : trainingWidths()) {
+            Geometry geometry{width, length, 1};
+            double ion = truth.current(geometry, 1.2, 1.2);
+            for (double vgs = 0.0; vgs < 1.33; vgs += step)
+                for (double vds = 0.0; vds < 1.33; vds += step)
+                    points.push_back({geometry, vgs, vds, truth.current(geometry, vgs, vds), ion});
+        }
+    return points;
+}
+
+}  // namespace
+
 TEST(DevicePlaybackBound, LocalShareJustPastTheLimit)
 {
     double real = 100e-6;
@@ -136,39 +182,8 @@ TEST(DeviceLaw, SaturationVoltageSmoothThroughModerateInversion)
 
 TEST(DeviceFit, RecoversSyntheticLaw)
 {
-    CurrentLaw truth;
-    truth.vth = 0.45;
-    truth.b = 3e-5;
-    truth.n = 1.5;
-    truth.k = 0.35;
-    truth.m = 0.55;
-    truth.kappa = 0.1;
-    truth.lambda = 0.08;
-    truth.dw = 0.02e-6;
-    truth.dl = 0.01e-6;
-    truth.sigma = 0.06;
-    truth.vthLength = 0.04;
-    truth.sigmaLength = 0.03;
-    truth.lambdaLength = 0.02;
-    truth.nLength = 0.1;
-    truth.theta = 0.4;
-    truth.shape = 2.2;
-    truth.moderateWidth = 0.07;
-    truth.vthWidth = 0.015;
-    truth.sigmaWidth = 0.005;
-    truth.sigmaDrain = -0.01;
-    truth.dwLength = -0.01e-6;
-
-    std::vector<IvPoint> points;
-    for (double length : sweepLengths())
-        for (double width : trainingWidths()) {
-            Geometry geometry{width, length, 1};
-            double ion = truth.current(geometry, 1.2, 1.2);
-            for (double vgs = 0.0; vgs < 1.33; vgs += 0.04)
-                for (double vds = 0.0; vds < 1.33; vds += 0.04)
-                    points.push_back({geometry, vgs, vds, truth.current(geometry, vgs, vds), ion});
-        }
-    LawFit fit = fitLaw(points, 1.2);
+    CurrentLaw truth = syntheticLaw();
+    LawFit fit = fitLaw(syntheticPoints(truth, 0.04), 1.2);
     EXPECT_LT(fit.worstRatio, 0.01);
     EXPECT_NEAR(fit.law.vth, truth.vth, 1e-3);
     EXPECT_NEAR(fit.law.n, truth.n, 1e-2);
@@ -178,4 +193,99 @@ TEST(DeviceFit, RecoversSyntheticLaw)
     EXPECT_NEAR(fit.law.dl, truth.dl, 1e-9);
     EXPECT_NEAR(fit.law.vthWidth, truth.vthWidth, 1e-3);
     EXPECT_NEAR(fit.law.dwLength, truth.dwLength, 1e-9);
+}
+
+TEST(DeviceFit, SameFitEveryRun)
+{
+    std::vector<IvPoint> points = syntheticPoints(syntheticLaw(), 0.08);
+    LawFit first = fitLaw(points, 1.2);
+    LawFit second = fitLaw(points, 1.2);
+    EXPECT_EQ(lawParameters(first.law), lawParameters(second.law));
+    EXPECT_EQ(first.worstRatio, second.worstRatio);
+}
+
+TEST(DeviceFit, ParametersRoundTrip)
+{
+    CurrentLaw law = syntheticLaw();
+    Eigen::VectorXd x = lawParameters(law);
+    ASSERT_EQ(x.size(), kLawParameterCount);
+    Eigen::VectorXd again = lawParameters(lawFromParameters(x));
+    for (int j = 0; j < kLawParameterCount; ++j)
+        EXPECT_NEAR(again[j], x[j], 1e-14 * std::max(1.0, std::fabs(x[j]))) << "parameter " << j;
+    EXPECT_NEAR(lawFromParameters(x).b, law.b, 1e-15 * law.b);
+    EXPECT_NEAR(lawFromParameters(x).moderateWidth, law.moderateWidth, 1e-15);
+}
+
+// Central differences with a step of 1e-5 agree with the slopes to about 3e-7 of the larger of
+// the slope and 1e-3 Id, so 1e-5 leaves room for rounding and fails any wrong term.
+TEST(DeviceFit, SlopesMatchCentralDifferences)
+{
+    CurrentLaw law = syntheticLaw();
+    Eigen::VectorXd x = lawParameters(law);
+    std::vector<Geometry> geometries = {{0.55e-6, 0.13e-6, 1}, {1.12e-6, 0.26e-6, 1}, {2.0e-6, 0.26e-6, 2}};
+    for (const Geometry& geometry : geometries)
+        for (double vgs : {0.0, 0.3, 0.45, 0.6, 0.9, 1.32})
+            for (double vds : {0.001, 0.05, 0.2, 0.6, 1.32}) {
+                Eigen::VectorXd slopes(kLawParameterCount);
+                double id = currentSlopes(law, geometry, vgs, vds, slopes);
+                for (int j = 0; j < kLawParameterCount; ++j) {
+                    double step = 1e-5 * std::max(1.0, std::fabs(x[j]));
+                    Eigen::VectorXd up = x;
+                    Eigen::VectorXd down = x;
+                    up[j] += step;
+                    down[j] -= step;
+                    double difference = (lawFromParameters(up).current(geometry, vgs, vds) -
+                                         lawFromParameters(down).current(geometry, vgs, vds)) / (2.0 * step);
+                    EXPECT_NEAR(slopes[j], difference, 1e-5 * (std::fabs(difference) + 1e-3 * id))
+                        << "parameter " << j << " vgs " << vgs << " vds " << vds << " w " << geometry.width;
+                }
+            }
+}
+
+TEST(DeviceFit, SlopesComeWithTheLawsOwnCurrent)
+{
+    CurrentLaw law = syntheticLaw();
+    Geometry geometry{0.74e-6, 0.13e-6, 1};
+    Eigen::VectorXd slopes(kLawParameterCount);
+    for (double vgs : {0.1, 0.5, 1.2})
+        for (double vds : {0.02, 0.4, 1.2})
+            EXPECT_DOUBLE_EQ(currentSlopes(law, geometry, vgs, vds, slopes), law.current(geometry, vgs, vds));
+
+    slopes.setConstant(1.0);
+    EXPECT_EQ(currentSlopes(law, geometry, 1.2, 0.0, slopes), 0.0);
+    EXPECT_TRUE(slopes.isZero(0.0));
+}
+
+TEST(DeviceFit, SlopesNeedOneEntryAParameter)
+{
+    CurrentLaw law = syntheticLaw();
+    Geometry geometry{0.74e-6, 0.13e-6, 1};
+    Eigen::VectorXd fewer(kLawParameterCount - 1);
+    Eigen::VectorXd more(kLawParameterCount + 1);
+    EXPECT_THROW(currentSlopes(law, geometry, 1.0, 0.5, fewer), Error);
+    EXPECT_THROW(currentSlopes(law, geometry, 1.0, 0.5, more), Error);
+}
+
+TEST(DeviceFit, MinimizerSolvesLinearLeastSquares)
+{
+    Eigen::MatrixXd a(4, 2);
+    a << 1, 0, 1, 1, 1, 2, 1, 3;
+    Eigen::VectorXd b(4);
+    b << 1.0, 2.9, 5.1, 7.0;
+    Residuals residuals;
+    residuals.count = 4;
+    residuals.evaluate = [&](const Eigen::VectorXd& x, Eigen::VectorXd& out) { out = a * x - b; };
+    residuals.jacobian = [&](const Eigen::VectorXd&, Eigen::MatrixXd& out) { out = a; };
+    MinimizerResult result = levenbergMarquardt(residuals, Eigen::VectorXd::Zero(2));
+    Eigen::VectorXd exact = a.colPivHouseholderQr().solve(b);
+    EXPECT_NEAR(result.x[0], exact[0], 1e-6);
+    EXPECT_NEAR(result.x[1], exact[1], 1e-6);
+}
+
+TEST(DeviceFit, MinimizerNeedsJacobian)
+{
+    Residuals residuals;
+    residuals.count = 1;
+    residuals.evaluate = [](const Eigen::VectorXd& x, Eigen::VectorXd& out) { out[0] = x[0] - 1.0; };
+    EXPECT_THROW(levenbergMarquardt(residuals, Eigen::VectorXd::Zero(1)), Error);
 }
