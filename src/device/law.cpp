@@ -84,51 +84,100 @@ SizedLaw CurrentLaw::at(const Geometry& geometry) const
     return sized;
 }
 
-double SizedLaw::current(double vgs, double vds) const
+namespace {
+
+// Terms of one evaluation at Vds > 0, shared by the current and both kinds of slopes
+struct Terms {
+    double overdrive, decay, soft, effective, logEffective, bending, logRatio, power, bend, drain, saturation, id;
+};
+
+Terms evaluate(const SizedLaw& law, double vgs, double vds)
 {
-    if (vds == 0.0)
-        return 0.0;
-    double overdrive = vgs - threshold(vds);
-    double effective = std::max(overdrive, 0.0) + moderateWidth * std::log1p(std::exp(-std::fabs(overdrive) * inverseWidth));
-    double logEffective = std::log(effective);
+    Terms t;
+    t.overdrive = vgs - law.threshold(vds);
+    t.decay = std::exp(-std::fabs(t.overdrive) * law.inverseWidth);
+    t.soft = std::log1p(t.decay);
+    t.effective = std::max(t.overdrive, 0.0) + law.moderateWidth * t.soft;
+    t.logEffective = std::log(t.effective);
 
     // Every power goes through the one log of Veff, and Veff^n r / (1 + r^shape)^(1/shape) through
     // one exp, because pow costs about an exp and a log. log(1 + r^shape) stands in for the slower
     // log1p. Its error at a small r^shape is absolute in the exponent, so it stays a rounding
     // error of Id.
-    double logRatio = std::log(vds * (1.0 + kappa * effective) * inverseK) - m * logEffective;
-    double bend = std::log(1.0 + std::exp(shape * logRatio));
-    return scale * (1.0 + outputSlope * vds) / (1.0 + theta * effective) *
-           std::exp(exponent * logEffective + logRatio - inverseShape * bend);
+    t.bending = 1.0 + law.kappa * t.effective;
+    t.logRatio = std::log(vds * t.bending * law.inverseK) - law.m * t.logEffective;
+    t.power = std::exp(law.shape * t.logRatio);
+    t.bend = std::log(1.0 + t.power);
+    t.drain = 1.0 + law.outputSlope * vds;
+    t.saturation = 1.0 + law.theta * t.effective;
+    t.id = law.scale * t.drain / t.saturation *
+           std::exp(law.exponent * t.logEffective + t.logRatio - law.inverseShape * t.bend);
+    return t;
+}
+
+// d(log Id)/d(Veff) at fixed Vds, where the slope of log Id against log r is 1 / (1 + r^shape)
+double perEffective(const SizedLaw& law, const Terms& t, double linear)
+{
+    return law.exponent / t.effective - law.theta / t.saturation + linear * (law.kappa / t.bending - law.m / t.effective);
+}
+
+double softSlope(const Terms& t)
+{
+    return (t.overdrive >= 0.0 ? 1.0 : t.decay) / (1.0 + t.decay);
+}
+
+}  // namespace
+
+double SizedLaw::current(double vgs, double vds) const
+{
+    if (vds == 0.0)
+        return 0.0;
+    return evaluate(*this, vgs, vds).id;
 }
 
 double SizedLaw::current(double vgs, double vds, double& slopeGate, double& slopeDrain) const
 {
-    double overdrive = vgs - threshold(vds);
-    double decay = std::exp(-std::fabs(overdrive) * inverseWidth);
-    double effective = std::max(overdrive, 0.0) + moderateWidth * std::log1p(decay);
-    double softSlope = (overdrive >= 0.0 ? 1.0 : decay) / (1.0 + decay);
-    double logEffective = std::log(effective);
-    double bending = 1.0 + kappa * effective;
-    double channel = scale / (1.0 + theta * effective);
     if (vds == 0.0) {
+        // the limit of Id / Vds
+        double overdrive = vgs - thresholdZero;
+        double effective = std::max(overdrive, 0.0) + moderateWidth * std::log1p(std::exp(-std::fabs(overdrive) * inverseWidth));
         slopeGate = 0.0;
-        slopeDrain = channel * std::exp((exponent - m) * logEffective) * bending * inverseK;
+        slopeDrain = scale / (1.0 + theta * effective) * std::exp((exponent - m) * std::log(effective)) *
+                     (1.0 + kappa * effective) * inverseK;
         return 0.0;
     }
-    double logRatio = std::log(vds * bending * inverseK) - m * logEffective;
-    double power = std::exp(shape * logRatio);
-    double bend = std::log(1.0 + power);
-    double current = channel * (1.0 + outputSlope * vds) * std::exp(exponent * logEffective + logRatio - inverseShape * bend);
+    Terms t = evaluate(*this, vgs, vds);
+    double linear = 1.0 / (1.0 + t.power);
+    double perOverdrive = perEffective(*this, t, linear) * softSlope(t);
+    double perDrain = outputSlope / t.drain + linear / vds;
+    slopeGate = t.id * perOverdrive;
+    slopeDrain = t.id * (perDrain + perOverdrive * (sigma + 2.0 * sigmaDrain * vds));
+    return t.id;
+}
 
-    // logarithmic derivatives through Veff and through Vds itself
-    double share = power / (1.0 + power);
-    double perEffective = -theta / (1.0 + theta * effective) + exponent / effective +
-                          (kappa / bending - m / effective) * (1.0 - share);
-    double perDrain = outputSlope / (1.0 + outputSlope * vds) + (1.0 - share) / vds;
-    slopeGate = current * perEffective * softSlope;
-    slopeDrain = current * (perDrain + perEffective * softSlope * (sigma + 2.0 * sigmaDrain * vds));
-    return current;
+double SizedLaw::current(double vgs, double vds, SizedSlopes& slopes) const
+{
+    slopes = SizedSlopes();
+    if (vds == 0.0)
+        return 0.0;
+    Terms t = evaluate(*this, vgs, vds);
+    double id = t.id;
+    double linear = 1.0 / (1.0 + t.power);
+    double perVeff = perEffective(*this, t, linear);
+    double perOverdrive = perVeff * softSlope(t);
+    slopes.thresholdZero = -id * perOverdrive;
+    slopes.sigma = id * perOverdrive * vds;
+    slopes.sigmaDrain = id * perOverdrive * vds * vds;
+    slopes.scale = id / scale;
+    slopes.exponent = id * t.logEffective;
+    slopes.outputSlope = id * vds / t.drain;
+    slopes.k = -id * linear * inverseK;
+    slopes.m = -id * linear * t.logEffective;
+    slopes.kappa = id * linear * t.effective / t.bending;
+    slopes.theta = -id * t.effective / t.saturation;
+    slopes.shape = id * inverseShape * (inverseShape * t.bend - t.logRatio * t.power * linear);
+    slopes.moderateWidth = id * perVeff * (t.soft + t.decay / (1.0 + t.decay) * std::fabs(t.overdrive) * inverseWidth);
+    return id;
 }
 
 double SizedLaw::saturationVoltage(double vgs) const
