@@ -73,6 +73,11 @@ signoff: liberty
 
 test: all unit gates pending signoff
 
+# The unmet list, printed in every test run.
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
 # Speed of the closed form against ngspice, and of one law fit. The benchmark stays out of the
 # default build, so make and CI need no libbenchmark-dev, and CI does not run it.
 bench: calibrate
