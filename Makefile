@@ -16,8 +16,11 @@ export PDK := ihp-sg13g2
 export LC_ALL := C
 export LANG := C
 
-# Each step prints the time it ended, so CI's log gives the time of every step.
+# Each step prints the time it ended and the wall and CPU seconds of its main command, so CI's
+# log gives the cost of every step. CPU time includes the ngspice runs a command waits for.
+SHELL := /bin/bash
 DONE = @echo "== $@ done at $$(date +%H:%M:%S)"
+TIMED = TIMEFORMAT="== $@ took %R s wall, %U s user, %S s system"; time
 
 .PHONY: all deps build netlists extract calibrate liberty test unit gates signoff pending reports faultbuild bench clean
 
@@ -38,28 +41,28 @@ deps:
 
 build:
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release >/dev/null
-	cmake --build $(CMAKE_DIR) -j $(JOBS)
+	$(TIMED) cmake --build $(CMAKE_DIR) -j $(JOBS)
 	@mkdir -p $(BUILD)/bin && cp $(CMAKE_DIR)/extractcalc $(BIN)
 	$(DONE)
 
 netlists: build
-	$(BIN) netlists
+	$(TIMED) $(BIN) netlists
 	$(DONE)
 
 extract: netlists
-	$(BIN) extract --corner $(CORNER)
+	$(TIMED) $(BIN) extract --corner $(CORNER)
 	$(DONE)
 
 calibrate: extract
-	$(BIN) calibrate --corner $(CORNER)
+	$(TIMED) $(BIN) calibrate --corner $(CORNER)
 	$(DONE)
 
 liberty: calibrate
-	$(BIN) liberty --corner $(CORNER)
+	$(TIMED) $(BIN) liberty --corner $(CORNER)
 	$(DONE)
 
 unit: build
-	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
+	cd $(CMAKE_DIR) && $(TIMED) ctest --output-on-failure -j $(JOBS)
 	$(DONE)
 
 gates: liberty
@@ -68,7 +71,7 @@ gates: liberty
 	$(DONE)
 
 signoff: liberty
-	signoff run signoff/extractcalc.toml
+	$(TIMED) signoff run signoff/extractcalc.toml
 	$(DONE)
 
 test: all unit gates pending signoff
