@@ -117,6 +117,21 @@ private:
     int descriptor_ = -1;
 };
 
+// One line a deck run, so the cost of a step can be summed by kind of deck. A single write of a
+// short line to a file opened for appending is not interleaved with other workers' lines.
+void appendCpuLine(const std::string& buildDir, const std::string& name, double seconds)
+{
+    makeDirectories(buildDir + "/runs");
+    std::string path = buildDir + "/runs/cpu.log";
+    int descriptor = ::open(path.c_str(), O_WRONLY | O_CREAT | O_APPEND | O_CLOEXEC, 0644);
+    if (descriptor < 0)
+        return;
+    std::string line = name + " " + formatNumber(seconds) + "\n";
+    ssize_t written = ::write(descriptor, line.data(), line.size());
+    (void)written;
+    ::close(descriptor);
+}
+
 std::string spiceinitPath()
 {
     const char* root = std::getenv("PDK_ROOT");
@@ -173,6 +188,7 @@ DeckResult Runner::runInFolder(const Deck& deck, int worker)
         ProcessStatus status = runProcess({"ngspice", "-b", "deck.sp"}, folder, "deck.log",
                                           {{"PDK", "ihp-sg13g2"}, {"OMP_NUM_THREADS", "1"}}, cpuLimit);
         std::string log = readFile(folder + "/deck.log");
+        appendCpuLine(options_.buildDir, deck.name, status.cpuSeconds);
 
         try {
             if ((status.signal == SIGXCPU || status.signal == SIGKILL) && status.cpuSeconds >= cpuLimit - 0.5)

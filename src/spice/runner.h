@@ -35,7 +35,8 @@ struct RunnerOptions {
 };
 
 // A fixed pool of workers, each with its own run folder build/runs/w<k>. A worker writes the deck
-// there beside a copy of the kit's .spiceinit and runs `ngspice -b` with one thread.
+// there beside a copy of the kit's .spiceinit and runs `ngspice -b` with one thread. Every run
+// adds a line "<deck name> <CPU seconds>" to build/runs/cpu.log, for the budget.
 class Runner {
 public:
     explicit Runner(RunnerOptions options = {});

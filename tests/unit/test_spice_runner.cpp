@@ -6,6 +6,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <functional>
@@ -72,6 +73,16 @@ TEST_F(SpiceRunner, ResultsInInputOrder)
         EXPECT_THROW(results[i].value("other"), Error);
     }
     EXPECT_TRUE(fileExists(buildDir + "/runs/w1/.spiceinit"));
+
+    // every deck that ran has its line in the CPU log, and a cached one adds none
+    std::vector<std::string> lines = split(trim(readFile(buildDir + "/runs/cpu.log")), '\n');
+    ASSERT_EQ(lines.size(), decks.size());
+    for (const Deck& deck : decks)
+        EXPECT_EQ(std::count_if(lines.begin(), lines.end(),
+                                [&](const std::string& line) { return startsWith(line, deck.name + " "); }),
+                  1);
+    Runner(optionsIn(buildDir)).run(decks);
+    EXPECT_EQ(split(trim(readFile(buildDir + "/runs/cpu.log")), '\n').size(), decks.size());
 }
 
 // Decks run from inside a job stay in that job's run folder, so two workers use two folders.

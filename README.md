@@ -40,22 +40,82 @@ signoff/pending is the one list of what is not built or not met, and `make test`
 
 ## CI time
 
-.ci/run installs the packages and calls `make test`, which prints the time each step ends. The
-figures below come from one run of .ci/run on a clean clone of main with an empty HOME, on this
-machine's 8 cores, on 2026-12-20. The ngspice cache started empty.
+.ci/run installs the packages and calls `make test`, which prints for every step the time it ends
+and the wall and CPU seconds of its main command (CPU includes the ngspice runs it waits for). The
+figures below come from two runs of .ci/run on clean clones of main (commit "Each make step prints
+its wall and CPU seconds") with an empty HOME, on 2026-12-20: one on this machine's 8 cores, and one
+under `taskset -c 0,1`, where nproc reports 2. The ngspice cache and ccache started empty in both.
+CPU is user plus system time.
 
-| Step | Time |
-|---|---|
-| Debian packages (already installed) | 5 s |
-| build (CMake, ccache empty) | 44 s |
-| netlists | under 1 s |
-| extract tt_1p20V_27C (I-V and C-V sweeps, fit, playback) | 71 s |
-| calibrate inv_1 (48 transients) | 16 s |
-| liberty (leakage, table refinement) | 25 s |
-| unit tests | 9 s |
-| own gates (`calibrate --check`, `pending`) | under 1 s |
-| `signoff run signoff/extractcalc.toml`, with the planted fault | 41 s |
-| total | 3 min 31 s |
+| Step | Unit | 8 cores, wall | 2 cores, wall | CPU | CPU per unit |
+|---|---|---|---|---|---|
+| Debian packages (already installed) | | 5 s | 6 s | | |
+| build (CMake, ccache empty) | | 56 s | 2 min 46 s | 317 s | |
+| netlists | | under 1 s | under 1 s | | |
+| extract tt_1p20V_27C | kind (2) | 26 s | 70 s | 132 to 136 s | 67 s |
+| calibrate inv_1 (48 transients) | transition (2) | 16 s | 16 s | 32 to 36 s | 17 s |
+| liberty (leakage, table refinement) | transition (2) | 1.4 s | 2.1 s | 3.8 to 4.1 s | 2 s |
+| unit tests | | 6 s | 16 s | 31 to 33 s | |
+| own gates (`calibrate --check`, `pending`) | | under 1 s | under 1 s | | |
+| `signoff run`, one corner, one cell, one planted fault | | 13 s | 15 s | 16 s | |
+| total | | 2 min 4 s | 4 min 53 s | 548 s | |
 
-No run on 2 cores has been measured yet. The extraction's fit runs one thread a device kind, so it
-should take about as long there, and the sweeps and the build up to four times as long.
+The extract step's CPU splits by deck as 88 s for the 20 playback decks (4.4 s each), 16 s for the
+12 I-V decks, 10 s for the 26 C-V decks and about 10 s for the two law fits (one run of
+`extractcalc extract` at 8 workers with an empty cache, summed from build/runs/cpu.log). The
+calibration's wall time is that of its longest deck, the 16 lumped points of one transition, so it
+does not shrink with more cores.
+
+### Projection to six cells, 9 kinds and nine corners on 2 cores
+
+The table scales today's CPU per unit to the sample that CI runs (below), with the figures of the
+plan's budget beside it. Steps not built yet take the plan's figure.
+
+| Step | Units | CPU from today's units | Plan | Minutes on 2 cores |
+|---|---|---|---|---|
+| packages and build, ccache empty | | 320 s | 300 s | 2.7 |
+| extraction at the three kit corners | 27 kind-corners at 67 s | 1,810 s | 490 s | 15.1 |
+| playback of the committed laws at six corners, a quarter of the points left out of the fit | 54 kind-corners at 11 s | 590 s | 250 s | 4.9 |
+| calibration of every transition at the three kit corners | 108 transitions at 17 s | 1,840 s | 650 s | 15.3 |
+| one transition a kind at the six other corners | 54 transitions at 17 s | 920 s | 320 s | 7.7 |
+| unseen π points, 16 a transition (two thirds of a calibration) | 162 transitions at 11 s | 1,780 s | 400 s | 14.8 |
+| Liberty tables, nine corners | 324 transitions at 2 s | 650 s | 1,000 s | 5.4 |
+| π playback, SDF, OpenSTA, Yosys, three whole paths | not built | 600 s | 600 s | 5.0 |
+| signoff run, nine corners, six cells, four faults, the unmet configuration | not built | 700 s | 700 s | 5.8 |
+| unit tests | | 35 s | | 0.3 |
+| total | | 9,250 s | 4,710 s | 77 |
+
+At today's unit costs the projection passes 45 minutes. The two largest shares are ngspice time:
+the playback decks of the extraction, whose behavioural source spells the law out as one
+expression that ngspice differentiates as a whole, and the calibration and unseen transients of
+10 ps inputs into large loads, whose time step follows the input ramp over an output edge of
+nanoseconds (one such transient takes 5.7 s of the 16 s of a transition). Both are decks of ours,
+and the next issue reworks them before coverage grows. Until the projection is below 45 minutes
+again, CI runs this sample, which is the plan's:
+
+- every device kind extracted afresh at the three corners that the kit ships (tt_1p20V_27C,
+  ff_1p32V_m40C, ss_1p08V_125C), and the committed laws of the six others played back at a fixed
+  quarter of the bias points left out of the fit;
+- at the three kit corners, calibration of every transition and every unseen point;
+- at the six other corners, libraries written from committed calibration factors, and one
+  transition recalibrated and checked at its unseen points for every device kind that the arcs use;
+- signoff on all nine libraries.
+
+If a measured 2-core run of that sample passes 45 minutes, the sample shrinks before any bound or
+point count of a gate does.
+
+### Speed of the closed form and the law fit
+
+`make bench` on 2026-12-20 at tt_1p20V_27C, CPU time, model load left out of ngspice:
+
+| Figure | Before (commit "Arc deck test reads the kit subcircuit ...") | After (this README's commit) |
+|---|---|---|
+| closed form, inv_1, per point | 490 to 850 us | 20 to 92 us |
+| ngspice over closed form, smallest of the 14 points | 216 | 2,448 (100 ps into 5 fF, 1 kOhm, 50 fF, rising output) |
+| ngspice over closed form, inv_1, sums over its 14 points | 3,384 and 4,119 (two runs) | 51,125 |
+| law fit of one kind, CPU | nmos 40 to 43 s, pmos 52 to 55 s | nmos 4.2 to 4.6 s, pmos 5.8 s |
+
+The ngspice transients of the fixed points take 90 ms to 8.6 s each, so the ratio is lowest where
+ngspice is fastest, at moderate slews into moderate π loads. The closed form's speed comes from
+pieces whose length follows an error estimate and that each cost one evaluation of the device pair
+(doc/method.rst, "Pieces"), and the fit's from an analytic Jacobian of the law.
