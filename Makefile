@@ -21,10 +21,22 @@ export LANG := C
 SHELL := /bin/bash
 DONE = @echo "== $@ done at $$(date +%H:%M:%S)"
 TIMED = TIMEFORMAT="== $@ took %R s wall, %U s user, %S s system"; time
+timed = TIMEFORMAT="== $(1) took %R s wall, %U s user, %S s system"; time
 
-.PHONY: all deps build netlists extract calibrate liberty test unit gates signoff pending reports faultbuild bench clean
+# The kit ships tables at three corners, and CI extracts the device laws afresh there. The laws of
+# the six others are committed under models/ (make models) and only played back in CI, and their
+# calibration factors are committed under calibration/ (make calibrate) and sampled in CI.
+KIT_CORNERS := tt_1p20V_27C ff_1p32V_m40C ss_1p08V_125C
+OTHER_CORNERS := tt_1p20V_m40C tt_1p20V_125C ff_1p32V_27C ff_1p32V_125C ss_1p08V_m40C ss_1p08V_27C
+CORNERS := $(KIT_CORNERS) $(OTHER_CORNERS)
+comma := ,
+empty :=
+space := $(empty) $(empty)
+kit_corner = $(filter $(1),$(KIT_CORNERS))
 
-all: deps build netlists extract calibrate liberty
+.PHONY: all deps build netlists test unit gates signoff pending reports faultbuild bench models calibrate release clean
+
+all: deps build netlists corner-$(CORNER)
 
 # Installs the Debian packages of the list that are missing.
 define install_missing
@@ -49,41 +61,71 @@ netlists: build
 	$(TIMED) $(BIN) netlists
 	$(DONE)
 
-extract: netlists
-	$(TIMED) $(BIN) extract --corner $(CORNER)
-	$(DONE)
-
-calibrate: extract
-	$(TIMED) $(BIN) calibrate --corner $(CORNER)
-	$(DONE)
-
-liberty: calibrate
-	$(TIMED) $(BIN) liberty --corner $(CORNER)
+# Device model, calibration factors and Liberty of one corner. A corner the kit ships is extracted
+# and calibrated in full; elsewhere the committed model is played back and one transition a kind
+# is recalibrated against the committed factors.
+corner-%: netlists
+	$(if $(call kit_corner,$*),$(call timed,extract $*) $(BIN) extract --corner $*,$(call timed,playback $*) $(BIN) playback --corner $*)
+	$(if $(call kit_corner,$*),$(call timed,calibrate $*) $(BIN) calibrate --corner $*,$(call timed,calibrate $*) $(BIN) calibrate --corner $* --sample)
+	$(call timed,liberty $*) $(BIN) liberty --corner $*
 	$(DONE)
 
 unit: build
 	cd $(CMAKE_DIR) && $(TIMED) ctest --output-on-failure -j $(JOBS)
 	$(DONE)
 
-gates: liberty
-	$(BIN) calibrate --corner $(CORNER) --check
-	$(BIN) pending --corners $(CORNER)
+gates: $(addprefix corner-,$(CORNERS))
+	for corner in $(CORNERS); do $(BIN) calibrate --corner $$corner --check || exit 1; done
+	$(BIN) pending --corners $(subst $(space),$(comma),$(CORNERS))
 	$(DONE)
 
-signoff: liberty
+signoff: $(addprefix corner-,$(CORNERS))
 	$(TIMED) signoff run signoff/extractcalc.toml
 	$(DONE)
 
-test: all unit gates pending signoff
+test: deps build netlists $(addprefix corner-,$(CORNERS)) unit gates pending signoff
 
 # The unmet list, printed in every test run.
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# The committed device models of the corners that CI does not extract. Each names the kit stamp
+# and the hash of the fitting code, and CI stops on a model whose header differs from the build.
+models: netlists
+	@mkdir -p models
+	for corner in $(OTHER_CORNERS); do \
+	  $(BIN) extract --corner $$corner && cp $(BUILD)/models/$$corner.model models/ || exit 1; \
+	done
+	$(DONE)
+
+# The committed calibration factors of the same corners, fitted on the committed models.
+calibrate: netlists
+	@mkdir -p calibration
+	for corner in $(OTHER_CORNERS); do \
+	  $(BIN) playback --corner $$corner && $(BIN) calibrate --corner $$corner && \
+	  cp $(BUILD)/calibration/$$corner.cal calibration/ || exit 1; \
+	done
+	$(DONE)
+
+# The release bar: every law extracted afresh and equal to the committed one, every transition
+# calibrated at every corner with no factor on a bound, and signoff with nothing left open.
+release: netlists
+	for corner in $(OTHER_CORNERS); do \
+	  $(BIN) extract --corner $$corner || exit 1; \
+	  diff <(grep -v '^#' models/$$corner.model) <(grep -v '^#' $(BUILD)/models/$$corner.model) >/dev/null || \
+	    { echo "models/$$corner.model differs from a fresh extraction"; exit 1; }; \
+	done
+	for corner in $(CORNERS); do \
+	  $(BIN) calibrate --corner $$corner && $(BIN) calibrate --corner $$corner --check && \
+	  $(BIN) liberty --corner $$corner || exit 1; \
+	done
+	signoff run signoff/extractcalc.toml --release
+	$(DONE)
+
 # Speed of the closed form against ngspice, and of one law fit. The benchmark stays out of the
 # default build, so make and CI need no libbenchmark-dev, and CI does not run it.
-bench: calibrate
+bench: corner-$(CORNER)
 	$(call install_missing,libbenchmark-dev)
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(CMAKE_DIR) --target extractcalc_bench -j $(JOBS)
@@ -91,7 +133,7 @@ bench: calibrate
 	$(DONE)
 
 # Short reports of the last run at $(CORNER), committed under reports/.
-reports: liberty
+reports: corner-$(CORNER)
 	@mkdir -p reports
 	@for step in extract calibrate liberty; do \
 	  { echo "Copied by make reports from build/reports/$${step}_$(CORNER).txt, written by extractcalc $$step --corner $(CORNER) on $$(date +%Y-%m-%d), $$(sed -n 2p $(BUILD)/models/$(CORNER).model | sed 's/^# //')."; echo; \
@@ -101,7 +143,7 @@ reports: liberty
 
 # A planted fault's copy builds in a fresh folder, because a CMake cache holds absolute paths.
 # The faults planted so far touch what calibration and the Liberty writer read, so the copy's
-# device models are kept.
+# device models are kept, and the fault is judged at the default corner.
 faultbuild:
 	rm -rf $(BUILD)/fault-cmake
 	cmake -S . -B $(BUILD)/fault-cmake -DCMAKE_BUILD_TYPE=Release >/dev/null

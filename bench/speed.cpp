@@ -122,7 +122,7 @@ std::vector<device::IvPoint> sweptPoints(const Corner& corner, const device::Kin
             device::Geometry geometry{width, length, 1};
             std::string name = "iv_" + kind.name + "_" + corner.name + "_w" + formatNumber(width * 1e6) + "u_l" +
                                formatNumber(length * 1e6) + "u";
-            decks.push_back(device::ivDeck(name, corner, kind.type, device::deviceLine(kind, geometry), grid));
+            decks.push_back(device::ivDeck(name, corner, kind.type, device::deviceLines(kind, geometry, corner.vdd), grid));
             geometries.push_back(geometry);
         }
 
@@ -226,9 +226,7 @@ int main(int argc, char** argv)
         transitions = loadTransitions(data, buildDir);
         registerArcBenchmarks(transitions, data, prepareRunFolder(buildDir));
 
-        const device::KindSpec& nmos = device::singleKinds().front();
-        if (nmos.name != "nmos")
-            throw Error("the first device kind is " + nmos.name + ", not nmos");
+        device::KindSpec nmos = device::kindSpec("nmos");
         fitPoints = sweptPoints(data.corner, nmos, buildDir, workers, fitFigures);
     } catch (const std::exception& failure) {
         std::fprintf(stderr, "extractcalc_bench: %s\n", failure.what());

@@ -1,4 +1,4 @@
-* fitted law played back as a B source beside the device, same sweep as device_iv
+* fitted law played back as a B source beside the device or stack, on the sweep of device_iv or every n-th gate row of it
 .lib cornerMOSlv.lib {{section}}
 .temp {{temperature}}
 .option reltol=1e-6 abstol=1e-15
@@ -6,7 +6,7 @@
 vsupply s 0 {{source_voltage}}
 vgate g s 0
 vdrain d s 0
-xdevice d g s s {{device}} w={{width}} l={{length}} ng=1
+{{device}}
 
 * the law sits on its own copy of the drain node, so its current has its own branch
 elaw dlaw s d s 1
@@ -14,7 +14,7 @@ blaw {{law_nodes}} i={{law_current}}
 
 .control
 set num_threads=1
-dc vdrain 0 {{stop}} {{step}} vgate 0 {{stop}} {{step}}
+dc vdrain 0 {{stop}} {{step}} vgate {{gate_start}} {{gate_stop}} {{gate_step}}
 let real = {{sign}}*i(vdrain)
 let law = {{sign}}*i(elaw)
 let total = length(real)

@@ -9,6 +9,7 @@
 namespace ec {
 int runNetlists(const std::vector<std::string>& args);
 int runExtract(const std::vector<std::string>& args);
+int runPlayback(const std::vector<std::string>& args);
 int runDelay(const std::vector<std::string>& args);
 int runCalibrate(const std::vector<std::string>& args);
 int runLiberty(const std::vector<std::string>& args);
@@ -27,6 +28,7 @@ const std::map<std::string, Command>& commands()
     static const std::map<std::string, Command> table = {
         {"netlists", {ec::runNetlists, "copy each cell's subcircuit from the kit into build/netlists"}},
         {"extract", {ec::runExtract, "sweep, fit and play back the device laws of a corner"}},
+        {"playback", {ec::runPlayback, "check and play back the committed device model of a corner"}},
         {"delay", {ec::runDelay, "delay and slew of one arc into a CRC pi load"}},
         {"calibrate", {ec::runCalibrate, "fit per-arc factors to ngspice on training points (--check)"}},
         {"liberty", {ec::runLiberty, "write the Liberty library of a corner"}},

@@ -2,6 +2,7 @@
 
 #include "core/error.h"
 #include "core/text.h"
+#include "device/kind.h"
 
 #include <algorithm>
 #include <functional>
@@ -407,37 +408,16 @@ device::Geometry geometryOf(const Device& device)
     return {device.w * device.m, device.l, device.ng * static_cast<int>(device.m)};
 }
 
-// Devices that connect `node` straight to `rail` under `values`; a conducting path through an
-// inner node of the stage is a stack.
+// Devices that connect `node` straight to `rail` under `values`. Stacks are reduced in a later
+// step, so a path of more than one level is still an error here.
 std::vector<size_t> conductingPath(const CellAnalysis& cell, const Stage& stage, const std::string& rail,
                                    const std::map<std::string, bool>& values, const std::string& what)
 {
-    std::vector<size_t> direct;
-    for (size_t index : stage.devices) {
-        const Device& device = cell.netlist.devices[index];
-        if (!conducts(device, values))
-            continue;
-        bool joins = (device.drain == stage.output && device.source == rail) ||
-                     (device.source == stage.output && device.drain == rail);
-        if (joins)
-            direct.push_back(index);
-    }
-
-    std::set<std::string> reached = reachable(cell, stage.devices, stage.output, values);
-    for (const std::string& net : stage.internal) {
-        if (!reached.count(net))
-            continue;
-        for (size_t index : stage.devices) {
-            const Device& device = cell.netlist.devices[index];
-            bool toRail = (device.drain == net && device.source == rail) ||
-                          (device.source == net && device.drain == rail);
-            if (toRail && conducts(device, values))
-                throw Error(cell.netlist.name + ": " + what + " is a series path; stack kinds not built");
-        }
-    }
-    if (direct.empty())
-        throw Error(cell.netlist.name + ": " + what + " does not conduct");
-    return direct;
+    ConductingPath path = findConductingPath(cell, stage, rail, values, what);
+    if (path.levels.size() > 1)
+        throw Error(cell.netlist.name + ": " + what + " is a series path of " + std::to_string(path.levels.size()) +
+                    " levels; its reduction through a stack kind is not built");
+    return path.levels.front();
 }
 
 device::Geometry combine(const CellAnalysis& cell, const std::vector<size_t>& devices, const std::string& what)
@@ -456,6 +436,144 @@ device::Geometry combine(const CellAnalysis& cell, const std::vector<size_t>& de
 }
 
 }  // namespace
+
+ConductingPath findConductingPath(const CellAnalysis& cell, const Stage& stage, const std::string& rail,
+                                  const std::map<std::string, bool>& values, const std::string& what)
+{
+    const std::string other = rail == cell.supply ? cell.ground : cell.supply;
+    std::vector<size_t> conducting;
+    for (size_t index : stage.devices)
+        if (conducts(cell.netlist.devices[index], values))
+            conducting.push_back(index);
+
+    // every device on some simple path from the output to the rail
+    std::set<size_t> onPath;
+    std::vector<size_t> trail;
+    std::set<std::string> visited = {stage.output};
+    std::function<void(const std::string&)> walk = [&](const std::string& net) {
+        for (size_t index : conducting) {
+            const Device& device = cell.netlist.devices[index];
+            std::string next;
+            if (device.drain == net)
+                next = device.source;
+            else if (device.source == net)
+                next = device.drain;
+            else
+                continue;
+            if (next == rail) {
+                onPath.insert(trail.begin(), trail.end());
+                onPath.insert(index);
+                continue;
+            }
+            if (next == other || visited.count(next))
+                continue;
+            visited.insert(next);
+            trail.push_back(index);
+            walk(next);
+            trail.pop_back();
+            visited.erase(next);
+        }
+    };
+    walk(stage.output);
+    if (onPath.empty())
+        throw Error(cell.netlist.name + ": " + what + " does not conduct");
+
+    // levels from the rail up: the devices at each net, which must all lead to one next net
+    ConductingPath path;
+    std::set<size_t> used;
+    std::string net = rail;
+    while (net != stage.output) {
+        std::vector<size_t> level;
+        std::string next;
+        for (size_t index : onPath) {
+            if (used.count(index))
+                continue;
+            const Device& device = cell.netlist.devices[index];
+            std::string far;
+            if (device.drain == net)
+                far = device.source;
+            else if (device.source == net)
+                far = device.drain;
+            else
+                continue;
+            if (!next.empty() && far != next)
+                throw Error(cell.netlist.name + ": " + what + " is not a series chain of parallel devices");
+            next = far;
+            level.push_back(index);
+        }
+        if (level.empty())
+            throw Error(cell.netlist.name + ": " + what + " is not a series chain of parallel devices");
+        used.insert(level.begin(), level.end());
+        path.levels.push_back(level);
+        net = next;
+    }
+    if (used.size() != onPath.size())
+        throw Error(cell.netlist.name + ": " + what + " is not a series chain of parallel devices");
+    return path;
+}
+
+device::KindName pathKind(const CellAnalysis& cell, const ConductingPath& path, const std::string& input,
+                          const std::string& what)
+{
+    device::KindName kind;
+    kind.height = static_cast<int>(path.levels.size());
+    kind.position = 0;
+    std::string type;
+    for (size_t level = 0; level < path.levels.size(); ++level)
+        for (size_t index : path.levels[level]) {
+            const Device& device = cell.netlist.devices[index];
+            std::string name = deviceKindName(device.model);
+            if (!type.empty() && name != type)
+                throw Error(cell.netlist.name + ": " + what + " mixes NMOS and PMOS devices");
+            type = name;
+            if (device.gate != input)
+                continue;
+            if (kind.position != 0 && kind.position != static_cast<int>(level) + 1)
+                throw Error(cell.netlist.name + ": " + input + " gates more than one level of " + what);
+            kind.position = static_cast<int>(level) + 1;
+        }
+    if (kind.position == 0)
+        throw Error(cell.netlist.name + ": " + input + " gates no device of " + what);
+    kind.type = type == "nmos" ? device::Type::Nmos : device::Type::Pmos;
+    return kind;
+}
+
+std::vector<std::string> switchedKinds(const CellAnalysis& cell)
+{
+    std::set<std::string> kinds;
+    for (const Stage& stage : cell.stages) {
+        for (const std::string& input : stage.inputs) {
+            std::vector<std::string> others;
+            for (const std::string& name : stage.inputs)
+                if (name != input)
+                    others.push_back(name);
+            // Every setting of the stage's other inputs, inner nets too: a state the cell never
+            // reaches only repeats a kind, and one where the stage floats or fights is passed over.
+            for (auto values : allVectors(others)) {
+                bool output[2];
+                bool defined = true;
+                for (int level = 0; level < 2 && defined; ++level) {
+                    values[input] = level == 1;
+                    std::set<std::string> reached = reachable(cell, stage.devices, stage.output, values);
+                    bool up = reached.count(cell.supply) > 0, down = reached.count(cell.ground) > 0;
+                    defined = up != down;
+                    output[level] = up;
+                }
+                if (!defined || output[0] == output[1])
+                    continue;
+                for (int level = 0; level < 2; ++level) {
+                    values[input] = level == 1;
+                    const std::string& rail = output[level] ? cell.supply : cell.ground;
+                    std::string what = std::string(output[level] ? "pull-up" : "pull-down") + " of " + stage.output +
+                                       " switched by " + input;
+                    ConductingPath path = findConductingPath(cell, stage, rail, values, what);
+                    kinds.insert(pathKind(cell, path, input, what).text());
+                }
+            }
+        }
+    }
+    return {kinds.begin(), kinds.end()};
+}
 
 bool CellAnalysis::evaluate(const std::string& output, const std::map<std::string, bool>& values) const
 {

@@ -2,6 +2,7 @@
 
 #include "cell/netlist.h"
 #include "cell/stage.h"
+#include "device/kind.h"
 #include "device/law.h"
 #include "timing/waveform.h"
 
@@ -59,7 +60,26 @@ struct CellAnalysis {
 
 CellAnalysis analyzeCell(const Subcircuit& netlist);
 
-// Keyed by deviceKindName: "nmos", "pmos".
+// The conducting path from a stage output to a rail in one input state, as levels from the rail up,
+// each the devices that conduct in parallel there. Devices that conduct but lead nowhere (an inner
+// node whose way to the rail is off) are not part of it.
+struct ConductingPath {
+    std::vector<std::vector<size_t>> levels;  // indices into Subcircuit::devices
+};
+
+// Error when nothing conducts, or the conducting devices are not a series chain of parallel groups.
+ConductingPath findConductingPath(const CellAnalysis& cell, const Stage& stage, const std::string& rail,
+                                  const std::map<std::string, bool>& values, const std::string& what);
+
+// The kind of a path switched by `input`: its type, height and the level of the input's devices.
+device::KindName pathKind(const CellAnalysis& cell, const ConductingPath& path, const std::string& input,
+                          const std::string& what);
+
+// Every kind that a single input change of one of the cell's stages switches through, opening or
+// closing, sorted by name.
+std::vector<std::string> switchedKinds(const CellAnalysis& cell);
+
+// Keyed by kind name: "nmos", "pmos", "nmos2_1" and so on.
 using DeviceKinds = std::map<std::string, device::DeviceKind>;
 
 // Equivalent devices and node capacitances of a single-stage arc. A series path is an Error

@@ -1,7 +1,11 @@
 #include "device/extract.h"
 
 #include "core/error.h"
+#include "cell/netlist.h"
+#include "cell/reduce.h"
 #include "core/text.h"
+#include "device/kind.h"
+#include "fit_code_hash.h"
 
 #include <Eigen/Dense>
 
@@ -10,6 +14,7 @@
 #include <cmath>
 #include <cstdio>
 #include <random>
+#include <set>
 
 namespace ec::device {
 
@@ -49,6 +54,7 @@ std::map<std::string, std::string> commonFields(const Corner& corner, Type type,
         {"sign", pmos ? "1" : "-1"},
     };
 }
+
 
 std::vector<std::string> indexedNames(const std::string& prefix, int count)
 {
@@ -171,14 +177,17 @@ CapacitanceModel fitCapacitance(const std::vector<CvCase>& cases)
 }
 
 spice::Deck playbackDeck(const std::string& name, const Corner& corner, const KindSpec& kind,
-                         const Geometry& geometry, const CurrentLaw& law, const BiasGrid& grid,
-                         const std::vector<std::string>& declared)
+                         const Geometry& geometry, const CurrentLaw& law, const BiasGrid& grid, int firstRow,
+                         int stride, int rows, const std::vector<std::string>& declared)
 {
     auto fields = commonFields(corner, kind.type, grid);
     bool pmos = kind.type == Type::Pmos;
-    fields["device"] = kind.subcircuit;
-    fields["width"] = formatNumber(geometry.width);
-    fields["length"] = formatNumber(geometry.length);
+    double gateStart = firstRow * grid.step;
+    double gateStop = (firstRow + (rows - 1) * stride) * grid.step + 0.25 * grid.step;
+    fields["gate_start"] = formatNumber(pmos ? -gateStart : gateStart);
+    fields["gate_stop"] = formatNumber(pmos ? -gateStop : gateStop);
+    fields["gate_step"] = formatNumber(pmos ? -stride * grid.step : stride * grid.step);
+    fields["device"] = deviceLines(kind, geometry, corner.vdd);
     fields["law_nodes"] = pmos ? "s dlaw" : "dlaw s";
     fields["law_current"] = pmos ? behaviouralExpression(law, geometry, "v(s,g)", "v(s,dlaw)")
                                  : behaviouralExpression(law, geometry, "v(g,s)", "v(dlaw,s)");
@@ -229,23 +238,56 @@ std::vector<bool> heldOutBias(const BiasGrid& grid)
     return heldOut;
 }
 
-const std::vector<KindSpec>& singleKinds()
+KindSpec kindSpec(const std::string& name)
 {
-    static const std::vector<KindSpec> kinds = {
-        {"nmos", Type::Nmos, "sg13_lv_nmos"},
-        {"pmos", Type::Pmos, "sg13_lv_pmos"},
-    };
-    return kinds;
+    KindName parsed = parseKindName(name);
+    KindSpec spec;
+    spec.name = parsed.text();
+    spec.type = parsed.type;
+    spec.subcircuit = parsed.type == Type::Nmos ? "sg13_lv_nmos" : "sg13_lv_pmos";
+    spec.height = parsed.height;
+    spec.position = parsed.position;
+    return spec;
+}
+
+std::vector<std::string> cellKinds(const std::string& buildDir)
+{
+    std::set<std::string> kinds = {"nmos", "pmos"};
+    for (const std::string& name : cell::coveredCells()) {
+        std::string path = buildDir + "/netlists/" + name + ".spice";
+        if (!fileExists(path))
+            throw Error(path + " is missing; `extractcalc netlists` copies it");
+        for (const std::string& kind : cell::switchedKinds(cell::analyzeCell(cell::readSubcircuit(path, name))))
+            kinds.insert(kind);
+    }
+    return {kinds.begin(), kinds.end()};
+}
+
+std::string fitCodeHash()
+{
+    return EC_FIT_CODE_HASH;
 }
 
 std::vector<double> trainingWidths() { return {0.55e-6, 0.74e-6, 1.12e-6}; }
 std::vector<double> heldOutWidths() { return {0.84e-6, 1.0e-6}; }
 std::vector<double> sweepLengths() { return {0.13e-6, 0.26e-6}; }
 
-std::string deviceLine(const KindSpec& kind, const Geometry& geometry)
+std::string deviceLines(const KindSpec& kind, const Geometry& geometry, double vdd)
 {
-    return "xdevice d g s s " + kind.subcircuit + " w=" + formatNumber(geometry.width) +
-           " l=" + formatNumber(geometry.length) + " ng=" + std::to_string(geometry.fingers);
+    std::string size = " " + kind.subcircuit + " w=" + formatNumber(geometry.width) + " l=" +
+                       formatNumber(geometry.length) + " ng=" + std::to_string(geometry.fingers);
+    if (!kind.stack())
+        return "xdevice d g s s" + size;
+    std::string lines = "von on s " + formatNumber(kind.type == Type::Nmos ? vdd : -vdd) + "\n";
+    for (int level = 1; level <= kind.height; ++level) {
+        std::string drain = level == kind.height ? "d" : "n" + std::to_string(level);
+        std::string source = level == 1 ? "s" : "n" + std::to_string(level - 1);
+        std::string gate = level == kind.position ? "g" : "on";
+        lines += "xdevice" + std::to_string(level) + " " + drain + " " + gate + " " + source + " s" + size;
+        if (level < kind.height)
+            lines += "\n";
+    }
+    return lines;
 }
 
 spice::Deck ivDeck(const std::string& name, const Corner& corner, Type type, const std::string& device,
@@ -329,6 +371,107 @@ std::string histogram(const std::vector<PointError>& errors)
     return text;
 }
 
+namespace {
+
+// The gate rows that a playback sweeps: every `stride`-th from the one that holds the full supply
+// downward to the first, and on to the last row of the grid.
+struct GateRows {
+    int first = 0;
+    int stride = 1;
+    int count = 0;
+    int gate(int row) const { return first + row * stride; }
+};
+
+GateRows gateRows(const BiasGrid& grid, int full, int stride)
+{
+    if (stride < 1)
+        throw Error("playback: the gate stride must be 1 or more");
+    GateRows rows;
+    rows.stride = stride;
+    rows.first = full % stride;
+    rows.count = (grid.count - 1 - rows.first) / stride + 1;
+    return rows;
+}
+
+// Plays every kind's law back beside its devices: the bias points that the fit left out at the
+// training widths, and every point at the widths that it left out, on the chosen gate rows.
+void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Runner& runner, int stride)
+{
+    BiasGrid grid = biasGrid(corner);
+    int full = static_cast<int>(std::lround(corner.vdd / grid.step));
+    GateRows rows = gateRows(grid, full, stride);
+    std::vector<bool> heldOut = heldOutBias(grid);
+    int ionIndex = ((full - rows.first) / rows.stride) * grid.count + full;
+
+    struct PlaybackCase {
+        size_t kind;
+        Geometry geometry;
+        std::vector<int> points;  // sweep indices
+    };
+    std::vector<PlaybackCase> cases;
+    std::vector<spice::Deck> decks;
+    std::vector<double> widths = trainingWidths();
+    std::vector<double> unseen = heldOutWidths();
+    widths.insert(widths.end(), unseen.begin(), unseen.end());
+    std::sort(widths.begin(), widths.end());
+    for (size_t k = 0; k < kinds.size(); ++k)
+        for (double length : sweepLengths())
+            for (double width : widths) {
+                PlaybackCase entry{k, {width, length, 1}, {}};
+                bool widthHeldOut = std::count(unseen.begin(), unseen.end(), width) > 0;
+                for (int index = 0; index < rows.count * grid.count; ++index) {
+                    int gate = rows.gate(index / grid.count);
+                    if (widthHeldOut || heldOut[grid.index(gate, index % grid.count)])
+                        entry.points.push_back(index);
+                }
+                std::vector<std::string> declared = {"points", "real_" + std::to_string(ionIndex)};
+                for (int index : entry.points) {
+                    declared.push_back("real_" + std::to_string(index));
+                    declared.push_back("law_" + std::to_string(index));
+                }
+                std::sort(declared.begin(), declared.end());
+                declared.erase(std::unique(declared.begin(), declared.end()), declared.end());
+                const KindResult& kind = kinds[k];
+                std::string name = "playback_" + kind.spec.name + "_" + corner.name + "_" + geometryName(entry.geometry);
+                if (stride > 1)
+                    name += "_rows" + std::to_string(stride);
+                decks.push_back(playbackDeck(name, corner, kind.spec, entry.geometry, kind.kind.law, grid, rows.first,
+                                             rows.stride, rows.count, declared));
+                cases.push_back(entry);
+            }
+    std::vector<spice::DeckResult> results = runner.run(decks);
+    std::string failed = failures(results);
+    if (!failed.empty())
+        throw Error("playback at " + corner.name + ": decks failed:" + failed);
+
+    for (size_t c = 0; c < cases.size(); ++c) {
+        const PlaybackCase& entry = cases[c];
+        const spice::DeckResult& deck = results[c];
+        KindResult& kind = kinds[entry.kind];
+        if (static_cast<int>(deck.value("points")) != rows.count * grid.count)
+            throw Error("deck " + deck.name + ": sweep length does not match the grid");
+        double ion = deck.value("real_" + std::to_string(ionIndex));
+        for (int index : entry.points) {
+            double vgs = grid.voltage(rows.gate(index / grid.count));
+            double vds = grid.voltage(index % grid.count);
+            if (vgs < kind.kind.law.threshold(entry.geometry, vds) - 0.1)
+                continue;
+            double real = deck.value("real_" + std::to_string(index));
+            double law = deck.value("law_" + std::to_string(index));
+            double own = kind.kind.law.current(entry.geometry, vgs, vds);
+            std::string where = biasName(entry.geometry, vgs, vds);
+            double percent = real > 0.0 ? 100.0 : 0.0;
+            kind.playback.spice.push_back({boundRatio(law, real, ion), real > 0 ? percent * (law - real) / real : 0.0, where});
+            kind.playback.own.push_back({boundRatio(own, real, ion), real > 0 ? percent * (own - real) / real : 0.0, where});
+            kind.playback.lawDisagreement = std::max(kind.playback.lawDisagreement, boundRatio(law, own, ion));
+        }
+    }
+    for (KindResult& kind : kinds)
+        kind.lawMet = worstError(kind.playback.spice).ratio <= 1.0 && worstError(kind.playback.own).ratio <= 1.0;
+}
+
+}  // namespace
+
 ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
 {
     spice::RunnerOptions runnerOptions;
@@ -342,22 +485,31 @@ ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
         throw Error("corner " + corner.name + ": VDD is not on the 20 mV grid");
     int cvCount = full + 1;
 
-    // decks of the first pass: I-V of training geometries, C-V of all
+    std::vector<KindSpec> specs;
+    for (const std::string& name : cellKinds(options.buildDir))
+        specs.push_back(kindSpec(name));
+
+    // decks of the first pass: I-V of training geometries, C-V of all for single devices
     std::vector<spice::Deck> decks;
-    std::vector<std::vector<CvCase>> cvCases(singleKinds().size());
-    for (size_t k = 0; k < singleKinds().size(); ++k) {
-        const KindSpec& kind = singleKinds()[k];
+    std::vector<std::vector<CvCase>> cvCases(specs.size());
+    std::vector<size_t> firstDeck;
+    for (size_t k = 0; k < specs.size(); ++k) {
+        const KindSpec& kind = specs[k];
+        firstDeck.push_back(decks.size());
         for (double length : sweepLengths()) {
             for (double width : trainingWidths()) {
                 Geometry geometry{width, length, 1};
                 decks.push_back(ivDeck("iv_" + kind.name + "_" + corner.name + "_" + geometryName(geometry),
-                                       corner, kind.type, deviceLine(kind, geometry), grid));
+                                       corner, kind.type, deviceLines(kind, geometry, corner.vdd), grid));
+                if (kind.stack())
+                    continue;
                 cvCases[k].push_back(cvCase(geometry, kDiffusionExtent, false));
                 if (length == sweepLengths().front())
                     cvCases[k].push_back(cvCase(geometry, 2.0 * kDiffusionExtent, false));
             }
-            for (double width : heldOutWidths())
-                cvCases[k].push_back(cvCase({width, length, 1}, kDiffusionExtent, true));
+            if (!kind.stack())
+                for (double width : heldOutWidths())
+                    cvCases[k].push_back(cvCase({width, length, 1}, kDiffusionExtent, true));
         }
         for (size_t c = 0; c < cvCases[k].size(); ++c)
             decks.push_back(cvDeck("cv_" + kind.name + "_" + corner.name + "_" + std::to_string(c), corner, kind,
@@ -372,123 +524,115 @@ ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
     result.corner = corner;
     result.model.corner = corner.name;
     result.model.kitStamp = spice::kitStamp();
+    result.model.codeHash = fitCodeHash();
 
-    // The kinds' fits are independent and take most of the run, so they go in parallel.
+    // The kinds' fits are independent and take most of our own time, so they go in parallel.
     std::vector<std::future<LawFit>> fits;
-    std::vector<size_t> cvStart;
-    size_t next = 0;
-    for (size_t k = 0; k < singleKinds().size(); ++k) {
+    for (size_t k = 0; k < specs.size(); ++k) {
         std::vector<IvPoint> training;
+        size_t next = firstDeck[k];
         for (double length : sweepLengths())
             for (double width : trainingWidths()) {
                 std::vector<double> currents = ivCurrents(first[next++], grid);
                 std::vector<IvPoint> points = trainingPoints({width, length, 1}, currents, grid, corner.vdd);
                 training.insert(training.end(), points.begin(), points.end());
             }
-        cvStart.push_back(next);
-        next += cvCases[k].size();
         double vdd = corner.vdd;
         fits.push_back(std::async(std::launch::async, [training, vdd]() { return fitLaw(training, vdd); }));
     }
 
-    for (size_t k = 0; k < singleKinds().size(); ++k) {
+    for (size_t k = 0; k < specs.size(); ++k) {
         KindResult entry;
-        entry.spec = singleKinds()[k];
+        entry.spec = specs[k];
         entry.kind.name = entry.spec.name;
         entry.kind.type = entry.spec.type;
         entry.fit = fits[k].get();
         entry.kind.law = entry.fit.law;
-        next = cvStart[k];
-
-        for (CvCase& c : cvCases[k]) {
-            const spice::DeckResult& deck = first[next++];
-            c.gate = chargeEquivalent(deck, "cgg_", cvCount, kSweepStep);
-            c.miller = chargeEquivalent(deck, "cgd_", cvCount, kSweepStep);
-            c.junction = chargeEquivalent(deck, "cdb_", cvCount, kSweepStep);
-        }
-        entry.kind.capacitance = fitCapacitance(cvCases[k]);
-        for (const CvCase& c : cvCases[k]) {
-            if (!c.heldOut)
-                continue;
-            const CapacitanceModel& model = entry.kind.capacitance;
-            std::string where = geometryName(c.geometry);
-            entry.charges.push_back({"gate", where, c.gate, gateCapacitance(model, c.geometry)});
-            entry.charges.push_back({"miller", where, c.miller, millerCapacitance(model, c.geometry)});
-            entry.charges.push_back({"junction", where, c.junction, junctionCapacitance(model, c.geometry, c.ad, c.pd)});
-        }
         entry.chargeMet = true;
-        for (const ChargeCheck& check : entry.charges)
-            if (!(std::fabs(check.error()) <= kChargeBound))
-                entry.chargeMet = false;
+        if (!entry.spec.stack()) {
+            size_t next = firstDeck[k] + sweepLengths().size() * trainingWidths().size();
+            for (CvCase& c : cvCases[k]) {
+                const spice::DeckResult& deck = first[next++];
+                c.gate = chargeEquivalent(deck, "cgg_", cvCount, kSweepStep);
+                c.miller = chargeEquivalent(deck, "cgd_", cvCount, kSweepStep);
+                c.junction = chargeEquivalent(deck, "cdb_", cvCount, kSweepStep);
+            }
+            entry.kind.capacitance = fitCapacitance(cvCases[k]);
+            for (const CvCase& c : cvCases[k]) {
+                if (!c.heldOut)
+                    continue;
+                const CapacitanceModel& model = entry.kind.capacitance;
+                std::string where = geometryName(c.geometry);
+                entry.charges.push_back({"gate", where, c.gate, gateCapacitance(model, c.geometry)});
+                entry.charges.push_back({"miller", where, c.miller, millerCapacitance(model, c.geometry)});
+                entry.charges.push_back({"junction", where, c.junction, junctionCapacitance(model, c.geometry, c.ad, c.pd)});
+            }
+            for (const ChargeCheck& check : entry.charges)
+                if (!(std::fabs(check.error()) <= kChargeBound))
+                    entry.chargeMet = false;
+        }
         result.model.kinds.push_back(entry.kind);
         result.kinds.push_back(entry);
     }
 
-    // playback: held-out bias points at training widths, every point at held-out widths
-    std::vector<bool> heldOut = heldOutBias(grid);
-    struct PlaybackCase {
-        size_t kind;
-        Geometry geometry;
-        std::vector<int> points;
-    };
-    std::vector<PlaybackCase> cases;
-    std::vector<spice::Deck> playback;
-    for (size_t k = 0; k < result.kinds.size(); ++k)
-        for (double length : sweepLengths()) {
-            std::vector<double> widths = trainingWidths();
-            for (double width : heldOutWidths())
-                widths.push_back(width);
-            std::sort(widths.begin(), widths.end());
-            for (double width : widths) {
-                PlaybackCase entry{k, {width, length, 1}, {}};
-                std::vector<double> unseen = heldOutWidths();
-                bool widthHeldOut = std::count(unseen.begin(), unseen.end(), width) > 0;
-                for (int i = 0; i < grid.size(); ++i)
-                    if (widthHeldOut || heldOut[i])
-                        entry.points.push_back(i);
-                std::vector<std::string> declared = {"points", "real_" + std::to_string(grid.index(full, full))};
-                for (int i : entry.points) {
-                    declared.push_back("real_" + std::to_string(i));
-                    declared.push_back("law_" + std::to_string(i));
-                }
-                std::sort(declared.begin(), declared.end());
-                declared.erase(std::unique(declared.begin(), declared.end()), declared.end());
-                const KindResult& kind = result.kinds[k];
-                playback.push_back(playbackDeck("playback_" + kind.spec.name + "_" + corner.name + "_" +
-                                                    geometryName(entry.geometry),
-                                                corner, kind.spec, entry.geometry, kind.kind.law, grid, declared));
-                cases.push_back(entry);
-            }
-        }
-    std::vector<spice::DeckResult> second = runner.run(playback);
-    failed = failures(second);
-    if (!failed.empty())
-        throw Error("extract " + corner.name + ": playback decks failed:" + failed);
+    runPlayback(corner, result.kinds, runner, 1);
+    return result;
+}
 
-    for (size_t c = 0; c < cases.size(); ++c) {
-        const PlaybackCase& entry = cases[c];
-        const spice::DeckResult& deck = second[c];
-        KindResult& kind = result.kinds[entry.kind];
-        if (static_cast<int>(deck.value("points")) != grid.size())
-            throw Error("deck " + deck.name + ": sweep length does not match the grid");
-        double ion = deck.value("real_" + std::to_string(grid.index(full, full)));
-        for (int i : entry.points) {
-            double vgs = grid.voltage(i / grid.count);
-            double vds = grid.voltage(i % grid.count);
-            if (vgs < kind.kind.law.threshold(entry.geometry, vds) - 0.1)
-                continue;
-            double real = deck.value("real_" + std::to_string(i));
-            double law = deck.value("law_" + std::to_string(i));
-            double own = kind.kind.law.current(entry.geometry, vgs, vds);
-            std::string where = biasName(entry.geometry, vgs, vds);
-            double percent = real > 0.0 ? 100.0 : 0.0;
-            kind.playback.spice.push_back({boundRatio(law, real, ion), real > 0 ? percent * (law - real) / real : 0.0, where});
-            kind.playback.own.push_back({boundRatio(own, real, ion), real > 0 ? percent * (own - real) / real : 0.0, where});
-            kind.playback.lawDisagreement = std::max(kind.playback.lawDisagreement, boundRatio(law, own, ion));
-        }
+std::vector<std::string> staleHeader(const DeviceModel& model)
+{
+    std::vector<std::string> stale;
+    std::string kit = spice::kitStamp();
+    if (model.kitStamp != kit)
+        stale.push_back("kit stamp " + (model.kitStamp.empty() ? std::string("missing") : model.kitStamp) +
+                        ", the current kit gives " + kit);
+    std::string code = fitCodeHash();
+    if (model.codeHash != code)
+        stale.push_back("fitting code " + (model.codeHash.empty() ? std::string("missing") : model.codeHash) +
+                        ", the current code is " + code);
+    return stale;
+}
+
+ExtractResult playbackModel(const Corner& corner, const DeviceModel& model, const ExtractOptions& options,
+                            int gateStride)
+{
+    if (model.corner != corner.name)
+        throw Error(model.path + ":1: the model is of corner " + model.corner + ", not " + corner.name);
+    std::vector<std::string> stale = staleHeader(model);
+    if (!stale.empty()) {
+        std::string text;
+        for (const std::string& row : stale)
+            text += (text.empty() ? "" : "; ") + row;
+        throw Error(model.path + ":2: written by other code or kit (" + text + "); `make models` writes it again");
     }
-    for (KindResult& kind : result.kinds)
-        kind.lawMet = worstError(kind.playback.spice).ratio <= 1.0 && worstError(kind.playback.own).ratio <= 1.0;
+    std::vector<std::string> wanted = cellKinds(options.buildDir);
+    std::vector<std::string> missing = missingKinds(model, wanted);
+    if (!missing.empty()) {
+        std::string text;
+        for (const std::string& name : missing)
+            text += (text.empty() ? "" : ", ") + name;
+        throw Error(model.path + ":" + std::to_string(model.lines) + ": lacks the kinds " + text +
+                    " that the cells switch through");
+    }
+
+    spice::RunnerOptions runnerOptions;
+    runnerOptions.buildDir = options.buildDir;
+    runnerOptions.workers = options.workers;
+    spice::Runner runner(runnerOptions);
+
+    ExtractResult result;
+    result.corner = corner;
+    result.model = model;
+    result.fitted = false;
+    result.gateStride = gateStride;
+    for (const std::string& name : wanted) {
+        KindResult entry;
+        entry.spec = kindSpec(name);
+        entry.kind = model.kind(name);
+        entry.chargeMet = true;
+        result.kinds.push_back(entry);
+    }
+    runPlayback(corner, result.kinds, runner, gateStride);
     return result;
 }
 
@@ -497,22 +641,33 @@ std::string formatReport(const ExtractResult& result)
     const Corner& corner = result.corner;
     bool inside = corner.temperature >= kModelMinTemperature && corner.temperature <= kModelMaxTemperature;
     char line[512];
-    std::string text = "Device extraction at " + corner.name + " (" + corner.section() + ", VDD " +
-                       formatNumber(corner.vdd) + " V, " + formatNumber(corner.temperature) + " C)\n\n";
-    std::snprintf(line, sizeof line, "The corner temperature of %g C lies %s the model's %g to %g C range.\n\n",
+    std::string text = std::string(result.fitted ? "Device extraction" : "Playback of the committed device model") +
+                       " at " + corner.name + " (" + corner.section() + ", VDD " + formatNumber(corner.vdd) + " V, " +
+                       formatNumber(corner.temperature) + " C)\n\n";
+    std::snprintf(line, sizeof line, "The corner temperature of %g C lies %s the model's %g to %g C range.\n",
                   corner.temperature, inside ? "inside" : "OUTSIDE", kModelMinTemperature, kModelMaxTemperature);
     text += line;
+    if (!result.fitted)
+        text += "The laws are those of " + result.model.path + " (kit " + result.model.kitStamp + ", fitting code " +
+                result.model.codeHash + "), played back on every " + std::to_string(result.gateStride) +
+                "th gate row of the bias points that the fit left out.\n";
+    text += "\n";
 
     std::string model = formatModelFile(result.model, "report");
     for (const KindResult& kind : result.kinds) {
-        text += "Kind " + kind.spec.name + " (" + kind.spec.subcircuit + ")\n";
-        text += "  parameters\n";
+        text += "Kind " + kind.spec.name + " (" + kind.spec.subcircuit;
+        if (kind.spec.stack())
+            text += ", stack of " + std::to_string(kind.spec.height) + " switching at position " +
+                    std::to_string(kind.spec.position) + " from the rail";
+        text += ")\n  parameters\n";
         for (const std::string& entry : split(model, '\n'))
             if (startsWith(entry, kind.spec.name + "."))
                 text += "    " + entry + "\n";
-        std::snprintf(line, sizeof line, "  fit on training points: rms %.3f, worst %.3f of the bound\n",
-                      kind.fit.rmsRatio, kind.fit.worstRatio);
-        text += line;
+        if (result.fitted) {
+            std::snprintf(line, sizeof line, "  fit on training points: rms %.3f, worst %.3f of the bound\n",
+                          kind.fit.rmsRatio, kind.fit.worstRatio);
+            text += line;
+        }
 
         PointError spiceWorst = worstError(kind.playback.spice);
         PointError ownWorst = worstError(kind.playback.own);
@@ -532,6 +687,10 @@ std::string formatReport(const ExtractResult& result)
         text += line;
         text += std::string("  current law: ") + (kind.lawMet ? "pass" : "miss") + "\n";
 
+        if (kind.charges.empty()) {
+            text += "\n";
+            continue;
+        }
         text += "  charge over a full swing at held-out geometries (bound 3%)\n";
         double worstCharge = 0.0;
         for (const ChargeCheck& check : kind.charges) {

@@ -28,21 +28,35 @@ BiasGrid biasGrid(const Corner& corner);
 // around threshold too) keeps points out of the fit. True marks a held-out point.
 std::vector<bool> heldOutBias(const BiasGrid& grid);
 
+// A kind to extract: a single device, or a stack of `height` devices of one width and length in
+// series, switching at `position` from the rail, the others' gates held at the full supply.
 struct KindSpec {
-    std::string name;        // nmos, pmos
+    std::string name;        // nmos, pmos, nmos2_1
     Type type = Type::Nmos;
     std::string subcircuit;  // sg13_lv_nmos
+    int height = 1;
+    int position = 1;
+    bool stack() const { return height > 1; }
 };
-const std::vector<KindSpec>& singleKinds();
+KindSpec kindSpec(const std::string& name);
+
+// The single devices and every kind that the covered cells' series paths switch through, from
+// the netlist copies in <buildDir>/netlists, sorted by name.
+std::vector<std::string> cellKinds(const std::string& buildDir);
+
+// SHA-256 of the sources and deck templates that decide a fitted law.
+std::string fitCodeHash();
 
 std::vector<double> trainingWidths();   // m
 std::vector<double> heldOutWidths();    // m
 std::vector<double> sweepLengths();     // m
 
-// The I-V deck of one geometry with `device` as its instance line (nodes d, g, s, bulk on s).
+// The I-V deck of one geometry with `device` as its instance lines between nodes d, g and s.
 spice::Deck ivDeck(const std::string& name, const Corner& corner, Type type, const std::string& device,
                    const BiasGrid& grid);
-std::string deviceLine(const KindSpec& kind, const Geometry& geometry);
+// Instance lines of a kind between d, g and s. A stack's other gates sit on a node held at the full
+// supply, and every bulk is on the rail.
+std::string deviceLines(const KindSpec& kind, const Geometry& geometry, double vdd);
 // Current magnitudes of an I-V deck, one per grid point. Throws when the sweep length is wrong.
 std::vector<double> ivCurrents(const spice::DeckResult& result, const BiasGrid& grid);
 
@@ -75,9 +89,9 @@ struct ChargeCheck {
 struct KindResult {
     KindSpec spec;
     DeviceKind kind;
-    LawFit fit;
+    LawFit fit;                          // empty when a committed law is played back
     PlaybackSummary playback;
-    std::vector<ChargeCheck> charges;   // held-out geometries
+    std::vector<ChargeCheck> charges;   // held-out geometries, single devices only
     bool lawMet = false;
     bool chargeMet = false;
 };
@@ -86,6 +100,8 @@ struct ExtractResult {
     Corner corner;
     DeviceModel model;
     std::vector<KindResult> kinds;
+    int gateStride = 1;                 // every gate row of the bias grid, or every n-th
+    bool fitted = true;                 // false: the playback of a committed model
 };
 
 struct ExtractOptions {
@@ -94,9 +110,18 @@ struct ExtractOptions {
     std::string command;   // as typed, for the model file header
 };
 
-// Sweeps, fits, plays back and writes build/models/<corner>.model and the report. Throws Error
-// naming every failed deck when any deck fails.
+// Sweeps, fits and plays back every kind of cellKinds. Throws Error naming every failed deck when
+// any deck fails.
 ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options);
+
+// Plays the laws of a committed model back at every `gateStride`-th gate row of the points the fit
+// left out, for every kind of cellKinds. The model must name this corner, the current kit stamp
+// and fitting code, and hold every kind, or it is an Error with its file and line.
+ExtractResult playbackModel(const Corner& corner, const DeviceModel& model, const ExtractOptions& options,
+                            int gateStride);
+
+// The rows of a model file header that must equal the current ones; empty when they do.
+std::vector<std::string> staleHeader(const DeviceModel& model);
 
 std::string formatReport(const ExtractResult& result);
 std::string histogram(const std::vector<PointError>& errors);

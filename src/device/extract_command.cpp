@@ -11,26 +11,16 @@
 
 namespace ec {
 
-int runExtract(const std::vector<std::string>& args)
+namespace {
+
+// Writes the report and the measured outcome of every kind, which `extractcalc pending` compares
+// with signoff/pending.
+void writeOutcomes(const device::ExtractResult& result, const std::string& buildDir)
 {
-    Options options(args, {"corner", "workers"});
-    const Corner& corner = findCorner(options.text("corner", defaultCorner().name));
-
-    device::ExtractOptions extractOptions;
-    extractOptions.workers = options.integer("workers", 0);
-    extractOptions.command = "extractcalc extract";
-    for (const std::string& arg : args)
-        extractOptions.command += " " + arg;
-
-    device::ExtractResult result = device::extractCorner(corner, extractOptions);
-
-    std::string modelPath = extractOptions.buildDir + "/models/" + corner.name + ".model";
-    std::string reportPath = extractOptions.buildDir + "/reports/extract_" + corner.name + ".txt";
-    makeDirectories(extractOptions.buildDir + "/models");
-    makeDirectories(extractOptions.buildDir + "/reports");
-    device::writeModelFile(modelPath, result.model, extractOptions.command);
+    const Corner& corner = result.corner;
+    std::string reportPath = buildDir + "/reports/extract_" + corner.name + ".txt";
+    makeDirectories(buildDir + "/reports");
     writeFileAtomic(reportPath, device::formatReport(result));
-    std::printf("wrote %s and %s\n", modelPath.c_str(), reportPath.c_str());
 
     std::vector<report::Outcome> outcomes;
     for (const device::KindResult& kind : result.kinds) {
@@ -42,8 +32,8 @@ int runExtract(const std::vector<std::string>& args)
         std::string reason;
         if (!kind.lawMet) {
             char text[256];
-            std::snprintf(text, sizeof text, "current law worst %.2f%% at %s (%.2f of the bound)", worst.percent,
-                          worst.where.c_str(), worst.ratio);
+            std::snprintf(text, sizeof text, "current law worst %.2f%% at %s (%.2f of the bound)%s", worst.percent,
+                          worst.where.c_str(), worst.ratio, result.fitted ? "" : ", committed law played back");
             reason = text;
         }
         if (!kind.chargeMet)
@@ -52,8 +42,61 @@ int runExtract(const std::vector<std::string>& args)
         if (!reason.empty())
             std::printf("unmet %s %s\n", key.c_str(), reason.c_str());
     }
-    writeFileAtomic(extractOptions.buildDir + "/reports/unmet_extract_" + corner.name + ".txt",
-                    report::formatOutcomes(outcomes));
+    writeFileAtomic(buildDir + "/reports/unmet_extract_" + corner.name + ".txt", report::formatOutcomes(outcomes));
+    std::printf("wrote %s\n", reportPath.c_str());
+}
+
+std::string commandLine(const std::string& name, const std::vector<std::string>& args)
+{
+    std::string command = "extractcalc " + name;
+    for (const std::string& arg : args)
+        command += " " + arg;
+    return command;
+}
+
+}  // namespace
+
+int runExtract(const std::vector<std::string>& args)
+{
+    Options options(args, {"corner", "workers"});
+    const Corner& corner = findCorner(options.text("corner", defaultCorner().name));
+
+    device::ExtractOptions extractOptions;
+    extractOptions.workers = options.integer("workers", 0);
+    extractOptions.command = commandLine("extract", args);
+
+    device::ExtractResult result = device::extractCorner(corner, extractOptions);
+
+    std::string modelPath = extractOptions.buildDir + "/models/" + corner.name + ".model";
+    makeDirectories(extractOptions.buildDir + "/models");
+    device::writeModelFile(modelPath, result.model, extractOptions.command);
+    std::printf("wrote %s\n", modelPath.c_str());
+    writeOutcomes(result, extractOptions.buildDir);
+    return 0;
+}
+
+// The committed model of a corner that CI does not extract: its header must name the current kit
+// and fitting code, and its laws are played back at a fixed subset of the points the fit left out.
+// The file is then copied into the build for calibration and Liberty.
+int runPlayback(const std::vector<std::string>& args)
+{
+    Options options(args, {"corner", "workers", "models", "stride"});
+    const Corner& corner = findCorner(options.text("corner", defaultCorner().name));
+    std::string path = options.text("models", "models/" + corner.name + ".model");
+    int stride = options.integer("stride", 4);
+
+    device::ExtractOptions extractOptions;
+    extractOptions.workers = options.integer("workers", 0);
+    extractOptions.command = commandLine("playback", args);
+
+    device::DeviceModel model = device::readModelFile(path);
+    device::ExtractResult result = device::playbackModel(corner, model, extractOptions, stride);
+
+    std::string modelPath = extractOptions.buildDir + "/models/" + corner.name + ".model";
+    makeDirectories(extractOptions.buildDir + "/models");
+    writeFileAtomic(modelPath, readFile(path));
+    std::printf("copied %s to %s\n", path.c_str(), modelPath.c_str());
+    writeOutcomes(result, extractOptions.buildDir);
     return 0;
 }
 

@@ -2,6 +2,7 @@
 
 #include "core/error.h"
 #include "core/text.h"
+#include "device/kind.h"
 
 #include <functional>
 #include <map>
@@ -15,6 +16,7 @@ struct Parameter {
     const char* name;
     const char* unit;
     std::function<double&(DeviceKind&)> field;
+    bool capacitance = false;  // single devices only; a stack's charge comes from its devices
 };
 
 const std::vector<Parameter>& parameters()
@@ -41,24 +43,24 @@ const std::vector<Parameter>& parameters()
         {"theta", "1/V", [](DeviceKind& d) -> double& { return d.law.theta; }},
         {"shape", "1", [](DeviceKind& d) -> double& { return d.law.shape; }},
         {"moderate_width", "V", [](DeviceKind& d) -> double& { return d.law.moderateWidth; }},
-        {"cgate", "F/m^2", [](DeviceKind& d) -> double& { return d.capacitance.gatePerArea; }},
-        {"cgate_width", "F/m", [](DeviceKind& d) -> double& { return d.capacitance.gatePerWidth; }},
-        {"coverlap", "F/m", [](DeviceKind& d) -> double& { return d.capacitance.overlapPerWidth; }},
-        {"cmiller_area", "F/m^2", [](DeviceKind& d) -> double& { return d.capacitance.millerPerArea; }},
-        {"cdrain_area", "F/m^2", [](DeviceKind& d) -> double& { return d.capacitance.drainPerArea; }},
-        {"cjunction_area", "F/m^2", [](DeviceKind& d) -> double& { return d.capacitance.junctionPerArea; }},
-        {"cjunction_perimeter", "F/m", [](DeviceKind& d) -> double& { return d.capacitance.junctionPerPerimeter; }},
+        {"cgate", "F/m^2", [](DeviceKind& d) -> double& { return d.capacitance.gatePerArea; }, true},
+        {"cgate_width", "F/m", [](DeviceKind& d) -> double& { return d.capacitance.gatePerWidth; }, true},
+        {"coverlap", "F/m", [](DeviceKind& d) -> double& { return d.capacitance.overlapPerWidth; }, true},
+        {"cmiller_area", "F/m^2", [](DeviceKind& d) -> double& { return d.capacitance.millerPerArea; }, true},
+        {"cdrain_area", "F/m^2", [](DeviceKind& d) -> double& { return d.capacitance.drainPerArea; }, true},
+        {"cjunction_area", "F/m^2", [](DeviceKind& d) -> double& { return d.capacitance.junctionPerArea; }, true},
+        {"cjunction_perimeter", "F/m", [](DeviceKind& d) -> double& { return d.capacitance.junctionPerPerimeter; }, true},
     };
     return table;
 }
 
-Type typeOfKind(const std::string& kind, const std::string& where)
+KindName kindOfName(const std::string& kind, const std::string& where)
 {
-    if (startsWith(kind, "nmos"))
-        return Type::Nmos;
-    if (startsWith(kind, "pmos"))
-        return Type::Pmos;
-    throw Error(where + ": kind '" + kind + "' is neither nmos nor pmos");
+    try {
+        return parseKindName(kind);
+    } catch (const Error& error) {
+        throw Error(where + ": " + error.what());
+    }
 }
 
 }  // namespace
@@ -68,16 +70,21 @@ const DeviceKind& DeviceModel::kind(const std::string& name) const
     for (const DeviceKind& entry : kinds)
         if (entry.name == name)
             return entry;
-    throw Error("device model " + corner + " has no kind '" + name + "'");
+    throw Error((path.empty() ? "device model " + corner : path + ":" + std::to_string(lines)) + ": no kind '" + name +
+                "'");
 }
 
 std::string formatModelFile(const DeviceModel& model, const std::string& command)
 {
-    std::string text = "# corner " + model.corner + "\n# kit " + model.kitStamp + "\n# written by " + command + "\n";
-    for (DeviceKind kind : model.kinds)
+    std::string text = "# corner " + model.corner + "\n# kit " + model.kitStamp + "\n# fitting code " +
+                       model.codeHash + "\n# written by " + command + "\n";
+    for (DeviceKind kind : model.kinds) {
+        bool stack = parseKindName(kind.name).stack();
         for (const Parameter& parameter : parameters())
-            text += kind.name + "." + parameter.name + " " + formatNumber(parameter.field(kind)) + " " +
-                    parameter.unit + "\n";
+            if (!(stack && parameter.capacitance))
+                text += kind.name + "." + parameter.name + " " + formatNumber(parameter.field(kind)) + " " +
+                        parameter.unit + "\n";
+    }
     return text;
 }
 
@@ -109,6 +116,8 @@ DeviceModel parseModelFile(const std::string& text, const std::string& path)
                 model.corner = words[1];
             else if (words.size() == 2 && words[0] == "kit")
                 model.kitStamp = words[1];
+            else if (words.size() == 3 && words[0] == "fitting" && words[1] == "code")
+                model.codeHash = words[2];
             continue;
         }
 
@@ -127,10 +136,13 @@ DeviceModel parseModelFile(const std::string& text, const std::string& path)
         if (fields[2] != parameter.unit)
             throw Error(where + ": " + fields[0] + " has unit '" + fields[2] + "', expected '" + parameter.unit + "'");
 
+        KindName parsed = kindOfName(kindName, where);
+        if (parsed.stack() && parameter.capacitance)
+            throw Error(where + ": " + fields[0] + " is a capacitance, which a stack kind does not carry");
         if (!kindIndex.count(kindName)) {
             DeviceKind kind;
             kind.name = kindName;
-            kind.type = typeOfKind(kindName, where);
+            kind.type = parsed.type;
             kindIndex[kindName] = model.kinds.size();
             model.kinds.push_back(kind);
             firstLine[kindName] = lineNumber;
@@ -146,9 +158,11 @@ DeviceModel parseModelFile(const std::string& text, const std::string& path)
         throw Error(path + ":" + std::to_string(lineNumber) + ": no parameters");
     for (const auto& [kindName, names] : seen)
         for (const Parameter& parameter : parameters())
-            if (!names.count(parameter.name))
+            if (!names.count(parameter.name) && !(parameter.capacitance && parseKindName(kindName).stack()))
                 throw Error(path + ":" + std::to_string(lineNumber) + ": kind " + kindName + " (from line " +
                             std::to_string(firstLine[kindName]) + ") lacks " + kindName + "." + parameter.name);
+    model.path = path;
+    model.lines = lineNumber;
     return model;
 }
 
@@ -157,6 +171,19 @@ DeviceModel readModelFile(const std::string& path)
     if (!fileExists(path))
         throw Error(path + ":0: model file not found");
     return parseModelFile(readFile(path), path);
+}
+
+std::vector<std::string> missingKinds(const DeviceModel& model, const std::vector<std::string>& wanted)
+{
+    std::vector<std::string> missing;
+    for (const std::string& name : wanted) {
+        bool found = false;
+        for (const DeviceKind& kind : model.kinds)
+            found = found || kind.name == name;
+        if (!found)
+            missing.push_back(name);
+    }
+    return missing;
 }
 
 }  // namespace ec::device

@@ -67,7 +67,12 @@ double maxTimeStep(const ArcPoint& point, Edge inputEdge, const Thresholds& thre
     constexpr double kFastDrive = 3e3;
     double ramp = rampTime(point, thresholds, inputEdge);
     double output = kFastDrive * (point.load.c1 + point.load.c2) + 5e-12;
-    return std::max(0.02e-12, std::min(ramp, output) / 50.0) * stepScale;
+    // The ramp's corners are breakpoints of the transient, so a ramp much faster than the output
+    // edge needs no step of its own over the whole settling time. The fastest output edge is the
+    // driving point's, which C1 alone loads.
+    double driving = kFastDrive * point.load.c1 + 5e-12;
+    double step = std::max(std::min(ramp, output) / 50.0, driving / 200.0);
+    return std::max(0.02e-12, step) * stepScale;
 }
 
 std::vector<spice::Deck> arcDecks(const ArcSetup& setup, const std::vector<ArcPoint>& points,

@@ -1,6 +1,7 @@
 #include "core/error.h"
 #include "core/options.h"
 #include "core/text.h"
+#include "spice/digest.h"
 #include "spice/runner.h"
 #include "timing/characterise.h"
 
@@ -41,10 +42,16 @@ int checkCalibration(const std::string& corner)
 
 int runCalibrate(const std::vector<std::string>& args)
 {
-    Options options(args, {"corner", "cells", "workers"}, {"check"});
+    Options options(args, {"corner", "cells", "workers", "committed"}, {"check", "sample"});
     std::string cornerName = options.text("corner", defaultCorner().name);
     if (options.has("check"))
         return checkCalibration(cornerName);
+    bool sample = options.has("sample");
+    std::string committedPath = options.text("committed", "calibration/" + cornerName + ".cal");
+    std::string modelHash = spice::sha256Hex(readFile("build/models/" + cornerName + ".model"));
+    if (sample && timing::calibrationModelHash(committedPath) != modelHash)
+        throw Error(committedPath + " was fitted on another model file than build/models/" + cornerName +
+                    ".model; `make calibrate` fits it again");
 
     timing::CornerData data = timing::loadCorner(cornerName);
     spice::RunnerOptions runnerOptions;
@@ -65,14 +72,25 @@ int runCalibrate(const std::vector<std::string>& args)
     std::vector<spice::Deck> decks;
     for (const std::string& cellName : timing::cellList(options.text("cells", ""))) {
         cell::CellAnalysis analysis = timing::loadCell(cellName);
-        for (const cell::Arc& arc : analysis.arcs) {
-            Job job{analysis, arc, cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd), {}, {}, {}, 0};
-            job.points = timing::trainingPoints(timing::driveMultiple(job.pair), kTrainingSeed);
-            job.decks = timing::arcDecks(timing::arcSetup(analysis, arc, data), job.points, job.index);
-            job.firstDeck = decks.size();
-            decks.insert(decks.end(), job.decks.begin(), job.decks.end());
-            jobs.push_back(std::move(job));
-        }
+        for (const cell::Arc& arc : analysis.arcs)
+            jobs.push_back({analysis, arc, cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd), {}, {}, {}, 0});
+    }
+    // The sample recalibrates one transition for every kind that opens in some transition.
+    if (sample) {
+        std::vector<std::string> opening;
+        for (const Job& job : jobs)
+            opening.push_back(job.arc.outputEdge == timing::Edge::Fall ? job.pair.pullDownKind.name
+                                                                      : job.pair.pullUpKind.name);
+        std::vector<Job> chosen;
+        for (size_t index : timing::sampleTransitions(opening))
+            chosen.push_back(jobs[index]);
+        jobs = chosen;
+    }
+    for (Job& job : jobs) {
+        job.points = timing::trainingPoints(timing::driveMultiple(job.pair), kTrainingSeed);
+        job.decks = timing::arcDecks(timing::arcSetup(job.cell, job.arc, data), job.points, job.index);
+        job.firstDeck = decks.size();
+        decks.insert(decks.end(), job.decks.begin(), job.decks.end());
     }
     std::vector<spice::DeckResult> results = runner.run(decks);
 
@@ -128,11 +146,41 @@ int runCalibrate(const std::vector<std::string>& args)
     }
     if (failed)
         throw Error(std::to_string(failed) + " transitions have failed decks; no calibration written");
-    std::string command = "extractcalc calibrate --corner " + cornerName;
-    timing::writeCalibration(timing::calibrationPath(cornerName), cornerName, rows, command);
     std::string reportPath = "build/reports/calibrate_" + cornerName + ".txt";
+    makeDirectories("build/calibration");
+    if (!sample) {
+        std::string command = "extractcalc calibrate --corner " + cornerName;
+        timing::writeCalibration(timing::calibrationPath(cornerName), cornerName, rows, command, modelHash);
+        writeFileAtomic(reportPath, report.str());
+        std::printf("wrote %s and %s\n", timing::calibrationPath(cornerName).c_str(), reportPath.c_str());
+        return 0;
+    }
+
+    // The library takes the committed factors, and the sample must agree with them.
+    auto committed = timing::readCalibration(committedPath);
+    std::vector<std::string> misses;
+    for (const timing::CalibrationRow& row : rows) {
+        auto found = committed.find(row.key);
+        if (found == committed.end()) {
+            misses.push_back(row.key + " has no committed factors");
+            continue;
+        }
+        std::vector<std::string> some = timing::compareFactors(row, found->second);
+        misses.insert(misses.end(), some.begin(), some.end());
+        report << row.key << ": committed kdrive " << formatNumber(found->second.factors.kdrive) << " km "
+               << formatNumber(found->second.factors.km) << " kout " << formatNumber(found->second.factors.kout)
+               << " dvth " << formatNumber(found->second.factors.dvth) << (some.empty() ? ", within 2%" : ", MISS")
+               << '\n';
+    }
     writeFileAtomic(reportPath, report.str());
-    std::printf("wrote %s and %s\n", timing::calibrationPath(cornerName).c_str(), reportPath.c_str());
+    for (const std::string& miss : misses)
+        std::printf("calibration sample: %s\n", miss.c_str());
+    if (!misses.empty())
+        throw Error(std::to_string(misses.size()) + " recalibrated factors at " + cornerName +
+                    " differ from " + committedPath + " by more than 2%; `make calibrate` fits them again");
+    writeFileAtomic(timing::calibrationPath(cornerName), readFile(committedPath));
+    std::printf("calibration sample: %zu transitions at %s agree with %s, copied to %s\n", rows.size(),
+                cornerName.c_str(), committedPath.c_str(), timing::calibrationPath(cornerName).c_str());
     return 0;
 }
 

@@ -4,6 +4,8 @@
 #include "core/text.h"
 #include "liberty/header.h"
 
+#include <cmath>
+#include <set>
 #include <sstream>
 
 namespace ec::timing {
@@ -37,7 +39,9 @@ CornerData loadCorner(const std::string& cornerName, const std::string& buildDir
     if (data.model.corner != cornerName)
         throw Error("model file of corner " + data.model.corner + " read for " + cornerName);
     for (const char* name : {"nmos", "pmos"})
-        data.kinds[name] = data.model.kind(name);
+        data.model.kind(name);
+    for (const device::DeviceKind& kind : data.model.kinds)
+        data.kinds[kind.name] = kind;
     return data;
 }
 
@@ -87,10 +91,11 @@ std::string calibrationPath(const std::string& cornerName, const std::string& bu
 }
 
 void writeCalibration(const std::string& path, const std::string& cornerName,
-                      const std::vector<CalibrationRow>& rows, const std::string& command)
+                      const std::vector<CalibrationRow>& rows, const std::string& command,
+                      const std::string& modelHash)
 {
     std::ostringstream out;
-    out << "# corner " << cornerName << "\n# written by " << command << "\n"
+    out << "# corner " << cornerName << "\n# written by " << command << "\n# model " << modelHash << "\n"
         << "# transition kdrive km kout dvth on_bound worst_training_error_pct\n";
     for (const CalibrationRow& row : rows) {
         std::string bound;
@@ -130,6 +135,47 @@ std::map<std::string, CalibrationRow> readCalibration(const std::string& path)
     if (rows.empty())
         throw Error(path + ": no calibration rows");
     return rows;
+}
+
+std::string calibrationModelHash(const std::string& path)
+{
+    int number = 0;
+    for (const std::string& line : split(readFile(path), '\n')) {
+        ++number;
+        std::vector<std::string> words = splitWhitespace(line);
+        if (words.size() == 3 && words[0] == "#" && words[1] == "model")
+            return words[2];
+    }
+    throw Error(path + ":" + std::to_string(number) + ": no '# model' line naming the model file's hash");
+}
+
+std::vector<std::string> compareFactors(const CalibrationRow& fresh, const CalibrationRow& committed)
+{
+    constexpr double kShare = 0.02;
+    const FactorBounds bounds;
+    std::vector<std::string> misses;
+    auto relative = [&](const char* name, double now, double before) {
+        if (!(std::fabs(now - before) <= kShare * std::fabs(before)))
+            misses.push_back(committed.key + " " + name + " " + formatNumber(now) + " against " + formatNumber(before));
+    };
+    relative("kdrive", fresh.factors.kdrive, committed.factors.kdrive);
+    relative("km", fresh.factors.km, committed.factors.km);
+    relative("kout", fresh.factors.kout, committed.factors.kout);
+    double span = bounds.dvthMax - bounds.dvthMin;
+    if (!(std::fabs(fresh.factors.dvth - committed.factors.dvth) <= kShare * span))
+        misses.push_back(committed.key + " dvth " + formatNumber(fresh.factors.dvth) + " against " +
+                         formatNumber(committed.factors.dvth));
+    return misses;
+}
+
+std::vector<size_t> sampleTransitions(const std::vector<std::string>& openingKinds)
+{
+    std::vector<size_t> chosen;
+    std::set<std::string> covered;
+    for (size_t i = 0; i < openingKinds.size(); ++i)
+        if (covered.insert(openingKinds[i]).second)
+            chosen.push_back(i);
+    return chosen;
 }
 
 ArcSetup arcSetup(const cell::CellAnalysis& cell, const cell::Arc& arc, const CornerData& data)

@@ -51,9 +51,21 @@ struct CalibrationRow {
 };
 
 std::string calibrationPath(const std::string& cornerName, const std::string& buildDir = "build");
+// The header names the SHA-256 of the model file that the factors were fitted on.
 void writeCalibration(const std::string& path, const std::string& cornerName,
-                      const std::vector<CalibrationRow>& rows, const std::string& command);
+                      const std::vector<CalibrationRow>& rows, const std::string& command,
+                      const std::string& modelHash);
 std::map<std::string, CalibrationRow> readCalibration(const std::string& path);
+// The model hash of a calibration file's header; Error when it has none.
+std::string calibrationModelHash(const std::string& path);
+
+// Recalibrated factors against committed ones: kdrive, km and kout within 2% of the committed
+// value, dvth within 2% of its allowed span. One line per factor that misses; empty when all agree.
+std::vector<std::string> compareFactors(const CalibrationRow& fresh, const CalibrationRow& committed);
+
+// One transition for each kind that opens in some transition, the first of each in the given
+// order, as the CI sample recalibrates them.
+std::vector<size_t> sampleTransitions(const std::vector<std::string>& openingKinds);
 
 // Transitions of a cell's arcs whose setup for ngspice uses our netlist copy.
 ArcSetup arcSetup(const cell::CellAnalysis& cell, const cell::Arc& arc, const CornerData& data);

@@ -102,11 +102,14 @@ TEST(ArcDeck, IdealRampIntoPiMatchesClosedForm)
 TEST(ArcDeck, HalvingTheStepMovesDelayWithinShare)
 {
     ArcSetup setup = inverterSetup(kitSubcircuit("sg13g2_inv_1"), "sg13g2_inv_1");
-    std::vector<ArcPoint> points(2);
+    std::vector<ArcPoint> points(3);
     points[0].slew = 10e-12;
     points[0].load.c1 = 0.5e-15;
     points[1].slew = 2.6e-9;
     points[1].load = {0.5e-15, 5000.0, 300e-15};
+    // a fast ramp into a large lumped load, where the step follows the output edge
+    points[2].slew = 10e-12;
+    points[2].load.c1 = 300e-15;
     auto normal = simulate(setup, points, 1.0);
     auto halved = simulate(setup, points, 0.5);
     auto share = [](double value) { return std::max(0.002 * std::fabs(value), 0.05e-12); };

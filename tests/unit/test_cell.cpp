@@ -194,7 +194,7 @@ TEST(Reduce, SeriesPathsAndChainsAreNotBuilt)
             switchingPair(nand2, arc, kinds, 1.2);
             ADD_FAILURE() << "nand2 arc reduced";
         } catch (const Error& error) {
-            EXPECT_NE(std::string(error.what()).find("stack kinds not built"), std::string::npos);
+            EXPECT_NE(std::string(error.what()).find("through a stack kind is not built"), std::string::npos);
         }
     }
     CellAnalysis buf8 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_buf_8"));

@@ -118,3 +118,57 @@ TEST(DeviceModelFile, MissingFile)
 {
     EXPECT_THROW(readModelFile("tests/cases/no_such.model"), Error);
 }
+
+namespace {
+
+DeviceModel stackModel()
+{
+    DeviceModel model = sampleModel();
+    DeviceKind stack = model.kinds.front();
+    stack.name = "nmos2_1";
+    stack.law.vth = 0.47;
+    stack.capacitance = CapacitanceModel();
+    model.kinds.push_back(stack);
+    model.codeHash = "feed0123";
+    return model;
+}
+
+}  // namespace
+
+// A stack kind carries its law only; its charge comes from its devices' own kinds.
+TEST(DeviceModelFile, StackKindCarriesTheLawOnly)
+{
+    std::string text = formatModelFile(stackModel(), "extractcalc extract");
+    EXPECT_EQ(text.find("nmos2_1.cgate"), std::string::npos);
+    DeviceModel model = parseModelFile(text, "sample.model");
+    EXPECT_EQ(model.codeHash, "feed0123");
+    EXPECT_DOUBLE_EQ(model.kind("nmos2_1").law.vth, 0.47);
+    EXPECT_EQ(model.kind("nmos2_1").type, Type::Nmos);
+
+    std::vector<std::string> lines = split(text, '\n');
+    size_t at = lineOf(lines, "nmos2_1.vth ");
+    lines.insert(lines.begin() + at, "nmos2_1.cgate 0.008 F/m^2");
+    std::string message = failureOf(join(lines));
+    EXPECT_NE(message.find("sample.model:" + std::to_string(at + 1) + ":"), std::string::npos) << message;
+
+    lines = split(text, '\n');
+    lines[lineOf(lines, "nmos2_1.vth ")] = "nmos2_3.vth 0.47 V";
+    message = failureOf(join(lines));
+    EXPECT_NE(message.find("no switching position"), std::string::npos) << message;
+}
+
+// A kind the cells need and the model lacks is an error that names the file and its last line.
+TEST(DeviceModelFile, LackingAKindNamesFileAndLine)
+{
+    std::string text = formatModelFile(stackModel(), "extractcalc extract");
+    DeviceModel model = parseModelFile(text, "sample.model");
+    EXPECT_EQ(missingKinds(model, {"nmos", "nmos2_1"}), std::vector<std::string>{});
+    EXPECT_EQ(missingKinds(model, {"pmos2_2", "nmos", "pmos3_1"}), (std::vector<std::string>{"pmos2_2", "pmos3_1"}));
+    try {
+        model.kind("pmos2_2");
+        ADD_FAILURE() << "no error";
+    } catch (const Error& error) {
+        std::string expected = "sample.model:" + std::to_string(split(text, '\n').size()) + ":";
+        EXPECT_NE(std::string(error.what()).find(expected), std::string::npos) << error.what();
+    }
+}

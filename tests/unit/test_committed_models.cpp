@@ -1,0 +1,139 @@
+#include "cell/netlist.h"
+#include "core/corner.h"
+#include "core/error.h"
+#include "core/text.h"
+#include "device/extract.h"
+#include "device/model_file.h"
+#include "spice/runner.h"
+#include "temporary_folder.h"
+#include "timing/characterise.h"
+
+#include <gtest/gtest.h>
+
+#include <filesystem>
+
+using namespace ec;
+
+namespace {
+
+// A build folder holding the netlist copies of the covered cells, as `extractcalc netlists` writes them.
+std::string buildWithNetlists()
+{
+    std::string build = temporaryFolder("extractcalc-committed");
+    makeDirectories(build + "/netlists");
+    std::string kit = cell::kitStdcellPath("spice/sg13g2_stdcell.spice");
+    for (const std::string& name : cell::coveredCells())
+        writeFileAtomic(build + "/netlists/" + name + ".spice", cell::readSubcircuit(kit, name).text);
+    return build;
+}
+
+device::DeviceModel currentModel(const std::string& corner, const std::vector<std::string>& kinds)
+{
+    device::DeviceModel model;
+    model.corner = corner;
+    model.kitStamp = spice::kitStamp();
+    model.codeHash = device::fitCodeHash();
+    for (const std::string& name : kinds) {
+        device::DeviceKind kind;
+        kind.name = name;
+        kind.type = device::parseKindName(name).type;
+        model.kinds.push_back(kind);
+    }
+    return device::parseModelFile(device::formatModelFile(model, "test"), "committed.model");
+}
+
+std::string failureOf(const device::DeviceModel& model, const std::string& corner, const std::string& build)
+{
+    device::ExtractOptions options;
+    options.buildDir = build;
+    try {
+        device::playbackModel(findCorner(corner), model, options, 4);
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+}  // namespace
+
+TEST(CommittedModels, KindsOfTheCellCopies)
+{
+    std::string build = buildWithNetlists();
+    EXPECT_EQ(device::cellKinds(build), (std::vector<std::string>{"nmos", "nmos2_1", "nmos2_2", "pmos", "pmos2_1",
+                                                                   "pmos2_2", "pmos3_1", "pmos3_2", "pmos3_3"}));
+    std::filesystem::remove(build + "/netlists/sg13g2_nor3_1.spice");
+    EXPECT_THROW(device::cellKinds(build), Error);
+    std::filesystem::remove_all(build);
+}
+
+// The header of a committed model must name the current kit and fitting code, and it must hold
+// every kind that the cells switch through. Each check fails before any deck runs.
+TEST(CommittedModels, StaleHeaderOrMissingKindFails)
+{
+    std::string build = buildWithNetlists();
+    const std::string corner = "ss_1p08V_27C";
+    std::vector<std::string> all = device::cellKinds(build);
+    device::DeviceModel model = currentModel(corner, all);
+    EXPECT_TRUE(device::staleHeader(model).empty());
+
+    device::DeviceModel otherKit = model;
+    otherKit.kitStamp = "0000";
+    EXPECT_EQ(device::staleHeader(otherKit).size(), 1u);
+    EXPECT_NE(failureOf(otherKit, corner, build).find("committed.model:2:"), std::string::npos);
+    EXPECT_NE(failureOf(otherKit, corner, build).find("kit stamp 0000"), std::string::npos);
+
+    device::DeviceModel otherCode = model;
+    otherCode.codeHash = "1111";
+    EXPECT_NE(failureOf(otherCode, corner, build).find("fitting code 1111"), std::string::npos);
+    otherCode.kitStamp = "0000";
+    EXPECT_EQ(device::staleHeader(otherCode).size(), 2u);
+
+    std::vector<std::string> fewer = all;
+    fewer.erase(std::find(fewer.begin(), fewer.end(), "pmos3_2"));
+    std::string message = failureOf(currentModel(corner, fewer), corner, build);
+    EXPECT_NE(message.find("committed.model:"), std::string::npos) << message;
+    EXPECT_NE(message.find("pmos3_2"), std::string::npos) << message;
+
+    EXPECT_NE(failureOf(model, "tt_1p20V_125C", build).find("not tt_1p20V_125C"), std::string::npos);
+    EXPECT_THROW(findCorner("nokit_1p00V_27C"), Error);
+    std::filesystem::remove_all(build);
+}
+
+TEST(CalibrationSample, FactorsJustInsideAndPastTwoPercent)
+{
+    timing::CalibrationRow committed{"cell/A:Y/-/fall", {1.0, 1.2, 0.8, 0.01}, {}, 1.0};
+    timing::CalibrationRow fresh = committed;
+    EXPECT_TRUE(timing::compareFactors(fresh, committed).empty());
+    fresh.factors.kdrive = 1.0199;
+    fresh.factors.km = 1.2 * 0.9801;
+    fresh.factors.kout = 0.8 * 1.0199;
+    fresh.factors.dvth = 0.01 - 0.00199;   // 2% of the 100 mV span is 2 mV
+    EXPECT_TRUE(timing::compareFactors(fresh, committed).empty());
+    fresh.factors.kdrive = 1.0201;
+    EXPECT_EQ(timing::compareFactors(fresh, committed).size(), 1u);
+    fresh.factors.km = 1.2 * 0.9799;
+    fresh.factors.dvth = 0.01 + 0.00201;
+    EXPECT_EQ(timing::compareFactors(fresh, committed).size(), 3u);
+    // The share is of the committed value, so 1.0 against a committed 1.0201 lies inside it.
+    EXPECT_EQ(timing::compareFactors(committed, fresh).size(), 2u);
+}
+
+TEST(CalibrationSample, OneTransitionForEveryOpeningKind)
+{
+    EXPECT_EQ(timing::sampleTransitions({"nmos", "pmos", "nmos", "pmos2_1", "pmos"}), (std::vector<size_t>{0, 1, 3}));
+    EXPECT_EQ(timing::sampleTransitions({"pmos2_1", "nmos", "pmos2_1"}), (std::vector<size_t>{0, 1}));
+    EXPECT_TRUE(timing::sampleTransitions({}).empty());
+}
+
+TEST(CalibrationSample, ModelHashOfTheHeader)
+{
+    std::string folder = temporaryFolder("extractcalc-calibration");
+    std::string path = folder + "/c.cal";
+    timing::writeCalibration(path, "tt_1p20V_27C", {{"cell/A:Y/-/fall", {1.0, 1.0, 1.0, 0.0}, {}, 1.0}},
+                             "extractcalc calibrate", "abc123");
+    EXPECT_EQ(timing::calibrationModelHash(path), "abc123");
+    EXPECT_EQ(timing::readCalibration(path).size(), 1u);
+    writeFileAtomic(path, "# corner tt_1p20V_27C\ncell/A:Y/-/fall 1 1 1 0 none 1\n");
+    EXPECT_THROW(timing::calibrationModelHash(path), Error);
+    std::filesystem::remove_all(folder);
+}
