@@ -50,7 +50,7 @@ TEST(DeviceStack, RecoversLawOfBehaviouralStack)
             // the stack's own lines with its devices left out: the held-on gate node stays
             std::string lines = deviceLines(stack, geometry, corner.vdd);
             std::string held = lines.substr(0, lines.find('\n'));
-            std::string device = held + "\nbdevice s d i=" + behaviouralExpression(truth, geometry, "v(s,g)", "v(s,d)");
+            std::string device = held + "\n" + behaviouralSource(truth, geometry, "device", "s", "d", "v(s,g)", "v(s,d)");
             decks.push_back(ivDeck("behavioural_stack_" + std::to_string(decks.size()), corner, stack.type, device, grid));
             geometries.push_back(geometry);
         }
