@@ -224,6 +224,48 @@ Newton steps on its fixed point with the DIBL threshold. The I-V and playback de
 relative tolerance of 1e-6, because the default of 1e-3 alone made a behavioural device with a
 known law miss its 1% recovery check.
 
+Stack kinds
+-----------
+
+A series path does not behave like one device of the summed length: in nand2_2 the two-high NMOS
+stack carries 0.62 of the current of one device of twice the length (DR-01). Each stack is
+therefore a device kind of its own, named by type, height and the switching device's position from
+the rail. nmos2_1 is a two-high NMOS stack switching at the ground end, and pmos3_3 a three-high
+PMOS stack switching at the output end. The other devices of the stack have their gates held at the
+full supply, and every bulk sits on the rail, as in the cells.
+
+The kinds to extract follow from the cells, not from a list of ours. For every stage of every
+covered cell, every single input change that switches the stage output, and every setting of the
+stage's other inputs, the conducting paths before and after the change are found and reduced to
+levels from the rail up. A level holds the devices that conduct in parallel there, and a device
+that conducts into an inner node whose way to the rail is off is not part of the path. The path's
+kind is its type, its number of levels and the level of the switching input's devices. For the six
+cells this gives nine kinds a corner: the single NMOS and PMOS, the two-high NMOS and PMOS stacks
+switching at either device, and the three-high PMOS stack switching at any. A netlist with a
+four-high stack gives four kinds of its own (tests/cases/netlist/nand4.spice), and a network that is
+not a series chain of parallel groups is an error.
+
+A stack kind is swept, fitted and played back like a single device, with all its devices at the
+same finger width and length. Its law has the single device's form, its geometry is one device's,
+and it carries no capacitance: the charge of a stack's output and inner nodes comes from the single
+kinds applied to each device.
+
+Committed models
+----------------
+
+CI extracts every kind afresh at the three corners that the kit ships tables for. The model files
+of the six others are committed under models/ by ``make models``, and their calibration factors
+under calibration/ by ``make calibrate``. A model file's header names the kit stamp and the SHA-256
+of the code and deck templates that decide a fitted law (cmake/fit_code_hash.cmake lists them), and
+``extractcalc playback`` stops on a committed model whose header differs from the build or that
+lacks a kind the cells switch through. It then plays every committed law back in ngspice on every
+fourth gate row of the bias points that the fit left out, so a law that no longer meets its bound
+is reported at every corner in every CI run. A calibration file names the SHA-256 of the model file
+it was fitted on, and ``extractcalc calibrate --sample`` recalibrates one transition for every kind
+that opens in some transition, checks the factors against the committed ones within 2% (dvth within
+2% of its 100 mV span), and writes the library from the committed factors. ``make release``
+extracts the six corners again and fails when a law differs from its committed copy.
+
 Liberty tables
 --------------
 

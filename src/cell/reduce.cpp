@@ -105,6 +105,16 @@ bool isSupply(const CellAnalysis& cell, const std::string& net)
     return net == cell.supply || net == cell.ground;
 }
 
+// The channel terminal across from `net`, or "" for a device whose channel does not touch it.
+std::string acrossChannel(const Device& device, const std::string& net)
+{
+    if (device.drain == net)
+        return device.source;
+    if (device.source == net)
+        return device.drain;
+    return "";
+}
+
 bool conducts(const Device& device, const std::map<std::string, bool>& values)
 {
     auto it = values.find(device.gate);
@@ -128,14 +138,8 @@ std::set<std::string> reachable(const CellAnalysis& cell, const std::vector<size
             const Device& device = cell.netlist.devices[index];
             if (!conducts(device, values))
                 continue;
-            std::string other;
-            if (device.drain == net)
-                other = device.source;
-            else if (device.source == net)
-                other = device.drain;
-            else
-                continue;
-            if (seen.insert(other).second)
+            std::string other = acrossChannel(device, net);
+            if (!other.empty() && seen.insert(other).second)
                 open.push_back(other);
         }
     }
@@ -452,13 +456,8 @@ ConductingPath findConductingPath(const CellAnalysis& cell, const Stage& stage, 
     std::set<std::string> visited = {stage.output};
     std::function<void(const std::string&)> walk = [&](const std::string& net) {
         for (size_t index : conducting) {
-            const Device& device = cell.netlist.devices[index];
-            std::string next;
-            if (device.drain == net)
-                next = device.source;
-            else if (device.source == net)
-                next = device.drain;
-            else
+            std::string next = acrossChannel(cell.netlist.devices[index], net);
+            if (next.empty())
                 continue;
             if (next == rail) {
                 onPath.insert(trail.begin(), trail.end());
@@ -488,13 +487,8 @@ ConductingPath findConductingPath(const CellAnalysis& cell, const Stage& stage, 
         for (size_t index : onPath) {
             if (used.count(index))
                 continue;
-            const Device& device = cell.netlist.devices[index];
-            std::string far;
-            if (device.drain == net)
-                far = device.source;
-            else if (device.source == net)
-                far = device.drain;
-            else
+            std::string far = acrossChannel(cell.netlist.devices[index], net);
+            if (far.empty())
                 continue;
             if (!next.empty() && far != next)
                 throw Error(cell.netlist.name + ": " + what + " is not a series chain of parallel devices");

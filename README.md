@@ -8,17 +8,21 @@ The program writes a device model file, Liberty libraries and short reports, and
 
 | Command | What it does |
 |---|---|
-| `make` | installs missing Debian packages, builds, extracts the default corner tt_1p20V_27C and writes its Liberty to build/liberty/ |
-| `make test` | all of the above, the unit tests, our own gates, the unmet list and `signoff run signoff/extractcalc.toml` |
+| `make` | installs missing Debian packages, builds, and writes the device model, calibration factors and Liberty of the default corner tt_1p20V_27C under build/ |
+| `make test` | the same at all nine corners, the unit tests, our own gates, the unmet list and `signoff run signoff/extractcalc.toml` |
+| `make models` | extracts the six corners that the kit ships no tables for and commits their model files under models/ |
+| `make calibrate` | calibrates every transition at those six corners on the committed models and commits the factors under calibration/ |
+| `make release` | extracts the six corners again and fails on a law that differs from its committed copy, calibrates every transition at every corner, and runs signoff's release bars |
 | `make bench` | times the closed form and an ngspice transient (CPU time, model load left out) of every built transition at seven fixed points, prints their ratio per point and per cell, and times the nmos law fit on the cached sweeps. It takes 8 to 10 minutes and is not part of CI |
 
-`make CORNER=<name>` works on another corner, and `make reports` copies the short reports of the last run into reports/. The program itself is build/bin/extractcalc:
+`make CORNER=<name>` works on another corner, and `make reports` copies the short reports of the last run into reports/. At the three corners that the kit ships tables for (tt_1p20V_27C, ff_1p32V_m40C, ss_1p08V_125C) every device kind is extracted afresh and every transition calibrated. At the six others the committed model is played back and one transition for every kind is recalibrated against the committed factors, as doc/method.rst ("Committed models") describes. The program itself is build/bin/extractcalc:
 
 | Subcommand | Purpose |
 |---|---|
 | `netlists` | copies each cell's subcircuit from the kit into build/netlists/ |
-| `extract --corner C` | I-V and C-V sweeps, law fit, held-out playback, build/models/C.model and build/reports/extract_C.txt |
-| `calibrate --corner C [--check]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound |
+| `extract --corner C` | I-V and C-V sweeps, law fit and held-out playback of every kind the cells switch through, build/models/C.model and build/reports/extract_C.txt |
+| `playback --corner C [--models F] [--stride N]` | checks a committed model (kit stamp, fitting code, kinds), plays its laws back on every N-th gate row (default 4) and copies it to build/models/ |
+| `calibrate --corner C [--check] [--sample]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound; `--sample` recalibrates one transition a kind and compares it with calibration/C.cal within 2% |
 | `liberty --corner C` | build/liberty/extractcalc_C.lib, with cells whose tables miss the interpolation share written to build/liberty/unmet/ instead, and build/reports/liberty_C.txt |
 | `delay --cell X --arc A:Y --edge fall --slew S --c1 C --r R --c2 C` | delay and slew at the driving point and the far node |
 | `pending` | compares signoff/pending with what extract and liberty measured, and fails on a missing or stale row |
