@@ -10,7 +10,7 @@ xdevice d g s s {{device}} w={{width}} l={{length}} ng=1
 
 * the law sits on its own copy of the drain node, so its current has its own branch
 elaw dlaw s d s 1
-blaw {{law_nodes}} i={{law_current}}
+{{law}}
 
 .control
 set num_threads=1

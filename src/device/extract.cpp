@@ -179,9 +179,8 @@ spice::Deck playbackDeck(const std::string& name, const Corner& corner, const Ki
     fields["device"] = kind.subcircuit;
     fields["width"] = formatNumber(geometry.width);
     fields["length"] = formatNumber(geometry.length);
-    fields["law_nodes"] = pmos ? "s dlaw" : "dlaw s";
-    fields["law_current"] = pmos ? behaviouralExpression(law, geometry, "v(s,g)", "v(s,dlaw)")
-                                 : behaviouralExpression(law, geometry, "v(g,s)", "v(dlaw,s)");
+    fields["law"] = pmos ? behaviouralSource(law, geometry, "law", "s", "dlaw", "v(s,g)", "v(s,dlaw)")
+                         : behaviouralSource(law, geometry, "law", "dlaw", "s", "v(g,s)", "v(dlaw,s)");
     spice::Deck deck;
     deck.name = name;
     deck.text = spice::render("device_playback", fields);

@@ -203,25 +203,36 @@ double SizedLaw::saturationVoltage(double vgs) const
     return vdsat;
 }
 
-std::string behaviouralExpression(const CurrentLaw& law, const Geometry& geometry,
-                                  const std::string& vgs, const std::string& vds)
+std::string behaviouralSource(const CurrentLaw& law, const Geometry& geometry, const std::string& tag,
+                              const std::string& drain, const std::string& source,
+                              const std::string& vgs, const std::string& vds)
 {
     auto number = [](double value) {
         return value < 0.0 ? "(" + formatNumber(value) + ")" : formatNumber(value);
     };
-    double fingerWidth = geometry.width / geometry.fingers;
-    double scale = law.b * (fingerWidth - law.widthLoss(geometry)) * geometry.fingers / (geometry.length - law.dl);
-    std::string drain = "max(" + vds + ",0)";
-    std::string overdrive = "((" + vgs + ")-(" + number(law.threshold(geometry, 0.0)) + "-" +
-                            "(" + number(law.sigmaAt(geometry)) + "+" + number(law.sigmaDrain) + "*" + drain + ")*" + drain + "))";
-    std::string width = number(law.moderateWidth);
-    std::string effective = "(max(" + overdrive + ",0)+" + width + "*ln(1+exp(-abs(" + overdrive + ")/" + width + ")))";
-    std::string vdsat = "(" + number(law.k) + "*pwr(" + effective + "," + number(law.m) + ")/(1+" + number(law.kappa) +
-                        "*" + effective + "))";
-    std::string ratio = "(" + drain + "/" + vdsat + ")";
-    return number(scale) + "*pwr(" + effective + "," + number(law.exponent(geometry)) + ")/(1+" + number(law.theta) +
-           "*" + effective + ")*(1+" + number(law.outputSlope(geometry)) + "*" + drain + ")*" + ratio + "/pwr(1+pwr(" +
-           ratio + "," + number(law.shape) + ")," + number(1.0 / law.shape) + ")";
+    SizedLaw sized = law.at(geometry);
+    std::string overdrive = tag + "_ov";
+    std::string effective = tag + "_eff";
+    std::string ratio = tag + "_r";
+    std::string positive = "max(" + vds + ",0)";
+    std::string floored = "max(v(" + effective + ")," + formatNumber(kBehaviouralFloor) + ")";
+    std::string width = number(sized.moderateWidth);
+
+    std::string text;
+    text += "b" + overdrive + " " + overdrive + " 0 v=(" + vgs + ")-(" + number(sized.thresholdZero) + "-(" +
+            number(sized.sigma) + "+" + number(sized.sigmaDrain) + "*" + positive + ")*" + positive + ")\n";
+    text += "b" + effective + " " + effective + " 0 v=max(v(" + overdrive + "),0)+" + width + "*ln(1+exp(-abs(v(" +
+            overdrive + "))/" + width + "))\n";
+    text += "b" + ratio + " " + ratio + " 0 v=" + positive + "*(1+" + number(sized.kappa) + "*" + floored + ")/(" +
+            number(sized.k) + "*pwr(" + floored + "," + number(sized.m) + "))\n";
+
+    // r is never negative in a solution. The clip keeps 1 + r^shape at 1 or above during Newton steps.
+    std::string linear = "max(v(" + ratio + "),0)";
+    text += "b" + tag + " " + drain + " " + source + " i=" + number(sized.scale) + "*pwr(" + floored + "," +
+            number(sized.exponent) + ")/(1+" + number(sized.theta) + "*" + floored + ")*(1+" +
+            number(sized.outputSlope) + "*" + positive + ")*" + linear + "/pwr(1+pwr(" + linear + "," +
+            number(sized.shape) + ")," + number(sized.inverseShape) + ")";
+    return text;
 }
 
 double gateCapacitance(const CapacitanceModel& model, const Geometry& geometry)

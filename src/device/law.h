@@ -135,9 +135,18 @@ struct DeviceKind {
     CapacitanceModel capacitance;
 };
 
-// The same law as an ngspice B-source expression of the magnitudes `vgs` and `vds`, which are
-// expressions themselves (for example "v(g,s)"). The geometry is folded into the constants.
-std::string behaviouralExpression(const CurrentLaw& law, const Geometry& geometry,
-                                  const std::string& vgs, const std::string& vds);
+// Floor of Veff in the behavioural source. Its nodes start at 0 V, where a negative power of Veff
+// would stop ngspice. The fitted laws keep Veff above 1e-4 V at Vgs = 0, so the floor changes no
+// current of a sweep.
+constexpr double kBehaviouralFloor = 1e-9;
+
+// The same law as ngspice lines of the magnitudes `vgs` and `vds`, which are expressions
+// themselves (for example "v(g,s)"). Behavioural voltage sources hold the overdrive, Veff and r
+// on nodes of their own, because ngspice differentiates every copy of a repeated subexpression,
+// and the current source b<tag> runs from `drain` to `source`. Every element and node name carries
+// `tag`, so two instances in one deck do not clash. The geometry is folded into the constants.
+std::string behaviouralSource(const CurrentLaw& law, const Geometry& geometry, const std::string& tag,
+                              const std::string& drain, const std::string& source,
+                              const std::string& vgs, const std::string& vds);
 
 }  // namespace ec::device

@@ -5,12 +5,14 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
+
 using namespace ec;
 using namespace ec::device;
 
-// A B-source device with a known law goes through the I-V deck, ngspice and the fitter, and the
-// fitter must hand the law back.
-TEST(DeviceExtraction, RecoversLawOfBehaviouralDevice)
+namespace {
+
+CurrentLaw knownLaw()
 {
     CurrentLaw truth;
     truth.vth = 0.42;
@@ -30,7 +32,16 @@ TEST(DeviceExtraction, RecoversLawOfBehaviouralDevice)
     truth.theta = 0.5;
     truth.shape = 1.9;
     truth.moderateWidth = 0.08;
+    return truth;
+}
 
+}  // namespace
+
+// A B-source device with a known law goes through the I-V deck, ngspice and the fitter, and the
+// fitter must hand the law back.
+TEST(DeviceExtraction, RecoversLawOfBehaviouralDevice)
+{
+    CurrentLaw truth = knownLaw();
     const Corner& corner = defaultCorner();
     BiasGrid grid;
     grid.count = 34;
@@ -41,7 +52,7 @@ TEST(DeviceExtraction, RecoversLawOfBehaviouralDevice)
     for (double length : sweepLengths())
         for (double width : trainingWidths()) {
             Geometry geometry{width, length, 1};
-            std::string device = "bdevice d s i=" + behaviouralExpression(truth, geometry, "v(g,s)", "v(d,s)");
+            std::string device = behaviouralSource(truth, geometry, "device", "d", "s", "v(g,s)", "v(d,s)");
             decks.push_back(ivDeck("behavioural_" + std::to_string(decks.size()), corner, Type::Nmos, device, grid));
             geometries.push_back(geometry);
         }
@@ -65,4 +76,55 @@ TEST(DeviceExtraction, RecoversLawOfBehaviouralDevice)
     EXPECT_NEAR(fit.law.sigmaLength, truth.sigmaLength, 1e-3);
     EXPECT_NEAR(fit.law.dw, truth.dw, 1e-9);
     EXPECT_NEAR(fit.law.dl, truth.dl, 1e-9);
+}
+
+// Two instances side by side in one deck, each on nodes of its own tag, carry the sum of their
+// own currents at every point of the sweep, subthreshold included.
+TEST(BehaviouralSource, TwoInstancesFollowTheLaw)
+{
+    CurrentLaw law = knownLaw();
+    law.sigmaDrain = -0.01;
+    law.vthWidth = 0.01;
+    Geometry narrow{0.55e-6, 0.13e-6, 1};
+    Geometry wide{1.12e-6, 0.26e-6, 1};
+    std::string device = behaviouralSource(law, narrow, "first", "d", "s", "v(g,s)", "v(d,s)") + "\n" +
+                         behaviouralSource(law, wide, "second", "d", "s", "v(g,s)", "v(d,s)");
+    EXPECT_NE(device.find("first_eff"), std::string::npos);
+    EXPECT_NE(device.find("second_eff"), std::string::npos);
+
+    const Corner& corner = defaultCorner();
+    BiasGrid grid;
+    grid.count = 34;
+    grid.step = 0.04;
+    spice::RunnerOptions options;
+    options.workers = 1;
+    spice::DeckResult result = spice::Runner(options).runOne(ivDeck("behavioural_pair", corner, Type::Nmos, device, grid));
+    ASSERT_TRUE(result.ok) << result.error;
+    std::vector<double> currents = ivCurrents(result, grid);
+
+    auto own = [&](double vgs, double vds) { return law.current(narrow, vgs, vds) + law.current(wide, vgs, vds); };
+    double ion = own(corner.vdd, corner.vdd);
+    double worst = 0.0;
+    for (int gate = 0; gate < grid.count; ++gate)
+        for (int drain = 0; drain < grid.count; ++drain) {
+            double vgs = grid.voltage(gate);
+            double vds = grid.voltage(drain);
+            worst = std::max(worst, boundRatio(currents[grid.index(gate, drain)], own(vgs, vds), ion));
+        }
+    EXPECT_LT(worst, 1e-3);
+}
+
+// The floor on Veff stays far below the smallest Veff of a sweep, at Vgs = 0 and the highest
+// threshold, so it changes no current of the law.
+TEST(BehaviouralSource, FloorBelowEveryVeffOfTheSweep)
+{
+    CurrentLaw law = knownLaw();
+    for (double length : sweepLengths())
+        for (double width : trainingWidths()) {
+            Geometry geometry{width, length, 1};
+            double highest = law.threshold(geometry, 0.0);
+            for (double vds = 0.0; vds < 1.33; vds += 0.01)
+                highest = std::max(highest, law.threshold(geometry, vds));
+            EXPECT_GT(law.effectiveOverdrive(-highest), 1e3 * kBehaviouralFloor);
+        }
 }
