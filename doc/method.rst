@@ -200,29 +200,37 @@ types. For a device of drawn width W, length L and ng fingers (finger width Wf =
     Vth(Vds)  = vth + vth_length (1 - Lref/L) + vth_width (Wref/Wf - 1) - (sigma' + sigma_drain Vds) Vds
     Vov       = Vgs - Vth(Vds)
     Veff      = max(Vov, 0) + w ln(1 + exp(-|Vov| / w))
-    Idsat     = B (Wf - dW') ng / (L - dL) Veff^n' / (1 + theta Veff)
     Vdsat     = K Veff^m / (1 + kappa Veff)
     r         = Vds / Vdsat
-    Id        = Idsat (1 + lambda' Vds) r / (1 + r^shape)^(1/shape)
+    t         = r / (1 + r^shape)^(1/shape)
+    Id        = B (Wf - dW') ng / (L - dL) Veff^n' (1 + lambda' Vds) t / (1 + (theta - theta_lateral') Veff + theta_lateral' Veff t)
 
 with Lref = 0.13 um and Wref = 1 um. The primed terms carry a length term each
-(sigma' = sigma + sigma_length (1 - Lref/L) + sigma_width (Wref/Wf - 1), and likewise n', lambda'
-and dW' = dW + dw_length (1 - Lref/L)). The softplus Veff is the moderate-inversion term. It joins
-the power law smoothly, lies about 15 to 20% above it at Vth + 0.1 V and within 1% from about
-Vth + 0.3 V. The linear region is the smooth r / (1 + r^shape)^(1/shape) in place of the
-parabola, which stayed 12 to 23% off the kit's devices near Vdsat. Vth is a fitted parameter of
-this form, not the device's physical threshold.
+(sigma' = sigma + sigma_length (1 - Lref/L) + sigma_width (Wref/Wf - 1), and likewise n', lambda',
+theta_lateral' and dW' = dW + dw_length (1 - Lref/L)). The softplus Veff is the moderate-inversion
+term. It joins the power law smoothly, lies about 15 to 20% above it at Vth + 0.1 V and within 1%
+from about Vth + 0.3 V. The linear region is the smooth t in place of the parabola, which stayed
+12 to 23% off the kit's devices near Vdsat. Vth is a fitted parameter of this form, not the
+device's physical threshold.
+
+Part of the saturation bending theta, theta_lateral, stands for velocity saturation, which comes
+from the lateral field, so it grows with t and is gone at Vds = 0, where only theta - theta_lateral
+lowers the conductance. With the whole of theta acting at every drain voltage, the NMOS's worst
+held-out point at each kit corner lay at 20 or 40 mV of drain voltage and high gate drive, 2.9 to
+3.1% of Id low, and missed the bound at ss_1p08V_125C.
 
 The held-out bias points and widths never enter the fit. The law's form, though, was settled while
-their playback errors were looked at, so they are a check of the fitted parameters and not an
-untouched test of the form. The fit weighs every point by the playback bound itself (3% of Id, or 0.2% of Ion where that is
-larger), starts from four points and reweights toward the worst points. Each Levenberg-Marquardt
-step takes its Jacobian from the law's own derivatives. They come out of the same pass as the
-current for about a fifth more time, where forward differences would take 21 more evaluations of
-the law. The law takes every power through the one logarithm of Veff, and Vdsat follows from
-Newton steps on its fixed point with the DIBL threshold. The I-V and playback decks solve to a
-relative tolerance of 1e-6, because the default of 1e-3 alone made a behavioural device with a
-known law miss its 1% recovery check.
+their playback errors were looked at, the lateral term included, so they are a check of the fitted
+parameters and not an untouched test of the form. The fit weighs every point by the playback bound
+itself (3% of Id, or 0.2% of Ion where that is larger), starts from four points and reweights
+toward the worst points, first with theta_lateral and its length term held at zero and then once
+more with them free, from the best law so far. Free from the start, they drove the steps onto the
+plausibility bounds at ss_1p08V_m40C. Each Levenberg-Marquardt step takes its Jacobian from the
+law's own derivatives. They come out of the same pass as the current for about a fifth more time,
+where forward differences would take 23 more evaluations of the law. The law takes every power
+through the one logarithm of Veff, and Vdsat follows from Newton steps on its fixed point with the
+DIBL threshold. The I-V and playback decks solve to a relative tolerance of 1e-6, because the
+default of 1e-3 alone made a behavioural device with a known law miss its 1% recovery check.
 
 Liberty tables
 --------------

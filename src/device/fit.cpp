@@ -73,6 +73,8 @@ namespace {
 constexpr int kReweightRounds = 10;
 constexpr int kRoundIterations = 40;
 constexpr double kWeightCeiling = 10.0;
+// the lateral term and its length term, the last two entries of lawParameters
+constexpr int kLateralParameters = 2;
 
 bool plausible(const CurrentLaw& law)
 {
@@ -135,6 +137,8 @@ double parameterSlopes(const ChainTerms& terms, double vgs, double vds, double* 
     slopes[18] = sized.sigma * terms.widthFactor;
     slopes[19] = sized.sigmaDrain;
     slopes[20] = sized.scale * terms.scalePerWidthLoss * terms.lengthFactor;
+    slopes[21] = sized.thetaLateral;
+    slopes[22] = sized.thetaLateral * terms.lengthFactor;
     return id;
 }
 
@@ -203,7 +207,8 @@ Eigen::VectorXd lawParameters(const CurrentLaw& law)
     Eigen::VectorXd x(kLawParameterCount);
     x << law.vth, std::log(law.b), law.n, law.k, law.m, law.lambda, law.dw * 1e6, law.dl * 1e6, law.sigma,
         law.vthLength, law.sigmaLength, law.lambdaLength, law.nLength, std::log(law.moderateWidth), law.theta, law.shape, law.kappa,
-        law.vthWidth, law.sigmaWidth, law.sigmaDrain, law.dwLength * 1e6;
+        law.vthWidth, law.sigmaWidth, law.sigmaDrain, law.dwLength * 1e6, law.thetaLateral,
+        law.thetaLateralLength;
     return x;
 }
 
@@ -231,6 +236,8 @@ CurrentLaw lawFromParameters(const Eigen::VectorXd& x)
     law.sigmaWidth = x[18];
     law.sigmaDrain = x[19];
     law.dwLength = x[20] * 1e-6;
+    law.thetaLateral = x[21];
+    law.thetaLateralLength = x[22];
     return law;
 }
 
@@ -252,11 +259,17 @@ LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
     residuals.evaluate = [&](const Eigen::VectorXd& x, Eigen::VectorXd& out) {
         ratios(lawFromParameters(x), points, weights, out);
     };
+    bool lateralFree = false;
     residuals.jacobian = [&](const Eigen::VectorXd& x, Eigen::MatrixXd& out) {
         ratioSlopes(lawFromParameters(x), points, weights, out);
+        if (!lateralFree)
+            out.rightCols(kLateralParameters).setZero();
     };
 
-    // starts across the threshold range
+    // Starts across the threshold range. The starts and a first set of reweighting rounds hold the
+    // lateral term at zero, and a second set frees it from the best law of the first. Free from the
+    // start, or freed right after the starts, it drove the steps onto the plausibility bounds at
+    // ss_1p08V_m40C.
     MinimizerResult best;
     best.cost = std::numeric_limits<double>::infinity();
     for (double vth : {0.25, 0.35, 0.45, 0.55}) {
@@ -273,33 +286,46 @@ LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
             best = trial;
     }
 
-    // Reweighting rounds towards the worst points (Lawson's scheme): the weights accumulate, so
-    // the least-squares fit moves towards the smallest worst error rather than the smallest rms.
     Eigen::VectorXd current(residuals.count);
-    std::vector<double> accumulated(points.size(), 1.0);
-    std::fill(weights.begin(), weights.end(), 1.0);
-    residuals.evaluate(best.x, current);
-    double bestWorst = current.cwiseAbs().maxCoeff();
-    Eigen::VectorXd x = best.x;
-    for (int round = 0; round < kReweightRounds; ++round) {
-        double mean = current.cwiseAbs().mean();
-        if (!(mean > 0.0))
-            break;
-        for (size_t i = 0; i < points.size(); ++i) {
-            double share = std::fabs(current[static_cast<Eigen::Index>(i)]) / mean;
-            accumulated[i] = std::clamp(accumulated[i] * std::sqrt(share), 1.0, kWeightCeiling);
-        }
-        weights = accumulated;
-        MinimizerResult refined = levenbergMarquardt(residuals, x, kRoundIterations);
-        x = refined.x;
+    auto worstAt = [&](const Eigen::VectorXd& x) {
         std::fill(weights.begin(), weights.end(), 1.0);
         residuals.evaluate(x, current);
-        double worst = current.cwiseAbs().maxCoeff();
-        if (worst < bestWorst) {
-            bestWorst = worst;
-            best = refined;
+        return current.cwiseAbs().maxCoeff();
+    };
+    double bestWorst = worstAt(best.x);
+
+    // Reweighting rounds towards the worst points (Lawson's scheme): the weights accumulate, so
+    // the least-squares fit moves towards the smallest worst error rather than the smallest rms.
+    auto reweight = [&](Eigen::VectorXd x) {
+        std::vector<double> accumulated(points.size(), 1.0);
+        for (int round = 0; round < kReweightRounds; ++round) {
+            double mean = current.cwiseAbs().mean();
+            if (!(mean > 0.0))
+                break;
+            for (size_t i = 0; i < points.size(); ++i) {
+                double share = std::fabs(current[static_cast<Eigen::Index>(i)]) / mean;
+                accumulated[i] = std::clamp(accumulated[i] * std::sqrt(share), 1.0, kWeightCeiling);
+            }
+            weights = accumulated;
+            MinimizerResult refined = levenbergMarquardt(residuals, x, kRoundIterations);
+            x = refined.x;
+            double worst = worstAt(x);
+            if (worst < bestWorst) {
+                bestWorst = worst;
+                best = refined;
+            }
         }
+    };
+    reweight(best.x);
+
+    lateralFree = true;
+    MinimizerResult freed = levenbergMarquardt(residuals, best.x);
+    double freedWorst = worstAt(freed.x);
+    if (freedWorst < bestWorst) {
+        bestWorst = freedWorst;
+        best = freed;
     }
+    reweight(freed.x);
 
     LawFit fit;
     fit.law = lawFromParameters(best.x);

@@ -42,7 +42,7 @@ struct IvPoint {
 
 // The fitted parameters as one vector of entries of order one: log b and log moderateWidth, widths
 // and lengths in um, the rest as they are.
-constexpr int kLawParameterCount = 21;
+constexpr int kLawParameterCount = 23;
 Eigen::VectorXd lawParameters(const CurrentLaw& law);
 CurrentLaw lawFromParameters(const Eigen::VectorXd& x);
 

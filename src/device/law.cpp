@@ -41,6 +41,11 @@ double CurrentLaw::outputSlope(const Geometry& geometry) const
     return lambda + lambdaLength * lengthFactor(geometry);
 }
 
+double CurrentLaw::lateralAt(const Geometry& geometry) const
+{
+    return thetaLateral + thetaLateralLength * lengthFactor(geometry);
+}
+
 double CurrentLaw::sigmaAt(const Geometry& geometry) const
 {
     return sigma + sigmaLength * lengthFactor(geometry) + sigmaWidth * widthFactor(geometry);
@@ -77,6 +82,7 @@ SizedLaw CurrentLaw::at(const Geometry& geometry) const
     sized.m = m;
     sized.kappa = kappa;
     sized.theta = theta;
+    sized.thetaLateral = lateralAt(geometry);
     sized.shape = shape;
     sized.inverseShape = 1.0 / shape;
     sized.moderateWidth = moderateWidth;
@@ -88,7 +94,8 @@ namespace {
 
 // Terms of one evaluation at Vds > 0, shared by the current and both kinds of slopes
 struct Terms {
-    double overdrive, decay, soft, effective, logEffective, bending, logRatio, power, bend, drain, saturation, id;
+    double overdrive, decay, soft, effective, logEffective, bending, logRatio, power, bend, drain, transition,
+        degradation, id;
 };
 
 Terms evaluate(const SizedLaw& law, double vgs, double vds)
@@ -100,25 +107,31 @@ Terms evaluate(const SizedLaw& law, double vgs, double vds)
     t.effective = std::max(t.overdrive, 0.0) + law.moderateWidth * t.soft;
     t.logEffective = std::log(t.effective);
 
-    // Every power goes through the one log of Veff, and Veff^n r / (1 + r^shape)^(1/shape) through
-    // one exp, because pow costs about an exp and a log. log(1 + r^shape) stands in for the slower
-    // log1p. Its error at a small r^shape is absolute in the exponent, so it stays a rounding
-    // error of Id.
+    // Every power goes through the one log of Veff, because pow costs about an exp and a log.
+    // log(1 + r^shape) stands in for the slower log1p. Its error at a small r^shape is absolute in
+    // the exponent, so it stays a rounding error of Id.
     t.bending = 1.0 + law.kappa * t.effective;
     t.logRatio = std::log(vds * t.bending * law.inverseK) - law.m * t.logEffective;
     t.power = std::exp(law.shape * t.logRatio);
     t.bend = std::log(1.0 + t.power);
+    t.transition = std::exp(t.logRatio - law.inverseShape * t.bend);
     t.drain = 1.0 + law.outputSlope * vds;
-    t.saturation = 1.0 + law.theta * t.effective;
-    t.id = law.scale * t.drain / t.saturation *
-           std::exp(law.exponent * t.logEffective + t.logRatio - law.inverseShape * t.bend);
+    t.degradation = 1.0 + (law.theta - law.thetaLateral) * t.effective + law.thetaLateral * t.effective * t.transition;
+    t.id = law.scale * t.drain / t.degradation * std::exp(law.exponent * t.logEffective) * t.transition;
     return t;
 }
 
-// d(log Id)/d(Veff) at fixed Vds, where the slope of log Id against log r is 1 / (1 + r^shape)
-double perEffective(const SizedLaw& law, const Terms& t, double linear)
+// Share of the slope of log Id against log transition that the lateral term takes back
+double lateralShare(const SizedLaw& law, const Terms& t)
 {
-    return law.exponent / t.effective - law.theta / t.saturation + linear * (law.kappa / t.bending - law.m / t.effective);
+    return law.thetaLateral * t.effective * t.transition / t.degradation;
+}
+
+// d(log Id)/d(Veff) at fixed Vds, where `ratio` is the slope of log Id against log r
+double perEffective(const SizedLaw& law, const Terms& t, double ratio)
+{
+    double bendingSlope = law.theta - law.thetaLateral * (1.0 - t.transition);
+    return law.exponent / t.effective - bendingSlope / t.degradation + ratio * (law.kappa / t.bending - law.m / t.effective);
 }
 
 double softSlope(const Terms& t)
@@ -142,14 +155,14 @@ double SizedLaw::current(double vgs, double vds, double& slopeGate, double& slop
         double overdrive = vgs - thresholdZero;
         double effective = std::max(overdrive, 0.0) + moderateWidth * std::log1p(std::exp(-std::fabs(overdrive) * inverseWidth));
         slopeGate = 0.0;
-        slopeDrain = scale / (1.0 + theta * effective) * std::exp((exponent - m) * std::log(effective)) *
+        slopeDrain = scale / (1.0 + (theta - thetaLateral) * effective) * std::exp((exponent - m) * std::log(effective)) *
                      (1.0 + kappa * effective) * inverseK;
         return 0.0;
     }
     Terms t = evaluate(*this, vgs, vds);
-    double linear = 1.0 / (1.0 + t.power);
-    double perOverdrive = perEffective(*this, t, linear) * softSlope(t);
-    double perDrain = outputSlope / t.drain + linear / vds;
+    double ratio = (1.0 - lateralShare(*this, t)) / (1.0 + t.power);
+    double perOverdrive = perEffective(*this, t, ratio) * softSlope(t);
+    double perDrain = outputSlope / t.drain + ratio / vds;
     slopeGate = t.id * perOverdrive;
     slopeDrain = t.id * (perDrain + perOverdrive * (sigma + 2.0 * sigmaDrain * vds));
     return t.id;
@@ -163,7 +176,9 @@ double SizedLaw::current(double vgs, double vds, SizedSlopes& slopes) const
     Terms t = evaluate(*this, vgs, vds);
     double id = t.id;
     double linear = 1.0 / (1.0 + t.power);
-    double perVeff = perEffective(*this, t, linear);
+    double kept = 1.0 - lateralShare(*this, t);
+    double ratio = kept * linear;
+    double perVeff = perEffective(*this, t, ratio);
     double perOverdrive = perVeff * softSlope(t);
     slopes.thresholdZero = -id * perOverdrive;
     slopes.sigma = id * perOverdrive * vds;
@@ -171,11 +186,12 @@ double SizedLaw::current(double vgs, double vds, SizedSlopes& slopes) const
     slopes.scale = id / scale;
     slopes.exponent = id * t.logEffective;
     slopes.outputSlope = id * vds / t.drain;
-    slopes.k = -id * linear * inverseK;
-    slopes.m = -id * linear * t.logEffective;
-    slopes.kappa = id * linear * t.effective / t.bending;
-    slopes.theta = -id * t.effective / t.saturation;
-    slopes.shape = id * inverseShape * (inverseShape * t.bend - t.logRatio * t.power * linear);
+    slopes.k = -id * ratio * inverseK;
+    slopes.m = -id * ratio * t.logEffective;
+    slopes.kappa = id * ratio * t.effective / t.bending;
+    slopes.theta = -id * t.effective / t.degradation;
+    slopes.thetaLateral = id * t.effective * (1.0 - t.transition) / t.degradation;
+    slopes.shape = id * kept * inverseShape * (inverseShape * t.bend - t.logRatio * t.power * linear);
     slopes.moderateWidth = id * perVeff * (t.soft + t.decay / (1.0 + t.decay) * std::fabs(t.overdrive) * inverseWidth);
     return id;
 }
@@ -228,10 +244,13 @@ std::string behaviouralSource(const CurrentLaw& law, const Geometry& geometry, c
 
     // r is never negative in a solution. The clip keeps 1 + r^shape at 1 or above during Newton steps.
     std::string linear = "max(v(" + ratio + "),0)";
+    std::string transition = tag + "_t";
+    text += "b" + transition + " " + transition + " 0 v=" + linear + "/pwr(1+pwr(" + linear + "," +
+            number(sized.shape) + ")," + number(sized.inverseShape) + ")\n";
     text += "b" + tag + " " + drain + " " + source + " i=" + number(sized.scale) + "*pwr(" + floored + "," +
-            number(sized.exponent) + ")/(1+" + number(sized.theta) + "*" + floored + ")*(1+" +
-            number(sized.outputSlope) + "*" + positive + ")*" + linear + "/pwr(1+pwr(" + linear + "," +
-            number(sized.shape) + ")," + number(sized.inverseShape) + ")";
+            number(sized.exponent) + ")/(1+(" + number(sized.theta - sized.thetaLateral) + "+" +
+            number(sized.thetaLateral) + "*v(" + transition + "))*" + floored + ")*(1+" +
+            number(sized.outputSlope) + "*" + positive + ")*v(" + transition + ")";
     return text;
 }
 

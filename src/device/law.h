@@ -25,7 +25,9 @@ struct SizedLaw;
 // passes through a softplus of width `moderateWidth`, which is the moderate-inversion term: it
 // leaves the power law within 1% from about Vth + 0.3 V up and turns exponential below threshold.
 // Vdsat takes the same softplus overdrive, so it has no kink near threshold.
-// The linear region uses the smooth saturation r / (1 + r^shape)^(1/shape) of r = Vds / Vdsat.
+// The linear region uses the smooth saturation t = r / (1 + r^shape)^(1/shape) of r = Vds / Vdsat.
+// Part of the high-field bending, thetaLateral, grows with t, because velocity saturation acts
+// through the lateral field and is absent at Vds = 0.
 // Magnitudes only, so one set of code serves NMOS and PMOS.
 struct CurrentLaw {
     double vth = 0.4;      // V
@@ -47,6 +49,8 @@ struct CurrentLaw {
     double sigmaWidth = 0.0;     // DIBL change times (Wref/Wf - 1)
     double sigmaDrain = 0.0;     // 1/V, DIBL change per volt of Vds
     double theta = 0.0;          // 1/V, high-field bending of the saturation current
+    double thetaLateral = 0.0;   // 1/V, the part of theta that fades with t toward Vds = 0
+    double thetaLateralLength = 0.0;   // 1/V, thetaLateral change times (1 - Lref/L)
     double kappa = 0.0;          // 1/V, bending of Vdsat = K Vov^m / (1 + kappa Vov)
     double shape = 2.0;          // sharpness of the linear to saturation transition
     double moderateWidth = 0.05; // V, softplus width of the overdrive
@@ -64,6 +68,7 @@ struct CurrentLaw {
     double outputSlope(const Geometry& geometry) const;
     double widthLoss(const Geometry& geometry) const;
     double sigmaAt(const Geometry& geometry) const;
+    double lateralAt(const Geometry& geometry) const;
 };
 
 // Slopes of Id with respect to the constants of a SizedLaw, in A per unit of each.
@@ -78,6 +83,7 @@ struct SizedSlopes {
     double m = 0.0;
     double kappa = 0.0;
     double theta = 0.0;
+    double thetaLateral = 0.0;
     double shape = 0.0;
     double moderateWidth = 0.0;
 };
@@ -95,6 +101,7 @@ struct SizedLaw {
     double m = 0.0;
     double kappa = 0.0;
     double theta = 0.0;
+    double thetaLateral = 0.0;    // 1/V
     double shape = 0.0;
     double inverseShape = 0.0;
     double moderateWidth = 0.0;   // V
@@ -136,13 +143,13 @@ struct DeviceKind {
 };
 
 // Floor of Veff in the behavioural source. Its nodes start at 0 V, where a negative power of Veff
-// would stop ngspice. The fitted laws keep Veff above 1e-4 V at Vgs = 0, so the floor changes no
-// current of a sweep.
+// would stop ngspice. The laws fitted at the nine corners keep Veff above 4e-6 V at Vgs = 0, so the
+// floor changes no current of a sweep.
 constexpr double kBehaviouralFloor = 1e-9;
 
 // The same law as ngspice lines of the magnitudes `vgs` and `vds`, which are expressions
-// themselves (for example "v(g,s)"). Behavioural voltage sources hold the overdrive, Veff and r
-// on nodes of their own, because ngspice differentiates every copy of a repeated subexpression,
+// themselves (for example "v(g,s)"). Behavioural voltage sources hold the overdrive, Veff, r and
+// t on nodes of their own, because ngspice differentiates every copy of a repeated subexpression,
 // and the current source b<tag> runs from `drain` to `source`. Every element and node name carries
 // `tag`, so two instances in one deck do not clash. The geometry is folded into the constants.
 std::string behaviouralSource(const CurrentLaw& law, const Geometry& geometry, const std::string& tag,

@@ -39,6 +39,8 @@ const std::vector<Parameter>& parameters()
         {"sigma_width", "V/V", [](DeviceKind& d) -> double& { return d.law.sigmaWidth; }},
         {"sigma_drain", "1/V", [](DeviceKind& d) -> double& { return d.law.sigmaDrain; }},
         {"theta", "1/V", [](DeviceKind& d) -> double& { return d.law.theta; }},
+        {"theta_lateral", "1/V", [](DeviceKind& d) -> double& { return d.law.thetaLateral; }},
+        {"theta_lateral_length", "1/V", [](DeviceKind& d) -> double& { return d.law.thetaLateralLength; }},
         {"shape", "1", [](DeviceKind& d) -> double& { return d.law.shape; }},
         {"moderate_width", "V", [](DeviceKind& d) -> double& { return d.law.moderateWidth; }},
         {"cgate", "F/m^2", [](DeviceKind& d) -> double& { return d.capacitance.gatePerArea; }},

@@ -85,6 +85,8 @@ TEST(BehaviouralSource, TwoInstancesFollowTheLaw)
     CurrentLaw law = knownLaw();
     law.sigmaDrain = -0.01;
     law.vthWidth = 0.01;
+    law.thetaLateral = 0.4;
+    law.thetaLateralLength = -0.3;
     Geometry narrow{0.55e-6, 0.13e-6, 1};
     Geometry wide{1.12e-6, 0.26e-6, 1};
     std::string device = behaviouralSource(law, narrow, "first", "d", "s", "v(g,s)", "v(d,s)") + "\n" +

@@ -31,6 +31,8 @@ CurrentLaw syntheticLaw()
     law.lambdaLength = 0.02;
     law.nLength = 0.1;
     law.theta = 0.4;
+    law.thetaLateral = 0.3;
+    law.thetaLateralLength = -0.2;
     law.shape = 2.2;
     law.moderateWidth = 0.07;
     law.vthWidth = 0.015;
@@ -158,6 +160,31 @@ TEST(DeviceLaw, QuadraticDrainTermOfThreshold)
     EXPECT_NEAR(law.threshold(geometry, 0.5), law.vth - 0.025 + 0.0025, 1e-12);
 }
 
+// The lateral part of theta fades toward Vds = 0, where the conductance is that of a law whose theta
+// lacks it. Deep in saturation the whole theta acts.
+TEST(DeviceLaw, LateralTermFadesTowardZeroDrainVoltage)
+{
+    CurrentLaw law;
+    law.theta = 1.5;
+    law.thetaLateral = 0.6;
+    law.thetaLateralLength = -0.4;
+    Geometry longer{0.74e-6, 2.0 * kReferenceLength, 1};
+    EXPECT_NEAR(law.lateralAt(longer), 0.4, 1e-12);
+
+    CurrentLaw lowField = law;
+    lowField.theta = 1.1;
+    lowField.thetaLateral = 0.0;
+    lowField.thetaLateralLength = 0.0;
+    CurrentLaw whole = law;
+    whole.thetaLateral = 0.0;
+    whole.thetaLateralLength = 0.0;
+    for (double vgs : {0.6, 0.9, 1.2}) {
+        EXPECT_NEAR(law.current(longer, vgs, 1e-6) / lowField.current(longer, vgs, 1e-6), 1.0, 1e-5) << vgs;
+        EXPECT_NEAR(law.current(longer, vgs, 20.0) / whole.current(longer, vgs, 20.0), 1.0, 1e-3) << vgs;
+        EXPECT_GT(law.current(longer, vgs, 0.05), whole.current(longer, vgs, 0.05)) << vgs;
+    }
+}
+
 // The saturation voltage passes through the softplus overdrive, so its slope has no step where
 // the old clip at Vth + 0.1 V sat.
 TEST(DeviceLaw, SaturationVoltageSmoothThroughModerateInversion)
@@ -193,6 +220,8 @@ TEST(DeviceFit, RecoversSyntheticLaw)
     EXPECT_NEAR(fit.law.dl, truth.dl, 1e-9);
     EXPECT_NEAR(fit.law.vthWidth, truth.vthWidth, 1e-3);
     EXPECT_NEAR(fit.law.dwLength, truth.dwLength, 1e-9);
+    EXPECT_NEAR(fit.law.thetaLateral, truth.thetaLateral, 1e-2);
+    EXPECT_NEAR(fit.law.thetaLateralLength, truth.thetaLateralLength, 1e-2);
 }
 
 TEST(DeviceFit, SameFitEveryRun)

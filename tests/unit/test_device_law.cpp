@@ -12,7 +12,8 @@ using namespace ec::device;
 
 namespace {
 
-// The law as first written, one formula a line, with pow and eight fixed-point passes for Vdsat.
+// The law as first written, one formula a line, with pow and fixed-point passes for Vdsat until
+// they stop changing it.
 struct PlainLaw {
     CurrentLaw law;
 
@@ -41,8 +42,12 @@ struct PlainLaw {
     double saturationVoltage(const Geometry& g, double vgs) const
     {
         double vdsat = saturationAt(vgs - threshold(g, 0.0));
-        for (int pass = 0; pass < 8; ++pass)
-            vdsat = saturationAt(vgs - threshold(g, vdsat));
+        for (int pass = 0; pass < 50; ++pass) {
+            double next = saturationAt(vgs - threshold(g, vdsat));
+            if (next == vdsat)
+                break;
+            vdsat = next;
+        }
         return vdsat;
     }
 
@@ -54,9 +59,11 @@ struct PlainLaw {
         double overdrive = vgs - threshold(g, vds);
         double veff = effective(overdrive);
         double exponent = law.n + law.nLength * lengthFactor(g);
-        double saturated = law.b * width / length * std::pow(veff, exponent) / (1.0 + law.theta * veff);
         double ratio = vds / saturationAt(overdrive);
         double transition = ratio / std::pow(1.0 + std::pow(ratio, law.shape), 1.0 / law.shape);
+        double lateral = law.thetaLateral + law.thetaLateralLength * lengthFactor(g);
+        double bending = 1.0 + law.theta * veff - lateral * veff * (1.0 - transition);
+        double saturated = law.b * width / length * std::pow(veff, exponent) / bending;
         double slope = law.lambda + law.lambdaLength * lengthFactor(g);
         return saturated * (1.0 + slope * vds) * transition;
     }
@@ -66,54 +73,58 @@ struct PlainLaw {
 CurrentLaw typicalNmos()
 {
     CurrentLaw law;
-    law.vth = 0.5081236214149847;
-    law.b = 0.0003645459068235197;
-    law.n = 2.326315296529783;
-    law.k = 0.28304980006698727;
-    law.m = 0.6867086340019559;
-    law.kappa = -0.29701590353897755;
-    law.lambda = -0.06675417788786209;
-    law.dw = 4.6054765354253086e-08;
-    law.dl = -6.487040258789714e-08;
-    law.sigma = 0.06943658983322795;
-    law.vthLength = -0.2603096374215629;
-    law.sigmaLength = -0.048412220206040656;
-    law.lambdaLength = 0.18577086413011723;
-    law.nLength = -0.1087651443709868;
-    law.dwLength = -4.5123029827809004e-08;
-    law.vthWidth = 0.00869807791195938;
-    law.sigmaWidth = 0.0018036724291771438;
-    law.sigmaDrain = -0.009435250939259607;
-    law.theta = 1.4338084638430515;
-    law.shape = 1.8532662575045977;
-    law.moderateWidth = 0.1002744730255868;
+    law.vth = 0.5032529064377036;
+    law.b = 0.0004975448130097579;
+    law.n = 2.362580127301088;
+    law.k = 0.3234402695568201;
+    law.m = 0.7237751757737413;
+    law.kappa = -0.321202212722961;
+    law.lambda = 0.01632021398673484;
+    law.dw = 4.544186589645929e-08;
+    law.dl = -1.2911853430956014e-07;
+    law.sigma = 0.06895959000960904;
+    law.vthLength = -0.23288501246602383;
+    law.sigmaLength = -0.021493183699125017;
+    law.lambdaLength = -0.024949827182564246;
+    law.nLength = -0.10261185277331931;
+    law.dwLength = -5.99187428818662e-08;
+    law.vthWidth = 0.008560691797959777;
+    law.sigmaWidth = 0.0012885066712981892;
+    law.sigmaDrain = -0.014271681615391598;
+    law.theta = 1.8065308356267444;
+    law.thetaLateral = 0.8247307406462211;
+    law.thetaLateralLength = -0.8360555530039275;
+    law.shape = 2.1914129816369092;
+    law.moderateWidth = 0.10135880222178371;
     return law;
 }
 
 CurrentLaw typicalPmos()
 {
     CurrentLaw law;
-    law.vth = 0.38817924591698755;
-    law.b = 7.971733331955354e-05;
-    law.n = 2.681144905179145;
-    law.k = 0.3526135550900953;
-    law.m = 0.9431533682608586;
-    law.kappa = -0.35564942678762396;
-    law.lambda = -0.06260954170531907;
-    law.dw = -3.1799800276689284e-08;
-    law.dl = 1.7934704240926716e-08;
-    law.sigma = 0.0553950641010665;
-    law.vthLength = -0.10804802193286198;
-    law.sigmaLength = -0.07136641330543762;
-    law.lambdaLength = -0.0653092269041155;
-    law.nLength = 0.012125214954220453;
-    law.dwLength = -1.211430742012305e-07;
-    law.vthWidth = 0.007559536390848688;
-    law.sigmaWidth = -0.0028638266054961583;
-    law.sigmaDrain = 0.0017607225905245;
-    law.theta = 1.2454854534456437;
-    law.shape = 1.8419826440200384;
-    law.moderateWidth = 0.07068173930626004;
+    law.vth = 0.40497971710912967;
+    law.b = 0.000159786595435868;
+    law.n = 2.814873352690913;
+    law.k = 0.39746590624992273;
+    law.m = 0.9028714828992489;
+    law.kappa = -0.37789025629738277;
+    law.lambda = 0.02220945609402781;
+    law.dw = -2.5611733728804825e-08;
+    law.dl = 1.2748744780330904e-08;
+    law.sigma = 0.06192941426780663;
+    law.vthLength = -0.10447089026939725;
+    law.sigmaLength = -0.06349114942505586;
+    law.lambdaLength = -0.13396005427990604;
+    law.nLength = 0.03943967116270192;
+    law.dwLength = -1.3373185916215687e-07;
+    law.vthWidth = 0.0077157545870916375;
+    law.sigmaWidth = -0.0021033466628748356;
+    law.sigmaDrain = -0.00659243460592411;
+    law.theta = 3.7685364937699024;
+    law.thetaLateral = 1.24903142167527;
+    law.thetaLateralLength = -0.2472808120615161;
+    law.shape = 2.3282987380859135;
+    law.moderateWidth = 0.08087627189382707;
     return law;
 }
 

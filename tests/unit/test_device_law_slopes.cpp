@@ -24,6 +24,8 @@ CurrentLaw sampleLaw()
     law.sigmaDrain = -0.01;
     law.vthLength = -0.2;
     law.theta = 1.2;
+    law.thetaLateral = 0.7;
+    law.thetaLateralLength = -0.5;
     law.shape = 1.85;
     law.moderateWidth = 0.09;
     return law;

@@ -85,6 +85,16 @@ TEST(DeviceModelFile, MissingParameter)
     EXPECT_NE(message.find("pmos.theta"), std::string::npos) << message;
 }
 
+// A file written before the lateral term has no line for it, which must not read as zero
+TEST(DeviceModelFile, MissingLateralTerm)
+{
+    std::vector<std::string> lines = sampleLines();
+    lines.erase(lines.begin() + lineOf(lines, "nmos.theta_lateral "));
+    std::string message = failureOf(join(lines));
+    EXPECT_NE(message.find("lacks nmos.theta_lateral"), std::string::npos) << message;
+    EXPECT_EQ(message.find("theta_lateral_length"), std::string::npos) << message;
+}
+
 TEST(DeviceModelFile, GarbledNumber)
 {
     std::vector<std::string> lines = sampleLines();
