@@ -412,18 +412,6 @@ device::Geometry geometryOf(const Device& device)
     return {device.w * device.m, device.l, device.ng * static_cast<int>(device.m)};
 }
 
-// Devices that connect `node` straight to `rail` under `values`. Stacks are reduced in a later
-// step, so a path of more than one level is still an error here.
-std::vector<size_t> conductingPath(const CellAnalysis& cell, const Stage& stage, const std::string& rail,
-                                   const std::map<std::string, bool>& values, const std::string& what)
-{
-    ConductingPath path = findConductingPath(cell, stage, rail, values, what);
-    if (path.levels.size() > 1)
-        throw Error(cell.netlist.name + ": " + what + " is a series path of " + std::to_string(path.levels.size()) +
-                    " levels; its reduction through a stack kind is not built");
-    return path.levels.front();
-}
-
 device::Geometry combine(const CellAnalysis& cell, const std::vector<size_t>& devices, const std::string& what)
 {
     device::Geometry geometry;
@@ -437,6 +425,49 @@ device::Geometry combine(const CellAnalysis& cell, const std::vector<size_t>& de
         geometry.fingers += device.ng * device.m;
     }
     return geometry;
+}
+
+// One device's geometry for a path's law. A stack kind was fitted on equal devices, so every level
+// must have the same width, fingers and length.
+device::Geometry pathGeometry(const CellAnalysis& cell, const ConductingPath& path, const std::string& what)
+{
+    device::Geometry geometry = combine(cell, path.levels.front(), what);
+    for (const std::vector<size_t>& level : path.levels) {
+        device::Geometry other = combine(cell, level, what);
+        if (std::abs(other.width - geometry.width) > 0.01 * geometry.width || other.fingers != geometry.fingers ||
+            std::abs(other.length - geometry.length) > 1e-12)
+            throw Error(cell.netlist.name + ": the levels of " + what +
+                        " differ in width or length, and its stack kind was fitted on equal devices");
+    }
+    return geometry;
+}
+
+const device::DeviceKind& kindNamed(const DeviceKinds& kinds, const std::string& name, const CellAnalysis& cell,
+                                    const std::string& what)
+{
+    auto it = kinds.find(name);
+    if (it == kinds.end())
+        throw Error(cell.netlist.name + ": " + what + " needs device kind " + name + ", which the model lacks");
+    return it->second;
+}
+
+// Junctions and overlaps of every device with its drain or source on `net`, and the gates it drives.
+double nodeCapacitance(const CellAnalysis& cell, const DeviceKinds& kinds, const std::string& net)
+{
+    double total = 0.0;
+    for (const Device& device : cell.netlist.devices) {
+        const device::CapacitanceModel& model = kindOf(kinds, device).capacitance;
+        device::Geometry geometry = geometryOf(device);
+        if (device.drain == net)
+            total += device::junctionCapacitance(model, geometry, device.m * device.ad, device.m * device.pd);
+        if (device.source == net)
+            total += device::junctionCapacitance(model, geometry, device.m * device.as, device.m * device.ps);
+        if (device.gate == net)
+            total += device::gateCapacitance(model, geometry);
+        if ((device.drain == net || device.source == net) && device.gate != net)
+            total += model.overlapPerWidth * geometry.width;
+    }
+    return total;
 }
 
 }  // namespace
@@ -499,6 +530,7 @@ ConductingPath findConductingPath(const CellAnalysis& cell, const Stage& stage, 
             throw Error(cell.netlist.name + ": " + what + " is not a series chain of parallel devices");
         used.insert(level.begin(), level.end());
         path.levels.push_back(level);
+        path.nets.push_back(next);
         net = next;
     }
     if (used.size() != onPath.size())
@@ -643,47 +675,34 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
     after[arc.input] = arc.inputEdge == timing::Edge::Rise;
     bool falling = arc.outputEdge == timing::Edge::Fall;
 
-    // The opening path conducts after the edge, the closing path before it.
+    // The opening path conducts after the edge, the closing path before it. Each is the stack kind
+    // of its height and switching position, or a single device.
     std::string label = arc.input + " to " + arc.output;
-    std::vector<size_t> down = conductingPath(cell, stage, cell.ground, falling ? after : before,
-                                              "pull-down of " + label);
-    std::vector<size_t> up = conductingPath(cell, stage, cell.supply, falling ? before : after,
-                                            "pull-up of " + label);
+    std::string downWhat = "pull-down of " + label, upWhat = "pull-up of " + label;
+    ConductingPath down = findConductingPath(cell, stage, cell.ground, falling ? after : before, downWhat);
+    ConductingPath up = findConductingPath(cell, stage, cell.supply, falling ? before : after, upWhat);
 
     SwitchingPair pair;
     pair.vdd = vdd;
-    pair.pullDown = combine(cell, down, "pull-down of " + label);
-    pair.pullUp = combine(cell, up, "pull-up of " + label);
-    pair.pullDownKind = kindOf(kinds, cell.netlist.devices[down.front()]);
-    pair.pullUpKind = kindOf(kinds, cell.netlist.devices[up.front()]);
-    for (size_t index : down)
-        if (kindOf(kinds, cell.netlist.devices[index]).name != pair.pullDownKind.name)
-            throw Error(cell.netlist.name + ": mixed device kinds in pull-down of " + label);
-    for (size_t index : up)
-        if (kindOf(kinds, cell.netlist.devices[index]).name != pair.pullUpKind.name)
-            throw Error(cell.netlist.name + ": mixed device kinds in pull-up of " + label);
+    pair.pullDown = pathGeometry(cell, down, downWhat);
+    pair.pullUp = pathGeometry(cell, up, upWhat);
+    pair.pullDownKind = kindNamed(kinds, pathKind(cell, down, arc.input, downWhat).text(), cell, downWhat);
+    pair.pullUpKind = kindNamed(kinds, pathKind(cell, up, arc.input, upWhat).text(), cell, upWhat);
 
-    // output node
-    for (const Device& device : cell.netlist.devices) {
-        const device::CapacitanceModel& model = kindOf(kinds, device).capacitance;
-        device::Geometry geometry = geometryOf(device);
-        if (device.drain == stage.output)
-            pair.outputCapacitance += device::junctionCapacitance(model, geometry, device.m * device.ad, device.m * device.pd);
-        if (device.source == stage.output)
-            pair.outputCapacitance += device::junctionCapacitance(model, geometry, device.m * device.as, device.m * device.ps);
-        if (device.gate == stage.output)
-            pair.outputCapacitance += device::gateCapacitance(model, geometry);
+    pair.outputCapacitance = nodeCapacitance(cell, kinds, stage.output);
+    // The switching input's devices on the output also couple their gate swing into it through the
+    // whole drain-to-gate transcapacitance.
+    for (const Device& device : cell.netlist.devices)
+        if (device.gate == arc.input && (device.drain == stage.output || device.source == stage.output))
+            pair.millerCapacitance += device::millerCapacitance(kindOf(kinds, device).capacitance, geometryOf(device));
 
-        bool onOutput = device.drain == stage.output || device.source == stage.output;
-        if (!onOutput)
-            continue;
-        // Every overlap loads the node, and the switching input's devices also couple their
-        // gate swing into it through the whole drain-to-gate transcapacitance.
-        if (device.gate != stage.output)
-            pair.outputCapacitance += model.overlapPerWidth * geometry.width;
-        if (device.gate == arc.input)
-            pair.millerCapacitance += device::millerCapacitance(model, geometry);
-    }
+    // An inner node of the opening path that the output reached before the edge sits near the
+    // output's old level, and the opening path moves its charge with the output's.
+    const ConductingPath& opening = falling ? down : up;
+    std::set<std::string> joined = reachable(cell, stage.devices, stage.output, before);
+    for (size_t level = 0; level + 1 < opening.nets.size(); ++level)
+        if (joined.count(opening.nets[level]))
+            pair.outputCapacitance += nodeCapacitance(cell, kinds, opening.nets[level]);
     return pair;
 }
 

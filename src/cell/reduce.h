@@ -65,6 +65,7 @@ CellAnalysis analyzeCell(const Subcircuit& netlist);
 // node whose way to the rail is off) are not part of it.
 struct ConductingPath {
     std::vector<std::vector<size_t>> levels;  // indices into Subcircuit::devices
+    std::vector<std::string> nets;            // the net above each level; the last is the output
 };
 
 // Error when nothing conducts, or the conducting devices are not a series chain of parallel groups.
@@ -82,8 +83,9 @@ std::vector<std::string> switchedKinds(const CellAnalysis& cell);
 // Keyed by kind name: "nmos", "pmos", "nmos2_1" and so on.
 using DeviceKinds = std::map<std::string, device::DeviceKind>;
 
-// Equivalent devices and node capacitances of a single-stage arc. A series path is an Error
-// until stack kinds exist.
+// Equivalent devices and node capacitances of a single-stage arc. A path of several levels is the
+// stack kind of its height and switching position, with one device's geometry, and the inner nodes
+// that the output reached before the edge add their capacitance to the output's.
 SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const DeviceKinds& kinds,
                             double vdd);
 

@@ -12,7 +12,7 @@ namespace ec::timing {
 
 const std::vector<std::string>& builtCells()
 {
-    static const std::vector<std::string> cells = {"sg13g2_inv_1"};
+    static const std::vector<std::string> cells = {"sg13g2_inv_1", "sg13g2_nand2_2"};
     return cells;
 }
 

@@ -185,18 +185,51 @@ TEST(Reduce, FunctionsOfTheOtherCells)
         EXPECT_FALSE(arc.singleStage);
 }
 
-TEST(Reduce, SeriesPathsAndChainsAreNotBuilt)
+// nand2_2 through its two-high NMOS stack: A switches at the output end (nmos2_2), B at the ground
+// end (nmos2_1). Before B rises, A is on and the inner node net1 hangs on the high output, so the
+// stack discharges net1's charge with the output's. Before A rises, B holds net1 at ground.
+TEST(Reduce, Nand2ThroughItsStack)
 {
     DeviceKinds kinds = testKinds();
     CellAnalysis nand2 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_nand2_2"));
-    for (const Arc& arc : nand2.arcs) {
-        try {
-            switchingPair(nand2, arc, kinds, 1.2);
-            ADD_FAILURE() << "nand2 arc reduced";
-        } catch (const Error& error) {
-            EXPECT_NE(std::string(error.what()).find("through a stack kind is not built"), std::string::npos);
-        }
+    auto arcOf = [&](const std::string& input, timing::Edge output) {
+        for (const Arc& arc : nand2.arcs)
+            if (arc.input == input && arc.outputEdge == output)
+                return arc;
+        throw Error("no arc");
+    };
+    try {
+        switchingPair(nand2, arcOf("A", timing::Edge::Fall), kinds, 1.2);
+        ADD_FAILURE() << "reduced without the stack kind";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("needs device kind nmos2_2"), std::string::npos) << error.what();
     }
+
+    for (const char* name : {"nmos2_1", "nmos2_2"}) {
+        kinds[name] = kinds["nmos"];
+        kinds[name].name = name;
+    }
+    SwitchingPair fallA = switchingPair(nand2, arcOf("A", timing::Edge::Fall), kinds, 1.2);
+    SwitchingPair fallB = switchingPair(nand2, arcOf("B", timing::Edge::Fall), kinds, 1.2);
+    SwitchingPair riseA = switchingPair(nand2, arcOf("A", timing::Edge::Rise), kinds, 1.2);
+    EXPECT_EQ(fallA.pullDownKind.name, "nmos2_2");
+    EXPECT_EQ(fallB.pullDownKind.name, "nmos2_1");
+    EXPECT_EQ(riseA.pullDownKind.name, "nmos2_2");
+    EXPECT_EQ(riseA.pullUpKind.name, "pmos");
+    EXPECT_EQ(fallA.pullUpKind.name, "pmos");
+    // one device's geometry: 1.44 um in two fingers, and one PMOS of 2.24 um for the pull-up
+    EXPECT_DOUBLE_EQ(fallA.pullDown.width, 1.44e-6);
+    EXPECT_EQ(fallA.pullDown.fingers, 2);
+    EXPECT_DOUBLE_EQ(fallA.pullUp.width, 2.24e-6);
+
+    // net1: XN1's drain and XN0's source, with both devices' overlaps
+    const device::CapacitanceModel& n = kinds["nmos"].capacitance;
+    device::Geometry device{1.44e-6, 130e-9, 2};
+    double net1 = device::junctionCapacitance(n, device, 2.736e-13, 2.2e-06) +
+                  device::junctionCapacitance(n, device, 4.896e-13, 4.24e-06) + 2 * n.overlapPerWidth * 1.44e-6;
+    EXPECT_NEAR(fallB.outputCapacitance - fallA.outputCapacitance, net1, 1e-6 * net1);
+    EXPECT_DOUBLE_EQ(riseA.outputCapacitance, fallA.outputCapacitance);
+
     CellAnalysis buf8 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_buf_8"));
     EXPECT_THROW(switchingPair(buf8, buf8.arcs[0], kinds, 1.2), Error);
 }
