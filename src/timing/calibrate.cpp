@@ -195,11 +195,16 @@ std::vector<ArcPoint> trainingPoints(double driveMultiple, std::uint32_t seed)
 {
     std::vector<ArcPoint> points;
     double maxLoad = kMaxLoad * driveMultiple;
+    // The grid stays a tenth of the range (in log) inside its ends, because the unseen points hold
+    // the four corners of the range and lie at least 10% from every training point.
+    auto inside = [](double low, double high, int step) {
+        return low * std::pow(high / low, 0.1 + 0.8 * step / 3.0);
+    };
     for (int i = 0; i < 4; ++i)
         for (int j = 0; j < 4; ++j) {
             ArcPoint point;
-            point.slew = kMinSlew * std::pow(kMaxSlew / kMinSlew, i / 3.0);
-            point.load.c1 = kMinLoad * std::pow(maxLoad / kMinLoad, j / 3.0);
+            point.slew = inside(kMinSlew, kMaxSlew, i);
+            point.load.c1 = inside(kMinLoad, maxLoad, j);
             points.push_back(point);
         }
     Draw draw(seed);

@@ -37,7 +37,7 @@ CalibrationFit fitFactors(const ArcModel& model, const std::vector<ArcPoint>& po
 // Names of the factors that sit on a bound (within a millionth of the range).
 std::vector<std::string> factorsOnBound(const Factors& factors, const FactorBounds& bounds);
 
-// 4 slews by 4 lumped loads on the range's ends and between, plus 8 pi loads drawn with `seed`.
+// 4 slews by 4 lumped loads inside the range, plus 8 pi loads drawn with `seed`.
 std::vector<ArcPoint> trainingPoints(double driveMultiple, std::uint32_t seed);
 
 // Range of the library's indices.

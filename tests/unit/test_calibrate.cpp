@@ -4,6 +4,8 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
+
 #include <algorithm>
 
 using namespace ec::timing;
@@ -70,7 +72,8 @@ TEST(Calibrate, BoundDetectionJustInsideAndPast)
     EXPECT_TRUE(factorsOnBound({1.0, 1.0, 1.0, 0.0499}, bounds).empty());
 }
 
-TEST(Calibrate, TrainingPointsCoverRangeEndsAndRepeat)
+// The lumped grid stays a tenth of the log range inside the ends, which the unseen points take.
+TEST(Calibrate, TrainingPointsStayInsideTheRangeAndRepeat)
 {
     auto first = trainingPoints(1.0, 7u);
     auto second = trainingPoints(1.0, 7u);
@@ -79,9 +82,10 @@ TEST(Calibrate, TrainingPointsCoverRangeEndsAndRepeat)
         EXPECT_EQ(first[i].slew, second[i].slew);
         EXPECT_EQ(first[i].load.c2, second[i].load.c2);
     }
-    EXPECT_NEAR(first.front().slew, kMinSlew, 1e-18);
-    EXPECT_NEAR(first[15].slew, kMaxSlew, 1e-15);
-    EXPECT_NEAR(first[15].load.c1, kMaxLoad, 1e-20);
+    EXPECT_NEAR(first.front().slew, kMinSlew * std::pow(kMaxSlew / kMinSlew, 0.1), 1e-18);
+    EXPECT_NEAR(first.front().load.c1, kMinLoad * std::pow(kMaxLoad / kMinLoad, 0.1), 1e-21);
+    EXPECT_NEAR(first[15].slew, kMaxSlew * std::pow(kMinSlew / kMaxSlew, 0.1), 1e-15);
+    EXPECT_NEAR(first[15].load.c1, kMaxLoad * std::pow(kMinLoad / kMaxLoad, 0.1), 1e-20);
     for (size_t i = 16; i < first.size(); ++i) {
         EXPECT_GT(first[i].load.r, 0.0);
         EXPECT_GE(first[i].slew, kMinSlew);
