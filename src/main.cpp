@@ -14,6 +14,8 @@ int runDelay(const std::vector<std::string>& args);
 int runCalibrate(const std::vector<std::string>& args);
 int runLiberty(const std::vector<std::string>& args);
 int runPending(const std::vector<std::string>& args);
+int runUnseen(const std::vector<std::string>& args);
+int runVerify(const std::vector<std::string>& args);
 }
 
 namespace {
@@ -32,6 +34,8 @@ const std::map<std::string, Command>& commands()
         {"delay", {ec::runDelay, "delay and slew of one arc into a CRC pi load"}},
         {"calibrate", {ec::runCalibrate, "fit per-arc factors to ngspice on training points (--check)"}},
         {"liberty", {ec::runLiberty, "write the Liberty library of a corner"}},
+        {"unseen", {ec::runUnseen, "write the unseen points of the built cells as SPEF and literal elements"}},
+        {"verify", {ec::runVerify, "the unseen gate: calculator against ngspice on the kit's netlist"}},
         {"pending", {ec::runPending, "compare signoff/pending with the measured misses of extract and liberty"}},
     };
     return table;

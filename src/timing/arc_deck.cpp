@@ -75,18 +75,12 @@ double maxTimeStep(const ArcPoint& point, Edge inputEdge, const Thresholds& thre
     return std::max(0.02e-12, step) * stepScale;
 }
 
-std::vector<spice::Deck> arcDecks(const ArcSetup& setup, const std::vector<ArcPoint>& points,
-                                  std::vector<std::vector<size_t>>& pointIndex,
-                                  size_t pointsPerDeck, double stepScale)
+namespace {
+
+// The circuit fields of a deck: supply, side inputs held, the input ramp's levels and the cell.
+std::map<std::string, std::string> circuitFields(const ArcSetup& setup)
 {
-    if (points.empty())
-        throw Error("no points for " + setup.cell + " " + setup.inputPin);
     double vdd = setup.corner.vdd;
-
-    std::vector<size_t> lumped, pi;
-    for (size_t i = 0; i < points.size(); ++i)
-        (isLumped(points[i].load) ? lumped : pi).push_back(i);
-
     std::ostringstream portLine;
     for (const std::string& port : setup.ports) {
         if (port == setup.inputPin)
@@ -103,6 +97,54 @@ std::vector<spice::Deck> arcDecks(const ArcSetup& setup, const std::vector<ArcPo
     std::ostringstream sides;
     for (const auto& [pin, high] : setup.sidePins)
         sides << "vside_" << pin << " side_" << pin << " 0 " << (high ? formatNumber(vdd) : "0") << '\n';
+    return {
+        {"section", setup.corner.section()},
+        {"temperature", formatNumber(setup.corner.temperature)},
+        {"netlist", setup.netlist},
+        {"vdd", formatNumber(vdd)},
+        {"side_sources", sides.str()},
+        {"input_start", setup.inputEdge == Edge::Rise ? "0" : formatNumber(vdd)},
+        {"input_end", setup.inputEdge == Edge::Rise ? formatNumber(vdd) : "0"},
+        {"ports", trim(portLine.str())},
+        {"cell", setup.cell},
+    };
+}
+
+// The transient and measurements of one point, after its load has been set; returns its CPU cost.
+double pointLines(std::ostringstream& body, std::vector<std::string>& results, const ArcSetup& setup,
+                  const ArcPoint& point, const std::string& suffix, bool hasFar, double stepScale)
+{
+    double ramp = rampTime(point, setup.thresholds, setup.inputEdge);
+    double step = maxTimeStep(point, setup.inputEdge, setup.thresholds, stepScale);
+    double stop = 20e-12 + ramp + settleTime(point);
+    body << "alterparam tramp=" << formatNumber(ramp) << '\n'
+         << "reset\n"
+         << "tran " << formatNumber(step) << ' ' << formatNumber(stop) << " 0 " << formatNumber(step) << '\n';
+    measureLines(body, "_drv" + suffix, "out", setup, setup.corner.vdd);
+    results.push_back("delay_drv" + suffix);
+    results.push_back("slew_drv" + suffix);
+    if (hasFar) {
+        measureLines(body, "_far" + suffix, "far", setup, setup.corner.vdd);
+        results.push_back("delay_far" + suffix);
+        results.push_back("slew_far" + suffix);
+    }
+    body << "destroy all\n";
+    return 0.002 * stop / step;
+}
+
+}  // namespace
+
+std::vector<spice::Deck> arcDecks(const ArcSetup& setup, const std::vector<ArcPoint>& points,
+                                  std::vector<std::vector<size_t>>& pointIndex,
+                                  size_t pointsPerDeck, double stepScale)
+{
+    if (points.empty())
+        throw Error("no points for " + setup.cell + " " + setup.inputPin);
+
+    std::vector<size_t> lumped, pi;
+    for (size_t i = 0; i < points.size(); ++i)
+        (isLumped(points[i].load) ? lumped : pi).push_back(i);
+    std::map<std::string, std::string> circuit = circuitFields(setup);
 
     std::vector<spice::Deck> decks;
     pointIndex.clear();
@@ -117,46 +159,18 @@ std::vector<spice::Deck> arcDecks(const ArcSetup& setup, const std::vector<ArcPo
             double cost = 1.0;
             for (size_t k = first; k < last; ++k) {
                 const ArcPoint& point = points[members[k]];
-                double ramp = rampTime(point, setup.thresholds, setup.inputEdge);
                 double c1 = hasFar ? point.load.c1 : point.load.c1 + point.load.c2;
-                double step = maxTimeStep(point, setup.inputEdge, setup.thresholds, stepScale);
-                double stop = 20e-12 + ramp + settleTime(point);
-                std::string suffix = "_" + std::to_string(k - first);
-                body << "alterparam tramp=" << formatNumber(ramp) << '\n'
-                     << "alterparam c1value=" << formatNumber(c1) << '\n';
+                body << "alterparam c1value=" << formatNumber(c1) << '\n';
                 if (hasFar)
                     body << "alterparam rvalue=" << formatNumber(point.load.r) << '\n'
                          << "alterparam c2value=" << formatNumber(point.load.c2) << '\n';
-                body << "reset\n"
-                     << "tran " << formatNumber(step) << ' ' << formatNumber(stop) << " 0 "
-                     << formatNumber(step) << '\n';
-                measureLines(body, "_drv" + suffix, "out", setup, vdd);
-                results.push_back("delay_drv" + suffix);
-                results.push_back("slew_drv" + suffix);
-                if (hasFar) {
-                    measureLines(body, "_far" + suffix, "far", setup, vdd);
-                    results.push_back("delay_far" + suffix);
-                    results.push_back("slew_far" + suffix);
-                }
-                body << "destroy all\n";
+                cost += pointLines(body, results, setup, point, "_" + std::to_string(k - first), hasFar, stepScale);
                 index.push_back(members[k]);
-                cost += 0.002 * stop / step;
             }
-            std::string load = hasFar ? "c1 out 0 {c1value}\nr1 out far {rvalue}\nc2 far 0 {c2value}"
-                                      : "c1 out 0 {c1value}";
-            std::map<std::string, std::string> fields = {
-                {"section", setup.corner.section()},
-                {"temperature", formatNumber(setup.corner.temperature)},
-                {"netlist", setup.netlist},
-                {"vdd", formatNumber(vdd)},
-                {"side_sources", sides.str()},
-                {"input_start", setup.inputEdge == Edge::Rise ? "0" : formatNumber(vdd)},
-                {"input_end", setup.inputEdge == Edge::Rise ? formatNumber(vdd) : "0"},
-                {"ports", trim(portLine.str())},
-                {"cell", setup.cell},
-                {"load", load},
-                {"points", body.str()},
-            };
+            std::map<std::string, std::string> fields = circuit;
+            fields["load"] = hasFar ? "c1 out 0 {c1value}\nr1 out far {rvalue}\nc2 far 0 {c2value}"
+                                    : "c1 out 0 {c1value}";
+            fields["points"] = body.str();
             spice::Deck deck;
             deck.name = setup.cell + "_" + setup.inputPin + "_" + setup.outputPin + "_" +
                         direction(setup.outputEdge) + (hasFar ? "_pi" : "_lumped") + "_" +
@@ -169,6 +183,24 @@ std::vector<spice::Deck> arcDecks(const ArcSetup& setup, const std::vector<ArcPo
         }
     }
     return decks;
+}
+
+spice::Deck referenceDeck(const ArcSetup& setup, const ArcPoint& point, const std::string& loadText,
+                          const std::string& loadName, const std::string& name)
+{
+    bool hasFar = !isLumped(point.load);
+    std::ostringstream body;
+    std::vector<std::string> results;
+    double cost = 1.0 + pointLines(body, results, setup, point, "_0", hasFar, 1.0);
+    std::map<std::string, std::string> fields = circuitFields(setup);
+    fields["load"] = loadText + "\nxload " + (hasFar ? "out far " : "out ") + loadName;
+    fields["points"] = body.str();
+    spice::Deck deck;
+    deck.name = name;
+    deck.text = spice::render("arc_tran", fields);
+    deck.results = results;
+    deck.expectedCpuSeconds = cost;
+    return deck;
 }
 
 std::vector<ArcMeasurement> arcMeasurements(const std::vector<spice::Deck>& decks,

@@ -46,6 +46,11 @@ std::vector<spice::Deck> arcDecks(const ArcSetup& setup, const std::vector<ArcPo
                                   std::vector<std::vector<size_t>>& pointIndex,
                                   size_t pointsPerDeck = 24, double stepScale = 1.0);
 
+// One deck for one point whose load is `loadText`, the literal lines of a subcircuit `loadName`
+// with the port out, and far after it for a π load. The setup's netlist is simulated as it is.
+spice::Deck referenceDeck(const ArcSetup& setup, const ArcPoint& point, const std::string& loadText,
+                          const std::string& loadName, const std::string& name);
+
 // Reads the measurements back; a point of a failed deck is an Error naming the deck.
 std::vector<ArcMeasurement> arcMeasurements(const std::vector<spice::Deck>& decks,
                                             const std::vector<spice::DeckResult>& results,

@@ -84,23 +84,6 @@ double worstPercent(const ArcModel& model, const std::vector<ArcPoint>& points,
     return worst;
 }
 
-// Small generator of our own, so the drawn points do not depend on a library's distributions.
-class Draw {
-public:
-    explicit Draw(std::uint32_t seed) : state_(seed ? seed : 1u) {}
-    double uniform()
-    {
-        state_ ^= state_ << 13;
-        state_ ^= state_ >> 17;
-        state_ ^= state_ << 5;
-        return (state_ & 0xffffffu) / double(0x1000000);
-    }
-    double logUniform(double low, double high) { return low * std::pow(high / low, uniform()); }
-
-private:
-    std::uint32_t state_;
-};
-
 }  // namespace
 
 std::vector<std::string> factorsOnBound(const Factors& factors, const FactorBounds& bounds)

@@ -3,6 +3,7 @@
 #include "timing/arc_deck.h"
 #include "timing/waveform.h"
 
+#include <cmath>
 #include <cstdint>
 #include <functional>
 #include <string>
@@ -37,7 +38,25 @@ CalibrationFit fitFactors(const ArcModel& model, const std::vector<ArcPoint>& po
 // Names of the factors that sit on a bound (within a millionth of the range).
 std::vector<std::string> factorsOnBound(const Factors& factors, const FactorBounds& bounds);
 
+// Small generator of our own, so the drawn points do not depend on a library's distributions.
+class Draw {
+public:
+    explicit Draw(std::uint32_t seed) : state_(seed ? seed : 1u) {}
+    double uniform()
+    {
+        state_ ^= state_ << 13;
+        state_ ^= state_ >> 17;
+        state_ ^= state_ << 5;
+        return (state_ & 0xffffffu) / double(0x1000000);
+    }
+    double logUniform(double low, double high) { return low * std::pow(high / low, uniform()); }
+
+private:
+    std::uint32_t state_;
+};
+
 // 4 slews by 4 lumped loads inside the range, plus 8 pi loads drawn with `seed`.
+constexpr std::uint32_t kTrainingSeed = 20260101u;
 std::vector<ArcPoint> trainingPoints(double driveMultiple, std::uint32_t seed);
 
 // Range of the library's indices.

@@ -14,8 +14,6 @@ namespace ec {
 
 namespace {
 
-constexpr std::uint32_t kTrainingSeed = 20260101u;
-
 int checkCalibration(const std::string& corner)
 {
     auto rows = timing::readCalibration(timing::calibrationPath(corner));
@@ -87,7 +85,7 @@ int runCalibrate(const std::vector<std::string>& args)
         jobs = chosen;
     }
     for (Job& job : jobs) {
-        job.points = timing::trainingPoints(timing::driveMultiple(job.pair), kTrainingSeed);
+        job.points = timing::trainingPoints(timing::driveMultiple(job.pair), timing::kTrainingSeed);
         job.decks = timing::arcDecks(timing::arcSetup(job.cell, job.arc, data), job.points, job.index);
         job.firstDeck = decks.size();
         decks.insert(decks.end(), job.decks.begin(), job.decks.end());

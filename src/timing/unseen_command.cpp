@@ -1,0 +1,65 @@
+#include "core/error.h"
+#include "core/options.h"
+#include "core/text.h"
+#include "timing/characterise.h"
+#include "timing/unseen.h"
+
+#include <cstdio>
+#include <string>
+#include <vector>
+
+namespace ec {
+
+namespace {
+
+// FNV-1a of the transition key, so that each transition draws its own points and a new cell
+// leaves the points of the others as they were.
+std::uint32_t keyHash(const std::string& key)
+{
+    std::uint32_t hash = 2166136261u;
+    for (unsigned char c : key) {
+        hash ^= c;
+        hash *= 16777619u;
+    }
+    return hash;
+}
+
+}  // namespace
+
+// Writes the unseen set of the built cells: a list of points, and for each transition a SPEF of
+// its loads in kOhm and the same loads as literal element lines in ohms.
+int runUnseen(const std::vector<std::string>& args)
+{
+    Options options(args, {"corner", "cells", "out"});
+    std::string cornerName = options.text("corner", defaultCorner().name);
+    std::string out = options.text("out", "tests/cases/unseen");
+    timing::CornerData data = timing::loadCorner(cornerName);
+
+    std::string generator = "extractcalc unseen";
+    for (const std::string& arg : args)
+        generator += " " + arg;
+    makeDirectories(out);
+    std::vector<timing::UnseenEntry> entries;
+    for (const std::string& cellName : timing::cellList(options.text("cells", ""))) {
+        cell::CellAnalysis analysis = timing::loadCell(cellName);
+        for (const cell::Arc& arc : analysis.arcs) {
+            std::string key = timing::transitionKey(cellName, arc);
+            cell::SwitchingPair pair = cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd);
+            double drive = timing::driveMultiple(pair);
+            std::vector<timing::ArcPoint> training = timing::trainingPoints(drive, timing::kTrainingSeed);
+            std::vector<timing::ArcPoint> points =
+                timing::unseenPoints(drive, training, timing::kUnseenSeed ^ keyHash(key));
+            std::string stem = out + "/" + timing::transitionFileStem(key);
+            writeFileAtomic(stem + ".spef", timing::unseenSpef(key, arc.output, points));
+            writeFileAtomic(stem + ".sp", timing::unseenElements(key, points));
+            for (size_t i = 0; i < points.size(); ++i)
+                entries.push_back({key, timing::pointId(i), points[i].slew, points[i].load.r > 0.0, 0});
+            std::printf("wrote %s.spef and %s.sp\n", stem.c_str(), stem.c_str());
+        }
+    }
+    writeFileAtomic(out + "/points.txt", timing::formatUnseenList(entries, generator));
+    std::printf("wrote %s/points.txt (%zu points)\n", out.c_str(), entries.size());
+    return 0;
+}
+
+}  // namespace ec

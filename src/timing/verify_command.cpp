@@ -1,0 +1,248 @@
+#include "cell/netlist.h"
+#include "core/error.h"
+#include "core/options.h"
+#include "core/text.h"
+#include "parasitics/moments.h"
+#include "parasitics/rc_network.h"
+#include "parasitics/spef.h"
+#include "report/unmet.h"
+#include "spice/runner.h"
+#include "timing/characterise.h"
+#include "timing/unseen.h"
+#include "timing/verify.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace ec {
+
+namespace {
+
+// The literal block of subcircuit `name` in an element file, and its loads read back for the
+// reference deck's time step and length.
+std::string elementBlock(const std::string& text, const std::string& name, const std::string& path,
+                         timing::PiLoad& load)
+{
+    size_t start = text.find(".subckt " + name + " ");
+    if (start == std::string::npos)
+        throw Error(path + ": no subcircuit " + name);
+    size_t end = text.find(".ends", start);
+    if (end == std::string::npos)
+        throw Error(path + ": subcircuit " + name + " has no .ends");
+    std::string block = text.substr(start, end + 5 - start);
+    load = {};
+    for (const std::string& line : split(block, '\n')) {
+        std::vector<std::string> fields = splitWhitespace(line);
+        if (fields.size() != 4 || fields[0] == ".subckt")
+            continue;
+        double value = parseNumber(fields[3], path + " " + name);
+        if (fields[0] == "c1")
+            load.c1 = value;
+        else if (fields[0] == "r1")
+            load.r = value;
+        else if (fields[0] == "c2")
+            load.c2 = value;
+    }
+    return block;
+}
+
+struct Transition {
+    cell::Arc arc;
+    std::string key;
+    cell::SwitchingPair pair;
+    timing::ArcSetup reference;
+    std::vector<timing::UnseenEntry> entries;
+};
+
+}  // namespace
+
+// The unseen gate: every unseen point of the built cells, by the calculator with the load read
+// from its SPEF and by ngspice on the kit's own netlist with the load's literal elements.
+int runVerify(const std::vector<std::string>& args)
+{
+    Options options(args, {"corner", "cells", "workers", "set", "pending"}, {"sample", "strict"});
+    std::string cornerName = options.text("corner", defaultCorner().name);
+    std::string set = options.text("set", "tests/cases/unseen");
+    timing::CornerData data = timing::loadCorner(cornerName);
+    auto calibration = timing::readCalibration(timing::calibrationPath(cornerName));
+    std::string listPath = set + "/points.txt";
+    std::vector<timing::UnseenEntry> list = timing::parseUnseenList(readFile(listPath), listPath);
+
+    // Rows of signoff/pending that name transitions of a cell at this corner are rerun whatever
+    // the sample, so a row clears only on the points it failed on.
+    std::string pendingPath = options.text("pending", "signoff/pending");
+    std::string pendingText = fileExists(pendingPath) ? readFile(pendingPath) : "";
+    auto named = [&](const std::string& cellName, const std::string& key) {
+        std::string row = "extractcalc:liberty:" + cellName + "/" + cornerName + "/present";
+        for (const report::PendingRow& entry : report::parsePending(pendingText, pendingPath))
+            if (entry.key == row && entry.reason.find(key) != std::string::npos)
+                return true;
+        return false;
+    };
+
+    std::string kitNetlist = cell::kitStdcellPath("spice/sg13g2_stdcell.spice");
+    std::map<std::string, std::vector<Transition>> cells;
+    std::vector<spice::Deck> decks;
+    struct Job {
+        std::string cell;
+        size_t transition;
+        size_t entry;
+        timing::PiLoad literal;
+    };
+    std::vector<Job> jobs;
+    for (const std::string& cellName : timing::cellList(options.text("cells", ""))) {
+        cell::CellAnalysis analysis = timing::loadCell(cellName);
+        cell::CellAnalysis kit = cell::analyzeCell(cell::readSubcircuit(kitNetlist, cellName));
+        std::vector<Transition> transitions;
+        std::vector<std::string> opening;
+        for (const cell::Arc& arc : analysis.arcs) {
+            Transition transition{arc, timing::transitionKey(cellName, arc),
+                                  cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd),
+                                  timing::arcSetup(kit, arc, data), {}};
+            for (const timing::UnseenEntry& entry : list)
+                if (entry.transition == transition.key)
+                    transition.entries.push_back(entry);
+            if (transition.entries.empty())
+                throw Error(listPath + ": no unseen points for " + transition.key + "; extractcalc unseen writes them");
+            opening.push_back(arc.outputEdge == timing::Edge::Fall ? transition.pair.pullDownKind.name
+                                                                   : transition.pair.pullUpKind.name);
+            transitions.push_back(transition);
+        }
+        if (options.has("sample")) {
+            std::vector<Transition> chosen;
+            std::vector<size_t> sample = timing::sampleTransitions(opening);
+            for (size_t i = 0; i < transitions.size(); ++i)
+                if (std::find(sample.begin(), sample.end(), i) != sample.end() || named(cellName, transitions[i].key))
+                    chosen.push_back(transitions[i]);
+            transitions = chosen;
+        }
+        for (size_t t = 0; t < transitions.size(); ++t) {
+            std::string stem = set + "/" + timing::transitionFileStem(transitions[t].key);
+            std::string elements = readFile(stem + ".sp");
+            for (size_t e = 0; e < transitions[t].entries.size(); ++e) {
+                const timing::UnseenEntry& entry = transitions[t].entries[e];
+                timing::PiLoad literal;
+                std::string block = elementBlock(elements, "load_" + entry.id, stem + ".sp", literal);
+                if ((literal.r > 0.0) != entry.pi)
+                    throw Error(listPath + ":" + std::to_string(entry.line) + ": " + entry.id +
+                                " is listed as " + (entry.pi ? "a π" : "lumped") + " but its elements say otherwise");
+                timing::ArcPoint point{entry.slew, literal};
+                decks.push_back(timing::referenceDeck(transitions[t].reference, point, block, "load_" + entry.id,
+                                                      "unseen_" + timing::transitionFileStem(transitions[t].key) +
+                                                          "_" + entry.id + "_" + cornerName));
+                jobs.push_back({cellName, t, e, literal});
+            }
+        }
+        cells[cellName] = transitions;
+    }
+
+    spice::RunnerOptions runnerOptions;
+    runnerOptions.workers = options.integer("workers", 0);
+    std::vector<spice::DeckResult> results = spice::Runner(runnerOptions).run(decks);
+    std::string failed;
+    for (const spice::DeckResult& result : results)
+        if (!result.ok)
+            failed += "\n  " + result.error;
+    if (!failed.empty())
+        throw Error("unseen gate at " + cornerName + ": reference decks failed:" + failed);
+
+    // The calculator reads every load from the transition's SPEF, through the network and its π.
+    std::map<std::string, std::vector<timing::PointResult>> byTransition;
+    std::map<std::string, parasitics::Spef> spefs;
+    for (size_t j = 0; j < jobs.size(); ++j) {
+        const Job& job = jobs[j];
+        const Transition& transition = cells[job.cell][job.transition];
+        const timing::UnseenEntry& entry = transition.entries[job.entry];
+        std::string spefPath = set + "/" + timing::transitionFileStem(transition.key) + ".spef";
+        if (!spefs.count(spefPath))
+            spefs[spefPath] = parasitics::readSpef(spefPath);
+        const parasitics::Net& net = spefs[spefPath].net(entry.id);
+        parasitics::NetMoments moments = parasitics::computeMoments(parasitics::buildNetwork(net));
+        timing::ArcPoint point{entry.slew, parasitics::piModel(moments.admittance, spefPath + " net " + entry.id)};
+
+        auto row = calibration.find(transition.key);
+        if (row == calibration.end())
+            throw Error("no calibration for " + transition.key + " in " + timing::calibrationPath(cornerName));
+        timing::ArcTiming model = timing::evaluateArc(transition.pair, transition.arc, row->second.factors, point, data);
+        std::vector<std::vector<size_t>> index = {{0}};
+        timing::ArcMeasurement measured =
+            timing::arcMeasurements({decks[j]}, {results[j]}, index, 1, data.thresholds).front();
+
+        timing::PointResult result;
+        result.transition = transition.key;
+        result.id = entry.id;
+        result.pi = entry.pi;
+        result.slew = entry.slew;
+        std::string what = transition.key + " " + entry.id;
+        result.figures[0] = timing::compareFigure(model.delayDriving, measured.delayDriving, what);
+        result.figures[1] = timing::compareFigure(model.slewDriving, measured.slewDriving, what);
+        if (entry.pi) {
+            if (!measured.hasFar)
+                throw Error(what + ": the reference deck measured no far node");
+            result.figures[2] = timing::compareFigure(model.delayFar, measured.delayFar, what);
+            result.figures[3] = timing::compareFigure(model.slewFar, measured.slewFar, what);
+        }
+        byTransition[transition.key].push_back(result);
+    }
+
+    // Report and outcomes
+    std::ostringstream report;
+    report << "Unseen points at " << cornerName << ": the calculator against ngspice on the kit's netlist\n"
+           << "Allowance 5% or 2 ps, whichever is larger; the ratios below are errors over it.\n\n";
+    std::vector<report::Outcome> outcomes;
+    double worstDelayPercent = 0.0;
+    int misses = 0;
+    char line[512];
+    for (const auto& [cellName, transitions] : cells) {
+        std::string reason;
+        double cellWorst = 0.0;
+        for (const Transition& transition : transitions) {
+            const std::vector<timing::PointResult>& points = byTransition[transition.key];
+            report << transition.key << "  (" << points.size() << " points)\n";
+            for (int figure = 0; figure < timing::kFigureCount; ++figure) {
+                report << "  " << timing::kFigureNames[figure] << "\n" << timing::figureHistogram(points, figure);
+            }
+            const timing::PointResult& worst = timing::worstPoint(points);
+            const timing::FigureError& figure = worst.figures[worst.worstFigure()];
+            std::snprintf(line, sizeof line,
+                          "  worst: %s at %s (slew %.1f ps): %.2f ps against %.2f ps, %+.2f%%, %.2f of the allowance\n\n",
+                          timing::kFigureNames[worst.worstFigure()], worst.id.c_str(), worst.slew * 1e12,
+                          figure.model * 1e12, figure.reference * 1e12, figure.percent, figure.ratio);
+            report << line;
+            for (const timing::PointResult& point : points)
+                worstDelayPercent = std::max(worstDelayPercent, std::fabs(point.figures[0].percent));
+            if (figure.ratio > cellWorst) {
+                cellWorst = figure.ratio;
+                std::snprintf(line, sizeof line, "unseen gate worst %s %s %s %+.2f%% (%.2f of the allowance)",
+                              transition.key.c_str(), worst.id.c_str(), timing::kFigureNames[worst.worstFigure()],
+                              figure.percent, figure.ratio);
+                reason = line;
+            }
+        }
+        bool met = cellWorst <= 1.0;
+        misses += met ? 0 : 1;
+        outcomes.push_back({"extractcalc:liberty:" + cellName + "/" + cornerName + "/present", met, met ? "" : reason});
+        if (!met)
+            std::printf("unmet %s/%s %s\n", cellName.c_str(), cornerName.c_str(), reason.c_str());
+    }
+    std::snprintf(line, sizeof line,
+                  "The paper's abstract claims a gate-delay error below 8%% against SPICE. Our worst driving-point "
+                  "delay error here is %.2f%%, a comparison and not a bound.\n",
+                  worstDelayPercent);
+    report << line;
+    std::string reportPath = "build/reports/verify_" + cornerName + ".txt";
+    writeFileAtomic(reportPath, report.str());
+    writeFileAtomic("build/reports/unmet_verify_" + cornerName + ".txt", report::formatOutcomes(outcomes));
+    std::printf("wrote %s\n", reportPath.c_str());
+    if (misses && options.has("strict"))
+        throw Error("unseen gate: " + std::to_string(misses) + " cells miss at " + cornerName);
+    return 0;
+}
+
+}  // namespace ec
