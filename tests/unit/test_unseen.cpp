@@ -1,0 +1,151 @@
+#include "cell/netlist.h"
+#include "cell/reduce.h"
+#include "core/error.h"
+#include "core/text.h"
+#include "parasitics/moments.h"
+#include "parasitics/rc_network.h"
+#include "parasitics/spef.h"
+#include "timing/characterise.h"
+#include "timing/unseen.h"
+#include "timing/verify.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <set>
+
+using namespace ec;
+using namespace ec::timing;
+
+namespace {
+
+const std::string kSet = "tests/cases/unseen";
+
+// Kinds with names only: the drive multiple needs the pair's geometry, not its laws.
+cell::DeviceKinds namedKinds()
+{
+    cell::DeviceKinds kinds;
+    for (const char* name : {"nmos", "pmos", "nmos2_1", "nmos2_2", "pmos2_1", "pmos2_2", "pmos3_1", "pmos3_2", "pmos3_3"}) {
+        kinds[name].name = name;
+        kinds[name].type = device::parseKindName(name).type;
+    }
+    return kinds;
+}
+
+PiLoad literalLoad(const std::string& text, const std::string& id)
+{
+    size_t start = text.find(".subckt load_" + id + " ");
+    size_t end = text.find(".ends", start);
+    PiLoad load;
+    for (const std::string& line : split(text.substr(start, end - start), '\n')) {
+        std::vector<std::string> fields = splitWhitespace(line);
+        if (fields.size() != 4 || fields[0] == ".subckt")
+            continue;
+        double value = parseNumber(fields[3], id);
+        (fields[0] == "c1" ? load.c1 : fields[0] == "r1" ? load.r : load.c2) = value;
+    }
+    return load;
+}
+
+}  // namespace
+
+// Every committed unseen point lies at least 10% from every training point in some axis, and
+// each transition holds the four corners of the range and a shielded π.
+TEST(UnseenSet, OffTheTrainingPointsWithCornersAndAShieldedPi)
+{
+    std::vector<UnseenEntry> list = parseUnseenList(readFile(kSet + "/points.txt"), kSet + "/points.txt");
+    std::string kit = cell::kitStdcellPath("spice/sg13g2_stdcell.spice");
+    cell::DeviceKinds kinds = namedKinds();
+    std::set<std::string> transitions;
+    for (const std::string& cellName : builtCells()) {
+        cell::CellAnalysis analysis = cell::analyzeCell(cell::readSubcircuit(kit, cellName));
+        for (const cell::Arc& arc : analysis.arcs) {
+            std::string key = transitionKey(cellName, arc);
+            transitions.insert(key);
+            double drive = driveMultiple(cell::switchingPair(analysis, arc, kinds, 1.2));
+            std::vector<ArcPoint> training = trainingPoints(drive, kTrainingSeed);
+            std::string elements = readFile(kSet + "/" + transitionFileStem(key) + ".sp");
+            int corners = 0, shielded = 0, lumped = 0, pi = 0;
+            for (const UnseenEntry& entry : list) {
+                if (entry.transition != key)
+                    continue;
+                ArcPoint point{entry.slew, literalLoad(elements, entry.id)};
+                EXPECT_FALSE(nearTraining(point, training)) << key << " " << entry.id;
+                (entry.pi ? pi : lumped) += 1;
+                bool slewEnd = point.slew == kMinSlew || point.slew == kMaxSlew;
+                bool loadEnd = std::abs(point.load.c1 - kMinLoad) < 1e-21 ||
+                               std::abs(point.load.c1 - kMaxLoad * drive) < 1e-21 * drive;
+                corners += !entry.pi && slewEnd && loadEnd;
+                shielded += entry.pi && point.load.c1 < 2e-15 && point.load.r > 3e3 && point.load.c2 > 200e-15;
+            }
+            EXPECT_EQ(lumped, 8) << key;
+            EXPECT_EQ(pi, 8) << key;
+            EXPECT_EQ(corners, 4) << key;
+            EXPECT_GE(shielded, 1) << key;
+        }
+    }
+    for (const UnseenEntry& entry : list)
+        EXPECT_TRUE(transitions.count(entry.transition)) << entry.transition;
+}
+
+// One π read from its KOHM file against its literal twin in ohms (DR-02): nand2_2 A falling, the
+// shielded point, whose literal lines give R, C1 and C2 exactly.
+TEST(UnseenSet, KohmSpefAgainstItsLiteralTwin)
+{
+    std::string stem = kSet + "/" + transitionFileStem("sg13g2_nand2_2/A:Y/B=1/fall");
+    parasitics::Spef spef = parasitics::readSpef(stem + ".spef");
+    PiLoad literal = literalLoad(readFile(stem + ".sp"), "p08");
+    parasitics::NetMoments moments = parasitics::computeMoments(parasitics::buildNetwork(spef.net("p08")));
+    PiLoad read = parasitics::piModel(moments.admittance, "p08");
+    EXPECT_NEAR(read.r, literal.r, 1e-6 * literal.r);
+    EXPECT_NEAR(read.c1, literal.c1, 1e-6 * literal.c1);
+    EXPECT_NEAR(read.c2, literal.c2, 1e-6 * literal.c2);
+    EXPECT_GT(literal.r, 3e3);
+}
+
+TEST(UnseenSet, GarbledOrRepeatedListFails)
+{
+    EXPECT_THROW(parseUnseenList("a/b p00 1e-11 lumped\na/b p00 2e-11 pi\n", "list"), Error);
+    EXPECT_THROW(parseUnseenList("a/b p00 1e-11 shunt\n", "list"), Error);
+    EXPECT_THROW(parseUnseenList("a/b p00 fast lumped\n", "list"), Error);
+    EXPECT_THROW(parseUnseenList("# nothing\n", "list"), Error);
+    try {
+        parseUnseenList("# header\na/b p00 1e-11 lumped\na/b p01\n", "list");
+        ADD_FAILURE() << "no error";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("list:3:"), std::string::npos) << error.what();
+    }
+}
+
+TEST(UnseenGate, JustInsideAndPastTheAllowance)
+{
+    // 5% of 100 ps is 5 ps, above 2 ps
+    EXPECT_LT(compareFigure(104.99e-12, 100e-12, "x").ratio, 1.0);
+    EXPECT_GT(compareFigure(105.01e-12, 100e-12, "x").ratio, 1.0);
+    EXPECT_GT(compareFigure(94.99e-12, 100e-12, "x").ratio, 1.0);
+    // 2 ps where that is larger than 5%: 10 ps gives 0.5 ps by percent
+    EXPECT_LT(compareFigure(11.99e-12, 10e-12, "x").ratio, 1.0);
+    EXPECT_GT(compareFigure(12.01e-12, 10e-12, "x").ratio, 1.0);
+    EXPECT_THROW(compareFigure(std::nan(""), 10e-12, "x"), Error);
+    EXPECT_THROW(compareFigure(10e-12, std::numeric_limits<double>::infinity(), "x"), Error);
+}
+
+TEST(UnseenGate, WorstPointInBothOrders)
+{
+    PointResult small, large;
+    small.id = "small";
+    large.id = "large";
+    small.figures[0] = compareFigure(101e-12, 100e-12, "x");
+    small.figures[1] = compareFigure(50e-12, 50e-12, "x");
+    large.figures[0] = compareFigure(100e-12, 100e-12, "x");
+    large.figures[1] = compareFigure(60e-12, 50e-12, "x");
+    EXPECT_EQ(worstPoint({small, large}).id, "large");
+    EXPECT_EQ(worstPoint({large, small}).id, "large");
+    EXPECT_EQ(large.worstFigure(), 1);
+    // a lumped point's far figures are not counted
+    small.figures[3].ratio = 9.0;
+    EXPECT_EQ(worstPoint({small, large}).id, "large");
+    small.pi = true;
+    EXPECT_EQ(worstPoint({large, small}).id, "small");
+    EXPECT_THROW(worstPoint({}), Error);
+}
