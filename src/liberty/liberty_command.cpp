@@ -118,6 +118,14 @@ int runLiberty(const std::vector<std::string>& args)
     runnerOptions.workers = options.integer("workers", 0);
     spice::Runner runner(runnerOptions);
 
+    // The unseen gate runs first, and a cell that misses it is left out like one whose tables miss.
+    std::string verifyPath = "build/reports/unmet_verify_" + cornerName + ".txt";
+    if (!fileExists(verifyPath))
+        throw Error(verifyPath + " is missing; `extractcalc verify --corner " + cornerName + "` writes it");
+    std::map<std::string, report::Outcome> unseen;
+    for (const report::Outcome& outcome : report::parseOutcomes(readFile(verifyPath), verifyPath))
+        unseen[outcome.key] = outcome;
+
     liberty::LibraryData unmet = library;
     std::vector<report::Outcome> outcomes;
     std::ostringstream report;
@@ -253,12 +261,17 @@ int runLiberty(const std::vector<std::string>& args)
             arc.fallTransition = refined[3];
         }
 
-        // A cell with any table outside the interpolation share is left out of the library and
-        // written beside it for the non-gating judgement.
+        // A cell with any table outside the interpolation share, or that misses the unseen gate, is
+        // left out of the library and written beside it for the non-gating judgement.
         report << cellName << '\n';
         for (const std::string& line : log.lines)
             report << "  " << line << '\n';
         std::string key = "extractcalc:liberty:" + cellName + "/" + cornerName + "/present";
+        auto gate = unseen.find(key);
+        if (gate == unseen.end())
+            throw Error(verifyPath + " has no outcome for " + cellName);
+        if (!gate->second.met)
+            log.shortfalls.insert(log.shortfalls.begin(), gate->second.reason);
         outcomes.push_back({key, log.shortfalls.empty(), log.shortfalls.empty() ? "" : log.shortfalls.front()});
         if (log.shortfalls.empty()) {
             library.cells.push_back(cellData);
