@@ -66,7 +66,7 @@ struct Transition {
 // from its SPEF and by ngspice on the kit's own netlist with the load's literal elements.
 int runVerify(const std::vector<std::string>& args)
 {
-    Options options(args, {"corner", "cells", "workers", "set", "pending"}, {"sample", "strict"});
+    Options options(args, {"corner", "cells", "workers", "set", "pending", "transitions"}, {"sample", "strict"});
     std::string cornerName = options.text("corner", defaultCorner().name);
     std::string set = options.text("set", "tests/cases/unseen");
     timing::CornerData data = timing::loadCorner(cornerName);
@@ -114,7 +114,16 @@ int runVerify(const std::vector<std::string>& args)
                                                                    : transition.pair.pullUpKind.name);
             transitions.push_back(transition);
         }
-        if (options.has("sample")) {
+        if (options.has("transitions")) {
+            std::vector<std::string> wanted = split(options.text("transitions"), ',');
+            std::vector<Transition> chosen;
+            for (const Transition& transition : transitions)
+                if (std::find(wanted.begin(), wanted.end(), transition.key) != wanted.end())
+                    chosen.push_back(transition);
+            if (chosen.empty())
+                throw Error("--transitions names no transition of " + cellName);
+            transitions = chosen;
+        } else if (options.has("sample")) {
             std::vector<Transition> chosen;
             std::vector<size_t> sample = timing::sampleTransitions(opening);
             for (size_t i = 0; i < transitions.size(); ++i)
