@@ -197,17 +197,23 @@ Device law
 The law starts from the nth-power law of Sakurai and Newton. Magnitudes are used for both device
 types. For a device of drawn width W, length L and ng fingers (finger width Wf = W / ng)::
 
-    Vth(Vds)  = vth + vth_length (1 - Lref/L) + vth_width (Wref/Wf - 1) - (sigma' + sigma_drain Vds) Vds
+    Vd        = Vds / (1 + (shield Vds)^shape)^(1/shape)
+    Vth(Vds)  = vth + vth_length (1 - Lref/L) + vth_width (Wref/Wf - 1) - (sigma' + sigma_drain Vd) Vd
     Vov       = Vgs - Vth(Vds)
     Veff      = max(Vov, 0) + w ln(1 + exp(-|Vov| / w))
-    Vdsat     = K Veff^m / (1 + kappa Veff)
+    S         = Veff^n' / (1 + theta Veff)
+    c         = ceiling_inverse' / (1 + ceiling_slope Vds)
+    share     = 1 / (1 + (c S)^q)^(1/q)
+    Vdsat     = (K Veff^m / (1 + kappa Veff) + series' S) share
     r         = Vds / Vdsat
     t         = r / (1 + r^shape)^(1/shape)
-    Id        = B (Wf - dW') ng / (L - dL) Veff^n' (1 + lambda' Vds) t / (1 + (theta - theta_lateral') Veff + theta_lateral' Veff t)
+    Id        = B (Wf - dW') ng / (L - dL) Veff^n' share (1 + lambda' Vd) t / (1 + (theta - theta_lateral') Veff + theta_lateral' Veff t)
 
 with Lref = 0.13 um and Wref = 1 um. The primed terms carry a length term each
 (sigma' = sigma + sigma_length (1 - Lref/L) + sigma_width (Wref/Wf - 1), and likewise n', lambda',
-theta_lateral' and dW' = dW + dw_length (1 - Lref/L)). The softplus Veff is the moderate-inversion
+theta_lateral' and dW' = dW + dw_length (1 - Lref/L)), and series' and ceiling_inverse' carry
+theirs as exp(series_length (1 - Lref/L) + series_width (Wref/Wf - 1)) and
+exp(ceiling_length (1 - Lref/L)), with q the ceiling's sharpness. The softplus Veff is the moderate-inversion
 term. It joins the power law smoothly, lies about 15 to 20% above it at Vth + 0.1 V and within 1%
 from about Vth + 0.3 V. The linear region is the smooth t in place of the parabola, which stayed
 12 to 23% off the kit's devices near Vdsat. Vth is a fitted parameter of this form, not the
@@ -219,15 +225,23 @@ lowers the conductance. With the whole of theta acting at every drain voltage, t
 held-out point at each kit corner lay at 20 or 40 mV of drain voltage and high gate drive, 2.9 to
 3.1% of Id low, and missed the bound at ss_1p08V_125C.
 
+The held-on devices of a stack add a series resistance, which moves the saturation voltage by
+series S, a ceiling on the saturation current, and a shield that stops the drain voltage seen by
+DIBL and lambda near 1/shield, because the switching device's drain sits at an inner node. Every
+kind is fitted with these terms, the single devices too, and without them the stacks switching at
+or near the rail missed the bound by up to 2.7 times at the three kit corners.
+
 The held-out bias points and widths never enter the fit. The law's form, though, was settled while
-their playback errors were looked at, the lateral term included, so they are a check of the fitted
-parameters and not an untouched test of the form. The fit weighs every point by the playback bound
-itself (3% of Id, or 0.2% of Ion where that is larger), starts from four points and reweights
-toward the worst points, first with theta_lateral and its length term held at zero and then once
-more with them free, from the best law so far. Free from the start, they drove the steps onto the
-plausibility bounds at ss_1p08V_m40C. Each Levenberg-Marquardt step takes its Jacobian from the
-law's own derivatives. They come out of the same pass as the current for about a fifth more time,
-where forward differences would take 23 more evaluations of the law. The law takes every power
+their playback errors were looked at, the lateral and stack terms included, so they are a check of
+the fitted parameters and not an untouched test of the form. The fit weighs every point by the
+playback bound itself (3% of Id, or 0.2% of Ion where that is larger), starts from four points and
+reweights toward the worst points, first with theta_lateral and its length term held at zero and
+then once more with them free, from the best law so far. Free from the start, they drove the steps
+onto the plausibility bounds at ss_1p08V_m40C. The stack terms are freed last, from two starts at
+the best law so far, so a kind that they do not help keeps that law. A step across a plausibility
+bound ends on the bound rather than failing. Each Levenberg-Marquardt step takes its Jacobian from
+the law's own derivatives. They come out of the same pass as the current for about two fifths more
+time, where forward differences would take 31 more evaluations of the law. The law takes every power
 through the one logarithm of Veff, and Vdsat follows from Newton steps on its fixed point with the
 DIBL threshold. The I-V and playback decks solve to a relative tolerance of 1e-6, because the
 default of 1e-3 alone made a behavioural device with a known law miss its 1% recovery check.

@@ -20,6 +20,8 @@ MinimizerResult levenbergMarquardt(const Residuals& residuals, Eigen::VectorXd s
         throw Error("fit: residuals or their Jacobian missing");
     const int p = static_cast<int>(start.size());
     Eigen::VectorXd x = start;
+    if (residuals.project)
+        residuals.project(x);
     Eigen::VectorXd r(residuals.count);
     residuals.evaluate(x, r);
     if (!r.allFinite())
@@ -47,6 +49,8 @@ MinimizerResult levenbergMarquardt(const Residuals& residuals, Eigen::VectorXd s
             damped.diagonal() += damping * diagonal;
             Eigen::VectorXd dx = damped.ldlt().solve(-gradient);
             Eigen::VectorXd candidate = x + dx;
+            if (residuals.project)
+                residuals.project(candidate);
             residuals.evaluate(candidate, trial);
             double trialCost = trial.allFinite() ? 0.5 * trial.squaredNorm() : std::numeric_limits<double>::infinity();
             if (trialCost < cost) {
@@ -73,15 +77,13 @@ namespace {
 constexpr int kReweightRounds = 10;
 constexpr int kRoundIterations = 40;
 constexpr double kWeightCeiling = 10.0;
-// the lateral term and its length term, the last two entries of lawParameters
+// the lateral term and its length term in lawParameters
+constexpr int kLateralFirst = 21;
 constexpr int kLateralParameters = 2;
-
-bool plausible(const CurrentLaw& law)
-{
-    return law.n > 0.3 && law.n < 4.0 && law.k > 0.01 && law.m > 0.05 && law.m < 2.0 &&
-           law.moderateWidth > 1e-3 && law.moderateWidth < 1.0 && law.dl < 0.1e-6 && law.dw < 0.3e-6 &&
-           law.theta > -0.5 && law.shape > 0.5 && law.shape < 20.0 && law.kappa > -0.7;
-}
+// the stack terms, the entries after the lateral ones, of which the first four are freed first
+constexpr int kStackFirst = 23;
+constexpr int kStackParameters = kLawParameterCount - kStackFirst;
+constexpr int kStackCore = 4;
 
 bool sameGeometry(const Geometry& a, const Geometry& b)
 {
@@ -97,6 +99,9 @@ struct ChainTerms {
     double scalePerWidthLoss = 0.0;    // A/V^n per um of dW
     double scalePerLengthLoss = 0.0;   // A/V^n per um of dL
     double moderateWidth = 0.0;
+    double seriesPerRoot = 0.0;        // d(sized series) / d(square root of series)
+    double ceilingPerRoot = 0.0;
+    double shieldPerRoot = 0.0;
 };
 
 ChainTerms chainTerms(const CurrentLaw& law, const Geometry& geometry)
@@ -109,6 +114,10 @@ ChainTerms chainTerms(const CurrentLaw& law, const Geometry& geometry)
     terms.scalePerWidthLoss = -1e-6 * terms.sized.scale / channelWidth;
     terms.scalePerLengthLoss = 1e-6 * terms.sized.scale / (geometry.length - law.dl);
     terms.moderateWidth = law.moderateWidth;
+    terms.seriesPerRoot = 2.0 * std::sqrt(law.series) *
+                          std::exp(law.seriesLength * terms.lengthFactor + law.seriesWidth * terms.widthFactor);
+    terms.ceilingPerRoot = 2.0 * std::sqrt(law.ceilingInverse) * std::exp(law.ceilingLength * terms.lengthFactor);
+    terms.shieldPerRoot = 2.0 * std::sqrt(law.shield);
     return terms;
 }
 
@@ -139,6 +148,14 @@ double parameterSlopes(const ChainTerms& terms, double vgs, double vds, double* 
     slopes[20] = sized.scale * terms.scalePerWidthLoss * terms.lengthFactor;
     slopes[21] = sized.thetaLateral;
     slopes[22] = sized.thetaLateral * terms.lengthFactor;
+    slopes[23] = sized.series * terms.seriesPerRoot;
+    slopes[24] = sized.ceilingInverse * terms.ceilingPerRoot;
+    slopes[25] = sized.shield * terms.shieldPerRoot;
+    slopes[26] = sized.ceilingSharpness;
+    slopes[27] = sized.ceilingSlope;
+    slopes[28] = sized.series * terms.sized.series * terms.lengthFactor;
+    slopes[29] = sized.ceilingInverse * terms.sized.ceilingInverse * terms.lengthFactor;
+    slopes[30] = sized.series * terms.sized.series * terms.widthFactor;
     return id;
 }
 
@@ -150,7 +167,7 @@ double allowedError(const IvPoint& point)
 void ratios(const CurrentLaw& law, const std::vector<IvPoint>& points, const std::vector<double>& weights,
             Eigen::VectorXd& out)
 {
-    if (!plausible(law)) {
+    if (!plausibleLaw(law)) {
         out.setConstant(1e6);
         return;
     }
@@ -170,7 +187,7 @@ void ratios(const CurrentLaw& law, const std::vector<IvPoint>& points, const std
 void ratioSlopes(const CurrentLaw& law, const std::vector<IvPoint>& points, const std::vector<double>& weights,
                  Eigen::MatrixXd& out)
 {
-    if (!plausible(law)) {
+    if (!plausibleLaw(law)) {
         out.setZero();
         return;
     }
@@ -200,7 +217,73 @@ double startScale(const std::vector<IvPoint>& points, double vdd, double vth, do
     return scales[scales.size() / 2];
 }
 
+// A start for the stack terms from the law `x`: the series term at the saturation voltage of full
+// drive, the ceiling at the saturation current there and the shield at 2 / VDD. `reshaped` also
+// puts n at 2.5 and theta at 0 with b set for the same current at full drive, because the best law
+// without the ceiling often has theta in the thousands, from where no step reaches a law with one.
+Eigen::VectorXd stackStart(Eigen::VectorXd x, double vdd, bool reshaped)
+{
+    double full = lawFromParameters(x).effectiveOverdrive(vdd - x[0]);
+    if (reshaped) {
+        double before = std::pow(full, x[2]) / (1.0 + x[14] * full);
+        x[2] = 2.5;
+        x[14] = 0.0;
+        x[kLateralFirst] = 0.0;
+        x[kLateralFirst + 1] = 0.0;
+        x[1] += std::log(before / std::pow(full, x[2]));
+    }
+    double saturated = std::pow(full, x[2]) / (1.0 + x[14] * full);
+    double vdsat = x[3] * std::pow(full, x[4]) / (1.0 + x[16] * full);
+    x.tail(kStackParameters).setZero();
+    x[kStackFirst] = std::sqrt(vdsat / saturated);
+    x[kStackFirst + 1] = std::sqrt(1.0 / saturated);
+    x[kStackFirst + 2] = std::sqrt(2.0 / vdd);
+    x[kStackFirst + 3] = 2.0;
+    return x;
+}
+
 }  // namespace
+
+bool plausibleLaw(const CurrentLaw& law)
+{
+    return law.n > 0.3 && law.n < 4.0 && law.k > 0.01 && law.m > 0.05 && law.m < 2.0 &&
+           law.moderateWidth > 1e-3 && law.moderateWidth < 1.0 && law.dl < 0.1e-6 && law.dw < 0.3e-6 &&
+           law.theta > -0.5 && law.shape > 0.5 && law.shape < 20.0 && law.kappa > -0.7 &&
+           law.ceilingSharpness > 0.5 && law.ceilingSharpness < 10.0 && law.ceilingSlope > -0.5;
+}
+
+// A step across a bound used to fail, which stopped the fit of the stack terms on the bounds of
+// theta and kappa. The square roots stay positive, so their slopes keep their sign.
+void projectParameters(Eigen::VectorXd& x)
+{
+    if (x.size() != kLawParameterCount)
+        throw Error("fit: a parameter vector needs " + std::to_string(kLawParameterCount) + " entries");
+    constexpr double margin = 1e-6;
+    auto above = [&](int j, double low) { x[j] = std::max(x[j], low + margin); };
+    auto below = [&](int j, double high) { x[j] = std::min(x[j], high - margin); };
+
+    // n, k, m, dW and dL in um, log moderateWidth, theta, shape, kappa
+    above(2, 0.3);
+    below(2, 4.0);
+    above(3, 0.01);
+    above(4, 0.05);
+    below(4, 2.0);
+    below(6, 0.3);
+    below(7, 0.1);
+    above(13, std::log(1e-3));
+    below(13, 0.0);
+    above(14, -0.5);
+    above(15, 0.5);
+    below(15, 20.0);
+    above(16, -0.7);
+
+    // square roots of series, ceilingInverse and shield, then the ceiling's sharpness and slope
+    for (int j = kStackFirst; j < kStackFirst + 3; ++j)
+        x[j] = std::fabs(x[j]);
+    above(26, 0.5);
+    below(26, 10.0);
+    above(27, -0.5);
+}
 
 Eigen::VectorXd lawParameters(const CurrentLaw& law)
 {
@@ -208,7 +291,8 @@ Eigen::VectorXd lawParameters(const CurrentLaw& law)
     x << law.vth, std::log(law.b), law.n, law.k, law.m, law.lambda, law.dw * 1e6, law.dl * 1e6, law.sigma,
         law.vthLength, law.sigmaLength, law.lambdaLength, law.nLength, std::log(law.moderateWidth), law.theta, law.shape, law.kappa,
         law.vthWidth, law.sigmaWidth, law.sigmaDrain, law.dwLength * 1e6, law.thetaLateral,
-        law.thetaLateralLength;
+        law.thetaLateralLength, std::sqrt(law.series), std::sqrt(law.ceilingInverse), std::sqrt(law.shield),
+        law.ceilingSharpness, law.ceilingSlope, law.seriesLength, law.ceilingLength, law.seriesWidth;
     return x;
 }
 
@@ -238,6 +322,14 @@ CurrentLaw lawFromParameters(const Eigen::VectorXd& x)
     law.dwLength = x[20] * 1e-6;
     law.thetaLateral = x[21];
     law.thetaLateralLength = x[22];
+    law.series = x[23] * x[23];
+    law.ceilingInverse = x[24] * x[24];
+    law.shield = x[25] * x[25];
+    law.ceilingSharpness = x[26];
+    law.ceilingSlope = x[27];
+    law.seriesLength = x[28];
+    law.ceilingLength = x[29];
+    law.seriesWidth = x[30];
     return law;
 }
 
@@ -260,11 +352,14 @@ LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
         ratios(lawFromParameters(x), points, weights, out);
     };
     bool lateralFree = false;
+    int stackFree = 0;   // how many of the stack terms are free
     residuals.jacobian = [&](const Eigen::VectorXd& x, Eigen::MatrixXd& out) {
         ratioSlopes(lawFromParameters(x), points, weights, out);
         if (!lateralFree)
-            out.rightCols(kLateralParameters).setZero();
+            out.middleCols(kLateralFirst, kLateralParameters).setZero();
+        out.middleCols(kStackFirst + stackFree, kStackParameters - stackFree).setZero();
     };
+    residuals.project = projectParameters;
 
     // Starts across the threshold range. The starts and a first set of reweighting rounds hold the
     // lateral term at zero, and a second set frees it from the best law of the first. Free from the
@@ -326,6 +421,37 @@ LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
         best = freed;
     }
     reweight(freed.x);
+
+    // The stack terms come last, from the best law so far, which they leave unchanged at zero.
+    // The series term, the ceiling, its sharpness and the shield are freed first, from two starts,
+    // and the one of lower cost is reweighted. Their length, width and slope terms follow.
+    stackFree = kStackCore;
+    Eigen::VectorXd base = best.x;
+    MinimizerResult chosen;
+    chosen.cost = std::numeric_limits<double>::infinity();
+    for (bool reshaped : {false, true}) {
+        std::fill(weights.begin(), weights.end(), 1.0);
+        MinimizerResult trial = levenbergMarquardt(residuals, stackStart(base, vdd, reshaped));
+        double trialWorst = worstAt(trial.x);
+        if (trialWorst < bestWorst) {
+            bestWorst = trialWorst;
+            best = trial;
+        }
+        if (trial.cost < chosen.cost)
+            chosen = trial;
+    }
+    worstAt(chosen.x);
+    reweight(chosen.x);
+
+    stackFree = kStackParameters;
+    std::fill(weights.begin(), weights.end(), 1.0);
+    MinimizerResult whole = levenbergMarquardt(residuals, best.x);
+    double wholeWorst = worstAt(whole.x);
+    if (wholeWorst < bestWorst) {
+        bestWorst = wholeWorst;
+        best = whole;
+    }
+    reweight(whole.x);
 
     LawFit fit;
     fit.law = lawFromParameters(best.x);

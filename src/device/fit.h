@@ -20,6 +20,8 @@ struct Residuals {
     std::function<void(const Eigen::VectorXd& x, Eigen::VectorXd& residual)> evaluate;
     // Jacobian at x, one row a residual
     std::function<void(const Eigen::VectorXd& x, Eigen::MatrixXd& jacobian)> jacobian;
+    // Optional: moves a start or a trial step back inside the parameters' bounds
+    std::function<void(Eigen::VectorXd& x)> project;
     int count = 0;
 };
 
@@ -41,10 +43,16 @@ struct IvPoint {
 };
 
 // The fitted parameters as one vector of entries of order one: log b and log moderateWidth, widths
-// and lengths in um, the rest as they are.
-constexpr int kLawParameterCount = 23;
+// and lengths in um, the square roots of series, ceilingInverse and shield, the rest as they are.
+constexpr int kLawParameterCount = 31;
 Eigen::VectorXd lawParameters(const CurrentLaw& law);
 CurrentLaw lawFromParameters(const Eigen::VectorXd& x);
+
+// The bounds that a law must keep during the fit, outside of which its steps are refused.
+bool plausibleLaw(const CurrentLaw& law);
+// Moves each bounded entry of a parameter vector just inside its bound of plausibleLaw. A step that
+// crosses a bound then ends on it rather than failing. The square roots are kept positive.
+void projectParameters(Eigen::VectorXd& x);
 
 // Id and its slope with respect to each entry of lawParameters(law).
 double currentSlopes(const CurrentLaw& law, const Geometry& geometry, double vgs, double vds,
@@ -59,7 +67,8 @@ struct LawFit {
 
 // Fits every law parameter to `points`. Each residual is the error in units of the playback bound,
 // so it is relative above the Ion floor. A few reweighting rounds then lean the least-squares fit
-// towards the worst points.
+// towards the worst points. The stack terms are freed last, from the best law without them, so a
+// kind they do not help keeps that law.
 LawFit fitLaw(const std::vector<IvPoint>& points, double vdd);
 
 }  // namespace ec::device

@@ -28,6 +28,9 @@ struct SizedLaw;
 // The linear region uses the smooth saturation t = r / (1 + r^shape)^(1/shape) of r = Vds / Vdsat.
 // Part of the high-field bending, thetaLateral, grows with t, because velocity saturation acts
 // through the lateral field and is absent at Vds = 0.
+// Three terms stand for the held-on devices of a stack, and the fit uses them for single devices
+// too: a series resistance that moves the saturation voltage, a ceiling on the saturation current,
+// and a shield that stops the drain voltage seen by DIBL and lambda from following Vds.
 // Magnitudes only, so one set of code serves NMOS and PMOS.
 struct CurrentLaw {
     double vth = 0.4;      // V
@@ -55,6 +58,15 @@ struct CurrentLaw {
     double shape = 2.0;          // sharpness of the linear to saturation transition
     double moderateWidth = 0.05; // V, softplus width of the overdrive
 
+    double series = 0.0;            // V^(1-n), series resistance times B (Wf - dW') ng / (L - dL)
+    double seriesLength = 0.0;      // log of the series change per (1 - Lref/L)
+    double seriesWidth = 0.0;       // log of the series change per (Wref/Wf - 1)
+    double ceilingInverse = 0.0;    // 1/V^n, the reciprocal of the ceiling current over B (Wf - dW') ng / (L - dL)
+    double ceilingLength = 0.0;     // log of the ceilingInverse change per (1 - Lref/L)
+    double ceilingSlope = 0.0;      // 1/V, growth of the ceiling with Vds
+    double ceilingSharpness = 2.0;  // sharpness of the ceiling
+    double shield = 0.0;            // 1/V, reciprocal of the drain voltage where DIBL and lambda stop
+
     // Drain current magnitude in A for |Vgs| and |Vds| >= 0.
     double current(const Geometry& geometry, double vgs, double vds) const;
     // Vdsat at the overdrive that the threshold has at Vds = Vdsat.
@@ -69,6 +81,8 @@ struct CurrentLaw {
     double widthLoss(const Geometry& geometry) const;
     double sigmaAt(const Geometry& geometry) const;
     double lateralAt(const Geometry& geometry) const;
+    double seriesAt(const Geometry& geometry) const;
+    double ceilingAt(const Geometry& geometry) const;
 };
 
 // Slopes of Id with respect to the constants of a SizedLaw, in A per unit of each.
@@ -86,6 +100,11 @@ struct SizedSlopes {
     double thetaLateral = 0.0;
     double shape = 0.0;
     double moderateWidth = 0.0;
+    double series = 0.0;
+    double ceilingInverse = 0.0;
+    double ceilingSlope = 0.0;
+    double ceilingSharpness = 0.0;
+    double shield = 0.0;
 };
 
 // CurrentLaw with one geometry folded into its constants. CurrentLaw evaluates through it.
@@ -106,6 +125,11 @@ struct SizedLaw {
     double inverseShape = 0.0;
     double moderateWidth = 0.0;   // V
     double inverseWidth = 0.0;    // 1/V
+    double series = 0.0;          // V^(1-n), with the length and width terms
+    double ceilingInverse = 0.0;  // 1/V^n, with the length term
+    double ceilingSlope = 0.0;    // 1/V
+    double ceilingSharpness = 2.0;
+    double shield = 0.0;          // 1/V
 
     // Drain current magnitude in A for Vds >= 0.
     double current(double vgs, double vds) const;
@@ -114,7 +138,13 @@ struct SizedLaw {
     // The same current with its slopes by the law's constants, for the fit's Jacobian.
     double current(double vgs, double vds, SizedSlopes& slopes) const;
     double saturationVoltage(double vgs) const;
-    double threshold(double vds) const { return thresholdZero - (sigma + sigmaDrain * vds) * vds; }
+    double threshold(double vds) const
+    {
+        double seen = shieldedDrain(vds);
+        return thresholdZero - (sigma + sigmaDrain * seen) * seen;
+    }
+    // The drain voltage that DIBL and lambda see, Vds / (1 + (shield Vds)^shape)^(1/shape).
+    double shieldedDrain(double vds) const;
 };
 
 // Charge-equivalent capacitances over a full swing.
@@ -136,7 +166,7 @@ double millerCapacitance(const CapacitanceModel& model, const Geometry& geometry
 double junctionCapacitance(const CapacitanceModel& model, const Geometry& geometry, double area, double perimeter);
 
 struct DeviceKind {
-    std::string name;   // nmos, pmos; stacks later
+    std::string name;   // nmos, pmos, nmos2_1
     Type type = Type::Nmos;
     CurrentLaw law;
     CapacitanceModel capacitance;
@@ -149,7 +179,8 @@ constexpr double kBehaviouralFloor = 1e-9;
 
 // The same law as ngspice lines of the magnitudes `vgs` and `vds`, which are expressions
 // themselves (for example "v(g,s)"). Behavioural voltage sources hold the overdrive, Veff, r and
-// t on nodes of their own, because ngspice differentiates every copy of a repeated subexpression,
+// t on nodes of their own, and the shielded drain voltage and the ceiling's share where a stack
+// has them, because ngspice differentiates every copy of a repeated subexpression,
 // and the current source b<tag> runs from `drain` to `source`. Every element and node name carries
 // `tag`, so two instances in one deck do not clash. The geometry is folded into the constants.
 std::string behaviouralSource(const CurrentLaw& law, const Geometry& geometry, const std::string& tag,

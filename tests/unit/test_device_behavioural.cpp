@@ -79,7 +79,8 @@ TEST(DeviceExtraction, RecoversLawOfBehaviouralDevice)
 }
 
 // Two instances side by side in one deck, each on nodes of its own tag, carry the sum of their
-// own currents at every point of the sweep, subthreshold included.
+// own currents at every point of the sweep, subthreshold included. The second has every stack term,
+// so its shielded drain voltage and the ceiling's share get nodes of their own.
 TEST(BehaviouralSource, TwoInstancesFollowTheLaw)
 {
     CurrentLaw law = knownLaw();
@@ -87,12 +88,25 @@ TEST(BehaviouralSource, TwoInstancesFollowTheLaw)
     law.vthWidth = 0.01;
     law.thetaLateral = 0.4;
     law.thetaLateralLength = -0.3;
+    CurrentLaw stack = law;
+    stack.n = 2.3;
+    stack.series = 1.4;
+    stack.seriesLength = 0.2;
+    stack.seriesWidth = -0.1;
+    stack.ceilingInverse = 5.0;
+    stack.ceilingLength = 0.3;
+    stack.ceilingSlope = 0.1;
+    stack.ceilingSharpness = 1.6;
+    stack.shield = 1.3;
     Geometry narrow{0.55e-6, 0.13e-6, 1};
     Geometry wide{1.12e-6, 0.26e-6, 1};
     std::string device = behaviouralSource(law, narrow, "first", "d", "s", "v(g,s)", "v(d,s)") + "\n" +
-                         behaviouralSource(law, wide, "second", "d", "s", "v(g,s)", "v(d,s)");
+                         behaviouralSource(stack, wide, "second", "d", "s", "v(g,s)", "v(d,s)");
     EXPECT_NE(device.find("first_eff"), std::string::npos);
     EXPECT_NE(device.find("second_eff"), std::string::npos);
+    EXPECT_EQ(device.find("first_share"), std::string::npos);
+    EXPECT_NE(device.find("second_share"), std::string::npos);
+    EXPECT_NE(device.find("second_vc"), std::string::npos);
 
     const Corner& corner = defaultCorner();
     BiasGrid grid;
@@ -104,7 +118,7 @@ TEST(BehaviouralSource, TwoInstancesFollowTheLaw)
     ASSERT_TRUE(result.ok) << result.error;
     std::vector<double> currents = ivCurrents(result, grid);
 
-    auto own = [&](double vgs, double vds) { return law.current(narrow, vgs, vds) + law.current(wide, vgs, vds); };
+    auto own = [&](double vgs, double vds) { return law.current(narrow, vgs, vds) + stack.current(wide, vgs, vds); };
     double ion = own(corner.vdd, corner.vdd);
     double worst = 0.0;
     for (int gate = 0; gate < grid.count; ++gate)

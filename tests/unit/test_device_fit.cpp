@@ -42,6 +42,24 @@ CurrentLaw syntheticLaw()
     return law;
 }
 
+// The same with every stack term in use, at the size that the fits of the two- and three-high
+// stacks give them
+CurrentLaw syntheticStackLaw()
+{
+    CurrentLaw law = syntheticLaw();
+    law.n = 2.4;
+    law.theta = 0.2;
+    law.series = 1.6;
+    law.seriesLength = 0.2;
+    law.seriesWidth = -0.05;
+    law.ceilingInverse = 3.0;
+    law.ceilingLength = 0.3;
+    law.ceilingSlope = 0.05;
+    law.ceilingSharpness = 1.5;
+    law.shield = 1.2;
+    return law;
+}
+
 std::vector<IvPoint> syntheticPoints(const CurrentLaw& truth, double step)
 {
     std::vector<IvPoint> points;
@@ -207,6 +225,63 @@ TEST(DeviceLaw, SaturationVoltageSmoothThroughModerateInversion)
     EXPECT_GT(law.saturationVoltage(geometry, law.vth - 0.3), 0.0);
 }
 
+// At a small Vds the series term adds its resistance, series over the scale, to that of the
+// channel, and deep in saturation it is gone.
+TEST(DeviceLaw, SeriesTermAddsItsResistanceAtLowDrainVoltage)
+{
+    CurrentLaw law;
+    law.theta = 0.4;
+    law.series = 0.8;
+    CurrentLaw channel = law;
+    channel.series = 0.0;
+    Geometry geometry{0.74e-6, 0.13e-6, 1};
+    double scale = law.at(geometry).scale;
+    const double small = 1e-7;
+    for (double vgs : {0.6, 0.9, 1.2}) {
+        double resistance = small / law.current(geometry, vgs, small);
+        double channelResistance = small / channel.current(geometry, vgs, small);
+        EXPECT_NEAR(resistance, channelResistance + law.series / scale, 1e-5 * resistance) << vgs;
+        EXPECT_NEAR(law.current(geometry, vgs, 50.0) / channel.current(geometry, vgs, 50.0), 1.0, 1e-3) << vgs;
+    }
+}
+
+// Deep in saturation the ceiling takes the current to I / (1 + (c I / scale)^q)^(1/q), with c the
+// ceilingInverse at the drain voltage, and at a small Vds it leaves the conductance as it was.
+TEST(DeviceLaw, CeilingLimitsTheSaturationCurrent)
+{
+    CurrentLaw law;
+    law.theta = 0.4;
+    law.ceilingInverse = 4.0;
+    law.ceilingSlope = 0.1;
+    law.ceilingSharpness = 1.5;
+    CurrentLaw open = law;
+    open.ceilingInverse = 0.0;
+    Geometry geometry{0.74e-6, 0.13e-6, 1};
+    double scale = law.at(geometry).scale;
+    const double far = 50.0;
+    const double small = 1e-7;
+    for (double vgs : {0.6, 0.9, 1.2}) {
+        double unlimited = open.current(geometry, vgs, far);
+        double ceiling = law.ceilingInverse / (1.0 + law.ceilingSlope * far);
+        double expected = unlimited / std::pow(1.0 + std::pow(ceiling * unlimited / scale, 1.5), 1.0 / 1.5);
+        EXPECT_NEAR(law.current(geometry, vgs, far), expected, 2e-4 * expected) << vgs;
+        EXPECT_NEAR(law.current(geometry, vgs, small) / open.current(geometry, vgs, small), 1.0, 1e-5) << vgs;
+    }
+}
+
+// The shield stops the drain voltage that DIBL sees at 1 / shield, and leaves a small one as it is.
+TEST(DeviceLaw, ShieldStopsTheDrainVoltageOfDibl)
+{
+    CurrentLaw law;
+    law.sigma = 0.05;
+    law.shield = 2.0;
+    Geometry geometry{0.74e-6, 0.13e-6, 1};
+    EXPECT_NEAR(law.threshold(geometry, 1e4), law.vth - 0.05 / 2.0, 1e-6);
+    EXPECT_NEAR(law.threshold(geometry, 0.01), law.vth - 0.05 * 0.01, 1e-7);
+    EXPECT_NEAR(law.at(geometry).shieldedDrain(1.0), 1.0 / std::sqrt(5.0), 1e-12);
+    EXPECT_EQ(law.at(geometry).shieldedDrain(0.0), 0.0);
+}
+
 TEST(DeviceFit, RecoversSyntheticLaw)
 {
     CurrentLaw truth = syntheticLaw();
@@ -233,9 +308,22 @@ TEST(DeviceFit, SameFitEveryRun)
     EXPECT_EQ(first.worstRatio, second.worstRatio);
 }
 
+// A law with every stack term goes through the fitter, whose last stage must find the terms again.
+TEST(DeviceFit, RecoversSyntheticStackLaw)
+{
+    CurrentLaw truth = syntheticStackLaw();
+    LawFit fit = fitLaw(syntheticPoints(truth, 0.04), 1.2);
+    EXPECT_LT(fit.worstRatio, 0.01);
+    EXPECT_NEAR(fit.law.vth, truth.vth, 1e-3);
+    EXPECT_NEAR(fit.law.series, truth.series, 0.02 * truth.series);
+    EXPECT_NEAR(fit.law.ceilingInverse, truth.ceilingInverse, 0.02 * truth.ceilingInverse);
+    EXPECT_NEAR(fit.law.ceilingSharpness, truth.ceilingSharpness, 0.02 * truth.ceilingSharpness);
+    EXPECT_NEAR(fit.law.shield, truth.shield, 0.02 * truth.shield);
+}
+
 TEST(DeviceFit, ParametersRoundTrip)
 {
-    CurrentLaw law = syntheticLaw();
+    CurrentLaw law = syntheticStackLaw();
     Eigen::VectorXd x = lawParameters(law);
     ASSERT_EQ(x.size(), kLawParameterCount);
     Eigen::VectorXd again = lawParameters(lawFromParameters(x));
@@ -249,31 +337,32 @@ TEST(DeviceFit, ParametersRoundTrip)
 // the slope and 1e-3 Id, so 1e-5 leaves room for rounding and fails any wrong term.
 TEST(DeviceFit, SlopesMatchCentralDifferences)
 {
-    CurrentLaw law = syntheticLaw();
-    Eigen::VectorXd x = lawParameters(law);
     std::vector<Geometry> geometries = {{0.55e-6, 0.13e-6, 1}, {1.12e-6, 0.26e-6, 1}, {2.0e-6, 0.26e-6, 2}};
-    for (const Geometry& geometry : geometries)
-        for (double vgs : {0.0, 0.3, 0.45, 0.6, 0.9, 1.32})
-            for (double vds : {0.001, 0.05, 0.2, 0.6, 1.32}) {
-                Eigen::VectorXd slopes(kLawParameterCount);
-                double id = currentSlopes(law, geometry, vgs, vds, slopes);
-                for (int j = 0; j < kLawParameterCount; ++j) {
-                    double step = 1e-5 * std::max(1.0, std::fabs(x[j]));
-                    Eigen::VectorXd up = x;
-                    Eigen::VectorXd down = x;
-                    up[j] += step;
-                    down[j] -= step;
-                    double difference = (lawFromParameters(up).current(geometry, vgs, vds) -
-                                         lawFromParameters(down).current(geometry, vgs, vds)) / (2.0 * step);
-                    EXPECT_NEAR(slopes[j], difference, 1e-5 * (std::fabs(difference) + 1e-3 * id))
-                        << "parameter " << j << " vgs " << vgs << " vds " << vds << " w " << geometry.width;
+    for (const CurrentLaw& law : {syntheticLaw(), syntheticStackLaw()}) {
+        Eigen::VectorXd x = lawParameters(law);
+        for (const Geometry& geometry : geometries)
+            for (double vgs : {0.0, 0.3, 0.45, 0.6, 0.9, 1.32})
+                for (double vds : {0.001, 0.05, 0.2, 0.6, 1.32}) {
+                    Eigen::VectorXd slopes(kLawParameterCount);
+                    double id = currentSlopes(law, geometry, vgs, vds, slopes);
+                    for (int j = 0; j < kLawParameterCount; ++j) {
+                        double step = 1e-5 * std::max(1.0, std::fabs(x[j]));
+                        Eigen::VectorXd up = x;
+                        Eigen::VectorXd down = x;
+                        up[j] += step;
+                        down[j] -= step;
+                        double difference = (lawFromParameters(up).current(geometry, vgs, vds) -
+                                             lawFromParameters(down).current(geometry, vgs, vds)) / (2.0 * step);
+                        EXPECT_NEAR(slopes[j], difference, 1e-5 * (std::fabs(difference) + 1e-3 * id))
+                            << "parameter " << j << " vgs " << vgs << " vds " << vds << " w " << geometry.width;
+                    }
                 }
-            }
+    }
 }
 
 TEST(DeviceFit, SlopesComeWithTheLawsOwnCurrent)
 {
-    CurrentLaw law = syntheticLaw();
+    CurrentLaw law = syntheticStackLaw();
     Geometry geometry{0.74e-6, 0.13e-6, 1};
     Eigen::VectorXd slopes(kLawParameterCount);
     for (double vgs : {0.1, 0.5, 1.2})
@@ -317,4 +406,60 @@ TEST(DeviceFit, MinimizerNeedsJacobian)
     residuals.count = 1;
     residuals.evaluate = [](const Eigen::VectorXd& x, Eigen::VectorXd& out) { out[0] = x[0] - 1.0; };
     EXPECT_THROW(levenbergMarquardt(residuals, Eigen::VectorXd::Zero(1)), Error);
+}
+
+// Each bound of the stack terms, just inside and just past
+TEST(DeviceFit, StackTermBounds)
+{
+    CurrentLaw law = syntheticStackLaw();
+    EXPECT_TRUE(plausibleLaw(law));
+    auto with = [&](double CurrentLaw::*field, double value) {
+        CurrentLaw changed = law;
+        changed.*field = value;
+        return plausibleLaw(changed);
+    };
+    EXPECT_TRUE(with(&CurrentLaw::ceilingSharpness, 0.5001));
+    EXPECT_FALSE(with(&CurrentLaw::ceilingSharpness, 0.4999));
+    EXPECT_TRUE(with(&CurrentLaw::ceilingSharpness, 9.999));
+    EXPECT_FALSE(with(&CurrentLaw::ceilingSharpness, 10.001));
+    EXPECT_TRUE(with(&CurrentLaw::ceilingSlope, -0.4999));
+    EXPECT_FALSE(with(&CurrentLaw::ceilingSlope, -0.5001));
+}
+
+// A vector just past the bounds is moved just inside them, and one inside is left as it is.
+TEST(DeviceFit, ProjectionMovesPastBoundsInside)
+{
+    Eigen::VectorXd inside = lawParameters(syntheticStackLaw());
+    Eigen::VectorXd same = inside;
+    projectParameters(same);
+    EXPECT_EQ(same, inside);
+
+    Eigen::VectorXd past = inside;
+    past[2] = 4.001;    // n
+    past[14] = -0.501;  // theta
+    past[16] = -0.701;  // kappa
+    past[23] = -1.2;    // square root of series
+    past[26] = 0.499;   // ceiling sharpness
+    past[27] = -0.501;  // ceiling slope
+    EXPECT_FALSE(plausibleLaw(lawFromParameters(past)));
+    projectParameters(past);
+    EXPECT_TRUE(plausibleLaw(lawFromParameters(past)));
+    EXPECT_NEAR(past[2], 4.0, 1e-5);
+    EXPECT_NEAR(past[23], 1.2, 1e-12);
+    EXPECT_NEAR(past[26], 0.5, 1e-5);
+
+    Eigen::VectorXd shorter(kLawParameterCount - 1);
+    EXPECT_THROW(projectParameters(shorter), Error);
+}
+
+// With a projection onto x >= 1 the minimizer ends on the bound, where without it the optimum is 0.
+TEST(DeviceFit, MinimizerEndsOnTheProjectedBound)
+{
+    Residuals residuals;
+    residuals.count = 2;
+    residuals.evaluate = [](const Eigen::VectorXd& x, Eigen::VectorXd& out) { out << x[0], x[0] - 0.5; };
+    residuals.jacobian = [](const Eigen::VectorXd&, Eigen::MatrixXd& out) { out << 1.0, 1.0; };
+    EXPECT_NEAR(levenbergMarquardt(residuals, Eigen::VectorXd::Constant(1, 3.0)).x[0], 0.25, 1e-9);
+    residuals.project = [](Eigen::VectorXd& x) { x[0] = std::max(x[0], 1.0); };
+    EXPECT_EQ(levenbergMarquardt(residuals, Eigen::VectorXd::Constant(1, 3.0)).x[0], 1.0);
 }

@@ -20,11 +20,19 @@ struct PlainLaw {
     double lengthFactor(const Geometry& g) const { return 1.0 - kReferenceLength / g.length; }
     double widthFactor(const Geometry& g) const { return kReferenceWidth * g.fingers / g.width - 1.0; }
 
+    double shielded(double vds) const
+    {
+        if (law.shield == 0.0 || vds <= 0.0)
+            return vds;
+        return vds / std::pow(1.0 + std::pow(law.shield * vds, law.shape), 1.0 / law.shape);
+    }
+
     double threshold(const Geometry& g, double vds) const
     {
         double sigma = law.sigma + law.sigmaLength * lengthFactor(g) + law.sigmaWidth * widthFactor(g);
+        double seen = shielded(vds);
         return law.vth + law.vthLength * lengthFactor(g) + law.vthWidth * widthFactor(g) -
-               (sigma + law.sigmaDrain * vds) * vds;
+               (sigma + law.sigmaDrain * seen) * seen;
     }
 
     double effective(double overdrive) const
@@ -33,17 +41,31 @@ struct PlainLaw {
                law.moderateWidth * std::log1p(std::exp(-std::fabs(overdrive) / law.moderateWidth));
     }
 
-    double saturationAt(double overdrive) const
+    double saturated(const Geometry& g, double veff) const
+    {
+        return std::pow(veff, law.n + law.nLength * lengthFactor(g)) / (1.0 + law.theta * veff);
+    }
+
+    // the ceiling's share of the saturation current
+    double share(const Geometry& g, double veff, double vds) const
+    {
+        double ceiling = law.ceilingInverse * std::exp(law.ceilingLength * lengthFactor(g)) / (1.0 + law.ceilingSlope * vds);
+        return 1.0 / std::pow(1.0 + std::pow(ceiling * saturated(g, veff), law.ceilingSharpness), 1.0 / law.ceilingSharpness);
+    }
+
+    double saturationAt(const Geometry& g, double overdrive, double vds) const
     {
         double veff = effective(overdrive);
-        return law.k * std::pow(veff, law.m) / (1.0 + law.kappa * veff);
+        double series = law.series * std::exp(law.seriesLength * lengthFactor(g) + law.seriesWidth * widthFactor(g));
+        return (law.k * std::pow(veff, law.m) / (1.0 + law.kappa * veff) + series * saturated(g, veff)) *
+               share(g, veff, vds);
     }
 
     double saturationVoltage(const Geometry& g, double vgs) const
     {
-        double vdsat = saturationAt(vgs - threshold(g, 0.0));
+        double vdsat = saturationAt(g, vgs - threshold(g, 0.0), 0.0);
         for (int pass = 0; pass < 50; ++pass) {
-            double next = saturationAt(vgs - threshold(g, vdsat));
+            double next = saturationAt(g, vgs - threshold(g, vdsat), vdsat);
             if (next == vdsat)
                 break;
             vdsat = next;
@@ -59,13 +81,13 @@ struct PlainLaw {
         double overdrive = vgs - threshold(g, vds);
         double veff = effective(overdrive);
         double exponent = law.n + law.nLength * lengthFactor(g);
-        double ratio = vds / saturationAt(overdrive);
+        double ratio = vds / saturationAt(g, overdrive, vds);
         double transition = ratio / std::pow(1.0 + std::pow(ratio, law.shape), 1.0 / law.shape);
         double lateral = law.thetaLateral + law.thetaLateralLength * lengthFactor(g);
         double bending = 1.0 + law.theta * veff - lateral * veff * (1.0 - transition);
-        double saturated = law.b * width / length * std::pow(veff, exponent) / bending;
+        double saturated = law.b * width / length * std::pow(veff, exponent) * share(g, veff, vds) / bending;
         double slope = law.lambda + law.lambdaLength * lengthFactor(g);
-        return saturated * (1.0 + slope * vds) * transition;
+        return saturated * (1.0 + slope * shielded(vds)) * transition;
     }
 };
 
@@ -73,58 +95,112 @@ struct PlainLaw {
 CurrentLaw typicalNmos()
 {
     CurrentLaw law;
-    law.vth = 0.5032529064377036;
-    law.b = 0.0004975448130097579;
-    law.n = 2.362580127301088;
-    law.k = 0.3234402695568201;
-    law.m = 0.7237751757737413;
-    law.kappa = -0.321202212722961;
-    law.lambda = 0.01632021398673484;
-    law.dw = 4.544186589645929e-08;
-    law.dl = -1.2911853430956014e-07;
-    law.sigma = 0.06895959000960904;
-    law.vthLength = -0.23288501246602383;
-    law.sigmaLength = -0.021493183699125017;
-    law.lambdaLength = -0.024949827182564246;
-    law.nLength = -0.10261185277331931;
-    law.dwLength = -5.99187428818662e-08;
-    law.vthWidth = 0.008560691797959777;
-    law.sigmaWidth = 0.0012885066712981892;
-    law.sigmaDrain = -0.014271681615391598;
-    law.theta = 1.8065308356267444;
-    law.thetaLateral = 0.8247307406462211;
-    law.thetaLateralLength = -0.8360555530039275;
-    law.shape = 2.1914129816369092;
-    law.moderateWidth = 0.10135880222178371;
+    law.vth = 0.3386584212027797;
+    law.b = 0.0012471733502938214;
+    law.n = 3.999999;
+    law.k = 0.38686178020237943;
+    law.m = 1.1377147513965502;
+    law.kappa = -0.039581384351393696;
+    law.lambda = 0.001416719953101004;
+    law.dw = 4.294909050546593e-08;
+    law.dl = -1.101099024421917e-07;
+    law.sigma = 0.06958168126010232;
+    law.vthLength = -0.19935443863872981;
+    law.sigmaLength = -0.017240077495172;
+    law.lambdaLength = -0.03237534900138001;
+    law.nLength = -0.47232125563820715;
+    law.dwLength = -6.339421493147881e-08;
+    law.vthWidth = 0.008454216843975154;
+    law.sigmaWidth = 0.0004983943645535527;
+    law.sigmaDrain = -0.013909623036817618;
+    law.theta = 3.208898683266382;
+    law.thetaLateral = 1.2155772229301876;
+    law.thetaLateralLength = -1.0332195156895871;
+    law.shape = 2.2855847075578604;
+    law.moderateWidth = 0.08695163224864118;
+    law.series = 2.4169541729415243;
+    law.seriesLength = -0.15622114872161752;
+    law.seriesWidth = 0.04700260732428839;
+    law.ceilingInverse = 1.9838990467849418;
+    law.ceilingLength = -0.38107090250317127;
+    law.ceilingSlope = 0.05337276323064384;
+    law.ceilingSharpness = 0.5514959460961042;
+    law.shield = 1.6502535611854825e-14;
     return law;
 }
 
 CurrentLaw typicalPmos()
 {
     CurrentLaw law;
-    law.vth = 0.40497971710912967;
-    law.b = 0.000159786595435868;
-    law.n = 2.814873352690913;
-    law.k = 0.39746590624992273;
-    law.m = 0.9028714828992489;
-    law.kappa = -0.37789025629738277;
-    law.lambda = 0.02220945609402781;
-    law.dw = -2.5611733728804825e-08;
-    law.dl = 1.2748744780330904e-08;
-    law.sigma = 0.06192941426780663;
-    law.vthLength = -0.10447089026939725;
-    law.sigmaLength = -0.06349114942505586;
-    law.lambdaLength = -0.13396005427990604;
-    law.nLength = 0.03943967116270192;
-    law.dwLength = -1.3373185916215687e-07;
-    law.vthWidth = 0.0077157545870916375;
-    law.sigmaWidth = -0.0021033466628748356;
-    law.sigmaDrain = -0.00659243460592411;
-    law.theta = 3.7685364937699024;
-    law.thetaLateral = 1.24903142167527;
-    law.thetaLateralLength = -0.2472808120615161;
-    law.shape = 2.3282987380859135;
-    law.moderateWidth = 0.08087627189382707;
+    law.vth = 0.3627786019672778;
+    law.b = 0.002853957218670149;
+    law.n = 3.6845853445078425;
+    law.k = 0.4406761654583997;
+    law.m = 0.9527753698055599;
+    law.kappa = -0.4606488017076299;
+    law.lambda = 0.09677288994297034;
+    law.dw = -5.267076420003183e-09;
+    law.dl = 5.1889212526708205e-08;
+    law.sigma = 0.056014026981875235;
+    law.vthLength = -0.03648736277241901;
+    law.sigmaLength = -0.05918793845358418;
+    law.lambdaLength = -0.17410501062411501;
+    law.nLength = -0.6744429721995696;
+    law.dwLength = -1.5399427282091427e-07;
+    law.vthWidth = 0.006137941634101169;
+    law.sigmaWidth = -0.0020653431971474996;
+    law.sigmaDrain = -0.006724366874852819;
+    law.theta = 76.46234050259217;
+    law.thetaLateral = 26.724246983229577;
+    law.thetaLateralLength = -18.032752105113456;
+    law.shape = 2.513442736562842;
+    law.moderateWidth = 0.06695164920926715;
+    law.series = 29.635217262107403;
+    law.seriesLength = -5.870341195524414;
+    law.seriesWidth = -0.17669397946374138;
+    law.ceilingInverse = 9.530310580850978;
+    law.ceilingLength = -2.7838068731615007;
+    law.ceilingSlope = -0.15401258373925794;
+    law.ceilingSharpness = 0.500001;
+    law.shield = 0.21634785512397617;
+    return law;
+}
+
+// A three-high PMOS stack switching at the rail, where every stack term is in use
+CurrentLaw typicalStack()
+{
+    CurrentLaw law;
+    law.vth = 0.287686760968621;
+    law.b = 0.00019131299543215276;
+    law.n = 3.999999;
+    law.k = 0.1949543583291694;
+    law.m = 0.8540201726230553;
+    law.kappa = -0.27787130452297165;
+    law.lambda = 0.07950766243592249;
+    law.dw = -1.3116199585280447e-08;
+    law.dl = 2.076971492733886e-08;
+    law.sigma = 0.10113343894436647;
+    law.vthLength = -0.11347195392484968;
+    law.sigmaLength = -0.1805948535442614;
+    law.lambdaLength = 0.991691142528339;
+    law.nLength = -0.013773922710754114;
+    law.dwLength = -1.1528671191933327e-07;
+    law.vthWidth = 0.006095362207694858;
+    law.sigmaWidth = -0.0008338980808572684;
+    law.sigmaDrain = -0.010241995418280962;
+    law.theta = 3.8825085301753792;
+    law.thetaLateral = 1.864393515381945;
+    law.thetaLateralLength = 0.4855430926325285;
+    law.shape = 3.791792588972964;
+    law.moderateWidth = 0.05391331963767709;
+    law.series = 14.23479907840431;
+    law.seriesLength = 0.13374012287273535;
+    law.seriesWidth = -0.02449174955137682;
+    law.ceilingInverse = 26.68715271660087;
+    law.ceilingLength = 0.30011509215199494;
+    law.ceilingSlope = 0.0056014348709640905;
+    law.ceilingSharpness = 1.4048328023372925;
+    law.shield = 2.237209713508674;
     return law;
 }
 
@@ -157,7 +233,7 @@ constexpr double kVdd = 1.2;
 
 TEST(DeviceLaw, CurrentMatchesPlainFormulas)
 {
-    for (const CurrentLaw& law : {typicalNmos(), typicalPmos()}) {
+    for (const CurrentLaw& law : {typicalNmos(), typicalPmos(), typicalStack()}) {
         PlainLaw plain{law};
         Difference difference;
         for (const Geometry& g : lawGeometries())
@@ -175,7 +251,7 @@ TEST(DeviceLaw, CurrentMatchesPlainFormulas)
 
 TEST(DeviceLaw, SaturationVoltageAndThresholdMatchPlainFormulas)
 {
-    for (const CurrentLaw& law : {typicalNmos(), typicalPmos()}) {
+    for (const CurrentLaw& law : {typicalNmos(), typicalPmos(), typicalStack()}) {
         PlainLaw plain{law};
         Difference saturation;
         Difference threshold;
@@ -198,21 +274,22 @@ TEST(DeviceLaw, SaturationVoltageAndThresholdMatchPlainFormulas)
 // follow the same formulas.
 TEST(DeviceLaw, CurrentMatchesPlainFormulasDeepBelowThreshold)
 {
-    CurrentLaw law = typicalNmos();
-    PlainLaw plain{law};
-    Geometry g{0.74e-6, 0.13e-6, 1};
-    Difference difference;
-    for (double vgs = -1.0; vgs < 0.0; vgs += 0.05)
-        for (double vds : {1e-6, 0.05, kVdd})
-            difference.add(law.current(g, vgs, vds), plain.current(g, vgs, vds), g, vgs, vds);
-    EXPECT_LE(difference.worst, 1e-12) << difference.where;
-    EXPECT_GT(law.current(g, -1.0, kVdd), 0.0);
+    for (const CurrentLaw& law : {typicalNmos(), typicalStack()}) {
+        PlainLaw plain{law};
+        Geometry g{0.74e-6, 0.13e-6, 1};
+        Difference difference;
+        for (double vgs = -1.0; vgs < 0.0; vgs += 0.05)
+            for (double vds : {1e-6, 0.05, kVdd})
+                difference.add(law.current(g, vgs, vds), plain.current(g, vgs, vds), g, vgs, vds);
+        EXPECT_LE(difference.worst, 1e-12) << difference.where;
+        EXPECT_GT(law.current(g, -1.0, kVdd), 0.0);
+    }
 }
 
 TEST(DeviceLaw, NoCurrentWithoutDrainVoltage)
 {
-    CurrentLaw law = typicalPmos();
-    for (const Geometry& g : lawGeometries())
-        for (double vgs : {0.0, 0.4, kVdd})
-            EXPECT_EQ(law.current(g, vgs, 0.0), 0.0);
+    for (const CurrentLaw& law : {typicalPmos(), typicalStack()})
+        for (const Geometry& g : lawGeometries())
+            for (double vgs : {0.0, 0.4, kVdd})
+                EXPECT_EQ(law.current(g, vgs, 0.0), 0.0);
 }

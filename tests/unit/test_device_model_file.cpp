@@ -95,6 +95,49 @@ TEST(DeviceModelFile, MissingLateralTerm)
     EXPECT_EQ(message.find("theta_lateral_length"), std::string::npos) << message;
 }
 
+// A file written before the stack terms has no lines for them, which must not read as zero
+TEST(DeviceModelFile, MissingStackTerm)
+{
+    for (const char* name : {"series", "series_length", "series_width", "ceiling_inverse", "ceiling_length",
+                             "ceiling_slope", "ceiling_sharpness", "shield"}) {
+        std::vector<std::string> lines = sampleLines();
+        lines.erase(lines.begin() + lineOf(lines, std::string("pmos.") + name + " "));
+        std::string message = failureOf(join(lines));
+        EXPECT_NE(message.find(std::string("lacks pmos.") + name), std::string::npos) << message;
+    }
+}
+
+TEST(DeviceModelFile, StackTermsRoundTrip)
+{
+    DeviceModel model = sampleModel();
+    CurrentLaw& law = model.kinds.front().law;
+    law.series = 1.25;
+    law.seriesLength = -0.5;
+    law.seriesWidth = 0.125;
+    law.ceilingInverse = 3.5;
+    law.ceilingLength = 0.25;
+    law.ceilingSlope = -0.0625;
+    law.ceilingSharpness = 1.75;
+    law.shield = 2.5;
+    DeviceModel again = parseModelFile(formatModelFile(model, "extractcalc extract"), "sample.model");
+    const CurrentLaw& read = again.kind("nmos").law;
+    EXPECT_EQ(read.series, 1.25);
+    EXPECT_EQ(read.seriesLength, -0.5);
+    EXPECT_EQ(read.seriesWidth, 0.125);
+    EXPECT_EQ(read.ceilingInverse, 3.5);
+    EXPECT_EQ(read.ceilingLength, 0.25);
+    EXPECT_EQ(read.ceilingSlope, -0.0625);
+    EXPECT_EQ(read.ceilingSharpness, 1.75);
+    EXPECT_EQ(read.shield, 2.5);
+
+    std::vector<std::string> lines = split(formatModelFile(model, "extractcalc extract"), '\n');
+    size_t at = lineOf(lines, "nmos.series ");
+    lines[at] = "nmos.series 1.25 V";
+    std::string message = failureOf(join(lines));
+    EXPECT_NE(message.find("sample.model:" + std::to_string(at + 1) + ":"), std::string::npos) << message;
+    EXPECT_NE(message.find("unit"), std::string::npos) << message;
+}
+
 TEST(DeviceModelFile, GarbledNumber)
 {
     std::vector<std::string> lines = sampleLines();

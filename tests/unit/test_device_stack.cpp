@@ -12,15 +12,15 @@
 using namespace ec;
 using namespace ec::device;
 
-// A behavioural PMOS standing for a two-high stack with a known law goes through the stack's I-V
-// deck (the held-on gate node and the PMOS signs) and the fitter, which must hand the law back
-// within the tolerance of the single-device test.
+// A behavioural PMOS standing for a two-high stack with a known law, stack terms included, goes
+// through the stack's I-V deck (the held-on gate node and the PMOS signs) and the fitter, which must
+// hand the law back within the tolerance of the single-device test.
 TEST(DeviceStack, RecoversLawOfBehaviouralStack)
 {
     CurrentLaw truth;
     truth.vth = 0.38;
     truth.b = 2.2e-5;
-    truth.n = 1.6;
+    truth.n = 2.2;
     truth.k = 0.45;
     truth.m = 0.55;
     truth.kappa = 0.1;
@@ -35,6 +35,10 @@ TEST(DeviceStack, RecoversLawOfBehaviouralStack)
     truth.theta = 0.3;
     truth.shape = 2.1;
     truth.moderateWidth = 0.07;
+    truth.series = 1.5;
+    truth.ceilingInverse = 3.0;
+    truth.ceilingSharpness = 1.5;
+    truth.shield = 1.2;
 
     const Corner& corner = defaultCorner();
     KindSpec stack = kindSpec("pmos2_1");
@@ -71,6 +75,9 @@ TEST(DeviceStack, RecoversLawOfBehaviouralStack)
     EXPECT_NEAR(fit.law.sigma, truth.sigma, 1e-3);
     EXPECT_NEAR(fit.law.dw, truth.dw, 1e-9);
     EXPECT_NEAR(fit.law.dl, truth.dl, 1e-9);
+    EXPECT_NEAR(fit.law.series, truth.series, 0.02 * truth.series);
+    EXPECT_NEAR(fit.law.ceilingInverse, truth.ceilingInverse, 0.02 * truth.ceilingInverse);
+    EXPECT_NEAR(fit.law.shield, truth.shield, 0.02 * truth.shield);
 }
 
 TEST(DeviceStack, StackLinesHoldTheOtherGatesOn)
