@@ -231,6 +231,14 @@ DIBL and lambda near 1/shield, because the switching device's drain sits at an i
 kind is fitted with these terms, the single devices too, and without them the stacks switching at
 or near the rail missed the bound by up to 2.7 times at the three kit corners.
 
+The fit takes every second |Vgs| step and every second |Vds| step of the points not held out, and
+every |Vds| step below 0.2 V, where the current is small beside the bound's share of the on current.
+The points between its steps are played back with the held-out ones. In the extraction at
+tt_1p20V_27C of 2026-12-21 each kind's fit took 15 to 19 CPU seconds on 5982 points, where the
+whole grid less the held-out quarter (20100 points a kind) had taken 60 to 91 CPU seconds in the
+fit-only runs of 2026-12-20 over the same sweeps, for worst held-out ratios of the same size
+(0.83 against 0.86 at that corner).
+
 The held-out bias points and widths never enter the fit. The law's form, though, was settled while
 their playback errors were looked at, the lateral and stack terms included, so they are a check of
 the fitted parameters and not an untouched test of the form. The fit weighs every point by the

@@ -237,6 +237,19 @@ std::vector<bool> heldOutBias(const BiasGrid& grid)
     return heldOut;
 }
 
+std::vector<bool> fittedBias(const BiasGrid& grid)
+{
+    std::vector<bool> heldOut = heldOutBias(grid);
+    std::vector<bool> fitted(grid.size(), false);
+    for (int gate = 0; gate < grid.count; gate += 2)
+        for (int drain = 0; drain < grid.count; ++drain) {
+            bool dense = grid.voltage(drain) < kDenseDrain - 1e-9;
+            int i = grid.index(gate, drain);
+            fitted[i] = !heldOut[i] && (dense || drain % 2 == 0);
+        }
+    return fitted;
+}
+
 KindSpec kindSpec(const std::string& name)
 {
     KindName parsed = parseKindName(name);
@@ -318,14 +331,14 @@ std::vector<double> ivCurrents(const spice::DeckResult& result, const BiasGrid& 
 std::vector<IvPoint> trainingPoints(const Geometry& geometry, const std::vector<double>& currents,
                                     const BiasGrid& grid, double vdd)
 {
-    std::vector<bool> heldOut = heldOutBias(grid);
+    std::vector<bool> fitted = fittedBias(grid);
     int full = static_cast<int>(std::lround(vdd / grid.step));
     double ion = currents[grid.index(full, full)];
     std::vector<IvPoint> points;
     for (int gate = 0; gate < grid.count; ++gate)
         for (int drain = 0; drain < grid.count; ++drain) {
             int i = grid.index(gate, drain);
-            if (!heldOut[i])
+            if (fitted[i])
                 points.push_back({geometry, grid.voltage(gate), grid.voltage(drain), currents[i], ion});
         }
     return points;
@@ -393,13 +406,14 @@ GateRows gateRows(const BiasGrid& grid, int full, int stride)
 }
 
 // Plays every kind's law back beside its devices: the bias points that the fit left out at the
-// training widths, and every point at the widths that it left out, on the chosen gate rows.
+// training widths (held out, or between its steps), and every point at the widths that it left
+// out, on the chosen gate rows.
 void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Runner& runner, int stride)
 {
     BiasGrid grid = biasGrid(corner);
     int full = static_cast<int>(std::lround(corner.vdd / grid.step));
     GateRows rows = gateRows(grid, full, stride);
-    std::vector<bool> heldOut = heldOutBias(grid);
+    std::vector<bool> fitted = fittedBias(grid);
     int ionIndex = ((full - rows.first) / rows.stride) * grid.count + full;
 
     struct PlaybackCase {
@@ -420,7 +434,7 @@ void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Ru
                 bool widthHeldOut = std::count(unseen.begin(), unseen.end(), width) > 0;
                 for (int index = 0; index < rows.count * grid.count; ++index) {
                     int gate = rows.gate(index / grid.count);
-                    if (widthHeldOut || heldOut[grid.index(gate, index % grid.count)])
+                    if (widthHeldOut || !fitted[grid.index(gate, index % grid.count)])
                         entry.points.push_back(index);
                 }
                 std::vector<std::string> declared = {"points", "real_" + std::to_string(ionIndex)};
@@ -663,14 +677,14 @@ std::string formatReport(const ExtractResult& result)
             if (startsWith(entry, kind.spec.name + "."))
                 text += "    " + entry + "\n";
         if (result.fitted) {
-            std::snprintf(line, sizeof line, "  fit on training points: rms %.3f, worst %.3f of the bound\n",
-                          kind.fit.rmsRatio, kind.fit.worstRatio);
+            std::snprintf(line, sizeof line, "  fit on %d training points in %.1f CPU s: rms %.3f, worst %.3f of the bound\n",
+                          kind.fit.points, kind.fit.cpuSeconds, kind.fit.rmsRatio, kind.fit.worstRatio);
             text += line;
         }
 
         PointError spiceWorst = worstError(kind.playback.spice);
         PointError ownWorst = worstError(kind.playback.own);
-        std::snprintf(line, sizeof line, "  playback over %zu held-out points, |Vgs| from Vth - 0.1 V to 1.1 VDD\n",
+        std::snprintf(line, sizeof line, "  playback over %zu points left out of the fit, |Vgs| from Vth - 0.1 V to 1.1 VDD\n",
                       kind.playback.spice.size());
         text += line;
         text += "  error over the allowed error (3% of Id, or 0.2% of Ion where larger), ngspice B source:\n";

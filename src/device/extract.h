@@ -13,6 +13,7 @@ namespace ec::device {
 constexpr double kSweepStep = 0.02;         // V
 constexpr double kChargeBound = 0.03;       // worst charge error at held-out geometries
 constexpr double kDiffusionExtent = 0.34e-6; // m, the kit's z1 for one finger
+constexpr double kDenseDrain = 0.2;          // V, below it the fit takes every |Vds| step
 
 // |Vgs| and |Vds| grid from 0 to 1.1 VDD in 20 mV steps. Index is gate * count + drain.
 struct BiasGrid {
@@ -27,6 +28,12 @@ BiasGrid biasGrid(const Corner& corner);
 // Within each |Vgs| row a fixed, seeded quarter of the |Vds| points, so every gate band (the one
 // around threshold too) keeps points out of the fit. True marks a held-out point.
 std::vector<bool> heldOutBias(const BiasGrid& grid);
+
+// The points that the fit takes: of the points not held out, those on every second |Vgs| step and
+// on every second |Vds| step, with every |Vds| step below kDenseDrain, where the current is
+// smallest beside the bound's share of the on current. Training on every step cost four times the
+// CPU and met the same bounds. True marks a point of the fit; playback checks every other point.
+std::vector<bool> fittedBias(const BiasGrid& grid);
 
 // A kind to extract: a single device, or a stack of `height` devices of one width and length in
 // series, switching at `position` from the rail, the others' gates held at the full supply.
@@ -60,7 +67,7 @@ std::string deviceLines(const KindSpec& kind, const Geometry& geometry, double v
 // Current magnitudes of an I-V deck, one per grid point. Throws when the sweep length is wrong.
 std::vector<double> ivCurrents(const spice::DeckResult& result, const BiasGrid& grid);
 
-// Training points of one geometry: the grid minus the held-out bias points.
+// Training points of one geometry: the grid points that fittedBias marks.
 std::vector<IvPoint> trainingPoints(const Geometry& geometry, const std::vector<double>& currents,
                                     const BiasGrid& grid, double vdd);
 

@@ -6,6 +6,8 @@
 #include <cmath>
 #include <limits>
 
+#include <time.h>
+
 namespace ec::device {
 
 double boundRatio(double law, double real, double ion)
@@ -341,10 +343,23 @@ double currentSlopes(const CurrentLaw& law, const Geometry& geometry, double vgs
     return parameterSlopes(chainTerms(law, geometry), vgs, vds, slopes.data());
 }
 
+namespace {
+
+double threadCpuSeconds()
+{
+    timespec now{};
+    if (clock_gettime(CLOCK_THREAD_CPUTIME_ID, &now) != 0)
+        throw Error("fit: no thread CPU clock");
+    return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
+}
+
+}  // namespace
+
 LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
 {
     if (points.size() < 50)
         throw Error("fit: too few I-V points (" + std::to_string(points.size()) + ")");
+    const double startCpu = threadCpuSeconds();
     std::vector<double> weights(points.size(), 1.0);
     Residuals residuals;
     residuals.count = static_cast<int>(points.size());
@@ -460,6 +475,8 @@ LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
     residuals.evaluate(best.x, current);
     fit.rmsRatio = std::sqrt(current.squaredNorm() / current.size());
     fit.worstRatio = current.cwiseAbs().maxCoeff();
+    fit.points = static_cast<int>(points.size());
+    fit.cpuSeconds = threadCpuSeconds() - startCpu;
     return fit;
 }
 

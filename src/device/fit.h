@@ -63,6 +63,8 @@ struct LawFit {
     double rmsRatio = 0.0;    // over the fitted points, in units of the bound
     double worstRatio = 0.0;
     int iterations = 0;
+    int points = 0;
+    double cpuSeconds = 0.0;  // of the fitting thread
 };
 
 // Fits every law parameter to `points`. Each residual is the error in units of the playback bound,

@@ -119,6 +119,33 @@ TEST(DeviceBiasGrid, SeededQuarterInEveryGateRow)
     }
 }
 
+TEST(DeviceBiasGrid, FitTakesEverySecondStepAndEveryLowDrainStep)
+{
+    BiasGrid grid = biasGrid(defaultCorner());
+    std::vector<bool> held = heldOutBias(grid);
+    std::vector<bool> fitted = fittedBias(grid);
+    ASSERT_EQ(fitted.size(), held.size());
+    int fittedCount = 0;
+    for (int gate = 0; gate < grid.count; ++gate)
+        for (int drain = 0; drain < grid.count; ++drain) {
+            int i = grid.index(gate, drain);
+            fittedCount += fitted[i] ? 1 : 0;
+            if (held[i] || gate % 2 == 1) {
+                EXPECT_FALSE(fitted[i]) << gate << " " << drain;
+                continue;
+            }
+            // 0.18 V lies just below kDenseDrain and 0.22 V just above it
+            if (drain == 9)
+                EXPECT_TRUE(fitted[i]) << gate;
+            if (drain == 11)
+                EXPECT_FALSE(fitted[i]) << gate;
+            if (drain == 10 || drain == 12)
+                EXPECT_TRUE(fitted[i]) << gate;
+        }
+    EXPECT_GT(fittedCount, grid.size() / 5);
+    EXPECT_LT(fittedCount, grid.size() / 3);
+}
+
 TEST(DeviceLaw, ContinuousAcrossModerateInversionAndSaturation)
 {
     CurrentLaw law;
