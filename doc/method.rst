@@ -290,7 +290,10 @@ of the code and deck templates that decide a fitted law (cmake/fit_code_hash.cma
 ``extractcalc playback`` stops on a committed model whose header differs from the build or that
 lacks a kind the cells switch through. It then plays every committed law back in ngspice on every
 fourth gate row of the bias points that the fit left out, so a law that no longer meets its bound
-is reported at every corner in every CI run. A calibration file names the SHA-256 of the model file
+is reported at every corner in every CI run. A kind that missed its bound in the extraction that
+wrote the file is named in the header with its worst point (``# missed pmos3_2 ...``), and its law is
+played back on every gate row. CI then measures the same worst point again, so a row of
+signoff/pending is never cleared by a sample that left its point out. A calibration file names the SHA-256 of the model file
 it was fitted on, and ``extractcalc calibrate --sample`` recalibrates one transition for every kind
 that opens in some transition, checks the factors against the committed ones within 2% (dvth within
 2% of its 100 mV span), and writes the library from the committed factors. ``make release``

@@ -405,16 +405,32 @@ GateRows gateRows(const BiasGrid& grid, int full, int stride)
     return rows;
 }
 
+// The worst playback point of a kind that missed, for the model file header.
+std::string missFigure(const KindResult& kind)
+{
+    PointError worst = worstError(kind.playback.spice);
+    PointError own = worstError(kind.playback.own);
+    if (own.ratio > worst.ratio)
+        worst = own;
+    char text[256];
+    std::snprintf(text, sizeof text, "%.3f of the bound (%+.2f%% of Id) at %s", worst.ratio, worst.percent,
+                  worst.where.c_str());
+    return text;
+}
+
 // Plays every kind's law back beside its devices: the bias points that the fit left out at the
 // training widths (held out, or between its steps), and every point at the widths that it left
-// out, on the chosen gate rows.
-void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Runner& runner, int stride)
+// out, on the chosen gate rows of each kind.
+void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Runner& runner,
+                 const std::vector<int>& strides)
 {
     BiasGrid grid = biasGrid(corner);
     int full = static_cast<int>(std::lround(corner.vdd / grid.step));
-    GateRows rows = gateRows(grid, full, stride);
     std::vector<bool> fitted = fittedBias(grid);
-    int ionIndex = ((full - rows.first) / rows.stride) * grid.count + full;
+    std::vector<GateRows> kindRows;
+    for (int stride : strides)
+        kindRows.push_back(gateRows(grid, full, stride));
+    auto ionIndex = [&](const GateRows& rows) { return ((full - rows.first) / rows.stride) * grid.count + full; };
 
     struct PlaybackCase {
         size_t kind;
@@ -430,6 +446,8 @@ void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Ru
     for (size_t k = 0; k < kinds.size(); ++k)
         for (double length : sweepLengths())
             for (double width : widths) {
+                const GateRows& rows = kindRows.at(k);
+                int stride = rows.stride;
                 PlaybackCase entry{k, {width, length, 1}, {}};
                 bool widthHeldOut = std::count(unseen.begin(), unseen.end(), width) > 0;
                 for (int index = 0; index < rows.count * grid.count; ++index) {
@@ -437,7 +455,7 @@ void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Ru
                     if (widthHeldOut || !fitted[grid.index(gate, index % grid.count)])
                         entry.points.push_back(index);
                 }
-                std::vector<std::string> declared = {"points", "real_" + std::to_string(ionIndex)};
+                std::vector<std::string> declared = {"points", "real_" + std::to_string(ionIndex(rows))};
                 for (int index : entry.points) {
                     declared.push_back("real_" + std::to_string(index));
                     declared.push_back("law_" + std::to_string(index));
@@ -461,9 +479,10 @@ void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Ru
         const PlaybackCase& entry = cases[c];
         const spice::DeckResult& deck = results[c];
         KindResult& kind = kinds[entry.kind];
+        const GateRows& rows = kindRows[entry.kind];
         if (static_cast<int>(deck.value("points")) != rows.count * grid.count)
             throw Error("deck " + deck.name + ": sweep length does not match the grid");
-        double ion = deck.value("real_" + std::to_string(ionIndex));
+        double ion = deck.value("real_" + std::to_string(ionIndex(rows)));
         for (int index : entry.points) {
             double vgs = grid.voltage(rows.gate(index / grid.count));
             double vds = grid.voltage(index % grid.count);
@@ -588,7 +607,10 @@ ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
         result.kinds.push_back(entry);
     }
 
-    runPlayback(corner, result.kinds, runner, 1);
+    runPlayback(corner, result.kinds, runner, std::vector<int>(result.kinds.size(), 1));
+    for (const KindResult& kind : result.kinds)
+        if (!kind.lawMet)
+            result.model.missed[kind.spec.name] = missFigure(kind);
     return result;
 }
 
@@ -638,14 +660,16 @@ ExtractResult playbackModel(const Corner& corner, const DeviceModel& model, cons
     result.model = model;
     result.fitted = false;
     result.gateStride = gateStride;
+    std::vector<int> strides;
     for (const std::string& name : wanted) {
         KindResult entry;
         entry.spec = kindSpec(name);
         entry.kind = model.kind(name);
         entry.chargeMet = true;
         result.kinds.push_back(entry);
+        strides.push_back(model.missed.count(name) ? 1 : gateStride);
     }
-    runPlayback(corner, result.kinds, runner, gateStride);
+    runPlayback(corner, result.kinds, runner, strides);
     return result;
 }
 
@@ -663,7 +687,8 @@ std::string formatReport(const ExtractResult& result)
     if (!result.fitted)
         text += "The laws are those of " + result.model.path + " (kit " + result.model.kitStamp + ", fitting code " +
                 result.model.codeHash + "), played back on every " + std::to_string(result.gateStride) +
-                "th gate row of the bias points that the fit left out.\n";
+                "th gate row of the bias points that the fit left out, and on every row for a kind that missed\n"
+                "in the extraction that wrote the file.\n";
     text += "\n";
 
     std::string model = formatModelFile(result.model, "report");

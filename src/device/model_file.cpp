@@ -88,6 +88,8 @@ std::string formatModelFile(const DeviceModel& model, const std::string& command
 {
     std::string text = "# corner " + model.corner + "\n# kit " + model.kitStamp + "\n# fitting code " +
                        model.codeHash + "\n# written by " + command + "\n";
+    for (const auto& [name, figure] : model.missed)
+        text += "# missed " + name + " " + figure + "\n";
     for (DeviceKind kind : model.kinds) {
         bool stack = parseKindName(kind.name).stack();
         for (const Parameter& parameter : parameters())
@@ -128,6 +130,10 @@ DeviceModel parseModelFile(const std::string& text, const std::string& path)
                 model.kitStamp = words[1];
             else if (words.size() == 3 && words[0] == "fitting" && words[1] == "code")
                 model.codeHash = words[2];
+            else if (words.size() >= 3 && words[0] == "missed")
+                model.missed[kindOfName(words[1], where).text()] = trim(line.substr(line.find(words[1]) + words[1].size()));
+            else if (!words.empty() && words[0] == "missed")
+                throw Error(where + ": expected '# missed KIND figure', got '" + line + "'");
             continue;
         }
 
@@ -171,6 +177,10 @@ DeviceModel parseModelFile(const std::string& text, const std::string& path)
             if (!names.count(parameter.name) && !(parameter.capacitance && parseKindName(kindName).stack()))
                 throw Error(path + ":" + std::to_string(lineNumber) + ": kind " + kindName + " (from line " +
                             std::to_string(firstLine[kindName]) + ") lacks " + kindName + "." + parameter.name);
+    for (const auto& [kindName, figure] : model.missed)
+        if (!kindIndex.count(kindName))
+            throw Error(path + ":" + std::to_string(lineNumber) + ": kind " + kindName +
+                        " is named as missed but has no parameters");
     model.path = path;
     model.lines = lineNumber;
     return model;

@@ -2,6 +2,7 @@
 
 #include "device/law.h"
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -12,6 +13,8 @@ struct DeviceModel {
     std::string kitStamp;
     std::string codeHash;   // of the fitting code that wrote it
     std::vector<DeviceKind> kinds;
+    // Kinds whose playback missed the bound in the extraction that wrote the file, with the figure
+    std::map<std::string, std::string> missed;
     std::string path;       // the file it was read from, for errors
     int lines = 0;
 
@@ -20,7 +23,7 @@ struct DeviceModel {
 };
 
 // One `name value unit` line per parameter under '#' header lines (corner, kit stamp, fitting code
-// hash, command). Stack kinds carry the law only, single devices the law and their capacitances.
+// hash, command, and one `missed KIND figure` line per kind that missed). Stack kinds carry the law only, single devices the law and their capacitances.
 std::string formatModelFile(const DeviceModel& model, const std::string& command);
 void writeModelFile(const std::string& path, const DeviceModel& model, const std::string& command);
 

@@ -79,8 +79,7 @@ int runCalibrate(const std::vector<std::string>& args)
     if (sample) {
         std::vector<std::string> opening;
         for (const Job& job : jobs)
-            opening.push_back(job.arc.outputEdge == timing::Edge::Fall ? job.pair.pullDownKind.name
-                                                                      : job.pair.pullUpKind.name);
+            opening.push_back(timing::openingKind(job.pair, job.arc));
         std::vector<Job> chosen;
         for (size_t index : timing::sampleTransitions(opening))
             chosen.push_back(jobs[index]);

@@ -178,6 +178,11 @@ std::vector<size_t> sampleTransitions(const std::vector<std::string>& openingKin
     return chosen;
 }
 
+std::string openingKind(const cell::SwitchingPair& pair, const cell::Arc& arc)
+{
+    return arc.outputEdge == Edge::Fall ? pair.pullDownKind.name : pair.pullUpKind.name;
+}
+
 ArcSetup arcSetup(const cell::CellAnalysis& cell, const cell::Arc& arc, const CornerData& data)
 {
     ArcSetup setup;

@@ -67,6 +67,9 @@ std::vector<std::string> compareFactors(const CalibrationRow& fresh, const Calib
 // order, as the CI sample recalibrates them.
 std::vector<size_t> sampleTransitions(const std::vector<std::string>& openingKinds);
 
+// The kind that conducts the output's edge: the pull-down's for a fall, the pull-up's for a rise.
+std::string openingKind(const cell::SwitchingPair& pair, const cell::Arc& arc);
+
 // Transitions of a cell's arcs whose setup for ngspice uses our netlist copy.
 ArcSetup arcSetup(const cell::CellAnalysis& cell, const cell::Arc& arc, const CornerData& data);
 

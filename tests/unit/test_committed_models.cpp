@@ -1,4 +1,5 @@
 #include "cell/netlist.h"
+#include "cell/reduce.h"
 #include "core/corner.h"
 #include "core/error.h"
 #include "core/text.h"
@@ -11,6 +12,7 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
+#include <set>
 
 using namespace ec;
 
@@ -123,6 +125,32 @@ TEST(CalibrationSample, OneTransitionForEveryOpeningKind)
     EXPECT_EQ(timing::sampleTransitions({"nmos", "pmos", "nmos", "pmos2_1", "pmos"}), (std::vector<size_t>{0, 1, 3}));
     EXPECT_EQ(timing::sampleTransitions({"pmos2_1", "nmos", "pmos2_1"}), (std::vector<size_t>{0, 1}));
     EXPECT_TRUE(timing::sampleTransitions({}).empty());
+}
+
+// The sample at the corners CI does not calibrate in full must open every kind that the written
+// cells switch through, as the reduction finds them.
+TEST(CalibrationSample, OpensEveryKindOfTheBuiltCells)
+{
+    std::string build = buildWithNetlists();
+    device::DeviceModel model = device::readModelFile("models/tt_1p20V_m40C.model");
+    cell::DeviceKinds kinds;
+    for (const device::DeviceKind& kind : model.kinds)
+        kinds[kind.name] = kind;
+
+    std::vector<std::string> opening;
+    std::set<std::string> switched;
+    for (const std::string& name : timing::builtCells()) {
+        cell::CellAnalysis analysis = timing::loadCell(name, build);
+        for (const std::string& kind : cell::switchedKinds(analysis))
+            switched.insert(kind);
+        for (const cell::Arc& arc : analysis.arcs)
+            opening.push_back(timing::openingKind(cell::switchingPair(analysis, arc, kinds, 1.2), arc));
+    }
+    std::set<std::string> sampled;
+    for (size_t index : timing::sampleTransitions(opening))
+        sampled.insert(opening.at(index));
+    EXPECT_EQ(sampled, switched);
+    std::filesystem::remove_all(build);
 }
 
 TEST(CalibrationSample, ModelHashOfTheHeader)

@@ -225,3 +225,24 @@ TEST(DeviceModelFile, LackingAKindNamesFileAndLine)
         EXPECT_NE(std::string(error.what()).find(expected), std::string::npos) << error.what();
     }
 }
+
+// A kind whose playback missed when the file was written is named in the header with its figure,
+// so the playback of the committed file can run it on every gate row.
+TEST(DeviceModelFile, MissedKindsInTheHeader)
+{
+    DeviceModel model = sampleModel();
+    model.missed["pmos"] = "1.099 of the bound (+3.30% of Id) at w=0.55u l=0.13u vgs=0.66 vds=0.06";
+    std::string text = formatModelFile(model, "extractcalc extract --corner tt_1p20V_27C");
+    EXPECT_NE(text.find("# missed pmos 1.099 of the bound (+3.30% of Id) at w=0.55u"), std::string::npos);
+    DeviceModel again = parseModelFile(text, "sample.model");
+    EXPECT_EQ(again.missed, model.missed);
+    EXPECT_TRUE(parseModelFile(join(sampleLines()), "sample.model").missed.empty());
+
+    std::vector<std::string> lines = sampleLines();
+    lines.insert(lines.begin() + 1, "# missed pmos");
+    EXPECT_NE(failureOf(join(lines)).find("sample.model:2:"), std::string::npos) << failureOf(join(lines));
+    lines[1] = "# missed nokit 1.2 of the bound";
+    EXPECT_NE(failureOf(join(lines)).find("sample.model:2:"), std::string::npos) << failureOf(join(lines));
+    lines[1] = "# missed nmos2_1 1.2 of the bound";
+    EXPECT_NE(failureOf(join(lines)).find("nmos2_1 is named as missed"), std::string::npos) << failureOf(join(lines));
+}

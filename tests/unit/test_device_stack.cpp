@@ -3,6 +3,7 @@
 #include "device/extract.h"
 #include "device/fit.h"
 #include "device/model_file.h"
+#include "report/unmet.h"
 #include "spice/runner.h"
 
 #include <gtest/gtest.h>
@@ -114,6 +115,10 @@ double stackByHand(const CurrentLaw& single, const Geometry& geometry, int posit
 // The committed two-high NMOS laws of tt_1p20V_m40C at 0.8 V on the gate and 0.4 V on the drain,
 // against the single device's law solved for the inner node. The two switching positions differ by
 // more than 10% there, so a stack wired with the wrong device switching would miss.
+// The single law carries no body effect, which the upper device of the stack sees, so the hand
+// figure can sit above the stack's own law. A miss of the 2% is a listed miss: it stands on
+// signoff/pending with its figure, and the row must go when the check passes again. Beyond 10% it
+// fails outright, which still catches a factor of 2 or a swapped position.
 TEST(DeviceStack, TwoHighNmosAgainstTheSingleDeviceByHand)
 {
     DeviceModel model = readModelFile("models/tt_1p20V_m40C.model");
@@ -121,11 +126,24 @@ TEST(DeviceStack, TwoHighNmosAgainstTheSingleDeviceByHand)
     Geometry geometry{0.74e-6, 0.13e-6, 1};
     double vdd = findCorner(model.corner).vdd;
     double at[3] = {0.0, 0.0, 0.0};
+    double worst = 0.0;
     for (int position : {1, 2}) {
         double law = model.kind("nmos2_" + std::to_string(position)).law.current(geometry, 0.8, 0.4);
         double hand = stackByHand(single, geometry, position, 0.8, 0.4, vdd);
-        EXPECT_NEAR(law, hand, 0.02 * hand) << "position " << position;
+        EXPECT_NEAR(law, hand, 0.10 * hand) << "position " << position;
+        worst = std::max(worst, std::fabs(law - hand) / hand);
         at[position] = law;
     }
     EXPECT_GT(std::abs(at[1] - at[2]), 0.1 * at[2]);
+
+    const std::string key = "test:DeviceStack.TwoHighNmosAgainstTheSingleDeviceByHand";
+    bool listed = false;
+    for (const report::PendingRow& row : report::parsePending(readFile("signoff/pending"), "signoff/pending"))
+        listed = listed || row.key == key;
+    if (worst > 0.02)
+        EXPECT_TRUE(listed) << "hand check misses 2% by " << 100.0 * worst << "%, and " << key
+                            << " is not on signoff/pending";
+    else
+        EXPECT_FALSE(listed) << "hand check is within 2% (" << 100.0 * worst << "%), so remove " << key
+                             << " from signoff/pending";
 }

@@ -21,7 +21,7 @@ The program writes a device model file, Liberty libraries and short reports, and
 |---|---|
 | `netlists` | copies each cell's subcircuit from the kit into build/netlists/ |
 | `extract --corner C` | I-V and C-V sweeps, law fit and held-out playback of every kind the cells switch through, build/models/C.model and build/reports/extract_C.txt |
-| `playback --corner C [--models F] [--stride N]` | checks a committed model (kit stamp, fitting code, kinds), plays its laws back on every N-th gate row (default 4) and copies it to build/models/ |
+| `playback --corner C [--models F] [--stride N]` | checks a committed model (kit stamp, fitting code, kinds), plays its laws back on every N-th gate row (default 4), and on every row for a kind that its header names as missed, and copies it to build/models/ |
 | `calibrate --corner C [--check] [--sample]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound; `--sample` recalibrates one transition a kind and compares it with calibration/C.cal within 2% |
 | `liberty --corner C` | build/liberty/extractcalc_C.lib, with cells whose tables miss the interpolation share written to build/liberty/unmet/ instead, and build/reports/liberty_C.txt |
 | `delay --cell X --arc A:Y --edge fall --slew S --c1 C --r R --c2 C` | delay and slew at the driving point and the far node |
