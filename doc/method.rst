@@ -197,17 +197,23 @@ Device law
 The law starts from the nth-power law of Sakurai and Newton. Magnitudes are used for both device
 types. For a device of drawn width W, length L and ng fingers (finger width Wf = W / ng)::
 
-    Vth(Vds)  = vth + vth_length (1 - Lref/L) + vth_width (Wref/Wf - 1) - (sigma' + sigma_drain Vds) Vds
+    Vd        = Vds / (1 + (shield Vds)^shape)^(1/shape)
+    Vth(Vds)  = vth + vth_length (1 - Lref/L) + vth_width (Wref/Wf - 1) - (sigma' + sigma_drain Vd) Vd
     Vov       = Vgs - Vth(Vds)
     Veff      = max(Vov, 0) + w ln(1 + exp(-|Vov| / w))
-    Vdsat     = K Veff^m / (1 + kappa Veff)
+    S         = Veff^n' / (1 + theta Veff)
+    c         = ceiling_inverse' / (1 + ceiling_slope Vds)
+    share     = 1 / (1 + (c S)^q)^(1/q)
+    Vdsat     = (K Veff^m / (1 + kappa Veff) + series' S) share
     r         = Vds / Vdsat
     t         = r / (1 + r^shape)^(1/shape)
-    Id        = B (Wf - dW') ng / (L - dL) Veff^n' (1 + lambda' Vds) t / (1 + (theta - theta_lateral') Veff + theta_lateral' Veff t)
+    Id        = B (Wf - dW') ng / (L - dL) Veff^n' share (1 + lambda' Vd) t / (1 + (theta - theta_lateral') Veff + theta_lateral' Veff t)
 
 with Lref = 0.13 um and Wref = 1 um. The primed terms carry a length term each
 (sigma' = sigma + sigma_length (1 - Lref/L) + sigma_width (Wref/Wf - 1), and likewise n', lambda',
-theta_lateral' and dW' = dW + dw_length (1 - Lref/L)). The softplus Veff is the moderate-inversion
+theta_lateral' and dW' = dW + dw_length (1 - Lref/L)), and series' and ceiling_inverse' carry
+theirs as exp(series_length (1 - Lref/L) + series_width (Wref/Wf - 1)) and
+exp(ceiling_length (1 - Lref/L)), with q the ceiling's sharpness. The softplus Veff is the moderate-inversion
 term. It joins the power law smoothly, lies about 15 to 20% above it at Vth + 0.1 V and within 1%
 from about Vth + 0.3 V. The linear region is the smooth t in place of the parabola, which stayed
 12 to 23% off the kit's devices near Vdsat. Vth is a fitted parameter of this form, not the
@@ -219,15 +225,31 @@ lowers the conductance. With the whole of theta acting at every drain voltage, t
 held-out point at each kit corner lay at 20 or 40 mV of drain voltage and high gate drive, 2.9 to
 3.1% of Id low, and missed the bound at ss_1p08V_125C.
 
+The held-on devices of a stack add a series resistance, which moves the saturation voltage by
+series S, a ceiling on the saturation current, and a shield that stops the drain voltage seen by
+DIBL and lambda near 1/shield, because the switching device's drain sits at an inner node. Every
+kind is fitted with these terms, the single devices too, and without them the stacks switching at
+or near the rail missed the bound by up to 2.7 times at the three kit corners.
+
+The fit takes every second |Vgs| step and every second |Vds| step of the points not held out, and
+every |Vds| step below 0.2 V, where the current is small beside the bound's share of the on current.
+The points between its steps are played back with the held-out ones. In the extraction at
+tt_1p20V_27C of 2026-12-21 each kind's fit took 15 to 19 CPU seconds on 5982 points, where the
+whole grid less the held-out quarter (20100 points a kind) had taken 60 to 91 CPU seconds in the
+fit-only runs of 2026-12-20 over the same sweeps, for worst held-out ratios of the same size
+(0.83 against 0.86 at that corner).
+
 The held-out bias points and widths never enter the fit. The law's form, though, was settled while
-their playback errors were looked at, the lateral term included, so they are a check of the fitted
-parameters and not an untouched test of the form. The fit weighs every point by the playback bound
-itself (3% of Id, or 0.2% of Ion where that is larger), starts from four points and reweights
-toward the worst points, first with theta_lateral and its length term held at zero and then once
-more with them free, from the best law so far. Free from the start, they drove the steps onto the
-plausibility bounds at ss_1p08V_m40C. Each Levenberg-Marquardt step takes its Jacobian from the
-law's own derivatives. They come out of the same pass as the current for about a fifth more time,
-where forward differences would take 23 more evaluations of the law. The law takes every power
+their playback errors were looked at, the lateral and stack terms included, so they are a check of
+the fitted parameters and not an untouched test of the form. The fit weighs every point by the
+playback bound itself (3% of Id, or 0.2% of Ion where that is larger), starts from four points and
+reweights toward the worst points, first with theta_lateral and its length term held at zero and
+then once more with them free, from the best law so far. Free from the start, they drove the steps
+onto the plausibility bounds at ss_1p08V_m40C. The stack terms are freed last, from two starts at
+the best law so far, so a kind that they do not help keeps that law. A step across a plausibility
+bound ends on the bound rather than failing. Each Levenberg-Marquardt step takes its Jacobian from
+the law's own derivatives. They come out of the same pass as the current for about two fifths more
+time, where forward differences would take 31 more evaluations of the law. The law takes every power
 through the one logarithm of Veff, and Vdsat follows from Newton steps on its fixed point with the
 DIBL threshold. The I-V and playback decks solve to a relative tolerance of 1e-6, because the
 default of 1e-3 alone made a behavioural device with a known law miss its 1% recovery check.
@@ -268,7 +290,10 @@ of the code and deck templates that decide a fitted law (cmake/fit_code_hash.cma
 ``extractcalc playback`` stops on a committed model whose header differs from the build or that
 lacks a kind the cells switch through. It then plays every committed law back in ngspice on every
 fourth gate row of the bias points that the fit left out, so a law that no longer meets its bound
-is reported at every corner in every CI run. A calibration file names the SHA-256 of the model file
+is reported at every corner in every CI run. A kind that missed its bound in the extraction that
+wrote the file is named in the header with its worst point (``# missed pmos3_2 ...``), and its law is
+played back on every gate row. CI then measures the same worst point again, so a row of
+signoff/pending is never cleared by a sample that left its point out. A calibration file names the SHA-256 of the model file
 it was fitted on, and ``extractcalc calibrate --sample`` recalibrates one transition for every kind
 that opens in some transition, checks the factors against the committed ones within 2% (dvth within
 2% of its 100 mV span), and writes the library from the committed factors. ``make release``

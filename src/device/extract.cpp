@@ -237,6 +237,19 @@ std::vector<bool> heldOutBias(const BiasGrid& grid)
     return heldOut;
 }
 
+std::vector<bool> fittedBias(const BiasGrid& grid)
+{
+    std::vector<bool> heldOut = heldOutBias(grid);
+    std::vector<bool> fitted(grid.size(), false);
+    for (int gate = 0; gate < grid.count; gate += 2)
+        for (int drain = 0; drain < grid.count; ++drain) {
+            bool dense = grid.voltage(drain) < kDenseDrain - 1e-9;
+            int i = grid.index(gate, drain);
+            fitted[i] = !heldOut[i] && (dense || drain % 2 == 0);
+        }
+    return fitted;
+}
+
 KindSpec kindSpec(const std::string& name)
 {
     KindName parsed = parseKindName(name);
@@ -318,14 +331,14 @@ std::vector<double> ivCurrents(const spice::DeckResult& result, const BiasGrid& 
 std::vector<IvPoint> trainingPoints(const Geometry& geometry, const std::vector<double>& currents,
                                     const BiasGrid& grid, double vdd)
 {
-    std::vector<bool> heldOut = heldOutBias(grid);
+    std::vector<bool> fitted = fittedBias(grid);
     int full = static_cast<int>(std::lround(vdd / grid.step));
     double ion = currents[grid.index(full, full)];
     std::vector<IvPoint> points;
     for (int gate = 0; gate < grid.count; ++gate)
         for (int drain = 0; drain < grid.count; ++drain) {
             int i = grid.index(gate, drain);
-            if (!heldOut[i])
+            if (fitted[i])
                 points.push_back({geometry, grid.voltage(gate), grid.voltage(drain), currents[i], ion});
         }
     return points;
@@ -392,15 +405,32 @@ GateRows gateRows(const BiasGrid& grid, int full, int stride)
     return rows;
 }
 
+// The worst playback point of a kind that missed, for the model file header.
+std::string missFigure(const KindResult& kind)
+{
+    PointError worst = worstError(kind.playback.spice);
+    PointError own = worstError(kind.playback.own);
+    if (own.ratio > worst.ratio)
+        worst = own;
+    char text[256];
+    std::snprintf(text, sizeof text, "%.3f of the bound (%+.2f%% of Id) at %s", worst.ratio, worst.percent,
+                  worst.where.c_str());
+    return text;
+}
+
 // Plays every kind's law back beside its devices: the bias points that the fit left out at the
-// training widths, and every point at the widths that it left out, on the chosen gate rows.
-void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Runner& runner, int stride)
+// training widths (held out, or between its steps), and every point at the widths that it left
+// out, on the chosen gate rows of each kind.
+void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Runner& runner,
+                 const std::vector<int>& strides)
 {
     BiasGrid grid = biasGrid(corner);
     int full = static_cast<int>(std::lround(corner.vdd / grid.step));
-    GateRows rows = gateRows(grid, full, stride);
-    std::vector<bool> heldOut = heldOutBias(grid);
-    int ionIndex = ((full - rows.first) / rows.stride) * grid.count + full;
+    std::vector<bool> fitted = fittedBias(grid);
+    std::vector<GateRows> kindRows;
+    for (int stride : strides)
+        kindRows.push_back(gateRows(grid, full, stride));
+    auto ionIndex = [&](const GateRows& rows) { return ((full - rows.first) / rows.stride) * grid.count + full; };
 
     struct PlaybackCase {
         size_t kind;
@@ -416,14 +446,16 @@ void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Ru
     for (size_t k = 0; k < kinds.size(); ++k)
         for (double length : sweepLengths())
             for (double width : widths) {
+                const GateRows& rows = kindRows.at(k);
+                int stride = rows.stride;
                 PlaybackCase entry{k, {width, length, 1}, {}};
                 bool widthHeldOut = std::count(unseen.begin(), unseen.end(), width) > 0;
                 for (int index = 0; index < rows.count * grid.count; ++index) {
                     int gate = rows.gate(index / grid.count);
-                    if (widthHeldOut || heldOut[grid.index(gate, index % grid.count)])
+                    if (widthHeldOut || !fitted[grid.index(gate, index % grid.count)])
                         entry.points.push_back(index);
                 }
-                std::vector<std::string> declared = {"points", "real_" + std::to_string(ionIndex)};
+                std::vector<std::string> declared = {"points", "real_" + std::to_string(ionIndex(rows))};
                 for (int index : entry.points) {
                     declared.push_back("real_" + std::to_string(index));
                     declared.push_back("law_" + std::to_string(index));
@@ -447,9 +479,10 @@ void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Ru
         const PlaybackCase& entry = cases[c];
         const spice::DeckResult& deck = results[c];
         KindResult& kind = kinds[entry.kind];
+        const GateRows& rows = kindRows[entry.kind];
         if (static_cast<int>(deck.value("points")) != rows.count * grid.count)
             throw Error("deck " + deck.name + ": sweep length does not match the grid");
-        double ion = deck.value("real_" + std::to_string(ionIndex));
+        double ion = deck.value("real_" + std::to_string(ionIndex(rows)));
         for (int index : entry.points) {
             double vgs = grid.voltage(rows.gate(index / grid.count));
             double vds = grid.voltage(index % grid.count);
@@ -574,7 +607,10 @@ ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
         result.kinds.push_back(entry);
     }
 
-    runPlayback(corner, result.kinds, runner, 1);
+    runPlayback(corner, result.kinds, runner, std::vector<int>(result.kinds.size(), 1));
+    for (const KindResult& kind : result.kinds)
+        if (!kind.lawMet)
+            result.model.missed[kind.spec.name] = missFigure(kind);
     return result;
 }
 
@@ -624,14 +660,16 @@ ExtractResult playbackModel(const Corner& corner, const DeviceModel& model, cons
     result.model = model;
     result.fitted = false;
     result.gateStride = gateStride;
+    std::vector<int> strides;
     for (const std::string& name : wanted) {
         KindResult entry;
         entry.spec = kindSpec(name);
         entry.kind = model.kind(name);
         entry.chargeMet = true;
         result.kinds.push_back(entry);
+        strides.push_back(model.missed.count(name) ? 1 : gateStride);
     }
-    runPlayback(corner, result.kinds, runner, gateStride);
+    runPlayback(corner, result.kinds, runner, strides);
     return result;
 }
 
@@ -649,7 +687,8 @@ std::string formatReport(const ExtractResult& result)
     if (!result.fitted)
         text += "The laws are those of " + result.model.path + " (kit " + result.model.kitStamp + ", fitting code " +
                 result.model.codeHash + "), played back on every " + std::to_string(result.gateStride) +
-                "th gate row of the bias points that the fit left out.\n";
+                "th gate row of the bias points that the fit left out, and on every row for a kind that missed\n"
+                "in the extraction that wrote the file.\n";
     text += "\n";
 
     std::string model = formatModelFile(result.model, "report");
@@ -663,14 +702,14 @@ std::string formatReport(const ExtractResult& result)
             if (startsWith(entry, kind.spec.name + "."))
                 text += "    " + entry + "\n";
         if (result.fitted) {
-            std::snprintf(line, sizeof line, "  fit on training points: rms %.3f, worst %.3f of the bound\n",
-                          kind.fit.rmsRatio, kind.fit.worstRatio);
+            std::snprintf(line, sizeof line, "  fit on %d training points in %.1f CPU s: rms %.3f, worst %.3f of the bound\n",
+                          kind.fit.points, kind.fit.cpuSeconds, kind.fit.rmsRatio, kind.fit.worstRatio);
             text += line;
         }
 
         PointError spiceWorst = worstError(kind.playback.spice);
         PointError ownWorst = worstError(kind.playback.own);
-        std::snprintf(line, sizeof line, "  playback over %zu held-out points, |Vgs| from Vth - 0.1 V to 1.1 VDD\n",
+        std::snprintf(line, sizeof line, "  playback over %zu points left out of the fit, |Vgs| from Vth - 0.1 V to 1.1 VDD\n",
                       kind.playback.spice.size());
         text += line;
         text += "  error over the allowed error (3% of Id, or 0.2% of Ion where larger), ngspice B source:\n";
