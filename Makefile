@@ -144,14 +144,16 @@ reports: corner-$(CORNER)
 	$(DONE)
 
 # A planted fault's copy builds in a fresh folder, because a CMake cache holds absolute paths.
-# The faults planted so far touch what calibration and the Liberty writer read, so the copy's
-# device models are kept, and the fault is judged at the default corner.
+# The faults planted so far touch the netlist copies, the SPEF reader, the π reduction and what
+# calibration and the Liberty writer read, so the copy's device models are kept, and the fault is
+# judged at the default corner.
 faultbuild:
 	rm -rf $(BUILD)/fault-cmake
 	cmake -S . -B $(BUILD)/fault-cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(BUILD)/fault-cmake --target extractcalc -j $(JOBS)
 	@ccache --show-stats | sed -n 1,3p
 	cp $(BUILD)/fault-cmake/extractcalc $(BIN)
+	$(BIN) netlists
 	$(BIN) calibrate --corner $(CORNER)
 	$(BIN) liberty --corner $(CORNER)
 

@@ -428,17 +428,20 @@ device::Geometry combine(const CellAnalysis& cell, const std::vector<size_t>& de
 }
 
 // One device's geometry for a path's law. A stack kind was fitted on equal devices, so every level
-// must have the same width, fingers and length.
+// must have the same width and fingers. Levels of unequal length take their mean length, because
+// the series resistance of the stack in the linear region is the sum of its devices'.
 device::Geometry pathGeometry(const CellAnalysis& cell, const ConductingPath& path, const std::string& what)
 {
     device::Geometry geometry = combine(cell, path.levels.front(), what);
+    double lengths = 0.0;
     for (const std::vector<size_t>& level : path.levels) {
         device::Geometry other = combine(cell, level, what);
-        if (std::abs(other.width - geometry.width) > 0.01 * geometry.width || other.fingers != geometry.fingers ||
-            std::abs(other.length - geometry.length) > 1e-12)
+        if (std::abs(other.width - geometry.width) > 0.01 * geometry.width || other.fingers != geometry.fingers)
             throw Error(cell.netlist.name + ": the levels of " + what +
-                        " differ in width or length, and its stack kind was fitted on equal devices");
+                        " differ in width, and its stack kind was fitted on equal devices");
+        lengths += other.length;
     }
+    geometry.length = lengths / static_cast<double>(path.levels.size());
     return geometry;
 }
 

@@ -232,6 +232,22 @@ TEST(Reduce, Nand2ThroughItsStack)
 
     CellAnalysis buf8 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_buf_8"));
     EXPECT_THROW(switchingPair(buf8, buf8.arcs[0], kinds, 1.2), Error);
+
+    // A copy whose XN0 has twice the length: the stack takes the mean of its levels' lengths, and a
+    // level of another width is an error.
+    std::string text = readSubcircuit(kitNetlist(), "sg13g2_nand2_2").text;
+    std::string longer = text;
+    size_t at = longer.find("l=130.00n", longer.find("XN0"));
+    longer.replace(at, 9, "l=260.00n");
+    CellAnalysis stretched = analyzeCell(parseSubcircuit(longer, "sg13g2_nand2_2", "stretched.spice"));
+    SwitchingPair stretchedFall = switchingPair(stretched, arcOf("A", timing::Edge::Fall), kinds, 1.2);
+    EXPECT_NEAR(stretchedFall.pullDown.length, 195e-9, 1e-15);
+    EXPECT_DOUBLE_EQ(switchingPair(stretched, arcOf("A", timing::Edge::Rise), kinds, 1.2).pullUp.length, 130e-9);
+    std::string wider = text;
+    at = wider.find("w=1.44u", wider.find("XN0"));
+    wider.replace(at, 7, "w=2.00u");
+    CellAnalysis widened = analyzeCell(parseSubcircuit(wider, "sg13g2_nand2_2", "widened.spice"));
+    EXPECT_THROW(switchingPair(widened, arcOf("A", timing::Edge::Fall), kinds, 1.2), Error);
 }
 
 TEST(Reduce, ParallelDevicesAddWidths)
