@@ -191,6 +191,41 @@ current from node 1 toward the far node's held voltage.
 The cost of a solve is about one evaluation of the device pair, two of the φ functions and a few
 hundred other operations per piece. A measurement solve of inv_1 takes 10 to 30 pieces.
 
+Nets from SPEF
+--------------
+
+``extractcalc`` reads the subset of SPEF that OpenRCX writes (src/parasitics/spef.cpp): the
+header units, the name map, ports and each ``*D_NET`` with its connections, capacitors and
+resistors, in OHM or KOHM and FF or PF. A missing unit, an unknown keyword, a garbled number, a net
+with no driver or two drivers is an error with the file and line. A resistor under 1 mΩ merges its
+two nodes, because ngspice turns a zero resistor into 1e-12 Ω and can then fail the operating point
+(DR-06). A coupling capacitor is grounded at both nets.
+
+The driving-point admittance Y(s) = y1 s + y2 s² + y3 s³ comes from one pass over a tree, or from a
+sparse solve when the net has a loop. The π load is that of O'Brien and Savarino: C2 = y2² / y3,
+C1 = y1 − C2 and R = −y3² / y2³. A net with y2 = 0 is lumped into C1, and a π with a negative
+element is an error naming the net, never a clamp.
+
+Unseen gate
+-----------
+
+Every transition of a written cell has 16 unseen points in tests/cases/unseen/, 8 lumped and 8 π,
+drawn by ``extractcalc unseen`` with a fixed seed. The lumped ones start with the four corners of
+the slew and load range, the first π is shielded (C1 under 2 fF, R over 3 kΩ, C2 over 200 fF), and
+a draw within 10% of a training point in every axis is drawn again. Each load is written twice
+(DR-02): as a SPEF net in KOHM and fF, which the calculator reads through the reader and the π
+above, and as literal element lines in ohms and farads, which the reference decks include. The
+reference decks simulate the kit's own netlist file, not our copy, so a wrong copy cannot hide.
+
+``extractcalc verify`` compares delay and slew at the driving point and at the far node of every
+point. The allowance is 5% or 2 ps, whichever is larger, on the worst point, and the report prints
+a histogram of each figure over its allowance and the worst point of every transition. A cell that
+misses at a corner is left out of that corner's library like one whose tables miss, and its row in
+signoff/pending names the transition, point and error. At the six corners that the kit ships no
+tables for, ``--sample`` checks one transition for every kind that opens in some transition, and
+every transition that a row of signoff/pending names, so a sample never clears a row whose points it
+did not run.
+
 Device law
 ----------
 
