@@ -3,7 +3,9 @@
 #include "core/error.h"
 #include "core/text.h"
 #include "liberty/header.h"
+#include "report/unmet.h"
 
+#include <algorithm>
 #include <cmath>
 #include <set>
 #include <sstream>
@@ -27,6 +29,19 @@ std::vector<std::string> cellList(const std::string& option)
     if (cells.empty())
         throw Error("no cells named");
     return cells;
+}
+
+void requireBuilt(const std::string& cellName, const std::string& pendingPath)
+{
+    const std::vector<std::string>& built = builtCells();
+    if (std::find(built.begin(), built.end(), cellName) != built.end())
+        return;
+    std::string prefix = "extractcalc:liberty:" + cellName + "/";
+    for (const report::PendingRow& row : report::parsePending(readFile(pendingPath), pendingPath))
+        if (startsWith(row.key, prefix))
+            throw Error(cellName + " is not built yet: " + pendingPath + " line " + std::to_string(row.line) + ", " +
+                        row.key + "  " + row.reason);
+    throw Error(cellName + " is not built, and " + pendingPath + " has no row for it");
 }
 
 CornerData loadCorner(const std::string& cornerName, const std::string& buildDir)

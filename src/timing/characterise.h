@@ -16,6 +16,10 @@ namespace ec::timing {
 const std::vector<std::string>& builtCells();
 std::vector<std::string> cellList(const std::string& option);
 
+// Error for a cell that is not built yet, naming its row of the pending list (or saying it has
+// none); nothing for a built cell.
+void requireBuilt(const std::string& cellName, const std::string& pendingPath);
+
 // What every command of one corner reads: the model file, the kit's thresholds and the kinds.
 struct CornerData {
     Corner corner;

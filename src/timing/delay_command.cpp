@@ -40,6 +40,7 @@ int runDelay(const std::vector<std::string>& args)
     std::map<std::string, bool> side = options.has("side") ? parseSideState(options.text("side"))
                                                             : std::map<std::string, bool>();
 
+    timing::requireBuilt(cellName, "signoff/pending");
     timing::CornerData data = timing::loadCorner(cornerName);
     cell::CellAnalysis analysis = timing::loadCell(cellName);
     const cell::Arc* chosen = nullptr;

@@ -77,7 +77,7 @@ int runVerify(const std::vector<std::string>& args)
     // Rows of signoff/pending that name transitions of a cell at this corner are rerun whatever
     // the sample, so a row clears only on the points it failed on.
     std::string pendingPath = options.text("pending", "signoff/pending");
-    std::string pendingText = fileExists(pendingPath) ? readFile(pendingPath) : "";
+    std::string pendingText = readFile(pendingPath);
     auto named = [&](const std::string& cellName, const std::string& key) {
         std::string row = "extractcalc:liberty:" + cellName + "/" + cornerName + "/present";
         for (const report::PendingRow& entry : report::parsePending(pendingText, pendingPath))

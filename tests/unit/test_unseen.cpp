@@ -8,10 +8,12 @@
 #include "timing/characterise.h"
 #include "timing/unseen.h"
 #include "timing/verify.h"
+#include "temporary_folder.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
 #include <set>
 
 using namespace ec;
@@ -148,4 +150,31 @@ TEST(UnseenGate, WorstPointInBothOrders)
     small.pi = true;
     EXPECT_EQ(worstPoint({large, small}).id, "small");
     EXPECT_THROW(worstPoint({}), Error);
+}
+
+// A cell that is not built yet is named with its row of the pending list, not reported as an
+// unknown arc; a built cell passes, and a cell with no row or no list at all is an error too.
+TEST(UnbuiltCell, NamesItsPendingRow)
+{
+    std::string folder = temporaryFolder("extractcalc-unbuilt");
+    std::string pending = folder + "/pending";
+    writeFileAtomic(pending, "extractcalc:liberty:sg13g2_nor3_1/*/present    not built yet: nor3_1 is not reduced yet\n"
+                             "step:other-cells    nor3_1 and a21oi_1\n");
+    EXPECT_NO_THROW(requireBuilt("sg13g2_inv_1", pending));
+    try {
+        requireBuilt("sg13g2_nor3_1", pending);
+        ADD_FAILURE() << "no error for an unbuilt cell";
+    } catch (const Error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("extractcalc:liberty:sg13g2_nor3_1/*/present"), std::string::npos) << message;
+        EXPECT_NE(message.find("line 1"), std::string::npos) << message;
+    }
+    try {
+        requireBuilt("sg13g2_buf_8", pending);
+        ADD_FAILURE() << "no error for an unbuilt cell without a row";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("has no row"), std::string::npos) << error.what();
+    }
+    EXPECT_THROW(requireBuilt("sg13g2_nor3_1", folder + "/missing"), Error);
+    std::filesystem::remove_all(folder);
 }
