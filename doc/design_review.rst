@@ -22,7 +22,9 @@ Review of the plan
        length, so a single equivalent device would need Kdrive near 0.65 on every stacked arc.
      - high
      - Stacks are device kinds of their own, fitted per corner, with a two-high stack in the held-out playback.
-     - not built yet: ``step:stack-kinds``, ``step:other-cells``
+     - the held-out playback of the 0.84 um two-high stacks at every corner (``extractcalc extract``), the
+       hand check ``DeviceStack.TwoHighNmosAgainstTheSingleDeviceByHand``; nand2_2 B to Y in the unseen
+       gate: not built yet, ``step:other-cells``
    * - DR-02
      - R read in kΩ as Ω went unseen because the calculator and the reference decks shared one parsed value.
      - high
@@ -175,7 +177,8 @@ these findings.
        differs. CI plays every committed law back in ngspice at a fixed subset of the bias points that the
        fit left out, and those figures refresh the unmet rows. The calibration file records the hash of the
        model files it was fitted on, and recalibrated factors must agree with the committed ones within 2%.
-     - not built yet: ``step:committed-models``
+     - ``CommittedModels.StaleHeaderOrMissingKindFails``, ``DeviceModelFile.MissedKindsInTheHeader``, the
+       playback step of every other corner in CI, and ``make release``
    * - DR-19
      - With both speed targets met, Liberty on one thread still takes about 17 minutes for nine corners, the
        projection left out signoff, the π and SDF steps and the ngspice transients, and a rule tied to 8
@@ -193,14 +196,17 @@ these findings.
      - medium
      - The sample at the six other corners takes one transition for every kind that the arcs use, 9 a
        corner.
-     - not built yet: ``step:ci-sample``
+     - ``CalibrationSample.OneTransitionForEveryOpeningKind`` and
+       ``CalibrationSample.OpensEveryKindOfTheBuiltCells``; the unseen gate's sample: not built yet,
+       ``step:pi-unseen-gate``
    * - DR-21
      - The plan extracted 12 kinds, but no cell of the six has a three-high NMOS stack. Those kinds cost a
        quarter of the fit time, and a miss on one would hold back a release while no arc uses it.
      - medium
      - The kinds extracted follow from the series paths that the reduction finds, 9 a corner for the six
        cells.
-     - not built yet: ``step:stack-kinds``
+     - ``SwitchedKinds.SixCellsUseNineKinds``, ``CommittedModels.KindsOfTheCellCopies`` and the four-high
+       stack case of ``tests/unit/test_cell_kinds.cpp``
    * - DR-22
      - inv_1 already needs 21 to 23 of the 24 points an axis. Bilinear error falls with the square of the
        spacing, so a cell that bends 10 to 30% more (buf_8 into large loads, mux2_1's chained waveform, the
