@@ -86,6 +86,10 @@ constexpr int kLateralParameters = 2;
 constexpr int kStackFirst = 23;
 constexpr int kStackParameters = kLawParameterCount - kStackFirst;
 constexpr int kStackCore = 4;
+// Bound on the shield, which keeps the drain voltage of DIBL and lambda from stopping below 50 mV.
+// Past it the shield and the DIBL and lambda terms grow together without changing the current, and
+// the stack fit at tt_1p20V_m40C spent its steps walking out to shields of 1e14 along that valley.
+constexpr double kShieldLimit = 20.0;
 
 bool sameGeometry(const Geometry& a, const Geometry& b)
 {
@@ -251,7 +255,8 @@ bool plausibleLaw(const CurrentLaw& law)
     return law.n > 0.3 && law.n < 4.0 && law.k > 0.01 && law.m > 0.05 && law.m < 2.0 &&
            law.moderateWidth > 1e-3 && law.moderateWidth < 1.0 && law.dl < 0.1e-6 && law.dw < 0.3e-6 &&
            law.theta > -0.5 && law.shape > 0.5 && law.shape < 20.0 && law.kappa > -0.7 &&
-           law.ceilingSharpness > 0.5 && law.ceilingSharpness < 10.0 && law.ceilingSlope > -0.5;
+           law.ceilingSharpness > 0.5 && law.ceilingSharpness < 10.0 && law.ceilingSlope > -0.5 &&
+           law.shield < kShieldLimit;
 }
 
 // A step across a bound used to fail, which stopped the fit of the stack terms on the bounds of
@@ -282,6 +287,7 @@ void projectParameters(Eigen::VectorXd& x)
     // square roots of series, ceilingInverse and shield, then the ceiling's sharpness and slope
     for (int j = kStackFirst; j < kStackFirst + 3; ++j)
         x[j] = std::fabs(x[j]);
+    below(kStackFirst + 2, std::sqrt(kShieldLimit));
     above(26, 0.5);
     below(26, 10.0);
     above(27, -0.5);

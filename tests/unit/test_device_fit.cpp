@@ -451,6 +451,8 @@ TEST(DeviceFit, StackTermBounds)
     EXPECT_FALSE(with(&CurrentLaw::ceilingSharpness, 10.001));
     EXPECT_TRUE(with(&CurrentLaw::ceilingSlope, -0.4999));
     EXPECT_FALSE(with(&CurrentLaw::ceilingSlope, -0.5001));
+    EXPECT_TRUE(with(&CurrentLaw::shield, 19.999));
+    EXPECT_FALSE(with(&CurrentLaw::shield, 20.001));
 }
 
 // A vector just past the bounds is moved just inside them, and one inside is left as it is.
@@ -474,6 +476,16 @@ TEST(DeviceFit, ProjectionMovesPastBoundsInside)
     EXPECT_NEAR(past[2], 4.0, 1e-5);
     EXPECT_NEAR(past[23], 1.2, 1e-12);
     EXPECT_NEAR(past[26], 0.5, 1e-5);
+
+    // the shield alone past its bound, from either sign of its square root
+    for (double root : {4.5, -4.5}) {
+        Eigen::VectorXd shielded = inside;
+        shielded[25] = root;
+        EXPECT_FALSE(plausibleLaw(lawFromParameters(shielded)));
+        projectParameters(shielded);
+        EXPECT_TRUE(plausibleLaw(lawFromParameters(shielded)));
+        EXPECT_NEAR(lawFromParameters(shielded).shield, 20.0, 1e-4) << root;
+    }
 
     Eigen::VectorXd shorter(kLawParameterCount - 1);
     EXPECT_THROW(projectParameters(shorter), Error);
