@@ -45,81 +45,92 @@ signoff/pending is the one list of what is not built or not met, and `make test`
 ## CI time
 
 .ci/run installs the packages and calls `make test`, which prints for every step the time it ends
-and the wall and CPU seconds of its main command (CPU includes the ngspice runs it waits for). The
-figures below come from two runs of .ci/run on clean clones of main (commit "Each make step prints
-its wall and CPU seconds") with an empty HOME, on 2026-12-20: one on this machine's 8 cores, and one
-under `taskset -c 0,1`, where nproc reports 2. The ngspice cache and ccache started empty in both.
-CPU is user plus system time.
+and the wall and CPU seconds of its main command (CPU includes the ngspice runs it waits for, and is
+user plus system time). The figures below come from runs of .ci/run on clean clones of main with an
+empty HOME and empty ngspice and ccache caches, on 2026-12-21, both of commit "Rows for the cells
+not built yet at every corner ..." and both green: one on this machine's 8 cores (12 min 6 s) and
+one under `taskset -c 0,1`, where nproc reports 2 (25 min 34 s). Other jobs shared the machine
+during both runs, so the wall times are upper bounds, while the CPU seconds hold.
 
-| Step | Unit | 8 cores, wall | 2 cores, wall | CPU | CPU per unit |
+| Step | Unit | 8 cores, wall | 2 cores, wall | CPU per step | CPU per unit |
 |---|---|---|---|---|---|
-| Debian packages (already installed) | | 5 s | 6 s | | |
-| build (CMake, ccache empty) | | 56 s | 2 min 46 s | 317 s | |
+| Debian packages (already installed) | | 5 s | 5 s | | |
+| build (CMake, ccache empty) | | 1 min 34 s | 4 min 15 s | 352 to 374 s | |
 | netlists | | under 1 s | under 1 s | | |
-| extract tt_1p20V_27C | kind (2) | 26 s | 70 s | 132 to 136 s | 67 s |
-| calibrate inv_1 (48 transients) | transition (2) | 16 s | 16 s | 32 to 36 s | 17 s |
-| liberty (leakage, table refinement) | transition (2) | 1.4 s | 2.1 s | 3.8 to 4.1 s | 2 s |
-| unit tests | | 6 s | 16 s | 31 to 33 s | |
+| extract, three kit corners | kind-corner (27) | 63 to 166 s a corner | 231 to 325 s a corner | 451 to 645 s a corner | 50 to 72 s |
+| playback of the committed laws, six corners | kind-corner (54) | 11 to 24 s a corner | 34 to 53 s a corner | 64 to 103 s a corner | 7.1 to 11.5 s |
+| calibrate inv_1, nine corners | transition (18) | 6 to 17 s a corner | 9 to 10.5 s a corner | 16 to 21 s a corner | 8 to 10.5 s |
+| liberty, nine corners | transition (18) | 1.5 to 5.4 s a corner | 1.8 to 2.9 s a corner | 3.4 to 5.5 s a corner | 1.7 to 2.8 s |
+| unit tests | | 38 s | 42 s | 80 to 83 s | |
 | own gates (`calibrate --check`, `pending`) | | under 1 s | under 1 s | | |
-| `signoff run`, one corner, one cell, one planted fault | | 13 s | 15 s | 16 s | |
-| total | | 2 min 4 s | 4 min 53 s | 548 s | |
+| `signoff run`, nine corners, one cell, one planted fault | | 25 s | 22 s | 30 to 32 s | |
+| total | | 12 min 6 s | 25 min 34 s | | |
 
-The extract step's CPU splits by deck as 88 s for the 20 playback decks (4.4 s each), 16 s for the
-12 I-V decks, 10 s for the 26 C-V decks and about 10 s for the two law fits (one run of
-`extractcalc extract` at 8 workers with an empty cache, summed from build/runs/cpu.log). The
-calibration's wall time is that of its longest deck, the 16 lumped points of one transition, so it
-does not shrink with more cores.
+The extraction's CPU at tt_1p20V_27C splits by deck as 272 s for the 90 playback decks, 86 s for
+the 54 I-V decks and 10 s for the 26 C-V decks, and the nine law fits take 15 to 26 CPU s each
+(build/runs/cpu.log and build/reports/extract_tt_1p20V_27C.txt of an earlier 2-core run of commit
+"Committed models and calibration factors ..."). The six other corners replay every fourth gate
+row, and every row of a kind that missed when its model was written.
 
 ### Projection to six cells, 9 kinds and nine corners on 2 cores
 
-The table scales today's CPU per unit to the sample that CI runs (below), with the figures of the
-plan's budget beside it. Steps not built yet take the plan's figure.
+The table scales the CPU per unit above to the sample of "Budgets" in the plan, with the plan's
+figures beside it. Steps not built yet take the plan's figure, except the unseen gate, which takes
+two thirds of a calibration (16 points a transition against 24).
 
-| Step | Units | CPU from today's units | Plan | Minutes on 2 cores |
+| Step | Units | CPU from measured units | Plan | Minutes on 2 cores |
 |---|---|---|---|---|
-| packages and build, ccache empty | | 320 s | 300 s | 2.7 |
-| extraction at the three kit corners | 27 kind-corners at 67 s | 1,810 s | 490 s | 15.1 |
-| playback of the committed laws at six corners, a quarter of the points left out of the fit | 54 kind-corners at 11 s | 590 s | 250 s | 4.9 |
-| calibration of every transition at the three kit corners | 108 transitions at 17 s | 1,840 s | 650 s | 15.3 |
-| one transition a kind at the six other corners | 54 transitions at 17 s | 920 s | 320 s | 7.7 |
-| unseen π points, 16 a transition (two thirds of a calibration) | 162 transitions at 11 s | 1,780 s | 400 s | 14.8 |
-| Liberty tables, nine corners | 324 transitions at 2 s | 650 s | 1,000 s | 5.4 |
+| packages and build, ccache empty | | 380 s | 300 s | 4.3 (measured) |
+| extraction at the three kit corners | 27 kind-corners, measured | 1,650 s | 490 s | 13.9 (measured) |
+| playback of the committed laws at six corners | 54 kind-corners, measured | 520 s | 250 s | 4.5 (measured) |
+| calibration of every transition at the three kit corners | 108 transitions at 10 s | 1,080 s | 650 s | 9.0 |
+| one transition a kind at the six other corners | 54 transitions at 10 s | 540 s | 320 s | 4.5 |
+| unseen π points, 16 a transition | 162 transitions at 7 s | 1,130 s | 400 s | 9.4 |
+| Liberty tables, nine corners | 324 transitions at 2.4 s | 780 s | 1,000 s | 6.5 |
 | π playback, SDF, OpenSTA, Yosys, three whole paths | not built | 600 s | 600 s | 5.0 |
 | signoff run, nine corners, six cells, four faults, the unmet configuration | not built | 700 s | 700 s | 5.8 |
-| unit tests | | 35 s | | 0.3 |
-| total | | 9,250 s | 4,710 s | 77 |
+| unit tests | | 83 s | | 0.7 |
+| total | | 7,463 s | 4,710 s | 63.6 |
 
-At today's unit costs the projection passes 45 minutes. The two largest shares are ngspice time:
-the playback decks of the extraction, whose behavioural source spells the law out as one
-expression that ngspice differentiates as a whole, and the calibration and unseen transients of
-10 ps inputs into large loads, whose time step follows the input ramp over an output edge of
-nanoseconds (one such transient takes 5.7 s of the 16 s of a transition). Both are decks of ours,
-and the next issue reworks them before coverage grows. Until the projection is below 45 minutes
-again, CI runs this sample, which is the plan's:
+The extraction and its playback now run at full coverage, and they alone take 18 minutes on 2
+cores, three times the plan's figure. Half of the extraction's CPU is the playback decks, which
+simulate the kit's device beside the law's behavioural source although the I-V decks have already
+simulated that device on the same grid at the training widths. At today's unit costs the
+projection passes 45 minutes, so CI runs this sample, and it shrinks in the order given below as
+cells land and measured 2-core runs pass 45 minutes, before any bound or point count of a gate does:
 
 - every device kind extracted afresh at the three corners that the kit ships (tt_1p20V_27C,
-  ff_1p32V_m40C, ss_1p08V_125C), and the committed laws of the six others played back at a fixed
-  quarter of the bias points left out of the fit;
+  ff_1p32V_m40C, ss_1p08V_125C), and the committed laws of the six others played back on every
+  fourth gate row of the bias points left out of the fit, and on every row for a kind that missed;
 - at the three kit corners, calibration of every transition and every unseen point;
 - at the six other corners, libraries written from committed calibration factors, and one
   transition recalibrated and checked at its unseen points for every device kind that the arcs use;
 - signoff on all nine libraries.
 
-If a measured 2-core run of that sample passes 45 minutes, the sample shrinks before any bound or
-point count of a gate does.
+The first cuts, in this order: calibration and unseen points of every transition at tt_1p20V_27C
+only, with the one-transition-a-kind sample at ff_1p32V_m40C and ss_1p08V_125C (about 920 s);
+then the extraction afresh at tt_1p20V_27C only, with committed and played-back laws at the two
+other kit corners (about 1,000 s). Together they bring the projection to about 46 minutes, so the
+playback decks must also get cheaper before the last cells land.
 
 ### Speed of the closed form and the law fit
 
-`make bench` on 2026-12-20 at tt_1p20V_27C, CPU time, model load left out of ngspice:
+`make bench` at tt_1p20V_27C, CPU time, model load left out of ngspice. The first two columns are
+the runs of 2026-12-20 before and after the speed work; the third is the run of 2026-12-21
+(`taskset -c 2,3 make JOBS=2 bench`, commit "Rows for the cells not built yet at every corner ...")
+with the law of the stack kinds, whose series, ceiling and shield terms and the lateral field term
+make every evaluation of the law and every step of the fit dearer.
 
-| Figure | Before (commit "Arc deck test reads the kit subcircuit ...") | After (this README's commit) |
-|---|---|---|
-| closed form, inv_1, per point | 490 to 850 us | 20 to 92 us |
-| ngspice over closed form, smallest of the 14 points | 216 | 2,448 (100 ps into 5 fF, 1 kOhm, 50 fF, rising output) |
-| ngspice over closed form, inv_1, sums over its 14 points | 3,384 and 4,119 (two runs) | 51,125 |
-| law fit of one kind, CPU | nmos 40 to 43 s, pmos 52 to 55 s | nmos 4.2 to 4.6 s, pmos 5.8 s |
+| Figure | Before (commit "Arc deck test reads the kit subcircuit ...") | After the speed work | With the stack terms of the law |
+|---|---|---|---|
+| closed form, inv_1, per point | 490 to 850 us | 20 to 92 us | 31 to 117 us |
+| ngspice over closed form, smallest of the 14 points | 216 | 2,448 | 1,769 (100 ps into 5 fF, 1 kOhm, 50 fF, rising output) |
+| ngspice over closed form, inv_1, sums over its 14 points | 3,384 and 4,119 (two runs) | 51,125 | 22,235 |
+| law fit of one kind, CPU | nmos 40 to 43 s, pmos 52 to 55 s, on 20,100 points | nmos 4.2 to 4.6 s, pmos 5.8 s, on 20,100 points | nmos 18.8 s on 5,982 points; 15 to 26 s a kind in the extraction reports |
 
-The ngspice transients of the fixed points take 90 ms to 8.6 s each, so the ratio is lowest where
+The ngspice transients of the fixed points take 120 ms to 8.2 s each, so the ratio is lowest where
 ngspice is fastest, at moderate slews into moderate π loads. The closed form's speed comes from
 pieces whose length follows an error estimate and that each cost one evaluation of the device pair
-(doc/method.rst, "Pieces"), and the fit's from an analytic Jacobian of the law.
+(doc/method.rst, "Pieces"), and the fit's from an analytic Jacobian of the law. The fit of the
+current law, with its 31 parameters, misses the target of a fifth of the first column's CPU time
+(8 s for the nmos) by a factor of 2.3, although it now takes a quarter of the bias points.
