@@ -126,7 +126,7 @@ make every evaluation of the law and every step of the fit dearer.
 | closed form, inv_1, per point | 490 to 850 us | 20 to 92 us | 31 to 117 us |
 | ngspice over closed form, smallest of the 14 points | 216 | 2,448 | 1,769 (100 ps into 5 fF, 1 kOhm, 50 fF, rising output) |
 | ngspice over closed form, inv_1, sums over its 14 points | 3,384 and 4,119 (two runs) | 51,125 | 22,235 |
-| law fit of one kind, CPU | nmos 40 to 43 s, pmos 52 to 55 s, on 20,100 points | nmos 4.2 to 4.6 s, pmos 5.8 s, on 20,100 points | nmos 18.8 s on 5,982 points; 15 to 26 s a kind in the extraction reports |
+| law fit of one kind, CPU | nmos 40 to 43 s, pmos 52 to 55 s, on 20,100 points | nmos 4.2 to 4.6 s, pmos 5.8 s, on 20,100 points | nmos 18.8 s on 5,982 points; 15 to 29 s a kind in the extractions of 2026-12-21 |
 
 The ngspice transients of the fixed points take 120 ms to 8.2 s each, so the ratio is lowest where
 ngspice is fastest, at moderate slews into moderate π loads. The closed form's speed comes from
