@@ -221,7 +221,9 @@ reference decks simulate the kit's own netlist file, not our copy, so a wrong co
 point. The allowance is 5% or 2 ps, whichever is larger, on the worst point, and the report prints
 a histogram of each figure over its allowance and the worst point of every transition. A cell that
 misses at a corner is left out of that corner's library like one whose tables miss, and its row in
-signoff/pending names the transition, point and error. At the six corners that the kit ships no
+signoff/pending names the transition, point and error. A cell is left out in the same way at a corner where one
+of the kinds that its arcs switch through missed its bound when the model was written, as the
+model's header says. At the six corners that the kit ships no
 tables for, ``--sample`` checks one transition for every kind that opens in some transition, and
 every transition that a row of signoff/pending names, so a sample never clears a row whose points it
 did not run.

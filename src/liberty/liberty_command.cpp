@@ -88,6 +88,7 @@ struct GroupWork {
 struct CellWork {
     liberty::CellData data;
     std::vector<GroupWork> groups;
+    std::vector<std::string> missedKinds;   // kinds of its arcs whose law missed its bound
 };
 
 // Grid sizes and interpolation misses of every table, for the report.
@@ -186,6 +187,9 @@ int runLiberty(const std::vector<std::string>& args)
                     bySide[cell::whenCondition(arc.sideState)].push_back(arcs.size());
                     arcs.push_back(arc);
                     pairs.push_back(cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd));
+                    for (const std::string& miss : timing::missedKinds(pairs.back(), data.model))
+                        if (std::find(work.missedKinds.begin(), work.missedKinds.end(), miss) == work.missedKinds.end())
+                            work.missedKinds.push_back(miss);
                     factors.push_back(row->second.factors);
                 }
                 if (arcs.empty())
@@ -272,6 +276,8 @@ int runLiberty(const std::vector<std::string>& args)
             throw Error(verifyPath + " has no outcome for " + cellName);
         if (!gate->second.met)
             log.shortfalls.insert(log.shortfalls.begin(), gate->second.reason);
+        for (const std::string& miss : cell.missedKinds)
+            log.shortfalls.insert(log.shortfalls.begin(), miss);
         outcomes.push_back({key, log.shortfalls.empty(), log.shortfalls.empty() ? "" : log.shortfalls.front()});
         if (log.shortfalls.empty()) {
             library.cells.push_back(cellData);

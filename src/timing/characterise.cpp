@@ -193,6 +193,17 @@ std::vector<size_t> sampleTransitions(const std::vector<std::string>& openingKin
     return chosen;
 }
 
+std::vector<std::string> missedKinds(const cell::SwitchingPair& pair, const device::DeviceModel& model)
+{
+    std::vector<std::string> lines;
+    for (const std::string& kind : {pair.pullDownKind.name, pair.pullUpKind.name}) {
+        auto missed = model.missed.find(kind);
+        if (missed != model.missed.end())
+            lines.push_back("device kind " + kind + " misses its bound in " + model.path + ": " + missed->second);
+    }
+    return lines;
+}
+
 std::string openingKind(const cell::SwitchingPair& pair, const cell::Arc& arc)
 {
     return arc.outputEdge == Edge::Fall ? pair.pullDownKind.name : pair.pullUpKind.name;

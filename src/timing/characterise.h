@@ -71,6 +71,10 @@ std::vector<std::string> compareFactors(const CalibrationRow& fresh, const Calib
 // order, as the CI sample recalibrates them.
 std::vector<size_t> sampleTransitions(const std::vector<std::string>& openingKinds);
 
+// One line for each kind of the pair whose law missed its bound when the model was written, with
+// its figure; empty when none did.
+std::vector<std::string> missedKinds(const cell::SwitchingPair& pair, const device::DeviceModel& model);
+
 // The kind that conducts the output's edge: the pull-down's for a fall, the pull-up's for a rise.
 std::string openingKind(const cell::SwitchingPair& pair, const cell::Arc& arc);
 

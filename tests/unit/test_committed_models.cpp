@@ -165,3 +165,23 @@ TEST(CalibrationSample, ModelHashOfTheHeader)
     EXPECT_THROW(timing::calibrationModelHash(path), Error);
     std::filesystem::remove_all(folder);
 }
+
+// A cell whose arcs switch through a kind that missed its bound is left out of the library with
+// the kind and its figure; either side of the pair counts.
+TEST(MissedKinds, EitherSideOfThePair)
+{
+    device::DeviceModel model;
+    model.path = "models/ss_1p08V_m40C.model";
+    model.missed["pmos3_1"] = "1.100 of the bound (+3.30% of Id) at w=0.55u l=0.13u vgs=0.66 vds=0.06";
+    cell::SwitchingPair pair;
+    pair.pullDownKind.name = "nmos";
+    pair.pullUpKind.name = "pmos3_1";
+    std::vector<std::string> lines = timing::missedKinds(pair, model);
+    ASSERT_EQ(lines.size(), 1u);
+    EXPECT_NE(lines[0].find("pmos3_1 misses its bound in models/ss_1p08V_m40C.model: 1.100"), std::string::npos) << lines[0];
+    std::swap(pair.pullDownKind.name, pair.pullUpKind.name);
+    EXPECT_EQ(timing::missedKinds(pair, model).size(), 1u);
+    pair.pullDownKind.name = "nmos2_1";
+    pair.pullUpKind.name = "pmos";
+    EXPECT_TRUE(timing::missedKinds(pair, model).empty());
+}
