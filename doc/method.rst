@@ -38,11 +38,21 @@ The four per-arc factors enter the equations as follows.
 ======== =======================================================================
 Factor   Effect
 ======== =======================================================================
-kdrive   multiplies the opening device current
-km       multiplies Cm in the coupling term
-kout     multiplies Cout
+kdrive   multiplies the opening device current (both devices of an inner node path)
+km       multiplies Cm in the coupling term, and an inner node's own coupling
+kout     multiplies Cout and an inner node's capacitance
 dvth     is added to the opening device's threshold (a copy of the law is shifted)
 ======== =======================================================================
+
+kdrive and dvth act in full while v1 is above Vdsat(vin) of the opening law. Below it they fade
+out in the smooth step 3z² - 2z³ of z = 2 v1 / Vdsat - 1, to nothing at half of Vdsat, so deep in
+the linear region the opening device runs on its bare law. There it is a resistor at a known bias,
+which the fit of the law covers directly. Applied everywhere, the factors of inv_1's rise at tt_1p20V_27C (kdrive 0.988, dvth
+-3.7 mV) lowered the PMOS current by about 0.7% at 0.24 V of drain voltage, which is where a shielded
+π's driving point crawls past 80%, and its unseen slew came out at 192.4 ps against ngspice's
+173.4 ps (the bare law gives 177.1 ps). The training fits are as good with the step as without it
+(inv_1 rise worst 1.63% against 1.89%). A hard switch at Vdsat gave the same gate result but left a
+kink in the tables that 24 points an axis could not follow.
 
 Regions
 -------
@@ -133,6 +143,50 @@ device's conductance. The region has no end, and a straight resistor current can
 inv_1 at 10 ps into C1 = 0.5 fF, R = 5 kΩ, C2 = 300 fF the far-node delay of 1.31 ns falls entirely
 in this region (DR-07).
 
+Inner node
+----------
+
+A path of two devices whose switching device sits at the rail (B of nand2_2, nmos2_1) is not
+reduced to its stack kind's law. Its inner node is kept as a node of its own, because during the
+edge it sits far from the level that the stack's DC sweep gives it. Before B rises, A holds net1 to
+the high output, and net1 must be emptied through B before A conducts. Counted on the output
+instead, its charge made the bare delay at 17 ps into 1 fF 15% short and the slew 29% long, and the
+fit pushed km onto its bound of 2. After B falls, net1 is charged from the rising output up to about
+0.6 V, which the reduction left out, and the bare delays at small loads came out 23 to 34% short.
+
+With voltages taken from the path's rail, x on the inner node, the drive g on the switching device's
+gate and y the output's distance from the rail::
+
+    Cn dx/dt = Cmb dg/dt + Iu(VDD - (1 + β) x, y - x) - Il(g, x)
+
+Il is the lower (switching) device and Iu the upper one, both with the single kind's law at one
+level's geometry, and Iu is the path's current out of the output. Cn holds the junctions and
+overlaps on the node, and Cmb is the switching device's drain-to-gate transcapacitance, as Cm is for
+node 1. β stands for the body effect of the upper device, whose source sits on the node. It is set
+so that the two devices in series carry the stack kind's current over gate drives from half the
+supply up and drain voltages from a tenth of it (a golden-section search in [0, 1]). At
+tt_1p20V_27C it comes out at 0.13. The node starts where the upper device's leakage meets the
+switching device's, which for net1 before B rises is 1.02 V at tt_1p20V_27C, against 1.03 V in the
+operating point of our ngspice run of the kit's cell.
+
+Deep in the linear region, where kdrive and dvth fade out (see "Calibration factors"), the path
+takes the stack kind's current instead, because that law was fitted to the stack's own DC sweep. Both
+devices are scaled there by the stack kind's current over the switching device's at the node's
+quasi-static level (one Newton step from x), blended in with the same step that takes the factors
+out, and kept within 0.8 to 1.25, beyond which the two laws are compared below threshold. Two single
+devices in series came out about 1% stronger than the stack at the crawl of a shielded driving
+point, which at ss_1p08V_125C put the unseen p08 slew of B's fall at 317.2 ps against ngspice's
+334.0 ps (-5.02%). With the scale, B's fall there is within 0.30 of the allowance at every unseen point.
+
+The solver steps the inner node across each piece along node 1's trajectory. The node relaxes within
+a few picoseconds, so each step takes its rate as linear in x and in time and follows that exactly
+(an exponential Rosenbrock step), with steps that move x, v1 and the input by at most 2% of VDD.
+The pieces take x's effect on node 1's current into the remainder R, with the slope of x's stepped
+trajectory rather than its rate, because for a node that relaxes much faster than a piece the rate
+is a small offset over a short time and magnifies any error of the stepped level. A measurement
+solve of nand2_2's B arcs takes two to three times as many pieces as one of its A arcs and costs
+six to eight times as much.
+
 Output
 ------
 
@@ -187,6 +241,10 @@ The limits are tested as well. R = 0 gives the lumped C1 + C2, and R = 1 Ω appr
 With R C2 of 50 gate delays the driving point behaves as C1 alone only if R's own current stays
 small against the device, so the test takes R = 100 kΩ. At R = 5 kΩ the resistor still draws
 current from node 1 toward the far node's held voltage.
+
+tests/unit/test_stage_inner.cpp compares a path with an inner node against the same RK4 integration
+of all three nodes, within the same bounds, on both edges at a fast input, a slow input, a shielded
+π and factors away from 1.
 
 The cost of a solve is about one evaluation of the device pair, two of the φ functions and a few
 hundred other operations per piece. A measurement solve of inv_1 takes 10 to 30 pieces.
@@ -278,7 +336,9 @@ not a series chain of parallel groups is an error.
 A stack kind is swept, fitted and played back like a single device, with all its devices at the
 same finger width and length. Its law has the single device's form, its geometry is one device's,
 and it carries no capacitance: the charge of a stack's output and inner nodes comes from the single
-kinds applied to each device.
+kinds applied to each device. For a two-high stack that switches at the rail, the stage solver takes
+the current from the two single devices and uses the stack kind to set the body coefficient of the
+inner node, to place the regions and for the current deep in the linear region (see "Inner node").
 
 Committed models
 ----------------
@@ -342,6 +402,9 @@ follows.
    stage before it, and a step is allowed.
 8. The transition ends when both nodes are within 0.1% of the final rail, or, when only delays
    and slews are wanted, once both have passed the last threshold.
+9. A two-level path that switches at the rail keeps its inner node as a third node, stepped
+   alongside each piece, with two single devices in series in place of the stack's law outside
+   the deep linear region.
 
 The abstract reports a gate-delay error below 8% against SPICE. We make no claim from it; the
 accuracy against ngspice is judged by calibration and signoff, and the RK4 comparison above checks

@@ -689,6 +689,29 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
     pair.pullDownKind = kindNamed(kinds, pathKind(cell, down, arc.input, downWhat).text(), cell, downWhat);
     pair.pullUpKind = kindNamed(kinds, pathKind(cell, up, arc.input, upWhat).text(), cell, upWhat);
 
+    // A two-level path that switches at the rail keeps its inner node, which sits well away from
+    // both rails during the edge: precharged through the upper device before a fall, and charged
+    // by the output after a rise.
+    auto innerNode = [&](const ConductingPath& path, const device::DeviceKind& stack,
+                         const std::string& what) -> std::optional<InnerNode> {
+        if (path.levels.size() != 2 || pathKind(cell, path, arc.input, what).position != 1)
+            return std::nullopt;
+        InnerNode inner;
+        inner.kind = kindNamed(kinds, stack.type == device::Type::Nmos ? "nmos" : "pmos", cell, what);
+        inner.geometry = pathGeometry(cell, path, what);
+        inner.capacitance = nodeCapacitance(cell, kinds, path.nets.front());
+        for (size_t index : path.levels.front()) {
+            const Device& device = cell.netlist.devices[index];
+            if (device.gate == arc.input)
+                inner.millerCapacitance +=
+                    device::millerCapacitance(kindOf(kinds, device).capacitance, geometryOf(device));
+        }
+        inner.body = bodyCoefficient(inner.kind.law.at(inner.geometry), stack.law.at(inner.geometry), vdd);
+        return inner;
+    };
+    pair.pullDownInner = innerNode(down, pair.pullDownKind, downWhat);
+    pair.pullUpInner = innerNode(up, pair.pullUpKind, upWhat);
+
     pair.outputCapacitance = nodeCapacitance(cell, kinds, stage.output);
     // The switching input's devices on the output also couple their gate swing into it through the
     // whole drain-to-gate transcapacitance.
@@ -696,11 +719,12 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
         if (device.gate == arc.input && (device.drain == stage.output || device.source == stage.output))
             pair.millerCapacitance += device::millerCapacitance(kindOf(kinds, device).capacitance, geometryOf(device));
 
-    // An inner node of the opening path that the output reached before the edge sits near the
-    // output's old level, and the opening path moves its charge with the output's.
+    // Any other inner node of the opening path that the output reached before the edge sits near
+    // the output's old level, and the opening path moves its charge with the output's.
     const ConductingPath& opening = falling ? down : up;
+    bool kept = falling ? pair.pullDownInner.has_value() : pair.pullUpInner.has_value();
     std::set<std::string> joined = reachable(cell, stage.devices, stage.output, before);
-    for (size_t level = 0; level + 1 < opening.nets.size(); ++level)
+    for (size_t level = kept ? 1 : 0; level + 1 < opening.nets.size(); ++level)
         if (joined.count(opening.nets[level]))
             pair.outputCapacitance += nodeCapacitance(cell, kinds, opening.nets[level]);
     return pair;

@@ -2,9 +2,21 @@
 
 #include "device/law.h"
 
+#include <optional>
 #include <string>
 
 namespace ec::cell {
+
+// The inner node of a two-level path whose switching device sits at the rail, kept as a node of
+// its own. Voltages on it are taken from the path's rail. The lower device is the switching one,
+// and the upper one has its gate at the full supply and its source on the node.
+struct InnerNode {
+    device::DeviceKind kind;          // single device of the path's type
+    device::Geometry geometry;        // one level's
+    double capacitance = 0.0;         // F, junctions and overlaps on the node
+    double millerCapacitance = 0.0;   // F, drain-to-gate transcapacitance of the switching device into it
+    double body = 0.0;                // V/V, rise of the upper device's threshold per volt on the node
+};
 
 // The pair of equivalent devices that one arc switches, with the capacitances of its output node.
 struct SwitchingPair {
@@ -15,6 +27,25 @@ struct SwitchingPair {
     double outputCapacitance = 0.0;  // F, junctions, overlaps and driven gates on the output node
     double millerCapacitance = 0.0;  // F, drain-to-gate transcapacitance of the switching input's devices
     double vdd = 0.0;
+    // Set where the path is solved through its inner node. Its stack kind's law then places the
+    // regions and gives the current deep in the linear region.
+    std::optional<InnerNode> pullDownInner, pullUpInner;
 };
+
+// Gate drive of the upper device with its source at `inner`.
+inline double upperDrive(double vdd, double inner, double body)
+{
+    return vdd - (1.0 + body) * inner;
+}
+
+// The inner node's level where both devices carry the same current, with the lower gate at
+// `lowerDrive` and `across` between the output and the rail; 0 when `across` is not positive.
+double innerLevel(const device::SizedLaw& lower, const device::SizedLaw& upper, double body, double vdd,
+                  double lowerDrive, double across);
+
+// Body coefficient that makes the two single devices in series carry the stack kind's current over
+// a grid of gate drives from half the supply up and drain voltages from a tenth of it, found by a
+// golden-section search in [0, 1].
+double bodyCoefficient(const device::SizedLaw& single, const device::SizedLaw& stack, double vdd);
 
 }  // namespace ec::cell

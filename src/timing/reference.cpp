@@ -23,24 +23,30 @@ StageResponse integrateStage(const cell::SwitchingPair& pair, Edge outputEdge, c
 
     struct State {
         double v1, v2;
+        detail::InnerState inner;
     };
     auto derivative = [&](double time, const State& x, double inputSlope) {
         double vin = eq.input.at(time);
-        double current = eq.netCurrent(vin, x.v1);
+        double current = eq.netCurrent(vin, x.v1, x.inner);
+        detail::InnerState innerRate = eq.innerRates(vin, inputSlope, x.v1, x.inner).rate;
         if (lumped) {
             double slope = (eq.miller * inputSlope + current) / capacitance;
-            return State{slope, slope};
+            return State{slope, slope, innerRate};
         }
         double resistorCurrent = (x.v1 - x.v2) / eq.r;
-        return State{(eq.miller * inputSlope + current - resistorCurrent) / capacitance,
-                     resistorCurrent / eq.c2};
+        return State{(eq.miller * inputSlope + current - resistorCurrent) / capacitance, resistorCurrent / eq.c2,
+                     innerRate};
+    };
+    auto along = [](const State& x, double h, const State& slope) {
+        return State{x.v1 + h * slope.v1, x.v2 + h * slope.v2,
+                     {x.inner.opening + h * slope.inner.opening, x.inner.closing + h * slope.inner.closing}};
     };
     // The input slope is taken at each stage's own time, so a step that straddles an input
     // point sees both slopes.
     auto slopeAt = [&](double time) { return detail::slopeAfter(eq.input, time); };
 
     double time = eq.input.t.front();
-    State x{eq.vdd + eq.initialJump(), 0.0};
+    State x{eq.vdd + eq.initialJump(), 0.0, eq.initialInner()};
     x.v2 = lumped ? x.v1 : eq.vdd;
 
     StageResponse response;
@@ -54,22 +60,23 @@ StageResponse integrateStage(const cell::SwitchingPair& pair, Edge outputEdge, c
     };
     record();
 
-    double shortCircuit = eq.closingCurrent(eq.input.at(time), x.v1);
+    double shortCircuit = eq.currents(eq.input.at(time), x.v1, x.inner).closing;
     for (long i = 0; i < steps; ++i) {
         double h = step;
         State k1 = derivative(time, x, slopeAt(time));
-        State x2{x.v1 + 0.5 * h * k1.v1, x.v2 + 0.5 * h * k1.v2};
-        State k2 = derivative(time + 0.5 * h, x2, slopeAt(time + 0.5 * h));
-        State x3{x.v1 + 0.5 * h * k2.v1, x.v2 + 0.5 * h * k2.v2};
-        State k3 = derivative(time + 0.5 * h, x3, slopeAt(time + 0.5 * h));
-        State x4{x.v1 + h * k3.v1, x.v2 + h * k3.v2};
-        State k4 = derivative(time + h, x4, slopeAt(time + h));
-        x.v1 += h / 6.0 * (k1.v1 + 2.0 * k2.v1 + 2.0 * k3.v1 + k4.v1);
-        x.v2 = lumped ? x.v1 : x.v2 + h / 6.0 * (k1.v2 + 2.0 * k2.v2 + 2.0 * k3.v2 + k4.v2);
+        State k2 = derivative(time + 0.5 * h, along(x, 0.5 * h, k1), slopeAt(time + 0.5 * h));
+        State k3 = derivative(time + 0.5 * h, along(x, 0.5 * h, k2), slopeAt(time + 0.5 * h));
+        State k4 = derivative(time + h, along(x, h, k3), slopeAt(time + h));
+        State sum{k1.v1 + 2.0 * k2.v1 + 2.0 * k3.v1 + k4.v1, k1.v2 + 2.0 * k2.v2 + 2.0 * k3.v2 + k4.v2,
+                  {k1.inner.opening + 2.0 * k2.inner.opening + 2.0 * k3.inner.opening + k4.inner.opening,
+                   k1.inner.closing + 2.0 * k2.inner.closing + 2.0 * k3.inner.closing + k4.inner.closing}};
+        x = along(x, h / 6.0, sum);
+        if (lumped)
+            x.v2 = x.v1;
         time = eq.input.t.front() + static_cast<double>(i + 1) * h;
         record();
 
-        double shortCircuitEnd = eq.closingCurrent(eq.input.at(time), x.v1);
+        double shortCircuitEnd = eq.currents(eq.input.at(time), x.v1, x.inner).closing;
         response.shortCircuitCharge += 0.5 * (shortCircuit + shortCircuitEnd) * h;
         shortCircuit = shortCircuitEnd;
     }

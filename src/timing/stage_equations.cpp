@@ -9,17 +9,13 @@ namespace ec::timing::detail {
 
 namespace {
 
-// A negative drain voltage swaps source and drain, so the current reverses with the gate taken
-// from the other terminal.
-double channelCurrent(const device::SizedLaw& law, double vgs, double vds)
-{
-    if (vds >= 0.0)
-        return law.current(vgs, vds);
-    return -law.current(vgs - vds, -vds);
-}
+// Below this share of Vdsat the opening device runs on its bare law
+constexpr double kFadeEnd = 0.5;
+// Range of the stack kind's current over two devices in series that an inner node path takes
+constexpr double kStackScaleLow = 0.8, kStackScaleHigh = 1.25;
 
-// The same with the derivatives by the gate and the drain voltage. A reversed channel takes its
-// gate drive from the other terminal, so the drain voltage moves both of its arguments.
+// A negative drain voltage swaps source and drain, so the current reverses with the gate taken
+// from the other terminal, and the drain voltage moves both of its arguments.
 double channelCurrent(const device::SizedLaw& law, double vgs, double vds, double& slopeGate, double& slopeDrain)
 {
     if (vds >= 0.0)
@@ -39,27 +35,179 @@ void checkFinite(double value, const std::string& what, bool positive)
 
 }  // namespace
 
-double StageEquations::openingCurrent(double vin, double v1) const
+double InnerPath::upperCurrent(double vdd, double inner, double output, double& slopeInner,
+                               double& slopeOutput) const
 {
-    return kdrive * channelCurrent(opening, vin, v1);
+    double gate = 0.0, drain = 0.0;
+    double current = channelCurrent(upper, cell::upperDrive(vdd, inner, body), output - inner, gate, drain);
+    slopeInner = -(1.0 + body) * gate - drain;
+    slopeOutput = drain;
+    return current;
 }
 
-double StageEquations::closingCurrent(double vin, double v1) const
+double InnerPath::lowerCurrent(double drive, double inner, double kdrive, double share, double& slopeInner,
+                               double& slopeDrive) const
 {
-    return channelCurrent(closing, vdd - vin, vdd - v1);
+    double gate = 0.0, drain = 0.0, current = 0.0;
+    slopeInner = slopeDrive = 0.0;
+    if (share > 0.0) {
+        current += share * kdrive * channelCurrent(lower, drive, inner, gate, drain);
+        slopeInner += share * kdrive * drain;
+        slopeDrive += share * kdrive * gate;
+    }
+    if (share < 1.0) {
+        current += (1.0 - share) * channelCurrent(lowerBare, drive, inner, gate, drain);
+        slopeInner += (1.0 - share) * drain;
+        slopeDrive += (1.0 - share) * gate;
+    }
+    return current;
 }
 
-StageEquations::Currents StageEquations::currents(double vin, double v1) const
+double StageEquations::saturationAt(double vin) const
+{
+    if (vin != saturationInput_) {
+        saturationInput_ = vin;
+        saturation_ = opening.saturationVoltage(vin);
+    }
+    return saturation_;
+}
+
+double StageEquations::factorShare(double vin, double v1) const
+{
+    // Without factors the share only matters to an inner node path's stack scale
+    if ((!calibrated && !openingInner) || v1 >= saturationTop_)
+        return 1.0;
+    double saturation = saturationAt(vin);
+    if (!(saturation > 0.0))
+        return 1.0;
+    double z = std::clamp((v1 / saturation - kFadeEnd) / (1.0 - kFadeEnd), 0.0, 1.0);
+    return z * z * (3.0 - 2.0 * z);
+}
+
+double StageEquations::factorShare(double vin, double v1, double& slopeInput, double& slopeNode) const
+{
+    slopeInput = slopeNode = 0.0;
+    double share = factorShare(vin, v1);
+    if (share == 0.0 || share == 1.0)
+        return share;
+    double saturation = saturationAt(vin);
+    double ratio = v1 / saturation;
+    double z = (ratio - kFadeEnd) / (1.0 - kFadeEnd);
+    double perRatio = 6.0 * z * (1.0 - z) / (1.0 - kFadeEnd);
+    slopeNode = perRatio / saturation;
+    // Vdsat's slope by the input, by a difference over a tenth of a millivolt
+    constexpr double kStep = 1e-4;
+    double perInput = (opening.saturationVoltage(vin + kStep) - saturation) / kStep;
+    slopeInput = -perRatio * ratio / saturation * perInput;
+    return share;
+}
+
+double StageEquations::stackScale(double vin, double v1, double inner, double share) const
+{
+    if (share >= 1.0 || !openingInner)
+        return 1.0;
+    double upperInner = 0.0, upperOutput = 0.0, gate = 0.0, drain = 0.0;
+    double through = openingInner->upperCurrent(vdd, inner, v1, upperInner, upperOutput);
+    double down = channelCurrent(openingInner->lowerBare, vin, inner, gate, drain);
+    double settled = inner;
+    if (upperInner - drain < 0.0)
+        settled = std::clamp(inner - (through - down) / (upperInner - drain), 0.0, std::max(v1, 0.0));
+    double lower = channelCurrent(openingInner->lowerBare, vin, settled, gate, drain);
+    double stack = channelCurrent(openingBare, vin, v1, gate, drain);
+    if (!(lower > 0.0) || !(stack > 0.0))
+        return 1.0;
+    // Outside this range the two laws are compared below threshold, where neither was fitted
+    double ratio = std::clamp(stack / lower, kStackScaleLow, kStackScaleHigh);
+    return 1.0 + (1.0 - share) * (ratio - 1.0);
+}
+
+StageEquations::Currents StageEquations::currents(double vin, double v1, const InnerState& inner) const
 {
     Currents result;
-    double openingGate = 0.0, openingDrain = 0.0, closingGate = 0.0, closingDrain = 0.0;
-    result.opening = kdrive * channelCurrent(opening, vin, v1, openingGate, openingDrain);
-    result.closing = channelCurrent(closing, vdd - vin, vdd - v1, closingGate, closingDrain);
+    double shareInput = 0.0, shareNode = 0.0;
+    double share = factorShare(vin, v1, shareInput, shareNode);
+
+    // opening path, out of node 1
+    double openingGate = 0.0, openingDrain = 0.0, openingByInner = 0.0;
+    if (openingInner) {
+        double byOutput = 0.0;
+        double through = openingInner->upperCurrent(vdd, inner.opening, v1, openingByInner, byOutput);
+        double stack = stackScale(vin, v1, inner.opening, share);
+        double scale = (1.0 + share * (kdrive - 1.0)) * stack;
+        result.opening = scale * through;
+        openingGate = stack * (kdrive - 1.0) * through * shareInput;
+        openingDrain = scale * byOutput + stack * (kdrive - 1.0) * through * shareNode;
+        openingByInner *= scale;
+    } else {
+        double gate = 0.0, drain = 0.0;
+        double shifted = share > 0.0 ? kdrive * channelCurrent(opening, vin, v1, gate, drain) : 0.0;
+        openingGate = share * kdrive * gate;
+        openingDrain = share * kdrive * drain;
+        double bare = share < 1.0 ? channelCurrent(openingBare, vin, v1, gate, drain) : 0.0;
+        if (share < 1.0) {
+            openingGate += (1.0 - share) * gate;
+            openingDrain += (1.0 - share) * drain;
+        }
+        result.opening = share * shifted + (1.0 - share) * bare;
+        openingGate += (shifted - bare) * shareInput;
+        openingDrain += (shifted - bare) * shareNode;
+    }
+
+    // closing path, into node 1
+    double closingGate = 0.0, closingDrain = 0.0, closingByInner = 0.0;
+    if (closingInner)
+        result.closing = closingInner->upperCurrent(vdd, inner.closing, vdd - v1, closingByInner, closingDrain);
+    else
+        result.closing = channelCurrent(closing, vdd - vin, vdd - v1, closingGate, closingDrain);
+
     result.closingConductance = closingDrain;
-    result.conductance = closingDrain + kdrive * openingDrain;
+    result.conductance = closingDrain + openingDrain;
     result.closingInputSlope = -closingGate;
-    result.inputSlope = -closingGate - kdrive * openingGate;
+    result.inputSlope = -closingGate - openingGate;
+    result.openingInnerSlope = -openingByInner;
+    result.closingInnerSlope = closingByInner;
     return result;
+}
+
+StageEquations::InnerRates StageEquations::innerRates(double vin, double inputSlope, double v1,
+                                                      const InnerState& inner) const
+{
+    InnerRates rates;
+    double upperInner = 0.0, upperOutput = 0.0, lowerInner = 0.0, lowerDrive = 0.0;
+    if (openingInner) {
+        double share = factorShare(vin, v1);
+        double stack = stackScale(vin, v1, inner.opening, share);
+        double scale = (1.0 + share * (kdrive - 1.0)) * stack;
+        double through = scale * openingInner->upperCurrent(vdd, inner.opening, v1, upperInner, upperOutput);
+        double down = stack * openingInner->lowerCurrent(vin, inner.opening, kdrive, share, lowerInner, lowerDrive);
+        double capacitance = openingInner->capacitance;
+        rates.rate.opening = (openingInner->miller * inputSlope + through - down) / capacitance;
+        rates.slope.opening = (scale * upperInner - stack * lowerInner) / capacitance;
+        rates.byInput.opening = -stack * lowerDrive / capacitance;
+        rates.byNode.opening = scale * upperOutput / capacitance;
+    }
+    if (closingInner) {
+        double through = closingInner->upperCurrent(vdd, inner.closing, vdd - v1, upperInner, upperOutput);
+        double down = closingInner->lowerCurrent(vdd - vin, inner.closing, 1.0, 0.0, lowerInner, lowerDrive);
+        double capacitance = closingInner->capacitance;
+        rates.rate.closing = (-closingInner->miller * inputSlope + through - down) / capacitance;
+        rates.slope.closing = (upperInner - lowerInner) / capacitance;
+        rates.byInput.closing = lowerDrive / capacitance;
+        rates.byNode.closing = -upperOutput / capacitance;
+    }
+    return rates;
+}
+
+InnerState StageEquations::initialInner() const
+{
+    InnerState inner;
+    double step = input.v.front();
+    if (openingInner)
+        inner.opening = cell::innerLevel(openingInner->lower, openingInner->upper, openingInner->body, vdd, 0.0, vdd) +
+                        openingInner->miller * step / openingInner->capacitance;
+    if (closingInner)
+        inner.closing = -closingInner->miller * step / closingInner->capacitance;
+    return inner;
 }
 
 double StageEquations::initialJump() const
@@ -109,15 +257,38 @@ StageEquations makeEquations(const cell::SwitchingPair& pair, Edge outputEdge, c
     const auto& openingKind = equations.mirrored ? pair.pullUpKind : pair.pullDownKind;
     const auto& closingKind = equations.mirrored ? pair.pullDownKind : pair.pullUpKind;
     device::CurrentLaw openingLaw = openingKind.law;
+    equations.openingBare = openingLaw.at(equations.mirrored ? pair.pullUp : pair.pullDown);
     openingLaw.vth += factors.dvth;
     equations.opening = openingLaw.at(equations.mirrored ? pair.pullUp : pair.pullDown);
     equations.kdrive = factors.kdrive;
+    equations.calibrated = factors.kdrive != 1.0 || factors.dvth != 0.0;
     equations.closing = closingKind.law.at(equations.mirrored ? pair.pullDown : pair.pullUp);
     equations.vdd = pair.vdd;
     equations.miller = factors.km * pair.millerCapacitance;
     // The coupling Cm is the drain charge's transcapacitance to the gate, which carries the
     // channel share in saturation. The node's own overlap capacitance is part of Cout.
     equations.capacitance = load.c1 + factors.kout * pair.outputCapacitance;
+    // A path with an inner node: kdrive scales both of its devices and dvth shifts the switching one
+    auto innerPath = [&](const std::optional<cell::InnerNode>& node, bool opening) -> std::optional<InnerPath> {
+        if (!node)
+            return std::nullopt;
+        InnerPath path;
+        device::CurrentLaw law = node->kind.law;
+        path.upper = path.lowerBare = law.at(node->geometry);
+        if (opening)
+            law.vth += factors.dvth;
+        path.lower = law.at(node->geometry);
+        path.body = node->body;
+        path.capacitance = factors.kout * node->capacitance;
+        path.miller = factors.km * node->millerCapacitance;
+        checkFinite(node->millerCapacitance, "inner Miller capacitance", false);
+        checkFinite(path.capacitance, "inner node capacitance", true);
+        if (!std::isfinite(path.body))
+            throw Error("stage: the body coefficient must be finite");
+        return path;
+    };
+    equations.openingInner = innerPath(equations.mirrored ? pair.pullUpInner : pair.pullDownInner, true);
+    equations.closingInner = innerPath(equations.mirrored ? pair.pullDownInner : pair.pullUpInner, false);
     equations.r = load.r;
     equations.c2 = load.c2;
     if (!(equations.lumpedCapacitance() > 0.0))
@@ -126,6 +297,9 @@ StageEquations makeEquations(const cell::SwitchingPair& pair, Edge outputEdge, c
     equations.input = input;
     for (double& value : equations.input.v)
         value = equations.frame(value);
+    // Vdsat grows with the gate drive, so above its value at the input's highest point the share is 1
+    double highest = *std::max_element(equations.input.v.begin(), equations.input.v.end());
+    equations.saturationTop_ = equations.opening.saturationVoltage(std::max(highest, equations.vdd));
     if (!(equations.input.v.back() > 0.5 * equations.vdd))
         throw Error("stage: the input does not end at the level that switches the output this way");
     return equations;

@@ -2,14 +2,44 @@
 
 #include "timing/waveform.h"
 
+#include <optional>
+
 namespace ec::timing::detail {
+
+// A path solved through its inner node, as in cell::InnerNode. Voltages are taken from the path's
+// rail: its drive is the switching device's gate drive and its output the output node's distance
+// from the rail.
+struct InnerPath {
+    device::SizedLaw lower;      // threshold shifted by dvth on the opening path
+    device::SizedLaw lowerBare;  // without the shift
+    device::SizedLaw upper;
+    double body = 0.0;
+    double capacitance = 0.0;    // kout C
+    double miller = 0.0;         // km Cm of the switching device into the node
+
+    // Current of the upper device out of the output, with its slopes by the node and the output.
+    double upperCurrent(double vdd, double inner, double output, double& slopeInner, double& slopeOutput) const;
+    // Current of the switching device out of the node: the shifted law times `kdrive` by `share`,
+    // and the bare law by the rest, with the slope by the node.
+    double lowerCurrent(double drive, double inner, double kdrive, double share, double& slopeInner,
+                        double& slopeDrive) const;
+};
+
+// Inner node levels, from each path's rail.
+struct InnerState {
+    double opening = 0.0;
+    double closing = 0.0;
+};
 
 // One stage written for a falling output. A rising output is mirrored (every voltage taken from VDD),
 // so the opening device always pulls node 1 from VDD toward 0 while the input rises from 0.
 struct StageEquations {
-    device::SizedLaw opening;  // threshold already shifted by dvth
+    device::SizedLaw opening;      // threshold already shifted by dvth
+    device::SizedLaw openingBare;  // without dvth
     double kdrive = 1.0;
+    bool calibrated = false;       // kdrive or dvth away from 1 and 0
     device::SizedLaw closing;
+    std::optional<InnerPath> openingInner, closingInner;
     double vdd = 0.0;
     double capacitance = 0.0;  // C1 + kout Cout + km Cm
     double miller = 0.0;       // km Cm
@@ -21,8 +51,14 @@ struct StageEquations {
     bool lumped() const { return r <= 0.0 || c2 <= 0.0; }
     double lumpedCapacitance() const { return r <= 0.0 ? capacitance + c2 : capacitance; }
 
-    double openingCurrent(double vin, double v1) const;  // out of node 1
-    double closingCurrent(double vin, double v1) const;  // into node 1
+    // Share of kdrive and dvth in the opening device: 1 while v1 is at or above Vdsat(vin) on the
+    // opening law, falling smoothly to 0 at half of it, with its slopes by the input and by v1.
+    double factorShare(double vin, double v1, double& slopeInput, double& slopeNode) const;
+    double factorShare(double vin, double v1) const;
+    // Scale of an opening path with an inner node where the factors fade out: by the rest of
+    // `share`, the stack kind's current over the switching device's at the node's quasi-static
+    // level, one Newton step from `inner`.
+    double stackScale(double vin, double v1, double inner, double share) const;
 
     // Both currents with the derivatives that the solver's pieces need.
     struct Currents {
@@ -32,18 +68,38 @@ struct StageEquations {
         double closingConductance = 0.0;  // -d(closing)/dv1
         double inputSlope = 0.0;          // d(closing - opening)/dvin
         double closingInputSlope = 0.0;   // d(closing)/dvin
+        double openingInnerSlope = 0.0;   // d(closing - opening)/d(opening inner node)
+        double closingInnerSlope = 0.0;   // d(closing)/d(closing inner node)
         double net() const { return closing - opening; }
     };
-    Currents currents(double vin, double v1) const;
-    double netCurrent(double vin, double v1) const
-    {
-        return closingCurrent(vin, v1) - openingCurrent(vin, v1);
-    }
+    Currents currents(double vin, double v1, const InnerState& inner) const;
+    double netCurrent(double vin, double v1, const InnerState& inner) const { return currents(vin, v1, inner).net(); }
+
+    // Rates of the inner nodes for an input slope, with each one's slopes by its own level, by the
+    // input and by v1.
+    struct InnerRates {
+        InnerState rate;
+        InnerState slope;
+        InnerState byInput;
+        InnerState byNode;
+    };
+    InnerRates innerRates(double vin, double inputSlope, double v1, const InnerState& inner) const;
+
+    // Inner levels at rest with the input at 0 and node 1 at VDD, after the Miller charge of an
+    // input that starts with a step.
+    InnerState initialInner() const;
 
     double frame(double v) const { return mirrored ? vdd - v : v; }
 
     // Charge of an input step at the first point, shared by node 1 (and C2 when R is 0).
     double initialJump() const;
+
+private:
+    double saturationAt(double vin) const;
+    mutable double saturationInput_ = -1.0;
+    mutable double saturation_ = 0.0;
+    double saturationTop_ = 0.0;  // Vdsat at the full input, above which the share is 1
+    friend StageEquations makeEquations(const cell::SwitchingPair&, Edge, const Pwl&, const PiLoad&, const Factors&);
 };
 
 StageEquations makeEquations(const cell::SwitchingPair& pair, Edge outputEdge, const Pwl& input,

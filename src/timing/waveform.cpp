@@ -107,6 +107,10 @@ constexpr double kChargeFloor = 1e-19;
 // The transition ends when both nodes are this close to the final rail.
 constexpr double kSettled = 1e-3;
 constexpr int kMaxPieces = 200000;
+// Largest move of node 1, the input or an inner node in one step of the inner nodes, as a fraction
+// of VDD.
+constexpr double kInnerStep = 0.02;
+constexpr int kMaxInnerSteps = 100000;
 constexpr double kMaxDuration = 1e-3;
 
 // Terms of a current that grows from its start value as linear t + quadratic t^2 + cubic t^3.
@@ -163,6 +167,9 @@ public:
 
 private:
     using Currents = StageEquations::Currents;
+    using InnerState = detail::InnerState;
+    Currents currentsAt(double vin, double v1) const { return eq_.currents(vin, v1, inner_); }
+    InnerState advanceInner(const LinearPiece& piece, double length, double inputSlope, InnerState& endTrend) const;
     // Vdsat of the opening device; the input is often the same as on the last call.
     double saturationVoltage(double vin)
     {
@@ -191,6 +198,10 @@ private:
     double settle_ = 0.0;
     double saturationInput_ = std::numeric_limits<double>::quiet_NaN();
     double saturation_ = 0.0;
+    InnerState inner_;
+    InnerState innerTrend_;  // slope of the inner levels' trajectory
+    double trendInputSlope_ = 0.0;  // input slope that innerTrend_ was taken at
+    bool hasInner_ = false;
 };
 
 double StageSolver::nextInputPoint(double time) const
@@ -332,6 +343,56 @@ std::vector<double> StageSolver::crossings(const LinearPiece& piece, double leng
     return offsets;
 }
 
+// Inner levels at the end of a piece, and their slope there, stepped along node 1's trajectory on
+// it. An inner node relaxes within a few picoseconds, often far faster than the piece, so each step
+// takes the node's rate as linear in its own level and in time and follows that exactly (an
+// exponential Rosenbrock step), which stays stable however long the step is against the relaxation.
+detail::InnerState StageSolver::advanceInner(const LinearPiece& piece, double length, double inputSlope,
+                                             InnerState& endTrend) const
+{
+    InnerState x = inner_;
+    double offset = 0.0;
+    double v1 = v1_, v1Slope = piece.slope(piece.basis(0.0)).first;
+    auto rates = eq_.innerRates(eq_.input.at(time_), inputSlope, v1, x);
+    const double limit = kInnerStep * eq_.vdd;
+    // x(h) - x(0) for x' = f + J (x - x(0)) + g t, and x'(h)
+    auto exact = [](double h, double f, double jacobian, double g, double& slope) {
+        double z = h * jacobian;
+        double phi1 = 0.0, phi2 = 0.0;
+        if (std::abs(z) < 1e-3) {
+            phi1 = 1.0 + z / 2.0 + z * z / 6.0;
+            phi2 = 0.5 + z / 6.0 + z * z / 24.0;
+        } else {
+            double grown = std::expm1(z);
+            phi1 = grown / z;
+            phi2 = (grown - z) / (z * z);
+        }
+        slope = (1.0 + z * phi1) * f + h * phi1 * g;
+        return h * phi1 * f + h * h * phi2 * g;
+    };
+    InnerState trend = rates.rate;
+    for (int count = 0; offset < length; ++count) {
+        if (count >= kMaxInnerSteps)
+            throw Error("stage: the inner node did not settle");
+        double fastest = std::max({std::abs(v1Slope), std::abs(inputSlope), std::abs(rates.rate.opening),
+                                   std::abs(rates.rate.closing)});
+        double step = fastest > 0.0 ? limit / fastest : length;
+        if (offset + 1.25 * step >= length)
+            step = length - offset;
+        double trendOpening = rates.byInput.opening * inputSlope + rates.byNode.opening * v1Slope;
+        double trendClosing = rates.byInput.closing * inputSlope + rates.byNode.closing * v1Slope;
+        x.opening += exact(step, rates.rate.opening, rates.slope.opening, trendOpening, trend.opening);
+        x.closing += exact(step, rates.rate.closing, rates.slope.closing, trendClosing, trend.closing);
+        offset += step;
+        auto basis = piece.basis(offset);
+        v1 = v1_ + piece.at(basis).first;
+        v1Slope = piece.slope(basis).first;
+        rates = eq_.innerRates(eq_.input.at(time_ + offset), inputSlope, v1, x);
+    }
+    endTrend = trend;
+    return x;
+}
+
 void StageSolver::record(StageResponse& response, double time, double v1, double v2) const
 {
     if (!response.driving.t.empty() && !(time > response.driving.t.back()))
@@ -375,8 +436,12 @@ StageResponse StageSolver::solve()
     response.regionStarts.push_back(time_);
     record(response, time_, v1_, v2_);
 
+    hasInner_ = eq_.openingInner || eq_.closingInner;
+    inner_ = eq_.initialInner();
+    trendInputSlope_ = detail::slopeAfter(input, time_);
+    innerTrend_ = eq_.innerRates(input.at(time_), trendInputSlope_, v1_, inner_).rate;
     double vin = input.at(time_);
-    Currents now = eq_.currents(vin, v1_);
+    Currents now = currentsAt(vin, v1_);
     double nextLength = std::numeric_limits<double>::infinity();
     Cubic previous, previousClosing;
 
@@ -411,8 +476,22 @@ StageResponse StageSolver::solve()
         // cubic term are first carried on from the last piece, and then set so that R meets the
         // device's value and slope at the end of the trajectory (a Hermite cubic).
         const double conductance = now.conductance;
-        const double startSlope = now.inputSlope * inputSlope;
-        const double closingStartSlope = now.closingInputSlope * inputSlope;
+        // At an input point the inner levels' slope jumps by the switching device's coupling
+        if (hasInner_ && inputSlope != trendInputSlope_) {
+            double jump = inputSlope - trendInputSlope_;
+            if (eq_.openingInner)
+                innerTrend_.opening += eq_.openingInner->miller * jump / eq_.openingInner->capacitance;
+            if (eq_.closingInner)
+                innerTrend_.closing -= eq_.closingInner->miller * jump / eq_.closingInner->capacitance;
+            trendInputSlope_ = inputSlope;
+        }
+        // The inner levels enter R with the slope of their stepped trajectory, which for a node that
+        // relaxes much faster than a step is the slope of its quasi-static level. Its own rate there
+        // would magnify any error of the stepped level.
+        const double startSlope = now.inputSlope * inputSlope + now.openingInnerSlope * innerTrend_.opening +
+                                  now.closingInnerSlope * innerTrend_.closing;
+        const double closingStartSlope =
+            now.closingInputSlope * inputSlope + now.closingInnerSlope * innerTrend_.closing;
         LinearPiece piece = lumped ? LinearPiece::scalar(conductance, capacitance, slope1)
                                    : LinearPiece::pi(conductance, capacitance, eq_.r, eq_.c2, slope1, slope2);
         LinearPiece::Basis endBasis;
@@ -420,6 +499,7 @@ StageResponse StageSolver::solve()
         Cubic remainder, closingRest;
         std::pair<double, double> change;
         Currents last;
+        InnerState endInner = inner_, endRate;
         double estimate = 0.0;
         const double attempted = length;
         for (int attempt = 0;; ++attempt) {
@@ -440,13 +520,17 @@ StageResponse StageSolver::solve()
 
             // Evaluate the device at the predicted end and correct the terms
             evaluated = predicted.first;
-            last = eq_.currents(endInput, v1_ + evaluated);
+            if (hasInner_)
+                endInner = advanceInner(piece, length, inputSlope, endRate);
+            last = eq_.currents(endInput, v1_ + evaluated, endInner);
             double endSlope1 = piece.slope(endBasis).first;
-            remainder = Cubic::hermite(length, now.net(), startSlope, last.net() + conductance * evaluated,
-                                       last.inputSlope * inputSlope + (conductance - last.conductance) * endSlope1);
+            double remainderEnd = last.net() + conductance * evaluated;
+            remainder = Cubic::hermite(length, now.net(), startSlope, remainderEnd,
+                                       last.inputSlope * inputSlope + last.openingInnerSlope * endRate.opening +
+                                           last.closingInnerSlope * endRate.closing +
+                                           (conductance - last.conductance) * endSlope1);
             // The error estimate is the larger of two changes at the end: the correction of the
             // carried terms, and what the end slope adds to a quadratic that meets the end value
-            double remainderEnd = last.net() + conductance * evaluated;
             piece.setForcing(startSlope, (remainderEnd - now.net() - startSlope * length) / (length * length));
             auto quadraticOnly = piece.at(endBasis);
             piece.setForcing(remainder.linear, remainder.quadratic, remainder.cubic);
@@ -461,6 +545,7 @@ StageResponse StageSolver::solve()
                 closingRest = Cubic::hermite(length, now.closing, closingStartSlope,
                                              last.closing + now.closingConductance * evaluated,
                                              last.closingInputSlope * inputSlope +
+                                                 last.closingInnerSlope * endRate.closing +
                                                  (now.closingConductance - last.closingConductance) * endSlope1);
                 Cubic closingCarried = previousClosing.shifted(closingStartSlope);
                 double charge = closingRest.integral(length, now.closing);
@@ -510,14 +595,19 @@ StageResponse StageSolver::solve()
             response.shortCircuitCharge += closingRest.integral(length, now.closing) -
                                            now.closingConductance * piece.integral(endBasis);
 
+        // A piece cut short steps its inner nodes again, to the new end
+        if (shortened && hasInner_)
+            endInner = advanceInner(piece, length, inputSlope, endRate);
         time_ = end;
         v1_ += change.first;
         v2_ = lumped ? v1_ : v2_ + change.second;
         vin = endInput;
+        inner_ = endInner;
+        innerTrend_ = endRate;
         // The end lies within the tolerance of where the device was evaluated, and the rest is
         // carried over with its conductance. A piece cut short is evaluated again.
         if (shortened) {
-            now = eq_.currents(vin, v1_);
+            now = currentsAt(vin, v1_);
         } else {
             double moved = change.first - evaluated;
             now = last;

@@ -186,8 +186,8 @@ TEST(Reduce, FunctionsOfTheOtherCells)
 }
 
 // nand2_2 through its two-high NMOS stack: A switches at the output end (nmos2_2), B at the ground
-// end (nmos2_1). Before B rises, A is on and the inner node net1 hangs on the high output, so the
-// stack discharges net1's charge with the output's. Before A rises, B holds net1 at ground.
+// end (nmos2_1). B's arcs keep net1 as an inner node of the pull-down path on both edges, since A
+// holds it to the output. Before A rises, B holds net1 at ground, and A's arcs reduce to the stack.
 TEST(Reduce, Nand2ThroughItsStack)
 {
     DeviceKinds kinds = testKinds();
@@ -222,12 +222,25 @@ TEST(Reduce, Nand2ThroughItsStack)
     EXPECT_EQ(fallA.pullDown.fingers, 2);
     EXPECT_DOUBLE_EQ(fallA.pullUp.width, 2.24e-6);
 
-    // net1: XN1's drain and XN0's source, with both devices' overlaps
+    // net1: XN1's drain and XN0's source, with both devices' overlaps, and XN1's coupling to B
     const device::CapacitanceModel& n = kinds["nmos"].capacitance;
     device::Geometry device{1.44e-6, 130e-9, 2};
     double net1 = device::junctionCapacitance(n, device, 2.736e-13, 2.2e-06) +
                   device::junctionCapacitance(n, device, 4.896e-13, 4.24e-06) + 2 * n.overlapPerWidth * 1.44e-6;
-    EXPECT_NEAR(fallB.outputCapacitance - fallA.outputCapacitance, net1, 1e-6 * net1);
+    SwitchingPair riseB = switchingPair(nand2, arcOf("B", timing::Edge::Rise), kinds, 1.2);
+    for (const SwitchingPair* pair : {&fallB, &riseB}) {
+        ASSERT_TRUE(pair->pullDownInner.has_value());
+        EXPECT_FALSE(pair->pullUpInner.has_value());
+        EXPECT_EQ(pair->pullDownInner->kind.name, "nmos");
+        EXPECT_DOUBLE_EQ(pair->pullDownInner->geometry.width, 1.44e-6);
+        EXPECT_NEAR(pair->pullDownInner->capacitance, net1, 1e-6 * net1);
+        EXPECT_DOUBLE_EQ(pair->pullDownInner->millerCapacitance, device::millerCapacitance(n, device));
+        // The stack kind here is the single law itself, which two devices in series never reach
+        EXPECT_EQ(pair->pullDownInner->body, 0.0);
+        EXPECT_DOUBLE_EQ(pair->outputCapacitance, fallA.outputCapacitance);
+    }
+    EXPECT_FALSE(fallA.pullDownInner.has_value());
+    EXPECT_FALSE(riseA.pullDownInner.has_value());
     EXPECT_DOUBLE_EQ(riseA.outputCapacitance, fallA.outputCapacitance);
 
     CellAnalysis buf8 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_buf_8"));

@@ -37,4 +37,25 @@ inline cell::SwitchingPair inverterPair()
     return pair;
 }
 
+// nand2-like pair whose pull-down is two devices in series switching at the rail, kept with its
+// inner node. The stack kind's law is the single one at 0.55 of its drive, near what two of them
+// carry in series deep in their linear region.
+inline cell::SwitchingPair stackPair()
+{
+    cell::SwitchingPair pair = inverterPair();
+    cell::InnerNode inner;
+    inner.kind = pair.pullDownKind;
+    inner.geometry = {1.44e-6, 0.13e-6, 2};
+    inner.capacitance = 1.5e-15;
+    inner.millerCapacitance = 0.4e-15;
+    inner.body = 0.1;
+    pair.pullDownInner = inner;
+    pair.pullDownKind.name = "nmos2_1";
+    pair.pullDownKind.law.b *= 0.55;
+    pair.pullDown = inner.geometry;
+    pair.outputCapacitance = 2.0e-15;
+    pair.millerCapacitance = 0.6e-15;
+    return pair;
+}
+
 }  // namespace ec::test

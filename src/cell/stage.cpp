@@ -1,0 +1,63 @@
+#include "cell/stage.h"
+
+#include <cmath>
+
+namespace ec::cell {
+
+double innerLevel(const device::SizedLaw& lower, const device::SizedLaw& upper, double body, double vdd,
+                  double lowerDrive, double across)
+{
+    if (!(across > 0.0))
+        return 0.0;
+    double low = 0.0, high = across;
+    for (int iteration = 0; iteration < 60 && high - low > 1e-9; ++iteration) {
+        double middle = 0.5 * (low + high);
+        double through = upper.current(upperDrive(vdd, middle, body), across - middle);
+        (through > lower.current(lowerDrive, middle) ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+double bodyCoefficient(const device::SizedLaw& single, const device::SizedLaw& stack, double vdd)
+{
+    auto mismatch = [&](double body) {
+        double total = 0.0;
+        for (int gate = 5; gate <= 10; ++gate)
+            for (double share : {0.1, 0.25, 0.5, 0.75, 1.0}) {
+                double drive = 0.1 * gate * vdd, across = share * vdd;
+                double inner = innerLevel(single, single, body, vdd, drive, across);
+                double ratio = std::log(single.current(drive, inner) / stack.current(drive, across));
+                total += ratio * ratio;
+            }
+        return total;
+    };
+
+    const double golden = 0.5 * (std::sqrt(5.0) - 1.0);
+    double low = 0.0, high = 1.0;
+    double left = high - golden * (high - low), right = low + golden * (high - low);
+    double leftValue = mismatch(left), rightValue = mismatch(right);
+    while (high - low > 1e-4) {
+        if (leftValue < rightValue) {
+            high = right;
+            right = left;
+            rightValue = leftValue;
+            left = high - golden * (high - low);
+            leftValue = mismatch(left);
+        } else {
+            low = left;
+            left = right;
+            leftValue = rightValue;
+            right = low + golden * (high - low);
+            rightValue = mismatch(right);
+        }
+    }
+    double best = 0.5 * (low + high);
+    // The search stops inside the interval, so an optimum on an end is taken there.
+    if (mismatch(0.0) <= mismatch(best))
+        return 0.0;
+    if (mismatch(1.0) < mismatch(best))
+        return 1.0;
+    return best;
+}
+
+}  // namespace ec::cell

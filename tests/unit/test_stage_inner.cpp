@@ -1,0 +1,207 @@
+#include "cell/stage.h"
+#include "core/error.h"
+#include "timing/reference.h"
+#include "timing/stage_equations.h"
+#include "timing/waveform.h"
+#include "waveform_fixture.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <string>
+
+using namespace ec;
+using namespace ec::timing;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double fF = 1e-15;
+constexpr double vdd = 1.2;
+
+Edge inputEdgeFor(Edge output)
+{
+    return output == Edge::Fall ? Edge::Rise : Edge::Fall;
+}
+
+// The same bounds as the stage without an inner node: 0.5% or 0.1 ps on delays and slews, 1% or
+// 0.01 fC on the short-circuit charge.
+void expectAgreement(Edge output, const Pwl& input, const PiLoad& load, const Factors& factors = {})
+{
+    auto pair = test::stackPair();
+    StageResponse closed = solveStage(pair, output, input, load, factors);
+    double duration = closed.driving.t.back() - input.t.front();
+    StageResponse numeric = integrateStage(pair, output, input, load, factors, 0.01 * ps, duration);
+    Thresholds th;
+    ArcTiming a = measureArc(input, inputEdgeFor(output), closed, output, vdd, th);
+    ArcTiming b = measureArc(input, inputEdgeFor(output), numeric, output, vdd, th);
+    auto close = [](double value, double reference, const char* what) {
+        EXPECT_NEAR(value, reference, std::max(0.005 * std::abs(reference), 0.1 * ps)) << what;
+    };
+    close(a.delayDriving, b.delayDriving, "driving delay");
+    close(a.slewDriving, b.slewDriving, "driving slew");
+    close(a.delayFar, b.delayFar, "far delay");
+    close(a.slewFar, b.slewFar, "far slew");
+    EXPECT_NEAR(closed.shortCircuitCharge, numeric.shortCircuitCharge,
+                std::max(0.01 * std::abs(numeric.shortCircuitCharge), 0.01 * fF));
+}
+
+}  // namespace
+
+class InnerNodeAgainstReference : public ::testing::TestWithParam<Edge> {};
+
+TEST_P(InnerNodeAgainstReference, FastInput)
+{
+    Edge output = GetParam();
+    expectAgreement(output, rampInput(10 * ps, inputEdgeFor(output), vdd, Thresholds{}), {5 * fF, 0.0, 0.0});
+}
+
+TEST_P(InnerNodeAgainstReference, SlowInput)
+{
+    Edge output = GetParam();
+    expectAgreement(output, rampInput(2.6e-9, inputEdgeFor(output), vdd, Thresholds{}), {0.5 * fF, 0.0, 0.0});
+}
+
+TEST_P(InnerNodeAgainstReference, ShieldedPiAndFactors)
+{
+    Edge output = GetParam();
+    Pwl fast = rampInput(40 * ps, inputEdgeFor(output), vdd, Thresholds{});
+    expectAgreement(output, fast, {1 * fF, 7e3, 30 * fF});
+    expectAgreement(output, fast, {5 * fF, 1e3, 50 * fF}, {1.2, 1.5, 0.7, 0.03});
+}
+
+INSTANTIATE_TEST_SUITE_P(BothEdges, InnerNodeAgainstReference, ::testing::Values(Edge::Fall, Edge::Rise),
+                         [](const auto& info) {
+                             return std::string(info.param == Edge::Fall ? "Fall" : "Rise");
+                         });
+
+// Before a fall the inner node of the opening path sits where the upper device's leakage meets the
+// switching device's, well above half the supply; before a rise the closing path holds it at its rail.
+TEST(InnerNode, StartLevels)
+{
+    auto pair = test::stackPair();
+    const cell::InnerNode& inner = *pair.pullDownInner;
+    device::SizedLaw law = inner.kind.law.at(inner.geometry);
+    Pwl rise = rampInput(20 * ps, Edge::Rise, vdd, Thresholds{});
+    detail::StageEquations fall = detail::makeEquations(pair, Edge::Fall, rise, {2 * fF, 0.0, 0.0}, {});
+    double level = cell::innerLevel(law, law, inner.body, vdd, 0.0, vdd);
+    EXPECT_DOUBLE_EQ(fall.initialInner().opening, level);
+    EXPECT_GT(level, 0.5 * vdd);
+    EXPECT_LT(level, vdd);
+
+    Pwl falling = rampInput(20 * ps, Edge::Fall, vdd, Thresholds{});
+    detail::StageEquations riseEquations = detail::makeEquations(pair, Edge::Rise, falling, {2 * fF, 0.0, 0.0}, {});
+    EXPECT_EQ(riseEquations.initialInner().closing, 0.0);
+    EXPECT_FALSE(riseEquations.openingInner.has_value());
+
+    // Both devices fully on with a few millivolts across share them nearly equally
+    double shared = cell::innerLevel(law, law, 0.0, vdd, vdd, 0.01);
+    EXPECT_NEAR(shared, 0.005, 0.001);
+    EXPECT_EQ(cell::innerLevel(law, law, 0.0, vdd, vdd, 0.0), 0.0);
+    EXPECT_EQ(cell::innerLevel(law, law, 0.0, vdd, vdd, -0.1), 0.0);
+}
+
+TEST(InnerNode, BadInnerNodesFail)
+{
+    auto pair = test::stackPair();
+    Pwl rise = rampInput(20 * ps, Edge::Rise, vdd, Thresholds{});
+    PiLoad load{2 * fF, 0.0, 0.0};
+    auto empty = pair;
+    empty.pullDownInner->capacitance = 0.0;
+    EXPECT_THROW(solveStage(empty, Edge::Fall, rise, load, {}), Error);
+    auto garbled = pair;
+    garbled.pullDownInner->body = std::nan("");
+    EXPECT_THROW(solveStage(garbled, Edge::Fall, rise, load, {}), Error);
+    garbled = pair;
+    garbled.pullDownInner->millerCapacitance = -1 * fF;
+    EXPECT_THROW(solveStage(garbled, Edge::Rise, rampInput(20 * ps, Edge::Fall, vdd, Thresholds{}), load, {}),
+                 Error);
+}
+
+// The body coefficient search ends on its bounds when the stack kind is far stronger or far weaker
+// than two single devices in series can be, and lies inside for a stack that two of them match.
+TEST(InnerNode, BodyCoefficientBounds)
+{
+    auto pair = test::inverterPair();
+    device::Geometry geometry{1.44e-6, 0.13e-6, 2};
+    device::CurrentLaw strong = pair.pullDownKind.law, weak = pair.pullDownKind.law;
+    strong.b *= 10.0;
+    weak.b *= 0.01;
+    device::SizedLaw single = pair.pullDownKind.law.at(geometry);
+    EXPECT_EQ(cell::bodyCoefficient(single, strong.at(geometry), vdd), 0.0);
+    EXPECT_EQ(cell::bodyCoefficient(single, weak.at(geometry), vdd), 1.0);
+
+    // Two of these devices in series carry 0.68 of one without body effect and 0.58 with a
+    // coefficient of 1, so stacks at 0.66 and 0.62 lie inside, the weaker one with more body
+    device::CurrentLaw near = pair.pullDownKind.law, nearer = pair.pullDownKind.law;
+    near.b *= 0.66;
+    nearer.b *= 0.62;
+    double body = cell::bodyCoefficient(single, near.at(geometry), vdd);
+    EXPECT_GT(body, 0.0);
+    EXPECT_LT(body, 1.0);
+    EXPECT_GT(cell::bodyCoefficient(single, nearer.at(geometry), vdd), body);
+}
+
+// Deep in its linear region, where the factors are gone, an inner node path carries the stack
+// kind's current: a shielded driving point crawls where that current meets the resistor's.
+TEST(InnerNode, LinearRegionCarriesTheStackCurrent)
+{
+    auto pair = test::stackPair();
+    Pwl input = rampInput(20 * ps, Edge::Rise, vdd, Thresholds{});
+    PiLoad shielded{1 * fF, 1e6, 1e-12};
+    StageResponse response = solveStage(pair, Edge::Fall, input, shielded, {0.9, 1.0, 1.0, 0.02});
+    device::SizedLaw stack = pair.pullDownKind.law.at(pair.pullDown);
+    double late = 300 * ps;
+    double v1 = response.driving.at(late), v2 = response.far.at(late);
+    EXPECT_LT(v1, 0.1 * vdd);
+    double resistor = (v1 - v2) / shielded.r;
+    EXPECT_NEAR(stack.current(vdd, v1), -resistor, 2e-3 * std::abs(resistor));
+
+    // Two devices in series alone carry several percent less there
+    const cell::InnerNode& inner = *pair.pullDownInner;
+    device::SizedLaw single = inner.kind.law.at(inner.geometry);
+    double level = cell::innerLevel(single, single, inner.body, vdd, vdd, v1);
+    EXPECT_LT(single.current(vdd, level), 0.95 * stack.current(vdd, v1));
+}
+
+// kdrive and dvth act fully while the opening device is saturated and not at all below half of its
+// Vdsat, so a shielded driving point that crawls at a low drain voltage reaches the same level with
+// and without them, while the delay before it moves with them.
+TEST(FactorShare, LinearRegionRunsOnTheBareLaw)
+{
+    auto pair = test::inverterPair();
+    Pwl input = rampInput(20 * ps, Edge::Rise, vdd, Thresholds{});
+    PiLoad shielded{1 * fF, 1e6, 1e-12};
+    Factors factors{0.9, 1.0, 1.0, 0.03};
+    StageResponse bare = solveStage(pair, Edge::Fall, input, shielded, {});
+    StageResponse calibrated = solveStage(pair, Edge::Fall, input, shielded, factors);
+    double late = 300 * ps;
+    EXPECT_LT(bare.driving.at(late), 0.1 * vdd);
+    EXPECT_NEAR(calibrated.driving.at(late), bare.driving.at(late), 1e-4 * vdd);
+    double early = bare.driving.crossing(0.8 * vdd, Edge::Fall);
+    EXPECT_GT(calibrated.driving.crossing(0.8 * vdd, Edge::Fall), early * 1.01);
+}
+
+TEST(FactorShare, StepBetweenHalfAndFullVdsat)
+{
+    auto pair = test::inverterPair();
+    Pwl input = rampInput(20 * ps, Edge::Rise, vdd, Thresholds{});
+    detail::StageEquations eq = detail::makeEquations(pair, Edge::Fall, input, {2 * fF, 0.0, 0.0}, {0.9, 1.0, 1.0, 0.02});
+    double vin = 0.9;
+    double saturation = eq.opening.saturationVoltage(vin);
+    double slopeInput = 0.0, slopeNode = 0.0;
+    EXPECT_EQ(eq.factorShare(vin, 1.001 * saturation, slopeInput, slopeNode), 1.0);
+    EXPECT_EQ(eq.factorShare(vin, 0.499 * saturation, slopeInput, slopeNode), 0.0);
+    EXPECT_NEAR(eq.factorShare(vin, 0.75 * saturation, slopeInput, slopeNode), 0.5, 1e-12);
+
+    // Its slopes match differences
+    double v1 = 0.8 * saturation, h = 1e-6;
+    double share = eq.factorShare(vin, v1, slopeInput, slopeNode);
+    double up = eq.factorShare(vin, v1 + h), across = eq.factorShare(vin + h, v1);
+    EXPECT_NEAR(slopeNode, (up - share) / h, 1e-3 * std::abs(slopeNode));
+    EXPECT_NEAR(slopeInput, (across - share) / h, 2e-2 * std::abs(slopeInput));
+
+    detail::StageEquations bare = detail::makeEquations(pair, Edge::Fall, input, {2 * fF, 0.0, 0.0}, {});
+    EXPECT_EQ(bare.factorShare(vin, 0.1 * saturation), 1.0);
+}
