@@ -23,13 +23,14 @@ Review of the plan
      - high
      - Stacks are device kinds of their own, fitted per corner, with a two-high stack in the held-out playback.
      - the held-out playback of the 0.84 um two-high stacks at every corner (``extractcalc extract``), the
-       hand check ``DeviceStack.TwoHighNmosAgainstTheSingleDeviceByHand``; nand2_2 B to Y in the unseen
-       gate: not built yet, ``step:other-cells``
+       hand check ``DeviceStack.TwoHighNmosAgainstTheSingleDeviceByHand``, and nand2_2 B to Y in the
+       unseen gate (``extractcalc verify``) at every corner
    * - DR-02
      - R read in kΩ as Ω went unseen because the calculator and the reference decks shared one parsed value.
      - high
      - The unseen π set is written twice, as KOHM SPEF and as literal ohm element lines.
-     - not built yet: ``step:spef-reader``, ``step:pi-unseen-gate``, ``fault:r_kohm_as_ohm``
+     - ``ParasiticsSpef.PiOfKohmFileByHand``, ``UnseenSet.KohmSpefAgainstItsLiteralTwin``, and the fault
+       ``r_kohm_as_ohm``, which signoff plants and the unseen gate catches
    * - DR-03
      - The load charge on a falling output was taken as the change of C1 and C2, giving +64.6 fC where ngspice
        shows 1.45 fC returned to VDD, and internal power took the load out twice.
@@ -50,7 +51,7 @@ Review of the plan
        corners.
      - ``Grid.QuarterPercentDecidesAnInsertion``, ``Grid.CurvedFunctionReachesTheBound``,
        ``Grid.StepCannotReachTheBound``, the refinement run of every table in ``extractcalc liberty``;
-       range corners: ``step:pi-unseen-gate``
+       range corners: ``UnseenSet.OffTheTrainingPointsWithCornersAndAShieldedPi``
    * - DR-06
      - A π deck with R = 0 failed its operating point or ran for minutes, and voided its whole deck.
      - high
@@ -197,8 +198,8 @@ these findings.
      - The sample at the six other corners takes one transition for every kind that the arcs use, 9 a
        corner.
      - ``CalibrationSample.OneTransitionForEveryOpeningKind`` and
-       ``CalibrationSample.OpensEveryKindOfTheBuiltCells``; the unseen gate's sample: not built yet,
-       ``step:pi-unseen-gate``
+       ``CalibrationSample.OpensEveryKindOfTheBuiltCells``; the unseen gate's sample takes the same
+       transitions (``extractcalc verify --sample``)
    * - DR-21
      - The plan extracted 12 kinds, but no cell of the six has a three-high NMOS stack. Those kinds cost a
        quarter of the fit time, and a miss on one would hold back a release while no arc uses it.
@@ -215,7 +216,8 @@ these findings.
      - medium
      - The cap is set again, with margin, from the counts of all built cells at the extreme corners before
        the chained cells land.
-     - not built yet: ``step:grid-cap``
+     - the cap is 40 from the counts of inv_1 and nand2_2 at the nine corners (28 to 34 in the Liberty
+       reports); the counts of nor3_1 and a21oi_1: not built yet, ``step:grid-cap``
 
 Second review of the plan
 -------------------------

@@ -412,9 +412,12 @@ Liberty tables
 Each of the four tables of a timing group (cell_rise, cell_fall, rise_transition, fall_transition)
 has its own indices, because they bend in different places. A table starts at 8 by 8 log-spaced
 points and gains points until bilinear interpolation is within 0.25% or 0.1 ps of the calculator at
-every grid point, every edge midpoint and every cell centre, up to 24 points an axis. Points are
-first added by bisecting the worst interval of each axis. When an axis reaches 24 the indices are
-spaced again by the curvature a 49-point pilot grid shows, and counted up from there.
+every grid point, every edge midpoint and every cell centre, up to 40 points an axis. Points are
+first added by bisecting the worst interval of each axis. When an axis reaches 40 the indices are
+spaced again by the curvature a 49-point pilot grid shows, and counted up from there. The cap of 40
+comes from the counts of inv_1 and nand2_2 at all nine corners (``extractcalc liberty`` of
+2026-12-21): their largest tables take 28 to 34 points an axis, the most at ff_1p32V_125C. With a cap
+of 24, nand2_2's A to Y tables missed the share by up to 1.45 times at five corners.
 
 The table values are not samples of the calculator. They are fitted, weighted by each point's
 allowance and reweighted toward the worst points, so that interpolation follows the calculator over

@@ -19,7 +19,7 @@ struct GridSpec {
     double slewMin = 10e-12, slewMax = 2.6e-9;
     double loadMin = 0.5e-15, loadMax = 300e-15;
     int startPoints = 8;
-    int maxPoints = 24;
+    int maxPoints = 40;
     double relativeTolerance = 0.0025;
     double absoluteTolerance = 0.1e-12;   // s
 

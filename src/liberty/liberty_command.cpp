@@ -130,7 +130,8 @@ int runLiberty(const std::vector<std::string>& args)
     liberty::LibraryData unmet = library;
     std::vector<report::Outcome> outcomes;
     std::ostringstream report;
-    report << "Liberty tables at " << cornerName << ", interpolation share 0.25% or 0.1 ps, 24 points an axis at most\n\n";
+    report << "Liberty tables at " << cornerName << ", interpolation share 0.25% or 0.1 ps, "
+           << liberty::GridSpec().maxPoints << " points an axis at most\n\n";
 
     // cells and their groups in library order, tables still empty
     std::vector<CellWork> cells;

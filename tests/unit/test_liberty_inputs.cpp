@@ -221,9 +221,9 @@ TEST(Grid, BestGridAtTheLimitReportsItsMiss)
     };
     RefinedTables best = refineTablesBest({wavy}, spec, "wavy");
     EXPECT_FALSE(best.reached);
-    EXPECT_EQ(best.index1.size(), 24u);
+    EXPECT_EQ(best.index1.size(), static_cast<size_t>(spec.maxPoints));
     EXPECT_EQ(best.index2.size(), 8u);
     EXPECT_GT(best.worstRatio, 1.0);
-    EXPECT_NE(best.shortfall.find("at 24 by 8"), std::string::npos);
+    EXPECT_NE(best.shortfall.find("at " + std::to_string(spec.maxPoints) + " by 8"), std::string::npos) << best.shortfall;
     EXPECT_THROW(refineTables({wavy}, spec, "wavy"), ec::Error);
 }
