@@ -61,12 +61,14 @@ netlists: build
 	$(TIMED) $(BIN) netlists
 	$(DONE)
 
-# Device model, calibration factors and Liberty of one corner. A corner the kit ships is extracted
-# and calibrated in full; elsewhere the committed model is played back and one transition a kind
-# is recalibrated against the committed factors.
+# Device model, calibration factors, unseen gate and Liberty of one corner. A corner the kit ships
+# is extracted, calibrated and gated in full; elsewhere the committed model is played back, and one
+# transition a kind is recalibrated against the committed factors and gated at its unseen points,
+# with every transition that a row of signoff/pending names.
 corner-%: netlists
 	$(if $(call kit_corner,$*),$(call timed,extract $*) $(BIN) extract --corner $*,$(call timed,playback $*) $(BIN) playback --corner $*)
 	$(if $(call kit_corner,$*),$(call timed,calibrate $*) $(BIN) calibrate --corner $*,$(call timed,calibrate $*) $(BIN) calibrate --corner $* --sample)
+	$(if $(call kit_corner,$*),$(call timed,verify $*) $(BIN) verify --corner $*,$(call timed,verify $*) $(BIN) verify --corner $* --sample)
 	$(call timed,liberty $*) $(BIN) liberty --corner $*
 	$(DONE)
 
@@ -142,14 +144,16 @@ reports: corner-$(CORNER)
 	$(DONE)
 
 # A planted fault's copy builds in a fresh folder, because a CMake cache holds absolute paths.
-# The faults planted so far touch what calibration and the Liberty writer read, so the copy's
-# device models are kept, and the fault is judged at the default corner.
+# The faults planted so far touch the netlist copies, the SPEF reader, the π reduction and what
+# calibration and the Liberty writer read, so the copy's device models are kept, and the fault is
+# judged at the default corner.
 faultbuild:
 	rm -rf $(BUILD)/fault-cmake
 	cmake -S . -B $(BUILD)/fault-cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(BUILD)/fault-cmake --target extractcalc -j $(JOBS)
 	@ccache --show-stats | sed -n 1,3p
 	cp $(BUILD)/fault-cmake/extractcalc $(BIN)
+	$(BIN) netlists
 	$(BIN) calibrate --corner $(CORNER)
 	$(BIN) liberty --corner $(CORNER)
 

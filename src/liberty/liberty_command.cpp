@@ -88,6 +88,7 @@ struct GroupWork {
 struct CellWork {
     liberty::CellData data;
     std::vector<GroupWork> groups;
+    std::vector<std::string> missedKinds;   // kinds of its arcs whose law missed its bound
 };
 
 // Grid sizes and interpolation misses of every table, for the report.
@@ -118,10 +119,19 @@ int runLiberty(const std::vector<std::string>& args)
     runnerOptions.workers = options.integer("workers", 0);
     spice::Runner runner(runnerOptions);
 
+    // The unseen gate runs first, and a cell that misses it is left out like one whose tables miss.
+    std::string verifyPath = "build/reports/unmet_verify_" + cornerName + ".txt";
+    if (!fileExists(verifyPath))
+        throw Error(verifyPath + " is missing; `extractcalc verify --corner " + cornerName + "` writes it");
+    std::map<std::string, report::Outcome> unseen;
+    for (const report::Outcome& outcome : report::parseOutcomes(readFile(verifyPath), verifyPath))
+        unseen[outcome.key] = outcome;
+
     liberty::LibraryData unmet = library;
     std::vector<report::Outcome> outcomes;
     std::ostringstream report;
-    report << "Liberty tables at " << cornerName << ", interpolation share 0.25% or 0.1 ps, 24 points an axis at most\n\n";
+    report << "Liberty tables at " << cornerName << ", interpolation share 0.25% or 0.1 ps, "
+           << liberty::GridSpec().maxPoints << " points an axis at most\n\n";
 
     // cells and their groups in library order, tables still empty
     std::vector<CellWork> cells;
@@ -178,6 +188,9 @@ int runLiberty(const std::vector<std::string>& args)
                     bySide[cell::whenCondition(arc.sideState)].push_back(arcs.size());
                     arcs.push_back(arc);
                     pairs.push_back(cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd));
+                    for (const std::string& miss : timing::missedKinds(pairs.back(), data.model))
+                        if (std::find(work.missedKinds.begin(), work.missedKinds.end(), miss) == work.missedKinds.end())
+                            work.missedKinds.push_back(miss);
                     factors.push_back(row->second.factors);
                 }
                 if (arcs.empty())
@@ -253,12 +266,19 @@ int runLiberty(const std::vector<std::string>& args)
             arc.fallTransition = refined[3];
         }
 
-        // A cell with any table outside the interpolation share is left out of the library and
-        // written beside it for the non-gating judgement.
+        // A cell with any table outside the interpolation share, or that misses the unseen gate, is
+        // left out of the library and written beside it for the non-gating judgement.
         report << cellName << '\n';
         for (const std::string& line : log.lines)
             report << "  " << line << '\n';
         std::string key = "extractcalc:liberty:" + cellName + "/" + cornerName + "/present";
+        auto gate = unseen.find(key);
+        if (gate == unseen.end())
+            throw Error(verifyPath + " has no outcome for " + cellName);
+        if (!gate->second.met)
+            log.shortfalls.insert(log.shortfalls.begin(), gate->second.reason);
+        for (const std::string& miss : cell.missedKinds)
+            log.shortfalls.insert(log.shortfalls.begin(), miss);
         outcomes.push_back({key, log.shortfalls.empty(), log.shortfalls.empty() ? "" : log.shortfalls.front()});
         if (log.shortfalls.empty()) {
             library.cells.push_back(cellData);

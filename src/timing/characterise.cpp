@@ -3,7 +3,9 @@
 #include "core/error.h"
 #include "core/text.h"
 #include "liberty/header.h"
+#include "report/unmet.h"
 
+#include <algorithm>
 #include <cmath>
 #include <set>
 #include <sstream>
@@ -12,7 +14,7 @@ namespace ec::timing {
 
 const std::vector<std::string>& builtCells()
 {
-    static const std::vector<std::string> cells = {"sg13g2_inv_1"};
+    static const std::vector<std::string> cells = {"sg13g2_inv_1", "sg13g2_nand2_2"};
     return cells;
 }
 
@@ -27,6 +29,19 @@ std::vector<std::string> cellList(const std::string& option)
     if (cells.empty())
         throw Error("no cells named");
     return cells;
+}
+
+void requireBuilt(const std::string& cellName, const std::string& pendingPath)
+{
+    const std::vector<std::string>& built = builtCells();
+    if (std::find(built.begin(), built.end(), cellName) != built.end())
+        return;
+    std::string prefix = "extractcalc:liberty:" + cellName + "/";
+    for (const report::PendingRow& row : report::parsePending(readFile(pendingPath), pendingPath))
+        if (startsWith(row.key, prefix))
+            throw Error(cellName + " is not built yet: " + pendingPath + " line " + std::to_string(row.line) + ", " +
+                        row.key + "  " + row.reason);
+    throw Error(cellName + " is not built, and " + pendingPath + " has no row for it");
 }
 
 CornerData loadCorner(const std::string& cornerName, const std::string& buildDir)
@@ -176,6 +191,17 @@ std::vector<size_t> sampleTransitions(const std::vector<std::string>& openingKin
         if (covered.insert(openingKinds[i]).second)
             chosen.push_back(i);
     return chosen;
+}
+
+std::vector<std::string> missedKinds(const cell::SwitchingPair& pair, const device::DeviceModel& model)
+{
+    std::vector<std::string> lines;
+    for (const std::string& kind : {pair.pullDownKind.name, pair.pullUpKind.name}) {
+        auto missed = model.missed.find(kind);
+        if (missed != model.missed.end())
+            lines.push_back("device kind " + kind + " misses its bound in " + model.path + ": " + missed->second);
+    }
+    return lines;
 }
 
 std::string openingKind(const cell::SwitchingPair& pair, const cell::Arc& arc)

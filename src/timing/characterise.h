@@ -16,6 +16,10 @@ namespace ec::timing {
 const std::vector<std::string>& builtCells();
 std::vector<std::string> cellList(const std::string& option);
 
+// Error for a cell that is not built yet, naming its row of the pending list (or saying it has
+// none); nothing for a built cell.
+void requireBuilt(const std::string& cellName, const std::string& pendingPath);
+
 // What every command of one corner reads: the model file, the kit's thresholds and the kinds.
 struct CornerData {
     Corner corner;
@@ -66,6 +70,10 @@ std::vector<std::string> compareFactors(const CalibrationRow& fresh, const Calib
 // One transition for each kind that opens in some transition, the first of each in the given
 // order, as the CI sample recalibrates them.
 std::vector<size_t> sampleTransitions(const std::vector<std::string>& openingKinds);
+
+// One line for each kind of the pair whose law missed its bound when the model was written, with
+// its figure; empty when none did.
+std::vector<std::string> missedKinds(const cell::SwitchingPair& pair, const device::DeviceModel& model);
 
 // The kind that conducts the output's edge: the pull-down's for a fall, the pull-up's for a rise.
 std::string openingKind(const cell::SwitchingPair& pair, const cell::Arc& arc);

@@ -185,20 +185,82 @@ TEST(Reduce, FunctionsOfTheOtherCells)
         EXPECT_FALSE(arc.singleStage);
 }
 
-TEST(Reduce, SeriesPathsAndChainsAreNotBuilt)
+// nand2_2 through its two-high NMOS stack: A switches at the output end (nmos2_2), B at the ground
+// end (nmos2_1). B's arcs keep net1 as an inner node of the pull-down path on both edges, since A
+// holds it to the output. Before A rises, B holds net1 at ground, and A's arcs reduce to the stack.
+TEST(Reduce, Nand2ThroughItsStack)
 {
     DeviceKinds kinds = testKinds();
     CellAnalysis nand2 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_nand2_2"));
-    for (const Arc& arc : nand2.arcs) {
-        try {
-            switchingPair(nand2, arc, kinds, 1.2);
-            ADD_FAILURE() << "nand2 arc reduced";
-        } catch (const Error& error) {
-            EXPECT_NE(std::string(error.what()).find("through a stack kind is not built"), std::string::npos);
-        }
+    auto arcOf = [&](const std::string& input, timing::Edge output) {
+        for (const Arc& arc : nand2.arcs)
+            if (arc.input == input && arc.outputEdge == output)
+                return arc;
+        throw Error("no arc");
+    };
+    try {
+        switchingPair(nand2, arcOf("A", timing::Edge::Fall), kinds, 1.2);
+        ADD_FAILURE() << "reduced without the stack kind";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("needs device kind nmos2_2"), std::string::npos) << error.what();
     }
+
+    for (const char* name : {"nmos2_1", "nmos2_2"}) {
+        kinds[name] = kinds["nmos"];
+        kinds[name].name = name;
+    }
+    SwitchingPair fallA = switchingPair(nand2, arcOf("A", timing::Edge::Fall), kinds, 1.2);
+    SwitchingPair fallB = switchingPair(nand2, arcOf("B", timing::Edge::Fall), kinds, 1.2);
+    SwitchingPair riseA = switchingPair(nand2, arcOf("A", timing::Edge::Rise), kinds, 1.2);
+    EXPECT_EQ(fallA.pullDownKind.name, "nmos2_2");
+    EXPECT_EQ(fallB.pullDownKind.name, "nmos2_1");
+    EXPECT_EQ(riseA.pullDownKind.name, "nmos2_2");
+    EXPECT_EQ(riseA.pullUpKind.name, "pmos");
+    EXPECT_EQ(fallA.pullUpKind.name, "pmos");
+    // one device's geometry: 1.44 um in two fingers, and one PMOS of 2.24 um for the pull-up
+    EXPECT_DOUBLE_EQ(fallA.pullDown.width, 1.44e-6);
+    EXPECT_EQ(fallA.pullDown.fingers, 2);
+    EXPECT_DOUBLE_EQ(fallA.pullUp.width, 2.24e-6);
+
+    // net1: XN1's drain and XN0's source, with both devices' overlaps, and XN1's coupling to B
+    const device::CapacitanceModel& n = kinds["nmos"].capacitance;
+    device::Geometry device{1.44e-6, 130e-9, 2};
+    double net1 = device::junctionCapacitance(n, device, 2.736e-13, 2.2e-06) +
+                  device::junctionCapacitance(n, device, 4.896e-13, 4.24e-06) + 2 * n.overlapPerWidth * 1.44e-6;
+    SwitchingPair riseB = switchingPair(nand2, arcOf("B", timing::Edge::Rise), kinds, 1.2);
+    for (const SwitchingPair* pair : {&fallB, &riseB}) {
+        ASSERT_TRUE(pair->pullDownInner.has_value());
+        EXPECT_FALSE(pair->pullUpInner.has_value());
+        EXPECT_EQ(pair->pullDownInner->kind.name, "nmos");
+        EXPECT_DOUBLE_EQ(pair->pullDownInner->geometry.width, 1.44e-6);
+        EXPECT_NEAR(pair->pullDownInner->capacitance, net1, 1e-6 * net1);
+        EXPECT_DOUBLE_EQ(pair->pullDownInner->millerCapacitance, device::millerCapacitance(n, device));
+        // The stack kind here is the single law itself, which two devices in series never reach
+        EXPECT_EQ(pair->pullDownInner->body, 0.0);
+        EXPECT_DOUBLE_EQ(pair->outputCapacitance, fallA.outputCapacitance);
+    }
+    EXPECT_FALSE(fallA.pullDownInner.has_value());
+    EXPECT_FALSE(riseA.pullDownInner.has_value());
+    EXPECT_DOUBLE_EQ(riseA.outputCapacitance, fallA.outputCapacitance);
+
     CellAnalysis buf8 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_buf_8"));
     EXPECT_THROW(switchingPair(buf8, buf8.arcs[0], kinds, 1.2), Error);
+
+    // A copy whose XN0 has twice the length: the stack takes the mean of its levels' lengths, and a
+    // level of another width is an error.
+    std::string text = readSubcircuit(kitNetlist(), "sg13g2_nand2_2").text;
+    std::string longer = text;
+    size_t at = longer.find("l=130.00n", longer.find("XN0"));
+    longer.replace(at, 9, "l=260.00n");
+    CellAnalysis stretched = analyzeCell(parseSubcircuit(longer, "sg13g2_nand2_2", "stretched.spice"));
+    SwitchingPair stretchedFall = switchingPair(stretched, arcOf("A", timing::Edge::Fall), kinds, 1.2);
+    EXPECT_NEAR(stretchedFall.pullDown.length, 195e-9, 1e-15);
+    EXPECT_DOUBLE_EQ(switchingPair(stretched, arcOf("A", timing::Edge::Rise), kinds, 1.2).pullUp.length, 130e-9);
+    std::string wider = text;
+    at = wider.find("w=1.44u", wider.find("XN0"));
+    wider.replace(at, 7, "w=2.00u");
+    CellAnalysis widened = analyzeCell(parseSubcircuit(wider, "sg13g2_nand2_2", "widened.spice"));
+    EXPECT_THROW(switchingPair(widened, arcOf("A", timing::Edge::Fall), kinds, 1.2), Error);
 }
 
 TEST(Reduce, ParallelDevicesAddWidths)
