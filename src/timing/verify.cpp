@@ -53,6 +53,17 @@ const PointResult& worstPoint(const std::vector<PointResult>& points)
     return *worst;
 }
 
+const PointResult& worstPointOf(const std::vector<PointResult>& points, int figure)
+{
+    const PointResult* worst = nullptr;
+    for (const PointResult& point : points)
+        if (figure < point.figureCount() && (!worst || point.figures[figure].ratio > worst->figures[figure].ratio))
+            worst = &point;
+    if (!worst)
+        throw Error("unseen gate: no point has the figure " + std::string(kFigureNames[figure]));
+    return *worst;
+}
+
 std::string figureHistogram(const std::vector<PointResult>& points, int figure)
 {
     const double edges[] = {0.25, 0.5, 0.75, 1.0, 1.5, 2.0};

@@ -35,6 +35,10 @@ struct PointResult {
 // The point with the largest ratio over all its figures; the first of equal ones. Error for none.
 const PointResult& worstPoint(const std::vector<PointResult>& points);
 
+// The point with the largest ratio on one figure, among the points that have it; the first of
+// equal ones. Error when no point has the figure.
+const PointResult& worstPointOf(const std::vector<PointResult>& points, int figure);
+
 // Counts of ratios in the bins < 0.25, < 0.5, < 0.75, < 1, < 1.5, < 2 and the rest, as a text
 // histogram of one figure over the points that have it.
 std::string figureHistogram(const std::vector<PointResult>& points, int figure);

@@ -216,6 +216,11 @@ int runVerify(const std::vector<std::string>& args)
             report << transition.key << "  (" << points.size() << " points)\n";
             for (int figure = 0; figure < timing::kFigureCount; ++figure) {
                 report << "  " << timing::kFigureNames[figure] << "\n" << timing::figureHistogram(points, figure);
+                const timing::PointResult& at = timing::worstPointOf(points, figure);
+                const timing::FigureError& error = at.figures[figure];
+                std::snprintf(line, sizeof line, "    worst %s: %.2f ps against %.2f ps, %+.2f%%, %.2f of the allowance\n",
+                              at.id.c_str(), error.model * 1e12, error.reference * 1e12, error.percent, error.ratio);
+                report << line;
             }
             const timing::PointResult& worst = timing::worstPoint(points);
             const timing::FigureError& figure = worst.figures[worst.worstFigure()];

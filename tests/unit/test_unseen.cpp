@@ -178,3 +178,22 @@ TEST(UnbuiltCell, NamesItsPendingRow)
     EXPECT_THROW(requireBuilt("sg13g2_nor3_1", folder + "/missing"), Error);
     std::filesystem::remove_all(folder);
 }
+
+// The worst point of one figure, in both orders; the far figures count only on π points.
+TEST(UnseenGate, WorstPointOfOneFigure)
+{
+    PointResult lumped, pi;
+    lumped.id = "lumped";
+    pi.id = "pi";
+    pi.pi = true;
+    lumped.figures[1] = compareFigure(53e-12, 50e-12, "x");
+    pi.figures[1] = compareFigure(52e-12, 50e-12, "x");
+    lumped.figures[2].ratio = 9.0;
+    pi.figures[2] = compareFigure(101e-12, 100e-12, "x");
+    EXPECT_EQ(worstPointOf({lumped, pi}, 1).id, "lumped");
+    EXPECT_EQ(worstPointOf({pi, lumped}, 1).id, "lumped");
+    EXPECT_EQ(worstPointOf({lumped, pi}, 2).id, "pi");
+    EXPECT_EQ(worstPointOf({pi, lumped}, 2).id, "pi");
+    EXPECT_THROW(worstPointOf({lumped}, 3), Error);
+    EXPECT_THROW(worstPointOf({}, 0), Error);
+}
