@@ -120,7 +120,7 @@ release: netlists
 	done
 	for corner in $(CORNERS); do \
 	  $(BIN) calibrate --corner $$corner && $(BIN) calibrate --corner $$corner --check && \
-	  $(BIN) liberty --corner $$corner || exit 1; \
+	  $(BIN) verify --corner $$corner && $(BIN) liberty --corner $$corner || exit 1; \
 	done
 	signoff run signoff/extractcalc.toml --release
 	$(DONE)

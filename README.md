@@ -9,13 +9,13 @@ The program writes a device model file, Liberty libraries and short reports, and
 | Command | What it does |
 |---|---|
 | `make` | installs missing Debian packages, builds, and writes the device model, calibration factors and Liberty of the default corner tt_1p20V_27C under build/ |
-| `make test` | the same at all nine corners, the unit tests, our own gates, the unmet list and `signoff run signoff/extractcalc.toml` |
+| `make test` | the same at all nine corners with the unseen gate, the unit tests, our own gates, the unmet list and `signoff run signoff/extractcalc.toml` |
 | `make models` | extracts the six corners that the kit ships no tables for and commits their model files under models/ |
 | `make calibrate` | calibrates every transition at those six corners on the committed models and commits the factors under calibration/ |
 | `make release` | extracts the six corners again and fails on a law that differs from its committed copy, calibrates every transition at every corner, and runs signoff's release bars |
 | `make bench` | times the closed form and an ngspice transient (CPU time, model load left out) of every built transition at seven fixed points, prints their ratio per point and per cell, and times the nmos law fit on the cached sweeps. It takes 8 to 10 minutes and is not part of CI |
 
-`make CORNER=<name>` works on another corner, and `make reports` copies the short reports of the last run into reports/. At the three corners that the kit ships tables for (tt_1p20V_27C, ff_1p32V_m40C, ss_1p08V_125C) every device kind is extracted afresh and every transition calibrated. At the six others the committed model is played back and one transition for every kind is recalibrated against the committed factors, as doc/method.rst ("Committed models") describes. The program itself is build/bin/extractcalc:
+`make CORNER=<name>` works on another corner, and `make reports` copies the short reports of the last run into reports/. At the three corners that the kit ships tables for (tt_1p20V_27C, ff_1p32V_m40C, ss_1p08V_125C) every device kind is extracted afresh, and every transition is calibrated and gated at its unseen points. At the six others the committed model is played back, and one transition for every kind is recalibrated against the committed factors and gated, as doc/method.rst ("Committed models") describes. The program itself is build/bin/extractcalc:
 
 | Subcommand | Purpose |
 |---|---|
@@ -48,72 +48,78 @@ signoff/pending is the one list of what is not built or not met, and `make test`
 
 .ci/run installs the packages and calls `make test`, which prints for every step the time it ends
 and the wall and CPU seconds of its main command (CPU includes the ngspice runs it waits for, and is
-user plus system time). The figures below come from runs of .ci/run on clean clones of main with an
-empty HOME and empty ngspice and ccache caches, on 2026-12-21, both of commit "Rows for the cells
-not built yet at every corner ..." and both green: one on this machine's 8 cores (12 min 6 s) and
-one under `taskset -c 0,1`, where nproc reports 2 (25 min 34 s). Other jobs shared the machine
-during both runs, so the wall times are upper bounds, while the CPU seconds hold.
+user plus system time). The figures below come from two green runs of .ci/run on clean clones of
+main with an empty HOME and empty ngspice and ccache caches, on 2026-12-21: one on this machine's 8
+cores (commit "Merge branch 'nand2' ...", 12 min 56 s), and one under `taskset -c 0,1`, where nproc
+reports 2 (commit "The verify report gives the worst point of each figure ...", which differs only
+in the report's text, 40 min 51 s). Other jobs shared the machine during the 8-core run, so its wall
+times are upper bounds, while the CPU seconds hold. CI builds inv_1 and nand2_2, 6 transitions a
+corner.
 
-| Step | Unit | 8 cores, wall | 2 cores, wall | CPU per step | CPU per unit |
+| Step | Unit | 8 cores, wall | 2 cores, wall | CPU per step (8 cores) | CPU per unit |
 |---|---|---|---|---|---|
 | Debian packages (already installed) | | 5 s | 5 s | | |
-| build (CMake, ccache empty) | | 1 min 34 s | 4 min 15 s | 352 to 374 s | |
+| build (CMake, ccache empty) | | 1 min 24 s | 4 min 20 s | 450 s | |
 | netlists | | under 1 s | under 1 s | | |
-| extract, three kit corners | kind-corner (27) | 63 to 166 s a corner | 231 to 325 s a corner | 451 to 645 s a corner | 50 to 72 s |
-| playback of the committed laws, six corners | kind-corner (54) | 11 to 24 s a corner | 34 to 53 s a corner | 64 to 103 s a corner | 7.1 to 11.5 s |
-| calibrate inv_1, nine corners | transition (18) | 6 to 17 s a corner | 9 to 10.5 s a corner | 16 to 21 s a corner | 8 to 10.5 s |
-| liberty, nine corners | transition (18) | 1.5 to 5.4 s a corner | 1.8 to 2.9 s a corner | 3.4 to 5.5 s a corner | 1.7 to 2.8 s |
-| unit tests | | 38 s | 42 s | 80 to 83 s | |
+| extract, three kit corners | kind-corner (27) | 60 to 89 s a corner | 251 to 358 s a corner | 428 to 636 s a corner | 48 to 71 s |
+| playback of the committed laws, six corners | kind-corner (54) | 9 to 16 s a corner | 32 to 57 s a corner | 69 to 109 s a corner | 7.7 to 12 s |
+| calibrate, 6 transitions at the kit corners and the sample of 4 elsewhere | transition (42) | 13 to 19 s a corner | 24 to 52 s a corner | 51 to 84 s a corner | 12 to 14 s |
+| verify (unseen gate), 6 transitions at the kit corners and the sample of 5 elsewhere | transition (48) | 15 to 17 s a corner | 47 to 73 s a corner | 102 to 116 s a corner | 18.6 to 21.7 s |
+| liberty, nine corners | transition (54) | 2.0 to 2.7 s a corner | 4.0 to 5.0 s a corner | 7.0 to 9.7 s a corner | 1.2 to 1.6 s |
+| unit tests | | 26 s | 56 s | 111 s | |
 | own gates (`calibrate --check`, `pending`) | | under 1 s | under 1 s | | |
-| `signoff run`, nine corners, one cell, one planted fault | | 25 s | 22 s | 30 to 32 s | |
-| total | | 12 min 6 s | 25 min 34 s | | |
+| `signoff run`, nine corners, two cells, four planted faults | | 51 s | 1 min 50 s | 208 s | |
+| total | | 12 min 56 s | 40 min 51 s | | |
 
 The extraction's CPU at tt_1p20V_27C splits by deck as 272 s for the 90 playback decks, 86 s for
-the 54 I-V decks and 10 s for the 26 C-V decks, and the nine law fits take 15 to 26 CPU s each
-(build/runs/cpu.log and build/reports/extract_tt_1p20V_27C.txt of an earlier 2-core run of commit
-"Committed models and calibration factors ..."). The six other corners replay every fourth gate
-row, and every row of a kind that missed when its model was written.
+the 54 I-V decks and 10 s for the 26 C-V decks, and the nine law fits take 15 to 29 CPU s each
+(build/runs/cpu.log and the extraction report of a 2-core run of commit "Committed models and
+calibration factors ..."). The six other corners replay every fourth gate row, and every row of a
+kind that missed when its model was written. The unseen gate's π points with a large R C2 are the
+dearest of its transients.
 
 ### Projection to six cells, 9 kinds and nine corners on 2 cores
 
 The table scales the CPU per unit above to the sample of "Budgets" in the plan, with the plan's
-figures beside it. Steps not built yet take the plan's figure, except the unseen gate, which takes
-two thirds of a calibration (16 points a transition against 24).
+figures beside it. Steps not built yet take the plan's figure.
 
 | Step | Units | CPU from measured units | Plan | Minutes on 2 cores |
 |---|---|---|---|---|
-| packages and build, ccache empty | | 380 s | 300 s | 4.3 (measured) |
-| extraction at the three kit corners | 27 kind-corners, measured | 1,650 s | 490 s | 13.9 (measured) |
-| playback of the committed laws at six corners | 54 kind-corners, measured | 520 s | 250 s | 4.5 (measured) |
-| calibration of every transition at the three kit corners | 108 transitions at 10 s | 1,080 s | 650 s | 9.0 |
-| one transition a kind at the six other corners | 54 transitions at 10 s | 540 s | 320 s | 4.5 |
-| unseen π points, 16 a transition | 162 transitions at 7 s | 1,130 s | 400 s | 9.4 |
-| Liberty tables, nine corners | 324 transitions at 2.4 s | 780 s | 1,000 s | 6.5 |
+| packages and build, ccache empty | | 450 s | 300 s | 4.3 (measured) |
+| extraction at the three kit corners | 27 kind-corners, measured | 1,610 s | 490 s | 13.4 |
+| playback of the committed laws at six corners | 54 kind-corners, measured | 520 s | 250 s | 4.3 |
+| calibration of every transition at the three kit corners | 108 transitions at 13 s | 1,400 s | 650 s | 11.7 |
+| one transition a kind at the six other corners | 54 transitions at 13 s | 700 s | 320 s | 5.8 |
+| unseen π gate at the kit corners, and the sample elsewhere | 108 transitions at 19 s and 54 at 21 s | 3,190 s | 400 s | 26.6 |
+| Liberty tables, nine corners | 324 transitions at 1.5 s | 490 s | 1,000 s | 4.1 |
 | π playback, SDF, OpenSTA, Yosys, three whole paths | not built | 600 s | 600 s | 5.0 |
-| signoff run, nine corners, six cells, four faults, the unmet configuration | not built | 700 s | 700 s | 5.8 |
-| unit tests | | 83 s | | 0.7 |
-| total | | 7,463 s | 4,710 s | 63.6 |
+| signoff run, nine corners, six cells, four faults, the unmet configuration | measured with two cells | 700 s | 700 s | 5.8 |
+| unit tests | | 111 s | | 0.9 |
+| total | | 9,770 s | 4,710 s | 81.9 |
 
-The extraction and its playback now run at full coverage, and they alone take 18 minutes on 2
-cores, three times the plan's figure. Half of the extraction's CPU is the playback decks, which
-simulate the kit's device beside the law's behavioural source although the I-V decks have already
-simulated that device on the same grid at the training widths. At today's unit costs the
-projection passes 45 minutes, so CI runs this sample, and it shrinks in the order given below as
-cells land and measured 2-core runs pass 45 minutes, before any bound or point count of a gate does:
+At today's unit costs the projection passes 45 minutes by far. The unseen gate's transients and the
+extraction's playback decks are the two largest shares, and both are decks of ours: the playback
+decks simulate the kit's device beside the law's behavioural source although the I-V decks have
+already simulated that device on the same grid at the training widths, and the unseen decks run
+every π point to the end of its slowest far-node edge. CI runs this sample today:
 
 - every device kind extracted afresh at the three corners that the kit ships (tt_1p20V_27C,
   ff_1p32V_m40C, ss_1p08V_125C), and the committed laws of the six others played back on every
   fourth gate row of the bias points left out of the fit, and on every row for a kind that missed;
 - at the three kit corners, calibration of every transition and every unseen point;
-- at the six other corners, libraries written from committed calibration factors, and one
-  transition recalibrated and checked at its unseen points for every device kind that the arcs use;
+- at the six other corners, libraries written from committed calibration factors, one transition
+  recalibrated for every kind that opens in some transition, and the unseen points of one
+  transition for every such kind of each cell and of every transition that a row of
+  signoff/pending names;
 - signoff on all nine libraries.
 
-The first cuts, in this order: calibration and unseen points of every transition at tt_1p20V_27C
-only, with the one-transition-a-kind sample at ff_1p32V_m40C and ss_1p08V_125C (about 920 s);
-then the extraction afresh at tt_1p20V_27C only, with committed and played-back laws at the two
-other kit corners (about 1,000 s). Together they bring the projection to about 46 minutes, so the
-playback decks must also get cheaper before the last cells land.
+The 2-core run above took 40 min 51 s, under 45 minutes, so CI runs the whole sample. When a
+measured 2-core run passes 45 minutes, the sample shrinks in this order, before any bound or point
+count of a gate does: calibration and unseen points of every transition at tt_1p20V_27C only, with
+the one-transition-a-kind sample at ff_1p32V_m40C and ss_1p08V_125C (about 1,730 s at full
+coverage); then the extraction afresh at tt_1p20V_27C only, with committed and played-back laws at
+the two other kit corners (about 1,000 s). Together they bring the projection to about 59 minutes,
+so the playback and unseen decks must get cheaper before the last cells land.
 
 ### Speed of the closed form and the law fit
 
