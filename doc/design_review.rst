@@ -22,9 +22,9 @@ Review of the plan
        length, so a single equivalent device would need Kdrive near 0.65 on every stacked arc.
      - high
      - Stacks are device kinds of their own, fitted per corner, with a two-high stack in the held-out playback.
-     - the held-out playback of the 0.84 um two-high stacks at every corner (``extractcalc extract``), the
-       hand check ``DeviceStack.TwoHighNmosAgainstTheSingleDeviceByHand``, and nand2_2 B to Y in the
-       unseen gate (``extractcalc verify``) at every corner
+     - the playback of the 0.84 um two-high stacks, a width that no fit sees, in ``extractcalc extract`` at
+       every corner; the hand check ``DeviceStack.TwoHighNmosAgainstTheSingleDeviceByHand``, a listed
+       miss on signoff/pending; nand2_2 B to Y in the unseen gate (``extractcalc verify``) at every corner
    * - DR-02
      - R read in kΩ as Ω went unseen because the calculator and the reference decks shared one parsed value.
      - high

@@ -354,10 +354,10 @@ In the stacks that switch at the rail, the switching device's own drain voltage 
 device's sweep at the stack's current) stops at 0.1 to 0.27 V at full drive and at 0.7 to 1 V with
 the gate below threshold, so the bound cuts off no physical value. Past it, the shield and the DIBL
 and lambda terms can grow together without changing the current. The three-high PMOS stack
-switching at the rail walked that way to shields of 1e14 at tt_1p20V_m40C, where its worst held-out
-point came out at 2.6 times the playback bound. With the shield bounded it is 1.18 times the bound
+switching at the rail walked that way to shields of 1e14 at tt_1p20V_m40C, where its worst point
+left out of the fit came out at 2.6 times the playback bound. With the shield bounded it is 1.18 times the bound
 in a fit-only run on the same sweeps, so that kind still misses. The shield's bound, like the form,
-was chosen while the held-out errors were looked at.
+was chosen while the playback errors were looked at.
 
 Stack kinds
 -----------

@@ -110,8 +110,7 @@ int runVerify(const std::vector<std::string>& args)
                     transition.entries.push_back(entry);
             if (transition.entries.empty())
                 throw Error(listPath + ": no unseen points for " + transition.key + "; extractcalc unseen writes them");
-            opening.push_back(arc.outputEdge == timing::Edge::Fall ? transition.pair.pullDownKind.name
-                                                                   : transition.pair.pullUpKind.name);
+            opening.push_back(timing::openingKind(transition.pair, arc));
             transitions.push_back(transition);
         }
         if (options.has("transitions")) {

@@ -13,17 +13,9 @@
 
 using namespace ec;
 using namespace ec::timing;
+using namespace ec::test;
 
 namespace {
-
-constexpr double ps = 1e-12;
-constexpr double fF = 1e-15;
-constexpr double vdd = 1.2;
-
-Edge inputEdgeFor(Edge output)
-{
-    return output == Edge::Fall ? Edge::Rise : Edge::Fall;
-}
 
 // The same bounds as the stage without an inner node: 0.5% or 0.1 ps on delays and slews, 1% or
 // 0.01 fC on the short-circuit charge.

@@ -10,13 +10,10 @@
 
 using namespace ec;
 using namespace ec::timing;
+using namespace ec::test;
 using detail::LinearPiece;
 
 namespace {
-
-constexpr double ps = 1e-12;
-constexpr double fF = 1e-15;
-constexpr double vdd = 1.2;
 
 // phi_k in long double as the reference: its series near 0, the closed form further out
 long double referencePhi(int k, long double z)

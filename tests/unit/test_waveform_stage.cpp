@@ -12,17 +12,9 @@
 
 using namespace ec;
 using namespace ec::timing;
+using namespace ec::test;
 
 namespace {
-
-constexpr double ps = 1e-12;
-constexpr double fF = 1e-15;
-constexpr double vdd = 1.2;
-
-Edge inputEdgeFor(Edge output)
-{
-    return output == Edge::Fall ? Edge::Rise : Edge::Fall;
-}
 
 // Closed form and reference share everything but the solution method, so they must agree within
 // 0.5% or 0.1 ps, whichever is larger.

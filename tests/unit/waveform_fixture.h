@@ -5,6 +5,15 @@
 
 namespace ec::test {
 
+constexpr double ps = 1e-12;
+constexpr double fF = 1e-15;
+constexpr double vdd = 1.2;
+
+inline timing::Edge inputEdgeFor(timing::Edge output)
+{
+    return output == timing::Edge::Fall ? timing::Edge::Rise : timing::Edge::Fall;
+}
+
 // inv_1-like pair with made-up law numbers (Ion of the 0.74 um NMOS near 350 uA at 1.2 V).
 inline cell::SwitchingPair inverterPair()
 {
