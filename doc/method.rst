@@ -419,6 +419,12 @@ comes from the counts of inv_1 and nand2_2 at all nine corners (``extractcalc li
 2026-12-21): their largest tables take 28 to 34 points an axis, the most at ff_1p32V_125C. With a cap
 of 24, nand2_2's A to Y tables missed the share by up to 1.45 times at five corners.
 
+An input whose arcs have several side states (B1 of a21oi_1) gets a timing group for each state,
+with ``when`` and ``sdf_cond``, and one group without ``when``. At every point that group's delay
+is the largest over the states and its transition is the largest over the states, each taken from
+whichever state gives it, so a state that is slow to switch but sharp does not lend the unconditional
+arc its sharp edge.
+
 The table values are not samples of the calculator. They are fitted, weighted by each point's
 allowance and reweighted toward the worst points, so that interpolation follows the calculator over
 all the checked points together. Delay and transition bend the same way along both axes, so with

@@ -5,6 +5,7 @@
 #include "device/kind.h"
 
 #include <algorithm>
+#include <cctype>
 #include <functional>
 #include <numeric>
 #include <set>
@@ -96,6 +97,81 @@ std::string Expr::liberty() const
     }
     }
     return "";
+}
+
+Expr Expr::parseLiberty(const std::string& text)
+{
+    size_t at = 0;
+    auto fail = [&](const std::string& why) -> Error {
+        return Error("Liberty function \"" + text + "\" at character " + std::to_string(at + 1) + ": " + why);
+    };
+    auto skip = [&] {
+        while (at < text.size() && text[at] == ' ')
+            ++at;
+    };
+    auto isName = [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '[' || c == ']'; };
+
+    std::function<Expr()> disjunction;
+    std::function<Expr()> factor = [&]() -> Expr {
+        skip();
+        if (at == text.size())
+            throw fail("an operand is missing");
+        Expr result;
+        if (text[at] == '!') {
+            ++at;
+            result = negate(factor());
+        } else if (text[at] == '(') {
+            ++at;
+            result = disjunction();
+            skip();
+            if (at == text.size() || text[at] != ')')
+                throw fail("a parenthesis is not closed");
+            ++at;
+        } else if (isName(text[at])) {
+            size_t start = at;
+            while (at < text.size() && isName(text[at]))
+                ++at;
+            result = var(text.substr(start, at - start));
+        } else {
+            throw fail(std::string("'") + text[at] + "' is not an operand");
+        }
+        while (at < text.size() && text[at] == '\'')
+            ++at, result = negate(result);
+        return result;
+    };
+    auto conjunction = [&]() -> Expr {
+        std::vector<Expr> terms = {factor()};
+        for (;;) {
+            size_t before = at;
+            skip();
+            if (at < text.size() && (text[at] == '&' || text[at] == '*')) {
+                ++at;
+                terms.push_back(factor());
+            } else if (at > before && at < text.size() && (isName(text[at]) || text[at] == '!' || text[at] == '(')) {
+                terms.push_back(factor());
+            } else {
+                return join(Op::And, terms);
+            }
+        }
+    };
+    disjunction = [&]() -> Expr {
+        std::vector<Expr> terms = {conjunction()};
+        for (;;) {
+            skip();
+            if (at < text.size() && (text[at] == '|' || text[at] == '+')) {
+                ++at;
+                terms.push_back(conjunction());
+            } else {
+                return join(Op::Or, terms);
+            }
+        }
+    };
+
+    Expr result = disjunction();
+    skip();
+    if (at != text.size())
+        throw fail(std::string("'") + text[at] + "' is not an operator");
+    return result;
 }
 
 namespace {
@@ -329,19 +405,12 @@ void findFunctions(CellAnalysis& cell)
 
     // Conduction is checked over the cell's own input vectors only, because a stage alone can
     // float for inner-net values that never occur (S and Sb of mux2 both low).
-    for (auto values : allVectors(cell.inputs)) {
-        for (const Stage& stage : cell.stages) {
-            std::set<std::string> reached = reachable(cell, stage.devices, stage.output, values);
-            bool up = reached.count(cell.supply) > 0;
-            bool down = reached.count(cell.ground) > 0;
-            if (up == down)
+    for (const auto& inputs : allVectors(cell.inputs)) {
+        std::map<std::string, bool> values = cell.conduct(inputs);
+        for (const Stage& stage : cell.stages)
+            if (stage.function.evaluate(values) != values.at(stage.output))
                 throw Error(cell.netlist.name + ": stage " + stage.output +
-                            (up ? " fights" : " floats") + " at " + describe(values));
-            if (stage.function.evaluate(values) != up)
-                throw Error(cell.netlist.name + ": stage " + stage.output +
-                            " pull-up and pull-down networks disagree at " + describe(values));
-            values[stage.output] = up;
-        }
+                            " pull-up and pull-down networks disagree at " + describe(inputs));
     }
 
     for (Stage& stage : cell.stages) {
@@ -610,6 +679,21 @@ bool CellAnalysis::evaluate(const std::string& output, const std::map<std::strin
     if (it == functions.end())
         throw Error(netlist.name + ": no output " + output);
     return it->second.evaluate(values);
+}
+
+std::map<std::string, bool> CellAnalysis::conduct(const std::map<std::string, bool>& inputs) const
+{
+    std::map<std::string, bool> values = inputs;
+    for (const Stage& stage : stages) {
+        std::set<std::string> reached = reachable(*this, stage.devices, stage.output, values);
+        bool up = reached.count(supply) > 0;
+        bool down = reached.count(ground) > 0;
+        if (up == down)
+            throw Error(netlist.name + ": stage " + stage.output + (up ? " fights" : " floats") + " at " +
+                        describe(inputs));
+        values[stage.output] = up;
+    }
+    return values;
 }
 
 const Stage& CellAnalysis::stageOf(const std::string& net) const

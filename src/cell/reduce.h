@@ -25,6 +25,10 @@ struct Expr {
 
     bool evaluate(const std::map<std::string, bool>& values) const;
     std::string liberty() const;
+
+    // Reads a Liberty function: ! and ' for not, & * or a space for and, | and + for or, and
+    // parentheses. Error on any other character, an unbalanced parenthesis or a missing operand.
+    static Expr parseLiberty(const std::string& text);
 };
 
 // Channel-connected devices between the supplies and one output net.
@@ -53,6 +57,9 @@ struct CellAnalysis {
     std::vector<Arc> arcs;                      // per output, input, side state, edge
 
     bool evaluate(const std::string& output, const std::map<std::string, bool>& inputs) const;
+    // Every stage output's level found by conduction alone, stage after stage: high when the output
+    // reaches the supply through conducting devices. Error when a stage reaches both rails or neither.
+    std::map<std::string, bool> conduct(const std::map<std::string, bool>& inputs) const;
     const Stage& stageOf(const std::string& net) const;
     // positive_unate, negative_unate or non_unate over every side state
     std::string timingSense(const std::string& input, const std::string& output) const;

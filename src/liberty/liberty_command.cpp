@@ -33,7 +33,7 @@ public:
     {
     }
 
-    // Slowest side state of the output edge: the largest delay, and the transition of that state.
+    // Slowest side state of the output edge, for the delay and for the transition.
     timing::ArcTiming at(double slew, double load, timing::Edge edge)
     {
         return memo_.get(std::make_tuple(slew, load, edge == timing::Edge::Rise), [&] {

@@ -94,9 +94,12 @@ ArcTiming slowestTiming(const std::vector<ArcTiming>& timings)
     if (timings.empty())
         throw Error("no side state to choose the slowest from");
     ArcTiming slowest = timings.front();
-    for (const ArcTiming& timing : timings)
-        if (timing.delayDriving > slowest.delayDriving)
-            slowest = timing;
+    for (const ArcTiming& timing : timings) {
+        slowest.delayDriving = std::max(slowest.delayDriving, timing.delayDriving);
+        slowest.slewDriving = std::max(slowest.slewDriving, timing.slewDriving);
+        slowest.delayFar = std::max(slowest.delayFar, timing.delayFar);
+        slowest.slewFar = std::max(slowest.slewFar, timing.slewFar);
+    }
     return slowest;
 }
 

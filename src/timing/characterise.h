@@ -42,8 +42,9 @@ double driveMultiple(const cell::SwitchingPair& pair);
 ArcTiming evaluateArc(const cell::SwitchingPair& pair, const cell::Arc& arc, const Factors& factors,
                       const ArcPoint& point, const CornerData& data);
 
-// The slowest of several side states: the largest driving-point delay, with that state's slew.
-// Error for an empty list.
+// The slowest of several side states, taken figure by figure: the largest delay and the largest
+// slew, at the driving point and at the far node, each from whichever state gives it. Error for an
+// empty list.
 ArcTiming slowestTiming(const std::vector<ArcTiming>& timings);
 
 // One line per transition in build/calibration/<corner>.cal.

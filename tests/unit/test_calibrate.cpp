@@ -100,12 +100,19 @@ TEST(Calibrate, RejectsMismatchedMeasurements)
     EXPECT_THROW(fitFactors(syntheticArc, points, measured), ec::Error);
 }
 
-TEST(SlowestTiming, LargestDelayInBothOrders)
+// The state with the larger delay has the smaller slew, so each figure must come from its own state.
+TEST(SlowestTiming, LargestOfEachFigureInBothOrders)
 {
-    ArcTiming fast{10e-12, 30e-12, 0, 0};
-    ArcTiming slow{12e-12, 20e-12, 0, 0};
-    EXPECT_EQ(slowestTiming({fast, slow}).slewDriving, 20e-12);
-    EXPECT_EQ(slowestTiming({slow, fast}).slewDriving, 20e-12);
+    ArcTiming fast{10e-12, 30e-12, 14e-12, 21e-12};
+    ArcTiming slow{12e-12, 20e-12, 13e-12, 25e-12};
+    for (const std::vector<ArcTiming>& states : {std::vector<ArcTiming>{fast, slow}, std::vector<ArcTiming>{slow, fast}}) {
+        ArcTiming worst = slowestTiming(states);
+        EXPECT_EQ(worst.delayDriving, 12e-12);
+        EXPECT_EQ(worst.slewDriving, 30e-12);
+        EXPECT_EQ(worst.delayFar, 14e-12);
+        EXPECT_EQ(worst.slewFar, 25e-12);
+    }
     EXPECT_EQ(slowestTiming({fast}).delayDriving, 10e-12);
+    EXPECT_EQ(slowestTiming({fast}).slewDriving, 30e-12);
     EXPECT_THROW(slowestTiming({}), ec::Error);
 }

@@ -276,6 +276,48 @@ TEST(Reduce, ParallelDevicesAddWidths)
     EXPECT_EQ(pair.pullUp.fingers, 4);
 }
 
+// Each output's level by conduction alone, over every input vector, against the Liberty function
+// read back from the text the writer puts in the library.
+TEST(Reduce, ConductionEqualsTheLibertyFunctionOfEveryCell)
+{
+    for (const char* name :
+         {"sg13g2_inv_1", "sg13g2_nand2_2", "sg13g2_nor3_1", "sg13g2_a21oi_1", "sg13g2_mux2_1", "sg13g2_buf_8"}) {
+        CellAnalysis cell = analyzeCell(readSubcircuit(kitNetlist(), name));
+        for (unsigned code = 0; code < (1u << cell.inputs.size()); ++code) {
+            std::map<std::string, bool> inputs;
+            for (size_t i = 0; i < cell.inputs.size(); ++i)
+                inputs[cell.inputs[i]] = (code >> i) & 1u;
+            std::map<std::string, bool> levels = cell.conduct(inputs);
+            for (const std::string& output : cell.outputs) {
+                Expr written = Expr::parseLiberty(cell.functions.at(output).liberty());
+                EXPECT_EQ(written.evaluate(inputs), levels.at(output)) << name << " " << output << " code " << code;
+            }
+        }
+    }
+}
+
+TEST(Expr, ParsesLibertyFunctions)
+{
+    std::map<std::string, bool> values = {{"A", true}, {"B", false}, {"C", true}};
+    EXPECT_EQ(Expr::parseLiberty("!(A&B)").liberty(), "!(A&B)");
+    EXPECT_EQ(Expr::parseLiberty("(A1&A2)|B1").liberty(), "(A1&A2)|B1");
+    EXPECT_FALSE(Expr::parseLiberty("A B").evaluate(values));
+    EXPECT_TRUE(Expr::parseLiberty("A*C").evaluate(values));
+    EXPECT_TRUE(Expr::parseLiberty("B + C").evaluate(values));
+    EXPECT_TRUE(Expr::parseLiberty("B'").evaluate(values));
+    EXPECT_FALSE(Expr::parseLiberty("(A C)'").evaluate(values));
+    EXPECT_TRUE(Expr::parseLiberty("!B&!!A").evaluate(values));
+    for (const char* garbled : {"", "A&", "(A|B", "A|B)", "A^B", "A&&B", "!"})
+        EXPECT_THROW(Expr::parseLiberty(garbled), Error) << garbled;
+}
+
+TEST(Reduce, ConductionNeedsEveryInput)
+{
+    CellAnalysis inv = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_inv_1"));
+    EXPECT_FALSE(inv.conduct({{"A", true}}).at("Y"));
+    EXPECT_THROW(inv.conduct({}), Error);
+}
+
 TEST(Reduce, ContentionIsAnError)
 {
     EXPECT_THROW(analyzeCell(readSubcircuit("tests/cases/netlist/contention.spice", "fight")), Error);

@@ -1,4 +1,4 @@
-/* Written by hand for the header reader tests: output_threshold_pct_fall appears only inside a cell. */
+/* A test input for the header reader: output_threshold_pct_fall appears only inside a cell. */
 library (nokit_header) {
   time_unit : "1ns";
   input_threshold_pct_fall : 50;

@@ -1,4 +1,4 @@
-/* Written by hand for the header reader tests: every threshold differs. */
+/* A test input for the header reader: every threshold differs. */
 library (nokit_uneven) {
   input_threshold_pct_fall : 45;
   input_threshold_pct_rise : 55;

@@ -1,4 +1,4 @@
-# Written by hand for the LEF reader tests.
+# A test input for the LEF reader.
 MACRO nokit_good
   CLASS CORE ;
   SIZE 1.92 BY 3.78 ;

@@ -1,4 +1,4 @@
-* Written by hand for the netlist reader tests: inv_1 devices split over '+' lines.
+* A test input for the netlist reader: inv_1 devices split over '+' lines.
 .subckt cont_inv Y A VDD VSS
 XN0 Y A VSS VSS sg13_lv_nmos
 + w=740.00n l=130.00n ng=1

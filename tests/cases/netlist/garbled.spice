@@ -1,4 +1,4 @@
-* Written by hand for the netlist reader tests: each subcircuit has one fault.
+* A test input for the netlist reader: each subcircuit has one fault.
 .subckt bad_param Y A VDD VSS
 XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n wx=1u
 XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n
