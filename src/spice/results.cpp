@@ -36,12 +36,37 @@ bool isErrorLine(const std::string& line)
     return text.size() > 7 && text.compare(text.size() - 7, 7, "failed!") == 0;
 }
 
+// A transient that a `stop when` breakpoint of the deck ended prints "condition met", then "pause
+// requested" and "simulation interrupted". That interrupt is the deck's own, and any other is an error.
+class StopTracker {
+public:
+    bool expected(const std::string& line)
+    {
+        std::string text = toLower(trim(line));
+        if (text.empty())
+            return false;
+        if (text.find("condition met: stop") != std::string::npos) {
+            met_ = true;
+            return false;
+        }
+        if (met_ && text.find("pause requested") != std::string::npos)
+            return false;
+        bool ours = met_ && text.find("simulation interrupted") != std::string::npos;
+        met_ = false;
+        return ours;
+    }
+
+private:
+    bool met_ = false;
+};
+
 }  // namespace
 
 std::string firstErrorLine(const std::string& log)
 {
+    StopTracker stops;
     for (const std::string& line : split(log, '\n'))
-        if (isErrorLine(line))
+        if (!stops.expected(line) && isErrorLine(line))
             return trim(line);
     return "";
 }
@@ -53,8 +78,9 @@ std::map<std::string, double> parseResults(const std::string& log, const std::ve
         byLowerName[toLower(name)] = name;
 
     std::map<std::string, double> values;
+    StopTracker stops;
     for (const std::string& line : split(log, '\n')) {
-        if (isErrorLine(line))
+        if (!stops.expected(line) && isErrorLine(line))
             throw Error("ngspice error: " + trim(line));
 
         size_t equals = line.find('=');

@@ -110,6 +110,24 @@ std::map<std::string, std::string> circuitFields(const ArcSetup& setup)
     };
 }
 
+}  // namespace
+
+std::string stopLine(const ArcSetup& setup, const std::string& node)
+{
+    const Thresholds& th = setup.thresholds;
+    double level = 0.0;
+    if (setup.outputEdge == Edge::Rise) {
+        double last = std::max({th.outputRise, th.slewLowerRise, th.slewUpperRise});
+        level = last + 0.5 * (1.0 - last);
+    } else {
+        level = 0.5 * std::min({th.outputFall, th.slewLowerFall, th.slewUpperFall});
+    }
+    return "stop when v(" + node + ") " + (setup.outputEdge == Edge::Rise ? "> " : "< ") +
+           formatNumber(level * setup.corner.vdd);
+}
+
+namespace {
+
 // The transient and measurements of one point, after its load has been set; returns its CPU cost.
 double pointLines(std::ostringstream& body, std::vector<std::string>& results, const ArcSetup& setup,
                   const ArcPoint& point, const std::string& suffix, bool hasFar, double stepScale)
@@ -119,6 +137,7 @@ double pointLines(std::ostringstream& body, std::vector<std::string>& results, c
     double stop = 20e-12 + ramp + settleTime(point);
     body << "alterparam tramp=" << formatNumber(ramp) << '\n'
          << "reset\n"
+         << stopLine(setup, hasFar ? "far" : "out") << '\n'
          << "tran " << formatNumber(step) << ' ' << formatNumber(stop) << " 0 " << formatNumber(step) << '\n';
     measureLines(body, "_drv" + suffix, "out", setup, setup.corner.vdd);
     results.push_back("delay_drv" + suffix);
@@ -128,7 +147,7 @@ double pointLines(std::ostringstream& body, std::vector<std::string>& results, c
         results.push_back("delay_far" + suffix);
         results.push_back("slew_far" + suffix);
     }
-    body << "destroy all\n";
+    body << "destroy all\ndelete all\n";
     return 0.002 * stop / step;
 }
 

@@ -40,6 +40,11 @@ struct ArcSetup {
 // ramp and a pessimistic 10 kOhm drive into the whole load.
 double maxTimeStep(const ArcPoint& point, Edge inputEdge, const Thresholds& thresholds, double stepScale = 1.0);
 
+// The breakpoint that ends a point's transient once `node` is halfway from the output edge's last
+// measured level to its rail. settleTime is a bound far past the edge, and the steps after the
+// crossings were most of a π point's run.
+std::string stopLine(const ArcSetup& setup, const std::string& node);
+
 // Decks for the points, lumped points (R below the merge value) and pi points apart, at most
 // `pointsPerDeck` points each. The returned index maps each deck's k-th point to `points`.
 std::vector<spice::Deck> arcDecks(const ArcSetup& setup, const std::vector<ArcPoint>& points,

@@ -151,3 +151,68 @@ TEST(ArcDeck, LumpedAndPiPointsGoToSeparateDecks)
     EXPECT_NE(decks[1].text.find("r1 out far"), std::string::npos);
     EXPECT_NE(decks[0].text.find("alterparam c1value=1.1e-14"), std::string::npos);
 }
+
+// The stop level lies beyond the last measured level of the output edge, toward its rail, with
+// every threshold unequal so that a swapped edge or level shows.
+TEST(ArcDeck, StopLineLiesPastTheLastMeasuredLevel)
+{
+    ArcSetup setup = inverterSetup(kitSubcircuit("sg13g2_inv_1"), "sg13g2_inv_1");
+    setup.thresholds.outputRise = 0.45;
+    setup.thresholds.outputFall = 0.55;
+    setup.thresholds.slewLowerRise = 0.1;
+    setup.thresholds.slewUpperRise = 0.7;
+    setup.thresholds.slewLowerFall = 0.3;
+    setup.thresholds.slewUpperFall = 0.9;
+    double vdd = setup.corner.vdd;
+    setup.outputEdge = Edge::Rise;
+    EXPECT_EQ(stopLine(setup, "far"), "stop when v(far) > " + formatNumber(0.85 * vdd));
+    setup.outputEdge = Edge::Fall;
+    EXPECT_EQ(stopLine(setup, "out"), "stop when v(out) < " + formatNumber(0.15 * vdd));
+    setup.thresholds.outputFall = 0.25;
+    EXPECT_EQ(stopLine(setup, "out"), "stop when v(out) < " + formatNumber(0.125 * vdd));
+}
+
+// A π point and a lumped one measured with the stop, against the same decks with the stop taken
+// out, so that each runs to the settling bound.
+TEST(ArcDeck, StoppedRunsMeasureAsFullOnes)
+{
+    ArcSetup setup = inverterSetup(kitSubcircuit("sg13g2_inv_1"), "sg13g2_inv_1");
+    setup.inputEdge = Edge::Fall;
+    setup.outputEdge = Edge::Rise;
+    std::vector<ArcPoint> points(3);
+    points[0].slew = 43e-12;
+    points[0].load = {0.92e-15, 7780.0, 261e-15};
+    points[1].slew = 300e-12;
+    points[1].load = {4e-15, 2000.0, 20e-15};
+    points[2].slew = 20e-12;
+    points[2].load.c1 = 30e-15;
+
+    std::vector<std::vector<size_t>> index;
+    auto stopped = arcDecks(setup, points, index);
+    auto full = stopped;
+    for (spice::Deck& deck : full) {
+        std::string text;
+        for (const std::string& line : split(deck.text, '\n'))
+            if (!startsWith(line, "stop when") && line != "delete all")
+                text += line + "\n";
+        ASSERT_NE(text, deck.text);
+        deck.text = text;
+        deck.name += "_full";
+    }
+    spice::RunnerOptions options;
+    options.buildDir = temporaryFolder("extractcalc-arc-stop");
+    options.workers = 2;
+    options.useCache = false;
+    spice::Runner runner(options);
+    auto early = arcMeasurements(stopped, runner.run(stopped), index, points.size(), setup.thresholds);
+    auto late = arcMeasurements(full, runner.run(full), index, points.size(), setup.thresholds);
+    for (size_t i = 0; i < points.size(); ++i) {
+        EXPECT_NEAR(early[i].delayDriving, late[i].delayDriving, 1e-4 * late[i].delayDriving + 0.01e-12) << i;
+        EXPECT_NEAR(early[i].slewDriving, late[i].slewDriving, 1e-4 * late[i].slewDriving) << i;
+        EXPECT_EQ(early[i].hasFar, late[i].hasFar);
+        if (late[i].hasFar) {
+            EXPECT_NEAR(early[i].delayFar, late[i].delayFar, 1e-4 * late[i].delayFar) << i;
+            EXPECT_NEAR(early[i].slewFar, late[i].slewFar, 1e-4 * late[i].slewFar) << i;
+        }
+    }
+}

@@ -43,6 +43,27 @@ TEST(SpiceResults, ErrorLinesFail)
         EXPECT_THROW(parseResults(line + "\na = 1\n", {"a"}), Error) << line;
 }
 
+// The interrupt that a deck's own `stop when` causes is no error; one without the breakpoint's
+// "condition met" line before it is, and so is an interrupt after other output.
+TEST(SpiceResults, InterruptOnlyAfterTheDecksBreakpoint)
+{
+    std::string stopped = " Reference value :  4.31212e-091 : condition met: stop  when v(far) > 1.08\n"
+                          "doAnalyses: pause requested\n\n"
+                          "tran simulation interrupted\n"
+                          "a = 1\n";
+    EXPECT_DOUBLE_EQ(parseResults(stopped, {"a"}).at("a"), 1.0);
+    EXPECT_EQ(firstErrorLine(stopped), "");
+
+    std::string bare = "doAnalyses: pause requested\n\ntran simulation interrupted\na = 1\n";
+    EXPECT_THROW(parseResults(bare, {"a"}), Error);
+    EXPECT_EQ(firstErrorLine(bare), "tran simulation interrupted");
+
+    std::string twice = stopped + "tran simulation interrupted\n";
+    EXPECT_THROW(parseResults(twice, {"a"}), Error);
+    std::string later = " 2 : condition met: stop  when v(out) < 0.12\nb = 2\ntran simulation interrupted\na = 1\n";
+    EXPECT_THROW(parseResults(later, {"a"}), Error);
+}
+
 TEST(SpiceResults, DuplicateValues)
 {
     EXPECT_DOUBLE_EQ(parseResults("a = 1\na = 1.0\n", {"a"}).at("a"), 1.0);
