@@ -5,7 +5,7 @@ BUILD := build
 CMAKE_DIR ?= $(BUILD)/cmake
 BIN := $(BUILD)/bin/extractcalc
 JOBS ?= $(shell nproc)
-PACKAGES := cmake g++ make libeigen3-dev libgtest-dev libssl-dev ccache
+PACKAGES := cmake g++ make libeigen3-dev libgtest-dev libssl-dev ccache python3
 
 # ccache keeps its cache inside build/ and rewrites paths below the project root, so a copy of
 # the tree (a planted fault's build) hits the same entries.
@@ -34,7 +34,7 @@ empty :=
 space := $(empty) $(empty)
 kit_corner = $(filter $(1),$(KIT_CORNERS))
 
-.PHONY: all deps build netlists test unit gates signoff pending reports faultbuild bench models calibrate release clean
+.PHONY: all deps build netlists test unit gates signoff unmet pending reports faultbuild bench models calibrate release clean
 
 all: deps build netlists corner-$(CORNER)
 
@@ -85,7 +85,14 @@ signoff: $(addprefix corner-,$(CORNERS))
 	$(TIMED) signoff run signoff/extractcalc.toml
 	$(DONE)
 
-test: deps build netlists $(addprefix corner-,$(CORNERS)) unit gates pending signoff
+# The left-out cells judged by signoff for their figures, which are printed beside their rows of
+# signoff/pending. Neither the run's verdict nor a missing report stops the test.
+unmet: signoff
+	-$(TIMED) signoff run signoff/unmet.toml
+	-python3 scripts/unmet_figures.py signoff/pending build/signoff/extractcalc-unmet/report.json
+	$(DONE)
+
+test: deps build netlists $(addprefix corner-,$(CORNERS)) unit gates pending signoff unmet
 
 # The unmet list, printed in every test run.
 pending:

@@ -9,7 +9,7 @@ The program writes a device model file, Liberty libraries and short reports, and
 | Command | What it does |
 |---|---|
 | `make` | installs missing Debian packages, builds, and writes the device model, calibration factors and Liberty of the default corner tt_1p20V_27C under build/ |
-| `make test` | the same at all nine corners with the unseen gate, the unit tests, our own gates, the unmet list and `signoff run signoff/extractcalc.toml` |
+| `make test` | the same at all nine corners with the unseen gate, the unit tests, our own gates, the unmet list and `signoff run signoff/extractcalc.toml`, then the unmet run (below) |
 | `make models` | extracts the six corners that the kit ships no tables for and commits their model files under models/ |
 | `make calibrate` | calibrates every transition at those six corners on the committed models and commits the factors under calibration/ |
 | `make release` | extracts the six corners again and fails on a law that differs from its committed copy, calibrates every transition at every corner, and runs signoff's release bars |
@@ -38,11 +38,18 @@ The program writes a device model file, Liberty libraries and short reports, and
 | `signoff` | the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands on signoff/pending |
 | OpenSTA (`sta`) and Yosys | read the written Liberty in the tests |
 
-Debian packages (cmake, g++, make, libeigen3-dev, libgtest-dev, libssl-dev, ccache) are installed by `make` and by .ci/run when missing, and `make bench` adds libbenchmark-dev (Google Benchmark).
+Debian packages (cmake, g++, make, libeigen3-dev, libgtest-dev, libssl-dev, ccache, python3) are installed by `make` and by .ci/run when missing, and `make bench` adds libbenchmark-dev (Google Benchmark).
 
 ## What is not met
 
 signoff/pending is the one list of what is not built or not met, and `make test` prints it. No release is cut while it holds a row.
+
+A cell that misses at a corner is left out of that corner's library whole, and written to
+build/liberty/unmet/ instead. `make test` then runs `signoff run signoff/unmet.toml` on those
+libraries and prints each row of signoff/pending that leaves a cell out at a corner with what that
+run measured of it: its checks' counts and its worst table entry against ngspice
+(scripts/unmet_figures.py). The unmet run does not gate CI. Its verdict is FAIL whenever any corner
+wrote no unmet library, because signoff then finds no file there.
 
 ## CI time
 
