@@ -29,7 +29,9 @@ namespace {
 
 constexpr int kClosedFormIterations = 200;
 constexpr int kSpiceIterations = 3;
-constexpr size_t kCopies = 3;
+// A transient that stops after its last crossing takes 10 to 50 ms against about 200 ms of model
+// load, so the longer deck needs enough copies for their difference to stand above the load's scatter.
+constexpr size_t kCopies = 11;
 
 struct Transition {
     std::string cell;
