@@ -134,17 +134,25 @@ so the playback and unseen decks must get cheaper before the last cells land.
 the runs of 2026-12-20 before and after the speed work; the third is the run of 2026-12-21
 (`taskset -c 2,3 make JOBS=2 bench`, commit "Rows for the cells not built yet at every corner ...")
 with the law of the stack kinds, whose series, ceiling and shield terms and the lateral field term
-make every evaluation of the law and every step of the fit dearer.
+make every evaluation of the law and every step of the fit dearer. The fourth is the run of
+2026-12-21 (`taskset -c 6,7 make JOBS=2 bench`, commit "The benchmark's longer deck holds 11
+copies ...") after the arc transients were made to stop halfway from their last measured level to
+the rail. Until then each ngspice transient ran to a settling bound about ten times the edge, so the
+earlier ratios set the closed form against a reference that did several times the work it needs.
 
-| Figure | Before (commit "Arc deck test reads the kit subcircuit ...") | After the speed work | With the stack terms of the law |
-|---|---|---|---|
-| closed form, inv_1, per point | 490 to 850 us | 20 to 92 us | 31 to 117 us |
-| ngspice over closed form, smallest of the 14 points | 216 | 2,448 | 1,769 (100 ps into 5 fF, 1 kOhm, 50 fF, rising output) |
-| ngspice over closed form, inv_1, sums over its 14 points | 3,384 and 4,119 (two runs) | 51,125 | 22,235 |
-| law fit of one kind, CPU | nmos 40 to 43 s, pmos 52 to 55 s, on 20,100 points | nmos 4.2 to 4.6 s, pmos 5.8 s, on 20,100 points | nmos 18.8 s on 5,982 points; 15 to 29 s a kind in the extractions of 2026-12-21 |
+| Figure | Before (commit "Arc deck test reads the kit subcircuit ...") | After the speed work | With the stack terms of the law | Against the stopped transient |
+|---|---|---|---|---|
+| closed form, inv_1, per point | 490 to 850 us | 20 to 92 us | 31 to 117 us | 39 to 165 us |
+| closed form, nand2_2, per point | | | | 32 to 163 us (A), 213 to 2,659 us (B, with the inner node) |
+| ngspice over closed form, smallest of the points | 216 | 2,448 | 1,769 (100 ps into 5 fF, 1 kOhm, 50 fF, rising output) | inv_1 267 (100 ps into 5 fF, 1 kOhm, 50 fF, falling output); nand2_2 53 (B falling, same point) |
+| ngspice over closed form, sums over the cell's 14 points | 3,384 and 4,119 (two runs) | 51,125 | 22,235 | inv_1 3,201; nand2_2 1,266 over its 28 |
+| law fit of one kind, CPU | nmos 40 to 43 s, pmos 52 to 55 s, on 20,100 points | nmos 4.2 to 4.6 s, pmos 5.8 s, on 20,100 points | nmos 18.8 s on 5,982 points; 15 to 29 s a kind in the extractions of 2026-12-21 | nmos 19.0 s |
 
-The ngspice transients of the fixed points take 120 ms to 8.2 s each, so the ratio is lowest where
-ngspice is fastest, at moderate slews into moderate π loads. The closed form's speed comes from
+The stopped ngspice transients of the fixed points take 17 ms to 2.5 s each, so the ratio is lowest
+where ngspice is fastest, at moderate slews into moderate π loads. Against the stopped transient the
+closed form misses the target of 1,000 at 28 of inv_1's and nand2_2's 42 points. The inner node of
+nand2_2's B arcs makes the closed form 4 to 16 times dearer than the A arcs, because each piece
+solves the node's level and the third state's rate. The closed form's speed comes from
 pieces whose length follows an error estimate and that each cost one evaluation of the device pair
 (doc/method.rst, "Pieces"), and the fit's from an analytic Jacobian of the law. The fit of the
 current law, with its 31 parameters, misses the target of a fifth of the first column's CPU time
