@@ -151,7 +151,7 @@ earlier ratios set the closed form against a reference that did several times th
 The stopped ngspice transients of the fixed points take 17 ms to 2.5 s each, so the ratio is lowest
 where ngspice is fastest, at moderate slews into moderate π loads. Against the stopped transient the
 closed form misses the target of 1,000 at 28 of inv_1's and nand2_2's 42 points. The inner node of
-nand2_2's B arcs makes the closed form 4 to 16 times dearer than the A arcs, because each piece
+nand2_2's B arcs makes the closed form 4 to 23 times dearer than the A arcs at the same point, because each piece
 solves the node's level and the third state's rate. The closed form's speed comes from
 pieces whose length follows an error estimate and that each cost one evaluation of the device pair
 (doc/method.rst, "Pieces"), and the fit's from an analytic Jacobian of the law. The fit of the
