@@ -279,6 +279,8 @@ int runLiberty(const std::vector<std::string>& args)
             log.shortfalls.insert(log.shortfalls.begin(), gate->second.reason);
         for (const std::string& miss : cell.missedKinds)
             log.shortfalls.insert(log.shortfalls.begin(), miss);
+        for (const std::string& bound : timing::boundLines(calibration, cellName))
+            log.shortfalls.insert(log.shortfalls.begin(), bound);
         outcomes.push_back({key, log.shortfalls.empty(), log.shortfalls.empty() ? "" : log.shortfalls.front()});
         if (log.shortfalls.empty()) {
             library.cells.push_back(cellData);

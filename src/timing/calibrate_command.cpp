@@ -2,10 +2,12 @@
 #include "core/options.h"
 #include "core/text.h"
 #include "spice/digest.h"
+#include "report/unmet.h"
 #include "spice/runner.h"
 #include "timing/characterise.h"
 
 #include <cstdio>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -14,25 +16,33 @@ namespace ec {
 
 namespace {
 
-int checkCalibration(const std::string& corner)
+// Every transition on a bound fails the check, unless signoff/pending leaves its cell out at this
+// corner in a row that names the transition.
+int checkCalibration(const std::string& corner, const std::string& pendingPath)
 {
     auto rows = timing::readCalibration(timing::calibrationPath(corner));
-    int bound = 0;
-    for (const auto& [key, row] : rows) {
-        if (row.onBound.empty())
-            continue;
-        std::string names;
-        for (const std::string& name : row.onBound)
-            names += (names.empty() ? "" : ",") + name;
-        std::printf("calibration bound: %s ended on %s (kdrive %.4g km %.4g kout %.4g dvth %.4g)\n",
-                    key.c_str(), names.c_str(), row.factors.kdrive, row.factors.km, row.factors.kout,
-                    row.factors.dvth);
-        ++bound;
-    }
+    auto pending = report::parsePending(readFile(pendingPath), pendingPath);
+    std::set<std::string> cells;
+    for (const auto& [key, row] : rows)
+        cells.insert(key.substr(0, key.find('/')));
+    int bound = 0, listed = 0;
+    for (const std::string& cell : cells)
+        for (const std::string& line : timing::boundLines(rows, cell)) {
+            std::string key = line.substr(std::string("calibration of ").size());
+            key = key.substr(0, key.find(' '));
+            if (timing::pendingNames(pending, cell, corner, key)) {
+                std::printf("calibration bound, listed in %s: %s\n", pendingPath.c_str(), line.c_str());
+                ++listed;
+            } else {
+                std::printf("calibration bound: %s\n", line.c_str());
+                ++bound;
+            }
+        }
     if (bound)
         throw Error("calibration bound: " + std::to_string(bound) + " of " + std::to_string(rows.size()) +
-                    " transitions ended on a bound at " + corner);
-    std::printf("calibration check: %zu transitions at %s, none on a bound\n", rows.size(), corner.c_str());
+                    " transitions ended on a bound at " + corner + " with no row of " + pendingPath + " naming them");
+    std::printf("calibration check: %zu transitions at %s, %d on a bound and listed\n", rows.size(), corner.c_str(),
+                listed);
     return 0;
 }
 
@@ -40,10 +50,10 @@ int checkCalibration(const std::string& corner)
 
 int runCalibrate(const std::vector<std::string>& args)
 {
-    Options options(args, {"corner", "cells", "workers", "committed"}, {"check", "sample"});
+    Options options(args, {"corner", "cells", "workers", "committed", "pending"}, {"check", "sample"});
     std::string cornerName = options.text("corner", defaultCorner().name);
     if (options.has("check"))
-        return checkCalibration(cornerName);
+        return checkCalibration(cornerName, options.text("pending", "signoff/pending"));
     bool sample = options.has("sample");
     std::string committedPath = options.text("committed", "calibration/" + cornerName + ".cal");
     std::string modelHash = spice::sha256Hex(readFile("build/models/" + cornerName + ".model"));

@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <set>
 #include <sstream>
 
@@ -194,6 +195,34 @@ std::vector<size_t> sampleTransitions(const std::vector<std::string>& openingKin
         if (covered.insert(openingKinds[i]).second)
             chosen.push_back(i);
     return chosen;
+}
+
+bool pendingNames(const std::vector<report::PendingRow>& pending, const std::string& cell, const std::string& corner,
+                  const std::string& transition)
+{
+    std::string row = "extractcalc:liberty:" + cell + "/" + corner + "/present";
+    for (const report::PendingRow& entry : pending)
+        if (entry.key == row && entry.reason.find(transition) != std::string::npos)
+            return true;
+    return false;
+}
+
+std::vector<std::string> boundLines(const std::map<std::string, CalibrationRow>& rows, const std::string& cell)
+{
+    std::vector<std::string> lines;
+    for (const auto& [key, row] : rows) {
+        if (row.onBound.empty() || !startsWith(key, cell + "/"))
+            continue;
+        std::string names;
+        for (const std::string& name : row.onBound)
+            names += (names.empty() ? "" : ",") + name;
+        char line[320];
+        std::snprintf(line, sizeof line, "calibration of %s ended with %s on a bound (kdrive %.4g km %.4g kout %.4g dvth %.4g)",
+                      key.c_str(), names.c_str(), row.factors.kdrive, row.factors.km, row.factors.kout,
+                      row.factors.dvth);
+        lines.push_back(line);
+    }
+    return lines;
 }
 
 std::vector<std::string> missedKinds(const cell::SwitchingPair& pair, const device::DeviceModel& model)

@@ -1,5 +1,7 @@
 #pragma once
 
+#include "report/unmet.h"
+
 #include "cell/reduce.h"
 #include "core/corner.h"
 #include "device/model_file.h"
@@ -71,6 +73,14 @@ std::vector<std::string> compareFactors(const CalibrationRow& fresh, const Calib
 // One transition for each kind that opens in some transition, the first of each in the given
 // order, as the CI sample recalibrates them.
 std::vector<size_t> sampleTransitions(const std::vector<std::string>& openingKinds);
+
+// True when signoff/pending leaves `cell` out at `corner` in a row whose reason names `transition`.
+bool pendingNames(const std::vector<report::PendingRow>& pending, const std::string& cell, const std::string& corner,
+                  const std::string& transition);
+
+// One line for each transition of `cell` whose calibration ended with a factor on its bound, with
+// the factors; empty when none did.
+std::vector<std::string> boundLines(const std::map<std::string, CalibrationRow>& rows, const std::string& cell);
 
 // One line for each kind of the pair whose law missed its bound when the model was written, with
 // its figure; empty when none did.

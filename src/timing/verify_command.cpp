@@ -77,13 +77,9 @@ int runVerify(const std::vector<std::string>& args)
     // Rows of signoff/pending that name transitions of a cell at this corner are rerun whatever
     // the sample, so a row clears only on the points it failed on.
     std::string pendingPath = options.text("pending", "signoff/pending");
-    std::string pendingText = readFile(pendingPath);
+    auto pending = report::parsePending(readFile(pendingPath), pendingPath);
     auto named = [&](const std::string& cellName, const std::string& key) {
-        std::string row = "extractcalc:liberty:" + cellName + "/" + cornerName + "/present";
-        for (const report::PendingRow& entry : report::parsePending(pendingText, pendingPath))
-            if (entry.key == row && entry.reason.find(key) != std::string::npos)
-                return true;
-        return false;
+        return timing::pendingNames(pending, cellName, cornerName, key);
     };
 
     std::string kitNetlist = cell::kitStdcellPath("spice/sg13g2_stdcell.spice");

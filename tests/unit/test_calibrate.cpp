@@ -116,3 +116,28 @@ TEST(SlowestTiming, LargestOfEachFigureInBothOrders)
     EXPECT_EQ(slowestTiming({fast}).slewDriving, 30e-12);
     EXPECT_THROW(slowestTiming({}), ec::Error);
 }
+
+TEST(CalibrationBound, LinesOfOneCellOnly)
+{
+    std::map<std::string, CalibrationRow> rows;
+    rows["cell_a/A:Y/B=0/fall"] = {"cell_a/A:Y/B=0/fall", {1.0, 0.5, 1.2, 0.001}, {"km"}, 7.5};
+    rows["cell_a/A:Y/B=0/rise"] = {"cell_a/A:Y/B=0/rise", {1.0, 1.1, 1.2, 0.001}, {}, 1.5};
+    rows["cell_ab/A:Y/-/fall"] = {"cell_ab/A:Y/-/fall", {1.25, 1.0, 1.0, 0.0}, {"kdrive"}, 3.0};
+    std::vector<std::string> lines = boundLines(rows, "cell_a");
+    ASSERT_EQ(lines.size(), 1u);
+    EXPECT_EQ(lines[0].rfind("calibration of cell_a/A:Y/B=0/fall ended with km on a bound", 0), 0u) << lines[0];
+    EXPECT_EQ(boundLines(rows, "cell_ab").size(), 1u);
+    EXPECT_TRUE(boundLines(rows, "cell_b").empty());
+}
+
+TEST(CalibrationBound, PendingNamesTheTransitionAtItsCorner)
+{
+    std::vector<ec::report::PendingRow> pending = {
+        {"extractcalc:liberty:cell_a/c1/present", "km on its bound at cell_a/A:Y/B=0/fall", 1},
+        {"extractcalc:liberty:cell_b/*/present", "not built yet", 2},
+    };
+    EXPECT_TRUE(pendingNames(pending, "cell_a", "c1", "cell_a/A:Y/B=0/fall"));
+    EXPECT_FALSE(pendingNames(pending, "cell_a", "c2", "cell_a/A:Y/B=0/fall"));
+    EXPECT_FALSE(pendingNames(pending, "cell_a", "c1", "cell_a/A:Y/B=0/rise"));
+    EXPECT_FALSE(pendingNames(pending, "cell_b", "c1", "cell_b/A:Y/-/fall"));
+}

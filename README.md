@@ -22,10 +22,10 @@ The program writes a device model file, Liberty libraries and short reports, and
 | `netlists` | copies each cell's subcircuit from the kit into build/netlists/ |
 | `extract --corner C` | I-V and C-V sweeps, law fit and held-out playback of every kind the cells switch through, build/models/C.model and build/reports/extract_C.txt |
 | `playback --corner C [--models F] [--stride N]` | checks a committed model (kit stamp, fitting code, kinds), plays its laws back on every N-th gate row (default 4), and on every row for a kind that its header names as missed, and copies it to build/models/ |
-| `calibrate --corner C [--check] [--sample]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound; `--sample` recalibrates one transition a kind and compares it with calibration/C.cal within 2% |
+| `calibrate --corner C [--check] [--sample]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound, unless a row of signoff/pending leaves the cell out at that corner and names the transition; `--sample` recalibrates one transition a kind and compares it with calibration/C.cal within 2% |
 | `unseen` | draws the unseen points of the built cells (fixed seed) and writes them under tests/cases/unseen/, each load once as KOHM SPEF and once as literal ohm elements |
 | `verify --corner C [--sample] [--transitions T,...] [--strict]` | the unseen gate: the calculator with every load read from its SPEF against ngspice on the kit's own netlist with the literal elements, 5% or 2 ps on delay and slew at the driving point and the far node; build/reports/verify_C.txt; `--sample` takes one transition a kind and every transition that a row of signoff/pending names; `--strict` fails on a miss |
-| `liberty --corner C` | build/liberty/extractcalc_C.lib, with cells whose tables miss the interpolation share or that miss the unseen gate written to build/liberty/unmet/ instead, and build/reports/liberty_C.txt |
+| `liberty --corner C` | build/liberty/extractcalc_C.lib, with cells whose tables miss the interpolation share, that miss the unseen gate, that switch through a kind that missed its bound or whose calibration ended on a bound written to build/liberty/unmet/ instead, and build/reports/liberty_C.txt |
 | `delay --cell X --arc A:Y --edge fall --slew S --c1 C --r R --c2 C` | delay and slew at the driving point and the far node |
 | `pending` | compares signoff/pending with what extract and liberty measured, and fails on a missing or stale row |
 
