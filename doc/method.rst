@@ -146,9 +146,9 @@ in this region (DR-07).
 Inner node
 ----------
 
-A path of two devices whose switching device sits at the rail (B of nand2_2, nmos2_1) is not
-reduced to its stack kind's law. Its inner node is kept as a node of its own, because during the
-edge it sits far from the level that the stack's DC sweep gives it. Before B rises, A holds net1 to
+A path whose switching device sits below its top device (B of nand2_2, nmos2_1) is not reduced
+to its stack kind's law. The net under the top device is kept as a node of its own, because during
+the edge it sits far from the level that the stack's DC sweep gives it. Before B rises, A holds net1 to
 the high output, and net1 must be emptied through B before A conducts. Counted on the output
 instead, its charge made the bare delay at 17 ps into 1 fF 15% short and the slew 29% long, and the
 fit pushed km onto its bound of 2. After B falls, net1 is charged from the rising output up to about
@@ -159,19 +159,27 @@ gate and y the output's distance from the rail::
 
     Cn dx/dt = Cmb dg/dt + Iu(VDD - (1 + β) x, y - x) - Il(g, x)
 
-Il is the lower (switching) device and Iu the upper one, both with the single kind's law at one
-level's geometry, and Iu is the path's current out of the output. Cn holds the junctions and
-overlaps on the node, and Cmb is the switching device's drain-to-gate transcapacitance, as Cm is for
-node 1. β stands for the body effect of the upper device, whose source sits on the node. It is set
-so that the two devices in series carry the stack kind's current over gate drives from half the
-supply up and drain voltages from a tenth of it (a golden-section search in [0, 1]). At
-tt_1p20V_27C it comes out at 0.13. The node starts where the upper device's leakage meets the
+Il is the lower part, which holds the switching device, and Iu the top device with the single
+kind's law, both at one level's geometry, and Iu is the path's current out of the output. Cn holds
+the junctions and overlaps on the node, and Cmb is the switching device's drain-to-gate
+transcapacitance, as Cm is for node 1. β stands for the body effect of the top device, whose
+source sits on the node. It is set so that the two parts in series carry the stack kind's current
+over gate drives from half the supply up and drain voltages from a tenth of it (a golden-section
+search in [0, 1]). At tt_1p20V_27C it comes out at 0.13. The node starts where the upper device's leakage meets the
 switching device's, which for net1 before B rises is 1.02 V at tt_1p20V_27C, against 1.03 V in the
 operating point of our ngspice run of the kit's cell.
 
+In nand2_2 the lower part is the single device. In nor3_1 the A and B arcs keep net2, under C, and
+the lower part is the two-high kind with the same switching position (pmos2_1 for A, pmos2_2 for
+B), which was swept in just that arrangement. For A, net3 is counted on net2, because the fully-on
+B joins them. At tt_1p20V_27C the two parts then match pmos3_1 and pmos3_2 within 1.6% and 0.9% over
+the grid above (β 0.14 for both), while keeping net3 for A, with B and C as a two-high law above
+it, matched pmos3_1 within 3.4% at best and left km of A's rise on its bound of 2. Before A falls,
+net2 starts at 0.13 V, against 0.19 V in ngspice.
+
 Deep in the linear region, where kdrive and dvth fade out (see "Calibration factors"), the path
 takes the stack kind's current instead, because that law was fitted to the stack's own DC sweep. Both
-devices are scaled there by the stack kind's current over the switching device's at the node's
+parts are scaled there by the stack kind's current over the lower part's at the node's
 quasi-static level (one Newton step from x), blended in with the same step that takes the factors
 out, and kept within 0.8 to 1.25, beyond which the two laws are compared below threshold. Two single
 devices in series came out about 1% stronger than the stack at the crawl of a shielded driving
@@ -383,9 +391,9 @@ not a series chain of parallel groups is an error.
 A stack kind is swept, fitted and played back like a single device, with all its devices at the
 same finger width and length. Its law has the single device's form, its geometry is one device's,
 and it carries no capacitance: the charge of a stack's output and inner nodes comes from the single
-kinds applied to each device. For a two-high stack that switches at the rail, the stage solver takes
-the current from the two single devices and uses the stack kind to set the body coefficient of the
-inner node, to place the regions and for the current deep in the linear region (see "Inner node").
+kinds applied to each device. For a stack that switches below its top device, the stage solver
+takes the current from the two parts of its inner node path and uses the stack kind to set the body
+coefficient, to place the regions and for the current deep in the linear region (see "Inner node").
 
 Committed models
 ----------------
@@ -452,8 +460,8 @@ follows.
    stage before it, and a step is allowed.
 8. The transition ends when both nodes are within 0.1% of the final rail, or, when only delays
    and slews are wanted, once both have passed the last threshold.
-9. A two-level path that switches at the rail keeps its inner node as a third node, stepped
-   alongside each piece, with two single devices in series in place of the stack's law outside
+9. A path that switches below its top device keeps the net under that device as a third node,
+   stepped alongside each piece, with its two parts in series in place of the stack's law outside
    the deep linear region.
 
 The abstract reports a gate-delay error below 8% against SPICE. We make no claim from it; the

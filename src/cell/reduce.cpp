@@ -666,6 +666,18 @@ CellAnalysis analyzeCell(const Subcircuit& netlist)
     return cell;
 }
 
+std::optional<InnerSplit> innerSplit(const device::KindName& path)
+{
+    if (path.position >= path.height)
+        return std::nullopt;
+    InnerSplit split;
+    split.first = static_cast<size_t>(path.position - 1);
+    split.level = static_cast<size_t>(path.height - 2);
+    split.lower = {path.type, path.height - 1, path.position};
+    split.upper = {path.type, 1, 1};
+    return split;
+}
+
 SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const DeviceKinds& kinds, double vdd)
 {
     if (!arc.singleStage)
@@ -692,24 +704,29 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
     pair.pullDownKind = kindNamed(kinds, pathKind(cell, down, arc.input, downWhat).text(), cell, downWhat);
     pair.pullUpKind = kindNamed(kinds, pathKind(cell, up, arc.input, upWhat).text(), cell, upWhat);
 
-    // A two-level path that switches at the rail keeps its inner node, which sits well away from
-    // both rails during the edge: precharged through the upper device before a fall, and charged
-    // by the output after a rise.
-    auto innerNode = [&](const ConductingPath& path, const device::DeviceKind& stack,
+    // A path that switches below its top device keeps the net under that device as a node of its
+    // own, because it sits well away from both rails during the edge: precharged through the top
+    // device before a fall, and charged by the output after a rise. The nets between it and the
+    // switching device's drain follow it through fully-on devices and add their charge to it.
+    auto innerNode = [&](const ConductingPath& path, const device::DeviceKind& whole,
                          const std::string& what) -> std::optional<InnerNode> {
-        if (path.levels.size() != 2 || pathKind(cell, path, arc.input, what).position != 1)
+        std::optional<InnerSplit> split = innerSplit(pathKind(cell, path, arc.input, what));
+        if (!split)
             return std::nullopt;
         InnerNode inner;
-        inner.kind = kindNamed(kinds, stack.type == device::Type::Nmos ? "nmos" : "pmos", cell, what);
+        inner.lowerKind = kindNamed(kinds, split->lower.text(), cell, what);
+        inner.upperKind = kindNamed(kinds, split->upper.text(), cell, what);
         inner.geometry = pathGeometry(cell, path, what);
-        inner.capacitance = nodeCapacitance(cell, kinds, path.nets.front());
-        for (size_t index : path.levels.front()) {
+        for (size_t level = split->first; level <= split->level; ++level)
+            inner.capacitance += nodeCapacitance(cell, kinds, path.nets[level]);
+        for (size_t index : path.levels[split->first]) {
             const Device& device = cell.netlist.devices[index];
             if (device.gate == arc.input)
                 inner.millerCapacitance +=
                     device::millerCapacitance(kindOf(kinds, device).capacitance, geometryOf(device));
         }
-        inner.body = bodyCoefficient(inner.kind.law.at(inner.geometry), stack.law.at(inner.geometry), vdd);
+        inner.body = bodyCoefficient(inner.lowerKind.law.at(inner.geometry), inner.upperKind.law.at(inner.geometry),
+                                     whole.law.at(inner.geometry), vdd);
         return inner;
     };
     pair.pullDownInner = innerNode(down, pair.pullDownKind, downWhat);
@@ -725,10 +742,13 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
     // Any other inner node of the opening path that the output reached before the edge sits near
     // the output's old level, and the opening path moves its charge with the output's.
     const ConductingPath& opening = falling ? down : up;
-    bool kept = falling ? pair.pullDownInner.has_value() : pair.pullUpInner.has_value();
+    const std::optional<InnerNode>& openingInner = falling ? pair.pullDownInner : pair.pullUpInner;
+    std::optional<InnerSplit> kept;
+    if (openingInner)
+        kept = innerSplit(pathKind(cell, opening, arc.input, falling ? downWhat : upWhat));
     std::set<std::string> joined = reachable(cell, stage.devices, stage.output, before);
-    for (size_t level = kept ? 1 : 0; level + 1 < opening.nets.size(); ++level)
-        if (joined.count(opening.nets[level]))
+    for (size_t level = 0; level + 1 < opening.nets.size(); ++level)
+        if (!(kept && level >= kept->first && level <= kept->level) && joined.count(opening.nets[level]))
             pair.outputCapacitance += nodeCapacitance(cell, kinds, opening.nets[level]);
     return pair;
 }

@@ -7,6 +7,7 @@
 #include "timing/waveform.h"
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -83,9 +84,22 @@ std::vector<std::string> switchedKinds(const CellAnalysis& cell);
 // Keyed by kind name: "nmos", "pmos", "nmos2_1" and so on.
 using DeviceKinds = std::map<std::string, device::DeviceKind>;
 
+// A path that switches below its top level is solved through one inner node, the net under the
+// top level. The levels below it are the stack kind one level shorter with the same switching
+// position (or the single device), and the top level is a single device that is fully on. The nets
+// from the switching device's drain up to the kept one are joined by fully-on devices and counted
+// on it. `first` and `level` index ConductingPath::nets. None for a single device and for a path
+// that switches at its top level.
+struct InnerSplit {
+    size_t first = 0, level = 0;
+    device::KindName lower, upper;
+};
+std::optional<InnerSplit> innerSplit(const device::KindName& path);
+
 // Equivalent devices and node capacitances of a single-stage arc. A path of several levels is the
-// stack kind of its height and switching position, with one device's geometry, and the inner nodes
-// that the output reached before the edge add their capacitance to the output's.
+// stack kind of its height and switching position, with one device's geometry, and keeps the node
+// that innerSplit names. The other inner nodes of the opening path that the output reached before
+// the edge add their capacitance to the output's.
 SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const DeviceKinds& kinds,
                             double vdd);
 

@@ -1,5 +1,7 @@
 #include "cell/stage.h"
 
+#include "core/error.h"
+
 #include <cmath>
 
 namespace ec::cell {
@@ -18,15 +20,16 @@ double innerLevel(const device::SizedLaw& lower, const device::SizedLaw& upper, 
     return 0.5 * (low + high);
 }
 
-double bodyCoefficient(const device::SizedLaw& single, const device::SizedLaw& stack, double vdd)
+double bodyCoefficient(const device::SizedLaw& lower, const device::SizedLaw& upper, const device::SizedLaw& path,
+                       double vdd)
 {
     auto mismatch = [&](double body) {
         double total = 0.0;
         for (int gate = 5; gate <= 10; ++gate)
             for (double share : {0.1, 0.25, 0.5, 0.75, 1.0}) {
                 double drive = 0.1 * gate * vdd, across = share * vdd;
-                double inner = innerLevel(single, single, body, vdd, drive, across);
-                double ratio = std::log(single.current(drive, inner) / stack.current(drive, across));
+                double inner = innerLevel(lower, upper, body, vdd, drive, across);
+                double ratio = std::log(lower.current(drive, inner) / path.current(drive, across));
                 total += ratio * ratio;
             }
         return total;
@@ -52,6 +55,8 @@ double bodyCoefficient(const device::SizedLaw& single, const device::SizedLaw& s
         }
     }
     double best = 0.5 * (low + high);
+    if (!std::isfinite(mismatch(best)))
+        throw Error("body coefficient: the two parts or the whole path carry no finite current");
     // The search stops inside the interval, so an optimum on an end is taken there.
     if (mismatch(0.0) <= mismatch(best))
         return 0.0;

@@ -7,15 +7,16 @@
 
 namespace ec::cell {
 
-// The inner node of a two-level path whose switching device sits at the rail, kept as a node of
-// its own. Voltages on it are taken from the path's rail. The lower device is the switching one,
-// and the upper one has its gate at the full supply and its source on the node.
+// An inner node of a path, kept as a node of its own. Voltages on it are taken from the path's
+// rail. The lower part runs from the rail to the node and holds the switching device, and the
+// upper part runs on to the output with its gate at the full supply and its source on the node.
 struct InnerNode {
-    device::DeviceKind kind;          // single device of the path's type
+    device::DeviceKind lowerKind;     // single device or stack kind
+    device::DeviceKind upperKind;
     device::Geometry geometry;        // one level's
     double capacitance = 0.0;         // F, junctions and overlaps on the node
     double millerCapacitance = 0.0;   // F, drain-to-gate transcapacitance of the switching device into it
-    double body = 0.0;                // V/V, rise of the upper device's threshold per volt on the node
+    double body = 0.0;                // V/V, rise of the upper part's threshold per volt on the node
 };
 
 // The pair of equivalent devices that one arc switches, with the capacitances of its output node.
@@ -43,9 +44,10 @@ inline double upperDrive(double vdd, double inner, double body)
 double innerLevel(const device::SizedLaw& lower, const device::SizedLaw& upper, double body, double vdd,
                   double lowerDrive, double across);
 
-// Body coefficient that makes the two single devices in series carry the stack kind's current over
-// a grid of gate drives from half the supply up and drain voltages from a tenth of it, found by a
-// golden-section search in [0, 1].
-double bodyCoefficient(const device::SizedLaw& single, const device::SizedLaw& stack, double vdd);
+// Body coefficient that makes the lower and upper parts in series carry the whole path's current
+// over a grid of gate drives from half the supply up and drain voltages from a tenth of it, found
+// by a golden-section search in [0, 1].
+double bodyCoefficient(const device::SizedLaw& lower, const device::SizedLaw& upper, const device::SizedLaw& path,
+                       double vdd);
 
 }  // namespace ec::cell

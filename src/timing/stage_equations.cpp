@@ -11,7 +11,7 @@ namespace {
 
 // Below this share of Vdsat the opening device runs on its bare law
 constexpr double kFadeEnd = 0.5;
-// Range of the stack kind's current over two devices in series that an inner node path takes
+// Range of the stack kind's current over the two parts in series that an inner node path takes
 constexpr double kStackScaleLow = 0.8, kStackScaleHigh = 1.25;
 
 // A negative drain voltage swaps source and drain, so the current reverses with the gate taken
@@ -268,13 +268,14 @@ StageEquations makeEquations(const cell::SwitchingPair& pair, Edge outputEdge, c
     // The coupling Cm is the drain charge's transcapacitance to the gate, which carries the
     // channel share in saturation. The node's own overlap capacitance is part of Cout.
     equations.capacitance = load.c1 + factors.kout * pair.outputCapacitance;
-    // A path with an inner node: kdrive scales both of its devices and dvth shifts the switching one
+    // A path with an inner node: kdrive scales both of its parts and dvth shifts the lower one
     auto innerPath = [&](const std::optional<cell::InnerNode>& node, bool opening) -> std::optional<InnerPath> {
         if (!node)
             return std::nullopt;
         InnerPath path;
-        device::CurrentLaw law = node->kind.law;
-        path.upper = path.lowerBare = law.at(node->geometry);
+        device::CurrentLaw law = node->lowerKind.law;
+        path.lowerBare = law.at(node->geometry);
+        path.upper = node->upperKind.law.at(node->geometry);
         if (opening)
             law.vth += factors.dvth;
         path.lower = law.at(node->geometry);

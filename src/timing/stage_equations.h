@@ -19,7 +19,7 @@ struct InnerPath {
 
     // Current of the upper device out of the output, with its slopes by the node and the output.
     double upperCurrent(double vdd, double inner, double output, double& slopeInner, double& slopeOutput) const;
-    // Current of the switching device out of the node: the shifted law times `kdrive` by `share`,
+    // Current of the lower part out of the node: the shifted law times `kdrive` by `share`,
     // and the bare law by the rest, with the slope by the node.
     double lowerCurrent(double drive, double inner, double kdrive, double share, double& slopeInner,
                         double& slopeDrive) const;
@@ -56,7 +56,7 @@ struct StageEquations {
     double factorShare(double vin, double v1, double& slopeInput, double& slopeNode) const;
     double factorShare(double vin, double v1) const;
     // Scale of an opening path with an inner node where the factors fade out: by the rest of
-    // `share`, the stack kind's current over the switching device's at the node's quasi-static
+    // `share`, the stack kind's current over the lower part's at the node's quasi-static
     // level, one Newton step from `inner`.
     double stackScale(double vin, double v1, double inner, double share) const;
 

@@ -2,10 +2,12 @@
 #include "cell/reduce.h"
 #include "core/error.h"
 #include "core/text.h"
+#include "device/kind.h"
 
 #include <gtest/gtest.h>
 
 #include <cstdlib>
+#include <optional>
 
 using namespace ec;
 using namespace ec::cell;
@@ -231,7 +233,8 @@ TEST(Reduce, Nand2ThroughItsStack)
     for (const SwitchingPair* pair : {&fallB, &riseB}) {
         ASSERT_TRUE(pair->pullDownInner.has_value());
         EXPECT_FALSE(pair->pullUpInner.has_value());
-        EXPECT_EQ(pair->pullDownInner->kind.name, "nmos");
+        EXPECT_EQ(pair->pullDownInner->lowerKind.name, "nmos");
+        EXPECT_EQ(pair->pullDownInner->upperKind.name, "nmos");
         EXPECT_DOUBLE_EQ(pair->pullDownInner->geometry.width, 1.44e-6);
         EXPECT_NEAR(pair->pullDownInner->capacitance, net1, 1e-6 * net1);
         EXPECT_DOUBLE_EQ(pair->pullDownInner->millerCapacitance, device::millerCapacitance(n, device));
@@ -261,6 +264,109 @@ TEST(Reduce, Nand2ThroughItsStack)
     wider.replace(at, 7, "w=2.00u");
     CellAnalysis widened = analyzeCell(parseSubcircuit(wider, "sg13g2_nand2_2", "widened.spice"));
     EXPECT_THROW(switchingPair(widened, arcOf("A", timing::Edge::Fall), kinds, 1.2), Error);
+}
+
+// Where each switching position of a stack keeps its inner node: under the top level, with the
+// levels below it as the stack one level shorter.
+TEST(Reduce, InnerSplitOfEachSwitchingPosition)
+{
+    auto split = [](const std::string& name) { return innerSplit(device::parseKindName(name)); };
+    for (const char* name : {"nmos", "pmos", "nmos2_2", "pmos3_3"})
+        EXPECT_FALSE(split(name).has_value()) << name;
+
+    std::optional<InnerSplit> nand = split("nmos2_1");
+    ASSERT_TRUE(nand.has_value());
+    EXPECT_EQ(nand->first, 0u);
+    EXPECT_EQ(nand->level, 0u);
+    EXPECT_EQ(nand->lower.text(), "nmos");
+    EXPECT_EQ(nand->upper.text(), "nmos");
+
+    // At the rail the node also carries the switching device's drain, one net below it
+    std::optional<InnerSplit> rail = split("pmos3_1");
+    ASSERT_TRUE(rail.has_value());
+    EXPECT_EQ(rail->first, 0u);
+    EXPECT_EQ(rail->level, 1u);
+    EXPECT_EQ(rail->lower.text(), "pmos2_1");
+    EXPECT_EQ(rail->upper.text(), "pmos");
+
+    std::optional<InnerSplit> middle = split("pmos3_2");
+    ASSERT_TRUE(middle.has_value());
+    EXPECT_EQ(middle->first, 1u);
+    EXPECT_EQ(middle->level, 1u);
+    EXPECT_EQ(middle->lower.text(), "pmos2_2");
+    EXPECT_EQ(middle->upper.text(), "pmos");
+
+    std::optional<InnerSplit> four = split("nmos4_2");
+    ASSERT_TRUE(four.has_value());
+    EXPECT_EQ(four->first, 1u);
+    EXPECT_EQ(four->level, 2u);
+    EXPECT_EQ(four->lower.text(), "nmos3_2");
+    EXPECT_EQ(four->upper.text(), "nmos");
+}
+
+// nor3_1's rises open the three-high PMOS stack. A (at VDD) and B (in the middle) keep net2 as
+// the inner node, A's with net3 counted on it and B's without, because A holds net3 at VDD
+// before B falls. C switches at the output and reduces to pmos3_3. The falls keep the same node
+// on the closing side.
+TEST(Reduce, Nor3ThroughItsThreeHighStack)
+{
+    DeviceKinds kinds = testKinds();
+    CellAnalysis nor3 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_nor3_1"));
+    auto arcOf = [&](const std::string& input, timing::Edge output) {
+        for (const Arc& arc : nor3.arcs)
+            if (arc.input == input && arc.outputEdge == output)
+                return arc;
+        throw Error("no arc");
+    };
+    kinds["pmos2_1"] = kinds["pmos"];
+    kinds["pmos2_1"].name = "pmos2_1";
+    for (const char* name : {"pmos3_1", "pmos3_2", "pmos3_3"}) {
+        kinds[name] = kinds["pmos"];
+        kinds[name].name = name;
+    }
+    try {
+        switchingPair(nor3, arcOf("B", timing::Edge::Rise), kinds, 1.2);
+        ADD_FAILURE() << "reduced without the lower part's stack kind";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("needs device kind pmos2_2"), std::string::npos) << error.what();
+    }
+    kinds["pmos2_2"] = kinds["pmos"];
+    kinds["pmos2_2"].name = "pmos2_2";
+
+    // net2: XP1's drain and XP2's source; net3: XP0's drain and XP1's source, each with both overlaps
+    const device::CapacitanceModel& p = kinds["pmos"].capacitance;
+    device::Geometry device{1.12e-6, 130e-9, 1};
+    double junction = device::junctionCapacitance(p, device, 3.808e-13, 2.92e-06);
+    double net = 2 * junction + 2 * p.overlapPerWidth * 1.12e-6;
+    double miller = device::millerCapacitance(p, device);
+
+    SwitchingPair riseC = switchingPair(nor3, arcOf("C", timing::Edge::Rise), kinds, 1.2);
+    EXPECT_EQ(riseC.pullUpKind.name, "pmos3_3");
+    EXPECT_FALSE(riseC.pullUpInner.has_value());
+    EXPECT_FALSE(riseC.pullDownInner.has_value());
+
+    struct Expected {
+        const char* input;
+        const char* lower;
+        double capacitance;
+    };
+    for (const Expected& expected : {Expected{"A", "pmos2_1", 2 * net}, Expected{"B", "pmos2_2", net}}) {
+        for (timing::Edge edge : {timing::Edge::Rise, timing::Edge::Fall}) {
+            SwitchingPair pair = switchingPair(nor3, arcOf(expected.input, edge), kinds, 1.2);
+            SCOPED_TRACE(std::string(expected.input) + (edge == timing::Edge::Rise ? " rise" : " fall"));
+            EXPECT_EQ(pair.pullUpKind.name, std::string("pmos3_") + (expected.input[0] == 'A' ? "1" : "2"));
+            EXPECT_EQ(pair.pullDownKind.name, "nmos");
+            EXPECT_FALSE(pair.pullDownInner.has_value());
+            ASSERT_TRUE(pair.pullUpInner.has_value());
+            EXPECT_EQ(pair.pullUpInner->lowerKind.name, expected.lower);
+            EXPECT_EQ(pair.pullUpInner->upperKind.name, "pmos");
+            EXPECT_DOUBLE_EQ(pair.pullUpInner->geometry.width, 1.12e-6);
+            EXPECT_NEAR(pair.pullUpInner->capacitance, expected.capacitance, 1e-6 * expected.capacitance);
+            EXPECT_DOUBLE_EQ(pair.pullUpInner->millerCapacitance, miller);
+            // Neither inner net is left on the output
+            EXPECT_DOUBLE_EQ(pair.outputCapacitance, riseC.outputCapacitance);
+        }
+    }
 }
 
 TEST(Reduce, ParallelDevicesAddWidths)

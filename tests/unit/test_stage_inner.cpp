@@ -19,9 +19,9 @@ namespace {
 
 // The same bounds as the stage without an inner node: 0.5% or 0.1 ps on delays and slews, 1% or
 // 0.01 fC on the short-circuit charge.
-void expectAgreement(Edge output, const Pwl& input, const PiLoad& load, const Factors& factors = {})
+void expectAgreement(Edge output, const Pwl& input, const PiLoad& load, const Factors& factors = {},
+                     const cell::SwitchingPair& pair = test::stackPair())
 {
-    auto pair = test::stackPair();
     StageResponse closed = solveStage(pair, output, input, load, factors);
     double duration = closed.driving.t.back() - input.t.front();
     StageResponse numeric = integrateStage(pair, output, input, load, factors, 0.01 * ps, duration);
@@ -63,6 +63,18 @@ TEST_P(InnerNodeAgainstReference, ShieldedPiAndFactors)
     expectAgreement(output, fast, {5 * fF, 1e3, 50 * fF}, {1.2, 1.5, 0.7, 0.03});
 }
 
+// A lower part that is not the upper one's law: on a rise it opens, on a fall it closes
+TEST_P(InnerNodeAgainstReference, UnequalParts)
+{
+    Edge output = GetParam();
+    auto pair = test::threeHighPair();
+    expectAgreement(output, rampInput(10 * ps, inputEdgeFor(output), vdd, Thresholds{}), {5 * fF, 0.0, 0.0}, {}, pair);
+    expectAgreement(output, rampInput(2.6e-9, inputEdgeFor(output), vdd, Thresholds{}), {0.5 * fF, 0.0, 0.0}, {},
+                    pair);
+    expectAgreement(output, rampInput(40 * ps, inputEdgeFor(output), vdd, Thresholds{}), {5 * fF, 1e3, 50 * fF},
+                    {1.2, 1.5, 0.7, 0.03}, pair);
+}
+
 INSTANTIATE_TEST_SUITE_P(BothEdges, InnerNodeAgainstReference, ::testing::Values(Edge::Fall, Edge::Rise),
                          [](const auto& info) {
                              return std::string(info.param == Edge::Fall ? "Fall" : "Rise");
@@ -74,7 +86,7 @@ TEST(InnerNode, StartLevels)
 {
     auto pair = test::stackPair();
     const cell::InnerNode& inner = *pair.pullDownInner;
-    device::SizedLaw law = inner.kind.law.at(inner.geometry);
+    device::SizedLaw law = inner.lowerKind.law.at(inner.geometry);
     Pwl rise = rampInput(20 * ps, Edge::Rise, vdd, Thresholds{});
     detail::StageEquations fall = detail::makeEquations(pair, Edge::Fall, rise, {2 * fF, 0.0, 0.0}, {});
     double level = cell::innerLevel(law, law, inner.body, vdd, 0.0, vdd);
@@ -92,6 +104,28 @@ TEST(InnerNode, StartLevels)
     EXPECT_NEAR(shared, 0.005, 0.001);
     EXPECT_EQ(cell::innerLevel(law, law, 0.0, vdd, vdd, 0.0), 0.0);
     EXPECT_EQ(cell::innerLevel(law, law, 0.0, vdd, vdd, -0.1), 0.0);
+}
+
+// The lower part takes its own law, shifted by dvth where it opens, and the upper part the other
+TEST(InnerNode, PartsTakeTheirOwnLaws)
+{
+    auto pair = test::threeHighPair();
+    const cell::InnerNode& inner = *pair.pullUpInner;
+    device::SizedLaw lower = inner.lowerKind.law.at(inner.geometry), upper = inner.upperKind.law.at(inner.geometry);
+    Factors factors{1.0, 1.0, 1.0, 0.02};
+    detail::StageEquations rise = detail::makeEquations(pair, Edge::Rise, rampInput(20 * ps, Edge::Fall, vdd, Thresholds{}),
+                                                        {2 * fF, 0.0, 0.0}, factors);
+    ASSERT_TRUE(rise.openingInner.has_value());
+    EXPECT_DOUBLE_EQ(rise.openingInner->upper.current(0.9, 0.4), upper.current(0.9, 0.4));
+    EXPECT_DOUBLE_EQ(rise.openingInner->lowerBare.current(0.9, 0.4), lower.current(0.9, 0.4));
+    EXPECT_LT(rise.openingInner->lower.current(0.9, 0.4), lower.current(0.9, 0.4));
+    EXPECT_NE(lower.current(0.9, 0.4), upper.current(0.9, 0.4));
+
+    detail::StageEquations fall = detail::makeEquations(pair, Edge::Fall, rampInput(20 * ps, Edge::Rise, vdd, Thresholds{}),
+                                                        {2 * fF, 0.0, 0.0}, factors);
+    ASSERT_TRUE(fall.closingInner.has_value());
+    EXPECT_DOUBLE_EQ(fall.closingInner->upper.current(0.9, 0.4), upper.current(0.9, 0.4));
+    EXPECT_DOUBLE_EQ(fall.closingInner->lower.current(0.9, 0.4), lower.current(0.9, 0.4));
 }
 
 TEST(InnerNode, BadInnerNodesFail)
@@ -121,18 +155,50 @@ TEST(InnerNode, BodyCoefficientBounds)
     strong.b *= 10.0;
     weak.b *= 0.01;
     device::SizedLaw single = pair.pullDownKind.law.at(geometry);
-    EXPECT_EQ(cell::bodyCoefficient(single, strong.at(geometry), vdd), 0.0);
-    EXPECT_EQ(cell::bodyCoefficient(single, weak.at(geometry), vdd), 1.0);
+    EXPECT_EQ(cell::bodyCoefficient(single, single, strong.at(geometry), vdd), 0.0);
+    EXPECT_EQ(cell::bodyCoefficient(single, single, weak.at(geometry), vdd), 1.0);
 
     // Two of these devices in series carry 0.68 of one without body effect and 0.58 with a
     // coefficient of 1, so stacks at 0.66 and 0.62 lie inside, the weaker one with more body
     device::CurrentLaw near = pair.pullDownKind.law, nearer = pair.pullDownKind.law;
     near.b *= 0.66;
     nearer.b *= 0.62;
-    double body = cell::bodyCoefficient(single, near.at(geometry), vdd);
+    double body = cell::bodyCoefficient(single, single, near.at(geometry), vdd);
     EXPECT_GT(body, 0.0);
     EXPECT_LT(body, 1.0);
-    EXPECT_GT(cell::bodyCoefficient(single, nearer.at(geometry), vdd), body);
+    EXPECT_GT(cell::bodyCoefficient(single, single, nearer.at(geometry), vdd), body);
+}
+
+// The same search with a lower part that is a stack of its own: the fit lies inside for a whole
+// path that the parts can match, and ends on its bounds for one far stronger or far weaker.
+TEST(InnerNode, BodyCoefficientAgainstAThreeHighLaw)
+{
+    auto pair = test::threeHighPair();
+    const cell::InnerNode& inner = *pair.pullUpInner;
+    device::SizedLaw lower = inner.lowerKind.law.at(inner.geometry), upper = inner.upperKind.law.at(inner.geometry);
+
+    // Over the fit's grid the parts in series carry 0.45 of the single device (geometric mean) at
+    // no body effect and 0.37 at a coefficient of 1, so whole paths at 0.42 and 0.40 lie inside,
+    // the weaker with more body
+    device::CurrentLaw single = inner.upperKind.law;
+    auto scaled = [&](double share) {
+        device::CurrentLaw law = single;
+        law.b *= share;
+        return law.at(inner.geometry);
+    };
+    double body = cell::bodyCoefficient(lower, upper, scaled(0.42), vdd);
+    EXPECT_GT(body, 0.0);
+    EXPECT_LT(body, 1.0);
+    double weaker = cell::bodyCoefficient(lower, upper, scaled(0.40), vdd);
+    EXPECT_GT(weaker, body);
+    EXPECT_LT(weaker, 1.0);
+    EXPECT_EQ(cell::bodyCoefficient(lower, upper, scaled(2.0), vdd), 0.0);
+    EXPECT_EQ(cell::bodyCoefficient(lower, upper, scaled(0.01), vdd), 1.0);
+
+    // A whole path that carries nothing is an error rather than a coefficient
+    device::CurrentLaw dead = single;
+    dead.b = 0.0;
+    EXPECT_THROW(cell::bodyCoefficient(lower, upper, dead.at(inner.geometry), vdd), Error);
 }
 
 // Deep in its linear region, where the factors are gone, an inner node path carries the stack
@@ -152,7 +218,7 @@ TEST(InnerNode, LinearRegionCarriesTheStackCurrent)
 
     // Two devices in series alone carry several percent less there
     const cell::InnerNode& inner = *pair.pullDownInner;
-    device::SizedLaw single = inner.kind.law.at(inner.geometry);
+    device::SizedLaw single = inner.lowerKind.law.at(inner.geometry);
     double level = cell::innerLevel(single, single, inner.body, vdd, vdd, v1);
     EXPECT_LT(single.current(vdd, level), 0.95 * stack.current(vdd, v1));
 }

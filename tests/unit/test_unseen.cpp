@@ -158,15 +158,16 @@ TEST(UnbuiltCell, NamesItsPendingRow)
 {
     std::string folder = temporaryFolder("extractcalc-unbuilt");
     std::string pending = folder + "/pending";
-    writeFileAtomic(pending, "extractcalc:liberty:sg13g2_nor3_1/*/present    not built yet: nor3_1 is not reduced yet\n"
-                             "step:other-cells    nor3_1 and a21oi_1\n");
+    writeFileAtomic(pending, "extractcalc:liberty:sg13g2_mux2_1/*/present    not built yet: mux2_1 is a chain of stages\n"
+                             "step:stage-chains    buf_8 and mux2_1 as chains\n");
     EXPECT_NO_THROW(requireBuilt("sg13g2_inv_1", pending));
+    EXPECT_NO_THROW(requireBuilt("sg13g2_nor3_1", pending));
     try {
-        requireBuilt("sg13g2_nor3_1", pending);
+        requireBuilt("sg13g2_mux2_1", pending);
         ADD_FAILURE() << "no error for an unbuilt cell";
     } catch (const Error& error) {
         std::string message = error.what();
-        EXPECT_NE(message.find("extractcalc:liberty:sg13g2_nor3_1/*/present"), std::string::npos) << message;
+        EXPECT_NE(message.find("extractcalc:liberty:sg13g2_mux2_1/*/present"), std::string::npos) << message;
         EXPECT_NE(message.find("line 1"), std::string::npos) << message;
     }
     try {
@@ -175,7 +176,7 @@ TEST(UnbuiltCell, NamesItsPendingRow)
     } catch (const Error& error) {
         EXPECT_NE(std::string(error.what()).find("has no row"), std::string::npos) << error.what();
     }
-    EXPECT_THROW(requireBuilt("sg13g2_nor3_1", folder + "/missing"), Error);
+    EXPECT_THROW(requireBuilt("sg13g2_mux2_1", folder + "/missing"), Error);
     std::filesystem::remove_all(folder);
 }
 

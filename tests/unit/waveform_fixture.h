@@ -53,7 +53,7 @@ inline cell::SwitchingPair stackPair()
 {
     cell::SwitchingPair pair = inverterPair();
     cell::InnerNode inner;
-    inner.kind = pair.pullDownKind;
+    inner.lowerKind = inner.upperKind = pair.pullDownKind;
     inner.geometry = {1.44e-6, 0.13e-6, 2};
     inner.capacitance = 1.5e-15;
     inner.millerCapacitance = 0.4e-15;
@@ -64,6 +64,28 @@ inline cell::SwitchingPair stackPair()
     pair.pullDown = inner.geometry;
     pair.outputCapacitance = 2.0e-15;
     pair.millerCapacitance = 0.6e-15;
+    return pair;
+}
+
+// nor3-like pair whose pull-up is three devices in series switching at the rail. Its inner node
+// joins the two lower devices, as the single law with 0.6 of its current, to the top one. The
+// whole stack's law is the single one with 0.4 of its current.
+inline cell::SwitchingPair threeHighPair()
+{
+    cell::SwitchingPair pair = inverterPair();
+    cell::InnerNode inner;
+    inner.lowerKind = inner.upperKind = pair.pullUpKind;
+    inner.lowerKind.name = "pmos2_1";
+    inner.lowerKind.law.b *= 0.6;
+    inner.geometry = pair.pullUp;
+    inner.capacitance = 3.5e-15;
+    inner.millerCapacitance = 0.75e-15;
+    inner.body = 0.13;
+    pair.pullUpInner = inner;
+    pair.pullUpKind.name = "pmos3_1";
+    pair.pullUpKind.law.b *= 0.4;
+    pair.outputCapacitance = 3.0e-15;
+    pair.millerCapacitance = 0.55e-15;
     return pair;
 }
 
