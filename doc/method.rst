@@ -387,6 +387,14 @@ kinds applied to each device. For a two-high stack that switches at the rail, th
 the current from the two single devices and uses the stack kind to set the body coefficient of the
 inner node, to place the regions and for the current deep in the linear region (see "Inner node").
 
+A two-level path whose levels differ in width, such as B1's pull-up in a21oi_1 with A1 and A2 low
+(2.24 um at VDD under 1.12 um), keeps its kind's name but takes a law of its own at the switching
+device's geometry. That law is fitted to the two single devices in series at their own widths, with
+the body coefficient of "Inner node", and ``extractcalc unequal --corner C`` plays it back against the
+cell's own devices on the whole bias grid. Its worst point lies at 0.53, 0.55 and 0.46 of the device
+bound at tt_1p20V_27C, ff_1p32V_m40C and ss_1p08V_125C. pmos2_2 at the harmonic mean of the two widths
+missed there by 7.6 to 8.1 times the bound.
+
 Committed models
 ----------------
 

@@ -16,6 +16,7 @@ int runLiberty(const std::vector<std::string>& args);
 int runPending(const std::vector<std::string>& args);
 int runUnseen(const std::vector<std::string>& args);
 int runVerify(const std::vector<std::string>& args);
+int runUnequal(const std::vector<std::string>& args);
 }
 
 namespace {
@@ -36,6 +37,7 @@ const std::map<std::string, Command>& commands()
         {"liberty", {ec::runLiberty, "write the Liberty library of a corner"}},
         {"unseen", {ec::runUnseen, "write the unseen points of the built cells as SPEF and literal elements"}},
         {"verify", {ec::runVerify, "the unseen gate: calculator against ngspice on the kit's netlist"}},
+        {"unequal", {ec::runUnequal, "play back the law of every stack of unequal levels against the cell's devices"}},
         {"pending", {ec::runPending, "compare signoff/pending with the measured misses of extract and liberty"}},
     };
     return table;

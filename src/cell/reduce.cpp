@@ -1,5 +1,6 @@
 #include "cell/reduce.h"
 
+#include "cell/unequal_stack.h"
 #include "core/error.h"
 #include "core/text.h"
 #include "device/kind.h"
@@ -428,15 +429,16 @@ device::Geometry combine(const CellAnalysis& cell, const std::vector<size_t>& de
 }
 
 // One device's geometry for a path's law. A stack kind was fitted on equal devices, so every level
-// must have the same width and fingers. Levels of unequal length take their mean length, because
-// the series resistance of the stack in the linear region is the sum of its devices'.
+// must have the same width and fingers; unequal ones take the law of cell/unequal_stack.h instead.
+// Levels of unequal length take their mean length, because the series resistance of the stack in
+// the linear region is the sum of its devices'.
 device::Geometry pathGeometry(const CellAnalysis& cell, const ConductingPath& path, const std::string& what)
 {
     device::Geometry geometry = combine(cell, path.levels.front(), what);
     double lengths = 0.0;
     for (const std::vector<size_t>& level : path.levels) {
         device::Geometry other = combine(cell, level, what);
-        if (std::abs(other.width - geometry.width) > 0.01 * geometry.width || other.fingers != geometry.fingers)
+        if (levelsDiffer(geometry, other))
             throw Error(cell.netlist.name + ": the levels of " + what +
                         " differ in width, and its stack kind was fitted on equal devices");
         lengths += other.length;
@@ -474,6 +476,11 @@ double nodeCapacitance(const CellAnalysis& cell, const DeviceKinds& kinds, const
 }
 
 }  // namespace
+
+device::Geometry levelGeometry(const CellAnalysis& cell, const std::vector<size_t>& devices, const std::string& what)
+{
+    return combine(cell, devices, what);
+}
 
 ConductingPath findConductingPath(const CellAnalysis& cell, const Stage& stage, const std::string& rail,
                                   const std::map<std::string, bool>& values, const std::string& what)
@@ -685,12 +692,26 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
     ConductingPath down = findConductingPath(cell, stage, cell.ground, falling ? after : before, downWhat);
     ConductingPath up = findConductingPath(cell, stage, cell.supply, falling ? before : after, upWhat);
 
+    // A two-level path of unequal levels takes the law fitted to its single devices in series.
+    auto pathDevice = [&](const ConductingPath& path, const std::string& what, device::DeviceKind& kind,
+                          device::Geometry& geometry) {
+        kind = kindNamed(kinds, pathKind(cell, path, arc.input, what).text(), cell, what);
+        std::optional<UnequalStack> unequal = unequalStack(cell, path, arc.input, what);
+        if (!unequal) {
+            geometry = pathGeometry(cell, path, what);
+            return;
+        }
+        std::string single = unequal->type == device::Type::Nmos ? "nmos" : "pmos";
+        kind.law = unequalStackLaw(*unequal, kindNamed(kinds, single, cell, what).law,
+                                   kindNamed(kinds, single + "2_1", cell, what).law, vdd)
+                       .law;
+        geometry = unequal->switching();
+    };
+
     SwitchingPair pair;
     pair.vdd = vdd;
-    pair.pullDown = pathGeometry(cell, down, downWhat);
-    pair.pullUp = pathGeometry(cell, up, upWhat);
-    pair.pullDownKind = kindNamed(kinds, pathKind(cell, down, arc.input, downWhat).text(), cell, downWhat);
-    pair.pullUpKind = kindNamed(kinds, pathKind(cell, up, arc.input, upWhat).text(), cell, upWhat);
+    pathDevice(down, downWhat, pair.pullDownKind, pair.pullDown);
+    pathDevice(up, upWhat, pair.pullUpKind, pair.pullUp);
 
     // A two-level path that switches at the rail keeps its inner node, which sits well away from
     // both rails during the edge: precharged through the upper device before a fall, and charged

@@ -72,6 +72,9 @@ struct ConductingPath {
 ConductingPath findConductingPath(const CellAnalysis& cell, const Stage& stage, const std::string& rail,
                                   const std::map<std::string, bool>& values, const std::string& what);
 
+// The devices of one level together: widths and fingers add. Error when their lengths differ.
+device::Geometry levelGeometry(const CellAnalysis& cell, const std::vector<size_t>& devices, const std::string& what);
+
 // The kind of a path switched by `input`: its type, height and the level of the input's devices.
 device::KindName pathKind(const CellAnalysis& cell, const ConductingPath& path, const std::string& input,
                           const std::string& what);
@@ -85,7 +88,9 @@ using DeviceKinds = std::map<std::string, device::DeviceKind>;
 
 // Equivalent devices and node capacitances of a single-stage arc. A path of several levels is the
 // stack kind of its height and switching position, with one device's geometry, and the inner nodes
-// that the output reached before the edge add their capacitance to the output's.
+// that the output reached before the edge add their capacitance to the output's. A two-level path
+// of unequal levels keeps its kind's name and takes the law of cell/unequal_stack.h at the
+// switching level's geometry.
 SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const DeviceKinds& kinds,
                             double vdd);
 

@@ -246,8 +246,9 @@ TEST(Reduce, Nand2ThroughItsStack)
     CellAnalysis buf8 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_buf_8"));
     EXPECT_THROW(switchingPair(buf8, buf8.arcs[0], kinds, 1.2), Error);
 
-    // A copy whose XN0 has twice the length: the stack takes the mean of its levels' lengths, and a
-    // level of another width is an error.
+    // A copy whose XN0 has twice the length: the stack takes the mean of its levels' lengths. A copy
+    // whose XN0 is wider: A's path, switching at the output, keeps its kind's name with the law of
+    // cell/unequal_stack.h at XN0's geometry, and B's path, which keeps its inner node, is an error.
     std::string text = readSubcircuit(kitNetlist(), "sg13g2_nand2_2").text;
     std::string longer = text;
     size_t at = longer.find("l=130.00n", longer.find("XN0"));
@@ -260,7 +261,11 @@ TEST(Reduce, Nand2ThroughItsStack)
     at = wider.find("w=1.44u", wider.find("XN0"));
     wider.replace(at, 7, "w=2.00u");
     CellAnalysis widened = analyzeCell(parseSubcircuit(wider, "sg13g2_nand2_2", "widened.spice"));
-    EXPECT_THROW(switchingPair(widened, arcOf("A", timing::Edge::Fall), kinds, 1.2), Error);
+    SwitchingPair widenedFall = switchingPair(widened, arcOf("A", timing::Edge::Fall), kinds, 1.2);
+    EXPECT_EQ(widenedFall.pullDownKind.name, "nmos2_2");
+    EXPECT_DOUBLE_EQ(widenedFall.pullDown.width, 2.00e-6);
+    EXPECT_EQ(widenedFall.pullDown.fingers, 2);
+    EXPECT_THROW(switchingPair(widened, arcOf("B", timing::Edge::Fall), kinds, 1.2), Error);
 }
 
 TEST(Reduce, ParallelDevicesAddWidths)

@@ -1,0 +1,258 @@
+#include "device/unequal_playback.h"
+
+#include "cell/netlist.h"
+#include "core/error.h"
+#include "core/options.h"
+#include "core/text.h"
+#include "device/fit.h"
+#include "device/model_file.h"
+
+#include <cmath>
+#include <cstdio>
+#include <map>
+
+namespace ec::device {
+
+namespace {
+
+std::string deviceLines(const cell::CellAnalysis& cell, const cell::UnequalPath& path, double vdd)
+{
+    const std::string& rail = path.stack.type == Type::Pmos ? cell.supply : cell.ground;
+    std::map<std::string, std::string> nodes = {{rail, "s"}, {path.path.nets.back(), "d"}};
+    for (size_t level = 0; level + 1 < path.path.nets.size(); ++level)
+        nodes[path.path.nets[level]] = "n" + std::to_string(level + 1);
+    auto node = [&](const std::string& net) {
+        auto it = nodes.find(net);
+        if (it == nodes.end())
+            throw Error(cell.netlist.name + ": net " + net + " of " + path.what + " is not on the path");
+        return it->second;
+    };
+
+    std::string lines = "von on s " + formatNumber(path.stack.type == Type::Nmos ? vdd : -vdd);
+    for (const std::vector<size_t>& level : path.path.levels)
+        for (size_t index : level) {
+            const cell::Device& device = cell.netlist.devices[index];
+            lines += "\n" + device.name + " " + node(device.drain) + " " + (device.gate == path.input ? "g" : "on") +
+                     " " + node(device.source) + " s " + device.model + " w=" + formatNumber(device.w) +
+                     " l=" + formatNumber(device.l) + " ng=" + std::to_string(device.ng) +
+                     " m=" + std::to_string(device.m);
+        }
+    return lines;
+}
+
+std::string pointName(const Geometry& geometry, double vgs, double vds)
+{
+    char text[96];
+    std::snprintf(text, sizeof text, "w=%.2fu l=%.2fu vgs=%.2f vds=%.2f", geometry.width * 1e6,
+                  geometry.length * 1e6, vgs, vds);
+    return text;
+}
+
+std::string worstLine(const char* label, const PointError& worst)
+{
+    char line[256];
+    std::snprintf(line, sizeof line, "  worst, %s %.3f of the bound (%+.2f%% of Id) at %s\n", label, worst.ratio,
+                  worst.percent, worst.where.c_str());
+    return line;
+}
+
+}  // namespace
+
+spice::Deck unequalDeck(const std::string& name, const Corner& corner, const cell::CellAnalysis& cell,
+                        const cell::UnequalPath& path, const CurrentLaw& law)
+{
+    BiasGrid grid = biasGrid(corner);
+    bool pmos = path.stack.type == Type::Pmos;
+    double stop = (grid.count - 1) * grid.step + 0.25 * grid.step;
+    const Geometry& geometry = path.stack.switching();
+    std::map<std::string, std::string> fields = {
+        {"section", corner.section()},
+        {"temperature", formatNumber(corner.temperature)},
+        {"source_voltage", pmos ? formatNumber(corner.vdd) : "0"},
+        {"stop", formatNumber(pmos ? -stop : stop)},
+        {"step", formatNumber(pmos ? -grid.step : grid.step)},
+        {"sign", pmos ? "1" : "-1"},
+        {"device", deviceLines(cell, path, corner.vdd)},
+        {"law", pmos ? behaviouralSource(law, geometry, "law", "s", "dlaw", "v(s,g)", "v(s,dlaw)")
+                     : behaviouralSource(law, geometry, "law", "dlaw", "s", "v(g,s)", "v(dlaw,s)")},
+    };
+    spice::Deck deck;
+    deck.name = name;
+    deck.text = spice::render("unequal_stack", fields);
+    deck.results.push_back("points");
+    for (int index = 0; index < grid.size(); ++index) {
+        deck.results.push_back("real_" + std::to_string(index));
+        deck.results.push_back("law_" + std::to_string(index));
+    }
+    deck.expectedCpuSeconds = 10.0;
+    return deck;
+}
+
+PointError UnequalPlayback::worst() const
+{
+    PointError worstSpice = worstError(spice);
+    PointError worstOwn = worstError(own);
+    return worstOwn.ratio > worstSpice.ratio ? worstOwn : worstSpice;
+}
+
+UnequalPlayback compareUnequal(const spice::DeckResult& result, const BiasGrid& grid, const CurrentLaw& law,
+                               const Geometry& geometry, double vdd)
+{
+    if (static_cast<int>(result.value("points")) != grid.size())
+        throw Error("deck " + result.name + ": sweep has " + formatNumber(result.value("points")) +
+                    " points, expected " + std::to_string(grid.size()));
+    int full = static_cast<int>(std::lround(vdd / grid.step));
+    if (full >= grid.count || std::fabs(full * grid.step - vdd) > 1e-9)
+        throw Error("deck " + result.name + ": VDD is not on the grid");
+    double ion = result.value("real_" + std::to_string(grid.index(full, full)));
+    if (!(ion > 0.0))
+        throw Error("deck " + result.name + ": no on current at |Vgs| = |Vds| = VDD");
+
+    SizedLaw sized = law.at(geometry);
+    UnequalPlayback playback;
+    for (int gate = 0; gate < grid.count; ++gate)
+        for (int drain = 0; drain < grid.count; ++drain) {
+            double vgs = grid.voltage(gate), vds = grid.voltage(drain);
+            if (vgs < sized.threshold(vds) - 0.1)
+                continue;
+            int index = grid.index(gate, drain);
+            double real = result.value("real_" + std::to_string(index));
+            double source = result.value("law_" + std::to_string(index));
+            double own = sized.current(vgs, vds);
+            std::string where = pointName(geometry, vgs, vds);
+            double percent = real > 0.0 ? 100.0 / real : 0.0;
+            playback.spice.push_back({boundRatio(source, real, ion), percent * (source - real), where});
+            playback.own.push_back({boundRatio(own, real, ion), percent * (own - real), where});
+            playback.lawDisagreement = std::max(playback.lawDisagreement, boundRatio(source, own, ion));
+        }
+    if (playback.spice.empty())
+        throw Error("deck " + result.name + ": no grid point lies above the law's Vth - 0.1 V");
+    return playback;
+}
+
+}  // namespace ec::device
+
+namespace ec {
+
+// Plays back the equivalent law of every two-level path of unequal levels in the covered cells
+// against the cell's own devices, and fails when one misses the bound of the kinds.
+int runUnequal(const std::vector<std::string>& args)
+{
+    Options options(args, {"corner", "workers", "models"});
+    const Corner& corner = findCorner(options.text("corner", defaultCorner().name));
+    const std::string buildDir = "build";
+    std::string modelPath = options.text("models", buildDir + "/models/" + corner.name + ".model");
+    device::DeviceModel model = device::readModelFile(modelPath);
+    if (model.corner != corner.name)
+        throw Error(modelPath + ":1: the model is of corner " + model.corner + ", not " + corner.name);
+    std::vector<std::string> stale = device::staleHeader(model);
+    if (!stale.empty())
+        throw Error(modelPath + ":2: written by other code or kit (" + stale.front() + ")");
+
+    struct Case {
+        cell::CellAnalysis cell;
+        cell::UnequalPath path;
+        cell::UnequalLaw law;
+    };
+    std::vector<Case> cases;
+    for (const std::string& name : cell::coveredCells()) {
+        std::string netlist = buildDir + "/netlists/" + name + ".spice";
+        if (!fileExists(netlist))
+            throw Error(netlist + " is missing; `extractcalc netlists` copies it");
+        cell::CellAnalysis analysis = cell::analyzeCell(cell::readSubcircuit(netlist, name));
+        for (const cell::UnequalPath& path : cell::unequalPaths(analysis)) {
+            std::string single = path.stack.type == device::Type::Nmos ? "nmos" : "pmos";
+            cell::UnequalLaw law = cell::unequalStackLaw(path.stack, model.kind(single).law,
+                                                         model.kind(single + "2_1").law, corner.vdd);
+            cases.push_back({analysis, path, law});
+        }
+    }
+    if (cases.empty())
+        throw Error("no covered cell has a path of unequal levels, so there is nothing to play back");
+
+    std::vector<spice::Deck> decks;
+    for (size_t i = 0; i < cases.size(); ++i)
+        decks.push_back(device::unequalDeck("unequal_" + cases[i].path.cell + "_" + std::to_string(i) + "_" +
+                                                corner.name,
+                                            corner, cases[i].cell, cases[i].path, cases[i].law.law));
+    spice::RunnerOptions runnerOptions;
+    runnerOptions.buildDir = buildDir;
+    runnerOptions.workers = options.integer("workers", 0);
+    std::vector<spice::DeckResult> results = spice::Runner(runnerOptions).run(decks);
+    std::string failed;
+    for (const spice::DeckResult& result : results)
+        if (!result.ok)
+            failed += "\n  deck " + result.name + ": " + result.error;
+    if (!failed.empty())
+        throw Error("unequal stacks at " + corner.name + ": decks failed:" + failed);
+
+    char line[512];
+    std::snprintf(line, sizeof line, "Stacks of unequal levels at %s (%s, VDD %s V, %s C), model %s\n\n",
+                  corner.name.c_str(), corner.section().c_str(), formatNumber(corner.vdd).c_str(),
+                  formatNumber(corner.temperature).c_str(), modelPath.c_str());
+    std::string report = line;
+    device::BiasGrid grid = device::biasGrid(corner);
+    device::PointError worstOverall;
+    std::string worstPath;
+    int misses = 0;
+    for (size_t i = 0; i < cases.size(); ++i) {
+        const Case& entry = cases[i];
+        const cell::UnequalStack& stack = entry.path.stack;
+        device::UnequalPlayback playback =
+            device::compareUnequal(results[i], grid, entry.law.law, stack.switching(), corner.vdd);
+        device::PointError worst = playback.worst();
+        std::string name = entry.path.cell + " " + entry.path.what;
+        if (worstPath.empty() || worst.ratio > worstOverall.ratio) {
+            worstOverall = worst;
+            worstPath = name;
+        }
+        report += name + " (" + entry.path.kind + ", levels " + stack.text() + ")\n";
+        std::snprintf(line, sizeof line,
+                      "  law fitted to the single %s law in series at each level's geometry, body coefficient %.3f\n"
+                      "  fit against that series solution: worst %.3f of the bound at %s\n",
+                      stack.type == device::Type::Nmos ? "nmos" : "pmos", entry.law.body, entry.law.targetWorst,
+                      entry.law.targetWhere.c_str());
+        report += line;
+        std::snprintf(line, sizeof line,
+                      "  playback against the cell's devices over %zu points, |Vgs| from Vth - 0.1 V to 1.1 VDD\n",
+                      playback.spice.size());
+        report += line;
+        report += "  error over the allowed error (3% of Id, or 0.2% of Ion where larger), ngspice B source:\n";
+        report += device::histogram(playback.spice);
+        report += device::worstLine("ngspice B source:", device::worstError(playback.spice));
+        report += device::worstLine("own arithmetic:  ", device::worstError(playback.own));
+        std::snprintf(line, sizeof line, "  B source against own arithmetic: largest difference %.2g of the bound\n",
+                      playback.lawDisagreement);
+        report += line;
+        report += std::string("  equivalent law: ") + (playback.met() ? "pass" : "miss") + "\n";
+
+        // the kind's own law at the harmonic mean of the level widths, one finger, for comparison
+        double width = 2.0 / (1.0 / stack.lower.width + 1.0 / stack.upper.width);
+        device::Geometry harmonic{width, stack.switching().length, 1};
+        const device::CurrentLaw& kindLaw = model.kind(entry.path.kind).law;
+        device::PointError kindWorst =
+            device::worstError(device::compareUnequal(results[i], grid, kindLaw, harmonic, corner.vdd).own);
+        std::snprintf(line, sizeof line,
+                      "  %s at the harmonic mean width instead: worst %.3f of the bound (%+.2f%% of Id) at %s\n\n",
+                      entry.path.kind.c_str(), kindWorst.ratio, kindWorst.percent, kindWorst.where.c_str());
+        report += line;
+        if (!playback.met()) {
+            ++misses;
+            std::printf("unmet %s at %s: %.3f of the bound (%+.2f%% of Id) at %s\n", name.c_str(), corner.name.c_str(),
+                        worst.ratio, worst.percent, worst.where.c_str());
+        }
+    }
+    std::snprintf(line, sizeof line, "Worst share of the bound: %.3f (%+.2f%% of Id) at %s, %s\n", worstOverall.ratio,
+                  worstOverall.percent, worstOverall.where.c_str(), worstPath.c_str());
+    report += line;
+
+    std::string reportPath = buildDir + "/reports/unequal_" + corner.name + ".txt";
+    makeDirectories(buildDir + "/reports");
+    writeFileAtomic(reportPath, report);
+    std::printf("%swrote %s\n", line, reportPath.c_str());
+    if (misses > 0)
+        throw Error(std::to_string(misses) + " equivalent laws of unequal stacks miss the bound at " + corner.name);
+    return 0;
+}
+
+}  // namespace ec
