@@ -14,7 +14,7 @@ namespace ec::timing {
 
 const std::vector<std::string>& builtCells()
 {
-    static const std::vector<std::string> cells = {"sg13g2_inv_1", "sg13g2_nand2_2"};
+    static const std::vector<std::string> cells = {"sg13g2_inv_1", "sg13g2_nand2_2", "sg13g2_a21oi_1"};
     return cells;
 }
 
