@@ -393,7 +393,9 @@ device's geometry. That law is fitted to the two single devices in series at the
 the body coefficient of "Inner node", and ``extractcalc unequal --corner C`` plays it back against the
 cell's own devices on the whole bias grid. Its worst point lies at 0.53, 0.55 and 0.46 of the device
 bound at tt_1p20V_27C, ff_1p32V_m40C and ss_1p08V_125C. pmos2_2 at the harmonic mean of the two widths
-missed there by 7.6 to 8.1 times the bound.
+missed there by 7.6 to 8.1 times the bound. Deep in the linear region the law still lies 1.5% above
+ngspice at ff_1p32V_m40C (|Vgs| = VDD, |Vds| = 0.1 V), and the shielded π of B1's rise there, whose
+driving point crawls past 80%, turns that into a slew 19.6% short.
 
 Committed models
 ----------------
