@@ -80,6 +80,9 @@ struct ConductingPath {
 ConductingPath findConductingPath(const CellAnalysis& cell, const Stage& stage, const std::string& rail,
                                   const std::map<std::string, bool>& values, const std::string& what);
 
+// The devices of one level together: widths and fingers add. Error when their lengths differ.
+device::Geometry levelGeometry(const CellAnalysis& cell, const std::vector<size_t>& devices, const std::string& what);
+
 // The kind of a path switched by `input`: its type, height and the level of the input's devices.
 device::KindName pathKind(const CellAnalysis& cell, const ConductingPath& path, const std::string& input,
                           const std::string& what);
@@ -106,7 +109,8 @@ std::optional<InnerSplit> innerSplit(const device::KindName& path);
 // Equivalent devices and node capacitances of a single-stage arc. A path of several levels is the
 // stack kind of its height and switching position, with one device's geometry, and keeps the node
 // that innerSplit names. The other inner nodes of the opening path that the output reached before
-// the edge add their capacitance to the output's.
+// the edge add their capacitance to the output's. A two-level path of unequal levels keeps its
+// kind's name and takes the law of cell/unequal_stack.h at the switching level's geometry.
 SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const DeviceKinds& kinds,
                             double vdd);
 
