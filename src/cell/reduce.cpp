@@ -789,6 +789,7 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
     ConductingPath up = findConductingPath(cell, stage, cell.supply, falling ? before : after, upWhat);
 
     // A two-level path of unequal levels takes the law fitted to its single devices in series.
+    std::vector<std::string> derivedFrom;
     auto pathDevice = [&](const ConductingPath& path, const std::string& what, device::DeviceKind& kind,
                           device::Geometry& geometry) {
         kind = kindNamed(kinds, pathKind(cell, path, arc.input, what).text(), cell, what);
@@ -798,6 +799,8 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
             return;
         }
         std::string single = unequal->type == device::Type::Nmos ? "nmos" : "pmos";
+        derivedFrom.push_back(single);
+        derivedFrom.push_back(single + "2_1");
         kind.law = unequalStackLaw(*unequal, kindNamed(kinds, single, cell, what).law,
                                    kindNamed(kinds, single + "2_1", cell, what).law, vdd)
                        .law;
@@ -808,6 +811,7 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
     pair.vdd = vdd;
     pathDevice(down, downWhat, pair.pullDownKind, pair.pullDown);
     pathDevice(up, upWhat, pair.pullUpKind, pair.pullUp);
+    pair.derivedFrom = derivedFrom;
 
     // A path that switches below its top device keeps the net under that device as a node of its
     // own, because it sits well away from both rails during the edge: precharged through the top

@@ -4,6 +4,7 @@
 
 #include <optional>
 #include <string>
+#include <vector>
 
 namespace ec::cell {
 
@@ -31,6 +32,8 @@ struct SwitchingPair {
     // Set where the path is solved through its inner node. Its stack kind's law then places the
     // regions and gives the current deep in the linear region.
     std::optional<InnerNode> pullDownInner, pullUpInner;
+    // Kinds whose laws a path's law was fitted from, where the path is not a kind of its own
+    std::vector<std::string> derivedFrom;
 };
 
 // Gate drive of the upper device with its source at `inner`.

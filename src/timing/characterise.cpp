@@ -227,10 +227,19 @@ std::vector<std::string> boundLines(const std::map<std::string, CalibrationRow>&
 
 std::vector<std::string> missedKinds(const cell::SwitchingPair& pair, const device::DeviceModel& model)
 {
+    std::vector<std::string> kinds = {pair.pullDownKind.name, pair.pullUpKind.name};
+    for (const std::optional<cell::InnerNode>& inner : {pair.pullDownInner, pair.pullUpInner})
+        if (inner) {
+            kinds.push_back(inner->lowerKind.name);
+            kinds.push_back(inner->upperKind.name);
+        }
+    kinds.insert(kinds.end(), pair.derivedFrom.begin(), pair.derivedFrom.end());
+
     std::vector<std::string> lines;
-    for (const std::string& kind : {pair.pullDownKind.name, pair.pullUpKind.name}) {
+    std::set<std::string> seen;
+    for (const std::string& kind : kinds) {
         auto missed = model.missed.find(kind);
-        if (missed != model.missed.end())
+        if (missed != model.missed.end() && seen.insert(kind).second)
             lines.push_back("device kind " + kind + " misses its bound in " + model.path + ": " + missed->second);
     }
     return lines;

@@ -82,8 +82,9 @@ bool pendingNames(const std::vector<report::PendingRow>& pending, const std::str
 // the factors; empty when none did.
 std::vector<std::string> boundLines(const std::map<std::string, CalibrationRow>& rows, const std::string& cell);
 
-// One line for each kind of the pair whose law missed its bound when the model was written, with
-// its figure; empty when none did.
+// One line for each kind whose law missed its bound when the model was written, with its figure:
+// the pair's kinds, those of its inner nodes' parts and those a path's law was fitted from. Empty
+// when none did.
 std::vector<std::string> missedKinds(const cell::SwitchingPair& pair, const device::DeviceModel& model);
 
 // The kind that conducts the output's edge: the pull-down's for a fall, the pull-up's for a rise.

@@ -185,3 +185,29 @@ TEST(MissedKinds, EitherSideOfThePair)
     pair.pullUpKind.name = "pmos";
     EXPECT_TRUE(timing::missedKinds(pair, model).empty());
 }
+
+// The parts of an inner node path and the kinds an unequal path's law came from count as well,
+// each named once.
+TEST(MissedKinds, InnerPartsAndDerivedLaws)
+{
+    device::DeviceModel model;
+    model.path = "models/tt_1p20V_m40C.model";
+    model.missed["pmos2_1"] = "1.05 of the bound";
+    cell::SwitchingPair pair;
+    pair.pullDownKind.name = "nmos";
+    pair.pullUpKind.name = "pmos3_1";
+    cell::InnerNode inner;
+    inner.lowerKind.name = "pmos2_1";
+    inner.upperKind.name = "pmos";
+    pair.pullUpInner = inner;
+    std::vector<std::string> lines = timing::missedKinds(pair, model);
+    ASSERT_EQ(lines.size(), 1u);
+    EXPECT_NE(lines[0].find("pmos2_1 misses"), std::string::npos) << lines[0];
+
+    pair.pullUpInner.reset();
+    EXPECT_TRUE(timing::missedKinds(pair, model).empty());
+    pair.derivedFrom = {"pmos", "pmos2_1"};
+    EXPECT_EQ(timing::missedKinds(pair, model).size(), 1u);
+    pair.pullUpInner = inner;
+    EXPECT_EQ(timing::missedKinds(pair, model).size(), 1u);
+}
