@@ -61,12 +61,13 @@ netlists: build
 	$(TIMED) $(BIN) netlists
 	$(DONE)
 
-# Device model, calibration factors, unseen gate and Liberty of one corner. A corner the kit ships
-# is extracted, calibrated and gated in full; elsewhere the committed model is played back, and one
+# Device model, the playback of the laws of unequal stacks, calibration factors, unseen gate and
+# Liberty of one corner. A corner the kit ships is extracted, calibrated and gated in full; elsewhere the committed model is played back, and one
 # transition a kind is recalibrated against the committed factors and gated at its unseen points,
 # with every transition that a row of signoff/pending names.
 corner-%: netlists
 	$(if $(call kit_corner,$*),$(call timed,extract $*) $(BIN) extract --corner $*,$(call timed,playback $*) $(BIN) playback --corner $*)
+	$(call timed,unequal $*) $(BIN) unequal --corner $*
 	$(if $(call kit_corner,$*),$(call timed,calibrate $*) $(BIN) calibrate --corner $*,$(call timed,calibrate $*) $(BIN) calibrate --corner $* --sample)
 	$(if $(call kit_corner,$*),$(call timed,verify $*) $(BIN) verify --corner $*,$(call timed,verify $*) $(BIN) verify --corner $* --sample)
 	$(call timed,liberty $*) $(BIN) liberty --corner $*

@@ -433,9 +433,12 @@ points and gains points until bilinear interpolation is within 0.25% or 0.1 ps o
 every grid point, every edge midpoint and every cell centre, up to 40 points an axis. Points are
 first added by bisecting the worst interval of each axis. When an axis reaches 40 the indices are
 spaced again by the curvature a 49-point pilot grid shows, and counted up from there. The cap of 40
-comes from the counts of inv_1 and nand2_2 at all nine corners (``extractcalc liberty`` of
-2026-12-21): their largest tables take 28 to 34 points an axis, the most at ff_1p32V_125C. With a cap
-of 24, nand2_2's A to Y tables missed the share by up to 1.45 times at five corners.
+was set again from the counts of inv_1, nand2_2, nor3_1 and a21oi_1 at the extreme corners
+(``extractcalc liberty`` of 2026-12-21 at commit "The kinds of an inner node's parts ..."): their
+largest tables take 30 points an axis at ss_1p08V_125C and 32 at ff_1p32V_m40C (nand2_2's A to Y
+cell_rise), so 40 leaves a quarter in hand for the chained cells. Earlier counts of inv_1 and
+nand2_2 at all nine corners were 28 to 34, the most at ff_1p32V_125C. With a cap of 24, nand2_2's A
+to Y tables missed the share by up to 1.45 times at five corners.
 
 An input whose arcs have several side states (B1 of a21oi_1) gets a timing group for each state,
 with ``when`` and ``sdf_cond``, and one group without ``when``. At every point that group's delay

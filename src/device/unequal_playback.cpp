@@ -1,5 +1,7 @@
 #include "device/unequal_playback.h"
 
+#include "report/unmet.h"
+
 #include "cell/netlist.h"
 #include "core/error.h"
 #include "core/options.h"
@@ -134,6 +136,11 @@ UnequalPlayback compareUnequal(const spice::DeckResult& result, const BiasGrid& 
 
 namespace ec {
 
+std::string unequalOutcomePath(const std::string& corner)
+{
+    return "build/reports/unmet_unequal_" + corner + ".txt";
+}
+
 // Plays back the equivalent law of every two-level path of unequal levels in the covered cells
 // against the cell's own devices, and fails when one misses the bound of the kinds.
 int runUnequal(const std::vector<std::string>& args)
@@ -195,6 +202,9 @@ int runUnequal(const std::vector<std::string>& args)
     device::PointError worstOverall;
     std::string worstPath;
     int misses = 0;
+    std::map<std::string, std::string> missByCell;
+    for (const Case& entry : cases)
+        missByCell[entry.path.cell];
     for (size_t i = 0; i < cases.size(); ++i) {
         const Case& entry = cases[i];
         const cell::UnequalStack& stack = entry.path.stack;
@@ -238,8 +248,11 @@ int runUnequal(const std::vector<std::string>& args)
         report += line;
         if (!playback.met()) {
             ++misses;
-            std::printf("unmet %s at %s: %.3f of the bound (%+.2f%% of Id) at %s\n", name.c_str(), corner.name.c_str(),
-                        worst.ratio, worst.percent, worst.where.c_str());
+            std::snprintf(line, sizeof line, "the law of %s misses the device bound: %.3f of it (%+.2f%% of Id) at %s",
+                          name.c_str(), worst.ratio, worst.percent, worst.where.c_str());
+            std::printf("unmet %s at %s\n", line, corner.name.c_str());
+            if (missByCell[entry.path.cell].empty())
+                missByCell[entry.path.cell] = line;
         }
     }
     std::snprintf(line, sizeof line, "Worst share of the bound: %.3f (%+.2f%% of Id) at %s, %s\n", worstOverall.ratio,
@@ -249,9 +262,13 @@ int runUnequal(const std::vector<std::string>& args)
     std::string reportPath = buildDir + "/reports/unequal_" + corner.name + ".txt";
     makeDirectories(buildDir + "/reports");
     writeFileAtomic(reportPath, report);
-    std::printf("%swrote %s\n", line, reportPath.c_str());
-    if (misses > 0)
-        throw Error(std::to_string(misses) + " equivalent laws of unequal stacks miss the bound at " + corner.name);
+    // A cell whose unequal path misses is left out of the corner's library, which reads these lines.
+    std::vector<report::Outcome> outcomes;
+    for (const auto& [cellName, miss] : missByCell)
+        outcomes.push_back({cellName, miss.empty(), miss});
+    std::string outcomePath = unequalOutcomePath(corner.name);
+    writeFileAtomic(outcomePath, report::formatOutcomes(outcomes));
+    std::printf("%swrote %s and %s (%d misses)\n", line, reportPath.c_str(), outcomePath.c_str(), misses);
     return 0;
 }
 

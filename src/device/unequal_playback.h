@@ -32,3 +32,11 @@ UnequalPlayback compareUnequal(const spice::DeckResult& result, const BiasGrid& 
                                const Geometry& geometry, double vdd);
 
 }  // namespace ec::device
+
+namespace ec {
+
+// Outcome lines of `extractcalc unequal` at a corner, one per cell with an unequal path, keyed by
+// the cell's name.
+std::string unequalOutcomePath(const std::string& corner);
+
+}  // namespace ec

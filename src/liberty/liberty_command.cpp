@@ -1,6 +1,7 @@
 #include "core/error.h"
 #include "core/options.h"
 #include "core/text.h"
+#include "device/unequal_playback.h"
 #include "liberty/header.h"
 #include "liberty/leakage.h"
 #include "liberty/lef.h"
@@ -126,6 +127,14 @@ int runLiberty(const std::vector<std::string>& args)
     std::map<std::string, report::Outcome> unseen;
     for (const report::Outcome& outcome : report::parseOutcomes(readFile(verifyPath), verifyPath))
         unseen[outcome.key] = outcome;
+
+    // So does a cell whose path of unequal levels misses the device bound.
+    std::string unequalPath = unequalOutcomePath(cornerName);
+    if (!fileExists(unequalPath))
+        throw Error(unequalPath + " is missing; `extractcalc unequal --corner " + cornerName + "` writes it");
+    std::map<std::string, report::Outcome> unequal;
+    for (const report::Outcome& outcome : report::parseOutcomes(readFile(unequalPath), unequalPath))
+        unequal[outcome.key] = outcome;
 
     liberty::LibraryData unmet = library;
     std::vector<report::Outcome> outcomes;
@@ -281,6 +290,9 @@ int runLiberty(const std::vector<std::string>& args)
             log.shortfalls.insert(log.shortfalls.begin(), miss);
         for (const std::string& bound : timing::boundLines(calibration, cellName))
             log.shortfalls.insert(log.shortfalls.begin(), bound);
+        auto stack = unequal.find(cellName);
+        if (stack != unequal.end() && !stack->second.met)
+            log.shortfalls.insert(log.shortfalls.begin(), stack->second.reason);
         outcomes.push_back({key, log.shortfalls.empty(), log.shortfalls.empty() ? "" : log.shortfalls.front()});
         if (log.shortfalls.empty()) {
             library.cells.push_back(cellData);

@@ -36,8 +36,11 @@ bool isErrorLine(const std::string& line)
     return text.size() > 7 && text.compare(text.size() - 7, 7, "failed!") == 0;
 }
 
-// A transient that a `stop when` breakpoint of the deck ended prints "condition met", then "pause
-// requested" and "simulation interrupted". That interrupt is the deck's own, and any other is an error.
+// A transient that a `stop when` breakpoint of the deck ended prints "condition met", a line of
+// doAnalyses and "simulation interrupted". That interrupt is the deck's own, and any other is an
+// error. The doAnalyses line is "pause requested", or the operating point's stale message
+// ("Too many iterations without convergence") where gmin stepping found that point; the
+// measurements then equal those of the same deck run to its end.
 class StopTracker {
 public:
     bool expected(const std::string& line)
@@ -49,7 +52,7 @@ public:
             met_ = true;
             return false;
         }
-        if (met_ && text.find("pause requested") != std::string::npos)
+        if (met_ && startsWith(text, "doanalyses:"))
             return false;
         bool ours = met_ && text.find("simulation interrupted") != std::string::npos;
         met_ = false;

@@ -54,6 +54,12 @@ TEST(SpiceResults, InterruptOnlyAfterTheDecksBreakpoint)
     EXPECT_DOUBLE_EQ(parseResults(stopped, {"a"}).at("a"), 1.0);
     EXPECT_EQ(firstErrorLine(stopped), "");
 
+    std::string stale = "2 : condition met: stop  when v(out) > 1.08\n"
+                        "doAnalyses: Too many iterations without convergence\n\n"
+                        "tran simulation interrupted\n"
+                        "a = 1\n";
+    EXPECT_DOUBLE_EQ(parseResults(stale, {"a"}).at("a"), 1.0);
+
     std::string bare = "doAnalyses: pause requested\n\ntran simulation interrupted\na = 1\n";
     EXPECT_THROW(parseResults(bare, {"a"}), Error);
     EXPECT_EQ(firstErrorLine(bare), "tran simulation interrupted");
