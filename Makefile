@@ -153,8 +153,9 @@ reports: corner-$(CORNER)
 
 # A planted fault's copy builds in a fresh folder, because a CMake cache holds absolute paths.
 # The faults planted so far touch the netlist copies, the SPEF reader, the π reduction and what
-# calibration and the Liberty writer read, so the copy's device models are kept, and the fault is
-# judged at the default corner.
+# calibration reads, and each is judged by a command on inv_1 or nand2_2 at the default corner. So
+# the copy keeps its device models and Liberty, and recalibrates those two cells only.
+FAULT_CELLS := sg13g2_inv_1,sg13g2_nand2_2
 faultbuild:
 	rm -rf $(BUILD)/fault-cmake
 	cmake -S . -B $(BUILD)/fault-cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
@@ -162,8 +163,7 @@ faultbuild:
 	@ccache --show-stats | sed -n 1,3p
 	cp $(BUILD)/fault-cmake/extractcalc $(BIN)
 	$(BIN) netlists
-	$(BIN) calibrate --corner $(CORNER)
-	$(BIN) liberty --corner $(CORNER)
+	$(BIN) calibrate --corner $(CORNER) --cells $(FAULT_CELLS)
 
 clean:
 	rm -rf $(BUILD)

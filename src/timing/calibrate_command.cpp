@@ -31,7 +31,7 @@ int checkCalibration(const std::string& corner, const std::string& pendingPath)
             std::string key = line.substr(std::string("calibration of ").size());
             key = key.substr(0, key.find(' '));
             if (timing::pendingNames(pending, cell, corner, key)) {
-                std::printf("calibration bound, listed in %s: %s\n", pendingPath.c_str(), line.c_str());
+                std::printf("listed in %s: %s\n", pendingPath.c_str(), line.c_str());
                 ++listed;
             } else {
                 std::printf("calibration bound: %s\n", line.c_str());
