@@ -40,7 +40,7 @@ Factor   Effect
 ======== =======================================================================
 kdrive   multiplies the opening device current (both devices of an inner node path)
 km       multiplies Cm in the coupling term, and an inner node's own coupling
-kout     multiplies Cout and an inner node's capacitance
+kout     multiplies Cout and an inner or side node's capacitance
 dvth     is added to the opening device's threshold (a copy of the law is shifted)
 ======== =======================================================================
 
@@ -195,6 +195,18 @@ is a small offset over a short time and magnifies any error of the stepped level
 solve of nand2_2's B arcs takes two to three times as many pieces as one of its A arcs and costs
 six to eight times as much.
 
+Side node
+---------
+
+A net that hangs on the output through fully-on devices while its other way to a rail is off lies
+on neither path, like net1 of a21oi_1 in B1's arcs with A1 high and A2 low. It is kept as a node of
+its own and stepped with the inner nodes. Its charge moves through the joining device, whose gate
+sits at the far rail and whose source is the lower of its two ends, with the body coefficient of
+the two-high stack of its type. The off devices below it only leak, which sets its level before a
+fall to 1.026 V at tt_1p20V_27C (1.031 V in our ngspice run of the kit's cell). Left out, it made
+B1's fall in that state 13% short in slew at 2.6 ns into 0.5 fF at tt_1p20V_27C, with km on its
+bound at all three kit corners.
+
 Output
 ------
 
@@ -252,7 +264,7 @@ current from node 1 toward the far node's held voltage.
 
 tests/unit/test_stage_inner.cpp compares a path with an inner node against the same RK4 integration
 of all three nodes, within the same bounds, on both edges at a fast input, a slow input, a shielded
-π and factors away from 1.
+π and factors away from 1, and a pair with a side node in the same four cases.
 
 The cost of a solve is about one evaluation of the device pair, two of the φ functions and a few
 hundred other operations per piece. A measurement solve of inv_1 takes 10 to 30 pieces.
@@ -478,7 +490,7 @@ follows.
    and slews are wanted, once both have passed the last threshold.
 9. A path that switches below its top device keeps the net under that device as a third node,
    stepped alongside each piece, with its two parts in series in place of the stack's law outside
-   the deep linear region.
+   the deep linear region. A net that hangs on the output off both paths is stepped the same way.
 
 The abstract reports a gate-delay error below 8% against SPICE. We make no claim from it; the
 accuracy against ngspice is judged by calibration and signoff, and the RK4 comparison above checks

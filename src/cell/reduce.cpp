@@ -769,6 +769,97 @@ std::optional<InnerSplit> innerSplit(const device::KindName& path)
     return split;
 }
 
+namespace {
+
+// The net that the output reaches through devices on both before and after the edge, where it lies
+// on neither path. None when there is no such net; an error for a structure that a single side node
+// cannot stand for.
+std::optional<SideNode> sideNode(const CellAnalysis& cell, const Stage& stage, const Arc& arc,
+                                 const std::map<std::string, bool>& before, const std::map<std::string, bool>& after,
+                                 const std::set<std::string>& pathNets, const DeviceKinds& kinds, double vdd,
+                                 std::vector<std::string>& derivedFrom)
+{
+    const std::string what = "the side net of " + arc.input + " to " + arc.output;
+    auto fail = [&](const std::string& why) { return Error(cell.netlist.name + ": " + what + " " + why); };
+    std::vector<size_t> held;
+    for (size_t index : stage.devices) {
+        const Device& device = cell.netlist.devices[index];
+        if (conducts(device, before) && conducts(device, after))
+            held.push_back(index);
+    }
+
+    std::vector<size_t> joining;
+    std::set<std::string> joined;
+    for (size_t index : held) {
+        std::string other = acrossChannel(cell.netlist.devices[index], stage.output);
+        if (other.empty() || isSupply(cell, other) || pathNets.count(other))
+            continue;
+        joining.push_back(index);
+        joined.insert(other);
+    }
+    if (joined.empty())
+        return std::nullopt;
+    if (joined.size() > 1)
+        throw Error(cell.netlist.name + ": " + std::to_string(joined.size()) + " side nets hang on the output of " +
+                    arc.input + " to " + arc.output + ", and the solver keeps one");
+    const std::string net = *joined.begin();
+
+    // Nets behind it through held devices follow it and add their charge
+    std::set<std::string> behind = {net};
+    std::vector<std::string> open = {net};
+    while (!open.empty()) {
+        std::string at = open.back();
+        open.pop_back();
+        for (size_t index : held) {
+            std::string other = acrossChannel(cell.netlist.devices[index], at);
+            if (other.empty() || other == stage.output)
+                continue;
+            if (isSupply(cell, other) || pathNets.count(other))
+                throw fail("reaches " + other + " through devices that stay on");
+            if (behind.insert(other).second)
+                open.push_back(other);
+        }
+    }
+
+    std::string type = deviceKindName(cell.netlist.devices[joining.front()].model);
+    for (size_t index : joining)
+        if (deviceKindName(cell.netlist.devices[index].model) != type)
+            throw fail("joins the output through NMOS and PMOS devices together");
+    const std::string rail = type == "nmos" ? cell.ground : cell.supply;
+    std::vector<size_t> leaking;
+    for (size_t index : stage.devices) {
+        const Device& device = cell.netlist.devices[index];
+        bool touches = behind.count(device.drain) || behind.count(device.source);
+        if (!touches || std::find(held.begin(), held.end(), index) != held.end())
+            continue;
+        bool toRail = (behind.count(device.drain) && device.source == rail) ||
+                      (behind.count(device.source) && device.drain == rail);
+        bool switching = conducts(device, before) || conducts(device, after);
+        if (!toRail || switching || deviceKindName(device.model) != type)
+            throw fail("has " + device.name + ", which is neither on nor an off " + type + " to " + rail);
+        leaking.push_back(index);
+    }
+
+    SideNode side;
+    side.joinKind = kindNamed(kinds, type, cell, what);
+    side.leakKind = side.joinKind;
+    side.join = combine(cell, joining, what);
+    if (!leaking.empty())
+        side.leak = combine(cell, leaking, what);
+    for (const std::string& each : behind)
+        side.capacitance += nodeCapacitance(cell, kinds, each);
+    // The joining device's source is the output or the node, both off its rail, so it takes the
+    // body coefficient of the two-high stack's upper device
+    std::string stack = type + "2_1";
+    device::SizedLaw single = side.joinKind.law.at(side.join);
+    side.body = bodyCoefficient(single, single, kindNamed(kinds, stack, cell, what).law.at(side.join), vdd);
+    derivedFrom.push_back(type);
+    derivedFrom.push_back(stack);
+    return side;
+}
+
+}  // namespace
+
 SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const DeviceKinds& kinds, double vdd)
 {
     if (!arc.singleStage)
@@ -859,6 +950,12 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
     for (size_t level = 0; level + 1 < opening.nets.size(); ++level)
         if (!(kept && level >= kept->first && level <= kept->level) && joined.count(opening.nets[level]))
             pair.outputCapacitance += nodeCapacitance(cell, kinds, opening.nets[level]);
+
+    // A net that hangs on the output off both paths gives up or takes its charge late in the edge,
+    // when the device that joins them turns on, so it is kept as a node of its own too.
+    std::set<std::string> pathNets(down.nets.begin(), down.nets.end());
+    pathNets.insert(up.nets.begin(), up.nets.end());
+    pair.side = sideNode(cell, stage, arc, before, after, pathNets, kinds, vdd, pair.derivedFrom);
     return pair;
 }
 

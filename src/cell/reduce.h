@@ -110,7 +110,9 @@ std::optional<InnerSplit> innerSplit(const device::KindName& path);
 // stack kind of its height and switching position, with one device's geometry, and keeps the node
 // that innerSplit names. The other inner nodes of the opening path that the output reached before
 // the edge add their capacitance to the output's. A two-level path of unequal levels keeps its
-// kind's name and takes the law of cell/unequal_stack.h at the switching level's geometry.
+// kind's name and takes the law of cell/unequal_stack.h at the switching level's geometry. A net
+// that the output reaches through devices on before and after the edge, off both paths, is kept as
+// the side node.
 SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const DeviceKinds& kinds,
                             double vdd);
 

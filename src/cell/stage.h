@@ -20,6 +20,18 @@ struct InnerNode {
     double body = 0.0;                // V/V, rise of the upper part's threshold per volt on the node
 };
 
+// A net that hangs on the output through fully-on devices while its other way to a rail is off, so
+// it lies on neither path and trades charge with the output through the devices that join them.
+// Voltages on it are taken from the joining devices' own rail, and their gate sits at the far one.
+struct SideNode {
+    device::DeviceKind joinKind;      // single device
+    device::Geometry join;            // the devices between the node and the output, together
+    device::DeviceKind leakKind;      // single device of the same type
+    std::optional<device::Geometry> leak;  // the off devices from the node's nets to that rail
+    double capacitance = 0.0;         // F, junctions and overlaps on the node and the nets behind it
+    double body = 0.0;                // V/V, as in InnerNode, on whichever end is the source
+};
+
 // The pair of equivalent devices that one arc switches, with the capacitances of its output node.
 struct SwitchingPair {
     device::DeviceKind pullDownKind;
@@ -32,7 +44,9 @@ struct SwitchingPair {
     // Set where the path is solved through its inner node. Its stack kind's law then places the
     // regions and gives the current deep in the linear region.
     std::optional<InnerNode> pullDownInner, pullUpInner;
-    // Kinds whose laws a path's law was fitted from, where the path is not a kind of its own
+    std::optional<SideNode> side;
+    // Kinds whose laws a path's law was fitted from, where the path is not a kind of its own, and
+    // those a side node takes its law and body coefficient from
     std::vector<std::string> derivedFrom;
 };
 

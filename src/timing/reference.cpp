@@ -39,7 +39,8 @@ StageResponse integrateStage(const cell::SwitchingPair& pair, Edge outputEdge, c
     };
     auto along = [](const State& x, double h, const State& slope) {
         return State{x.v1 + h * slope.v1, x.v2 + h * slope.v2,
-                     {x.inner.opening + h * slope.inner.opening, x.inner.closing + h * slope.inner.closing}};
+                     {x.inner.opening + h * slope.inner.opening, x.inner.closing + h * slope.inner.closing,
+                      x.inner.side + h * slope.inner.side}};
     };
     // The input slope is taken at each stage's own time, so a step that straddles an input
     // point sees both slopes.
@@ -69,7 +70,8 @@ StageResponse integrateStage(const cell::SwitchingPair& pair, Edge outputEdge, c
         State k4 = derivative(time + h, along(x, h, k3), slopeAt(time + h));
         State sum{k1.v1 + 2.0 * k2.v1 + 2.0 * k3.v1 + k4.v1, k1.v2 + 2.0 * k2.v2 + 2.0 * k3.v2 + k4.v2,
                   {k1.inner.opening + 2.0 * k2.inner.opening + 2.0 * k3.inner.opening + k4.inner.opening,
-                   k1.inner.closing + 2.0 * k2.inner.closing + 2.0 * k3.inner.closing + k4.inner.closing}};
+                   k1.inner.closing + 2.0 * k2.inner.closing + 2.0 * k3.inner.closing + k4.inner.closing,
+                   k1.inner.side + 2.0 * k2.inner.side + 2.0 * k3.inner.side + k4.inner.side}};
         x = along(x, h / 6.0, sum);
         if (lumped)
             x.v2 = x.v1;

@@ -63,6 +63,47 @@ double InnerPath::lowerCurrent(double drive, double inner, double kdrive, double
     return current;
 }
 
+double SidePath::current(double vdd, double side, double v1, double& slopeSide, double& slopeNode) const
+{
+    // In the joining device's frame the lower of its two ends is the source
+    double node = mirrored ? vdd - side : side, output = mirrored ? vdd - v1 : v1;
+    double source = std::min(node, output);
+    double gate = 0.0, drain = 0.0;
+    double through = join.current(vdd - (1.0 + body) * source, std::abs(node - output), gate, drain);
+    double fromNode = 0.0;
+    if (node >= output) {
+        fromNode = through;
+        slopeSide = drain;
+        slopeNode = -(1.0 + body) * gate - drain;
+    } else {
+        fromNode = -through;
+        slopeSide = (1.0 + body) * gate + drain;
+        slopeNode = -drain;
+    }
+    // Mirroring flips both the current and the voltages, so the slopes keep their sign
+    return mirrored ? -fromNode : fromNode;
+}
+
+double SidePath::leakCurrent(double vdd, double side, double& slopeSide) const
+{
+    slopeSide = 0.0;
+    if (!leak)
+        return 0.0;
+    double gate = 0.0;
+    double current = channelCurrent(*leak, 0.0, mirrored ? vdd - side : side, gate, slopeSide);
+    return mirrored ? -current : current;
+}
+
+double SidePath::restLevel(double vdd) const
+{
+    // Mirrored, node 1 starts at the joining device's own rail and the node sits there with it.
+    // Otherwise node 1 starts at the far rail, and the node stops short of it where the joining
+    // device's leakage meets the off devices'.
+    if (mirrored || !leak)
+        return vdd;
+    return cell::innerLevel(*leak, join, body, vdd, 0.0, vdd);
+}
+
 double StageEquations::saturationAt(double vin) const
 {
     if (vin != saturationInput_) {
@@ -160,8 +201,15 @@ StageEquations::Currents StageEquations::currents(double vin, double v1, const I
     else
         result.closing = channelCurrent(closing, vdd - vin, vdd - v1, closingGate, closingDrain);
 
+    if (side) {
+        double bySide = 0.0, byNode = 0.0;
+        result.side = side->current(vdd, inner.side, v1, bySide, byNode);
+        result.sideConductance = -byNode;
+        result.sideSlope = bySide;
+    }
+
     result.closingConductance = closingDrain;
-    result.conductance = closingDrain + openingDrain;
+    result.conductance = closingDrain + openingDrain + result.sideConductance;
     result.closingInputSlope = -closingGate;
     result.inputSlope = -closingGate - openingGate;
     result.openingInnerSlope = -openingByInner;
@@ -195,6 +243,13 @@ StageEquations::InnerRates StageEquations::innerRates(double vin, double inputSl
         rates.byInput.closing = lowerDrive / capacitance;
         rates.byNode.closing = -upperOutput / capacitance;
     }
+    if (side) {
+        double bySide = 0.0, byNode = 0.0, leakBySide = 0.0;
+        double out = side->current(vdd, inner.side, v1, bySide, byNode) + side->leakCurrent(vdd, inner.side, leakBySide);
+        rates.rate.side = -out / side->capacitance;
+        rates.slope.side = -(bySide + leakBySide) / side->capacitance;
+        rates.byNode.side = -byNode / side->capacitance;
+    }
     return rates;
 }
 
@@ -207,6 +262,8 @@ InnerState StageEquations::initialInner() const
                         openingInner->miller * step / openingInner->capacitance;
     if (closingInner)
         inner.closing = -closingInner->miller * step / closingInner->capacitance;
+    if (side)
+        inner.side = side->restLevel(vdd);
     return inner;
 }
 
@@ -290,6 +347,19 @@ StageEquations makeEquations(const cell::SwitchingPair& pair, Edge outputEdge, c
     };
     equations.openingInner = innerPath(equations.mirrored ? pair.pullUpInner : pair.pullDownInner, true);
     equations.closingInner = innerPath(equations.mirrored ? pair.pullDownInner : pair.pullUpInner, false);
+    if (pair.side) {
+        SidePath side;
+        side.join = pair.side->joinKind.law.at(pair.side->join);
+        if (pair.side->leak)
+            side.leak = pair.side->leakKind.law.at(*pair.side->leak);
+        side.body = pair.side->body;
+        side.capacitance = factors.kout * pair.side->capacitance;
+        side.mirrored = (pair.side->joinKind.type == device::Type::Pmos) != equations.mirrored;
+        checkFinite(side.capacitance, "side node capacitance", true);
+        if (!std::isfinite(side.body))
+            throw Error("stage: the side node's body coefficient must be finite");
+        equations.side = side;
+    }
     equations.r = load.r;
     equations.c2 = load.c2;
     if (!(equations.lumpedCapacitance() > 0.0))

@@ -25,10 +25,28 @@ struct InnerPath {
                         double& slopeDrive) const;
 };
 
-// Inner node levels, from each path's rail.
+// A side node as in cell::SideNode, in the solver's frame. Its joining device's own frame is the
+// solver's when that device has the opening path's type, and the mirror of it otherwise.
+struct SidePath {
+    device::SizedLaw join;
+    std::optional<device::SizedLaw> leak;
+    double body = 0.0;
+    double capacitance = 0.0;  // kout C
+    bool mirrored = false;     // the joining device's frame is the mirror of the solver's
+
+    // Current from the node into node 1, with its slopes by the node and by node 1.
+    double current(double vdd, double side, double v1, double& slopeSide, double& slopeNode) const;
+    // Current from the node into its rail through the off devices, with its slope by the node.
+    double leakCurrent(double vdd, double side, double& slopeSide) const;
+    // Level at rest before the edge, with node 1 at VDD.
+    double restLevel(double vdd) const;
+};
+
+// Inner node levels, from each path's rail, and the side node's level in the solver's frame.
 struct InnerState {
     double opening = 0.0;
     double closing = 0.0;
+    double side = 0.0;
 };
 
 // One stage written for a falling output. A rising output is mirrored (every voltage taken from VDD),
@@ -40,6 +58,7 @@ struct StageEquations {
     bool calibrated = false;       // kdrive or dvth away from 1 and 0
     device::SizedLaw closing;
     std::optional<InnerPath> openingInner, closingInner;
+    std::optional<SidePath> side;
     double vdd = 0.0;
     double capacitance = 0.0;  // C1 + kout Cout + km Cm
     double miller = 0.0;       // km Cm
@@ -70,13 +89,16 @@ struct StageEquations {
         double closingInputSlope = 0.0;   // d(closing)/dvin
         double openingInnerSlope = 0.0;   // d(closing - opening)/d(opening inner node)
         double closingInnerSlope = 0.0;   // d(closing)/d(closing inner node)
-        double net() const { return closing - opening; }
+        double side = 0.0;                // from the side node into node 1
+        double sideConductance = 0.0;     // -d(side)/dv1
+        double sideSlope = 0.0;           // d(side)/d(side node)
+        double net() const { return closing - opening + side; }
     };
     Currents currents(double vin, double v1, const InnerState& inner) const;
     double netCurrent(double vin, double v1, const InnerState& inner) const { return currents(vin, v1, inner).net(); }
 
-    // Rates of the inner nodes for an input slope, with each one's slopes by its own level, by the
-    // input and by v1.
+    // Rates of the inner nodes and the side node for an input slope, with each one's slopes by its
+    // own level, by the input and by v1.
     struct InnerRates {
         InnerState rate;
         InnerState slope;
@@ -85,8 +107,8 @@ struct StageEquations {
     };
     InnerRates innerRates(double vin, double inputSlope, double v1, const InnerState& inner) const;
 
-    // Inner levels at rest with the input at 0 and node 1 at VDD, after the Miller charge of an
-    // input that starts with a step.
+    // Inner and side levels at rest with the input at 0 and node 1 at VDD, after the Miller charge
+    // of an input that starts with a step.
     InnerState initialInner() const;
 
     double frame(double v) const { return mirrored ? vdd - v : v; }

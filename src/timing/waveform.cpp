@@ -375,7 +375,7 @@ detail::InnerState StageSolver::advanceInner(const LinearPiece& piece, double le
         if (count >= kMaxInnerSteps)
             throw Error("stage: the inner node did not settle");
         double fastest = std::max({std::abs(v1Slope), std::abs(inputSlope), std::abs(rates.rate.opening),
-                                   std::abs(rates.rate.closing)});
+                                   std::abs(rates.rate.closing), std::abs(rates.rate.side)});
         double step = fastest > 0.0 ? limit / fastest : length;
         if (offset + 1.25 * step >= length)
             step = length - offset;
@@ -383,6 +383,7 @@ detail::InnerState StageSolver::advanceInner(const LinearPiece& piece, double le
         double trendClosing = rates.byInput.closing * inputSlope + rates.byNode.closing * v1Slope;
         x.opening += exact(step, rates.rate.opening, rates.slope.opening, trendOpening, trend.opening);
         x.closing += exact(step, rates.rate.closing, rates.slope.closing, trendClosing, trend.closing);
+        x.side += exact(step, rates.rate.side, rates.slope.side, rates.byNode.side * v1Slope, trend.side);
         offset += step;
         auto basis = piece.basis(offset);
         v1 = v1_ + piece.at(basis).first;
@@ -436,7 +437,7 @@ StageResponse StageSolver::solve()
     response.regionStarts.push_back(time_);
     record(response, time_, v1_, v2_);
 
-    hasInner_ = eq_.openingInner || eq_.closingInner;
+    hasInner_ = eq_.openingInner || eq_.closingInner || eq_.side;
     inner_ = eq_.initialInner();
     trendInputSlope_ = detail::slopeAfter(input, time_);
     innerTrend_ = eq_.innerRates(input.at(time_), trendInputSlope_, v1_, inner_).rate;
@@ -489,7 +490,7 @@ StageResponse StageSolver::solve()
         // relaxes much faster than a step is the slope of its quasi-static level. Its own rate there
         // would magnify any error of the stepped level.
         const double startSlope = now.inputSlope * inputSlope + now.openingInnerSlope * innerTrend_.opening +
-                                  now.closingInnerSlope * innerTrend_.closing;
+                                  now.closingInnerSlope * innerTrend_.closing + now.sideSlope * innerTrend_.side;
         const double closingStartSlope =
             now.closingInputSlope * inputSlope + now.closingInnerSlope * innerTrend_.closing;
         LinearPiece piece = lumped ? LinearPiece::scalar(conductance, capacitance, slope1)
@@ -527,7 +528,7 @@ StageResponse StageSolver::solve()
             double remainderEnd = last.net() + conductance * evaluated;
             remainder = Cubic::hermite(length, now.net(), startSlope, remainderEnd,
                                        last.inputSlope * inputSlope + last.openingInnerSlope * endRate.opening +
-                                           last.closingInnerSlope * endRate.closing +
+                                           last.closingInnerSlope * endRate.closing + last.sideSlope * endRate.side +
                                            (conductance - last.conductance) * endSlope1);
             // The error estimate is the larger of two changes at the end: the correction of the
             // carried terms, and what the end slope adds to a quadratic that meets the end value
@@ -612,7 +613,8 @@ StageResponse StageSolver::solve()
             double moved = change.first - evaluated;
             now = last;
             now.closing -= last.closingConductance * moved;
-            now.opening += (last.conductance - last.closingConductance) * moved;
+            now.side -= last.sideConductance * moved;
+            now.opening += (last.conductance - last.closingConductance - last.sideConductance) * moved;
         }
         record(response, time_, v1_, v2_);
 

@@ -457,3 +457,150 @@ TEST(NetlistsCommand, CopiesTextUnchanged)
     EXPECT_THROW(runNetlists({}), Error);
     setenv("PDK_ROOT", saved.c_str(), 1);
 }
+
+namespace {
+
+DeviceKinds stackKinds()
+{
+    DeviceKinds kinds = testKinds();
+    for (const char* name : {"nmos2_1", "nmos2_2", "pmos2_1", "pmos2_2"}) {
+        kinds[name] = kinds[name[0] == 'n' ? "nmos" : "pmos"];
+        kinds[name].name = name;
+    }
+    return kinds;
+}
+
+bool sideIs(const Arc& arc, const std::map<std::string, bool>& state)
+{
+    for (const auto& [pin, value] : state)
+        if (!arc.sideState.count(pin) || arc.sideState.at(pin) != value)
+            return false;
+    return true;
+}
+
+}  // namespace
+
+// a21oi_1's B1 arcs with A1 high and A2 low hang net1 on Y through XN1, with XN2 off below it, on
+// both edges. The A arcs hold net1 on their path, and B1's other side states leave it off Y.
+TEST(Reduce, A21oiKeepsItsSideNet)
+{
+    DeviceKinds kinds = stackKinds();
+    CellAnalysis a21oi = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_a21oi_1"));
+    const device::CapacitanceModel& n = kinds["nmos"].capacitance;
+    device::Geometry device{0.74e-6, 130e-9, 1};
+    double net1 = 2 * device::junctionCapacitance(n, device, 2.516e-13, 2.16e-06) + 2 * n.overlapPerWidth * 0.74e-6;
+    int kept = 0;
+    for (const Arc& arc : a21oi.arcs) {
+        // With A1 and A2 low, B1's pull-up levels differ in width and take a law fitted to real ones
+        if (arc.input == "B1" && sideIs(arc, {{"A1", false}, {"A2", false}}))
+            continue;
+        SCOPED_TRACE(arc.input + (arc.outputEdge == timing::Edge::Rise ? " rise" : " fall"));
+        SwitchingPair pair = switchingPair(a21oi, arc, kinds, 1.2);
+        if (arc.input != "B1" || !sideIs(arc, {{"A1", true}, {"A2", false}})) {
+            EXPECT_FALSE(pair.side.has_value());
+            continue;
+        }
+        ++kept;
+        ASSERT_TRUE(pair.side.has_value());
+        EXPECT_EQ(pair.side->joinKind.name, "nmos");
+        EXPECT_DOUBLE_EQ(pair.side->join.width, 0.74e-6);
+        ASSERT_TRUE(pair.side->leak.has_value());
+        EXPECT_DOUBLE_EQ(pair.side->leak->width, 0.74e-6);
+        EXPECT_NEAR(pair.side->capacitance, net1, 1e-6 * net1);
+        // The stack kind here is the single law itself, which two devices in series never reach
+        EXPECT_EQ(pair.side->body, 0.0);
+        EXPECT_NE(std::find(pair.derivedFrom.begin(), pair.derivedFrom.end(), "nmos2_1"), pair.derivedFrom.end());
+
+        // net1 is not counted on the output as well
+        for (const Arc& other : a21oi.arcs)
+            if (other.input == "B1" && other.outputEdge == arc.outputEdge && sideIs(other, {{"A1", false}, {"A2", true}}))
+                EXPECT_DOUBLE_EQ(pair.outputCapacitance, switchingPair(a21oi, other, kinds, 1.2).outputCapacitance);
+    }
+    EXPECT_EQ(kept, 2);
+}
+
+// o21ai_1's B1 arcs with A1 high and A2 low hang net14 on Y through the PMOS XP1, with XP0 off
+// above it.
+TEST(Reduce, PmosSideNet)
+{
+    DeviceKinds kinds = stackKinds();
+    CellAnalysis o21ai = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_o21ai_1"));
+    int kept = 0;
+    for (const Arc& arc : o21ai.arcs) {
+        if (arc.input != "B1" || !sideIs(arc, {{"A1", true}, {"A2", false}}))
+            continue;
+        SwitchingPair pair = switchingPair(o21ai, arc, kinds, 1.2);
+        ASSERT_TRUE(pair.side.has_value());
+        EXPECT_EQ(pair.side->joinKind.name, "pmos");
+        EXPECT_EQ(pair.side->joinKind.type, device::Type::Pmos);
+        EXPECT_DOUBLE_EQ(pair.side->join.length, 150e-9);
+        ASSERT_TRUE(pair.side->leak.has_value());
+        EXPECT_NE(std::find(pair.derivedFrom.begin(), pair.derivedFrom.end(), "pmos2_1"), pair.derivedFrom.end());
+        ++kept;
+    }
+    EXPECT_EQ(kept, 2);
+}
+
+// Made-up AOI cells: a net behind the side net counts on it and may leak to the rail, while two
+// side nets, and a side net whose way to the rail passes an off device into another net, are errors
+// rather than a node left out.
+TEST(Reduce, SideNetsTheSolverCannotKeep)
+{
+    const std::string pullUp = "XP0 Y A m VDD sg13_lv_pmos w=1.12u l=130.00n ng=1\n";
+    const std::string chain = ".subckt chained Y A B C D VDD VSS\n" + pullUp +
+                              "XP1 m B VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1\n"
+                              "XP2 m C VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1\n"
+                              "XP3 m D VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1\n"
+                              "XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1\n"
+                              "XN1 Y B n1 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1\n"
+                              "XN2 n1 C n2 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1\n"
+                              "XN3 n2 D VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1\n.ends\n";
+    const std::string twice = ".subckt twice Y A B C VDD VSS\n" + pullUp +
+                              "XP1 m B VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1\n"
+                              "XP2 m C VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1\n"
+                              "XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1\n"
+                              "XN1 Y B n1 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1\n"
+                              "XN2 n1 C VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1\n"
+                              "XN3 Y B n2 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1\n"
+                              "XN4 n2 C VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1\n.ends\n";
+    DeviceKinds kinds = stackKinds();
+    const device::CapacitanceModel& n = kinds["nmos"].capacitance;
+    CellAnalysis chained = analyzeCell(parseSubcircuit(chain, "chained", "chained.spice"));
+    CellAnalysis doubled = analyzeCell(parseSubcircuit(twice, "twice", "twice.spice"));
+    auto arcOf = [](const CellAnalysis& cell, const std::map<std::string, bool>& state) {
+        for (const Arc& arc : cell.arcs)
+            if (arc.input == "A" && arc.outputEdge == timing::Edge::Fall && sideIs(arc, state))
+                return arc;
+        throw Error("no arc");
+    };
+
+    SwitchingPair both = switchingPair(chained, arcOf(chained, {{"B", true}, {"C", true}, {"D", false}}), kinds, 1.2);
+    ASSERT_TRUE(both.side.has_value());
+    ASSERT_TRUE(both.side->leak.has_value());
+    double n1 = 0.0, n2 = 0.0;
+    for (const Device& device : chained.netlist.devices) {
+        device::Geometry geometry{device.w, device.l, device.ng};
+        double junction = device::junctionCapacitance(n, geometry, 0.0, 0.0) + n.overlapPerWidth * device.w;
+        if (device.source == "n1" || device.drain == "n1")
+            n1 += junction;
+        if (device.source == "n2" || device.drain == "n2")
+            n2 += junction;
+    }
+    EXPECT_NEAR(both.side->capacitance, n1 + n2, 1e-6 * (n1 + n2));
+
+    try {
+        switchingPair(chained, arcOf(chained, {{"B", true}, {"C", false}, {"D", false}}), kinds, 1.2);
+        ADD_FAILURE() << "reduced a side net whose way to the rail passes another net";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("has XN2, which is neither on nor an off nmos to VSS"), std::string::npos)
+            << error.what();
+    }
+    try {
+        switchingPair(doubled, arcOf(doubled, {{"B", true}, {"C", false}}), kinds, 1.2);
+        ADD_FAILURE() << "reduced an output with two side nets";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("2 side nets hang on the output of A to Y"), std::string::npos)
+            << error.what();
+    }
+    EXPECT_FALSE(switchingPair(doubled, arcOf(doubled, {{"B", false}, {"C", true}}), kinds, 1.2).side.has_value());
+}

@@ -263,3 +263,126 @@ TEST(FactorShare, StepBetweenHalfAndFullVdsat)
     detail::StageEquations bare = detail::makeEquations(pair, Edge::Fall, input, {2 * fF, 0.0, 0.0}, {});
     EXPECT_EQ(bare.factorShare(vin, 0.1 * saturation), 1.0);
 }
+
+class SideNodeAgainstReference : public ::testing::TestWithParam<Edge> {};
+
+TEST_P(SideNodeAgainstReference, FastSlowAndShielded)
+{
+    Edge output = GetParam();
+    auto pair = test::sidePair();
+    Edge input = inputEdgeFor(output);
+    expectAgreement(output, rampInput(10 * ps, input, vdd, Thresholds{}), {5 * fF, 0.0, 0.0}, {}, pair);
+    expectAgreement(output, rampInput(2.6e-9, input, vdd, Thresholds{}), {0.5 * fF, 0.0, 0.0}, {}, pair);
+    expectAgreement(output, rampInput(40 * ps, input, vdd, Thresholds{}), {1 * fF, 7e3, 30 * fF}, {}, pair);
+    expectAgreement(output, rampInput(40 * ps, input, vdd, Thresholds{}), {5 * fF, 1e3, 50 * fF},
+                    {1.2, 1.5, 0.7, 0.03}, pair);
+}
+
+INSTANTIATE_TEST_SUITE_P(BothEdges, SideNodeAgainstReference, ::testing::Values(Edge::Fall, Edge::Rise),
+                         [](const auto& info) {
+                             return std::string(info.param == Edge::Fall ? "Fall" : "Rise");
+                         });
+
+// Before a fall the side net stops a threshold short of the high output, where the joining device's
+// leakage meets the off device's. Before a rise it sits at ground with the output. A PMOS side
+// device takes the same two levels on the opposite edges.
+TEST(SideNode, RestLevels)
+{
+    auto pair = test::sidePair();
+    const cell::SideNode& side = *pair.side;
+    device::SizedLaw join = side.joinKind.law.at(side.join), leak = side.leakKind.law.at(*side.leak);
+    double level = cell::innerLevel(leak, join, side.body, vdd, 0.0, vdd);
+    EXPECT_GT(level, 0.5 * vdd);
+    EXPECT_LT(level, vdd);
+    PiLoad load{2 * fF, 0.0, 0.0};
+    Pwl rise = rampInput(20 * ps, Edge::Rise, vdd, Thresholds{}), fall = rampInput(20 * ps, Edge::Fall, vdd, Thresholds{});
+    detail::StageEquations falling = detail::makeEquations(pair, Edge::Fall, rise, load, {});
+    detail::StageEquations rising = detail::makeEquations(pair, Edge::Rise, fall, load, {});
+    EXPECT_DOUBLE_EQ(falling.initialInner().side, level);
+    EXPECT_DOUBLE_EQ(rising.frame(rising.initialInner().side), 0.0);
+
+    auto pmos = pair;
+    pmos.side->joinKind = pmos.side->leakKind = pair.pullUpKind;
+    pmos.side->join = pmos.side->leak.emplace(pair.pullUp);
+    device::SizedLaw pmosJoin = pmos.side->joinKind.law.at(pmos.side->join);
+    double pmosLevel = cell::innerLevel(pmosJoin, pmosJoin, pmos.side->body, vdd, 0.0, vdd);
+    EXPECT_DOUBLE_EQ(detail::makeEquations(pmos, Edge::Rise, fall, load, {}).initialInner().side, pmosLevel);
+    detail::StageEquations pmosFall = detail::makeEquations(pmos, Edge::Fall, rise, load, {});
+    EXPECT_DOUBLE_EQ(pmosFall.frame(pmosFall.initialInner().side), vdd);
+
+    // With no way to the rail at all, the net rests at the output's level
+    auto sealed = pair;
+    sealed.side->leak.reset();
+    EXPECT_DOUBLE_EQ(detail::makeEquations(sealed, Edge::Fall, rise, load, {}).initialInner().side, vdd);
+}
+
+// Charge flows from the higher end to the lower in both frames, the source is the lower end, and
+// the slopes match differences on either side of the output.
+TEST(SideNode, CurrentFollowsTheLowerEnd)
+{
+    auto pair = test::sidePair();
+    PiLoad load{2 * fF, 0.0, 0.0};
+    for (Edge edge : {Edge::Fall, Edge::Rise}) {
+        Pwl input = rampInput(20 * ps, inputEdgeFor(edge), vdd, Thresholds{});
+        detail::StageEquations eq = detail::makeEquations(pair, edge, input, load, {});
+        ASSERT_TRUE(eq.side.has_value());
+        EXPECT_EQ(eq.side->mirrored, edge == Edge::Rise);
+        const detail::SidePath& side = *eq.side;
+        for (auto [node, output] : {std::pair{0.9, 0.3}, std::pair{0.3, 0.9}, std::pair{0.6, 0.6}}) {
+            SCOPED_TRACE(std::to_string(node) + " against " + std::to_string(output));
+            double bySide = 0.0, byNode = 0.0, h = 1e-6, ignored = 0.0;
+            double current = side.current(vdd, node, output, bySide, byNode);
+            if (node > output)
+                EXPECT_GT(current, 0.0);
+            else if (node < output)
+                EXPECT_LT(current, 0.0);
+            else
+                EXPECT_EQ(current, 0.0);
+            double up = side.current(vdd, node + h, output, ignored, ignored);
+            double across = side.current(vdd, node, output + h, ignored, ignored);
+            EXPECT_NEAR(bySide, (up - current) / h, 1e-3 * std::abs(bySide) + 1e-9);
+            EXPECT_NEAR(byNode, (across - current) / h, 1e-3 * std::abs(byNode) + 1e-9);
+        }
+        // The joining device's source is whichever end lies nearer its own rail
+        device::SizedLaw join = pair.side->joinKind.law.at(pair.side->join);
+        double bySide = 0.0, byNode = 0.0;
+        double source = edge == Edge::Fall ? 0.3 : vdd - 0.9;
+        EXPECT_DOUBLE_EQ(side.current(vdd, 0.9, 0.3, bySide, byNode),
+                         join.current(vdd - (1.0 + pair.side->body) * source, 0.6));
+    }
+}
+
+TEST(SideNode, BadSideNodesFail)
+{
+    auto pair = test::sidePair();
+    Pwl rise = rampInput(20 * ps, Edge::Rise, vdd, Thresholds{});
+    PiLoad load{2 * fF, 0.0, 0.0};
+    auto empty = pair;
+    empty.side->capacitance = 0.0;
+    EXPECT_THROW(solveStage(empty, Edge::Fall, rise, load, {}), Error);
+    auto garbled = pair;
+    garbled.side->body = std::nan("");
+    EXPECT_THROW(solveStage(garbled, Edge::Fall, rise, load, {}), Error);
+    garbled = pair;
+    garbled.side->capacitance = -1 * fF;
+    EXPECT_THROW(solveStage(garbled, Edge::Rise, rampInput(20 * ps, Edge::Fall, vdd, Thresholds{}), load, {}), Error);
+}
+
+// At a slow input the side net gives up its charge to the falling output, which slows the edge, and
+// kout scales its capacitance with the output's.
+TEST(SideNode, SlowsAFall)
+{
+    auto pair = test::sidePair(), bare = pair;
+    bare.side.reset();
+    Pwl input = rampInput(2.6e-9, Edge::Rise, vdd, Thresholds{});
+    PiLoad load{0.5 * fF, 0.0, 0.0};
+    Thresholds th;
+    auto timing = [&](const cell::SwitchingPair& p) {
+        return measureArc(input, Edge::Rise, solveStage(p, Edge::Fall, input, load, {}), Edge::Fall, vdd, th);
+    };
+    ArcTiming with = timing(pair), without = timing(bare);
+    EXPECT_GT(with.delayDriving, without.delayDriving);
+    EXPECT_GT(with.slewDriving, without.slewDriving);
+    detail::StageEquations eq = detail::makeEquations(pair, Edge::Fall, input, load, {1.0, 1.0, 1.3, 0.0});
+    EXPECT_DOUBLE_EQ(eq.side->capacitance, 1.3 * pair.side->capacitance);
+}

@@ -89,4 +89,21 @@ inline cell::SwitchingPair threeHighPair()
     return pair;
 }
 
+// a21oi-like pair whose output holds a side net through a fully-on NMOS, with an off NMOS from the
+// net to ground. Before a fall the net sits about a threshold below the supply, before a rise at
+// ground.
+inline cell::SwitchingPair sidePair()
+{
+    cell::SwitchingPair pair = inverterPair();
+    cell::SideNode side;
+    side.joinKind = side.leakKind = pair.pullDownKind;
+    side.join = pair.pullDown;
+    side.leak = pair.pullDown;
+    side.capacitance = 1.2e-15;
+    side.body = 0.12;
+    pair.side = side;
+    pair.outputCapacitance = 1.8e-15;
+    return pair;
+}
+
 }  // namespace ec::test
