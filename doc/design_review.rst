@@ -80,7 +80,9 @@ Review of the plan
      - medium
      - The unit left out is a whole cell at a corner, and left-out cells are judged by a second, non-gating
        configuration whose figures are printed beside the row.
-     - not built yet: ``step:unmet-config``
+     - ``extractcalc liberty`` writes a left-out cell to build/liberty/unmet/, ``make test`` runs
+       ``signoff run signoff/unmet.toml`` without gating and prints its counts and worst table entry beside each
+       row (scripts/unmet_figures.py, tests/scripts/test_unmet_figures.py)
    * - DR-10
      - A bound of 5% of Ion allowed most of the current where the output switches, and the check left out the
        band near threshold where 1.26 fC of short-circuit charge flows.
@@ -216,8 +218,9 @@ these findings.
      - medium
      - The cap is set again, with margin, from the counts of all built cells at the extreme corners before
        the chained cells land.
-     - the cap is 40 from the counts of inv_1 and nand2_2 at the nine corners (28 to 34 in the Liberty
-       reports); the counts of nor3_1 and a21oi_1: not built yet, ``step:grid-cap``
+     - the cap stays 40 from the counts of inv_1, nand2_2, nor3_1 and a21oi_1 at ff_1p32V_m40C and
+       ss_1p08V_125C (largest 32 and 30 points an axis in the Liberty reports of 2026-12-21), and of inv_1
+       and nand2_2 at the nine corners before that (28 to 34); the chained cells are not built yet
 
 Second review of the plan
 -------------------------
