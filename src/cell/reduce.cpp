@@ -769,6 +769,18 @@ std::optional<InnerSplit> innerSplit(const device::KindName& path)
     return split;
 }
 
+std::optional<InnerSplit> prechargedSplit(const device::KindName& path)
+{
+    if (path.height < 2 || path.position != path.height)
+        return std::nullopt;
+    InnerSplit split;
+    split.first = 0;
+    split.level = static_cast<size_t>(path.height - 2);
+    split.lower = {path.type, path.height - 1, 1};
+    split.upper = {path.type, 1, 1};
+    return split;
+}
+
 SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const DeviceKinds& kinds, double vdd)
 {
     if (!arc.singleStage)
@@ -840,6 +852,40 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
     };
     pair.pullDownInner = innerNode(down, pair.pullDownKind, downWhat);
     pair.pullUpInner = innerNode(up, pair.pullUpKind, upWhat);
+
+    // A path that switches at its top device keeps the net under it. The gate couples into that net
+    // through the switching device's gate charge that does not go to its drain.
+    auto prechargedNode = [&](const ConductingPath& path, const device::DeviceKind& whole,
+                              const std::string& what) -> std::optional<PrechargedNode> {
+        // A path of unequal levels keeps the law of its own, which holds no such node.
+        std::optional<InnerSplit> split = prechargedSplit(pathKind(cell, path, arc.input, what));
+        if (!split || unequalStack(cell, path, arc.input, what))
+            return std::nullopt;
+        PrechargedNode node;
+        node.lowerKind = kindNamed(kinds, split->lower.text(), cell, what);
+        node.upperKind = kindNamed(kinds, split->upper.text(), cell, what);
+        node.geometry = pathGeometry(cell, path, what);
+        // The fully-on levels below divide the node's level about evenly, so a net that many
+        // levels above the rail follows that share of it.
+        for (size_t level = split->first; level <= split->level; ++level)
+            node.capacitance += nodeCapacitance(cell, kinds, path.nets[level]) * static_cast<double>(level + 1) /
+                                static_cast<double>(split->level + 1);
+        for (size_t index : path.levels.back()) {
+            const Device& device = cell.netlist.devices[index];
+            if (device.gate != arc.input)
+                continue;
+            const device::CapacitanceModel& model = kindOf(kinds, device).capacitance;
+            node.couplingCapacitance +=
+                device::gateCapacitance(model, geometryOf(device)) - device::millerCapacitance(model, geometryOf(device));
+        }
+        node.body = prechargedBody(node.lowerKind.law.at(node.geometry), node.upperKind.law.at(node.geometry),
+                                   whole.law.at(node.geometry), vdd);
+        pair.derivedFrom.push_back(node.lowerKind.name);
+        pair.derivedFrom.push_back(node.upperKind.name);
+        return node;
+    };
+    pair.pullDownPrecharged = prechargedNode(down, pair.pullDownKind, downWhat);
+    pair.pullUpPrecharged = prechargedNode(up, pair.pullUpKind, upWhat);
 
     pair.outputCapacitance = nodeCapacitance(cell, kinds, stage.output);
     // The switching input's devices on the output also couple their gate swing into it through the

@@ -106,9 +106,16 @@ struct InnerSplit {
 };
 std::optional<InnerSplit> innerSplit(const device::KindName& path);
 
+// A path that switches at its top level above others keeps the net under the switching device. The
+// levels below it are the stack kind one level shorter at full gate drive (or the single device),
+// and the switching device is the single kind. The nets below the kept one are counted on it by
+// their share of its level. None for a single device and for a path that switches below its top
+// level.
+std::optional<InnerSplit> prechargedSplit(const device::KindName& path);
+
 // Equivalent devices and node capacitances of a single-stage arc. A path of several levels is the
 // stack kind of its height and switching position, with one device's geometry, and keeps the node
-// that innerSplit names. The other inner nodes of the opening path that the output reached before
+// that innerSplit or prechargedSplit names. The other inner nodes of the opening path that the output reached before
 // the edge add their capacitance to the output's. A two-level path of unequal levels keeps its
 // kind's name and takes the law of cell/unequal_stack.h at the switching level's geometry.
 SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const DeviceKinds& kinds,

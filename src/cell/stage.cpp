@@ -20,16 +20,20 @@ double innerLevel(const device::SizedLaw& lower, const device::SizedLaw& upper, 
     return 0.5 * (low + high);
 }
 
-double bodyCoefficient(const device::SizedLaw& lower, const device::SizedLaw& upper, const device::SizedLaw& path,
-                       double vdd)
+namespace {
+
+// Golden-section search in [0, 1] for the body coefficient at which `series`, the current of the two
+// parts in series, matches the whole path's over gate drives from half the supply up and drain
+// voltages from a tenth of it.
+template <typename Series>
+double searchBody(Series series, const device::SizedLaw& path, double vdd)
 {
     auto mismatch = [&](double body) {
         double total = 0.0;
         for (int gate = 5; gate <= 10; ++gate)
             for (double share : {0.1, 0.25, 0.5, 0.75, 1.0}) {
                 double drive = 0.1 * gate * vdd, across = share * vdd;
-                double inner = innerLevel(lower, upper, body, vdd, drive, across);
-                double ratio = std::log(lower.current(drive, inner) / path.current(drive, across));
+                double ratio = std::log(series(body, drive, across) / path.current(drive, across));
                 total += ratio * ratio;
             }
         return total;
@@ -63,6 +67,40 @@ double bodyCoefficient(const device::SizedLaw& lower, const device::SizedLaw& up
     if (mismatch(1.0) < mismatch(best))
         return 1.0;
     return best;
+}
+
+}  // namespace
+
+double bodyCoefficient(const device::SizedLaw& lower, const device::SizedLaw& upper, const device::SizedLaw& path,
+                       double vdd)
+{
+    auto series = [&](double body, double drive, double across) {
+        return lower.current(drive, innerLevel(lower, upper, body, vdd, drive, across));
+    };
+    return searchBody(series, path, vdd);
+}
+
+double prechargedLevel(const device::SizedLaw& lower, const device::SizedLaw& upper, double body, double vdd,
+                       double drive, double across)
+{
+    if (!(across > 0.0))
+        return 0.0;
+    double low = 0.0, high = across;
+    for (int iteration = 0; iteration < 60 && high - low > 1e-9; ++iteration) {
+        double middle = 0.5 * (low + high);
+        double through = upper.current(drive - (1.0 + body) * middle, across - middle);
+        (through > lower.current(vdd, middle) ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+double prechargedBody(const device::SizedLaw& lower, const device::SizedLaw& upper, const device::SizedLaw& path,
+                      double vdd)
+{
+    auto series = [&](double body, double drive, double across) {
+        return lower.current(vdd, prechargedLevel(lower, upper, body, vdd, drive, across));
+    };
+    return searchBody(series, path, vdd);
 }
 
 }  // namespace ec::cell

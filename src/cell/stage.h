@@ -20,6 +20,20 @@ struct InnerNode {
     double body = 0.0;                // V/V, rise of the upper part's threshold per volt on the node
 };
 
+// The net under a switching device that sits at the top of its path. Before the device opens, the
+// fully-on devices below hold the net at the path's rail, and it gives up that charge into the
+// output early in the edge. Voltages on it are taken from the path's rail. The lower part runs from
+// the rail to the node with every gate at the full supply, and the upper part is the switching
+// device with its source on the node.
+struct PrechargedNode {
+    device::DeviceKind lowerKind;      // single device or stack kind, at full gate drive
+    device::DeviceKind upperKind;      // single device
+    device::Geometry geometry;         // one level's
+    double capacitance = 0.0;          // F, junctions and overlaps on the node and the nets below it
+    double couplingCapacitance = 0.0;  // F, gate to source of the switching device
+    double body = 0.0;                 // V/V, rise of the upper part's threshold per volt on the node
+};
+
 // The pair of equivalent devices that one arc switches, with the capacitances of its output node.
 struct SwitchingPair {
     device::DeviceKind pullDownKind;
@@ -32,7 +46,11 @@ struct SwitchingPair {
     // Set where the path is solved through its inner node. Its stack kind's law then places the
     // regions and gives the current deep in the linear region.
     std::optional<InnerNode> pullDownInner, pullUpInner;
-    // Kinds whose laws a path's law was fitted from, where the path is not a kind of its own
+    // Set where the path switches at its top device above other levels, with the same use of its
+    // stack kind's law.
+    std::optional<PrechargedNode> pullDownPrecharged, pullUpPrecharged;
+    // Kinds whose laws a path's law was fitted from, where the path is not a kind of its own, and
+    // those of a precharged node's parts
     std::vector<std::string> derivedFrom;
 };
 
@@ -52,5 +70,14 @@ double innerLevel(const device::SizedLaw& lower, const device::SizedLaw& upper, 
 // by a golden-section search in [0, 1].
 double bodyCoefficient(const device::SizedLaw& lower, const device::SizedLaw& upper, const device::SizedLaw& path,
                        double vdd);
+
+// The precharged node's level where both parts carry the same current, with the switching device's
+// gate at `drive` and `across` between the output and the rail; 0 when `across` is not positive.
+double prechargedLevel(const device::SizedLaw& lower, const device::SizedLaw& upper, double body, double vdd,
+                       double drive, double across);
+
+// The same search as bodyCoefficient for the parts of a precharged node.
+double prechargedBody(const device::SizedLaw& lower, const device::SizedLaw& upper, const device::SizedLaw& path,
+                      double vdd);
 
 }  // namespace ec::cell

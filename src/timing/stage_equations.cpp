@@ -63,6 +63,36 @@ double InnerPath::lowerCurrent(double drive, double inner, double kdrive, double
     return current;
 }
 
+PrechargedPath::Through PrechargedPath::upperCurrent(double drive, double inner, double output, double kdrive,
+                                                     double share) const
+{
+    Through through;
+    double gate = 0.0, drain = 0.0;
+    double vgs = drive - (1.0 + body) * inner, vds = output - inner;
+    if (share > 0.0) {
+        double shifted = kdrive * channelCurrent(upper, vgs, vds, gate, drain);
+        through.current += share * shifted;
+        through.slopeDrive += share * kdrive * gate;
+        through.slopeOutput += share * kdrive * drain;
+        through.byShare += shifted;
+    }
+    if (share < 1.0) {
+        double bare = channelCurrent(upperBare, vgs, vds, gate, drain);
+        through.current += (1.0 - share) * bare;
+        through.slopeDrive += (1.0 - share) * gate;
+        through.slopeOutput += (1.0 - share) * drain;
+        through.byShare -= bare;
+    }
+    through.slopeInner = -(1.0 + body) * through.slopeDrive - through.slopeOutput;
+    return through;
+}
+
+double PrechargedPath::lowerCurrent(double vdd, double inner, double& slopeInner) const
+{
+    double gate = 0.0;
+    return channelCurrent(lower, vdd, inner, gate, slopeInner);
+}
+
 double StageEquations::saturationAt(double vin) const
 {
     if (vin != saturationInput_) {
@@ -75,7 +105,7 @@ double StageEquations::saturationAt(double vin) const
 double StageEquations::factorShare(double vin, double v1) const
 {
     // Without factors the share only matters to an inner node path's stack scale
-    if ((!calibrated && !openingInner) || v1 >= saturationTop_)
+    if ((!calibrated && !openingInner && !openingPrecharged) || v1 >= saturationTop_)
         return 1.0;
     double saturation = saturationAt(vin);
     if (!(saturation > 0.0))
@@ -104,8 +134,24 @@ double StageEquations::factorShare(double vin, double v1, double& slopeInput, do
 
 double StageEquations::stackScale(double vin, double v1, double inner, double share) const
 {
-    if (share >= 1.0 || !openingInner)
+    if (share >= 1.0 || !(openingInner || openingPrecharged))
         return 1.0;
+    if (openingPrecharged) {
+        PrechargedPath::Through through = openingPrecharged->upperCurrent(vin, inner, v1, 1.0, 0.0);
+        double slope = 0.0;
+        double down = openingPrecharged->lowerCurrent(vdd, inner, slope);
+        double settled = inner;
+        if (through.slopeInner - slope < 0.0)
+            settled = std::clamp(inner - (through.current - down) / (through.slopeInner - slope), 0.0,
+                                 std::max(v1, 0.0));
+        double lower = openingPrecharged->lowerCurrent(vdd, settled, slope);
+        double gate = 0.0, drain = 0.0;
+        double stack = channelCurrent(openingBare, vin, v1, gate, drain);
+        if (!(lower > 0.0) || !(stack > 0.0))
+            return 1.0;
+        double ratio = std::clamp(stack / lower, kStackScaleLow, kStackScaleHigh);
+        return 1.0 + (1.0 - share) * (ratio - 1.0);
+    }
     double upperInner = 0.0, upperOutput = 0.0, gate = 0.0, drain = 0.0;
     double through = openingInner->upperCurrent(vdd, inner, v1, upperInner, upperOutput);
     double down = channelCurrent(openingInner->lowerBare, vin, inner, gate, drain);
@@ -138,6 +184,13 @@ StageEquations::Currents StageEquations::currents(double vin, double v1, const I
         openingGate = stack * (kdrive - 1.0) * through * shareInput;
         openingDrain = scale * byOutput + stack * (kdrive - 1.0) * through * shareNode;
         openingByInner *= scale;
+    } else if (openingPrecharged) {
+        double stack = stackScale(vin, v1, inner.opening, share);
+        PrechargedPath::Through through = openingPrecharged->upperCurrent(vin, inner.opening, v1, kdrive, share);
+        result.opening = stack * through.current;
+        openingGate = stack * (through.slopeDrive + through.byShare * shareInput);
+        openingDrain = stack * (through.slopeOutput + through.byShare * shareNode);
+        openingByInner = stack * through.slopeInner;
     } else {
         double gate = 0.0, drain = 0.0;
         double shifted = share > 0.0 ? kdrive * channelCurrent(opening, vin, v1, gate, drain) : 0.0;
@@ -155,10 +208,17 @@ StageEquations::Currents StageEquations::currents(double vin, double v1, const I
 
     // closing path, into node 1
     double closingGate = 0.0, closingDrain = 0.0, closingByInner = 0.0;
-    if (closingInner)
+    if (closingInner) {
         result.closing = closingInner->upperCurrent(vdd, inner.closing, vdd - v1, closingByInner, closingDrain);
-    else
+    } else if (closingPrecharged) {
+        PrechargedPath::Through through = closingPrecharged->upperCurrent(vdd - vin, inner.closing, vdd - v1, 1.0, 0.0);
+        result.closing = through.current;
+        closingGate = through.slopeDrive;
+        closingDrain = through.slopeOutput;
+        closingByInner = through.slopeInner;
+    } else {
         result.closing = channelCurrent(closing, vdd - vin, vdd - v1, closingGate, closingDrain);
+    }
 
     result.closingConductance = closingDrain;
     result.conductance = closingDrain + openingDrain;
@@ -186,6 +246,30 @@ StageEquations::InnerRates StageEquations::innerRates(double vin, double inputSl
         rates.byInput.opening = -stack * lowerDrive / capacitance;
         rates.byNode.opening = scale * upperOutput / capacitance;
     }
+    if (openingPrecharged) {
+        double share = factorShare(vin, v1);
+        double stack = stackScale(vin, v1, inner.opening, share);
+        PrechargedPath::Through through = openingPrecharged->upperCurrent(vin, inner.opening, v1, kdrive, share);
+        double slope = 0.0;
+        double down = stack * (1.0 + share * (kdrive - 1.0)) * openingPrecharged->lowerCurrent(vdd, inner.opening, slope);
+        slope *= stack * (1.0 + share * (kdrive - 1.0));
+        double capacitance = openingPrecharged->capacitance;
+        rates.rate.opening = (openingPrecharged->coupling * inputSlope + stack * through.current - down) / capacitance;
+        rates.slope.opening = (stack * through.slopeInner - slope) / capacitance;
+        rates.byInput.opening = stack * through.slopeDrive / capacitance;
+        rates.byNode.opening = stack * through.slopeOutput / capacitance;
+    }
+    if (closingPrecharged) {
+        PrechargedPath::Through through =
+            closingPrecharged->upperCurrent(vdd - vin, inner.closing, vdd - v1, 1.0, 0.0);
+        double slope = 0.0;
+        double down = closingPrecharged->lowerCurrent(vdd, inner.closing, slope);
+        double capacitance = closingPrecharged->capacitance;
+        rates.rate.closing = (-closingPrecharged->coupling * inputSlope + through.current - down) / capacitance;
+        rates.slope.closing = (through.slopeInner - slope) / capacitance;
+        rates.byInput.closing = -through.slopeDrive / capacitance;
+        rates.byNode.closing = -through.slopeOutput / capacitance;
+    }
     if (closingInner) {
         double through = closingInner->upperCurrent(vdd, inner.closing, vdd - v1, upperInner, upperOutput);
         double down = closingInner->lowerCurrent(vdd - vin, inner.closing, 1.0, 0.0, lowerInner, lowerDrive);
@@ -207,6 +291,13 @@ InnerState StageEquations::initialInner() const
                         openingInner->miller * step / openingInner->capacitance;
     if (closingInner)
         inner.closing = -closingInner->miller * step / closingInner->capacitance;
+    if (openingPrecharged) {
+        const PrechargedPath& node = *openingPrecharged;
+        inner.opening = cell::prechargedLevel(node.lower, node.upper, node.body, vdd, 0.0, vdd) +
+                        node.coupling * step / node.capacitance;
+    }
+    if (closingPrecharged)
+        inner.closing = -closingPrecharged->coupling * step / closingPrecharged->capacitance;
     return inner;
 }
 
@@ -290,6 +381,33 @@ StageEquations makeEquations(const cell::SwitchingPair& pair, Edge outputEdge, c
     };
     equations.openingInner = innerPath(equations.mirrored ? pair.pullUpInner : pair.pullDownInner, true);
     equations.closingInner = innerPath(equations.mirrored ? pair.pullDownInner : pair.pullUpInner, false);
+    // A precharged node's path: kdrive scales both parts and dvth shifts the switching device
+    auto prechargedPath = [&](const std::optional<cell::PrechargedNode>& node,
+                              bool opening) -> std::optional<PrechargedPath> {
+        if (!node)
+            return std::nullopt;
+        PrechargedPath path;
+        device::CurrentLaw law = node->upperKind.law;
+        path.upperBare = law.at(node->geometry);
+        if (opening)
+            law.vth += factors.dvth;
+        path.upper = law.at(node->geometry);
+        path.lower = node->lowerKind.law.at(node->geometry);
+        path.body = node->body;
+        path.capacitance = factors.kout * node->capacitance;
+        path.coupling = factors.km * node->couplingCapacitance;
+        checkFinite(node->couplingCapacitance, "precharged node coupling", false);
+        checkFinite(path.capacitance, "precharged node capacitance", true);
+        if (!std::isfinite(path.body))
+            throw Error("stage: the body coefficient must be finite");
+        return path;
+    };
+    equations.openingPrecharged =
+        prechargedPath(equations.mirrored ? pair.pullUpPrecharged : pair.pullDownPrecharged, true);
+    equations.closingPrecharged =
+        prechargedPath(equations.mirrored ? pair.pullDownPrecharged : pair.pullUpPrecharged, false);
+    if ((equations.openingInner && equations.openingPrecharged) || (equations.closingInner && equations.closingPrecharged))
+        throw Error("stage: a path keeps an inner node and a precharged node");
     equations.r = load.r;
     equations.c2 = load.c2;
     if (!(equations.lumpedCapacitance() > 0.0))

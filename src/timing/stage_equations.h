@@ -25,7 +25,30 @@ struct InnerPath {
                         double& slopeDrive) const;
 };
 
-// Inner node levels, from each path's rail.
+// A path solved through its precharged node, as in cell::PrechargedNode, with voltages from the
+// path's rail.
+struct PrechargedPath {
+    device::SizedLaw lower;      // every gate at the full supply
+    device::SizedLaw upper;      // the switching device, threshold shifted by dvth on the opening path
+    device::SizedLaw upperBare;  // without the shift
+    double body = 0.0;
+    double capacitance = 0.0;    // kout C
+    double coupling = 0.0;       // km C of the switching device's gate into the node
+
+    // Current of the switching device out of the output: the shifted law times `kdrive` by `share`,
+    // and the bare law by the rest. Its slopes are by the drive, the output and the node, and
+    // `byShare` is the shifted current times kdrive less the bare one where `share` lies between
+    // 0 and 1 (elsewhere the share has no slope).
+    struct Through {
+        double current = 0.0, slopeDrive = 0.0, slopeOutput = 0.0, slopeInner = 0.0, byShare = 0.0;
+    };
+    Through upperCurrent(double drive, double inner, double output, double kdrive, double share) const;
+    // Current of the lower part into the node, with its slope by the node.
+    double lowerCurrent(double vdd, double inner, double& slopeInner) const;
+};
+
+// Inner node levels, from each path's rail. A path keeps either an inner node or a precharged one,
+// never both, and its level takes the same place.
 struct InnerState {
     double opening = 0.0;
     double closing = 0.0;
@@ -40,6 +63,7 @@ struct StageEquations {
     bool calibrated = false;       // kdrive or dvth away from 1 and 0
     device::SizedLaw closing;
     std::optional<InnerPath> openingInner, closingInner;
+    std::optional<PrechargedPath> openingPrecharged, closingPrecharged;
     double vdd = 0.0;
     double capacitance = 0.0;  // C1 + kout Cout + km Cm
     double miller = 0.0;       // km Cm
@@ -55,8 +79,8 @@ struct StageEquations {
     // opening law, falling smoothly to 0 at half of it, with its slopes by the input and by v1.
     double factorShare(double vin, double v1, double& slopeInput, double& slopeNode) const;
     double factorShare(double vin, double v1) const;
-    // Scale of an opening path with an inner node where the factors fade out: by the rest of
-    // `share`, the stack kind's current over the lower part's at the node's quasi-static
+    // Scale of an opening path with an inner or precharged node where the factors fade out: by the
+    // rest of `share`, the stack kind's current over the lower part's at the node's quasi-static
     // level, one Newton step from `inner`.
     double stackScale(double vin, double v1, double inner, double share) const;
 

@@ -436,7 +436,7 @@ StageResponse StageSolver::solve()
     response.regionStarts.push_back(time_);
     record(response, time_, v1_, v2_);
 
-    hasInner_ = eq_.openingInner || eq_.closingInner;
+    hasInner_ = eq_.openingInner || eq_.closingInner || eq_.openingPrecharged || eq_.closingPrecharged;
     inner_ = eq_.initialInner();
     trendInputSlope_ = detail::slopeAfter(input, time_);
     innerTrend_ = eq_.innerRates(input.at(time_), trendInputSlope_, v1_, inner_).rate;
@@ -483,6 +483,10 @@ StageResponse StageSolver::solve()
                 innerTrend_.opening += eq_.openingInner->miller * jump / eq_.openingInner->capacitance;
             if (eq_.closingInner)
                 innerTrend_.closing -= eq_.closingInner->miller * jump / eq_.closingInner->capacitance;
+            if (eq_.openingPrecharged)
+                innerTrend_.opening += eq_.openingPrecharged->coupling * jump / eq_.openingPrecharged->capacitance;
+            if (eq_.closingPrecharged)
+                innerTrend_.closing -= eq_.closingPrecharged->coupling * jump / eq_.closingPrecharged->capacitance;
             trendInputSlope_ = inputSlope;
         }
         // The inner levels enter R with the slope of their stepped trajectory, which for a node that

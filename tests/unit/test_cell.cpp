@@ -189,7 +189,8 @@ TEST(Reduce, FunctionsOfTheOtherCells)
 
 // nand2_2 through its two-high NMOS stack: A switches at the output end (nmos2_2), B at the ground
 // end (nmos2_1). B's arcs keep net1 as an inner node of the pull-down path on both edges, since A
-// holds it to the output. Before A rises, B holds net1 at ground, and A's arcs reduce to the stack.
+// holds it to the output. Before A rises, B holds net1 at ground, and A's arcs keep it as a
+// precharged node under A.
 TEST(Reduce, Nand2ThroughItsStack)
 {
     DeviceKinds kinds = testKinds();
@@ -246,6 +247,26 @@ TEST(Reduce, Nand2ThroughItsStack)
     EXPECT_FALSE(riseA.pullDownInner.has_value());
     EXPECT_DOUBLE_EQ(riseA.outputCapacitance, fallA.outputCapacitance);
 
+    // A's gate couples into net1 through XN0's gate charge less its share toward the drain
+    double coupling = device::gateCapacitance(n, device) - device::millerCapacitance(n, device);
+    for (const SwitchingPair* pair : {&fallA, &riseA}) {
+        ASSERT_TRUE(pair->pullDownPrecharged.has_value());
+        EXPECT_FALSE(pair->pullUpPrecharged.has_value());
+        EXPECT_EQ(pair->pullDownPrecharged->lowerKind.name, "nmos");
+        EXPECT_EQ(pair->pullDownPrecharged->upperKind.name, "nmos");
+        EXPECT_DOUBLE_EQ(pair->pullDownPrecharged->geometry.width, 1.44e-6);
+        EXPECT_NEAR(pair->pullDownPrecharged->capacitance, net1, 1e-6 * net1);
+        EXPECT_NEAR(pair->pullDownPrecharged->couplingCapacitance, coupling, 1e-6 * coupling);
+        EXPECT_GT(coupling, 0.0);
+        EXPECT_EQ(pair->pullDownPrecharged->body, 0.0);
+        EXPECT_EQ(pair->derivedFrom, (std::vector<std::string>{"nmos", "nmos"}));
+    }
+    for (const SwitchingPair* pair : {&fallB, &riseB}) {
+        EXPECT_FALSE(pair->pullDownPrecharged.has_value());
+        EXPECT_FALSE(pair->pullUpPrecharged.has_value());
+        EXPECT_TRUE(pair->derivedFrom.empty());
+    }
+
     CellAnalysis buf8 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_buf_8"));
     EXPECT_THROW(switchingPair(buf8, buf8.arcs[0], kinds, 1.2), Error);
 
@@ -268,6 +289,7 @@ TEST(Reduce, Nand2ThroughItsStack)
     EXPECT_EQ(widenedFall.pullDownKind.name, "nmos2_2");
     EXPECT_DOUBLE_EQ(widenedFall.pullDown.width, 2.00e-6);
     EXPECT_EQ(widenedFall.pullDown.fingers, 2);
+    EXPECT_FALSE(widenedFall.pullDownPrecharged.has_value());
     EXPECT_THROW(switchingPair(widened, arcOf("B", timing::Edge::Fall), kinds, 1.2), Error);
 }
 
@@ -309,10 +331,38 @@ TEST(Reduce, InnerSplitOfEachSwitchingPosition)
     EXPECT_EQ(four->upper.text(), "nmos");
 }
 
+// Where a path that switches at its top level keeps its precharged node: under the switching device,
+// with every level below it as the stack one level shorter at full gate drive.
+TEST(Reduce, PrechargedSplitOfEachSwitchingPosition)
+{
+    auto split = [](const std::string& name) { return prechargedSplit(device::parseKindName(name)); };
+    for (const char* name : {"nmos", "pmos", "nmos2_1", "pmos3_1", "pmos3_2", "nmos4_3"})
+        EXPECT_FALSE(split(name).has_value()) << name;
+
+    std::optional<InnerSplit> nand = split("nmos2_2");
+    ASSERT_TRUE(nand.has_value());
+    EXPECT_EQ(nand->first, 0u);
+    EXPECT_EQ(nand->level, 0u);
+    EXPECT_EQ(nand->lower.text(), "nmos");
+    EXPECT_EQ(nand->upper.text(), "nmos");
+
+    std::optional<InnerSplit> nor = split("pmos3_3");
+    ASSERT_TRUE(nor.has_value());
+    EXPECT_EQ(nor->first, 0u);
+    EXPECT_EQ(nor->level, 1u);
+    EXPECT_EQ(nor->lower.text(), "pmos2_1");
+    EXPECT_EQ(nor->upper.text(), "pmos");
+
+    std::optional<InnerSplit> four = split("nmos4_4");
+    ASSERT_TRUE(four.has_value());
+    EXPECT_EQ(four->level, 2u);
+    EXPECT_EQ(four->lower.text(), "nmos3_1");
+}
+
 // nor3_1's rises open the three-high PMOS stack. A (at VDD) and B (in the middle) keep net2 as
 // the inner node, A's with net3 counted on it and B's without, because A holds net3 at VDD
-// before B falls. C switches at the output and reduces to pmos3_3. The falls keep the same node
-// on the closing side.
+// before B falls. C switches at the output and keeps net2 as a precharged node, with net3 at half
+// its weight. The falls keep the same nodes on the closing side.
 TEST(Reduce, Nor3ThroughItsThreeHighStack)
 {
     DeviceKinds kinds = testKinds();
@@ -349,6 +399,20 @@ TEST(Reduce, Nor3ThroughItsThreeHighStack)
     EXPECT_EQ(riseC.pullUpKind.name, "pmos3_3");
     EXPECT_FALSE(riseC.pullUpInner.has_value());
     EXPECT_FALSE(riseC.pullDownInner.has_value());
+    SwitchingPair fallC = switchingPair(nor3, arcOf("C", timing::Edge::Fall), kinds, 1.2);
+    double coupling = device::gateCapacitance(p, device) - device::millerCapacitance(p, device);
+    for (const SwitchingPair* pair : {&riseC, &fallC}) {
+        ASSERT_TRUE(pair->pullUpPrecharged.has_value());
+        EXPECT_FALSE(pair->pullDownPrecharged.has_value());
+        EXPECT_EQ(pair->pullUpPrecharged->lowerKind.name, "pmos2_1");
+        EXPECT_EQ(pair->pullUpPrecharged->upperKind.name, "pmos");
+        EXPECT_DOUBLE_EQ(pair->pullUpPrecharged->geometry.width, 1.12e-6);
+        EXPECT_NEAR(pair->pullUpPrecharged->capacitance, 1.5 * net, 1e-6 * net);
+        EXPECT_NEAR(pair->pullUpPrecharged->couplingCapacitance, coupling, 1e-6 * coupling);
+        // The parts' kinds stand beside the path's, so a miss of either leaves the cell out
+        EXPECT_EQ(pair->derivedFrom, (std::vector<std::string>{"pmos2_1", "pmos"}));
+        EXPECT_DOUBLE_EQ(pair->outputCapacitance, riseC.outputCapacitance);
+    }
 
     struct Expected {
         const char* input;
@@ -362,6 +426,7 @@ TEST(Reduce, Nor3ThroughItsThreeHighStack)
             EXPECT_EQ(pair.pullUpKind.name, std::string("pmos3_") + (expected.input[0] == 'A' ? "1" : "2"));
             EXPECT_EQ(pair.pullDownKind.name, "nmos");
             EXPECT_FALSE(pair.pullDownInner.has_value());
+            EXPECT_FALSE(pair.pullUpPrecharged.has_value());
             ASSERT_TRUE(pair.pullUpInner.has_value());
             EXPECT_EQ(pair.pullUpInner->lowerKind.name, expected.lower);
             EXPECT_EQ(pair.pullUpInner->upperKind.name, "pmos");

@@ -263,3 +263,220 @@ TEST(FactorShare, StepBetweenHalfAndFullVdsat)
     detail::StageEquations bare = detail::makeEquations(pair, Edge::Fall, input, {2 * fF, 0.0, 0.0}, {});
     EXPECT_EQ(bare.factorShare(vin, 0.1 * saturation), 1.0);
 }
+
+// A path that switches at its top device, with the net under it precharged: on a fall it opens, on
+// a rise it closes
+class PrechargedNodeAgainstReference : public ::testing::TestWithParam<Edge> {};
+
+TEST_P(PrechargedNodeAgainstReference, FastInput)
+{
+    Edge output = GetParam();
+    expectAgreement(output, rampInput(10 * ps, inputEdgeFor(output), vdd, Thresholds{}), {5 * fF, 0.0, 0.0}, {},
+                    test::prechargedPair());
+}
+
+TEST_P(PrechargedNodeAgainstReference, SlowInput)
+{
+    Edge output = GetParam();
+    expectAgreement(output, rampInput(2.6e-9, inputEdgeFor(output), vdd, Thresholds{}), {0.5 * fF, 0.0, 0.0}, {},
+                    test::prechargedPair());
+}
+
+TEST_P(PrechargedNodeAgainstReference, ShieldedPiAndFactors)
+{
+    Edge output = GetParam();
+    auto pair = test::prechargedPair();
+    Pwl fast = rampInput(40 * ps, inputEdgeFor(output), vdd, Thresholds{});
+    expectAgreement(output, fast, {1 * fF, 7e3, 30 * fF}, {}, pair);
+    expectAgreement(output, fast, {5 * fF, 1e3, 50 * fF}, {1.2, 1.5, 0.7, 0.03}, pair);
+}
+
+// A lower part that is not the switching device's law: on a rise it opens, on a fall it closes
+TEST_P(PrechargedNodeAgainstReference, UnequalParts)
+{
+    Edge output = GetParam();
+    auto pair = test::threeHighTopPair();
+    expectAgreement(output, rampInput(10 * ps, inputEdgeFor(output), vdd, Thresholds{}), {5 * fF, 0.0, 0.0}, {}, pair);
+    expectAgreement(output, rampInput(2.6e-9, inputEdgeFor(output), vdd, Thresholds{}), {0.5 * fF, 0.0, 0.0}, {},
+                    pair);
+    expectAgreement(output, rampInput(40 * ps, inputEdgeFor(output), vdd, Thresholds{}), {5 * fF, 1e3, 50 * fF},
+                    {0.9, 0.6, 1.3, -0.03}, pair);
+}
+
+// An input that starts part of the way couples its step into the node at once
+TEST_P(PrechargedNodeAgainstReference, StepInput)
+{
+    Edge output = GetParam();
+    Pwl ramp = rampInput(30 * ps, inputEdgeFor(output), vdd, Thresholds{});
+    double start = output == Edge::Fall ? 0.3 * vdd : 0.7 * vdd;
+    Pwl stepped{{0.0, ramp.t.back()}, {start, ramp.v.back()}};
+    expectAgreement(output, stepped, {3 * fF, 0.0, 0.0}, {}, test::prechargedPair());
+}
+
+INSTANTIATE_TEST_SUITE_P(BothEdges, PrechargedNodeAgainstReference, ::testing::Values(Edge::Fall, Edge::Rise),
+                         [](const auto& info) {
+                             return std::string(info.param == Edge::Fall ? "Fall" : "Rise");
+                         });
+
+// Before a fall the switching device is off and the lower part holds the node at its rail, within
+// the leakage; before a rise the closing path holds it there fully on. A step at the input's first
+// point moves it by the coupled charge.
+TEST(PrechargedNode, StartLevels)
+{
+    auto pair = test::prechargedPair();
+    const cell::PrechargedNode& node = *pair.pullDownPrecharged;
+    device::SizedLaw law = node.lowerKind.law.at(node.geometry);
+    PiLoad load{2 * fF, 0.0, 0.0};
+    detail::StageEquations fall =
+        detail::makeEquations(pair, Edge::Fall, rampInput(20 * ps, Edge::Rise, vdd, Thresholds{}), load, {});
+    double level = cell::prechargedLevel(law, law, node.body, vdd, 0.0, vdd);
+    EXPECT_DOUBLE_EQ(fall.initialInner().opening, level);
+    EXPECT_GE(level, 0.0);
+    EXPECT_LT(level, 1e-3);
+    EXPECT_FALSE(fall.openingInner.has_value());
+    EXPECT_FALSE(fall.closingPrecharged.has_value());
+
+    detail::StageEquations rise =
+        detail::makeEquations(pair, Edge::Rise, rampInput(20 * ps, Edge::Fall, vdd, Thresholds{}), load, {});
+    EXPECT_EQ(rise.initialInner().closing, 0.0);
+    EXPECT_FALSE(rise.openingPrecharged.has_value());
+    ASSERT_TRUE(rise.closingPrecharged.has_value());
+
+    Factors factors{1.0, 1.5, 1.2, 0.0};
+    detail::StageEquations steppedFall =
+        detail::makeEquations(pair, Edge::Fall, Pwl{{0.0, 20 * ps}, {0.3, vdd}}, load, factors);
+    EXPECT_NEAR(steppedFall.initialInner().opening, level + 1.5 * node.couplingCapacitance * 0.3 / (1.2 * node.capacitance),
+                1e-12);
+    detail::StageEquations steppedRise =
+        detail::makeEquations(pair, Edge::Rise, Pwl{{0.0, 20 * ps}, {vdd - 0.3, 0.0}}, load, factors);
+    EXPECT_NEAR(steppedRise.initialInner().closing, -1.5 * node.couplingCapacitance * 0.3 / (1.2 * node.capacitance),
+                1e-12);
+}
+
+TEST(PrechargedNode, Level)
+{
+    auto pair = test::prechargedPair();
+    const cell::PrechargedNode& node = *pair.pullDownPrecharged;
+    device::SizedLaw law = node.lowerKind.law.at(node.geometry);
+    // Both devices fully on with a few millivolts across share them nearly equally
+    EXPECT_NEAR(cell::prechargedLevel(law, law, 0.0, vdd, vdd, 0.01), 0.005, 0.001);
+    EXPECT_EQ(cell::prechargedLevel(law, law, 0.0, vdd, vdd, 0.0), 0.0);
+    EXPECT_EQ(cell::prechargedLevel(law, law, 0.0, vdd, vdd, -0.1), 0.0);
+    // With the whole supply across, a stronger switching device pulls the node further from the rail
+    double half = cell::prechargedLevel(law, law, node.body, vdd, 0.5 * vdd, vdd);
+    double full = cell::prechargedLevel(law, law, node.body, vdd, vdd, vdd);
+    EXPECT_GT(half, 0.0);
+    EXPECT_GT(full, half);
+    EXPECT_LT(full, 0.5 * vdd);
+    // A switching device with more body effect passes less and leaves the node nearer the rail
+    EXPECT_LT(cell::prechargedLevel(law, law, 0.5, vdd, vdd, vdd), full);
+}
+
+// The body coefficient search of a precharged node ends on its bounds for a whole path far stronger
+// or far weaker than its two parts can carry, and lies inside for one they match.
+TEST(PrechargedNode, BodyCoefficientBounds)
+{
+    auto pair = test::threeHighTopPair();
+    const cell::PrechargedNode& node = *pair.pullUpPrecharged;
+    device::SizedLaw lower = node.lowerKind.law.at(node.geometry), upper = node.upperKind.law.at(node.geometry);
+    auto scaled = [&](double share) {
+        device::CurrentLaw law = node.upperKind.law;
+        law.b *= share;
+        return law.at(node.geometry);
+    };
+    EXPECT_EQ(cell::prechargedBody(lower, upper, scaled(2.0), vdd), 0.0);
+    EXPECT_EQ(cell::prechargedBody(lower, upper, scaled(0.01), vdd), 1.0);
+
+    // Over the fit's grid the parts in series carry 0.45 of the single device (geometric mean) at
+    // no body effect and 0.35 at a coefficient of 1, so whole paths at 0.41 and 0.39 lie inside,
+    // the weaker with more body
+    double body = cell::prechargedBody(lower, upper, scaled(0.41), vdd);
+    double weaker = cell::prechargedBody(lower, upper, scaled(0.39), vdd);
+    EXPECT_GT(body, 0.0);
+    EXPECT_LT(body, 1.0);
+    EXPECT_GT(weaker, body);
+    EXPECT_LT(weaker, 1.0);
+
+    device::CurrentLaw dead = node.upperKind.law;
+    dead.b = 0.0;
+    EXPECT_THROW(cell::prechargedBody(lower, upper, dead.at(node.geometry), vdd), Error);
+}
+
+TEST(PrechargedNode, BadNodesFail)
+{
+    auto pair = test::prechargedPair();
+    Pwl rise = rampInput(20 * ps, Edge::Rise, vdd, Thresholds{});
+    Pwl fall = rampInput(20 * ps, Edge::Fall, vdd, Thresholds{});
+    PiLoad load{2 * fF, 0.0, 0.0};
+    auto empty = pair;
+    empty.pullDownPrecharged->capacitance = 0.0;
+    EXPECT_THROW(solveStage(empty, Edge::Fall, rise, load, {}), Error);
+    EXPECT_THROW(solveStage(empty, Edge::Rise, fall, load, {}), Error);
+    auto garbled = pair;
+    garbled.pullDownPrecharged->body = std::nan("");
+    EXPECT_THROW(solveStage(garbled, Edge::Fall, rise, load, {}), Error);
+    garbled = pair;
+    garbled.pullDownPrecharged->couplingCapacitance = -1 * fF;
+    EXPECT_THROW(solveStage(garbled, Edge::Rise, fall, load, {}), Error);
+    garbled = pair;
+    garbled.pullDownPrecharged->couplingCapacitance = std::nan("");
+    EXPECT_THROW(solveStage(garbled, Edge::Fall, rise, load, {}), Error);
+
+    // A path keeps one node or the other
+    auto both = pair;
+    both.pullDownInner = test::stackPair().pullDownInner;
+    EXPECT_THROW(solveStage(both, Edge::Fall, rise, load, {}), Error);
+    EXPECT_THROW(solveStage(both, Edge::Rise, fall, load, {}), Error);
+}
+
+// With its body coefficient fitted, so that its parts carry the stack kind's current, and its gate
+// coupling left out, a precharged node gives its charge to the output early in the edge: the output
+// passes its first level sooner than on the stack kind's law alone. The node is then drawn from its
+// rail and holds the switching device back, so the edge from 20 to 80% takes longer.
+TEST(PrechargedNode, ChargeReachesTheOutputEarly)
+{
+    for (auto pair : {test::prechargedPair(), test::threeHighTopPair()}) {
+        Edge output = pair.pullDownPrecharged ? Edge::Fall : Edge::Rise;
+        SCOPED_TRACE(output == Edge::Fall ? "fall" : "rise");
+        cell::PrechargedNode& node = output == Edge::Fall ? *pair.pullDownPrecharged : *pair.pullUpPrecharged;
+        const device::DeviceKind& whole = output == Edge::Fall ? pair.pullDownKind : pair.pullUpKind;
+        node.body = cell::prechargedBody(node.lowerKind.law.at(node.geometry), node.upperKind.law.at(node.geometry),
+                                         whole.law.at(node.geometry), vdd);
+        node.couplingCapacitance = 0.0;
+        Pwl input = rampInput(10 * ps, inputEdgeFor(output), vdd, Thresholds{});
+        PiLoad load{1 * fF, 0.0, 0.0};
+        Thresholds th;
+        StageResponse with = solveStage(pair, output, input, load, {});
+        auto without = pair;
+        without.pullDownPrecharged.reset();
+        without.pullUpPrecharged.reset();
+        StageResponse stack = solveStage(without, output, input, load, {});
+        double first = output == Edge::Fall ? 0.8 * vdd : 0.2 * vdd;
+        EXPECT_LT(with.driving.crossing(first, output), stack.driving.crossing(first, output));
+        ArcTiming a = measureArc(input, inputEdgeFor(output), with, output, vdd, th);
+        ArcTiming b = measureArc(input, inputEdgeFor(output), stack, output, vdd, th);
+        EXPECT_GT(a.slewDriving, b.slewDriving);
+    }
+}
+
+// Deep in its linear region, where the factors are gone, a precharged node path carries the stack
+// kind's current, as an inner node path does.
+TEST(PrechargedNode, LinearRegionCarriesTheStackCurrent)
+{
+    auto pair = test::prechargedPair();
+    Pwl input = rampInput(20 * ps, Edge::Rise, vdd, Thresholds{});
+    PiLoad shielded{1 * fF, 1e6, 1e-12};
+    StageResponse response = solveStage(pair, Edge::Fall, input, shielded, {0.9, 1.0, 1.0, 0.02});
+    device::SizedLaw stack = pair.pullDownKind.law.at(pair.pullDown);
+    double late = 300 * ps;
+    double v1 = response.driving.at(late), v2 = response.far.at(late);
+    EXPECT_LT(v1, 0.1 * vdd);
+    double resistor = (v1 - v2) / shielded.r;
+    EXPECT_NEAR(stack.current(vdd, v1), -resistor, 2e-3 * std::abs(resistor));
+
+    // The two devices alone carry several percent less there
+    const cell::PrechargedNode& node = *pair.pullDownPrecharged;
+    device::SizedLaw single = node.lowerKind.law.at(node.geometry);
+    double level = cell::prechargedLevel(single, single, node.body, vdd, vdd, v1);
+    EXPECT_LT(single.current(vdd, level), 0.95 * stack.current(vdd, v1));
+}

@@ -89,4 +89,47 @@ inline cell::SwitchingPair threeHighPair()
     return pair;
 }
 
+// nand2-like pair whose pull-down switches at its top device, with the net under it kept as a
+// precharged node over the fully-on lower device. The stack kind is the single law at 0.55 of its
+// drive.
+inline cell::SwitchingPair prechargedPair()
+{
+    cell::SwitchingPair pair = inverterPair();
+    cell::PrechargedNode node;
+    node.lowerKind = node.upperKind = pair.pullDownKind;
+    node.geometry = {1.44e-6, 0.13e-6, 2};
+    node.capacitance = 2.1e-15;
+    node.couplingCapacitance = 1.0e-15;
+    node.body = 0.14;
+    pair.pullDownPrecharged = node;
+    pair.pullDownKind.name = "nmos2_2";
+    pair.pullDownKind.law.b *= 0.55;
+    pair.pullDown = node.geometry;
+    pair.outputCapacitance = 2.0e-15;
+    pair.millerCapacitance = 0.6e-15;
+    return pair;
+}
+
+// nor3-like pair whose pull-up switches at the output end of three devices. Its precharged node
+// sits over the two lower devices, as the single law with 0.6 of its current, and the whole stack's
+// law is the single one with 0.4 of its current.
+inline cell::SwitchingPair threeHighTopPair()
+{
+    cell::SwitchingPair pair = inverterPair();
+    cell::PrechargedNode node;
+    node.lowerKind = node.upperKind = pair.pullUpKind;
+    node.lowerKind.name = "pmos2_1";
+    node.lowerKind.law.b *= 0.6;
+    node.geometry = pair.pullUp;
+    node.capacitance = 2.7e-15;
+    node.couplingCapacitance = 0.55e-15;
+    node.body = 0.14;
+    pair.pullUpPrecharged = node;
+    pair.pullUpKind.name = "pmos3_3";
+    pair.pullUpKind.law.b *= 0.4;
+    pair.outputCapacitance = 3.0e-15;
+    pair.millerCapacitance = 0.55e-15;
+    return pair;
+}
+
 }  // namespace ec::test
