@@ -38,9 +38,9 @@ The four per-arc factors enter the equations as follows.
 ======== =======================================================================
 Factor   Effect
 ======== =======================================================================
-kdrive   multiplies the opening device current (both devices of an inner node path)
-km       multiplies Cm in the coupling term, and an inner node's own coupling
-kout     multiplies Cout and an inner node's capacitance
+kdrive   multiplies the opening device current (both parts of an inner or precharged node's path)
+km       multiplies Cm in the coupling term, and an inner or precharged node's own coupling
+kout     multiplies Cout and an inner or precharged node's capacitance
 dvth     is added to the opening device's threshold (a copy of the law is shifted)
 ======== =======================================================================
 
@@ -195,6 +195,35 @@ is a small offset over a short time and magnifies any error of the stepped level
 solve of nand2_2's B arcs takes two to three times as many pieces as one of its A arcs and costs
 six to eight times as much.
 
+Precharged node
+---------------
+
+A path that switches at its top device above other levels (A of nand2_2, C of nor3_1) keeps the
+net under the switching device as a node of its own. Before the edge the fully-on devices below
+hold that net at the path's rail, and once the switching device opens it gives up its charge into
+the output. In our ngspice run of nor3_1's C rise at tt_1p20V_27C (17.4 ps into 0.95 fF), net2
+drops by 0.31 V within 30 ps of the input's midpoint, and 31% of the charge that has passed C when
+the output crosses 20% came out of net2 and net3 (37% at ff_1p32V_125C, 10 ps into 0.5 fF). On
+pmos3_3's law alone the bare slew of that point came out 16% short, and km of C's rise ended at
+0.5 to 0.58 at each of the five corners we ran (the three kit corners, tt_1p20V_125C and
+ff_1p32V_125C).
+
+The node takes the inner node's equation with the parts exchanged::
+
+    Cn dx/dt = Cgs dg/dt + Iu(g - (1 + β) x, y - x) - Il(VDD, x)
+
+Iu is the switching device with the single kind's law and its source on the node. Il is the rest
+of the path at full gate drive, as the stack kind one level shorter (pmos2_1 for nor3_1, the single
+device for nand2_2). Cgs is the switching device's gate capacitance less its Miller capacitance.
+The fully-on devices divide the node's level about evenly, so a net below the node is counted on
+it by its share of that level, and nor3_1's net3 counts at half. β is fitted as for the inner node
+(0.14 for both cells at tt_1p20V_27C). The node starts where the two parts' leakage meets, the
+factors act on it as on an inner node with dvth on the switching device, and the solver steps it in
+the inner node's place. Against ngspice at 17.4 ps into 0.95 fF and 10 ps into 0.5 fF, at
+tt_1p20V_27C and ff_1p32V_125C, the node's deepest level lies within 4 mV of net2's, and the node
+stays within 33 mV of net2 until the output passes 90%. With the node, km of C's rise comes out at
+0.90 to 0.95 at those five corners.
+
 Output
 ------
 
@@ -252,7 +281,8 @@ current from node 1 toward the far node's held voltage.
 
 tests/unit/test_stage_inner.cpp compares a path with an inner node against the same RK4 integration
 of all three nodes, within the same bounds, on both edges at a fast input, a slow input, a shielded
-π and factors away from 1.
+π and factors away from 1. A path with a precharged node is compared in the same way and with an
+input that starts with a step, and its largest error is 0.06 of its bound.
 
 The cost of a solve is about one evaluation of the device pair, two of the φ functions and a few
 hundred other operations per piece. A measurement solve of inv_1 takes 10 to 30 pieces.
@@ -394,6 +424,7 @@ and it carries no capacitance: the charge of a stack's output and inner nodes co
 kinds applied to each device. For a stack that switches below its top device, the stage solver
 takes the current from the two parts of its inner node path and uses the stack kind to set the body
 coefficient, to place the regions and for the current deep in the linear region (see "Inner node").
+A stack that switches at its top device uses it in the same way with its precharged node.
 
 A two-level path whose levels differ in width, such as B1's pull-up in a21oi_1 with A1 and A2 low
 (2.24 um at VDD under 1.12 um), keeps its kind's name but takes a law of its own at the switching
@@ -481,7 +512,8 @@ follows.
    and slews are wanted, once both have passed the last threshold.
 9. A path that switches below its top device keeps the net under that device as a third node,
    stepped alongside each piece, with its two parts in series in place of the stack's law outside
-   the deep linear region.
+   the deep linear region. A path that switches at its top device keeps the net under it in the
+   same way.
 
 The abstract reports a gate-delay error below 8% against SPICE. We make no claim from it; the
 accuracy against ngspice is judged by calibration and signoff, and the RK4 comparison above checks
