@@ -23,16 +23,19 @@ DONE = @echo "== $@ done at $$(date +%H:%M:%S)"
 TIMED = TIMEFORMAT="== $@ took %R s wall, %U s user, %S s system"; time
 timed = TIMEFORMAT="== $(1) took %R s wall, %U s user, %S s system"; time
 
-# The kit ships tables at three corners, and CI extracts the device laws afresh there. The laws of
-# the six others are committed under models/ (make models) and only played back in CI, and their
-# calibration factors are committed under calibration/ (make calibrate) and sampled in CI.
+# The kit ships tables at three corners. CI extracts the device laws afresh and calibrates and gates
+# every transition at the corners of FULL_CORNERS. The laws of the others are committed under
+# models/ (make models) and played back in CI, and their calibration factors are committed under
+# calibration/ (make calibrate) and sampled.
 KIT_CORNERS := tt_1p20V_27C ff_1p32V_m40C ss_1p08V_125C
 OTHER_CORNERS := tt_1p20V_m40C tt_1p20V_125C ff_1p32V_27C ff_1p32V_125C ss_1p08V_m40C ss_1p08V_27C
 CORNERS := $(KIT_CORNERS) $(OTHER_CORNERS)
+FULL_CORNERS := $(KIT_CORNERS)
+SAMPLED_CORNERS := $(filter-out $(FULL_CORNERS),$(CORNERS))
 comma := ,
 empty :=
 space := $(empty) $(empty)
-kit_corner = $(filter $(1),$(KIT_CORNERS))
+full_corner = $(filter $(1),$(FULL_CORNERS))
 
 .PHONY: all deps build netlists test unit gates signoff unmet pending reports faultbuild bench models calibrate release clean
 
@@ -62,14 +65,15 @@ netlists: build
 	$(DONE)
 
 # Device model, the playback of the laws of unequal stacks, calibration factors, unseen gate and
-# Liberty of one corner. A corner the kit ships is extracted, calibrated and gated in full; elsewhere the committed model is played back, and one
-# transition a kind is recalibrated against the committed factors and gated at its unseen points,
-# with every transition that a row of signoff/pending names.
+# Liberty of one corner. A corner of FULL_CORNERS is extracted, calibrated and gated in full.
+# Elsewhere the committed model is played back, and one transition a kind is recalibrated against
+# the committed factors and gated at its unseen points, with every transition that a row of
+# signoff/pending names.
 corner-%: netlists
-	$(if $(call kit_corner,$*),$(call timed,extract $*) $(BIN) extract --corner $*,$(call timed,playback $*) $(BIN) playback --corner $*)
+	$(if $(call full_corner,$*),$(call timed,extract $*) $(BIN) extract --corner $*,$(call timed,playback $*) $(BIN) playback --corner $*)
 	$(call timed,unequal $*) $(BIN) unequal --corner $*
-	$(if $(call kit_corner,$*),$(call timed,calibrate $*) $(BIN) calibrate --corner $*,$(call timed,calibrate $*) $(BIN) calibrate --corner $* --sample)
-	$(if $(call kit_corner,$*),$(call timed,verify $*) $(BIN) verify --corner $*,$(call timed,verify $*) $(BIN) verify --corner $* --sample)
+	$(if $(call full_corner,$*),$(call timed,calibrate $*) $(BIN) calibrate --corner $*,$(call timed,calibrate $*) $(BIN) calibrate --corner $* --sample)
+	$(if $(call full_corner,$*),$(call timed,verify $*) $(BIN) verify --corner $*,$(call timed,verify $*) $(BIN) verify --corner $* --sample)
 	$(call timed,liberty $*) $(BIN) liberty --corner $*
 	$(DONE)
 
@@ -104,7 +108,7 @@ pending:
 # and the hash of the fitting code, and CI stops on a model whose header differs from the build.
 models: netlists
 	@mkdir -p models
-	for corner in $(OTHER_CORNERS); do \
+	for corner in $(SAMPLED_CORNERS); do \
 	  $(BIN) extract --corner $$corner && cp $(BUILD)/models/$$corner.model models/ || exit 1; \
 	done
 	$(DONE)
@@ -112,21 +116,22 @@ models: netlists
 # The committed calibration factors of the same corners, fitted on the committed models.
 calibrate: netlists
 	@mkdir -p calibration
-	for corner in $(OTHER_CORNERS); do \
-	  $(BIN) playback --corner $$corner && $(BIN) calibrate --corner $$corner && \
-	  cp $(BUILD)/calibration/$$corner.cal calibration/ || exit 1; \
+	for corner in $(SAMPLED_CORNERS); do \
+	  $(BIN) playback --corner $$corner && $(BIN) unequal --corner $$corner && \
+	  $(BIN) calibrate --corner $$corner && cp $(BUILD)/calibration/$$corner.cal calibration/ || exit 1; \
 	done
 	$(DONE)
 
 # The release bar: every law extracted afresh and equal to the committed one, every transition
 # calibrated at every corner with no factor on a bound, and signoff with nothing left open.
 release: netlists
-	for corner in $(OTHER_CORNERS); do \
+	for corner in $(SAMPLED_CORNERS); do \
 	  $(BIN) extract --corner $$corner || exit 1; \
 	  diff <(grep -v '^#' models/$$corner.model) <(grep -v '^#' $(BUILD)/models/$$corner.model) >/dev/null || \
 	    { echo "models/$$corner.model differs from a fresh extraction"; exit 1; }; \
 	done
 	for corner in $(CORNERS); do \
+	  $(BIN) unequal --corner $$corner && \
 	  $(BIN) calibrate --corner $$corner && $(BIN) calibrate --corner $$corner --check && \
 	  $(BIN) verify --corner $$corner && $(BIN) liberty --corner $$corner || exit 1; \
 	done
