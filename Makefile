@@ -30,7 +30,7 @@ timed = TIMEFORMAT="== $(1) took %R s wall, %U s user, %S s system"; time
 KIT_CORNERS := tt_1p20V_27C ff_1p32V_m40C ss_1p08V_125C
 OTHER_CORNERS := tt_1p20V_m40C tt_1p20V_125C ff_1p32V_27C ff_1p32V_125C ss_1p08V_m40C ss_1p08V_27C
 CORNERS := $(KIT_CORNERS) $(OTHER_CORNERS)
-FULL_CORNERS := $(KIT_CORNERS)
+FULL_CORNERS := tt_1p20V_27C
 SAMPLED_CORNERS := $(filter-out $(FULL_CORNERS),$(CORNERS))
 comma := ,
 empty :=

@@ -333,10 +333,9 @@ a histogram of each figure over its allowance and the worst point of every trans
 misses at a corner is left out of that corner's library like one whose tables miss, and its row in
 signoff/pending names the transition, point and error. A cell is left out in the same way at a corner where one
 of the kinds that its arcs switch through missed its bound when the model was written, as the
-model's header says. At the six corners that the kit ships no
-tables for, ``--sample`` checks one transition for every kind that opens in some transition, and
-every transition that a row of signoff/pending names, so a sample never clears a row whose points it
-did not run.
+model's header says. At every corner but tt_1p20V_27C, CI runs ``--sample``, which checks one
+transition for every kind that opens in some transition, and every transition that a row of
+signoff/pending names, so a sample never clears a row whose points it did not run.
 
 Device law
 ----------
@@ -453,9 +452,10 @@ driving point crawls past 80%, turns that into a slew 19.6% short.
 Committed models
 ----------------
 
-CI extracts every kind afresh at the three corners that the kit ships tables for. The model files
-of the six others are committed under models/ by ``make models``, and their calibration factors
-under calibration/ by ``make calibrate``. A model file's header names the kit stamp and the SHA-256
+CI extracts every kind afresh at tt_1p20V_27C. The model files of the eight other corners are
+committed under models/ by ``make models``, and their calibration factors under calibration/ by
+``make calibrate``. At ff_1p32V_m40C and ss_1p08V_125C, where the kit ships tables, a fresh
+extraction writes the committed file again byte for byte, and ``make release`` checks that. A model file's header names the kit stamp and the SHA-256
 of the code and deck templates that decide a fitted law (cmake/fit_code_hash.cmake lists them), and
 ``extractcalc playback`` stops on a committed model whose header differs from the build or that
 lacks a kind the cells switch through. It then plays every committed law back in ngspice on every
@@ -467,7 +467,7 @@ signoff/pending is never cleared by a sample that left its point out. A calibrat
 it was fitted on, and ``extractcalc calibrate --sample`` recalibrates one transition for every kind
 that opens in some transition, checks the factors against the committed ones within 2% (dvth within
 2% of its 100 mV span), and writes the library from the committed factors. ``make release``
-extracts the six corners again and fails when a law differs from its committed copy.
+extracts the eight corners again and fails when a law differs from its committed copy.
 
 Liberty tables
 --------------

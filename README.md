@@ -10,12 +10,12 @@ The program writes a device model file, Liberty libraries and short reports, and
 |---|---|
 | `make` | installs missing Debian packages, builds, and writes the device model, calibration factors and Liberty of the default corner tt_1p20V_27C under build/ |
 | `make test` | the same at all nine corners with the unseen gate, the unit tests, our own gates, the unmet list and `signoff run signoff/extractcalc.toml`, then the unmet run (below) |
-| `make models` | extracts the six corners that the kit ships no tables for and commits their model files under models/ |
-| `make calibrate` | calibrates every transition at those six corners on the committed models and commits the factors under calibration/ |
-| `make release` | extracts the six corners again and fails on a law that differs from its committed copy, calibrates every transition at every corner, and runs signoff's release bars |
+| `make models` | extracts the eight corners other than tt_1p20V_27C and commits their model files under models/ |
+| `make calibrate` | calibrates every transition at those eight corners on the committed models and commits the factors under calibration/ |
+| `make release` | extracts the eight corners again and fails on a law that differs from its committed copy, calibrates every transition at every corner, and runs signoff's release bars |
 | `make bench` | times the closed form and an ngspice transient (CPU time, model load left out) of every built transition at seven fixed points, prints their ratio per point and per cell, and times the nmos law fit on the cached sweeps. It takes 8 to 10 minutes and is not part of CI |
 
-`make CORNER=<name>` works on another corner, and `make reports` copies the short reports of the last run into reports/. At the three corners that the kit ships tables for (tt_1p20V_27C, ff_1p32V_m40C, ss_1p08V_125C) every device kind is extracted afresh, and every transition is calibrated and gated at its unseen points. At the six others the committed model is played back, and one transition for every kind is recalibrated against the committed factors and gated, as doc/method.rst ("Committed models") describes. The program itself is build/bin/extractcalc:
+`make CORNER=<name>` works on another corner, and `make reports` copies the short reports of the last run into reports/. At tt_1p20V_27C every device kind is extracted afresh, and every transition is calibrated and gated at its unseen points. At the eight others, the two other corners that the kit ships tables for (ff_1p32V_m40C, ss_1p08V_125C) among them, the committed model is played back, and one transition for every kind is recalibrated against the committed factors and gated, with every transition that a row of signoff/pending names, as doc/method.rst ("Committed models") describes. The program itself is build/bin/extractcalc:
 
 | Subcommand | Purpose |
 |---|---|
