@@ -102,7 +102,7 @@ struct TableLog {
 
 int runLiberty(const std::vector<std::string>& args)
 {
-    Options options(args, {"corner", "cells", "workers"});
+    Options options(args, {"corner", "cells", "workers", "pending"});
     std::string cornerName = options.text("corner", defaultCorner().name);
     timing::CornerData data = timing::loadCorner(cornerName);
     auto calibration = timing::readCalibration(timing::calibrationPath(cornerName));
@@ -135,6 +135,9 @@ int runLiberty(const std::vector<std::string>& args)
     std::map<std::string, report::Outcome> unequal;
     for (const report::Outcome& outcome : report::parseOutcomes(readFile(unequalPath), unequalPath))
         unequal[outcome.key] = outcome;
+
+    std::string pendingPath = options.text("pending", "signoff/pending");
+    auto pending = report::parsePending(readFile(pendingPath), pendingPath);
 
     liberty::LibraryData unmet = library;
     std::vector<report::Outcome> outcomes;
@@ -290,6 +293,9 @@ int runLiberty(const std::vector<std::string>& args)
             log.shortfalls.insert(log.shortfalls.begin(), miss);
         for (const std::string& bound : timing::boundLines(calibration, cellName))
             log.shortfalls.insert(log.shortfalls.begin(), bound);
+        std::string listed = timing::signoffMiss(pending, cellName, cornerName);
+        if (!listed.empty())
+            log.shortfalls.push_back(listed);
         auto stack = unequal.find(cellName);
         if (stack != unequal.end() && !stack->second.met)
             log.shortfalls.insert(log.shortfalls.begin(), stack->second.reason);

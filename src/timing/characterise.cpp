@@ -207,6 +207,16 @@ bool pendingNames(const std::vector<report::PendingRow>& pending, const std::str
     return false;
 }
 
+std::string signoffMiss(const std::vector<report::PendingRow>& pending, const std::string& cell,
+                        const std::string& corner)
+{
+    std::string row = "extractcalc:liberty:" + cell + "/" + corner + "/present";
+    for (const report::PendingRow& entry : pending)
+        if (entry.key == row && startsWith(entry.reason, "signoff arcs:"))
+            return "listed in signoff/pending line " + std::to_string(entry.line) + ": " + entry.reason;
+    return "";
+}
+
 std::vector<std::string> boundLines(const std::map<std::string, CalibrationRow>& rows, const std::string& cell)
 {
     std::vector<std::string> lines;

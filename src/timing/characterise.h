@@ -78,6 +78,12 @@ std::vector<size_t> sampleTransitions(const std::vector<std::string>& openingKin
 bool pendingNames(const std::vector<report::PendingRow>& pending, const std::string& cell, const std::string& corner,
                   const std::string& transition);
 
+// The reason of the row that leaves `cell` out at `corner` for a miss that signoff measured and our
+// own gates do not see, a row whose reason starts with "signoff arcs:"; empty when there is none.
+// Such a cell stays out until the unmet run, which judges it again in every CI run, shows it passing.
+std::string signoffMiss(const std::vector<report::PendingRow>& pending, const std::string& cell,
+                        const std::string& corner);
+
 // One line for each transition of `cell` whose calibration ended with a factor on its bound, with
 // the factors; empty when none did.
 std::vector<std::string> boundLines(const std::map<std::string, CalibrationRow>& rows, const std::string& cell);

@@ -141,3 +141,17 @@ TEST(CalibrationBound, PendingNamesTheTransitionAtItsCorner)
     EXPECT_FALSE(pendingNames(pending, "cell_a", "c1", "cell_a/A:Y/B=0/rise"));
     EXPECT_FALSE(pendingNames(pending, "cell_b", "c1", "cell_b/A:Y/-/fall"));
 }
+
+// Only a row of the cell at that corner whose reason starts with "signoff arcs:" keeps it out.
+TEST(SignoffMiss, RowOfTheCellAtItsCorner)
+{
+    std::vector<ec::report::PendingRow> pending = {
+        {"extractcalc:liberty:cell_a/c1/present", "unseen gate cell_a/A:Y/-/rise p02 +6%", 4},
+        {"extractcalc:liberty:cell_a/c2/present", "signoff arcs: slew/A-Y/rise/between -5.1%", 7},
+        {"extractcalc:liberty:cell_b/c2/present", "the cell misses; signoff arcs: later in the text", 9},
+    };
+    EXPECT_EQ(signoffMiss(pending, "cell_a", "c1"), "");
+    EXPECT_EQ(signoffMiss(pending, "cell_a", "c2"), "listed in signoff/pending line 7: signoff arcs: slew/A-Y/rise/between -5.1%");
+    EXPECT_EQ(signoffMiss(pending, "cell_b", "c2"), "");
+    EXPECT_EQ(signoffMiss(pending, "cell_c", "c2"), "");
+}

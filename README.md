@@ -52,6 +52,12 @@ run measured of it: its checks' counts and its worst table entry against ngspice
 (scripts/unmet_figures.py). The unmet run does not gate CI. Its verdict is FAIL whenever any corner
 wrote no unmet library, because signoff then finds no file there.
 
+Our own gates decide which cells are written, but signoff's arcs check simulates points of its own.
+Where it finds a table entry out of its bound in a cell that our gates passed, the cell's row at that
+corner gives signoff's figure in a reason that starts with "signoff arcs:", and `extractcalc
+liberty` then leaves the cell out there. The unmet run judges it again in every CI run, and the row
+goes when that run shows it passing.
+
 ## CI time
 
 .ci/run installs the packages and calls `make test`, which prints for every step the time it ends
