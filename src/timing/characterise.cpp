@@ -207,6 +207,22 @@ bool pendingNames(const std::vector<report::PendingRow>& pending, const std::str
     return false;
 }
 
+std::vector<std::string> splitTransitionKeys(const std::string& list)
+{
+    std::vector<std::string> keys;
+    for (const std::string& piece : split(list, ',')) {
+        if (piece.find(':') != std::string::npos)
+            keys.push_back(piece);
+        else if (!keys.empty())
+            keys.back() += "," + piece;
+        else
+            throw Error("'" + list + "' does not start with a transition key (cell/input:output/side/edge)");
+    }
+    if (keys.empty())
+        throw Error("no transition keys in '" + list + "'");
+    return keys;
+}
+
 std::string signoffMiss(const std::vector<report::PendingRow>& pending, const std::string& cell,
                         const std::string& corner)
 {

@@ -78,6 +78,11 @@ std::vector<size_t> sampleTransitions(const std::vector<std::string>& openingKin
 bool pendingNames(const std::vector<report::PendingRow>& pending, const std::string& cell, const std::string& corner,
                   const std::string& transition);
 
+// Transition keys from a comma-separated list. A key's side state holds commas of its own
+// ("sg13g2_a21oi_1/A1:Y/A2=1,B1=0/rise"), so a piece without the "input:output" colon continues
+// the key before it. Error for an empty list or a first piece that is no key.
+std::vector<std::string> splitTransitionKeys(const std::string& list);
+
 // The reason of the row that leaves `cell` out at `corner` for a miss that signoff measured and our
 // own gates do not see, a row whose reason starts with "signoff arcs:"; empty when there is none.
 // Such a cell stays out until the unmet run, which judges it again in every CI run, shows it passing.

@@ -110,7 +110,7 @@ int runVerify(const std::vector<std::string>& args)
             transitions.push_back(transition);
         }
         if (options.has("transitions")) {
-            std::vector<std::string> wanted = split(options.text("transitions"), ',');
+            std::vector<std::string> wanted = timing::splitTransitionKeys(options.text("transitions"));
             std::vector<Transition> chosen;
             for (const Transition& transition : transitions)
                 if (std::find(wanted.begin(), wanted.end(), transition.key) != wanted.end())

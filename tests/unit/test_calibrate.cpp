@@ -155,3 +155,13 @@ TEST(SignoffMiss, RowOfTheCellAtItsCorner)
     EXPECT_EQ(signoffMiss(pending, "cell_b", "c2"), "");
     EXPECT_EQ(signoffMiss(pending, "cell_c", "c2"), "");
 }
+
+TEST(TransitionKeys, SideStatesWithCommasStayWhole)
+{
+    EXPECT_EQ(splitTransitionKeys("sg13g2_inv_1/A:Y/-/fall"), std::vector<std::string>{"sg13g2_inv_1/A:Y/-/fall"});
+    std::vector<std::string> both = {"sg13g2_a21oi_1/A1:Y/A2=1,B1=0/rise", "sg13g2_nor3_1/C:Y/A=0,B=0/fall"};
+    EXPECT_EQ(splitTransitionKeys(both[0] + "," + both[1]), both);
+    EXPECT_EQ(splitTransitionKeys(both[1] + "," + both[0]), (std::vector<std::string>{both[1], both[0]}));
+    EXPECT_THROW(splitTransitionKeys("B1=0/rise"), ec::Error);
+    EXPECT_THROW(splitTransitionKeys(""), ec::Error);
+}
