@@ -62,78 +62,63 @@ goes when that run shows it passing.
 
 .ci/run installs the packages and calls `make test`, which prints for every step the time it ends
 and the wall and CPU seconds of its main command (CPU includes the ngspice runs it waits for, and is
-user plus system time). The figures below come from two green runs of .ci/run on clean clones of
-main with an empty HOME and empty ngspice and ccache caches, on 2026-12-21: one on this machine's 8
-cores (commit "Merge branch 'nand2' ...", 12 min 56 s), and one under `taskset -c 0,1`, where nproc
-reports 2 (commit "The verify report gives the worst point of each figure ...", which differs only
-in the report's text, 40 min 51 s). Other jobs shared the machine during the 8-core run, so its wall
-times are upper bounds, while the CPU seconds hold. CI builds inv_1 and nand2_2, 6 transitions a
-corner.
+user plus system time). The figures below come from runs of .ci/run on clean clones of main with an
+empty HOME and empty ngspice and ccache caches, on 2026-12-21, with inv_1, nand2_2, nor3_1 and
+a21oi_1 built (22 transitions a corner):
 
-| Step | Unit | 8 cores, wall | 2 cores, wall | CPU per step (8 cores) | CPU per unit |
+| Run | Commit | Cores | Sample | Result | Wall |
 |---|---|---|---|---|---|
-| Debian packages (already installed) | | 5 s | 5 s | | |
-| build (CMake, ccache empty) | | 1 min 24 s | 4 min 20 s | 450 s | |
-| netlists | | under 1 s | under 1 s | | |
-| extract, three kit corners | kind-corner (27) | 60 to 89 s a corner | 251 to 358 s a corner | 428 to 636 s a corner | 48 to 71 s |
-| playback of the committed laws, six corners | kind-corner (54) | 9 to 16 s a corner | 32 to 57 s a corner | 69 to 109 s a corner | 7.7 to 12 s |
-| calibrate, 6 transitions at the kit corners and the sample of 4 elsewhere | transition (42) | 13 to 19 s a corner | 24 to 52 s a corner | 51 to 84 s a corner | 12 to 14 s |
-| verify (unseen gate), 6 transitions at the kit corners and the sample of 5 elsewhere | transition (48) | 15 to 17 s a corner | 47 to 73 s a corner | 102 to 116 s a corner | 18.6 to 21.7 s |
-| liberty, nine corners | transition (54) | 2.0 to 2.7 s a corner | 4.0 to 5.0 s a corner | 7.0 to 9.7 s a corner | 1.2 to 1.6 s |
-| unit tests | | 26 s | 56 s | 111 s | |
+| A | "Committed calibration of a21oi_1 with its side node ..." | 2 (`taskset -c 0,1`) | full at the three kit corners | signoff FAIL (one arcs item of a21oi_1 at tt_1p20V_27C, since listed) | 47 min 25 s through signoff |
+| B | "CI sample cut ..." | 2 (`taskset -c 2,3`) | full at tt_1p20V_27C only | signoff FAIL (the same item) | 45 min 24 s through signoff |
+| C | "a21oi_1 stands on the list at tt_1p20V_27C ..." | 4 (`taskset -c 4-7`) | full at tt_1p20V_27C only | green, SIGNOFF OPEN | 27 min 28 s |
+
+Run A passed 45 minutes, so the sample was cut (below). Runs B and C shared the machine for most of
+B's time, so B's wall times are upper bounds, while the CPU seconds hold.
+
+| Step | Unit | B, 2 cores, wall | C, 4 cores, wall | CPU per step (C) | CPU per unit |
+|---|---|---|---|---|---|
+| Debian packages (already installed) | | 5 s | 4 s | | |
+| build (CMake, ccache empty) | | 4 min 16 s | 2 min 28 s | 521 s | |
+| extract, tt_1p20V_27C | kind (9) | 4 min 43 s | 2 min 44 s | 611 s | 62 to 68 s |
+| playback of the committed laws, eight corners | kind-corner (72) | 32 to 57 s a corner | 18 to 31 s a corner | 68 to 110 s a corner | 7.5 to 12 s |
+| unequal (a21oi_1's pull-up law against ngspice), nine corners | | 6 to 9 s a corner | 6 to 10 s a corner | 6 to 10 s a corner | |
+| calibrate, 22 transitions at tt_1p20V_27C | transition | 1 min 37 s | 1 min 8 s | 175 s | 8.0 s, with the unequal law's fit (4 to 5 s, once a step) in it |
+| calibrate, the sample at eight corners | corner | 38 to 51 s | 28 to 34 s | 66 to 81 s | |
+| verify (unseen gate), 22 transitions at tt_1p20V_27C | transition | 2 min 8 s | 1 min 9 s | 243 s | 11 s |
+| verify, the sample at eight corners | corner | 67 to 95 s | 37 to 58 s | 127 to 203 s | |
+| liberty, nine corners | transition (198) | 25 to 38 s a corner | 15 to 24 s a corner | 47 to 72 s a corner | 2.1 to 3.3 s |
+| unit tests | | 1 min 41 s | 59 s | 219 s | |
 | own gates (`calibrate --check`, `pending`) | | under 1 s | under 1 s | | |
-| `signoff run`, nine corners, two cells, four planted faults | | 51 s | 1 min 50 s | 208 s | |
-| total | | 12 min 56 s | 40 min 51 s | | |
+| `signoff run`, nine corners, four cells, four planted faults | | 1 min 33 s | 58 s | 168 s | |
+| unmet run (`signoff run signoff/unmet.toml`, not gating) and its figures | | not reached | 14 s | 43 s | |
+| total | | 45 min 24 s through signoff | 27 min 28 s | | |
 
-The extraction's CPU at tt_1p20V_27C splits by deck as 272 s for the 90 playback decks, 86 s for
-the 54 I-V decks and 10 s for the 26 C-V decks, and the nine law fits take 15 to 29 CPU s each
-(build/runs/cpu.log and the extraction report of a 2-core run of commit "Committed models and
-calibration factors ..."). The six other corners replay every fourth gate row, and every row of a
-kind that missed when its model was written. The unseen gate's π points with a large R C2 are the
-dearest of its transients.
+The arc transients stop halfway from their last measured level to the rail (doc/method.rst, "Unseen
+gate"), which cut the CPU of a calibrated transition from 12 to 14 s to about 4 s and that of an
+unseen transition from 19 to 22 s to about 11 s. The sampled corners now cost nearly as much as the
+full one, because the sample takes one transition for each of the nine kinds that open in some
+transition, and every transition that a row of signoff/pending names (up to five for a21oi_1).
 
-### Projection to six cells, 9 kinds and nine corners on 2 cores
+The sample CI runs:
 
-The table scales the CPU per unit above to the sample of "Budgets" in the plan, with the plan's
-figures beside it. Steps not built yet take the plan's figure.
-
-| Step | Units | CPU from measured units | Plan | Minutes on 2 cores |
-|---|---|---|---|---|
-| packages and build, ccache empty | | 450 s | 300 s | 4.3 (measured) |
-| extraction at the three kit corners | 27 kind-corners, measured | 1,610 s | 490 s | 13.4 |
-| playback of the committed laws at six corners | 54 kind-corners, measured | 520 s | 250 s | 4.3 |
-| calibration of every transition at the three kit corners | 108 transitions at 13 s | 1,400 s | 650 s | 11.7 |
-| one transition a kind at the six other corners | 54 transitions at 13 s | 700 s | 320 s | 5.8 |
-| unseen π gate at the kit corners, and the sample elsewhere | 108 transitions at 19 s and 54 at 21 s | 3,190 s | 400 s | 26.6 |
-| Liberty tables, nine corners | 324 transitions at 1.5 s | 490 s | 1,000 s | 4.1 |
-| π playback, SDF, OpenSTA, Yosys, three whole paths | not built | 600 s | 600 s | 5.0 |
-| signoff run, nine corners, six cells, four faults, the unmet configuration | measured with two cells | 700 s | 700 s | 5.8 |
-| unit tests | | 111 s | | 0.9 |
-| total | | 9,770 s | 4,710 s | 81.9 |
-
-At today's unit costs the projection passes 45 minutes by far. The unseen gate's transients and the
-extraction's playback decks are the two largest shares, and both are decks of ours: the playback
-decks simulate the kit's device beside the law's behavioural source although the I-V decks have
-already simulated that device on the same grid at the training widths, and the unseen decks run
-every π point to the end of its slowest far-node edge. CI runs this sample today:
-
-- every device kind extracted afresh at the three corners that the kit ships (tt_1p20V_27C,
-  ff_1p32V_m40C, ss_1p08V_125C), and the committed laws of the six others played back on every
-  fourth gate row of the bias points left out of the fit, and on every row for a kind that missed;
-- at the three kit corners, calibration of every transition and every unseen point;
-- at the six other corners, libraries written from committed calibration factors, one transition
+- every device kind extracted afresh at tt_1p20V_27C, and the committed laws of the eight other
+  corners played back on every fourth gate row of the bias points left out of the fit, and on every
+  row for a kind that missed; the committed files of ff_1p32V_m40C and ss_1p08V_125C are those that a
+  fresh extraction writes, byte for byte, and `make release` checks that;
+- at tt_1p20V_27C, calibration of every transition and every unseen point;
+- at the eight other corners, libraries written from committed calibration factors, one transition
   recalibrated for every kind that opens in some transition, and the unseen points of one
   transition for every such kind of each cell and of every transition that a row of
   signoff/pending names;
-- signoff on all nine libraries.
+- the law of a21oi_1's unequal pull-up played back at all nine corners;
+- signoff on all nine libraries, and the unmet run.
 
-The 2-core run above took 40 min 51 s, under 45 minutes, so CI runs the whole sample. When a
-measured 2-core run passes 45 minutes, the sample shrinks in this order, before any bound or point
-count of a gate does: calibration and unseen points of every transition at tt_1p20V_27C only, with
-the one-transition-a-kind sample at ff_1p32V_m40C and ss_1p08V_125C (about 1,730 s at full
-coverage); then the extraction afresh at tt_1p20V_27C only, with committed and played-back laws at
-the two other kit corners (about 1,000 s). Together they bring the projection to about 59 minutes,
-so the playback and unseen decks must get cheaper before the last cells land.
+The cut took both steps named before it at once: calibration and unseen points in full at
+tt_1p20V_27C only, and the extraction afresh there only. Run A's step times put the first step
+alone at about 43 minutes on 2 cores. When a measured 2-core run passes 45 minutes again, the
+sample shrinks next to one transition a cell instead of one a kind at the eight sampled corners,
+before any bound or point count of a gate does. Six cells at full coverage add mux2_1 and buf_8
+(14 transitions a corner), which at the unit costs above add about 8 minutes on 2 cores.
 
 ### Speed of the closed form and the law fit
 
