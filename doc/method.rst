@@ -327,6 +327,12 @@ a draw within 10% of a training point in every axis is drawn again. Each load is
 above, and as literal element lines in ohms and farads, which the reference decks include. The
 reference decks simulate the kit's own netlist file, not our copy, so a wrong copy cannot hide.
 
+Each reference transient, like each calibration transient, ends at a ``stop when`` breakpoint once
+its slowest node is halfway from the last level that a measurement reads to the rail. The settling
+time that bounds the run is about ten times the edge, and the steps after the crossings were most of
+a π point's cost. tests/unit/test_arc_deck.cpp compares stopped and full runs of the same decks
+within 1e-4, and the result reader accepts the interrupt only right after the deck's own breakpoint.
+
 ``extractcalc verify`` compares delay and slew at the driving point and at the far node of every
 point. The allowance is 5% or 2 ps, whichever is larger, on the worst point, and the report prints
 a histogram of each figure over its allowance and the worst point of every transition. A cell that
