@@ -6,18 +6,24 @@
 
 namespace ec::cell {
 
-double innerLevel(const device::SizedLaw& lower, const device::SizedLaw& upper, double body, double vdd,
-                  double lowerDrive, double across)
+double seriesLevel(const device::SizedLaw& lower, const device::SizedLaw& upper, double body, double lowerDrive,
+                   double upperDrive, double across, double tolerance)
 {
     if (!(across > 0.0))
         return 0.0;
     double low = 0.0, high = across;
-    for (int iteration = 0; iteration < 60 && high - low > 1e-9; ++iteration) {
+    for (int iteration = 0; iteration < 60 && high - low > tolerance; ++iteration) {
         double middle = 0.5 * (low + high);
-        double through = upper.current(upperDrive(vdd, middle, body), across - middle);
+        double through = upper.current(upperDrive - (1.0 + body) * middle, across - middle);
         (through > lower.current(lowerDrive, middle) ? low : high) = middle;
     }
     return 0.5 * (low + high);
+}
+
+double innerLevel(const device::SizedLaw& lower, const device::SizedLaw& upper, double body, double vdd,
+                  double lowerDrive, double across)
+{
+    return seriesLevel(lower, upper, body, lowerDrive, vdd, across);
 }
 
 namespace {
@@ -83,15 +89,7 @@ double bodyCoefficient(const device::SizedLaw& lower, const device::SizedLaw& up
 double prechargedLevel(const device::SizedLaw& lower, const device::SizedLaw& upper, double body, double vdd,
                        double drive, double across)
 {
-    if (!(across > 0.0))
-        return 0.0;
-    double low = 0.0, high = across;
-    for (int iteration = 0; iteration < 60 && high - low > 1e-9; ++iteration) {
-        double middle = 0.5 * (low + high);
-        double through = upper.current(drive - (1.0 + body) * middle, across - middle);
-        (through > lower.current(vdd, middle) ? low : high) = middle;
-    }
-    return 0.5 * (low + high);
+    return seriesLevel(lower, upper, body, vdd, drive, across);
 }
 
 double prechargedBody(const device::SizedLaw& lower, const device::SizedLaw& upper, const device::SizedLaw& path,

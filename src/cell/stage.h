@@ -73,6 +73,13 @@ inline double upperDrive(double vdd, double inner, double body)
     return vdd - (1.0 + body) * inner;
 }
 
+// Level of the node between two parts in series where both carry the same current, found by
+// bisection to within `tolerance`: the lower part's gate at `lowerDrive` from the rail, the upper
+// part's at `upperDrive` with its threshold raised by `body` per volt on the node, and `across`
+// between the output and the rail. 0 when `across` is not positive.
+double seriesLevel(const device::SizedLaw& lower, const device::SizedLaw& upper, double body, double lowerDrive,
+                   double upperDrive, double across, double tolerance = 1e-9);
+
 // The inner node's level where both devices carry the same current, with the lower gate at
 // `lowerDrive` and `across` between the output and the rail; 0 when `across` is not positive.
 double innerLevel(const device::SizedLaw& lower, const device::SizedLaw& upper, double body, double vdd,

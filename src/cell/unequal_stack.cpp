@@ -103,13 +103,7 @@ double seriesCurrent(const device::SizedLaw& lower, const device::SizedLaw& uppe
 {
     if (!(across > 0.0))
         return 0.0;
-    double low = 0.0, high = across;
-    for (int iteration = 0; iteration < 60 && high - low > 1e-9 * across; ++iteration) {
-        double middle = 0.5 * (low + high);
-        double through = upper.current(upperDrive - (1.0 + body) * middle, across - middle);
-        (through > lower.current(lowerDrive, middle) ? low : high) = middle;
-    }
-    return lower.current(lowerDrive, 0.5 * (low + high));
+    return lower.current(lowerDrive, seriesLevel(lower, upper, body, lowerDrive, upperDrive, across, 1e-9 * across));
 }
 
 std::vector<device::IvPoint> unequalStackPoints(const UnequalStack& stack, const device::CurrentLaw& single,
