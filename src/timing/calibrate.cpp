@@ -174,7 +174,40 @@ CalibrationFit fitFactors(const ArcModel& model, const std::vector<ArcPoint>& po
     return fit;
 }
 
+double bandMaxLoad(double driveMultiple)
+{
+    return kBandLoadPerDrive * driveMultiple;
+}
+
+bool inBand(const ArcPoint& point, double driveMultiple)
+{
+    return point.load.r == 0.0 && point.load.c2 == 0.0 && point.slew >= kBandMinSlew &&
+           point.slew <= kBandMaxSlew && point.load.c1 >= kMinLoad && point.load.c1 <= bandMaxLoad(driveMultiple);
+}
+
+std::vector<ArcPoint> bandTrainingPoints(double driveMultiple)
+{
+    auto inside = [](double low, double high, double share) { return low * std::pow(high / low, share); };
+    std::vector<ArcPoint> points;
+    for (double slewShare : {0.2, 0.8})
+        for (double loadShare : {0.2, 0.8}) {
+            ArcPoint point;
+            point.slew = inside(kBandMinSlew, kBandMaxSlew, slewShare);
+            point.load.c1 = inside(kMinLoad, bandMaxLoad(driveMultiple), loadShare);
+            points.push_back(point);
+        }
+    return points;
+}
+
 std::vector<ArcPoint> trainingPoints(double driveMultiple, std::uint32_t seed)
+{
+    std::vector<ArcPoint> points = baseTrainingPoints(driveMultiple, seed);
+    std::vector<ArcPoint> band = bandTrainingPoints(driveMultiple);
+    points.insert(points.end(), band.begin(), band.end());
+    return points;
+}
+
+std::vector<ArcPoint> baseTrainingPoints(double driveMultiple, std::uint32_t seed)
 {
     std::vector<ArcPoint> points;
     double maxLoad = kMaxLoad * driveMultiple;

@@ -55,14 +55,29 @@ private:
     std::uint32_t state_;
 };
 
-// 4 slews by 4 lumped loads inside the range, plus 8 pi loads drawn with `seed`.
-constexpr std::uint32_t kTrainingSeed = 20260101u;
-std::vector<ArcPoint> trainingPoints(double driveMultiple, std::uint32_t seed);
-
 // Range of the library's indices.
 constexpr double kMinSlew = 10e-12;
 constexpr double kMaxSlew = 2.6e-9;
 constexpr double kMinLoad = 0.5e-15;
 constexpr double kMaxLoad = 300e-15;
+
+// Moderate slews into light lumped loads, where the opening and closing paths conduct together for
+// most of the edge. The first training grid and unseen set had no point there.
+constexpr double kBandMinSlew = 100e-12;
+constexpr double kBandMaxSlew = 1e-9;
+constexpr double kBandLoadPerDrive = 2e-15;
+double bandMaxLoad(double driveMultiple);
+bool inBand(const ArcPoint& point, double driveMultiple);
+
+// 4 slews by 4 lumped loads inside the range, plus 8 pi loads drawn with `seed`. The first unseen
+// draw of every transition kept clear of these.
+constexpr std::uint32_t kTrainingSeed = 20260101u;
+std::vector<ArcPoint> baseTrainingPoints(double driveMultiple, std::uint32_t seed);
+
+// 2 slews by 2 lumped loads inside the band, a fifth of its log span inside its ends.
+std::vector<ArcPoint> bandTrainingPoints(double driveMultiple);
+
+// The base points followed by the band points.
+std::vector<ArcPoint> trainingPoints(double driveMultiple, std::uint32_t seed);
 
 }  // namespace ec::timing

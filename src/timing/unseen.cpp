@@ -93,6 +93,55 @@ std::vector<ArcPoint> unseenPoints(double driveMultiple, const std::vector<ArcPo
     return points;
 }
 
+std::vector<ArcPoint> bandPoints(double driveMultiple, const std::vector<ArcPoint>& training, std::uint32_t seed)
+{
+    if (!(bandMaxLoad(driveMultiple) > kMinLoad))
+        throw Error("unseen points: the band's load range is empty at a drive multiple of " + formatNumber(driveMultiple));
+    Draw draw(seed);
+    std::vector<ArcPoint> points;
+    for (int k = 0; k < kBandPoints; ++k) {
+        int attempt = 0;
+        for (; attempt < 1000; ++attempt) {
+            ArcPoint point;
+            point.slew = draw.logUniform(kBandMinSlew, kBandMaxSlew);
+            point.load.c1 = draw.logUniform(kMinLoad, bandMaxLoad(driveMultiple));
+            if (!nearTraining(point, training)) {
+                points.push_back(point);
+                break;
+            }
+        }
+        if (attempt == 1000)
+            throw Error("unseen points: no band draw lies 10% away from the training points");
+    }
+    return points;
+}
+
+namespace {
+
+// FNV-1a of the transition key, so that each transition draws its own points and a new cell
+// leaves the points of the others as they were.
+std::uint32_t keyHash(const std::string& key)
+{
+    std::uint32_t hash = 2166136261u;
+    for (unsigned char c : key) {
+        hash ^= c;
+        hash *= 16777619u;
+    }
+    return hash;
+}
+
+}  // namespace
+
+std::vector<ArcPoint> transitionUnseenPoints(const std::string& key, double driveMultiple)
+{
+    std::vector<ArcPoint> points =
+        unseenPoints(driveMultiple, baseTrainingPoints(driveMultiple, kTrainingSeed), kUnseenSeed ^ keyHash(key));
+    std::vector<ArcPoint> band =
+        bandPoints(driveMultiple, trainingPoints(driveMultiple, kTrainingSeed), kBandSeed ^ keyHash(key));
+    points.insert(points.end(), band.begin(), band.end());
+    return points;
+}
+
 std::string pointId(size_t index)
 {
     return (index < 10 ? "p0" : "p") + std::to_string(index);

@@ -15,6 +15,16 @@ namespace ec::timing {
 constexpr std::uint32_t kUnseenSeed = 20261220u;
 std::vector<ArcPoint> unseenPoints(double driveMultiple, const std::vector<ArcPoint>& training, std::uint32_t seed);
 
+// At least three lumped points in the band of moderate slews into light loads (inBand), drawn with
+// a seed of their own and appended to the first set, each 10% away from every training point.
+constexpr std::uint32_t kBandSeed = 20261221u;
+constexpr int kBandPoints = 3;
+std::vector<ArcPoint> bandPoints(double driveMultiple, const std::vector<ArcPoint>& training, std::uint32_t seed);
+
+// The whole set of one transition: the first draw, made against the base training points, and the
+// band points after it. `key` seeds both draws.
+std::vector<ArcPoint> transitionUnseenPoints(const std::string& key, double driveMultiple);
+
 // True when some training point lies within 10% of `point` in every axis (slew, C1, R, C2).
 bool nearTraining(const ArcPoint& point, const std::vector<ArcPoint>& training);
 

@@ -10,22 +10,6 @@
 
 namespace ec {
 
-namespace {
-
-// FNV-1a of the transition key, so that each transition draws its own points and a new cell
-// leaves the points of the others as they were.
-std::uint32_t keyHash(const std::string& key)
-{
-    std::uint32_t hash = 2166136261u;
-    for (unsigned char c : key) {
-        hash ^= c;
-        hash *= 16777619u;
-    }
-    return hash;
-}
-
-}  // namespace
-
 // Writes the unseen set of the built cells: a list of points, and for each transition a SPEF of
 // its loads in kOhm and the same loads as literal element lines in ohms.
 int runUnseen(const std::vector<std::string>& args)
@@ -45,10 +29,7 @@ int runUnseen(const std::vector<std::string>& args)
         for (const cell::Arc& arc : analysis.arcs) {
             std::string key = timing::transitionKey(cellName, arc);
             cell::SwitchingPair pair = cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd);
-            double drive = timing::driveMultiple(pair);
-            std::vector<timing::ArcPoint> training = timing::trainingPoints(drive, timing::kTrainingSeed);
-            std::vector<timing::ArcPoint> points =
-                timing::unseenPoints(drive, training, timing::kUnseenSeed ^ keyHash(key));
+            std::vector<timing::ArcPoint> points = timing::transitionUnseenPoints(key, timing::driveMultiple(pair));
             std::string stem = out + "/" + timing::transitionFileStem(key);
             writeFileAtomic(stem + ".spef", timing::unseenSpef(key, arc.output, points));
             writeFileAtomic(stem + ".sp", timing::unseenElements(key, points));

@@ -77,7 +77,7 @@ TEST(Calibrate, TrainingPointsStayInsideTheRangeAndRepeat)
 {
     auto first = trainingPoints(1.0, 7u);
     auto second = trainingPoints(1.0, 7u);
-    ASSERT_EQ(first.size(), 24u);
+    ASSERT_EQ(first.size(), 28u);
     for (size_t i = 0; i < first.size(); ++i) {
         EXPECT_EQ(first[i].slew, second[i].slew);
         EXPECT_EQ(first[i].load.c2, second[i].load.c2);
@@ -86,11 +86,13 @@ TEST(Calibrate, TrainingPointsStayInsideTheRangeAndRepeat)
     EXPECT_NEAR(first.front().load.c1, kMinLoad * std::pow(kMaxLoad / kMinLoad, 0.1), 1e-21);
     EXPECT_NEAR(first[15].slew, kMaxSlew * std::pow(kMinSlew / kMaxSlew, 0.1), 1e-15);
     EXPECT_NEAR(first[15].load.c1, kMaxLoad * std::pow(kMinLoad / kMaxLoad, 0.1), 1e-20);
-    for (size_t i = 16; i < first.size(); ++i) {
+    for (size_t i = 16; i < 24; ++i) {
         EXPECT_GT(first[i].load.r, 0.0);
         EXPECT_GE(first[i].slew, kMinSlew);
         EXPECT_LE(first[i].slew, kMaxSlew);
     }
+    for (size_t i = 24; i < first.size(); ++i)
+        EXPECT_TRUE(inBand(first[i], 1.0)) << i;
 }
 
 TEST(Calibrate, RejectsMismatchedMeasurements)

@@ -12,6 +12,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <set>
@@ -52,8 +53,9 @@ PiLoad literalLoad(const std::string& text, const std::string& id)
 }  // namespace
 
 // Every committed unseen point lies at least 10% from every training point in some axis, and
-// each transition holds the four corners of the range and a shielded π.
-TEST(UnseenSet, OffTheTrainingPointsWithCornersAndAShieldedPi)
+// each transition holds the four corners of the range, a shielded π and three points of the band
+// of moderate slews into light loads (DR-27).
+TEST(UnseenSet, OffTheTrainingPointsWithCornersAShieldedPiAndTheBand)
 {
     std::vector<UnseenEntry> list = parseUnseenList(readFile(kSet + "/points.txt"), kSet + "/points.txt");
     std::string kit = cell::kitStdcellPath("spice/sg13g2_stdcell.spice");
@@ -67,7 +69,7 @@ TEST(UnseenSet, OffTheTrainingPointsWithCornersAndAShieldedPi)
             double drive = driveMultiple(cell::switchingPair(analysis, arc, kinds, 1.2));
             std::vector<ArcPoint> training = trainingPoints(drive, kTrainingSeed);
             std::string elements = readFile(kSet + "/" + transitionFileStem(key) + ".sp");
-            int corners = 0, shielded = 0, lumped = 0, pi = 0;
+            int corners = 0, shielded = 0, lumped = 0, pi = 0, band = 0;
             for (const UnseenEntry& entry : list) {
                 if (entry.transition != key)
                     continue;
@@ -79,15 +81,87 @@ TEST(UnseenSet, OffTheTrainingPointsWithCornersAndAShieldedPi)
                                std::abs(point.load.c1 - kMaxLoad * drive) < 1e-21 * drive;
                 corners += !entry.pi && slewEnd && loadEnd;
                 shielded += entry.pi && point.load.c1 < 2e-15 && point.load.r > 3e3 && point.load.c2 > 200e-15;
+                band += inBand(point, drive);
             }
-            EXPECT_EQ(lumped, 8) << key;
+            EXPECT_EQ(lumped, 8 + kBandPoints) << key;
             EXPECT_EQ(pi, 8) << key;
             EXPECT_EQ(corners, 4) << key;
             EXPECT_GE(shielded, 1) << key;
+            EXPECT_GE(band, 3) << key;
         }
     }
     for (const UnseenEntry& entry : list)
         EXPECT_TRUE(transitions.count(entry.transition)) << entry.transition;
+}
+
+// The committed files are those that the generator writes today, point for point, so the band
+// points were appended and no earlier point moved.
+TEST(UnseenSet, CommittedFilesAreTheGeneratorsOwn)
+{
+    std::vector<UnseenEntry> list = parseUnseenList(readFile(kSet + "/points.txt"), kSet + "/points.txt");
+    std::string kit = cell::kitStdcellPath("spice/sg13g2_stdcell.spice");
+    cell::DeviceKinds kinds = namedKinds();
+    size_t listed = 0;
+    for (const std::string& cellName : builtCells()) {
+        cell::CellAnalysis analysis = cell::analyzeCell(cell::readSubcircuit(kit, cellName));
+        for (const cell::Arc& arc : analysis.arcs) {
+            std::string key = transitionKey(cellName, arc);
+            double drive = driveMultiple(cell::switchingPair(analysis, arc, kinds, 1.2));
+            std::vector<ArcPoint> points = transitionUnseenPoints(key, drive);
+            std::string stem = kSet + "/" + transitionFileStem(key);
+            EXPECT_EQ(readFile(stem + ".spef"), unseenSpef(key, arc.output, points)) << key;
+            EXPECT_EQ(readFile(stem + ".sp"), unseenElements(key, points)) << key;
+            for (size_t i = 0; i < points.size(); ++i) {
+                auto entry = std::find_if(list.begin(), list.end(), [&](const UnseenEntry& e) {
+                    return e.transition == key && e.id == pointId(i);
+                });
+                ASSERT_NE(entry, list.end()) << key << " " << pointId(i);
+                EXPECT_EQ(entry->slew, points[i].slew) << key << " " << pointId(i);
+                EXPECT_EQ(entry->pi, points[i].load.r > 0.0) << key << " " << pointId(i);
+                ++listed;
+            }
+        }
+    }
+    EXPECT_EQ(listed, list.size());
+}
+
+// The band's edges, just inside and just past, and a π is never a band point.
+TEST(UnseenSet, BandEdges)
+{
+    ArcPoint point;
+    point.slew = kBandMinSlew;
+    point.load.c1 = kMinLoad;
+    EXPECT_TRUE(inBand(point, 1.0));
+    point.slew = kBandMinSlew * 0.999;
+    EXPECT_FALSE(inBand(point, 1.0));
+    point.slew = kBandMaxSlew * 1.001;
+    EXPECT_FALSE(inBand(point, 1.0));
+    point.slew = kBandMaxSlew;
+    point.load.c1 = 2e-15 * 8.0;
+    EXPECT_TRUE(inBand(point, 8.0));
+    EXPECT_FALSE(inBand(point, 7.9));
+    point.load.c1 = kMinLoad * 0.999;
+    EXPECT_FALSE(inBand(point, 1.0));
+    point.load.c1 = 1e-15;
+    point.load.r = 100.0;
+    point.load.c2 = 1e-15;
+    EXPECT_FALSE(inBand(point, 1.0));
+    EXPECT_THROW(bandPoints(0.2, {}, kBandSeed), Error);
+}
+
+// The band draws keep 10% from the training points, repeat with their seed, and stay in the band.
+TEST(UnseenSet, BandDrawsRepeatAndStayInTheBand)
+{
+    std::vector<ArcPoint> training = trainingPoints(2.0, kTrainingSeed);
+    std::vector<ArcPoint> first = bandPoints(2.0, training, 7u);
+    std::vector<ArcPoint> second = bandPoints(2.0, training, 7u);
+    ASSERT_EQ(first.size(), static_cast<size_t>(kBandPoints));
+    for (size_t i = 0; i < first.size(); ++i) {
+        EXPECT_EQ(first[i].slew, second[i].slew);
+        EXPECT_EQ(first[i].load.c1, second[i].load.c1);
+        EXPECT_TRUE(inBand(first[i], 2.0));
+        EXPECT_FALSE(nearTraining(first[i], training));
+    }
 }
 
 // One π read from its KOHM file against its literal twin in ohms (DR-02): nand2_2 A falling, the

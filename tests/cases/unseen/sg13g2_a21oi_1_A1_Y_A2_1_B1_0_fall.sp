@@ -63,3 +63,12 @@ c1 out 0 5.735797915587699e-16
 r1 out far 3552.0547442083275
 c2 far 0 9.230316098638053e-14
 .ends
+.subckt load_p16 out
+c1 out 0 6.500404104192925e-16
+.ends
+.subckt load_p17 out
+c1 out 0 1.7270044314399197e-15
+.ends
+.subckt load_p18 out
+c1 out 0 1.7396128315123461e-15
+.ends

@@ -153,3 +153,24 @@
 1 dut:Y sink:A 3.55205474
 *END
 
+*D_NET p16 0.65004041
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.65004041
+*END
+
+*D_NET p17 1.72700443
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.72700443
+*END
+
+*D_NET p18 1.73961283
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.73961283
+*END
+

@@ -63,3 +63,12 @@ c1 out 0 2.4083534781327017e-14
 r1 out far 3678.5764702767196
 c2 far 0 5.9632402225030645e-15
 .ends
+.subckt load_p16 out
+c1 out 0 7.321143850441737e-16
+.ends
+.subckt load_p17 out
+c1 out 0 5.7738230750121e-16
+.ends
+.subckt load_p18 out
+c1 out 0 1.1009595928139342e-15
+.ends

@@ -153,3 +153,24 @@
 1 dut:Y sink:A 3.67857647
 *END
 
+*D_NET p16 0.732114385
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.732114385
+*END
+
+*D_NET p17 0.577382308
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.577382308
+*END
+
+*D_NET p18 1.10095959
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.10095959
+*END
+

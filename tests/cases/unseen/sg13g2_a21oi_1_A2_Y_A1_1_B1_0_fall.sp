@@ -63,3 +63,12 @@ c1 out 0 1.8929935114660047e-15
 r1 out far 211.0449834341714
 c2 far 0 1.26819136924657e-13
 .ends
+.subckt load_p16 out
+c1 out 0 1.4413925731507202e-15
+.ends
+.subckt load_p17 out
+c1 out 0 5.450605284225489e-16
+.ends
+.subckt load_p18 out
+c1 out 0 6.750017431065753e-16
+.ends

@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.211044983
 *END
 
+*D_NET p16 1.44139257
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.44139257
+*END
+
+*D_NET p17 0.545060528
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.545060528
+*END
+
+*D_NET p18 0.675001743
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.675001743
+*END
+

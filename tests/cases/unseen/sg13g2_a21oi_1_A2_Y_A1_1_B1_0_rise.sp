@@ -63,3 +63,12 @@ c1 out 0 3.396686730042046e-15
 r1 out far 139.88549872262251
 c2 far 0 1.8352654972373337e-13
 .ends
+.subckt load_p16 out
+c1 out 0 1.2536314027219493e-15
+.ends
+.subckt load_p17 out
+c1 out 0 1.1323363595810824e-15
+.ends
+.subckt load_p18 out
+c1 out 0 7.55414869171711e-16
+.ends

@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.139885499
 *END
 
+*D_NET p16 1.2536314
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.2536314
+*END
+
+*D_NET p17 1.13233636
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.13233636
+*END
+
+*D_NET p18 0.755414869
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.755414869
+*END
+

@@ -63,3 +63,12 @@ c1 out 0 1.982020844207355e-15
 r1 out far 130.32465778697465
 c2 far 0 1.1389592721986248e-14
 .ends
+.subckt load_p16 out
+c1 out 0 1.9308579022037054e-15
+.ends
+.subckt load_p17 out
+c1 out 0 9.19470995407195e-16
+.ends
+.subckt load_p18 out
+c1 out 0 8.336691884116827e-16
+.ends

@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.130324658
 *END
 
+*D_NET p16 1.9308579
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.9308579
+*END
+
+*D_NET p17 0.919470995
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.919470995
+*END
+
+*D_NET p18 0.833669188
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.833669188
+*END
+

@@ -63,3 +63,12 @@ c1 out 0 3.9320137397291745e-15
 r1 out far 471.71476591058143
 c2 far 0 3.1489213108792e-14
 .ends
+.subckt load_p16 out
+c1 out 0 1.8344439767981954e-15
+.ends
+.subckt load_p17 out
+c1 out 0 5.234906884663602e-16
+.ends
+.subckt load_p18 out
+c1 out 0 1.4945100255359723e-15
+.ends

@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.471714766
 *END
 
+*D_NET p16 1.83444398
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.83444398
+*END
+
+*D_NET p17 0.523490688
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.523490688
+*END
+
+*D_NET p18 1.49451003
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.49451003
+*END
+

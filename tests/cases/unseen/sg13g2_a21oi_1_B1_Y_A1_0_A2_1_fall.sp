@@ -63,3 +63,12 @@ c1 out 0 1.3078555750390022e-15
 r1 out far 2989.194867055699
 c2 far 0 9.435136892041232e-15
 .ends
+.subckt load_p16 out
+c1 out 0 1.8042273989868235e-15
+.ends
+.subckt load_p17 out
+c1 out 0 1.1296259579780749e-15
+.ends
+.subckt load_p18 out
+c1 out 0 8.037359908268164e-16
+.ends

@@ -153,3 +153,24 @@
 1 dut:Y sink:A 2.98919487
 *END
 
+*D_NET p16 1.8042274
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.8042274
+*END
+
+*D_NET p17 1.12962596
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.12962596
+*END
+
+*D_NET p18 0.803735991
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.803735991
+*END
+

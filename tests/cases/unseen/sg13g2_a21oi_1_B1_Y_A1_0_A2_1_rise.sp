@@ -63,3 +63,12 @@ c1 out 0 4.28177917835039e-15
 r1 out far 657.8552939837534
 c2 far 0 4.905180429444277e-14
 .ends
+.subckt load_p16 out
+c1 out 0 7.064714876301747e-16
+.ends
+.subckt load_p17 out
+c1 out 0 5.773720501875795e-16
+.ends
+.subckt load_p18 out
+c1 out 0 8.90234618649777e-16
+.ends

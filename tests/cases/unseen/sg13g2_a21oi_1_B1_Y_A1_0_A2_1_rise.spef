@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.657855294
 *END
 
+*D_NET p16 0.706471488
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.706471488
+*END
+
+*D_NET p17 0.57737205
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.57737205
+*END
+
+*D_NET p18 0.890234619
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.890234619
+*END
+

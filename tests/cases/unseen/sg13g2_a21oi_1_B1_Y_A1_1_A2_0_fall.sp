@@ -63,3 +63,12 @@ c1 out 0 3.573845690086634e-15
 r1 out far 543.2194831406338
 c2 far 0 1.8093997419548953e-14
 .ends
+.subckt load_p16 out
+c1 out 0 1.094939222871508e-15
+.ends
+.subckt load_p17 out
+c1 out 0 6.757545688738617e-16
+.ends
+.subckt load_p18 out
+c1 out 0 9.265333113570028e-16
+.ends

@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.543219483
 *END
 
+*D_NET p16 1.09493922
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.09493922
+*END
+
+*D_NET p17 0.675754569
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.675754569
+*END
+
+*D_NET p18 0.926533311
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.926533311
+*END
+

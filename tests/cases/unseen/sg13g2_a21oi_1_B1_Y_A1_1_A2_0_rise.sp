@@ -63,3 +63,12 @@ c1 out 0 2.0928971975214947e-15
 r1 out far 4489.40245278649
 c2 far 0 1.5776775888805044e-14
 .ends
+.subckt load_p16 out
+c1 out 0 1.9342582649860757e-15
+.ends
+.subckt load_p17 out
+c1 out 0 1.653601323173877e-15
+.ends
+.subckt load_p18 out
+c1 out 0 1.4875260752122289e-15
+.ends

@@ -153,3 +153,24 @@
 1 dut:Y sink:A 4.48940245
 *END
 
+*D_NET p16 1.93425826
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.93425826
+*END
+
+*D_NET p17 1.65360132
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.65360132
+*END
+
+*D_NET p18 1.48752608
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.48752608
+*END
+

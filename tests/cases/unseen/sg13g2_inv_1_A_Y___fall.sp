@@ -63,3 +63,12 @@ c1 out 0 1.7292574320050454e-14
 r1 out far 336.26231963297494
 c2 far 0 7.536637937767319e-14
 .ends
+.subckt load_p16 out
+c1 out 0 8.048055425140926e-16
+.ends
+.subckt load_p17 out
+c1 out 0 7.419328348393578e-16
+.ends
+.subckt load_p18 out
+c1 out 0 5.630879788157215e-16
+.ends

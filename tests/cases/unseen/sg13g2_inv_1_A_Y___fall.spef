@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.33626232
 *END
 
+*D_NET p16 0.804805543
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.804805543
+*END
+
+*D_NET p17 0.741932835
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.741932835
+*END
+
+*D_NET p18 0.563087979
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.563087979
+*END
+

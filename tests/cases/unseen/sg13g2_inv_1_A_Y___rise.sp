@@ -63,3 +63,12 @@ c1 out 0 1.848234426849996e-15
 r1 out far 124.10930952113983
 c2 far 0 5.037724221218675e-14
 .ends
+.subckt load_p16 out
+c1 out 0 1.9138903512561825e-15
+.ends
+.subckt load_p17 out
+c1 out 0 1.641388991927115e-15
+.ends
+.subckt load_p18 out
+c1 out 0 1.1884140967780767e-15
+.ends

@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.12410931
 *END
 
+*D_NET p16 1.91389035
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.91389035
+*END
+
+*D_NET p17 1.64138899
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.64138899
+*END
+
+*D_NET p18 1.1884141
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.1884141
+*END
+

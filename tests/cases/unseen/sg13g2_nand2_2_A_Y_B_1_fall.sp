@@ -63,3 +63,12 @@ c1 out 0 1.1612665200557077e-15
 r1 out far 535.2164502125356
 c2 far 0 1.1348701182803054e-14
 .ends
+.subckt load_p16 out
+c1 out 0 1.459891908541633e-15
+.ends
+.subckt load_p17 out
+c1 out 0 1.4628355972594567e-15
+.ends
+.subckt load_p18 out
+c1 out 0 1.030844657759256e-15
+.ends

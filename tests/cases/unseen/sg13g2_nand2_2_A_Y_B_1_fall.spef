@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.53521645
 *END
 
+*D_NET p16 1.45989191
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.45989191
+*END
+
+*D_NET p17 1.4628356
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.4628356
+*END
+
+*D_NET p18 1.03084466
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.03084466
+*END
+

@@ -63,3 +63,12 @@ c1 out 0 5.608733542582991e-15
 r1 out far 340.61050150845927
 c2 far 0 2.0149052895943393e-13
 .ends
+.subckt load_p16 out
+c1 out 0 5.040204263124809e-16
+.ends
+.subckt load_p17 out
+c1 out 0 1.290468074690139e-15
+.ends
+.subckt load_p18 out
+c1 out 0 1.3052783010596493e-15
+.ends

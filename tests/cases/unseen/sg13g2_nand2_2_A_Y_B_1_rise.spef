@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.340610502
 *END
 
+*D_NET p16 0.504020426
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.504020426
+*END
+
+*D_NET p17 1.29046807
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.29046807
+*END
+
+*D_NET p18 1.3052783
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.3052783
+*END
+

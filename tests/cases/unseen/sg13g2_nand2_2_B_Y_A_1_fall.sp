@@ -63,3 +63,12 @@ c1 out 0 1.2824766229561633e-14
 r1 out far 6221.65739925334
 c2 far 0 2.4632323032823836e-14
 .ends
+.subckt load_p16 out
+c1 out 0 3.557709571517523e-15
+.ends
+.subckt load_p17 out
+c1 out 0 5.683295177029554e-16
+.ends
+.subckt load_p18 out
+c1 out 0 2.835802133887037e-15
+.ends

@@ -153,3 +153,24 @@
 1 dut:Y sink:A 6.2216574
 *END
 
+*D_NET p16 3.55770957
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 3.55770957
+*END
+
+*D_NET p17 0.568329518
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.568329518
+*END
+
+*D_NET p18 2.83580213
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 2.83580213
+*END
+

@@ -63,3 +63,12 @@ c1 out 0 1.517858433514718e-15
 r1 out far 521.14150372981
 c2 far 0 2.3873344359639154e-14
 .ends
+.subckt load_p16 out
+c1 out 0 1.4741746183367858e-15
+.ends
+.subckt load_p17 out
+c1 out 0 8.160083680420228e-16
+.ends
+.subckt load_p18 out
+c1 out 0 3.4321832878336766e-15
+.ends

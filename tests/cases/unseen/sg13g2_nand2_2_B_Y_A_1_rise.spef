@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.521141504
 *END
 
+*D_NET p16 1.47417462
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.47417462
+*END
+
+*D_NET p17 0.816008368
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.816008368
+*END
+
+*D_NET p18 3.43218329
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 3.43218329
+*END
+

@@ -63,3 +63,12 @@ c1 out 0 8.421330589790265e-15
 r1 out far 401.79232928834773
 c2 far 0 7.898876094083638e-14
 .ends
+.subckt load_p16 out
+c1 out 0 1.1088823275404902e-15
+.ends
+.subckt load_p17 out
+c1 out 0 1.9644263601076698e-15
+.ends
+.subckt load_p18 out
+c1 out 0 6.031205739747864e-16
+.ends

@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.401792329
 *END
 
+*D_NET p16 1.10888233
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.10888233
+*END
+
+*D_NET p17 1.96442636
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.96442636
+*END
+
+*D_NET p18 0.603120574
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.603120574
+*END
+

@@ -63,3 +63,12 @@ c1 out 0 2.5149664698496713e-15
 r1 out far 153.59777206637548
 c2 far 0 1.927560591645931e-14
 .ends
+.subckt load_p16 out
+c1 out 0 8.364822179475926e-16
+.ends
+.subckt load_p17 out
+c1 out 0 9.634826165520392e-16
+.ends
+.subckt load_p18 out
+c1 out 0 1.1172671450472451e-15
+.ends

@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.153597772
 *END
 
+*D_NET p16 0.836482218
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.836482218
+*END
+
+*D_NET p17 0.963482617
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.963482617
+*END
+
+*D_NET p18 1.11726715
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.11726715
+*END
+

@@ -63,3 +63,12 @@ c1 out 0 1.8392276067373014e-15
 r1 out far 109.56299886067642
 c2 far 0 5.0041167518801635e-15
 .ends
+.subckt load_p16 out
+c1 out 0 1.8226601592635146e-15
+.ends
+.subckt load_p17 out
+c1 out 0 7.9723712669140765e-16
+.ends
+.subckt load_p18 out
+c1 out 0 1.2018258988002037e-15
+.ends

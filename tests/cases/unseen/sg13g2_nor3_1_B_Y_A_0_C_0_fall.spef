@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.109562999
 *END
 
+*D_NET p16 1.82266016
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.82266016
+*END
+
+*D_NET p17 0.797237127
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.797237127
+*END
+
+*D_NET p18 1.2018259
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.2018259
+*END
+

@@ -63,3 +63,12 @@ c1 out 0 1.322362457816124e-14
 r1 out far 217.49119666235845
 c2 far 0 1.682306647831559e-14
 .ends
+.subckt load_p16 out
+c1 out 0 7.344093633887167e-16
+.ends
+.subckt load_p17 out
+c1 out 0 6.084624986091991e-16
+.ends
+.subckt load_p18 out
+c1 out 0 1.4436417757098202e-15
+.ends

@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.217491197
 *END
 
+*D_NET p16 0.734409363
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.734409363
+*END
+
+*D_NET p17 0.608462499
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.608462499
+*END
+
+*D_NET p18 1.44364178
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.44364178
+*END
+

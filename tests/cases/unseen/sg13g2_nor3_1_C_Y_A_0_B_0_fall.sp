@@ -63,3 +63,12 @@ c1 out 0 3.0291755614895166e-15
 r1 out far 858.3929403089144
 c2 far 0 2.5041518851685504e-13
 .ends
+.subckt load_p16 out
+c1 out 0 6.64012198023634e-16
+.ends
+.subckt load_p17 out
+c1 out 0 5.32356816768694e-16
+.ends
+.subckt load_p18 out
+c1 out 0 9.650827677489235e-16
+.ends

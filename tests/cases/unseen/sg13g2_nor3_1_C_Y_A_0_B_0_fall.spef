@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.85839294
 *END
 
+*D_NET p16 0.664012198
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.664012198
+*END
+
+*D_NET p17 0.532356817
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.532356817
+*END
+
+*D_NET p18 0.965082768
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.965082768
+*END
+

@@ -63,3 +63,12 @@ c1 out 0 5.226674092280443e-15
 r1 out far 526.8881492171305
 c2 far 0 2.40690055012316e-13
 .ends
+.subckt load_p16 out
+c1 out 0 1.1569058417745403e-15
+.ends
+.subckt load_p17 out
+c1 out 0 7.817873964677017e-16
+.ends
+.subckt load_p18 out
+c1 out 0 1.8074920612663278e-15
+.ends

@@ -153,3 +153,24 @@
 1 dut:Y sink:A 0.526888149
 *END
 
+*D_NET p16 1.15690584
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.15690584
+*END
+
+*D_NET p17 0.781787396
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.781787396
+*END
+
+*D_NET p18 1.80749206
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 1.80749206
+*END
+
