@@ -159,8 +159,11 @@ reports: corner-$(CORNER)
 # A planted fault's copy builds in a fresh folder, because a CMake cache holds absolute paths.
 # The faults planted so far touch the netlist copies, the SPEF reader, the π reduction and what
 # calibration reads, and each is judged by a command on inv_1 or nand2_2 at the default corner. So
-# the copy keeps its device models and Liberty, and recalibrates those two cells only.
+# the copy keeps its device models and Liberty, and recalibrates those two cells only, into a
+# factor file of their own that every fault's command names, so the check judges what the patched
+# copy fitted (DR-25).
 FAULT_CELLS := sg13g2_inv_1,sg13g2_nand2_2
+FAULT_CALIBRATION := $(BUILD)/calibration/$(CORNER).faults.cal
 faultbuild:
 	rm -rf $(BUILD)/fault-cmake
 	cmake -S . -B $(BUILD)/fault-cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
@@ -168,7 +171,7 @@ faultbuild:
 	@ccache --show-stats | sed -n 1,3p
 	cp $(BUILD)/fault-cmake/extractcalc $(BIN)
 	$(BIN) netlists
-	$(BIN) calibrate --corner $(CORNER) --cells $(FAULT_CELLS)
+	$(BIN) calibrate --corner $(CORNER) --cells $(FAULT_CELLS) --calibration $(FAULT_CALIBRATION)
 
 clean:
 	rm -rf $(BUILD)

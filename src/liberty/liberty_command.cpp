@@ -88,6 +88,8 @@ struct GroupWork {
 
 struct CellWork {
     liberty::CellData data;
+    std::vector<std::string> inputs;
+    std::vector<spice::Deck> leakageDecks;
     std::vector<GroupWork> groups;
     std::vector<std::string> missedKinds;   // kinds of its arcs whose law missed its bound
 };
@@ -102,10 +104,12 @@ struct TableLog {
 
 int runLiberty(const std::vector<std::string>& args)
 {
-    Options options(args, {"corner", "cells", "workers", "pending"});
+    Options options(args, {"corner", "cells", "workers", "pending", "calibration"});
     std::string cornerName = options.text("corner", defaultCorner().name);
+    bool subset = options.has("cells");
     timing::CornerData data = timing::loadCorner(cornerName);
-    auto calibration = timing::readCalibration(timing::calibrationPath(cornerName));
+    std::string calibrationPath = options.text("calibration", timing::calibrationPath(cornerName));
+    auto calibration = timing::loadCalibration(calibrationPath, data);
     liberty::KitHeader header = liberty::readKitHeader(liberty::kitLibraryPath(data.corner.process));
     liberty::requireWriterUnits(header);
 
@@ -154,12 +158,8 @@ int runLiberty(const std::vector<std::string>& args)
         cellData.name = cellName;
         cellData.area = liberty::readMacroSize(liberty::kitLefPath(), cellName).area();
 
-        // leakage per state
-        std::vector<spice::Deck> leakageDecks = liberty::leakageDecks(analysis.netlist, analysis.inputs, data.corner);
-        liberty::CellLeakage leakage = liberty::collectLeakage(liberty::leakageStates(analysis.inputs),
-                                                               runner.run(leakageDecks));
-        cellData.leakage = leakage.states;
-        cellData.leakagePower = leakage.average;
+        work.inputs = analysis.inputs;
+        work.leakageDecks = liberty::leakageDecks(analysis.netlist, analysis.inputs, data.corner);
 
         for (const std::string& input : analysis.inputs) {
             liberty::PinData pin;
@@ -196,7 +196,7 @@ int runLiberty(const std::vector<std::string>& args)
                     std::string key = timing::transitionKey(cellName, arc);
                     auto row = calibration.find(key);
                     if (row == calibration.end())
-                        throw Error("no calibration for " + key + " in " + timing::calibrationPath(cornerName));
+                        throw Error("no calibration for " + key + " in " + calibrationPath);
                     bySide[cell::whenCondition(arc.sideState)].push_back(arcs.size());
                     arcs.push_back(arc);
                     pairs.push_back(cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd));
@@ -241,6 +241,21 @@ int runLiberty(const std::vector<std::string>& args)
             cellData.pins.push_back(pin);
         }
         cells.push_back(std::move(work));
+    }
+
+    // Leakage per state, once every input has been read
+    std::vector<spice::Deck> leakageDecks;
+    for (const CellWork& cell : cells)
+        leakageDecks.insert(leakageDecks.end(), cell.leakageDecks.begin(), cell.leakageDecks.end());
+    std::vector<spice::DeckResult> leakageResults = runner.run(leakageDecks);
+    size_t next = 0;
+    for (CellWork& cell : cells) {
+        std::vector<spice::DeckResult> own(leakageResults.begin() + next,
+                                           leakageResults.begin() + next + cell.leakageDecks.size());
+        next += cell.leakageDecks.size();
+        liberty::CellLeakage leakage = liberty::collectLeakage(liberty::leakageStates(cell.inputs), own);
+        cell.data.leakage = leakage.states;
+        cell.data.leakagePower = leakage.average;
     }
 
     // every table of every group of every cell on the workers
@@ -316,6 +331,10 @@ int runLiberty(const std::vector<std::string>& args)
     std::string path = "build/liberty/extractcalc_" + cornerName + ".lib";
     std::string unmetPath = "build/liberty/unmet/extractcalc_" + cornerName + ".lib";
     std::string reportPath = "build/reports/liberty_" + cornerName + ".txt";
+    std::string outcomePath = "build/reports/unmet_liberty_" + cornerName + ".txt";
+    if (subset)
+        for (std::string* output : {&path, &unmetPath, &reportPath, &outcomePath})
+            *output = timing::subsetPath(*output);
     // A library without cells is not written, because its corner is then left out whole.
     if (library.cells.empty())
         std::remove(path.c_str());
@@ -326,7 +345,7 @@ int runLiberty(const std::vector<std::string>& args)
     else
         writeFileAtomic(unmetPath, liberty::writeLibrary(unmet));
     writeFileAtomic(reportPath, report.str());
-    writeFileAtomic("build/reports/unmet_liberty_" + cornerName + ".txt", report::formatOutcomes(outcomes));
+    writeFileAtomic(outcomePath, report::formatOutcomes(outcomes));
     std::printf("wrote %s (%zu cells), %s (%zu cells) and %s\n", path.c_str(), library.cells.size(),
                 unmetPath.c_str(), unmet.cells.size(), reportPath.c_str());
     return 0;

@@ -1,12 +1,12 @@
 #include "core/error.h"
 #include "core/options.h"
 #include "core/text.h"
-#include "spice/digest.h"
 #include "report/unmet.h"
 #include "spice/runner.h"
 #include "timing/characterise.h"
 
 #include <cstdio>
+#include <map>
 #include <set>
 #include <sstream>
 #include <string>
@@ -18,9 +18,9 @@ namespace {
 
 // Every transition on a bound fails the check, unless signoff/pending leaves its cell out at this
 // corner in a row that names the transition.
-int checkCalibration(const std::string& corner, const std::string& pendingPath)
+int checkCalibration(const std::string& corner, const std::string& path, const std::string& pendingPath)
 {
-    auto rows = timing::readCalibration(timing::calibrationPath(corner));
+    auto rows = timing::loadCalibration(path, timing::loadCorner(corner));
     auto pending = report::parsePending(readFile(pendingPath), pendingPath);
     std::set<std::string> cells;
     for (const auto& [key, row] : rows)
@@ -50,18 +50,29 @@ int checkCalibration(const std::string& corner, const std::string& pendingPath)
 
 int runCalibrate(const std::vector<std::string>& args)
 {
-    Options options(args, {"corner", "cells", "workers", "committed", "pending"}, {"check", "sample"});
+    Options options(args, {"corner", "cells", "workers", "committed", "pending", "calibration"}, {"check", "sample"});
     std::string cornerName = options.text("corner", defaultCorner().name);
     if (options.has("check"))
-        return checkCalibration(cornerName, options.text("pending", "signoff/pending"));
+        return checkCalibration(cornerName, options.text("calibration", timing::calibrationPath(cornerName)),
+                                options.text("pending", "signoff/pending"));
     bool sample = options.has("sample");
+    bool subset = options.has("cells");
+    std::string outputPath = options.text(
+        "calibration", subset ? timing::subsetPath(timing::calibrationPath(cornerName)) : timing::calibrationPath(cornerName));
+    std::string reportPath = "build/reports/calibrate_" + cornerName + ".txt";
+    if (subset)
+        reportPath = timing::subsetPath(reportPath);
     std::string committedPath = options.text("committed", "calibration/" + cornerName + ".cal");
-    std::string modelHash = spice::sha256Hex(readFile("build/models/" + cornerName + ".model"));
-    if (sample && timing::calibrationModelHash(committedPath) != modelHash)
-        throw Error(committedPath + " was fitted on another model file than build/models/" + cornerName +
-                    ".model; `make calibrate` fits it again");
 
     timing::CornerData data = timing::loadCorner(cornerName);
+    std::string modelHash = data.modelHash;
+    std::map<std::string, timing::CalibrationRow> committed;
+    if (sample) {
+        if (timing::calibrationModelHash(committedPath) != modelHash)
+            throw Error(committedPath + " was fitted on another model file than build/models/" + cornerName +
+                        ".model; `make calibrate` fits it again");
+        committed = timing::readCalibration(committedPath);
+    }
     spice::RunnerOptions runnerOptions;
     runnerOptions.workers = options.integer("workers", 0);
     spice::Runner runner(runnerOptions);
@@ -153,18 +164,17 @@ int runCalibrate(const std::vector<std::string>& args)
     }
     if (failed)
         throw Error(std::to_string(failed) + " transitions have failed decks; no calibration written");
-    std::string reportPath = "build/reports/calibrate_" + cornerName + ".txt";
-    makeDirectories("build/calibration");
     if (!sample) {
         std::string command = "extractcalc calibrate --corner " + cornerName;
-        timing::writeCalibration(timing::calibrationPath(cornerName), cornerName, rows, command, modelHash);
+        if (subset)
+            command += " --cells " + options.text("cells");
+        timing::writeCalibration(outputPath, cornerName, rows, command, modelHash);
         writeFileAtomic(reportPath, report.str());
-        std::printf("wrote %s and %s\n", timing::calibrationPath(cornerName).c_str(), reportPath.c_str());
+        std::printf("wrote %s and %s\n", outputPath.c_str(), reportPath.c_str());
         return 0;
     }
 
     // The library takes the committed factors, and the sample must agree with them.
-    auto committed = timing::readCalibration(committedPath);
     std::vector<std::string> misses;
     for (const timing::CalibrationRow& row : rows) {
         auto found = committed.find(row.key);
@@ -185,9 +195,9 @@ int runCalibrate(const std::vector<std::string>& args)
     if (!misses.empty())
         throw Error(std::to_string(misses.size()) + " recalibrated factors at " + cornerName +
                     " differ from " + committedPath + " by more than 2%; `make calibrate` fits them again");
-    writeFileAtomic(timing::calibrationPath(cornerName), readFile(committedPath));
+    writeFileAtomic(outputPath, readFile(committedPath));
     std::printf("calibration sample: %zu transitions at %s agree with %s, copied to %s\n", rows.size(),
-                cornerName.c_str(), committedPath.c_str(), timing::calibrationPath(cornerName).c_str());
+                cornerName.c_str(), committedPath.c_str(), outputPath.c_str());
     return 0;
 }
 

@@ -2,8 +2,10 @@
 
 #include "core/error.h"
 #include "core/text.h"
+#include "device/extract.h"
 #include "liberty/header.h"
 #include "report/unmet.h"
+#include "spice/digest.h"
 
 #include <algorithm>
 #include <cmath>
@@ -51,9 +53,19 @@ CornerData loadCorner(const std::string& cornerName, const std::string& buildDir
     data.corner = findCorner(cornerName);
     liberty::KitHeader header = liberty::readKitHeader(liberty::kitLibraryPath(data.corner.process));
     data.thresholds = header.thresholds;
-    data.model = device::readModelFile(buildDir + "/models/" + cornerName + ".model");
+    std::string modelPath = buildDir + "/models/" + cornerName + ".model";
+    data.model = device::readModelFile(modelPath);
     if (data.model.corner != cornerName)
         throw Error("model file of corner " + data.model.corner + " read for " + cornerName);
+    std::vector<std::string> stale = device::staleHeader(data.model);
+    if (!stale.empty()) {
+        std::string text;
+        for (const std::string& row : stale)
+            text += (text.empty() ? "" : "; ") + row;
+        throw Error(modelPath + ":2: written by other code or kit (" + text + "); `make models` or `extractcalc extract --corner " +
+                    cornerName + "` writes it again");
+    }
+    data.modelHash = spice::sha256Hex(readFile(modelPath));
     for (const char* name : {"nmos", "pmos"})
         data.model.kind(name);
     for (const device::DeviceKind& kind : data.model.kinds)
@@ -61,9 +73,31 @@ CornerData loadCorner(const std::string& cornerName, const std::string& buildDir
     return data;
 }
 
+void requireFittedGeometry(const cell::Subcircuit& netlist)
+{
+    std::vector<double> widths = device::trainingWidths();
+    std::vector<double> lengths = device::sweepLengths();
+    auto check = [&](const cell::Device& device, const char* what, double value, const std::vector<double>& range) {
+        double low = *std::min_element(range.begin(), range.end());
+        double high = *std::max_element(range.begin(), range.end());
+        constexpr double kRounding = 1e-9;
+        if (value >= low * (1 - kRounding) && value <= high * (1 + kRounding))
+            return;
+        throw Error(netlist.sourceName + ":" + std::to_string(device.line) + ": device " + device.name + " of " +
+                    netlist.name + " has a " + what + " of " + formatNumber(value * 1e6) + " um, outside the " +
+                    formatNumber(low * 1e6) + " to " + formatNumber(high * 1e6) + " um that the device laws were fitted on");
+    };
+    for (const cell::Device& device : netlist.devices) {
+        check(device, "finger width", device.w / device.ng, widths);
+        check(device, "length", device.l, lengths);
+    }
+}
+
 cell::CellAnalysis loadCell(const std::string& cellName, const std::string& buildDir)
 {
-    return cell::analyzeCell(cell::readSubcircuit(buildDir + "/netlists/" + cellName + ".spice", cellName));
+    cell::Subcircuit netlist = cell::readSubcircuit(buildDir + "/netlists/" + cellName + ".spice", cellName);
+    requireFittedGeometry(netlist);
+    return cell::analyzeCell(netlist);
 }
 
 std::string transitionKey(const std::string& cell, const cell::Arc& arc)
@@ -166,6 +200,24 @@ std::string calibrationModelHash(const std::string& path)
             return words[2];
     }
     throw Error(path + ":" + std::to_string(number) + ": no '# model' line naming the model file's hash");
+}
+
+std::map<std::string, CalibrationRow> loadCalibration(const std::string& path, const CornerData& data)
+{
+    std::string hash = calibrationModelHash(path);
+    if (hash != data.modelHash)
+        throw Error(path + ": fitted on the model file with SHA-256 " + hash + ", not on " + data.model.path + " (" +
+                    data.modelHash + "); `extractcalc calibrate --corner " + data.corner.name + "` fits it again");
+    return readCalibration(path);
+}
+
+std::string subsetPath(const std::string& path)
+{
+    size_t slash = path.find_last_of('/');
+    size_t dot = path.find_last_of('.');
+    if (dot == std::string::npos || (slash != std::string::npos && dot < slash))
+        return path + ".subset";
+    return path.substr(0, dot) + ".subset" + path.substr(dot);
 }
 
 std::vector<std::string> compareFactors(const CalibrationRow& fresh, const CalibrationRow& committed)

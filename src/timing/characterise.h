@@ -27,12 +27,19 @@ struct CornerData {
     Corner corner;
     Thresholds thresholds;
     device::DeviceModel model;
+    std::string modelHash;   // SHA-256 of the model file's text
     cell::DeviceKinds kinds;
 };
 
+// Error for a model file of another corner, or one whose kit stamp or fitting-code hash differs
+// from the build's.
 CornerData loadCorner(const std::string& cornerName, const std::string& buildDir = "build");
 
-// Our netlist copy of a cell and its analysis.
+// Error naming the device, its value and the range, for a device whose finger width or length lies
+// outside the geometries that the device laws were fitted on.
+void requireFittedGeometry(const cell::Subcircuit& netlist);
+
+// Our netlist copy of a cell and its analysis, with its geometry checked.
 cell::CellAnalysis loadCell(const std::string& cellName, const std::string& buildDir = "build");
 
 // Key of one transition: cell, input, output, side state and output edge.
@@ -65,6 +72,13 @@ void writeCalibration(const std::string& path, const std::string& cornerName,
 std::map<std::string, CalibrationRow> readCalibration(const std::string& path);
 // The model hash of a calibration file's header; Error when it has none.
 std::string calibrationModelHash(const std::string& path);
+// The rows of a calibration file fitted on the model file that `data` was read from; Error naming
+// both files when its header names another model.
+std::map<std::string, CalibrationRow> loadCalibration(const std::string& path, const CornerData& data);
+
+// Where a subset or probe run writes instead of `path`, so the corner's own outputs stay as they
+// were: build/calibration/tt_1p20V_27C.subset.cal for build/calibration/tt_1p20V_27C.cal.
+std::string subsetPath(const std::string& path);
 
 // Recalibrated factors against committed ones: kdrive, km and kout within 2% of the committed
 // value, dvth within 2% of its allowed span. One line per factor that misses; empty when all agree.

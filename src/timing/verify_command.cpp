@@ -66,11 +66,14 @@ struct Transition {
 // from its SPEF and by ngspice on the kit's own netlist with the load's literal elements.
 int runVerify(const std::vector<std::string>& args)
 {
-    Options options(args, {"corner", "cells", "workers", "set", "pending", "transitions"}, {"sample", "strict"});
+    Options options(args, {"corner", "cells", "workers", "set", "pending", "transitions", "calibration"},
+                    {"sample", "strict"});
     std::string cornerName = options.text("corner", defaultCorner().name);
     std::string set = options.text("set", "tests/cases/unseen");
+    bool subset = options.has("cells") || options.has("transitions") || options.has("set");
     timing::CornerData data = timing::loadCorner(cornerName);
-    auto calibration = timing::readCalibration(timing::calibrationPath(cornerName));
+    std::string calibrationPath = options.text("calibration", timing::calibrationPath(cornerName));
+    auto calibration = timing::loadCalibration(calibrationPath, data);
     std::string listPath = set + "/points.txt";
     std::vector<timing::UnseenEntry> list = timing::parseUnseenList(readFile(listPath), listPath);
 
@@ -89,8 +92,10 @@ int runVerify(const std::vector<std::string>& args)
         std::string cell;
         size_t transition;
         size_t entry;
-        timing::PiLoad literal;
+        timing::ArcPoint model;
+        timing::Factors factors;
     };
+    std::map<std::string, parasitics::Spef> spefs;
     std::vector<Job> jobs;
     for (const std::string& cellName : timing::cellList(options.text("cells", ""))) {
         cell::CellAnalysis analysis = timing::loadCell(cellName);
@@ -127,8 +132,14 @@ int runVerify(const std::vector<std::string>& args)
             transitions = chosen;
         }
         for (size_t t = 0; t < transitions.size(); ++t) {
+            auto row = calibration.find(transitions[t].key);
+            if (row == calibration.end())
+                throw Error("no calibration for " + transitions[t].key + " in " + calibrationPath);
             std::string stem = set + "/" + timing::transitionFileStem(transitions[t].key);
             std::string elements = readFile(stem + ".sp");
+            std::string spefPath = stem + ".spef";
+            if (!spefs.count(spefPath))
+                spefs[spefPath] = parasitics::readSpef(spefPath);
             for (size_t e = 0; e < transitions[t].entries.size(); ++e) {
                 const timing::UnseenEntry& entry = transitions[t].entries[e];
                 timing::PiLoad literal;
@@ -136,11 +147,17 @@ int runVerify(const std::vector<std::string>& args)
                 if ((literal.r > 0.0) != entry.pi)
                     throw Error(listPath + ":" + std::to_string(entry.line) + ": " + entry.id +
                                 " is listed as " + (entry.pi ? "a π" : "lumped") + " but its elements say otherwise");
+
+                // The calculator reads the load from the transition's SPEF, through the network and its π.
+                const parasitics::Net& net = spefs[spefPath].net(entry.id);
+                parasitics::NetMoments moments = parasitics::computeMoments(parasitics::buildNetwork(net));
+                timing::ArcPoint model{entry.slew, parasitics::piModel(moments.admittance, spefPath + " net " + entry.id)};
+
                 timing::ArcPoint point{entry.slew, literal};
                 decks.push_back(timing::referenceDeck(transitions[t].reference, point, block, "load_" + entry.id,
                                                       "unseen_" + timing::transitionFileStem(transitions[t].key) +
                                                           "_" + entry.id + "_" + cornerName));
-                jobs.push_back({cellName, t, e, literal});
+                jobs.push_back({cellName, t, e, model, row->second.factors});
             }
         }
         cells[cellName] = transitions;
@@ -156,24 +173,12 @@ int runVerify(const std::vector<std::string>& args)
     if (!failed.empty())
         throw Error("unseen gate at " + cornerName + ": reference decks failed:" + failed);
 
-    // The calculator reads every load from the transition's SPEF, through the network and its π.
     std::map<std::string, std::vector<timing::PointResult>> byTransition;
-    std::map<std::string, parasitics::Spef> spefs;
     for (size_t j = 0; j < jobs.size(); ++j) {
         const Job& job = jobs[j];
         const Transition& transition = cells[job.cell][job.transition];
         const timing::UnseenEntry& entry = transition.entries[job.entry];
-        std::string spefPath = set + "/" + timing::transitionFileStem(transition.key) + ".spef";
-        if (!spefs.count(spefPath))
-            spefs[spefPath] = parasitics::readSpef(spefPath);
-        const parasitics::Net& net = spefs[spefPath].net(entry.id);
-        parasitics::NetMoments moments = parasitics::computeMoments(parasitics::buildNetwork(net));
-        timing::ArcPoint point{entry.slew, parasitics::piModel(moments.admittance, spefPath + " net " + entry.id)};
-
-        auto row = calibration.find(transition.key);
-        if (row == calibration.end())
-            throw Error("no calibration for " + transition.key + " in " + timing::calibrationPath(cornerName));
-        timing::ArcTiming model = timing::evaluateArc(transition.pair, transition.arc, row->second.factors, point, data);
+        timing::ArcTiming model = timing::evaluateArc(transition.pair, transition.arc, job.factors, job.model, data);
         std::vector<std::vector<size_t>> index = {{0}};
         timing::ArcMeasurement measured =
             timing::arcMeasurements({decks[j]}, {results[j]}, index, 1, data.thresholds).front();
@@ -246,8 +251,13 @@ int runVerify(const std::vector<std::string>& args)
                   worstDelayPercent);
     report << line;
     std::string reportPath = "build/reports/verify_" + cornerName + ".txt";
+    std::string outcomePath = "build/reports/unmet_verify_" + cornerName + ".txt";
+    if (subset) {
+        reportPath = timing::subsetPath(reportPath);
+        outcomePath = timing::subsetPath(outcomePath);
+    }
     writeFileAtomic(reportPath, report.str());
-    writeFileAtomic("build/reports/unmet_verify_" + cornerName + ".txt", report::formatOutcomes(outcomes));
+    writeFileAtomic(outcomePath, report::formatOutcomes(outcomes));
     std::printf("wrote %s\n", reportPath.c_str());
     if (misses && options.has("strict"))
         throw Error("unseen gate: " + std::to_string(misses) + " cells miss at " + cornerName);
