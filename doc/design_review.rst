@@ -74,7 +74,8 @@ Review of the plan
      - A fit that ends on a bound is reported and written clamped, the build exits 0, and
        ``calibrate --check`` fails with "calibration bound".
      - ``Calibrate.DriveBeyondBoundEndsOnIt``, ``Calibrate.BoundDetectionJustInsideAndPast``, the
-       ``swapped_device_sets`` fault in signoff/extractcalc.toml
+       ``swapped_device_sets_bound`` fault in signoff/extractcalc.toml (``calibrate --check``), and the
+       ``swapped_device_sets`` fault, which the unseen gate on inv_1's arcs catches with the clamped factors
    * - DR-09
      - Leaving out one arc of a21oi_1 keeps failing through the unconditional arc, so the row flips on and off.
      - medium
@@ -221,6 +222,42 @@ these findings.
      - the cap stays 40 from the counts of inv_1, nand2_2, nor3_1 and a21oi_1 at ff_1p32V_m40C and
        ss_1p08V_125C (largest 32 and 30 points an axis in the Liberty reports of 2026-12-21), and of inv_1
        and nand2_2 at the nine corners before that (28 to 34); the chained cells are not built yet
+
+Review of the plan changes after the four-cell library
+-----------------------------------------------------
+
+A reading of the work items that followed the four-cell library, with small ngspice runs, gave
+these findings among others. The rows below are those of the review repairs; the others belong to
+the chains and the charge, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-25
+     - Subset runs that write beside the corner's files break the planted faults. If the fault's build
+       calibrates inv_1 and nand2_2 with ``--cells`` and its command reads the corner's own factor file,
+       ``calibrate --check`` finds no bound and ``verify`` judges factors that the patched code never fitted.
+     - high
+     - A subset or probe run (``--cells``, ``--transitions``, ``--set``) writes beside the corner's outputs
+       under a ``.subset`` name and never over them. The faults' build writes
+       build/calibration/tt_1p20V_27C.faults.cal, and every fault's command names that file with
+       ``--calibration``.
+     - ``SubsetRuns.LeaveTheCornersOwnOutputs``, ``SubsetPath.BesideTheCornersOwn``, and signoff's faults
+       check on the five [[fault]] entries of signoff/extractcalc.toml
+   * - DR-27
+     - buf_8's loads reach 2.4 pF, so a band of moderate slews into loads below 2 fF lies below its tables or
+       holds no point at all, while DR-11's own failing point (650 ps into 4 fF) lies outside such a band.
+     - medium
+     - The band's upper load is 2 fF times the cell's drive multiple, from the cell's smallest load index up,
+       and every transition gets three unseen points and four training points there.
+     - ``UnseenSet.OffTheTrainingPointsWithCornersAShieldedPiAndTheBand``, ``UnseenSet.BandEdges``,
+       ``UnseenSet.CommittedFilesAreTheGeneratorsOwn``, ``Calibrate.TrainingPointsStayInsideTheRangeAndRepeat``
 
 Second review of the plan
 -------------------------

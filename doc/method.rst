@@ -319,10 +319,22 @@ element is an error naming the net, never a clamp.
 Unseen gate
 -----------
 
-Every transition of a written cell has 16 unseen points in tests/cases/unseen/, 8 lumped and 8 π,
-drawn by ``extractcalc unseen`` with a fixed seed. The lumped ones start with the four corners of
-the slew and load range, the first π is shielded (C1 under 2 fF, R over 3 kΩ, C2 over 200 fF), and
-a draw within 10% of a training point in every axis is drawn again. Each load is written twice
+Every transition of a written cell has 19 unseen points in tests/cases/unseen/, drawn by
+``extractcalc unseen`` with fixed seeds. The first 16, 8 lumped and 8 π, start with the four
+corners of the slew and load range, and the first π is shielded (C1 under 2 fF, R over 3 kΩ, C2
+over 200 fF). Three lumped points follow (p16 to p18), drawn with a seed of their own in the band
+of input slews from 100 ps to 1 ns into loads from 0.5 fF up to 2 fF times the cell's drive
+multiple. The first set had no point there, and signoff's arcs check found a miss of a21oi_1 A1
+rising at 494.5 ps into 0.87 fF that our gate never looked at. Points are only appended, and
+``UnseenSet.CommittedFilesAreTheGeneratorsOwn`` regenerates the whole set and compares it with the
+committed files. A draw within 10% of a training point in every axis is drawn again.
+
+The training points of every transition are a grid of 4 slews by 4 lumped loads, a tenth of the
+log range inside its ends, 8 π loads drawn with their own seed, and 2 slews by 2 lumped loads
+inside the same band, at a fifth and four fifths of its log span on each axis (158 and 631 ps in
+slew), so the factors are fitted where the band points judge them. The band's training points came after the
+first unseen draw, and they lie 10% away from every earlier unseen point, which
+``UnseenSet.OffTheTrainingPointsWithCornersAShieldedPiAndTheBand`` checks for the whole set. Each load is written twice
 (DR-02): as a SPEF net in KOHM and fF, which the calculator reads through the reader and the π
 above, and as literal element lines in ohms and farads, which the reference decks include. The
 reference decks simulate the kit's own netlist file, not our copy, so a wrong copy cannot hide.

@@ -1,6 +1,6 @@
 # extractcalc
 
-extractcalc computes gate delay, slew and short-circuit charge of IHP SG13G2 standard cells that drive long resistive nets. Each cell arc is reduced to one switching pair of transistors driving a CRC π load, and the driving-point waveform follows from closed-form expressions in the manner of Hirata, Onodera and Tamaru, "Analytical Formulas of Output Waveform and Short-Circuit Power Dissipation for Static CMOS Gates Driving a CRC π Load" (IEICE Trans. Fundamentals E81-A(3), 1998). Device parameters are fitted to our own ngspice sweeps of the kit's PSP models, and a few bounded factors per arc are calibrated against ngspice transients of the cell.
+extractcalc computes gate delay and slew of IHP SG13G2 standard cells that drive long resistive nets. Short-circuit charge, the third figure of the method, is not given by any command yet, and the rows `step:short-circuit-charge` and `step:internal-power` of signoff/pending hold it. Each cell arc is reduced to one switching pair of transistors driving a CRC π load, and the driving-point waveform follows from closed-form expressions in the manner of Hirata, Onodera and Tamaru, "Analytical Formulas of Output Waveform and Short-Circuit Power Dissipation for Static CMOS Gates Driving a CRC π Load" (IEICE Trans. Fundamentals E81-A(3), 1998). Device parameters are fitted to our own ngspice sweeps of the kit's PSP models, and a few bounded factors per arc are calibrated against ngspice transients of the cell.
 
 The program writes a device model file, Liberty libraries and short reports, and the machine's `signoff` command judges the Liberty against fresh ngspice runs and the kit's own tables. doc/method.rst gives the derivation and doc/design_review.rst the review findings with the test or run that covers each.
 
@@ -17,18 +17,36 @@ The program writes a device model file, Liberty libraries and short reports, and
 
 `make CORNER=<name>` works on another corner, and `make reports` copies the short reports of the last run into reports/. At tt_1p20V_27C every device kind is extracted afresh, and every transition is calibrated and gated at its unseen points. At the eight others, the two other corners that the kit ships tables for (ff_1p32V_m40C, ss_1p08V_125C) among them, the committed model is played back, and one transition for every kind is recalibrated against the committed factors and gated, with every transition that a row of signoff/pending names, as doc/method.rst ("Committed models") describes. The program itself is build/bin/extractcalc:
 
-| Subcommand | Purpose |
-|---|---|
-| `netlists` | copies each cell's subcircuit from the kit into build/netlists/ |
-| `extract --corner C` | I-V and C-V sweeps, law fit and held-out playback of every kind the cells switch through, build/models/C.model and build/reports/extract_C.txt |
-| `playback --corner C [--models F] [--stride N]` | checks a committed model (kit stamp, fitting code, kinds), plays its laws back on every N-th gate row (default 4), and on every row for a kind that its header names as missed, and copies it to build/models/ |
-| `calibrate --corner C [--check] [--sample]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound, unless a row of signoff/pending leaves the cell out at that corner and names the transition; `--sample` recalibrates one transition a kind and compares it with calibration/C.cal within 2% |
-| `unseen` | draws the unseen points of the built cells (fixed seed) and writes them under tests/cases/unseen/, each load once as KOHM SPEF and once as literal ohm elements |
-| `verify --corner C [--sample] [--transitions T,...] [--strict]` | the unseen gate: the calculator with every load read from its SPEF against ngspice on the kit's own netlist with the literal elements, 5% or 2 ps on delay and slew at the driving point and the far node; build/reports/verify_C.txt; `--sample` takes one transition a kind and every transition that a row of signoff/pending names; `--strict` fails on a miss |
-| `liberty --corner C` | build/liberty/extractcalc_C.lib, with cells whose tables miss the interpolation share, that miss the unseen gate, that switch through a kind that missed its bound or whose calibration ended on a bound written to build/liberty/unmet/ instead, and build/reports/liberty_C.txt |
-| `unequal --corner C` | plays the law of every two-high path of unequal levels (a21oi_1's pull-up with A1 and A2 low) back against ngspice on the cell's own devices, from Vth - 0.1 V up; a cell whose law misses the device bound is left out of the corner's library; build/reports/unequal_C.txt |
-| `delay --cell X --arc A:Y --edge fall --slew S --c1 C --r R --c2 C` | delay and slew at the driving point and the far node |
-| `pending` | compares signoff/pending with what extract and liberty measured, and fails on a missing or stale row |
+| Subcommand | Purpose | Results |
+|---|---|---|
+| `netlists [--cells X,...]` | copies each cell's subcircuit from the kit | build/netlists/X.spice |
+| `extract --corner C` | I-V and C-V sweeps, law fit and held-out playback of every kind the cells switch through | build/models/C.model, build/reports/extract_C.txt |
+| `playback --corner C [--models F] [--stride N]` | checks a committed model (kit stamp, fitting code, kinds), plays its laws back on every N-th gate row (default 4), and on every row for a kind that its header names as missed, and copies it into the build | build/models/C.model, build/reports/extract_C.txt |
+| `unequal --corner C` | plays the law of every two-high path of unequal levels (a21oi_1's pull-up with A1 and A2 low) back against ngspice on the cell's own devices, from Vth - 0.1 V up; a cell whose law misses the device bound is left out of the corner's library | build/reports/unequal_C.txt |
+| `calibrate --corner C [--cells X,...] [--check] [--sample]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound, unless a row of signoff/pending leaves the cell out at that corner and names the transition; `--sample` recalibrates one transition a kind and compares it with calibration/C.cal within 2% | build/calibration/C.cal, build/reports/calibrate_C.txt |
+| `unseen` | draws the unseen points of the built cells (fixed seeds) and writes them, each load once as KOHM SPEF and once as literal ohm elements | tests/cases/unseen/ |
+| `verify --corner C [--cells X,...] [--sample] [--transitions T,...] [--set DIR] [--strict]` | the unseen gate: the calculator with every load read from its SPEF against ngspice on the kit's own netlist with the literal elements, 5% or 2 ps on delay and slew at the driving point and the far node; `--sample` takes one transition a kind and every transition that a row of signoff/pending names; `--strict` fails on a miss | build/reports/verify_C.txt |
+| `liberty --corner C [--cells X,...]` | the corner's library, with every cell whose tables miss the interpolation share, that misses the unseen gate, that switches through a kind that missed its bound or whose calibration ended on a bound left out and written to the unmet library instead | build/liberty/extractcalc_C.lib, build/liberty/unmet/extractcalc_C.lib, build/reports/liberty_C.txt |
+| `delay --cell X --arc A:Y --edge E --slew S --c1 C [--r R --c2 C] [--side P=0,...] [--corner C] [--bare]` | delay and slew of one arc at the driving point and the far node, printed in ps | standard output |
+| `pending [--corners C,...]` | compares signoff/pending with what extract and liberty measured, and fails on a missing or stale row | standard output |
+
+`extractcalc --help` lists the commands and `extractcalc <command> --help` gives a command's options.
+For `delay`, `--edge` is the output edge (rise or fall), `--slew` the input slew as the Liberty
+header states it (the 20 to 80% time, slew derate 1), `--c1` and `--c2` are in farads and `--r` in
+ohms, each with a SPICE scale suffix where wanted (`--slew 100p --c1 5f --r 1k --c2 50f`), and
+`--side` holds the other inputs of an arc that has side states. `--corner` defaults to
+tt_1p20V_27C, and `--bare` gives the closed form without the calibrated factors. A point beyond the
+slew or load range of the cell's tables is computed with a warning on stderr, and a cell that a row
+of signoff/pending leaves out at the corner is refused unless `--allow-unmet` asks for the number
+anyway. Every reader of a model file refuses one whose kit stamp or fitting-code hash differs from
+the build's, and every reader of a calibration file refuses one fitted on another model file.
+
+A subset or probe run (`--cells`, `--transitions`, `--set`) writes beside the corner's own outputs
+under a `.subset` name (build/calibration/C.subset.cal, build/reports/verify_C.subset.txt,
+build/liberty/extractcalc_C.subset.lib) and never over them. `--calibration F` names another factor
+file, where `calibrate` writes and where `verify`, `liberty`, `delay` and `calibrate --check` read.
+The planted faults' build writes build/calibration/tt_1p20V_27C.faults.cal, and each fault's
+command reads it.
 
 ## Tools the project needs
 
