@@ -25,7 +25,10 @@ const Corner& findCorner(const std::string& name)
     for (const Corner& corner : allCorners())
         if (corner.name == name)
             return corner;
-    throw Error("unknown corner '" + name + "'");
+    std::string names;
+    for (const Corner& corner : allCorners())
+        names += (names.empty() ? "" : ", ") + corner.name;
+    throw Error("unknown corner '" + name + "', expected one of " + names);
 }
 
 const Corner& defaultCorner()

@@ -13,6 +13,8 @@ Options::Options(const std::vector<std::string>& args, const std::set<std::strin
         if (!startsWith(arg, "--"))
             throw Error("unexpected argument '" + arg + "'");
         std::string name = arg.substr(2);
+        if (values_.count(name))
+            throw Error("option --" + name + " is given twice");
         if (flags.count(name)) {
             values_[name] = "";
         } else if (valued.count(name)) {

@@ -7,7 +7,8 @@
 
 namespace ec {
 
-// Command options of the form --name value or --flag. An unknown name is an error.
+// Command options of the form --name value or --flag. An unknown name, or one given twice, is an
+// error.
 class Options {
 public:
     Options(const std::vector<std::string>& args, const std::set<std::string>& valued,

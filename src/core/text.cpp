@@ -60,17 +60,77 @@ bool startsWith(const std::string& text, const std::string& prefix)
     return text.compare(0, prefix.size(), prefix) == 0;
 }
 
+namespace {
+
+// Length of the plain decimal number that starts `text`: an optional sign, digits with an optional
+// point, and an optional exponent. Zero when it starts with none. strtod alone would also take hex,
+// inf and nan.
+size_t decimalLength(const std::string& text)
+{
+    auto digit = [&](size_t i) { return i < text.size() && std::isdigit(static_cast<unsigned char>(text[i])); };
+    size_t i = 0;
+    if (i < text.size() && (text[i] == '+' || text[i] == '-'))
+        ++i;
+    size_t digits = 0;
+    for (; digit(i); ++i)
+        ++digits;
+    if (i < text.size() && text[i] == '.')
+        for (++i; digit(i); ++i)
+            ++digits;
+    if (digits == 0)
+        return 0;
+    if (i < text.size() && (text[i] == 'e' || text[i] == 'E')) {
+        size_t exponent = i + 1;
+        if (exponent < text.size() && (text[exponent] == '+' || text[exponent] == '-'))
+            ++exponent;
+        if (digit(exponent)) {
+            while (digit(exponent))
+                ++exponent;
+            i = exponent;
+        }
+    }
+    return i;
+}
+
+double decimalValue(const std::string& number, const std::string& field, const std::string& where)
+{
+    errno = 0;
+    double value = std::strtod(number.c_str(), nullptr);
+    if (errno == ERANGE || !std::isfinite(value))
+        throw Error(where + ": bad number '" + field + "'");
+    return value;
+}
+
+struct Scale {
+    const char* name;
+    double factor;
+};
+
+// meg before m
+constexpr Scale kScales[] = {{"meg", 1e6}, {"f", 1e-15}, {"p", 1e-12}, {"n", 1e-9}, {"u", 1e-6},
+                             {"m", 1e-3},  {"k", 1e3},   {"g", 1e9},   {"t", 1e12}};
+
+// Farad, metre and ampere are taken only after a scale: alone, f and m are scales themselves, and
+// ngspice reads a as atto.
+constexpr const char* kUnits[] = {"s", "ohm", "v", "hz"};
+constexpr const char* kScaledUnits[] = {"f", "m", "a"};
+
+}  // namespace
+
+std::string spiceSuffixes()
+{
+    return "a scale f p n u m k meg g t, then a unit s ohm v hz, or f m a after a scale (5f, 5ff, 1k, 1kohm, "
+           "0.13um), in any case";
+}
+
 double parseNumber(const std::string& field, const std::string& where)
 {
     std::string text = trim(field);
     if (text.empty())
         throw Error(where + ": empty number");
-    errno = 0;
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (end != text.c_str() + text.size() || errno == ERANGE || !std::isfinite(value))
+    if (decimalLength(text) != text.size())
         throw Error(where + ": bad number '" + text + "'");
-    return value;
+    return decimalValue(text, text, where);
 }
 
 double parseSpiceNumber(const std::string& field, const std::string& where)
@@ -78,35 +138,28 @@ double parseSpiceNumber(const std::string& field, const std::string& where)
     std::string text = toLower(trim(field));
     if (text.empty())
         throw Error(where + ": empty number");
-    char* end = nullptr;
-    errno = 0;
-    double value = std::strtod(text.c_str(), &end);
-    if (end == text.c_str() || errno == ERANGE || !std::isfinite(value))
+    size_t length = decimalLength(text);
+    if (length == 0)
         throw Error(where + ": bad number '" + field + "'");
-    std::string rest(end);
+    double value = decimalValue(text.substr(0, length), field, where);
+
+    std::string rest = text.substr(length);
     double scale = 1.0;
-    if (startsWith(rest, "meg"))
-        scale = 1e6, rest = rest.substr(3);
-    else if (!rest.empty()) {
-        switch (rest[0]) {
-        case 'f': scale = 1e-15; break;
-        case 'p': scale = 1e-12; break;
-        case 'n': scale = 1e-9; break;
-        case 'u': scale = 1e-6; break;
-        case 'm': scale = 1e-3; break;
-        case 'k': scale = 1e3; break;
-        case 'g': scale = 1e9; break;
-        case 't': scale = 1e12; break;
-        default: scale = 0.0;
+    bool scaled = false;
+    for (const Scale& entry : kScales)
+        if (startsWith(rest, entry.name)) {
+            scale = entry.factor;
+            scaled = true;
+            rest = rest.substr(std::string(entry.name).size());
+            break;
         }
-        if (scale != 0.0)
-            rest = rest.substr(1);
-        else
-            scale = 1.0;
-    }
-    for (char c : rest)
-        if (!std::isalpha(static_cast<unsigned char>(c)))
-            throw Error(where + ": bad number '" + field + "'");
+    bool unit = rest.empty();
+    for (const char* name : kUnits)
+        unit = unit || rest == name;
+    for (const char* name : kScaledUnits)
+        unit = unit || (scaled && rest == name);
+    if (!unit)
+        throw Error(where + ": bad suffix in '" + field + "', expected " + spiceSuffixes());
     return value * scale;
 }
 

@@ -12,11 +12,16 @@ std::vector<std::string> splitWhitespace(const std::string& text);
 std::string toLower(std::string text);
 bool startsWith(const std::string& text, const std::string& prefix);
 
-// Strict number parsing: the whole field must be a number, or Error is thrown with `where`.
+// Strict number parsing: the whole field must be a plain decimal number (no hex, inf or nan), or
+// Error is thrown with `where`.
 double parseNumber(const std::string& field, const std::string& where);
 
-// SPICE number with an optional scale suffix (f p n u m k meg g t) and trailing unit letters.
+// A plain decimal number with an optional SPICE scale suffix and unit; any other suffix is an error
+// that names `where` and lists the accepted ones.
 double parseSpiceNumber(const std::string& field, const std::string& where);
+
+// The suffixes parseSpiceNumber takes, in words, for messages and help.
+std::string spiceSuffixes();
 
 // Shortest text that reads back to the same double.
 std::string formatNumber(double value);
