@@ -78,7 +78,8 @@ int runCalibrate(const std::vector<std::string>& args)
     };
     std::vector<Job> jobs;
     std::vector<spice::Deck> decks;
-    for (const std::string& cellName : timing::cellList(options.text("cells", ""))) {
+    for (const std::string& cellName :
+         timing::cellList(options.text("cells", ""), options.text("pending", "signoff/pending"))) {
         cell::CellAnalysis analysis = timing::loadCell(cellName);
         for (const cell::Arc& arc : analysis.arcs)
             jobs.push_back({analysis, arc, cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd), {}, {}, {}, 0});

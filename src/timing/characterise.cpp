@@ -19,7 +19,7 @@ const std::vector<std::string>& builtCells()
     return cells;
 }
 
-std::vector<std::string> cellList(const std::string& option)
+std::vector<std::string> cellList(const std::string& option, const std::string& pendingPath)
 {
     if (option.empty())
         return builtCells();
@@ -29,11 +29,20 @@ std::vector<std::string> cellList(const std::string& option)
             cells.push_back(trim(name));
     if (cells.empty())
         throw Error("no cells named");
+    for (const std::string& name : cells)
+        requireBuilt(name, pendingPath);
     return cells;
 }
 
 void requireBuilt(const std::string& cellName, const std::string& pendingPath)
 {
+    const std::vector<std::string>& covered = cell::coveredCells();
+    if (std::find(covered.begin(), covered.end(), cellName) == covered.end()) {
+        std::string names;
+        for (const std::string& name : covered)
+            names += (names.empty() ? "" : ", ") + name;
+        throw Error("unknown cell '" + cellName + "', expected one of " + names);
+    }
     const std::vector<std::string>& built = builtCells();
     if (std::find(built.begin(), built.end(), cellName) != built.end())
         return;

@@ -16,10 +16,11 @@ namespace ec::timing {
 
 // Cells whose every arc reduces to a switching pair today. The others stand on signoff/pending.
 const std::vector<std::string>& builtCells();
-std::vector<std::string> cellList(const std::string& option);
+// The cells of a --cells list, or every built cell for an empty one, each passed by requireBuilt.
+std::vector<std::string> cellList(const std::string& option, const std::string& pendingPath = "signoff/pending");
 
-// Error for a cell that is not built yet, naming its row of the pending list (or saying it has
-// none); nothing for a built cell.
+// Error for a name that is not one of the covered cells, listing them, and for a cell that is not
+// built yet, naming its row of the pending list (or saying it has none); nothing for a built cell.
 void requireBuilt(const std::string& cellName, const std::string& pendingPath);
 
 // What every command of one corner reads: the model file, the kit's thresholds and the kinds.

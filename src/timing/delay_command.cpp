@@ -1,7 +1,9 @@
 #include "core/error.h"
 #include "core/options.h"
 #include "core/text.h"
+#include "liberty/grid.h"
 #include "timing/characterise.h"
+#include "timing/delay.h"
 
 #include <cstdio>
 #include <string>
@@ -9,25 +11,10 @@
 
 namespace ec {
 
-namespace {
-
-std::map<std::string, bool> parseSideState(const std::string& text)
-{
-    std::map<std::string, bool> state;
-    for (const std::string& item : split(text, ',')) {
-        auto parts = split(trim(item), '=');
-        if (parts.size() != 2 || (parts[1] != "0" && parts[1] != "1"))
-            throw Error("bad side state '" + item + "', expected PIN=0 or PIN=1");
-        state[parts[0]] = parts[1] == "1";
-    }
-    return state;
-}
-
-}  // namespace
-
 int runDelay(const std::vector<std::string>& args)
 {
-    Options options(args, {"corner", "cell", "arc", "edge", "slew", "c1", "r", "c2", "side"}, {"bare"});
+    Options options(args, {"corner", "cell", "arc", "edge", "slew", "c1", "r", "c2", "side", "pending"},
+                    {"bare", "allow-unmet"});
     std::string cornerName = options.text("corner", defaultCorner().name);
     std::string cellName = options.text("cell");
     auto pins = split(options.text("arc"), ':');
@@ -37,21 +24,30 @@ int runDelay(const std::vector<std::string>& args)
     if (edgeName != "rise" && edgeName != "fall")
         throw Error("--edge takes rise or fall (the output edge)");
     timing::Edge edge = edgeName == "rise" ? timing::Edge::Rise : timing::Edge::Fall;
-    std::map<std::string, bool> side = options.has("side") ? parseSideState(options.text("side"))
-                                                            : std::map<std::string, bool>();
+    std::map<std::string, bool> side = timing::parseSideState(options.text("side", "-"));
+    timing::ArcPoint point;
+    point.slew = options.number("slew");
+    point.load = {options.number("c1"), options.number("r", 0.0), options.number("c2", 0.0)};
 
-    timing::requireBuilt(cellName, "signoff/pending");
+    // A cell that the pending list leaves out at this corner is computed only on request.
+    std::string pendingPath = options.text("pending", "signoff/pending");
+    timing::requireBuilt(cellName, pendingPath);
+    findCorner(cornerName);
+    auto unmet = timing::unmetRows(report::parsePending(readFile(pendingPath), pendingPath), cellName, cornerName);
+    if (!unmet.empty() && !options.has("allow-unmet")) {
+        std::string rows;
+        for (const report::PendingRow& row : unmet)
+            rows += (rows.empty() ? "" : "; ") + timing::quoteRow(pendingPath, row);
+        throw Error(cellName + " is not signed off at " + cornerName + ": " + rows +
+                    " (--allow-unmet computes it anyway)");
+    }
+
     timing::CornerData data = timing::loadCorner(cornerName);
     cell::CellAnalysis analysis = timing::loadCell(cellName);
-    const cell::Arc* chosen = nullptr;
-    for (const cell::Arc& arc : analysis.arcs)
-        if (arc.input == pins[0] && arc.output == pins[1] && arc.outputEdge == edge && arc.sideState == side)
-            chosen = &arc;
-    if (!chosen)
-        throw Error("no arc " + options.text("arc") + " " + edgeName + " with that side state in " + cellName);
+    const cell::Arc& chosen = timing::findArc(analysis, pins[0], pins[1], edge, side);
 
     timing::Factors factors;
-    std::string key = timing::transitionKey(cellName, *chosen);
+    std::string key = timing::transitionKey(cellName, chosen);
     if (!options.has("bare")) {
         auto rows = timing::readCalibration(timing::calibrationPath(cornerName));
         auto row = rows.find(key);
@@ -60,12 +56,15 @@ int runDelay(const std::vector<std::string>& args)
         factors = row->second.factors;
     }
 
-    timing::ArcPoint point;
-    point.slew = options.number("slew");
-    point.load = {options.number("c1"), options.number("r", 0.0), options.number("c2", 0.0)};
-    cell::SwitchingPair pair = cell::switchingPair(analysis, *chosen, data.kinds, data.corner.vdd);
-    timing::ArcTiming timing = timing::evaluateArc(pair, *chosen, factors, point, data);
+    cell::SwitchingPair pair = cell::switchingPair(analysis, chosen, data.kinds, data.corner.vdd);
+    timing::ArcTiming timing = timing::evaluateArc(pair, chosen, factors, point, data);
+    liberty::GridSpec grid = liberty::GridSpec::forDrive(timing::driveMultiple(pair));
+    for (const std::string& warning : timing::rangeWarnings(point.slew, point.load.c1 + point.load.c2, grid))
+        std::fprintf(stderr, "extractcalc delay: warning: %s\n", warning.c_str());
 
+    for (const report::PendingRow& row : unmet)
+        std::printf("not signed off: %s at %s, %s\n", cellName.c_str(), cornerName.c_str(),
+                    timing::quoteRow(pendingPath, row).c_str());
     std::printf("%s at %s, slew %.4g ps, C1 %.4g fF, R %.4g ohm, C2 %.4g fF%s\n", key.c_str(),
                 cornerName.c_str(), point.slew * 1e12, point.load.c1 * 1e15, point.load.r,
                 point.load.c2 * 1e15, options.has("bare") ? ", bare closed form" : "");

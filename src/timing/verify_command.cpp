@@ -92,7 +92,7 @@ int runVerify(const std::vector<std::string>& args)
         timing::PiLoad literal;
     };
     std::vector<Job> jobs;
-    for (const std::string& cellName : timing::cellList(options.text("cells", ""))) {
+    for (const std::string& cellName : timing::cellList(options.text("cells", ""), pendingPath)) {
         cell::CellAnalysis analysis = timing::loadCell(cellName);
         cell::CellAnalysis kit = cell::analyzeCell(cell::readSubcircuit(kitNetlist, cellName));
         std::vector<Transition> transitions;
