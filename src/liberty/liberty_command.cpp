@@ -140,6 +140,7 @@ int runLiberty(const std::vector<std::string>& args)
     auto pending = report::parsePending(readFile(pendingPath), pendingPath);
 
     liberty::LibraryData unmet = library;
+    unmet.name = "extractcalc_unmet_" + cornerName;
     std::vector<report::Outcome> outcomes;
     std::ostringstream report;
     report << "Liberty tables at " << cornerName << ", interpolation share 0.25% or 0.1 ps, "
@@ -147,7 +148,7 @@ int runLiberty(const std::vector<std::string>& args)
 
     // cells and their groups in library order, tables still empty
     std::vector<CellWork> cells;
-    for (const std::string& cellName : timing::cellList(options.text("cells", ""))) {
+    for (const std::string& cellName : timing::cellList(options.text("cells", ""), pendingPath)) {
         cell::CellAnalysis analysis = timing::loadCell(cellName);
         CellWork work;
         liberty::CellData& cellData = work.data;

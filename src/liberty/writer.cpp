@@ -2,6 +2,7 @@
 
 #include "core/error.h"
 
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <set>
@@ -82,7 +83,10 @@ std::string writeLibrary(const LibraryData& library)
 {
     if (library.corner.empty())
         throw Error("liberty: library without a corner");
-    const std::string name = "extractcalc_" + library.corner;
+    const std::string name = library.name.empty() ? "extractcalc_" + library.corner : library.name;
+    for (char c : name)
+        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_')
+            throw Error("liberty: library name '" + name + "' is not a plain identifier");
     const timing::Thresholds& t = library.thresholds;
     std::ostringstream out;
 

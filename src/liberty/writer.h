@@ -41,7 +41,8 @@ struct CellData {
 };
 
 struct LibraryData {
-    std::string corner;           // library extractcalc_<corner>
+    std::string corner;
+    std::string name;             // library name, extractcalc_<corner> when empty
     double process = 1.0;
     double voltage = 0.0;         // V
     double temperature = 0.0;     // C

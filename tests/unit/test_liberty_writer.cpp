@@ -164,6 +164,37 @@ TEST(LibertyWriter, OpenStaAndYosysReadWithoutWarning)
     EXPECT_EQ(missing.find("status=0"), std::string::npos) << missing;
 }
 
+// The library of the cells left out carries its own name, so OpenSTA reads it beside the main one
+// without a warning; a name that is no plain identifier is refused.
+TEST(LibertyWriter, UnmetLibraryHasItsOwnName)
+{
+    LibraryData unmet = madeUpLibrary();
+    unmet.name = "extractcalc_unmet_tt_1p20V_27C";
+    unmet.cells.pop_back();
+    std::string text = writeLibrary(unmet);
+    EXPECT_TRUE(startsWith(text, "library (extractcalc_unmet_tt_1p20V_27C) {\n")) << text.substr(0, 80);
+
+    makeDirectories("build/scratch/writer");
+    writeFileAtomic("build/scratch/writer/main.lib", writeLibrary(madeUpLibrary()));
+    writeFileAtomic("build/scratch/writer/unmet.lib", text);
+    writeFileAtomic("build/scratch/writer/both.tcl",
+                    "read_liberty build/scratch/writer/main.lib\n"
+                    "read_liberty build/scratch/writer/unmet.lib\n"
+                    "puts \"libraries [llength [get_libs *]]\"\n"
+                    "exit\n");
+    std::string sta = run("sta -no_init -no_splash -exit build/scratch/writer/both.tcl; echo status=$?");
+    EXPECT_NE(sta.find("libraries 2"), std::string::npos) << sta;
+    EXPECT_NE(sta.find("status=0"), std::string::npos) << sta;
+    EXPECT_EQ(toLower(sta).find("warning"), std::string::npos) << sta;
+
+    for (const char* garbled : {"extractcalc unmet", "extractcalc(unmet)", "extractcalc;"}) {
+        unmet.name = garbled;
+        EXPECT_THROW(writeLibrary(unmet), Error) << garbled;
+    }
+    unmet.name.clear();
+    EXPECT_TRUE(startsWith(writeLibrary(unmet), "library (extractcalc_tt_1p20V_27C) {\n"));
+}
+
 #include "cell/reduce.h"
 #include "liberty/header.h"
 #include "liberty/lef.h"
