@@ -25,10 +25,12 @@ The program writes a device model file, Liberty libraries and short reports, and
 | `calibrate --corner C [--check] [--sample]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound, unless a row of signoff/pending leaves the cell out at that corner and names the transition; `--sample` recalibrates one transition a kind and compares it with calibration/C.cal within 2% |
 | `unseen` | draws the unseen points of the built cells (fixed seed) and writes them under tests/cases/unseen/, each load once as KOHM SPEF and once as literal ohm elements |
 | `verify --corner C [--sample] [--transitions T,...] [--strict]` | the unseen gate: the calculator with every load read from its SPEF against ngspice on the kit's own netlist with the literal elements, 5% or 2 ps on delay and slew at the driving point and the far node; build/reports/verify_C.txt; `--sample` takes one transition a kind and every transition that a row of signoff/pending names; `--strict` fails on a miss |
-| `liberty --corner C` | build/liberty/extractcalc_C.lib, with cells whose tables miss the interpolation share, that miss the unseen gate, that switch through a kind that missed its bound or whose calibration ended on a bound written to build/liberty/unmet/ instead, and build/reports/liberty_C.txt |
+| `liberty --corner C` | build/liberty/extractcalc_C.lib, with cells whose tables miss the interpolation share, that miss the unseen gate, that switch through a kind that missed its bound or whose calibration ended on a bound written to build/liberty/unmet/ instead (library extractcalc_unmet_C), and build/reports/liberty_C.txt |
 | `unequal --corner C` | plays the law of every two-high path of unequal levels (a21oi_1's pull-up with A1 and A2 low) back against ngspice on the cell's own devices, from Vth - 0.1 V up; a cell whose law misses the device bound is left out of the corner's library; build/reports/unequal_C.txt |
-| `delay --cell X --arc A:Y --edge fall --slew S --c1 C --r R --c2 C` | delay and slew at the driving point and the far node |
+| `delay --cell X --arc A:Y --edge fall --slew S --c1 C --r R --c2 C` | delay and slew at the driving point and the far node, with a warning on stderr for a point beyond the tables' slew or load range; a cell that signoff/pending leaves out at the corner is refused unless `--allow-unmet` is given |
 | `pending` | compares signoff/pending with what extract and liberty measured, and fails on a missing or stale row |
+
+`extractcalc --help` lists the commands, and `extractcalc <command> --help` gives the options of one, their units and where its results land.
 
 ## Tools the project needs
 
