@@ -26,11 +26,12 @@ The program writes a device model file, Liberty libraries and short reports, and
 | `calibrate --corner C [--cells X,...] [--check] [--sample]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound, unless a row of signoff/pending leaves the cell out at that corner and names the transition; `--sample` recalibrates one transition a kind and compares it with calibration/C.cal within 2% | build/calibration/C.cal, build/reports/calibrate_C.txt |
 | `unseen` | draws the unseen points of the built cells (fixed seeds) and writes them, each load once as KOHM SPEF and once as literal ohm elements | tests/cases/unseen/ |
 | `verify --corner C [--cells X,...] [--sample] [--transitions T,...] [--set DIR] [--strict]` | the unseen gate: the calculator with every load read from its SPEF against ngspice on the kit's own netlist with the literal elements, 5% or 2 ps on delay and slew at the driving point and the far node; `--sample` takes one transition a kind and every transition that a row of signoff/pending names; `--strict` fails on a miss | build/reports/verify_C.txt |
-| `liberty --corner C [--cells X,...]` | the corner's library, with every cell whose tables miss the interpolation share, that misses the unseen gate, that switches through a kind that missed its bound or whose calibration ended on a bound left out and written to the unmet library instead | build/liberty/extractcalc_C.lib, build/liberty/unmet/extractcalc_C.lib, build/reports/liberty_C.txt |
+| `liberty --corner C [--cells X,...]` | the corner's library, with every cell whose tables miss the interpolation share, that misses the unseen gate, that switches through a kind that missed its bound or whose calibration ended on a bound left out and written to the unmet library (named extractcalc_unmet_C) instead | build/liberty/extractcalc_C.lib, build/liberty/unmet/extractcalc_C.lib, build/reports/liberty_C.txt |
 | `delay --cell X --arc A:Y --edge E --slew S --c1 C [--r R --c2 C] [--side P=0,...] [--corner C] [--bare]` | delay and slew of one arc at the driving point and the far node, printed in ps | standard output |
 | `pending [--corners C,...]` | compares signoff/pending with what extract and liberty measured, and fails on a missing or stale row | standard output |
 
-`extractcalc --help` lists the commands and `extractcalc <command> --help` gives a command's options.
+`extractcalc --help` lists the commands, and `extractcalc <command> --help` gives the options of one, their units and where its results land.
+
 For `delay`, `--edge` is the output edge (rise or fall), `--slew` the input slew as the Liberty
 header states it (the 20 to 80% time, slew derate 1), `--c1` and `--c2` are in farads and `--r` in
 ohms, each with a SPICE scale suffix where wanted (`--slew 100p --c1 5f --r 1k --c2 50f`), and
