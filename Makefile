@@ -70,11 +70,11 @@ netlists: build
 # the committed factors and gated at its unseen points, with every transition that a row of
 # signoff/pending names.
 corner-%: netlists
-	$(if $(call full_corner,$*),$(call timed,extract $*) $(BIN) extract --corner $*,$(call timed,playback $*) $(BIN) playback --corner $*)
-	$(call timed,unequal $*) $(BIN) unequal --corner $*
-	$(if $(call full_corner,$*),$(call timed,calibrate $*) $(BIN) calibrate --corner $*,$(call timed,calibrate $*) $(BIN) calibrate --corner $* --sample)
-	$(if $(call full_corner,$*),$(call timed,verify $*) $(BIN) verify --corner $*,$(call timed,verify $*) $(BIN) verify --corner $* --sample)
-	$(call timed,liberty $*) $(BIN) liberty --corner $*
+	$(if $(call full_corner,$*),$(call timed,extract $*) $(BIN) extract --corner $* --workers $(JOBS),$(call timed,playback $*) $(BIN) playback --corner $* --workers $(JOBS))
+	$(call timed,unequal $*) $(BIN) unequal --corner $* --workers $(JOBS)
+	$(if $(call full_corner,$*),$(call timed,calibrate $*) $(BIN) calibrate --corner $* --workers $(JOBS),$(call timed,calibrate $*) $(BIN) calibrate --corner $* --sample --workers $(JOBS))
+	$(if $(call full_corner,$*),$(call timed,verify $*) $(BIN) verify --corner $* --workers $(JOBS),$(call timed,verify $*) $(BIN) verify --corner $* --sample --workers $(JOBS))
+	$(call timed,liberty $*) $(BIN) liberty --corner $* --workers $(JOBS)
 	$(DONE)
 
 unit: build
@@ -109,7 +109,7 @@ pending:
 models: netlists
 	@mkdir -p models
 	for corner in $(SAMPLED_CORNERS); do \
-	  $(BIN) extract --corner $$corner && cp $(BUILD)/models/$$corner.model models/ || exit 1; \
+	  $(BIN) extract --corner $$corner --workers $(JOBS) && cp $(BUILD)/models/$$corner.model models/ || exit 1; \
 	done
 	$(DONE)
 
@@ -117,8 +117,8 @@ models: netlists
 calibrate: netlists
 	@mkdir -p calibration
 	for corner in $(SAMPLED_CORNERS); do \
-	  $(BIN) playback --corner $$corner && $(BIN) unequal --corner $$corner && \
-	  $(BIN) calibrate --corner $$corner && cp $(BUILD)/calibration/$$corner.cal calibration/ || exit 1; \
+	  $(BIN) playback --corner $$corner --workers $(JOBS) && $(BIN) unequal --corner $$corner --workers $(JOBS) && \
+	  $(BIN) calibrate --corner $$corner --workers $(JOBS) && cp $(BUILD)/calibration/$$corner.cal calibration/ || exit 1; \
 	done
 	$(DONE)
 
@@ -126,14 +126,14 @@ calibrate: netlists
 # calibrated at every corner with no factor on a bound, and signoff with nothing left open.
 release: netlists
 	for corner in $(SAMPLED_CORNERS); do \
-	  $(BIN) extract --corner $$corner || exit 1; \
+	  $(BIN) extract --corner $$corner --workers $(JOBS) || exit 1; \
 	  diff <(grep -v '^#' models/$$corner.model) <(grep -v '^#' $(BUILD)/models/$$corner.model) >/dev/null || \
 	    { echo "models/$$corner.model differs from a fresh extraction"; exit 1; }; \
 	done
 	for corner in $(CORNERS); do \
-	  $(BIN) unequal --corner $$corner && \
-	  $(BIN) calibrate --corner $$corner && $(BIN) calibrate --corner $$corner --check && \
-	  $(BIN) verify --corner $$corner && $(BIN) liberty --corner $$corner || exit 1; \
+	  $(BIN) unequal --corner $$corner --workers $(JOBS) && \
+	  $(BIN) calibrate --corner $$corner --workers $(JOBS) && $(BIN) calibrate --corner $$corner --check && \
+	  $(BIN) verify --corner $$corner --workers $(JOBS) && $(BIN) liberty --corner $$corner --workers $(JOBS) || exit 1; \
 	done
 	signoff run signoff/extractcalc.toml --release
 	$(DONE)
@@ -168,7 +168,7 @@ faultbuild:
 	@ccache --show-stats | sed -n 1,3p
 	cp $(BUILD)/fault-cmake/extractcalc $(BIN)
 	$(BIN) netlists
-	$(BIN) calibrate --corner $(CORNER) --cells $(FAULT_CELLS)
+	$(BIN) calibrate --corner $(CORNER) --cells $(FAULT_CELLS) --workers $(JOBS)
 
 clean:
 	rm -rf $(BUILD)

@@ -15,6 +15,8 @@ The program writes a device model file, Liberty libraries and short reports, and
 | `make release` | extracts the eight corners again and fails on a law that differs from its committed copy, calibrates every transition at every corner, and runs signoff's release bars |
 | `make bench` | times the closed form and an ngspice transient (CPU time, model load left out) of every built transition at seven fixed points, prints their ratio per point and per cell, and times the nmos law fit on the cached sweeps. It takes 8 to 10 minutes and is not part of CI |
 
+`make JOBS=<n>` sets both the compile jobs (and the unit-test jobs of `make test`) and the ngspice workers of every command above. The default is the number of cores.
+
 `make CORNER=<name>` works on another corner, and `make reports` copies the short reports of the last run into reports/. At tt_1p20V_27C every device kind is extracted afresh, and every transition is calibrated and gated at its unseen points. At the eight others, the two other corners that the kit ships tables for (ff_1p32V_m40C, ss_1p08V_125C) among them, the committed model is played back, and one transition for every kind is recalibrated against the committed factors and gated, with every transition that a row of signoff/pending names, as doc/method.rst ("Committed models") describes. The program itself is build/bin/extractcalc:
 
 | Subcommand | Purpose |
