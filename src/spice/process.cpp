@@ -8,6 +8,8 @@
 #include <cstring>
 #include <filesystem>
 #include <fcntl.h>
+#include <signal.h>
+#include <sys/prctl.h>
 #include <sys/resource.h>
 #include <sys/time.h>
 #include <sys/wait.h>
@@ -86,10 +88,17 @@ ProcessStatus runProcess(const std::vector<std::string>& argv, const std::string
     std::vector<char*> argumentPointers = pointers(arguments);
     std::vector<char*> variablePointers = pointers(variables);
 
+    pid_t parent = ::getpid();
     pid_t child = ::fork();
     if (child < 0)
         throw Error(std::string("fork failed: ") + std::strerror(errno));
     if (child == 0) {
+        // SIGKILL comes when the forking thread ends, not only the process, which is safe because
+        // this thread waits for the child below. A parent that died before prctl leaves the child
+        // with a new parent and no signal to come, so it ends at once.
+        if (::prctl(PR_SET_PDEATHSIG, SIGKILL) != 0 || ::getppid() != parent)
+            ::_exit(126);
+
         if (!folder.empty() && ::chdir(folder.c_str()) != 0)
             ::_exit(126);
         int log = ::open(logPath.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
