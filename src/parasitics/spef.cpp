@@ -5,6 +5,8 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
+#include <cstdio>
 #include <set>
 
 namespace ec::parasitics {
@@ -22,10 +24,20 @@ const std::map<std::string, double> kFaradUnits = {{"FF", 1e-15}, {"PF", 1e-12}}
 const std::map<std::string, double> kSecondUnits = {{"PS", 1e-12}, {"NS", 1e-9}};
 const std::map<std::string, double> kHenryUnits = {{"UH", 1e-6}, {"MH", 1e-3}, {"HENRY", 1.0}};
 
+// share of the *CAP sum by which a *D_NET total may differ from it
+constexpr double kTotalTolerance = 0.01;
+
 bool isDigits(const std::string& text)
 {
     return !text.empty() && std::all_of(text.begin(), text.end(),
                                         [](char c) { return std::isdigit(static_cast<unsigned char>(c)); });
+}
+
+std::string femtofarads(double farads)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", farads * 1e15);
+    return text;
 }
 
 bool isKeyword(const std::string& field)
@@ -39,6 +51,9 @@ public:
 
     Spef read(const std::string& text)
     {
+        if (trim(text).empty())
+            throw Error(path_ + ": the file is empty");
+
         std::vector<std::string> lines = split(text, '\n');
         for (size_t index = 0; index < lines.size(); ++index) {
             line_ = static_cast<int>(index) + 1;
@@ -399,6 +414,15 @@ private:
             failAt(net_.line, "net " + net_.name + " has " + std::to_string(drivers.size()) + " drivers:" + names);
         }
         net_.driver = drivers.front();
+
+        // *CAP sum, with each coupling capacitor in full as OpenRCX counts it
+        double sum = 0.0;
+        for (const Capacitor& capacitor : net_.capacitors)
+            sum += capacitor.farads;
+        if (std::abs(net_.total - sum) > kTotalTolerance * sum)
+            failAt(net_.line, "net " + net_.name + ": *D_NET total " + femtofarads(net_.total) + " fF differs from the " +
+                                  femtofarads(sum) + " fF sum of its *CAP entries by more than 1%");
+
         spef_.nets.push_back(std::move(net_));
         net_ = Net{};
         section_ = Section::Between;

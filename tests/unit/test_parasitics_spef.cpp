@@ -5,7 +5,9 @@
 
 #include <gtest/gtest.h>
 
+#include <filesystem>
 #include <string>
+#include <vector>
 
 using namespace ec;
 using namespace ec::parasitics;
@@ -159,7 +161,7 @@ TEST(ParasiticsSpef, MissingFileFails)
 
 TEST(ParasiticsSpef, ScaleNumberBeforeUnit)
 {
-    std::string text = "*C_UNIT 10 FF\n*R_UNIT 0.5 KOHM\n*D_NET n 1\n*CONN\n*I a:Y O\n*RES\n1 a:Y n:1 4\n*END\n";
+    std::string text = "*C_UNIT 10 FF\n*R_UNIT 0.5 KOHM\n*D_NET n 1\n*CONN\n*I a:Y O\n*CAP\n1 n:1 1\n*RES\n1 a:Y n:1 4\n*END\n";
     Spef spef = parseSpef(text, "inline.spef");
     EXPECT_DOUBLE_EQ(spef.net("n").total, 10e-15);
     EXPECT_DOUBLE_EQ(spef.net("n").resistors[0].ohms, 2e3);
@@ -186,8 +188,8 @@ TEST(ParasiticsSpef, GroundedAndCouplingCapacitorsStayOnTheirNet)
 
 TEST(ParasiticsSpef, InputPortDrivesAndOutputPortSinks)
 {
-    std::string text = kHeader + "*PORTS\nin I\nout O\n*D_NET in 1\n*CONN\n*P in I\n*I u:A I\n*END\n"
-                                 "*D_NET out 1\n*CONN\n*I u:Y O\n*P out O\n*END\n";
+    std::string text = kHeader + "*PORTS\nin I\nout O\n*D_NET in 0\n*CONN\n*P in I\n*I u:A I\n*END\n"
+                                 "*D_NET out 0\n*CONN\n*I u:Y O\n*P out O\n*END\n";
     Spef spef = parseSpef(text, "inline.spef");
     EXPECT_EQ(spef.net("in").driver, "in");
     EXPECT_EQ(spef.net("out").driver, "u:Y");
@@ -225,4 +227,63 @@ TEST(ParasiticsSpef, MoreMalformedInputFails)
     for (const Case& c : cases)
         EXPECT_NE(parseError(c.text).find(c.message), std::string::npos)
             << "expected " << c.message << ", got " << parseError(c.text);
+}
+
+TEST(ParasiticsSpef, TotalJustInsideOnePercentOfCapSumReads)
+{
+    Spef spef = readSpef(kCases + "total_just_inside.spef");
+    const Net& wire = spef.net("wire");
+    EXPECT_DOUBLE_EQ(wire.total, 100.99e-15);
+    ASSERT_EQ(wire.capacitors.size(), 5u);
+    EXPECT_TRUE(wire.capacitors[3].coupling);
+    EXPECT_FALSE(wire.capacitors[4].coupling);
+}
+
+TEST(ParasiticsSpef, TotalJustPastOnePercentOfCapSumFails)
+{
+    std::string path = kCases + "total_just_past.spef";
+    std::string error = errorOf(path);
+    EXPECT_NE(error.find(path + ":17: net wire: *D_NET total 101.01 fF differs from the 100 fF sum of its *CAP"),
+              std::string::npos)
+        << error;
+}
+
+// A total below the sum, and a net with a total but no *CAP at all
+TEST(ParasiticsSpef, TotalBelowCapSumAndMissingCapSection)
+{
+    auto net = [](const std::string& total) {
+        return kHeader + "*D_NET n " + total + "\n*CONN\n*I u:Y O\n*CAP\n1 n:1 60\n2 n:1 m:1 40\n*END\n";
+    };
+    EXPECT_DOUBLE_EQ(parseSpef(net("99.01"), "inline.spef").net("n").total, 99.01e-15);
+    EXPECT_NE(parseError(net("98.99")).find("inline.spef:5: net n: *D_NET total 98.99 fF differs from the 100 fF"),
+              std::string::npos)
+        << parseError(net("98.99"));
+
+    std::string bare = kHeader + "*D_NET n 1\n*CONN\n*I u:Y O\n*END\n";
+    EXPECT_NE(parseError(bare).find("inline.spef:5: net n: *D_NET total 1 fF differs from the 0 fF sum"),
+              std::string::npos)
+        << parseError(bare);
+}
+
+TEST(ParasiticsSpef, EmptyFileFails)
+{
+    std::string path = kCases + "empty.spef";
+    EXPECT_EQ(errorOf(path), path + ": the file is empty");
+    EXPECT_EQ(parseError(" \n\t\r\n"), "inline.spef: the file is empty");
+}
+
+// The loads that the unseen gate reads, and the ladders above
+TEST(ParasiticsSpef, EveryCommittedLoadReads)
+{
+    std::vector<std::string> paths = {kCases + "ladder_kohm.spef", kCases + "ladder_ohm.spef",
+                                      kCases + "total_just_inside.spef"};
+    size_t unseen = 0;
+    for (const auto& entry : std::filesystem::directory_iterator("tests/cases/unseen"))
+        if (entry.path().extension() == ".spef") {
+            paths.push_back(entry.path().string());
+            ++unseen;
+        }
+    EXPECT_GT(unseen, 0u) << "no SPEF under tests/cases/unseen";
+    for (const std::string& path : paths)
+        EXPECT_EQ(errorOf(path), "no error");
 }
