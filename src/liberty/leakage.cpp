@@ -10,6 +10,9 @@ namespace ec::liberty {
 
 namespace {
 
+// Share of a state's power that current lost through no source may account for.
+constexpr double kShuntShare = 0.01;
+
 std::string node(const std::string& port)
 {
     return toLower(port);
@@ -39,7 +42,7 @@ std::map<std::string, std::string> leakageFields(const cell::Subcircuit& netlist
                                                  const std::vector<std::string>& inputs,
                                                  const LeakageState& state, const Corner& corner)
 {
-    std::string sources, power, ports;
+    std::string sources, power, currents, ports;
     for (const std::string& input : inputs) {
         auto level = state.inputs.find(input);
         if (level == state.inputs.end())
@@ -49,6 +52,7 @@ std::map<std::string, std::string> leakageFields(const cell::Subcircuit& netlist
         std::string source = "vin_" + node(input);
         sources += source + " " + node(input) + " 0 " + (level->second ? formatNumber(corner.vdd) : "0") + "\n";
         power += " + v(" + node(input) + ")*i(" + source + ")";
+        currents += " + i(" + source + ")";
     }
     if (state.inputs.size() != inputs.size())
         throw Error("leakage: state " + state.label + " sets a pin that is not an input");
@@ -64,6 +68,7 @@ std::map<std::string, std::string> leakageFields(const cell::Subcircuit& netlist
         {"ports", ports},
         {"cell", netlist.name},
         {"input_power", power},
+        {"input_currents", currents},
     };
 }
 
@@ -75,7 +80,7 @@ std::vector<spice::Deck> leakageDecks(const cell::Subcircuit& netlist, const std
         spice::Deck deck;
         deck.name = "leakage_" + netlist.name + "_" + corner.name + "_" + state.label;
         deck.text = spice::render("leakage_op", leakageFields(netlist, inputs, state, corner));
-        deck.results = {"leakage_power"};
+        deck.results = {"leakage_power", "shunt_power"};
         deck.expectedCpuSeconds = 2.0;
         decks.push_back(deck);
     }
@@ -92,6 +97,14 @@ CellLeakage collectLeakage(const std::vector<LeakageState>& states, const std::v
         double power = results[i].value("leakage_power");
         if (!(power > 0))
             throw Error("leakage: deck " + results[i].name + " gives a power of " + formatNumber(power) + " W");
+
+        // A converged operating point leaves about 1e-16 A unbalanced, while gmin left in by a
+        // fallback takes pA at every node.
+        double shunt = results[i].value("shunt_power");
+        if (!(shunt <= kShuntShare * power))
+            throw Error("leakage: deck " + results[i].name + " loses current through no source, up to " +
+                        formatNumber(shunt) + " W against " + formatNumber(power) +
+                        " W of leakage (gmin left in a fallback operating point?)");
         leakage.states.push_back({states[i].when, power});
         leakage.average += power / static_cast<double>(states.size());
     }

@@ -27,7 +27,7 @@ std::map<std::string, std::string> leakageFields(const cell::Subcircuit& netlist
                                                  const LeakageState& state, const Corner& corner);
 
 // One operating-point deck per state; each prints leakage_power in W, the power every source
-// delivers.
+// delivers, and shunt_power, VDD times the current that returns through no source.
 std::vector<spice::Deck> leakageDecks(const cell::Subcircuit& netlist, const std::vector<std::string>& inputs,
                                       const Corner& corner);
 
@@ -36,7 +36,8 @@ struct CellLeakage {
     double average = 0.0;   // W, the cell_leakage_power
 };
 
-// Results of leakageDecks in the same order. A failed deck or a negative power is an Error.
+// Results of leakageDecks in the same order. A failed deck, a negative power or a shunt_power
+// above 1% of the state's power is an Error.
 CellLeakage collectLeakage(const std::vector<LeakageState>& states,
                            const std::vector<spice::DeckResult>& results);
 

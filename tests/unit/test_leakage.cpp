@@ -6,6 +6,8 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
+
 using namespace ec;
 using namespace ec::liberty;
 
@@ -29,14 +31,15 @@ TEST(Leakage, StatesAndFields)
     EXPECT_EQ(fields.at("ports"), "y a b vdd vss");
     EXPECT_EQ(fields.at("netlist"), nand2.text);
     EXPECT_EQ(fields.at("input_power"), " + v(a)*i(vin_a) + v(b)*i(vin_b)");
+    EXPECT_EQ(fields.at("input_currents"), " + i(vin_a) + i(vin_b)");
     EXPECT_THROW(leakageFields(nand2, {"A", "C"}, states[2], defaultCorner()), Error);
 }
 
 TEST(Leakage, ResultsMustBeComplete)
 {
     std::vector<LeakageState> states = leakageStates({"A"});
-    spice::DeckResult low{"low", true, false, "", {{"leakage_power", 40e-12}}};
-    spice::DeckResult high{"high", true, false, "", {{"leakage_power", 90e-12}}};
+    spice::DeckResult low{"low", true, false, "", {{"leakage_power", 40e-12}, {"shunt_power", 1e-16}}};
+    spice::DeckResult high{"high", true, false, "", {{"leakage_power", 90e-12}, {"shunt_power", 0.0}}};
     CellLeakage leakage = collectLeakage(states, {low, high});
     EXPECT_DOUBLE_EQ(leakage.average, 65e-12);
     EXPECT_EQ(leakage.states[0].when, "!A");
@@ -44,9 +47,32 @@ TEST(Leakage, ResultsMustBeComplete)
 
     spice::DeckResult failed{"failed", false, false, "ngspice exited with status 1", {}};
     EXPECT_THROW(collectLeakage(states, {low, failed}), Error);
-    spice::DeckResult negative{"negative", true, false, "", {{"leakage_power", -1e-12}}};
+    spice::DeckResult negative{"negative", true, false, "", {{"leakage_power", -1e-12}, {"shunt_power", 0.0}}};
     EXPECT_THROW(collectLeakage(states, {negative, high}), Error);
     EXPECT_THROW(collectLeakage(states, {low}), Error);
+}
+
+// VDD times the current lost through no source may reach 1% of the state's power.
+TEST(Leakage, ShuntPowerBound)
+{
+    std::vector<LeakageState> states = leakageStates({"A"});
+    auto result = [](const std::string& name, double power, double shunt) {
+        return spice::DeckResult{name, true, false, "", {{"leakage_power", power}, {"shunt_power", shunt}}};
+    };
+    spice::DeckResult clean = result("clean", 50e-12, 1e-16);
+
+    EXPECT_NO_THROW(collectLeakage(states, {result("under", 50e-12, 0.499e-12), clean}));
+    EXPECT_THROW(collectLeakage(states, {result("past", 50e-12, 0.501e-12), clean}), Error);
+    EXPECT_THROW(collectLeakage(states, {clean, result("past", 50e-12, 0.501e-12)}), Error);
+    EXPECT_THROW(collectLeakage(states, {clean, result("nan", 50e-12, std::nan(""))}), Error);
+
+    spice::DeckResult missing{"missing", true, false, "", {{"leakage_power", 50e-12}}};
+    try {
+        collectLeakage(states, {clean, missing});
+        ADD_FAILURE() << "a deck without shunt_power was accepted";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("shunt_power"), std::string::npos) << error.what();
+    }
 }
 
 // Runs ngspice on our netlist copies of inv_1 and nand2_2 at the default corner.
@@ -55,7 +81,7 @@ TEST(Leakage, OperatingPointsOnTheNetlistCopy)
     ASSERT_EQ(runNetlists({"--cells", "sg13g2_inv_1,sg13g2_nand2_2"}), 0);
     spice::RunnerOptions options;
     options.buildDir = "build/scratch/leakage";
-    options.workers = 4;
+    options.workers = 3;
     options.useCache = false;
     spice::Runner runner(options);
 
@@ -82,3 +108,4 @@ TEST(Leakage, OperatingPointsOnTheNetlistCopy)
     nokit.process = "nokit";
     EXPECT_THROW(collectLeakage(leakageStates({"A"}), runner.run(leakageDecks(inv, {"A"}, nokit))), Error);
 }
+
