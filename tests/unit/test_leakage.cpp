@@ -3,10 +3,14 @@
 #include "core/error.h"
 #include "core/text.h"
 #include "liberty/leakage.h"
+#include "temporary_folder.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
 
 using namespace ec;
 using namespace ec::liberty;
@@ -109,3 +113,97 @@ TEST(Leakage, OperatingPointsOnTheNetlistCopy)
     EXPECT_THROW(collectLeakage(leakageStates({"A"}), runner.run(leakageDecks(inv, {"A"}, nokit))), Error);
 }
 
+namespace {
+
+// The cell's devices at top level with an ammeter on every terminal, so the power they take is
+// summed from their own terminals, V times the current flowing in, and no source's share of a
+// shunt to ground can enter it.
+spice::Deck terminalPowerDeck(const cell::Subcircuit& netlist, const LeakageState& state, const Corner& corner)
+{
+    std::string text = "* " + netlist.name + " " + state.label + " from its device terminals\n";
+    text += ".lib cornerMOSlv.lib " + corner.section() + "\n";
+    text += ".temp " + formatNumber(corner.temperature) + "\n";
+    text += ".option abstol=1e-15\n";
+    text += "vvdd vdd 0 " + formatNumber(corner.vdd) + "\nvvss vss 0 0\n";
+    for (const auto& [input, high] : state.inputs)
+        text += "vin_" + toLower(input) + " " + toLower(input) + " 0 " + (high ? formatNumber(corner.vdd) : "0") + "\n";
+
+    std::string power;
+    for (const cell::Device& device : netlist.devices) {
+        std::string name = toLower(device.name);
+        std::vector<std::pair<std::string, std::string>> terminals = {
+            {"d", device.drain}, {"g", device.gate}, {"s", device.source}, {"b", device.bulk}};
+        std::string line = "x" + name;
+        for (const auto& [terminal, net] : terminals) {
+            std::string inner = name + "_" + terminal;
+            line += " " + inner;
+            text += "vam_" + inner + " " + toLower(net) + " " + inner + " 0\n";
+            power += (power.empty() ? "" : " + ") + std::string("v(") + toLower(net) + ")*i(vam_" + inner + ")";
+        }
+        text += line + " " + device.model + " w=" + formatNumber(device.w) + " l=" + formatNumber(device.l) +
+                " ng=" + std::to_string(device.ng) + " ad=" + formatNumber(device.ad) + " as=" +
+                formatNumber(device.as) + " pd=" + formatNumber(device.pd) + " ps=" + formatNumber(device.ps) +
+                " m=" + std::to_string(device.m) + "\n";
+    }
+    text += ".control\nset num_threads=1\nop\nlet terminal_power = " + power + "\nprint terminal_power\n.endc\n.end\n";
+
+    spice::Deck deck;
+    deck.name = "terminals_" + netlist.name + "_" + corner.name + "_" + state.label;
+    deck.text = text;
+    deck.results = {"terminal_power"};
+    deck.expectedCpuSeconds = 2.0;
+    return deck;
+}
+
+}  // namespace
+
+// a21oi_1 with A1 high at ss_1p08V_m40C, where a deck whose operating point fell back to a
+// transient kept gmin from every node to ground and gave 10.54 pW against 5.638 pW. The leakage
+// deck must match the devices' own dissipation, which both agree on to a few ppm when converged.
+TEST(Leakage, DeckAgainstDeviceTerminals)
+{
+    ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "the leakage runs need the kit";
+    std::string buildDir = temporaryFolder("extractcalc-leakage");
+    spice::RunnerOptions options;
+    options.buildDir = buildDir;
+    options.workers = 3;
+    options.useCache = false;
+    spice::Runner runner(options);
+
+    cell::Subcircuit netlist = cell::readSubcircuit(cell::kitStdcellPath("spice/sg13g2_stdcell.spice"), "sg13g2_a21oi_1");
+    std::vector<std::string> inputs = {"A1", "A2", "B1"};
+    Corner corner = findCorner("ss_1p08V_m40C");
+    std::vector<LeakageState> states = leakageStates(inputs);
+    std::vector<spice::Deck> decks = leakageDecks(netlist, inputs, corner);
+    const size_t index = 4;  // A1=1 A2=0 B1=0
+    ASSERT_EQ(states[index].label, "A11_A20_B10");
+
+    // the same deck with the abstol that made ngspice fall back, as a later option line
+    spice::Deck tight = decks[index];
+    tight.name += "_tight";
+    size_t control = tight.text.find(".control");
+    ASSERT_NE(control, std::string::npos);
+    tight.text.insert(control, ".option abstol=1e-18\n");
+
+    std::vector<spice::DeckResult> results =
+        runner.run({decks[index], terminalPowerDeck(netlist, states[index], corner), tight});
+    for (const spice::DeckResult& result : results)
+        ASSERT_TRUE(result.ok) << result.error;
+
+    double deckPower = results[0].value("leakage_power");
+    double terminalPower = results[1].value("terminal_power");
+    std::printf("a21oi_1 %s at %s: deck %.4g pW, device terminals %.4g pW, abstol 1e-18 %.4g pW\n",
+                states[index].when.c_str(), corner.name.c_str(), deckPower * 1e12, terminalPower * 1e12,
+                results[2].value("leakage_power") * 1e12);
+    EXPECT_EQ(states[index].when, "A1&!A2&!B1");
+    EXPECT_NEAR(deckPower / terminalPower, 1.0, 0.01);
+    EXPECT_GT(terminalPower, 4e-12);
+    EXPECT_LT(terminalPower, 8e-12);
+    EXPECT_NO_THROW(collectLeakage({states[index]}, {results[0]}));
+
+    // the fallback's shunt must be refused, not written
+    EXPECT_THROW(collectLeakage({states[index]}, {results[2]}), Error);
+
+    if (!HasFailure())
+        std::filesystem::remove_all(buildDir);
+}
