@@ -107,6 +107,8 @@ int runLiberty(const std::vector<std::string>& args)
     Options options(args, {"corner", "cells", "workers", "pending", "calibration"});
     std::string cornerName = options.text("corner", defaultCorner().name);
     bool subset = options.has("cells");
+    std::string pendingPath = options.text("pending", "signoff/pending");
+    std::vector<std::string> cellNames = timing::cellList(options.text("cells", ""), pendingPath);
     timing::CornerData data = timing::loadCorner(cornerName);
     std::string calibrationPath = options.text("calibration", timing::calibrationPath(cornerName));
     auto calibration = timing::loadCalibration(calibrationPath, data);
@@ -140,7 +142,6 @@ int runLiberty(const std::vector<std::string>& args)
     for (const report::Outcome& outcome : report::parseOutcomes(readFile(unequalPath), unequalPath))
         unequal[outcome.key] = outcome;
 
-    std::string pendingPath = options.text("pending", "signoff/pending");
     auto pending = report::parsePending(readFile(pendingPath), pendingPath);
 
     liberty::LibraryData unmet = library;
@@ -152,7 +153,7 @@ int runLiberty(const std::vector<std::string>& args)
 
     // cells and their groups in library order, tables still empty
     std::vector<CellWork> cells;
-    for (const std::string& cellName : timing::cellList(options.text("cells", ""), pendingPath)) {
+    for (const std::string& cellName : cellNames) {
         cell::CellAnalysis analysis = timing::loadCell(cellName);
         CellWork work;
         liberty::CellData& cellData = work.data;

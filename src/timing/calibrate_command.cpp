@@ -63,6 +63,8 @@ int runCalibrate(const std::vector<std::string>& args)
     if (subset)
         reportPath = timing::subsetPath(reportPath);
     std::string committedPath = options.text("committed", "calibration/" + cornerName + ".cal");
+    std::vector<std::string> cellNames =
+        timing::cellList(options.text("cells", ""), options.text("pending", "signoff/pending"));
 
     timing::CornerData data = timing::loadCorner(cornerName);
     std::string modelHash = data.modelHash;
@@ -89,8 +91,7 @@ int runCalibrate(const std::vector<std::string>& args)
     };
     std::vector<Job> jobs;
     std::vector<spice::Deck> decks;
-    for (const std::string& cellName :
-         timing::cellList(options.text("cells", ""), options.text("pending", "signoff/pending"))) {
+    for (const std::string& cellName : cellNames) {
         cell::CellAnalysis analysis = timing::loadCell(cellName);
         for (const cell::Arc& arc : analysis.arcs)
             jobs.push_back({analysis, arc, cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd), {}, {}, {}, 0});

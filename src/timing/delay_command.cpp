@@ -13,7 +13,7 @@ namespace ec {
 
 int runDelay(const std::vector<std::string>& args)
 {
-    Options options(args, {"corner", "cell", "arc", "edge", "slew", "c1", "r", "c2", "side", "pending"},
+    Options options(args, {"corner", "cell", "arc", "edge", "slew", "c1", "r", "c2", "side", "pending", "calibration"},
                     {"bare", "allow-unmet"});
     std::string cornerName = options.text("corner", defaultCorner().name);
     std::string cellName = options.text("cell");
@@ -49,10 +49,12 @@ int runDelay(const std::vector<std::string>& args)
     timing::Factors factors;
     std::string key = timing::transitionKey(cellName, chosen);
     if (!options.has("bare")) {
-        auto rows = timing::readCalibration(timing::calibrationPath(cornerName));
+        std::string calibrationPath = options.text("calibration", timing::calibrationPath(cornerName));
+        auto rows = timing::loadCalibration(calibrationPath, data);
         auto row = rows.find(key);
         if (row == rows.end())
-            throw Error("no calibration for " + key + " (use --bare for the uncalibrated closed form)");
+            throw Error("no calibration for " + key + " in " + calibrationPath +
+                        " (use --bare for the uncalibrated closed form)");
         factors = row->second.factors;
     }
 

@@ -17,6 +17,7 @@ int runUnseen(const std::vector<std::string>& args)
     Options options(args, {"corner", "cells", "out"});
     std::string cornerName = options.text("corner", defaultCorner().name);
     std::string out = options.text("out", "tests/cases/unseen");
+    std::vector<std::string> cellNames = timing::cellList(options.text("cells", ""));
     timing::CornerData data = timing::loadCorner(cornerName);
 
     std::string generator = "extractcalc unseen";
@@ -24,7 +25,7 @@ int runUnseen(const std::vector<std::string>& args)
         generator += " " + arg;
     makeDirectories(out);
     std::vector<timing::UnseenEntry> entries;
-    for (const std::string& cellName : timing::cellList(options.text("cells", ""))) {
+    for (const std::string& cellName : cellNames) {
         cell::CellAnalysis analysis = timing::loadCell(cellName);
         for (const cell::Arc& arc : analysis.arcs) {
             std::string key = timing::transitionKey(cellName, arc);

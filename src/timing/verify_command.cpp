@@ -71,6 +71,8 @@ int runVerify(const std::vector<std::string>& args)
     std::string cornerName = options.text("corner", defaultCorner().name);
     std::string set = options.text("set", "tests/cases/unseen");
     bool subset = options.has("cells") || options.has("transitions") || options.has("set");
+    std::string pendingPath = options.text("pending", "signoff/pending");
+    std::vector<std::string> cellNames = timing::cellList(options.text("cells", ""), pendingPath);
     timing::CornerData data = timing::loadCorner(cornerName);
     std::string calibrationPath = options.text("calibration", timing::calibrationPath(cornerName));
     auto calibration = timing::loadCalibration(calibrationPath, data);
@@ -79,7 +81,6 @@ int runVerify(const std::vector<std::string>& args)
 
     // Rows of signoff/pending that name transitions of a cell at this corner are rerun whatever
     // the sample, so a row clears only on the points it failed on.
-    std::string pendingPath = options.text("pending", "signoff/pending");
     auto pending = report::parsePending(readFile(pendingPath), pendingPath);
     auto named = [&](const std::string& cellName, const std::string& key) {
         return timing::pendingNames(pending, cellName, cornerName, key);
@@ -97,7 +98,7 @@ int runVerify(const std::vector<std::string>& args)
     };
     std::map<std::string, parasitics::Spef> spefs;
     std::vector<Job> jobs;
-    for (const std::string& cellName : timing::cellList(options.text("cells", ""), pendingPath)) {
+    for (const std::string& cellName : cellNames) {
         cell::CellAnalysis analysis = timing::loadCell(cellName);
         cell::CellAnalysis kit = cell::analyzeCell(cell::readSubcircuit(kitNetlist, cellName));
         std::vector<Transition> transitions;
@@ -214,7 +215,12 @@ int runVerify(const std::vector<std::string>& args)
         for (const Transition& transition : transitions) {
             const std::vector<timing::PointResult>& points = byTransition[transition.key];
             report << transition.key << "  (" << points.size() << " points)\n";
+            bool anyPi = std::any_of(points.begin(), points.end(), [](const timing::PointResult& p) { return p.pi; });
             for (int figure = 0; figure < timing::kFigureCount; ++figure) {
+                if (figure >= 2 && !anyPi) {
+                    report << "  " << timing::kFigureNames[figure] << ": no π point in the set\n";
+                    continue;
+                }
                 report << "  " << timing::kFigureNames[figure] << "\n" << timing::figureHistogram(points, figure);
                 const timing::PointResult& at = timing::worstPointOf(points, figure);
                 const timing::FigureError& error = at.figures[figure];
