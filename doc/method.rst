@@ -345,6 +345,13 @@ time that bounds the run is about ten times the edge, and the steps after the cr
 a π point's cost. tests/unit/test_arc_deck.cpp compares stopped and full runs of the same decks
 within 1e-4, and the result reader accepts the interrupt only right after the deck's own breakpoint.
 
+The arc transients integrate with ngspice's Gear method. With the trapezoidal rule a calibration
+deck of a21oi_1 B1 rising (A1 = A2 = 0) at ss_1p08V_m40C stopped with "timestep too small" at the
+start of the input ramp on two of the band's training points (264 ps and 1.05 ns into 0.66 fF),
+and the same points ran through with a maximum step 30% shorter or with Gear. On the 18 points of
+that deck that both methods finished, Gear moved no delay or slew by more than 1.2e-4 of its
+value, at the same CPU time (the runs of 2026-12-21).
+
 ``extractcalc verify`` compares delay and slew at the driving point and at the far node of every
 point. The allowance is 5% or 2 ps, whichever is larger, on the worst point, and the report prints
 a histogram of each figure over its allowance and the worst point of every transition. A cell that
@@ -516,6 +523,28 @@ sampled values the error at a cell centre is the sum of the two edge errors, and
 meet the share with 24 points an axis. The fit spreads the error over grid points and midpoints and
 about halves the worst miss. A grid entry can therefore differ from the calculator by up to the
 share.
+
+Leakage
+-------
+
+Each input state of a cell is one operating point of our netlist copy (spice/leakage_op.sp), with
+VDD, VSS and every input held by its own voltage source. The state's leakage is the power that all
+the sources deliver, so gate current drawn from an input at VDD counts and a source at 0 V adds
+nothing. The deck keeps abstol at 1e-15 A, as our other decks do. At 1e-18 A Newton could not meet
+its current test in some states, and ngspice then fell back to a transient operating point, which
+leaves gmin (1e-12 S) from every node to ground in the answer, paid for by the sources. In the runs
+of 2026-12-21, a21oi_1 in state A1&!A2&!B1 at ss_1p08V_m40C came out at 10.54 pW that way, and the
+currents of its five sources summed to -5.20 pA, which is gmin times the sum of the node voltages.
+At 1e-15 A the same state converges directly and gives 5.638 pW whether gmin is 1e-12 or 1e-15 S,
+which is also the power that its six devices take at their own terminals, summed through an ammeter
+on each terminal. Over the 32 states of the six cells at all nine corners the deck and that terminal
+sum agree within 4e-5. The old deck fell back in five states, 1.87 times too high in that a21oi_1
+state and 1.40 times in nand2_2's A&!B at the same corner.
+
+To catch such a fallback, the deck also prints VDD times the current that returns through no
+source, which bounds the power of any shunt to ground. A state is refused when that exceeds 1% of its
+leakage. A converged point stays below 2e-5 of it. ``Leakage.DeckAgainstDeviceTerminals`` runs the
+a21oi_1 state above both ways and checks that the old options are refused.
 
 Departures from the abstract
 ----------------------------

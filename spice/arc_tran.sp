@@ -1,7 +1,7 @@
 * arc transient of one cell on our netlist copy, one point per tran run
 .lib cornerMOSlv.lib {{section}}
 .temp {{temperature}}
-.option reltol=1e-4 abstol=1e-15 vntol=1e-7
+.option reltol=1e-4 abstol=1e-15 vntol=1e-7 method=gear
 
 {{netlist}}
 
