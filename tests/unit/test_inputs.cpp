@@ -151,12 +151,12 @@ TEST(SubsetPath, BesideTheCornersOwn)
     EXPECT_EQ(timing::subsetPath("run.d/outcome"), "run.d/outcome.subset");
 }
 
-// A subset run writes beside the corner's own outputs and leaves them as they were: calibrate with
-// --cells, verify on a probe set, and liberty with --cells, on inv_1 at a corner with a committed
-// model. The verify probe holds one point, and the liberty run reads the subset's factors.
-TEST(SubsetRuns, LeaveTheCornersOwnOutputs)
+namespace {
+
+// A build folder for inv_1 at a corner with a committed model: the deck templates, the model, the
+// netlist copies and a probe set of one lumped point a transition.
+std::string probeFolder(const std::string& corner)
 {
-    const std::string corner = "tt_1p20V_m40C";
     const std::string cell = "sg13g2_inv_1";
     std::string root = std::filesystem::current_path().string();
     std::string folder = temporaryFolder("extractcalc-subset");
@@ -166,6 +166,30 @@ TEST(SubsetRuns, LeaveTheCornersOwnOutputs)
     std::string kit = cell::kitStdcellPath("spice/sg13g2_stdcell.spice");
     for (const std::string& name : cell::coveredCells())
         writeFileAtomic(folder + "/build/netlists/" + name + ".spice", cell::readSubcircuit(kit, name).text);
+    writeFileAtomic(folder + "/pending", "step:made-up    nothing of inv_1\n");
+
+    writeFileAtomic(folder + "/probe/points.txt", cell + "/A:Y/-/fall p00 1e-10 lumped\n" + cell + "/A:Y/-/rise p00 1e-10 lumped\n");
+    for (const char* edge : {"fall", "rise"}) {
+        std::string key = cell + "/A:Y/-/" + edge;
+        std::vector<timing::ArcPoint> points(1);
+        points[0].slew = 1e-10;
+        points[0].load.c1 = 3e-15;
+        writeFileAtomic(folder + "/probe/" + timing::transitionFileStem(key) + ".spef", timing::unseenSpef(key, "Y", points));
+        writeFileAtomic(folder + "/probe/" + timing::transitionFileStem(key) + ".sp", timing::unseenElements(key, points));
+    }
+    return folder;
+}
+
+}  // namespace
+
+// A subset run writes beside the corner's own outputs and leaves them as they were: calibrate with
+// --cells, verify on a probe set, and liberty with --cells, on inv_1 at a corner with a committed
+// model. The verify probe holds one point, and the liberty run reads the subset's factors.
+TEST(SubsetRuns, LeaveTheCornersOwnOutputs)
+{
+    const std::string corner = "tt_1p20V_m40C";
+    const std::string cell = "sg13g2_inv_1";
+    std::string folder = probeFolder(corner);
 
     // the corner's own outputs, which no subset run may touch
     const std::string own = "not a subset output\n";
@@ -180,19 +204,6 @@ TEST(SubsetRuns, LeaveTheCornersOwnOutputs)
     std::string verifyOutcome = "met extractcalc:liberty:" + cell + "/" + corner + "/present\n";
     writeFileAtomic(folder + "/build/reports/unmet_verify_" + corner + ".txt", verifyOutcome);
     writeFileAtomic(folder + "/build/reports/unmet_unequal_" + corner + ".txt", "met sg13g2_a21oi_1\n");
-    writeFileAtomic(folder + "/pending", "step:made-up    nothing of inv_1\n");
-
-    // one lumped probe point of inv_1 falling
-    std::string stem = timing::transitionFileStem(cell + "/A:Y/-/fall");
-    writeFileAtomic(folder + "/probe/points.txt", cell + "/A:Y/-/fall p00 1e-10 lumped\n" + cell + "/A:Y/-/rise p00 1e-10 lumped\n");
-    for (const char* edge : {"fall", "rise"}) {
-        std::string key = cell + "/A:Y/-/" + edge;
-        std::vector<timing::ArcPoint> points(1);
-        points[0].slew = 1e-10;
-        points[0].load.c1 = 3e-15;
-        writeFileAtomic(folder + "/probe/" + timing::transitionFileStem(key) + ".spef", timing::unseenSpef(key, "Y", points));
-        writeFileAtomic(folder + "/probe/" + timing::transitionFileStem(key) + ".sp", timing::unseenElements(key, points));
-    }
 
     {
         InFolder in(folder);
@@ -217,6 +228,33 @@ TEST(SubsetRuns, LeaveTheCornersOwnOutputs)
         EXPECT_THROW(runLiberty({"--corner", corner, "--cells", cell, "--pending", "pending"}), Error);
         for (const std::string& path : owned)
             EXPECT_EQ(readFile(path), own) << path;
+    }
+    std::filesystem::remove_all(folder);
+}
+
+// Every input of the unseen gate is read before its first deck: a garbled SPEF of the second
+// transition fails with its file and line, and no deck has run (the runner logs every run).
+TEST(VerifyInputs, GarbledSpefFailsBeforeAnyDeck)
+{
+    const std::string corner = "tt_1p20V_m40C";
+    std::string folder = probeFolder(corner);
+    std::string spef = folder + "/probe/" + timing::transitionFileStem("sg13g2_inv_1/A:Y/-/rise") + ".spef";
+    std::string text = readFile(spef);
+    size_t at = text.find("1 dut:Y 3");
+    ASSERT_NE(at, std::string::npos);
+    writeFileAtomic(spef, text.replace(at, 9, "1 dut:Y 3x"));
+    {
+        InFolder in(folder);
+        timing::CornerData data = timing::loadCorner(corner);
+        timing::writeCalibration("build/calibration/" + corner + ".cal", corner,
+                                 {{"sg13g2_inv_1/A:Y/-/fall", {}, {}, 1.0}, {"sg13g2_inv_1/A:Y/-/rise", {}, {}, 1.0}},
+                                 "test", data.modelHash);
+        std::string message = errorOf([&] {
+            runVerify({"--corner", corner, "--cells", "sg13g2_inv_1", "--set", "probe", "--pending", "pending"});
+        });
+        EXPECT_NE(message.find("sg13g2_inv_1_A_Y___rise.spef:"), std::string::npos) << message;
+        EXPECT_FALSE(fileExists("build/runs/cpu.log"));
+        EXPECT_FALSE(fileExists("build/reports/verify_" + corner + ".subset.txt"));
     }
     std::filesystem::remove_all(folder);
 }
