@@ -37,7 +37,7 @@ empty :=
 space := $(empty) $(empty)
 full_corner = $(filter $(1),$(FULL_CORNERS))
 
-.PHONY: all deps build netlists test unit gates signoff unmet pending reports faultbuild bench models calibrate release clean
+.PHONY: all deps build netlists test unit gates signoff unmet pending reports faultcalibration faultbuild bench models calibrate release clean
 
 all: deps build netlists corner-$(CORNER)
 
@@ -86,7 +86,7 @@ gates: $(addprefix corner-,$(CORNERS))
 	$(BIN) pending --corners $(subst $(space),$(comma),$(CORNERS))
 	$(DONE)
 
-signoff: $(addprefix corner-,$(CORNERS))
+signoff: $(addprefix corner-,$(CORNERS)) faultcalibration
 	$(TIMED) signoff run signoff/extractcalc.toml
 	$(DONE)
 
@@ -161,9 +161,17 @@ reports: corner-$(CORNER)
 # calibration reads, and each is judged by a command on inv_1 or nand2_2 at the default corner. So
 # the copy keeps its device models and Liberty, and recalibrates those two cells only, into a
 # factor file of their own that every fault's command names, so the check judges what the patched
-# copy fitted (DR-25).
+# copy fitted (DR-25). signoff runs each command on the clean project first, so the project's own
+# build writes the same file with the unpatched code; its decks are those of the corner's full
+# calibration and come from the cache.
 FAULT_CELLS := sg13g2_inv_1,sg13g2_nand2_2
 FAULT_CALIBRATION := $(BUILD)/calibration/$(CORNER).faults.cal
+FAULT_CALIBRATE = $(BIN) calibrate --corner $(CORNER) --cells $(FAULT_CELLS) --calibration $(FAULT_CALIBRATION) --workers $(JOBS)
+
+faultcalibration: corner-$(CORNER)
+	$(FAULT_CALIBRATE)
+	$(DONE)
+
 faultbuild:
 	rm -rf $(BUILD)/fault-cmake
 	cmake -S . -B $(BUILD)/fault-cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
@@ -171,7 +179,7 @@ faultbuild:
 	@ccache --show-stats | sed -n 1,3p
 	cp $(BUILD)/fault-cmake/extractcalc $(BIN)
 	$(BIN) netlists
-	$(BIN) calibrate --corner $(CORNER) --cells $(FAULT_CELLS) --calibration $(FAULT_CALIBRATION) --workers $(JOBS)
+	$(FAULT_CALIBRATE)
 
 clean:
 	rm -rf $(BUILD)

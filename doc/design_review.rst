@@ -247,7 +247,8 @@ the chains and the charge, which are not built yet.
      - A subset or probe run (``--cells``, ``--transitions``, ``--set``) writes beside the corner's outputs
        under a ``.subset`` name and never over them. The faults' build writes
        build/calibration/tt_1p20V_27C.faults.cal, and every fault's command names that file with
-       ``--calibration``.
+       ``--calibration``. The project's own build writes that file with the unpatched code too, because
+       signoff runs each command on the clean project before it plants the fault.
      - ``SubsetRuns.LeaveTheCornersOwnOutputs``, ``SubsetPath.BesideTheCornersOwn``, and signoff's faults
        check on the five [[fault]] entries of signoff/extractcalc.toml
    * - DR-27

@@ -49,7 +49,8 @@ under a `.subset` name (build/calibration/C.subset.cal, build/reports/verify_C.s
 build/liberty/extractcalc_C.subset.lib) and never over them. `--calibration F` names another factor
 file, where `calibrate` writes and where `verify`, `liberty`, `delay` and `calibrate --check` read.
 The planted faults' build writes build/calibration/tt_1p20V_27C.faults.cal, and each fault's
-command reads it.
+command reads it. `make test` writes the same file with the unpatched code first, because signoff
+runs every fault's command on the clean project before it plants the fault.
 
 ## Tools the project needs
 
