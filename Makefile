@@ -23,15 +23,17 @@ DONE = @echo "== $@ done at $$(date +%H:%M:%S)"
 TIMED = TIMEFORMAT="== $@ took %R s wall, %U s user, %S s system"; time
 timed = TIMEFORMAT="== $(1) took %R s wall, %U s user, %S s system"; time
 
-# The kit ships tables at three corners. CI extracts the device laws afresh and calibrates and gates
-# every transition at the corners of FULL_CORNERS. The laws of the others are committed under
-# models/ (make models) and played back in CI, and their calibration factors are committed under
-# calibration/ (make calibrate) and sampled.
+# The kit ships tables at three corners. The laws of every corner are committed under models/ (make
+# models) and played back in CI. At the corners of FULL_CORNERS CI also extracts the kinds of
+# FRESH_KINDS afresh, which must equal their committed laws, and calibrates and gates every
+# transition. The calibration factors of the others are committed under calibration/ (make
+# calibrate) and sampled. make release extracts every kind at every corner again.
 KIT_CORNERS := tt_1p20V_27C ff_1p32V_m40C ss_1p08V_125C
 OTHER_CORNERS := tt_1p20V_m40C tt_1p20V_125C ff_1p32V_27C ff_1p32V_125C ss_1p08V_m40C ss_1p08V_27C
 CORNERS := $(KIT_CORNERS) $(OTHER_CORNERS)
 FULL_CORNERS := tt_1p20V_27C
 SAMPLED_CORNERS := $(filter-out $(FULL_CORNERS),$(CORNERS))
+FRESH_KINDS := nmos,pmos
 comma := ,
 empty :=
 space := $(empty) $(empty)
@@ -65,12 +67,13 @@ netlists: build
 	$(DONE)
 
 # Device model, the playback of the laws of unequal stacks, calibration factors, unseen gate and
-# Liberty of one corner. A corner of FULL_CORNERS is extracted, calibrated and gated in full.
-# Elsewhere the committed model is played back, and one transition a kind is recalibrated against
-# the committed factors and gated at its unseen points, with every transition that a row of
-# signoff/pending names.
+# Liberty of one corner. The committed model is played back everywhere. At a corner of FULL_CORNERS
+# the kinds of FRESH_KINDS are extracted afresh against it, and every transition is calibrated and
+# gated. Elsewhere one transition a kind is recalibrated against the committed factors and gated at
+# its unseen points, with every transition that a row of signoff/pending names.
 corner-%: netlists
-	$(if $(call full_corner,$*),$(call timed,extract $*) $(BIN) extract --corner $* --workers $(JOBS),$(call timed,playback $*) $(BIN) playback --corner $* --workers $(JOBS))
+	$(call timed,playback $*) $(BIN) playback --corner $* --workers $(JOBS)
+	$(if $(call full_corner,$*),$(call timed,extract $*) $(BIN) extract --corner $* --kinds $(FRESH_KINDS) --workers $(JOBS))
 	$(call timed,unequal $*) $(BIN) unequal --corner $* --workers $(JOBS)
 	$(if $(call full_corner,$*),$(call timed,calibrate $*) $(BIN) calibrate --corner $* --workers $(JOBS),$(call timed,calibrate $*) $(BIN) calibrate --corner $* --sample --workers $(JOBS))
 	$(if $(call full_corner,$*),$(call timed,verify $*) $(BIN) verify --corner $* --workers $(JOBS),$(call timed,verify $*) $(BIN) verify --corner $* --sample --workers $(JOBS))
@@ -104,11 +107,11 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# The committed device models of the corners that CI does not extract. Each names the kit stamp
-# and the hash of the fitting code, and CI stops on a model whose header differs from the build.
+# The committed device models of every corner. Each names the kit stamp and the hash of the fitting
+# code, and CI stops on a model whose header differs from the build.
 models: netlists
 	@mkdir -p models
-	for corner in $(SAMPLED_CORNERS); do \
+	for corner in $(CORNERS); do \
 	  $(BIN) extract --corner $$corner --workers $(JOBS) && cp $(BUILD)/models/$$corner.model models/ || exit 1; \
 	done
 	$(DONE)
@@ -125,7 +128,7 @@ calibrate: netlists
 # The release bar: every law extracted afresh and equal to the committed one, every transition
 # calibrated at every corner with no factor on a bound, and signoff with nothing left open.
 release: netlists
-	for corner in $(SAMPLED_CORNERS); do \
+	for corner in $(CORNERS); do \
 	  $(BIN) extract --corner $$corner --workers $(JOBS) || exit 1; \
 	  diff <(grep -v '^#' models/$$corner.model) <(grep -v '^#' $(BUILD)/models/$$corner.model) >/dev/null || \
 	    { echo "models/$$corner.model differs from a fresh extraction"; exit 1; }; \

@@ -275,6 +275,22 @@ std::vector<std::string> cellKinds(const std::string& buildDir)
     return {kinds.begin(), kinds.end()};
 }
 
+std::vector<std::string> chosenKinds(const std::vector<std::string>& all, const std::vector<std::string>& wanted)
+{
+    std::set<std::string> named;
+    for (const std::string& name : wanted) {
+        if (std::find(all.begin(), all.end(), name) == all.end())
+            throw Error("kind " + name + " is not one that the cells switch through");
+        if (!named.insert(name).second)
+            throw Error("kind " + name + " is named twice");
+    }
+    std::vector<std::string> chosen;
+    for (const std::string& name : all)
+        if (named.empty() || named.count(name))
+            chosen.push_back(name);
+    return chosen;
+}
+
 std::string fitCodeHash()
 {
     return EC_FIT_CODE_HASH;
@@ -518,7 +534,7 @@ ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
     int cvCount = full + 1;
 
     std::vector<KindSpec> specs;
-    for (const std::string& name : cellKinds(options.buildDir))
+    for (const std::string& name : chosenKinds(cellKinds(options.buildDir), options.kinds))
         specs.push_back(kindSpec(name));
 
     // decks of the first pass: I-V of training geometries, C-V of all for single devices

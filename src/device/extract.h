@@ -114,11 +114,16 @@ struct ExtractResult {
 struct ExtractOptions {
     int workers = 0;
     std::string buildDir = "build";
-    std::string command;   // as typed, for the model file header
+    std::string command;              // as typed, for the model file header
+    std::vector<std::string> kinds;   // the kinds to extract, empty for every kind of cellKinds
 };
 
-// Sweeps, fits and plays back every kind of cellKinds. Throws Error naming every failed deck when
-// any deck fails.
+// The kinds of `all` that `wanted` names, in the order of `all`, or all of them for an empty list.
+// Error for a wanted kind that `all` lacks or a kind named twice.
+std::vector<std::string> chosenKinds(const std::vector<std::string>& all, const std::vector<std::string>& wanted);
+
+// Sweeps, fits and plays back every kind of cellKinds, or those of options.kinds. Throws Error naming
+// every failed deck when any deck fails.
 ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options);
 
 // Plays the laws of a committed model back at every `gateStride`-th gate row of the points the fit

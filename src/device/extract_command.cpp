@@ -15,10 +15,10 @@ namespace {
 
 // Writes the report and the measured outcome of every kind, which `extractcalc pending` compares
 // with signoff/pending.
-void writeOutcomes(const device::ExtractResult& result, const std::string& buildDir)
+void writeOutcomes(const device::ExtractResult& result, const std::string& buildDir, const std::string& suffix = "")
 {
     const Corner& corner = result.corner;
-    std::string reportPath = buildDir + "/reports/extract_" + corner.name + ".txt";
+    std::string reportPath = buildDir + "/reports/extract_" + corner.name + suffix + ".txt";
     makeDirectories(buildDir + "/reports");
     writeFileAtomic(reportPath, device::formatReport(result));
 
@@ -42,36 +42,67 @@ void writeOutcomes(const device::ExtractResult& result, const std::string& build
         if (!reason.empty())
             std::printf("unmet %s %s\n", key.c_str(), reason.c_str());
     }
-    writeFileAtomic(buildDir + "/reports/unmet_extract_" + corner.name + ".txt", report::formatOutcomes(outcomes));
+    writeFileAtomic(buildDir + "/reports/unmet_extract_" + corner.name + suffix + ".txt", report::formatOutcomes(outcomes));
     std::printf("wrote %s\n", reportPath.c_str());
 }
 
+// The command as typed, for a model file's header. The worker count changes no law, so it stays out
+// and the header does not depend on the machine.
 std::string commandLine(const std::string& name, const std::vector<std::string>& args)
 {
     std::string command = "extractcalc " + name;
-    for (const std::string& arg : args)
-        command += " " + arg;
+    for (size_t i = 0; i < args.size(); ++i) {
+        if (args[i] == "--workers") {
+            ++i;
+            continue;
+        }
+        command += " " + args[i];
+    }
     return command;
 }
 
 }  // namespace
 
+// A run with --kinds extracts those kinds afresh beside the corner's model, and fails when a law
+// differs from the committed one of the same kind, which CI's playback uses for the others.
 int runExtract(const std::vector<std::string>& args)
 {
-    Options options(args, {"corner", "workers"});
+    Options options(args, {"corner", "workers", "kinds", "committed"});
     const Corner& corner = findCorner(options.text("corner", defaultCorner().name));
+    bool subset = options.has("kinds");
+    std::string committedPath = options.text("committed", "models/" + corner.name + ".model");
+    device::DeviceModel committed;
+    if (subset)
+        committed = device::readModelFile(committedPath);
 
     device::ExtractOptions extractOptions;
     extractOptions.workers = options.integer("workers", 0);
     extractOptions.command = commandLine("extract", args);
+    if (subset) {
+        for (const std::string& name : split(options.text("kinds"), ','))
+            extractOptions.kinds.push_back(trim(name));
+        device::chosenKinds(device::cellKinds(extractOptions.buildDir), extractOptions.kinds);
+    }
 
     device::ExtractResult result = device::extractCorner(corner, extractOptions);
 
-    std::string modelPath = extractOptions.buildDir + "/models/" + corner.name + ".model";
+    std::string suffix = subset ? ".subset" : "";
+    std::string modelPath = extractOptions.buildDir + "/models/" + corner.name + suffix + ".model";
     makeDirectories(extractOptions.buildDir + "/models");
     device::writeModelFile(modelPath, result.model, extractOptions.command);
     std::printf("wrote %s\n", modelPath.c_str());
-    writeOutcomes(result, extractOptions.buildDir);
+    writeOutcomes(result, extractOptions.buildDir, suffix);
+    if (!subset)
+        return 0;
+
+    std::vector<std::string> differing = device::differingKinds(result.model, committed);
+    for (const std::string& line : differing)
+        std::printf("fresh law differs: %s\n", line.c_str());
+    if (!differing.empty())
+        throw Error(std::to_string(differing.size()) + " freshly extracted kinds at " + corner.name + " differ from " +
+                    committedPath + "; `make models` writes it again");
+    std::printf("%zu freshly extracted kinds at %s equal %s\n", result.model.kinds.size(), corner.name.c_str(),
+                committedPath.c_str());
     return 0;
 }
 

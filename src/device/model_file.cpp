@@ -4,6 +4,7 @@
 #include "core/text.h"
 #include "device/kind.h"
 
+#include <algorithm>
 #include <functional>
 #include <map>
 #include <set>
@@ -191,6 +192,45 @@ DeviceModel readModelFile(const std::string& path)
     if (!fileExists(path))
         throw Error(path + ":0: model file not found");
     return parseModelFile(readFile(path), path);
+}
+
+namespace {
+
+std::vector<std::string> parameterLines(const DeviceKind& kind)
+{
+    DeviceModel one;
+    one.kinds.push_back(kind);
+    std::vector<std::string> lines;
+    for (const std::string& line : split(formatModelFile(one, ""), '\n'))
+        if (!line.empty() && line[0] != '#')
+            lines.push_back(line);
+    return lines;
+}
+
+}  // namespace
+
+std::vector<std::string> differingKinds(const DeviceModel& fresh, const DeviceModel& committed)
+{
+    std::vector<std::string> differing;
+    for (const DeviceKind& kind : fresh.kinds) {
+        auto match = std::find_if(committed.kinds.begin(), committed.kinds.end(),
+                                  [&](const DeviceKind& other) { return other.name == kind.name; });
+        if (match == committed.kinds.end()) {
+            differing.push_back(kind.name + ": not in " + committed.path);
+            continue;
+        }
+        std::vector<std::string> now = parameterLines(kind);
+        std::vector<std::string> before = parameterLines(*match);
+        for (size_t i = 0; i < std::max(now.size(), before.size()); ++i) {
+            std::string a = i < now.size() ? now[i] : "(none)";
+            std::string b = i < before.size() ? before[i] : "(none)";
+            if (a != b) {
+                differing.push_back(kind.name + ": fresh '" + a + "' against '" + b + "' in " + committed.path);
+                break;
+            }
+        }
+    }
+    return differing;
 }
 
 std::vector<std::string> missingKinds(const DeviceModel& model, const std::vector<std::string>& wanted)

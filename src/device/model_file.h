@@ -31,6 +31,11 @@ void writeModelFile(const std::string& path, const DeviceModel& model, const std
 DeviceModel parseModelFile(const std::string& text, const std::string& path);
 DeviceModel readModelFile(const std::string& path);
 
+// One line for each kind of `fresh` whose parameter lines differ from those of the same kind in
+// `committed`, naming the first line that differs, or that `committed` lacks. Empty when every kind
+// of `fresh` agrees with its committed copy byte for byte.
+std::vector<std::string> differingKinds(const DeviceModel& fresh, const DeviceModel& committed);
+
 // The names of `wanted` that the model lacks.
 std::vector<std::string> missingKinds(const DeviceModel& model, const std::vector<std::string>& wanted);
 

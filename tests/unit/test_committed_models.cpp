@@ -211,3 +211,15 @@ TEST(MissedKinds, InnerPartsAndDerivedLaws)
     pair.pullUpInner = inner;
     EXPECT_EQ(timing::missedKinds(pair, model).size(), 1u);
 }
+
+// CI extracts a fixed subset of the kinds afresh. An unknown kind or one named twice is an error,
+// and the subset keeps the order of the full list.
+TEST(CommittedModels, ChosenKindsOfASubsetExtraction)
+{
+    std::vector<std::string> all = {"nmos", "nmos2_1", "pmos", "pmos3_1"};
+    EXPECT_EQ(device::chosenKinds(all, {}), all);
+    EXPECT_EQ(device::chosenKinds(all, {"pmos", "nmos"}), (std::vector<std::string>{"nmos", "pmos"}));
+    EXPECT_THROW(device::chosenKinds(all, {"nmos3_1"}), Error);
+    EXPECT_THROW(device::chosenKinds(all, {"nmos", "nmos"}), Error);
+    EXPECT_THROW(device::chosenKinds(all, {""}), Error);
+}

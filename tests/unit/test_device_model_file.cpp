@@ -246,3 +246,33 @@ TEST(DeviceModelFile, MissedKindsInTheHeader)
     lines[1] = "# missed nmos2_1 1.2 of the bound";
     EXPECT_NE(failureOf(join(lines)).find("nmos2_1 is named as missed"), std::string::npos) << failureOf(join(lines));
 }
+
+// A fresh law must equal its committed copy to the last digit. The fresh file's header and the
+// kinds that it did not extract do not count, and a fresh kind that the committed file lacks does.
+TEST(DeviceModelFile, FreshKindsAgainstTheCommittedFile)
+{
+    DeviceModel committed = sampleModel();
+    committed.path = "models/tt_1p20V_27C.model";
+    DeviceModel fresh = sampleModel();
+    fresh.kitStamp = "4567ef";
+    fresh.kinds.pop_back();
+    EXPECT_TRUE(differingKinds(fresh, committed).empty());
+
+    fresh.kinds[0].law.vth = 0.41000000000000003;
+    std::vector<std::string> differing = differingKinds(fresh, committed);
+    ASSERT_EQ(differing.size(), 1u);
+    EXPECT_NE(differing[0].find("nmos.vth 0.41000000000000003 V"), std::string::npos) << differing[0];
+    EXPECT_NE(differing[0].find("models/tt_1p20V_27C.model"), std::string::npos) << differing[0];
+
+    // the same in the other direction, and a capacitance
+    fresh = sampleModel();
+    committed.kinds[1].capacitance.gatePerArea = 8.1e-3;
+    differing = differingKinds(fresh, committed);
+    ASSERT_EQ(differing.size(), 1u);
+    EXPECT_EQ(differing[0].rfind("pmos:", 0), 0u) << differing[0];
+
+    fresh.kinds[1].name = "pmos2_1";
+    differing = differingKinds(fresh, committed);
+    ASSERT_EQ(differing.size(), 1u);
+    EXPECT_NE(differing[0].find("pmos2_1: not in"), std::string::npos) << differing[0];
+}
