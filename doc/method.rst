@@ -477,22 +477,31 @@ driving point crawls past 80%, turns that into a slew 19.6% short.
 Committed models
 ----------------
 
-CI extracts every kind afresh at tt_1p20V_27C. The model files of the eight other corners are
-committed under models/ by ``make models``, and their calibration factors under calibration/ by
-``make calibrate``. At ff_1p32V_m40C and ss_1p08V_125C, where the kit ships tables, a fresh
-extraction writes the committed file again byte for byte, and ``make release`` checks that. A model file's header names the kit stamp and the SHA-256
-of the code and deck templates that decide a fitted law (cmake/fit_code_hash.cmake lists them), and
-``extractcalc playback`` stops on a committed model whose header differs from the build or that
-lacks a kind the cells switch through. It then plays every committed law back in ngspice on every
-fourth gate row of the bias points that the fit left out, so a law that no longer meets its bound
-is reported at every corner in every CI run. A kind that missed its bound in the extraction that
-wrote the file is named in the header with its worst point (``# missed pmos3_2 ...``), and its law is
-played back on every gate row. CI then measures the same worst point again, so a row of
-signoff/pending is never cleared by a sample that left its point out. A calibration file names the SHA-256 of the model file
-it was fitted on, and ``extractcalc calibrate --sample`` recalibrates one transition for every kind
-that opens in some transition, checks the factors against the committed ones within 2% (dvth within
-2% of its 100 mV span), and writes the library from the committed factors. ``make release``
-extracts the eight corners again and fails when a law differs from its committed copy.
+The model files of all nine corners are committed under models/ by ``make models``, and the
+calibration factors of the eight corners other than tt_1p20V_27C under calibration/ by ``make
+calibrate``. A fresh extraction writes the parameter lines of every committed model file again byte for byte,
+and ``make release`` checks that at every corner. A model file's header names the kit stamp and the SHA-256
+of the code and deck templates that decide a fitted law (cmake/fit_code_hash.cmake lists them),
+and every reader stops on a model whose header differs from the build. ``extractcalc playback``
+also stops on a committed model that lacks a kind the cells switch through. It then plays every
+committed law back in ngspice on every fourth gate row of the bias points that the fit left out, so
+a law that no longer meets its bound is reported at every corner in every CI run. A kind that
+missed its bound in the extraction that wrote the file is named in the header with its worst point
+(``# missed pmos3_2 ...``), and its law is played back on every gate row. CI then measures the same
+worst point again, so a row of signoff/pending is never cleared by a sample that left its point
+out.
+
+At tt_1p20V_27C, CI also extracts the single NMOS and PMOS afresh (``extractcalc extract --kinds
+nmos,pmos``, written beside the corner's model as build/models/tt_1p20V_27C.subset.model) and fails
+when either law differs from its committed copy in any digit, so a change of the kit, of ngspice or
+of the fit shows at once. The stack kinds are only played back there. Extracting all nine kinds
+took 4 min 45 s of the 2-core CI run of 2026-12-21 that first held the band points, which passed
+45 minutes, and this is the cut that the budget names first.
+
+A calibration file names the SHA-256 of the model file it was fitted on, and every reader refuses
+one fitted on another model. ``extractcalc calibrate --sample`` recalibrates one transition for
+every kind that opens in some transition, checks the factors against the committed ones within 2%
+(dvth within 2% of its 100 mV span), and writes the library from the committed factors.
 
 Liberty tables
 --------------

@@ -52,8 +52,11 @@ const std::map<std::string, Command>& commands()
           "build/netlists/CELL.spice"}},
         {"extract",
          {ec::runExtract, "sweep, fit and play back the device laws of a corner",
-          {kCorner, kWorkers},
-          "build/models/CORNER.model, build/reports/extract_CORNER.txt and unmet_extract_CORNER.txt"}},
+          {kCorner, kWorkers,
+           {"--kinds K,...", "extract these kinds only, and fail when a law differs from the committed one"},
+           {"--committed FILE", "the committed model that --kinds compares with (default models/CORNER.model)"}},
+          "build/models/CORNER.model, build/reports/extract_CORNER.txt and unmet_extract_CORNER.txt; with --kinds "
+          "beside them, with .subset in the names"}},
         {"playback",
          {ec::runPlayback, "check and play back the committed device model of a corner",
           {kCorner, kWorkers, {"--models FILE", "committed model to check (default models/CORNER.model)"},

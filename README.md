@@ -10,9 +10,9 @@ The program writes a device model file, Liberty libraries and short reports, and
 |---|---|
 | `make` | installs missing Debian packages, builds, and writes the device model, calibration factors and Liberty of the default corner tt_1p20V_27C under build/ |
 | `make test` | the same at all nine corners with the unseen gate, the unit tests, our own gates, the unmet list and `signoff run signoff/extractcalc.toml`, then the unmet run (below) |
-| `make models` | extracts the eight corners other than tt_1p20V_27C and commits their model files under models/ |
-| `make calibrate` | calibrates every transition at those eight corners on the committed models and commits the factors under calibration/ |
-| `make release` | extracts the eight corners again and fails on a law that differs from its committed copy, calibrates every transition at every corner, and runs signoff's release bars |
+| `make models` | extracts every kind at all nine corners and commits the model files under models/ |
+| `make calibrate` | calibrates every transition at the eight corners other than tt_1p20V_27C on the committed models and commits the factors under calibration/ |
+| `make release` | extracts every kind at all nine corners again and fails on a law that differs from its committed copy, calibrates every transition at every corner, and runs signoff's release bars |
 | `make bench` | times the closed form and an ngspice transient (CPU time, model load left out) of every built transition at seven fixed points, prints their ratio per point and per cell, and times the nmos law fit on the cached sweeps. It takes 8 to 10 minutes and is not part of CI |
 
 `make JOBS=<n>` sets both the compile jobs (and the unit-test jobs of `make test`) and the ngspice workers of every command above. The default is the number of cores.
@@ -22,7 +22,7 @@ The program writes a device model file, Liberty libraries and short reports, and
 | Subcommand | Purpose | Results |
 |---|---|---|
 | `netlists [--cells X,...]` | copies each cell's subcircuit from the kit | build/netlists/X.spice |
-| `extract --corner C` | I-V and C-V sweeps, law fit and held-out playback of every kind the cells switch through | build/models/C.model, build/reports/extract_C.txt |
+| `extract --corner C [--kinds K,...]` | I-V and C-V sweeps, law fit and held-out playback of every kind the cells switch through; `--kinds` extracts those kinds only and fails when a law differs from its copy in models/C.model | build/models/C.model, build/reports/extract_C.txt (C.subset.model and extract_C.subset.txt with `--kinds`) |
 | `playback --corner C [--models F] [--stride N]` | checks a committed model (kit stamp, fitting code, kinds), plays its laws back on every N-th gate row (default 4), and on every row for a kind that its header names as missed, and copies it into the build | build/models/C.model, build/reports/extract_C.txt |
 | `unequal --corner C` | plays the law of every two-high path of unequal levels (a21oi_1's pull-up with A1 and A2 low) back against ngspice on the cell's own devices, from Vth - 0.1 V up; a cell whose law misses the device bound is left out of the corner's library | build/reports/unequal_C.txt |
 | `calibrate --corner C [--cells X,...] [--check] [--sample]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound, unless a row of signoff/pending leaves the cell out at that corner and names the transition; `--sample` recalibrates one transition a kind and compares it with calibration/C.cal within 2% | build/calibration/C.cal, build/reports/calibrate_C.txt |
