@@ -6,6 +6,7 @@
 #include "timing/characterise.h"
 
 #include <cstdio>
+#include <functional>
 #include <map>
 #include <set>
 #include <sstream>
@@ -114,55 +115,80 @@ int runCalibrate(const std::vector<std::string>& args)
     }
     std::vector<spice::DeckResult> results = runner.run(decks);
 
+    // The fits are independent, so they run on the workers too; the report keeps the jobs' order.
+    struct Fitted {
+        std::string key;
+        std::string error;
+        timing::CalibrationFit fit;
+        std::string report;
+    };
+    std::vector<Fitted> fitted(jobs.size());
+    std::vector<std::function<void()>> work;
+    for (size_t j = 0; j < jobs.size(); ++j)
+        work.push_back([&, j] {
+            const Job& job = jobs[j];
+            Fitted& out = fitted[j];
+            out.key = timing::transitionKey(job.cell.netlist.name, job.arc);
+            std::vector<spice::DeckResult> own(results.begin() + job.firstDeck,
+                                               results.begin() + job.firstDeck + job.decks.size());
+            std::vector<timing::ArcMeasurement> measured;
+            try {
+                measured = timing::arcMeasurements(job.decks, own, job.index, job.points.size(), data.thresholds);
+            } catch (const Error& error) {
+                out.error = error.what();
+                return;
+            }
+            auto model = [&](const timing::Factors& factors, const timing::ArcPoint& point) {
+                return timing::evaluateArc(job.pair, job.arc, factors, point, data);
+            };
+            out.fit = timing::fitFactors(model, job.points, measured);
+            const timing::CalibrationFit& fit = out.fit;
+
+            std::ostringstream report;
+            report << out.key << "  kdrive " << formatNumber(fit.factors.kdrive) << " km "
+                   << formatNumber(fit.factors.km) << " kout " << formatNumber(fit.factors.kout) << " dvth "
+                   << formatNumber(fit.factors.dvth) << '\n';
+            char line[256];
+            std::snprintf(line, sizeof line, "  %9s %8s %8s %8s | %9s %9s %9s %9s | %7s %7s %7s %7s\n", "slew_ps",
+                          "c1_fF", "r_ohm", "c2_fF", "delay_sp", "slew_sp", "delay_far", "slew_far", "bare_d%",
+                          "bare_s%", "cal_d%", "cal_s%");
+            report << line;
+            for (size_t i = 0; i < job.points.size(); ++i) {
+                const timing::ArcPoint& p = job.points[i];
+                const timing::ArcMeasurement& m = measured[i];
+                timing::ArcTiming bare = model(timing::Factors(), p);
+                timing::ArcTiming calibrated = model(fit.factors, p);
+                auto percent = [](double value, double reference) { return 100.0 * (value - reference) / reference; };
+                std::snprintf(line, sizeof line,
+                              "  %9.2f %8.2f %8.1f %8.2f | %9.2f %9.2f %9.2f %9.2f | %+7.2f %+7.2f %+7.2f %+7.2f\n",
+                              p.slew * 1e12, p.load.c1 * 1e15, p.load.r, p.load.c2 * 1e15, m.delayDriving * 1e12,
+                              m.slewDriving * 1e12, m.hasFar ? m.delayFar * 1e12 : 0.0,
+                              m.hasFar ? m.slewFar * 1e12 : 0.0, percent(bare.delayDriving, m.delayDriving),
+                              percent(bare.slewDriving, m.slewDriving), percent(calibrated.delayDriving, m.delayDriving),
+                              percent(calibrated.slewDriving, m.slewDriving));
+                report << line;
+            }
+            report << '\n';
+            out.report = report.str();
+        });
+    runner.runJobs(work);
+
     std::vector<timing::CalibrationRow> rows;
     std::ostringstream report;
     report << "Calibration at " << cornerName << " on training points (ngspice on our netlist copies)\n\n";
     int failed = 0;
-    for (const Job& job : jobs) {
-        std::string key = timing::transitionKey(job.cell.netlist.name, job.arc);
-        std::vector<spice::DeckResult> own(results.begin() + job.firstDeck,
-                                           results.begin() + job.firstDeck + job.decks.size());
-        std::vector<timing::ArcMeasurement> measured;
-        try {
-            measured = timing::arcMeasurements(job.decks, own, job.index, job.points.size(), data.thresholds);
-        } catch (const Error& error) {
-            std::fprintf(stderr, "failed: %s: %s\n", key.c_str(), error.what());
+    for (const Fitted& out : fitted) {
+        if (!out.error.empty()) {
+            std::fprintf(stderr, "failed: %s: %s\n", out.key.c_str(), out.error.c_str());
             ++failed;
             continue;
         }
-        auto model = [&](const timing::Factors& factors, const timing::ArcPoint& point) {
-            return timing::evaluateArc(job.pair, job.arc, factors, point, data);
-        };
-        timing::CalibrationFit fit = timing::fitFactors(model, job.points, measured);
-        timing::CalibrationRow row{key, fit.factors, fit.onBound, fit.worstErrorPercent};
-        std::printf("%s kdrive %.4f km %.4f kout %.4f dvth %+.4f worst %.2f%%%s\n", key.c_str(),
+        const timing::CalibrationFit& fit = out.fit;
+        std::printf("%s kdrive %.4f km %.4f kout %.4f dvth %+.4f worst %.2f%%%s\n", out.key.c_str(),
                     fit.factors.kdrive, fit.factors.km, fit.factors.kout, fit.factors.dvth,
                     fit.worstErrorPercent, fit.onBound.empty() ? "" : "  (ended on a bound)");
-        rows.push_back(row);
-
-        report << key << "  kdrive " << formatNumber(fit.factors.kdrive) << " km " << formatNumber(fit.factors.km)
-               << " kout " << formatNumber(fit.factors.kout) << " dvth " << formatNumber(fit.factors.dvth) << '\n';
-        char line[256];
-        std::snprintf(line, sizeof line, "  %9s %8s %8s %8s | %9s %9s %9s %9s | %7s %7s %7s %7s\n", "slew_ps",
-                      "c1_fF", "r_ohm", "c2_fF", "delay_sp", "slew_sp", "delay_far", "slew_far", "bare_d%",
-                      "bare_s%", "cal_d%", "cal_s%");
-        report << line;
-        for (size_t i = 0; i < job.points.size(); ++i) {
-            const timing::ArcPoint& p = job.points[i];
-            const timing::ArcMeasurement& m = measured[i];
-            timing::ArcTiming bare = model(timing::Factors(), p);
-            timing::ArcTiming calibrated = model(fit.factors, p);
-            auto percent = [](double value, double reference) { return 100.0 * (value - reference) / reference; };
-            std::snprintf(line, sizeof line,
-                          "  %9.2f %8.2f %8.1f %8.2f | %9.2f %9.2f %9.2f %9.2f | %+7.2f %+7.2f %+7.2f %+7.2f\n",
-                          p.slew * 1e12, p.load.c1 * 1e15, p.load.r, p.load.c2 * 1e15, m.delayDriving * 1e12,
-                          m.slewDriving * 1e12, m.hasFar ? m.delayFar * 1e12 : 0.0, m.hasFar ? m.slewFar * 1e12 : 0.0,
-                          percent(bare.delayDriving, m.delayDriving), percent(bare.slewDriving, m.slewDriving),
-                          percent(calibrated.delayDriving, m.delayDriving),
-                          percent(calibrated.slewDriving, m.slewDriving));
-            report << line;
-        }
-        report << '\n';
+        rows.push_back({out.key, fit.factors, fit.onBound, fit.worstErrorPercent});
+        report << out.report;
     }
     if (failed)
         throw Error(std::to_string(failed) + " transitions have failed decks; no calibration written");
