@@ -14,6 +14,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <functional>
 #include <map>
 #include <set>
 #include <sstream>
@@ -166,7 +167,8 @@ int runVerify(const std::vector<std::string>& args)
 
     spice::RunnerOptions runnerOptions;
     runnerOptions.workers = options.integer("workers", 0);
-    std::vector<spice::DeckResult> results = spice::Runner(runnerOptions).run(decks);
+    spice::Runner runner(runnerOptions);
+    std::vector<spice::DeckResult> results = runner.run(decks);
     std::string failed;
     for (const spice::DeckResult& result : results)
         if (!result.ok)
@@ -174,12 +176,22 @@ int runVerify(const std::vector<std::string>& args)
     if (!failed.empty())
         throw Error("unseen gate at " + cornerName + ": reference decks failed:" + failed);
 
+    // the calculator at every point, on the workers
+    std::vector<timing::ArcTiming> models(jobs.size());
+    std::vector<std::function<void()>> work;
+    for (size_t j = 0; j < jobs.size(); ++j)
+        work.push_back([&, j] {
+            const Transition& transition = cells[jobs[j].cell][jobs[j].transition];
+            models[j] = timing::evaluateArc(transition.pair, transition.arc, jobs[j].factors, jobs[j].model, data);
+        });
+    runner.runJobs(work);
+
     std::map<std::string, std::vector<timing::PointResult>> byTransition;
     for (size_t j = 0; j < jobs.size(); ++j) {
         const Job& job = jobs[j];
         const Transition& transition = cells[job.cell][job.transition];
         const timing::UnseenEntry& entry = transition.entries[job.entry];
-        timing::ArcTiming model = timing::evaluateArc(transition.pair, transition.arc, job.factors, job.model, data);
+        const timing::ArcTiming& model = models[j];
         std::vector<std::vector<size_t>> index = {{0}};
         timing::ArcMeasurement measured =
             timing::arcMeasurements({decks[j]}, {results[j]}, index, 1, data.thresholds).front();
