@@ -495,8 +495,8 @@ At tt_1p20V_27C, CI also extracts the single NMOS and PMOS afresh (``extractcalc
 nmos,pmos``, written beside the corner's model as build/models/tt_1p20V_27C.subset.model) and fails
 when either law differs from its committed copy in any digit, so a change of the kit, of ngspice or
 of the fit shows at once. The stack kinds are only played back there. Extracting all nine kinds
-took 4 min 45 s of the 2-core CI run of 2026-12-21 that first held the band points, which passed
-45 minutes, and this is the cut that the budget names first.
+took 4 min 45 s of the 2-core CI run that first held the band points (run E of the README's CI
+table, 47 min 23 s), and this is the cut that the budget names first.
 
 A calibration file names the SHA-256 of the model file it was fitted on, and every reader refuses
 one fitted on another model. ``extractcalc calibrate --sample`` recalibrates one transition for

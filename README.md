@@ -17,7 +17,7 @@ The program writes a device model file, Liberty libraries and short reports, and
 
 `make JOBS=<n>` sets both the compile jobs (and the unit-test jobs of `make test`) and the ngspice workers of every command above. The default is the number of cores.
 
-`make CORNER=<name>` works on another corner, and `make reports` copies the short reports of the last run into reports/. At tt_1p20V_27C every device kind is extracted afresh, and every transition is calibrated and gated at its unseen points. At the eight others, the two other corners that the kit ships tables for (ff_1p32V_m40C, ss_1p08V_125C) among them, the committed model is played back, and one transition for every kind is recalibrated against the committed factors and gated, with every transition that a row of signoff/pending names, as doc/method.rst ("Committed models") describes. The program itself is build/bin/extractcalc:
+`make CORNER=<name>` works on another corner, and `make reports` copies the short reports of the last run into reports/. The committed model of every corner is played back. At tt_1p20V_27C the single NMOS and PMOS are also extracted afresh and must equal their committed laws, and every transition is calibrated and gated at its unseen points. At the eight others, the two other corners that the kit ships tables for (ff_1p32V_m40C, ss_1p08V_125C) among them, one transition for every kind is recalibrated against the committed factors and gated, with every transition that a row of signoff/pending names, as doc/method.rst ("Committed models") describes. The program itself is build/bin/extractcalc:
 
 | Subcommand | Purpose | Results |
 |---|---|---|
@@ -86,61 +86,75 @@ goes when that run shows it passing.
 and the wall and CPU seconds of its main command (CPU includes the ngspice runs it waits for, and is
 user plus system time). The figures below come from runs of .ci/run on clean clones of main with an
 empty HOME and empty ngspice and ccache caches, on 2026-12-21, with inv_1, nand2_2, nor3_1 and
-a21oi_1 built (22 transitions a corner):
+a21oi_1 built (22 transitions a corner, 19 unseen and 28 training points a transition):
 
-| Run | Commit | Cores | Sample | Result | Wall |
+| Run | Commit | Cores | Tt extraction | Result | Wall |
 |---|---|---|---|---|---|
-| A | "Committed calibration of a21oi_1 with its side node ..." | 2 (`taskset -c 0,1`) | full at the three kit corners | signoff FAIL (one arcs item of a21oi_1 at tt_1p20V_27C, since listed) | 47 min 25 s through signoff |
-| B | "CI sample cut ..." | 2 (`taskset -c 2,3`) | full at tt_1p20V_27C only | signoff FAIL (the same item) | 45 min 24 s through signoff |
-| C | "a21oi_1 stands on the list at tt_1p20V_27C ..." | 4 (`taskset -c 4-7`) | full at tt_1p20V_27C only | green, SIGNOFF OPEN | 27 min 28 s |
+| E | "make test writes the faults' factor file ..." | 2 (`taskset -c 0,1`) | every kind afresh | green, SIGNOFF OPEN | 47 min 23 s |
+| F | the same | 6 (`taskset -c 2-7`) | every kind afresh | green, SIGNOFF OPEN | 21 min 49 s |
+| G | "The budget's first cut ..." | 2 | nmos and pmos afresh, the rest played back | green, SIGNOFF OPEN | 46 min 4 s |
+| I | the same | 6 | the same | green, SIGNOFF OPEN | 21 min 10 s |
+| H | "verify evaluates the calculator at its points on the workers" | 2 | the same | green, SIGNOFF OPEN | 46 min 43 s |
 
-Run A passed 45 minutes, so the sample was cut (below). Runs B and C shared the machine for most of
-B's time, so B's wall times are upper bounds, while the CPU seconds hold.
+E and G shared the machine with F and I for their first 21 minutes, and E also with other work on
+the remaining cores. H ran alone, but its ngspice runs took 5% more CPU than the same decks in G
+(3,396 against 3,242 s in all), which took back what H's parallel calibration fits saved. The
+machine's speed moves the 2-core totals by more than a minute from run to run.
 
-| Step | Unit | B, 2 cores, wall | C, 4 cores, wall | CPU per step (C) | CPU per unit |
+| Step | Unit | E, 2 cores, wall | H, 2 cores, wall | I, 6 cores, wall | CPU per step (H) |
 |---|---|---|---|---|---|
-| Debian packages (already installed) | | 5 s | 4 s | | |
-| build (CMake, ccache empty) | | 4 min 16 s | 2 min 28 s | 521 s | |
-| extract, tt_1p20V_27C | kind (9) | 4 min 43 s | 2 min 44 s | 611 s | 62 to 68 s |
-| playback of the committed laws, eight corners | kind-corner (72) | 32 to 57 s a corner | 18 to 31 s a corner | 68 to 110 s a corner | 7.5 to 12 s |
-| unequal (a21oi_1's pull-up law against ngspice), nine corners | | 6 to 9 s a corner | 6 to 10 s a corner | 6 to 10 s a corner | |
-| calibrate, 22 transitions at tt_1p20V_27C | transition | 1 min 37 s | 1 min 8 s | 175 s | 8.0 s, with the unequal law's fit (4 to 5 s, once a step) in it |
-| calibrate, the sample at eight corners | corner | 38 to 51 s | 28 to 34 s | 66 to 81 s | |
-| verify (unseen gate), 22 transitions at tt_1p20V_27C | transition | 2 min 8 s | 1 min 9 s | 243 s | 11 s |
-| verify, the sample at eight corners | corner | 67 to 95 s | 37 to 58 s | 127 to 203 s | |
-| liberty, nine corners | transition (198) | 25 to 38 s a corner | 15 to 24 s a corner | 47 to 72 s a corner | 2.1 to 3.3 s |
-| unit tests | | 1 min 41 s | 59 s | 219 s | |
-| own gates (`calibrate --check`, `pending`) | | under 1 s | under 1 s | | |
-| `signoff run`, nine corners, four cells, four planted faults | | 1 min 33 s | 58 s | 168 s | |
-| unmet run (`signoff run signoff/unmet.toml`, not gating) and its figures | | not reached | 14 s | 43 s | |
-| total | | 45 min 24 s through signoff | 27 min 28 s | | |
+| Debian packages (already installed) | | 4 s | 4 s | 4 s | |
+| build (CMake, ccache empty) | | 4 min 24 s | 4 min 49 s | 1 min 46 s | 557 s |
+| extract, tt_1p20V_27C, every kind | kind (9) | 4 min 45 s | | | 560 s (E) |
+| playback of the committed laws, tt_1p20V_27C | | | 43 s | 14 s | 84 s |
+| extract, tt_1p20V_27C, nmos and pmos | | | 1 min 4 s | 38 s | 122 s |
+| playback of the committed laws, eight corners | corner | 25 to 55 s | 32 to 47 s | 11 to 17 s | 63 to 92 s |
+| unequal (a21oi_1's pull-up law against ngspice), nine corners | corner | 5 to 9 s | 6 to 10 s | 5 to 9 s | 6 to 10 s |
+| calibrate, 22 transitions at tt_1p20V_27C | | 2 min 1 s | 2 min 0 s | 1 min 0 s | 233 s |
+| calibrate, the sample at eight corners | corner | 38 to 71 s | 41 to 65 s | 26 to 37 s | 70 to 118 s |
+| verify (unseen gate), 22 transitions at tt_1p20V_27C | | 2 min 18 s | 2 min 34 s | 52 s | 299 s |
+| verify, the sample at eight corners | corner | 67 to 112 s | 70 to 110 s | 32 to 39 s | 135 to 213 s |
+| liberty, nine corners | corner | 23 to 43 s | 24 to 37 s | 12 to 19 s | 42 to 67 s |
+| unit tests | | 1 min 59 s | 1 min 52 s | 42 s | 221 s |
+| own gates (`calibrate --check`, `pending`) and the faults' factor file | | 7 s | 4 s | 8 s | |
+| `signoff run`, nine corners, four cells, five planted faults | | 1 min 56 s | 2 min 6 s | 1 min 26 s | 191 s |
+| unmet run (`signoff run signoff/unmet.toml`, not gating) and its figures | | 35 s | 35 s | 25 s | 64 s |
+| total | | 47 min 23 s | 46 min 43 s | 21 min 10 s | |
 
-The arc transients stop halfway from their last measured level to the rail (doc/method.rst, "Unseen
-gate"), which cut the CPU of a calibrated transition from 12 to 14 s to about 4 s and that of an
-unseen transition from 19 to 22 s to about 11 s. The sampled corners now cost nearly as much as the
-full one, because the sample takes one transition for each of the nine kinds that open in some
-transition, and every transition that a row of signoff/pending names (up to five for a21oi_1).
+The band points (doc/method.rst, "Unseen gate") made every calibration a sixth and every unseen
+transition a fifth dearer than in the runs before them, and run E passed 45 minutes. The first cut
+that "Budgets" names and that applies today was taken at once: CI plays the committed laws back at
+tt_1p20V_27C as at the other corners, and extracts only the single NMOS and PMOS afresh there,
+against their committed copies (doc/method.rst, "Committed models"). On 2 cores that step took 1 min
+40 s in G against 4 min 45 s in E, while the whole run came out only 1 min 19 s shorter, because
+the 3,030 ngspice decks that both runs share (all but the device sweeps and playback) took 9% more
+CPU in G (2,530 against 2,321 s). The calibration fits then moved onto the workers, which saves their
+8 to 16 s of one idle core at every calibrate step. The other cuts of that list (the charge
+measured in the unseen gate's decks, delay and charge tables from one solve) wait for the charge,
+and the sample at the eight other corners already holds only one transition for every kind that
+opens in some transition and every transition that a row of signoff/pending names, which it must
+keep. So no further cut remains, and the three 2-core runs measured 46 to 47.5 minutes, inside the
+60-minute limit. Two costs that are not cuts are still open: every unseen point is a deck of its
+own, whose model load (0.2 s of its 0.64 s of CPU on average) comes to about 550 s a run, and the
+law of a21oi_1's unequal pull-up is fitted again, on one core for 4 s, by each of unequal,
+calibrate, verify and liberty at every corner.
 
 The sample CI runs:
 
-- every device kind extracted afresh at tt_1p20V_27C, and the committed laws of the eight other
-  corners played back on every fourth gate row of the bias points left out of the fit, and on every
-  row for a kind that missed; the committed files of ff_1p32V_m40C and ss_1p08V_125C are those that a
-  fresh extraction writes, byte for byte, and `make release` checks that;
+- the committed laws of all nine corners played back on every fourth gate row of the bias points
+  left out of the fit, and on every row for a kind that missed, with the single NMOS and PMOS of
+  tt_1p20V_27C extracted afresh, which must equal their committed laws in every digit; `make
+  release` extracts every kind at every corner and checks the same;
 - at tt_1p20V_27C, calibration of every transition and every unseen point;
 - at the eight other corners, libraries written from committed calibration factors, one transition
   recalibrated for every kind that opens in some transition, and the unseen points of one
   transition for every such kind of each cell and of every transition that a row of
   signoff/pending names;
 - the law of a21oi_1's unequal pull-up played back at all nine corners;
-- signoff on all nine libraries, and the unmet run.
+- signoff on all nine libraries with its five planted faults, and the unmet run.
 
-The cut took both steps named before it at once: calibration and unseen points in full at
-tt_1p20V_27C only, and the extraction afresh there only. Run A's step times put the first step
-alone at about 43 minutes on 2 cores. When a measured 2-core run passes 45 minutes again, the
-sample shrinks next to one transition a cell instead of one a kind at the eight sampled corners,
-before any bound or point count of a gate does. Six cells at full coverage add mux2_1 and buf_8
-(14 transitions a corner), which at the unit costs above add about 8 minutes on 2 cores.
+Six cells at full coverage add mux2_1 and buf_8 (14 transitions a corner), which by the unit costs
+above add about 9 minutes on 2 cores, so the chains must bring their own savings.
 
 ### Speed of the closed form and the law fit
 
