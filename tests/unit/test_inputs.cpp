@@ -22,6 +22,7 @@ namespace ec {
 int runCalibrate(const std::vector<std::string>& args);
 int runVerify(const std::vector<std::string>& args);
 int runLiberty(const std::vector<std::string>& args);
+int runDelay(const std::vector<std::string>& args);
 }
 
 namespace {
@@ -255,6 +256,40 @@ TEST(VerifyInputs, GarbledSpefFailsBeforeAnyDeck)
         EXPECT_NE(message.find("sg13g2_inv_1_A_Y___rise.spef:"), std::string::npos) << message;
         EXPECT_FALSE(fileExists("build/runs/cpu.log"));
         EXPECT_FALSE(fileExists("build/reports/verify_" + corner + ".subset.txt"));
+    }
+    std::filesystem::remove_all(folder);
+}
+
+// A cell that a row leaves out at the corner is refused with its row, and --allow-unmet computes it
+// all the same, saying so on its first line; the factors are read with their model hash checked.
+TEST(DelayInputs, LeftOutCellOnlyOnRequest)
+{
+    const std::string corner = "tt_1p20V_m40C";
+    std::string folder = probeFolder(corner);
+    writeFileAtomic(folder + "/pending", "extractcalc:liberty:sg13g2_inv_1/" + corner + "/present    made-up miss\n");
+    {
+        InFolder in(folder);
+        timing::CornerData data = timing::loadCorner(corner);
+        std::string calibration = "build/calibration/" + corner + ".cal";
+        timing::writeCalibration(calibration, corner, {{"sg13g2_inv_1/A:Y/-/fall", {}, {}, 1.0}}, "test",
+                                 data.modelHash);
+        std::vector<std::string> args = {"--corner", corner, "--cell", "sg13g2_inv_1", "--arc", "A:Y", "--edge",
+                                         "fall", "--slew", "100p", "--c1", "5f", "--pending", "pending"};
+        std::string message = errorOf([&] { runDelay(args); });
+        EXPECT_NE(message.find("made-up miss"), std::string::npos) << message;
+        EXPECT_NE(message.find("--allow-unmet"), std::string::npos) << message;
+
+        args.push_back("--allow-unmet");
+        testing::internal::CaptureStdout();
+        int status = runDelay(args);
+        std::string out = testing::internal::GetCapturedStdout();
+        EXPECT_EQ(status, 0);
+        EXPECT_EQ(out.rfind("not signed off: sg13g2_inv_1 at " + corner, 0), 0u) << out;
+        EXPECT_NE(out.find("driving"), std::string::npos) << out;
+
+        timing::writeCalibration(calibration, corner, {{"sg13g2_inv_1/A:Y/-/fall", {}, {}, 1.0}}, "test",
+                                 spice::sha256Hex("another model"));
+        EXPECT_THROW(runDelay(args), Error);
     }
     std::filesystem::remove_all(folder);
 }
