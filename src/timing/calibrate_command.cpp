@@ -68,14 +68,9 @@ int runCalibrate(const std::vector<std::string>& args)
         timing::cellList(options.text("cells", ""), options.text("pending", "signoff/pending"));
 
     timing::CornerData data = timing::loadCorner(cornerName);
-    std::string modelHash = data.modelHash;
     std::map<std::string, timing::CalibrationRow> committed;
-    if (sample) {
-        if (timing::calibrationModelHash(committedPath) != modelHash)
-            throw Error(committedPath + " was fitted on another model file than build/models/" + cornerName +
-                        ".model; `make calibrate` fits it again");
-        committed = timing::readCalibration(committedPath);
-    }
+    if (sample)
+        committed = timing::loadCalibration(committedPath, data);
     spice::RunnerOptions runnerOptions;
     runnerOptions.workers = options.integer("workers", 0);
     spice::Runner runner(runnerOptions);
@@ -196,7 +191,7 @@ int runCalibrate(const std::vector<std::string>& args)
         std::string command = "extractcalc calibrate --corner " + cornerName;
         if (subset)
             command += " --cells " + options.text("cells");
-        timing::writeCalibration(outputPath, cornerName, rows, command, modelHash);
+        timing::writeCalibration(outputPath, cornerName, rows, command, data.modelHash);
         writeFileAtomic(reportPath, report.str());
         std::printf("wrote %s and %s\n", outputPath.c_str(), reportPath.c_str());
         return 0;

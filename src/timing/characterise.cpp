@@ -6,6 +6,7 @@
 #include "liberty/header.h"
 #include "report/unmet.h"
 #include "spice/digest.h"
+#include "timing/delay.h"
 
 #include <algorithm>
 #include <cmath>
@@ -51,8 +52,7 @@ void requireBuilt(const std::string& cellName, const std::string& pendingPath)
     std::string prefix = "extractcalc:liberty:" + cellName + "/";
     for (const report::PendingRow& row : report::parsePending(readFile(pendingPath), pendingPath))
         if (startsWith(row.key, prefix))
-            throw Error(cellName + " is not built yet: " + pendingPath + " line " + std::to_string(row.line) + ", " +
-                        row.key + "  " + row.reason);
+            throw Error(cellName + " is not built yet: " + quoteRow(pendingPath, row));
     throw Error(cellName + " is not built, and " + pendingPath + " has no row for it");
 }
 
@@ -111,10 +111,7 @@ cell::CellAnalysis loadCell(const std::string& cellName, const std::string& buil
 
 std::string transitionKey(const std::string& cell, const cell::Arc& arc)
 {
-    std::string side;
-    for (const auto& [pin, high] : arc.sideState)
-        side += (side.empty() ? "" : ",") + pin + "=" + (high ? "1" : "0");
-    return cell + "/" + arc.input + ":" + arc.output + "/" + (side.empty() ? "-" : side) + "/" +
+    return cell + "/" + arc.input + ":" + arc.output + "/" + formatSideState(arc.sideState) + "/" +
            (arc.outputEdge == Edge::Rise ? "rise" : "fall");
 }
 
@@ -216,7 +213,8 @@ std::map<std::string, CalibrationRow> loadCalibration(const std::string& path, c
     std::string hash = calibrationModelHash(path);
     if (hash != data.modelHash)
         throw Error(path + ": fitted on the model file with SHA-256 " + hash + ", not on " + data.model.path + " (" +
-                    data.modelHash + "); `extractcalc calibrate --corner " + data.corner.name + "` fits it again");
+                    data.modelHash + "); `extractcalc calibrate --corner " + data.corner.name +
+                    "` fits it again, and `make calibrate` the committed files");
     return readCalibration(path);
 }
 
