@@ -177,6 +177,74 @@ the grid above (β 0.14 for both), while keeping net3 for A, with B and C as a t
 it, matched pmos3_1 within 3.4% at best and left km of A's rise on its bound of 2. Before A falls,
 net2 starts at 0.13 V, against 0.19 V in ngspice.
 
+We checked that choice again against the misses of A's rise at 2.6 ns into 0.5 fF (unseen point
+p02), which in our runs of 2026-12-21 came out at -6.98% in slew at tt_1p20V_m40C, -8.34% in slew
+at ss_1p08V_m40C and +5.83% in delay at ff_1p32V_m40C. A's rise at tt_1p20V_27C reached 0.82 of
+the allowance (p05 slew), and every other transition of nor3_1 at those four corners stayed within
+0.65 of it. Probe decks of the kit's cell at tt_1p20V_27C, tt_1p20V_m40C and ff_1p32V_m40C wrote
+net2, net3 and the channel current (ids) of every device at p02 and at the training points 1.49 ns
+and 17.4 ps into 0.95 fF. While the output passes 10 to 90%, net3 lies 0.02 to 0.12 V above net2
+at the two slow inputs and up to 0.22 V above it at the fast one. The inner node stays within 5 mV
+of net2 during the edge and within 9 mV at ngspice's DC points. There the two parts carry the
+path's current within 2% at gate drives from 0.6 V up (9% low at 0.5 V with the output within
+0.12 V of the rail at tt_1p20V_m40C), and the DC transfer curve's 20, 50 and 80% points lie within
+2 mV of ngspice's at both -40 C corners.
+
+A three-node solve of the same equations (RK4, bare factors), with A, B and C each on the single
+kind's law and one body coefficient fitted against pmos3_1 (0.136 at tt_1p20V_m40C, where it
+matches pmos3_1 within 1.5% over the grid and both nets within 6 mV at ngspice's DC points), gave
+these errors against ngspice:
+
+============== ================= ============ ============ ============ ============
+Corner         Point             two-part     two-part     three-node   three-node
+                                 delay        slew         delay        slew
+============== ================= ============ ============ ============ ============
+tt_1p20V_27C   p02               -5.0%        -6.0%        -5.8%        -8.4%
+tt_1p20V_27C   1.49 ns, 0.95 fF  -3.5%        -7.5%        -6.1%        -7.5%
+tt_1p20V_27C   17.4 ps, 0.95 fF  +1.9%        -4.4%        -9.1%        -9.7%
+tt_1p20V_m40C  p02               -3.5%        -11.6%       -8.5%        -9.1%
+tt_1p20V_m40C  1.49 ns, 0.95 fF  -0.9%        -12.9%       -7.6%        -8.9%
+tt_1p20V_m40C  17.4 ps, 0.95 fF  +1.2%        -8.3%        -11.4%       -12.8%
+ff_1p32V_m40C  p02               -11.1%       -8.2%        -12.0%       -11.5%
+ff_1p32V_m40C  1.49 ns, 0.95 fF  -10.9%       -7.8%        -11.6%       -11.2%
+ff_1p32V_m40C  17.4 ps, 0.95 fF  -15.5%       -14.7%       -16.6%       -19.7%
+============== ================= ============ ============ ============ ============
+
+Keeping net3 lengthens the slow-input slews by 2.5 to 4 points at tt_1p20V_m40C, shortens them by
+up to 3.4 points at the other two corners and shortens the fast-input delay by 1 to 13 points, so
+net3 stays counted on net2.
+
+The miss comes from the charge of the output node. At each output level the currents of C and of
+A's NMOS in the bare closed form lie within 4% of their channel currents in ngspice (7% for C at 20%
+of the 1.49 ns point at tt_1p20V_m40C, and 4 to 15% high for the NMOS at ff_1p32V_m40C), but the
+charge that their difference moves per volt of output is larger in ngspice, at fast and slow inputs
+alike:
+
+============== ================== ============================
+Corner         C1 + Cout (bare)   (I_C - I_N) / (dV/dt) in ngspice, output 20 to 80%
+============== ================== ============================
+tt_1p20V_27C   3.47 fF at p02     3.70 to 3.91 fF
+tt_1p20V_m40C  3.31 fF at p02     3.68 to 3.90 fF
+tt_1p20V_m40C  3.71 fF at 17.4 ps 4.05 to 4.19 fF
+ff_1p32V_m40C  3.03 fF at p02     3.66 to 3.84 fF
+ff_1p32V_m40C  3.43 fF at 17.4 ps 4.03 to 4.11 fF
+============== ================== ============================
+
+The terminal currents place most of the difference in two devices. The drain side of C takes
+0.90 fF at 10% of the output and 1.35 fF at 90%, as C enters its linear region and its channel
+charge shifts toward the output, against the 0.86 fF of junction and overlap that Cout counts at
+tt_1p20V_m40C. The drain side of A's NMOS takes 0.65 to 0.93 fF there against 0.63 fF. kout
+scales all of that as one constant and scales the inner node with it, so the calibration settles
+between the training points. At tt_1p20V_m40C km ends on its bound of 0.5 with the 1.49 ns point
+at -7.55% in slew, and at ff_1p32V_m40C the factors that the fast points need (kout 1.21, dvth
++5.2 mV) take p02's delay from -11.1% bare to +5.83%. Two trials did not close the gap. Adding
+0.5 fF to Cout took the bare slew at 17.4 ps into 0.95 fF at tt_1p20V_m40C from -8.4 to +2.6% but
+left the 1.49 ns point at -8.3%, and taking the inner node out of kout, with nor3_1 calibrated
+again on it, moved p02's unseen slew there only from -6.98 to -6.84%. A charge of C's channel on
+the output that follows C's bias is the repair that these runs point to. It is not built. Both
+choices were made with p02, the two training points and the unseen gate of the whole of nor3_1 at
+the four corners above in view.
+
 Deep in the linear region, where kdrive and dvth fade out (see "Calibration factors"), the path
 takes the stack kind's current instead, because that law was fitted to the stack's own DC sweep. Both
 parts are scaled there by the stack kind's current over the lower part's at the node's
