@@ -178,17 +178,18 @@ it, matched pmos3_1 within 3.4% at best and left km of A's rise on its bound of 
 net2 starts at 0.13 V, against 0.19 V in ngspice.
 
 We checked that choice again against the misses of A's rise at 2.6 ns into 0.5 fF (unseen point
-p02), which in our runs of 2026-12-21 came out at -6.98% in slew at tt_1p20V_m40C, -8.34% in slew
-at ss_1p08V_m40C and +5.83% in delay at ff_1p32V_m40C. A's rise at tt_1p20V_27C reached 0.82 of
-the allowance (p05 slew), and every other transition of nor3_1 at those four corners stayed within
-0.65 of it. Probe decks of the kit's cell at tt_1p20V_27C, tt_1p20V_m40C and ff_1p32V_m40C wrote
-net2, net3 and the channel current (ids) of every device at p02 and at the training points 1.49 ns
-and 17.4 ps into 0.95 fF. While the output passes 10 to 90%, net3 lies 0.02 to 0.12 V above net2
-at the two slow inputs and up to 0.22 V above it at the fast one. The inner node stays within 5 mV
-of net2 during the edge and within 9 mV at ngspice's DC points. There the two parts carry the
-path's current within 2% at gate drives from 0.6 V up (9% low at 0.5 V with the output within
-0.12 V of the rail at tt_1p20V_m40C), and the DC transfer curve's 20, 50 and 80% points lie within
-2 mV of ngspice's at both -40 C corners.
+p02), which in our runs of 2026-12-21 came out at -6.98% in slew at tt_1p20V_m40C, -8.34% in slew at
+ss_1p08V_m40C and +5.83% in delay at ff_1p32V_m40C. A's rise at tt_1p20V_27C reached 0.82 of the
+allowance (p05 slew), and every other transition of nor3_1 at those four corners stayed within 0.65
+of it. Probe decks of the kit's cell at tt_1p20V_27C, tt_1p20V_m40C and ff_1p32V_m40C wrote net2,
+net3 and the channel current (ids) of every device at p02 and at the training points 1.49 ns and
+17.4 ps into 0.95 fF. While the output passes 10 to 90%, net3 lies 0.02 to 0.12 V above net2 at the
+two slow inputs and up to 0.22 V above it at the fast one. At the same output level the inner node
+lies within 7 mV of net2 at p02 at tt_1p20V_27C and at both slow inputs at tt_1p20V_m40C, up to
+17 mV from it early in the edge at ff_1p32V_m40C and at the fast input, and within 9 mV of it at
+ngspice's DC points. There the two parts carry the path's current within 2% at gate drives from
+0.6 V up (9% low at 0.5 V with the output within 0.12 V of the rail at tt_1p20V_m40C), and the DC
+transfer curve's 20, 50 and 80% points lie within 2 mV of ngspice's at both -40 C corners.
 
 A three-node solve of the same equations (RK4, bare factors), with A, B and C each on the single
 kind's law and one body coefficient fitted against pmos3_1 (0.136 at tt_1p20V_m40C, where it
