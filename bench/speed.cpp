@@ -85,7 +85,7 @@ std::vector<Transition> loadTransitions(const timing::CornerData& data, const st
             if (row == calibration.end())
                 throw Error("no calibration for " + transition.key);
             transition.arc = arc;
-            transition.pair = cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd);
+            transition.pair = cell::switchingPair(analysis, arc, data.kinds, data.model.unequal, data.corner.vdd);
             transition.factors = row->second.factors;
             transition.points = bench::benchPoints(timing::driveMultiple(transition.pair));
 

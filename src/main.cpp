@@ -51,16 +51,18 @@ const std::map<std::string, Command>& commands()
           {{"--cells A,B", "cells to copy (default every covered cell)"}},
           "build/netlists/CELL.spice"}},
         {"extract",
-         {ec::runExtract, "sweep, fit and play back the device laws of a corner",
+         {ec::runExtract, "sweep, fit and play back the device laws of a corner, unequal paths' laws included",
           {kCorner, kWorkers,
-           {"--kinds K,...", "extract these kinds only, and fail when a law differs from the committed one"},
+           {"--kinds K,...",
+            "extract these kinds only, and no unequal law, and fail when a law differs from the committed one"},
            {"--committed FILE", "the committed model that --kinds compares with (default models/CORNER.model)"}},
           "build/models/CORNER.model, build/reports/extract_CORNER.txt and unmet_extract_CORNER.txt; with --kinds "
           "beside them, with .subset in the names"}},
         {"playback",
          {ec::runPlayback, "check and play back the committed device model of a corner",
           {kCorner, kWorkers, {"--models FILE", "committed model to check (default models/CORNER.model)"},
-           {"--stride N", "play back every N-th gate row (default 4), every row of a kind that missed"}},
+           {"--stride N", "play back every N-th gate row (default 4), every row of a kind that missed; an "
+                          "unequal law on every point its fit left out"}},
           "the model copied to build/models/CORNER.model, build/reports/extract_CORNER.txt and "
           "unmet_extract_CORNER.txt"}},
         {"delay",
@@ -114,7 +116,7 @@ const std::map<std::string, Command>& commands()
           "build/reports/verify_CORNER.txt and unmet_verify_CORNER.txt. A subset run (--cells, --transitions, "
           "--set) writes beside them with .subset in the names"}},
         {"unequal",
-         {ec::runUnequal, "play back the law of every stack of unequal levels against the cell's devices",
+         {ec::runUnequal, "play back the committed law of every stack of unequal levels against the cell's devices",
           {kCorner, kWorkers, {"--models FILE", "model to play back (default build/models/CORNER.model)"}},
           "build/reports/unequal_CORNER.txt and unmet_unequal_CORNER.txt"}},
         {"pending",

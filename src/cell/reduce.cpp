@@ -872,7 +872,8 @@ std::optional<InnerSplit> prechargedSplit(const device::KindName& path)
     return split;
 }
 
-SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const DeviceKinds& kinds, double vdd)
+SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const DeviceKinds& kinds,
+                            const UnequalLaws& unequalLaws, double vdd)
 {
     if (!arc.singleStage)
         throw Error(cell.netlist.name + ": arc " + arc.input + " to " + arc.output +
@@ -891,22 +892,26 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
     ConductingPath down = findConductingPath(cell, stage, cell.ground, falling ? after : before, downWhat);
     ConductingPath up = findConductingPath(cell, stage, cell.supply, falling ? before : after, upWhat);
 
-    // A two-level path of unequal levels takes the law fitted to its single devices in series.
+    // A two-level path of unequal levels takes the law that the model holds for it.
     std::vector<std::string> derivedFrom;
     auto pathDevice = [&](const ConductingPath& path, const std::string& what, device::DeviceKind& kind,
                           device::Geometry& geometry) {
-        kind = kindNamed(kinds, pathKind(cell, path, arc.input, what).text(), cell, what);
+        std::string kindName = pathKind(cell, path, arc.input, what).text();
+        kind = kindNamed(kinds, kindName, cell, what);
         std::optional<UnequalStack> unequal = unequalStack(cell, path, arc.input, what);
         if (!unequal) {
             geometry = pathGeometry(cell, path, what);
             return;
         }
-        std::string single = unequal->type == device::Type::Nmos ? "nmos" : "pmos";
-        derivedFrom.push_back(single);
-        derivedFrom.push_back(single + "2_1");
-        kind.law = unequalStackLaw(*unequal, kindNamed(kinds, single, cell, what).law,
-                                   kindNamed(kinds, single + "2_1", cell, what).law, vdd)
-                       .law;
+        std::string name = device::unequalName(cell.netlist.name, kindName);
+        auto found = std::find_if(unequalLaws.begin(), unequalLaws.end(),
+                                  [&](const device::UnequalLaw& law) { return law.name() == name; });
+        if (found == unequalLaws.end())
+            throw Error(cell.netlist.name + ": " + what + " needs the unequal law " + name +
+                        ", which the model lacks; `make models` writes it");
+        requireFittedLevels(*found, *unequal, what, "the model");
+        derivedFrom.push_back(name);
+        kind.law = found->law;
         geometry = unequal->switching();
     };
 

@@ -4,6 +4,7 @@
 #include "cell/stage.h"
 #include "device/kind.h"
 #include "device/law.h"
+#include "device/model_file.h"
 #include "timing/waveform.h"
 
 #include <map>
@@ -93,6 +94,8 @@ std::vector<std::string> switchedKinds(const CellAnalysis& cell);
 
 // Keyed by kind name: "nmos", "pmos", "nmos2_1" and so on.
 using DeviceKinds = std::map<std::string, device::DeviceKind>;
+// The laws of the cells' paths of unequal levels, as the model holds them.
+using UnequalLaws = std::vector<device::UnequalLaw>;
 
 // A path that switches below its top level is solved through one inner node, the net under the
 // top level. The levels below it are the stack kind one level shorter with the same switching
@@ -117,11 +120,11 @@ std::optional<InnerSplit> prechargedSplit(const device::KindName& path);
 // stack kind of its height and switching position, with one device's geometry, and keeps the node
 // that innerSplit or prechargedSplit names. The other inner nodes of the opening path that the output reached before
 // the edge add their capacitance to the output's. A two-level path of unequal levels keeps its
-// kind's name and takes the law of cell/unequal_stack.h at the switching level's geometry. A net
-// that the output reaches through devices on before and after the edge, off both paths, is kept as
-// the side node.
+// kind's name and takes its own law from `unequal` at the switching level's geometry, and it is an
+// error when that law is missing or was fitted on other levels. A net that the output reaches
+// through devices on before and after the edge, off both paths, is kept as the side node.
 SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const DeviceKinds& kinds,
-                            double vdd);
+                            const UnequalLaws& unequal, double vdd);
 
 // Gate area plus both overlaps of every device gated by `pin`, in F.
 double pinCapacitance(const CellAnalysis& cell, const std::string& pin, const DeviceKinds& kinds);

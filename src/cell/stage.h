@@ -62,8 +62,9 @@ struct SwitchingPair {
     // Set where the path switches at its top device above other levels, with the same use of its
     // stack kind's law.
     std::optional<PrechargedNode> pullDownPrecharged, pullUpPrecharged;
-    // Kinds whose laws a path's law was fitted from, where the path is not a kind of its own, those a
-    // side node takes its law and body coefficient from, and those of a precharged node's parts
+    // The unequal law of a path that is not a kind of its own (sg13g2_a21oi_1:pmos2_2:unequal), the
+    // kinds that a side node takes its law and body coefficient from, and those of a precharged
+    // node's parts
     std::vector<std::string> derivedFrom;
 };
 

@@ -1,14 +1,11 @@
 #include "cell/unequal_stack.h"
 
-#include "cell/stage.h"
 #include "core/error.h"
-#include "device/extract.h"
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <map>
-#include <mutex>
 #include <set>
 
 namespace ec::cell {
@@ -21,37 +18,6 @@ std::string levelText(const device::Geometry& geometry)
     std::snprintf(text, sizeof text, "w=%.2fu/%d l=%.2fu", geometry.width * 1e6, geometry.fingers,
                   geometry.length * 1e6);
     return text;
-}
-
-// |Vgs| and |Vds| steps of the extraction's grid, to 1.1 VDD
-int gridCount(double vdd)
-{
-    return static_cast<int>(std::floor(1.1 * vdd / device::kSweepStep + 1e-9)) + 1;
-}
-
-std::string cacheKey(const UnequalStack& stack, const device::CurrentLaw& single,
-                     const device::CurrentLaw& railStack, double vdd)
-{
-    std::string key;
-    char number[32];
-    auto add = [&](double value) {
-        std::snprintf(number, sizeof number, "%.17g ", value);
-        key += number;
-    };
-    for (const device::CurrentLaw* law : {&single, &railStack}) {
-        Eigen::VectorXd parameters = device::lawParameters(*law);
-        for (Eigen::Index i = 0; i < parameters.size(); ++i)
-            add(parameters[i]);
-    }
-    for (const device::Geometry* geometry : {&stack.lower, &stack.upper}) {
-        add(geometry->width);
-        add(geometry->length);
-        add(geometry->fingers);
-    }
-    add(stack.position);
-    add(static_cast<int>(stack.type));
-    add(vdd);
-    return key;
 }
 
 }  // namespace
@@ -98,73 +64,17 @@ std::optional<UnequalStack> unequalStack(const CellAnalysis& cell, const Conduct
     return stack;
 }
 
-double seriesCurrent(const device::SizedLaw& lower, const device::SizedLaw& upper, double body,
-                     double lowerDrive, double upperDrive, double across)
+void requireFittedLevels(const device::UnequalLaw& law, const UnequalStack& stack, const std::string& what,
+                         const std::string& where)
 {
-    if (!(across > 0.0))
-        return 0.0;
-    return lower.current(lowerDrive, seriesLevel(lower, upper, body, lowerDrive, upperDrive, across, 1e-9 * across));
-}
-
-std::vector<device::IvPoint> unequalStackPoints(const UnequalStack& stack, const device::CurrentLaw& single,
-                                                double body, double vdd)
-{
-    device::SizedLaw lower = single.at(stack.lower), upper = single.at(stack.upper);
-    auto current = [&](double gate, double drain) {
-        return seriesCurrent(lower, upper, body, stack.position == 1 ? gate : vdd, stack.position == 2 ? gate : vdd,
-                             drain);
-    };
-    double ion = current(vdd, vdd);
-    int count = gridCount(vdd);
-    std::vector<device::IvPoint> points;
-    for (int gate = 0; gate < count; gate += 2)
-        for (int drain = 0; drain < count; drain += 2) {
-            double vgs = gate * device::kSweepStep, vds = drain * device::kSweepStep;
-            points.push_back({stack.switching(), vgs, vds, current(vgs, vds), ion});
-        }
-    return points;
-}
-
-UnequalLaw unequalStackLaw(const UnequalStack& stack, const device::CurrentLaw& single,
-                           const device::CurrentLaw& railStack, double vdd)
-{
-    static std::mutex guard;
-    static std::map<std::string, UnequalLaw> fitted;
-    std::string key = cacheKey(stack, single, railStack, vdd);
-    std::lock_guard<std::mutex> lock(guard);
-    auto found = fitted.find(key);
-    if (found != fitted.end())
-        return found->second;
-
-    UnequalLaw result;
-    const device::Geometry& switching = stack.switching();
-    result.body = bodyCoefficient(single.at(switching), single.at(switching), railStack.at(switching), vdd);
-    result.law = device::fitLaw(unequalStackPoints(stack, single, result.body, vdd), vdd).law;
-
-    // against the series solution on every step, from Vth - 0.1 V up as in the playback
-    device::SizedLaw lower = single.at(stack.lower), upper = single.at(stack.upper);
-    device::SizedLaw law = result.law.at(switching);
-    auto target = [&](double gate, double drain) {
-        return seriesCurrent(lower, upper, result.body, stack.position == 1 ? gate : vdd,
-                             stack.position == 2 ? gate : vdd, drain);
-    };
-    double ion = target(vdd, vdd);
-    int count = gridCount(vdd);
-    for (int gate = 0; gate < count; ++gate)
-        for (int drain = 0; drain < count; ++drain) {
-            double vgs = gate * device::kSweepStep, vds = drain * device::kSweepStep;
-            if (vgs < law.threshold(vds) - 0.1)
-                continue;
-            double ratio = device::boundRatio(law.current(vgs, vds), target(vgs, vds), ion);
-            if (ratio > result.targetWorst) {
-                char where[64];
-                std::snprintf(where, sizeof where, "vgs=%.2f vds=%.2f", vgs, vds);
-                result.targetWorst = ratio;
-                result.targetWhere = where;
-            }
-        }
-    fitted[key] = result;
-    return result;
+    UnequalStack fitted = stack;
+    fitted.lower = law.lower;
+    fitted.upper = law.upper;
+    bool sameLength = std::abs(law.lower.length - stack.lower.length) <= 1e-9 * stack.lower.length &&
+                      std::abs(law.upper.length - stack.upper.length) <= 1e-9 * stack.upper.length;
+    if (levelsDiffer(law.lower, stack.lower) || levelsDiffer(law.upper, stack.upper) || !sameLength)
+        throw Error(law.cell + ": " + what + " has the levels " + stack.text() + ", and its law " + law.name() +
+                    " in " + where + " was fitted on " + fitted.text() + "; `make models` writes it again");
 }
 
 std::vector<UnequalPath> unequalPaths(const CellAnalysis& cell)

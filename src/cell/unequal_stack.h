@@ -1,7 +1,7 @@
 #pragma once
 
 #include "cell/reduce.h"
-#include "device/fit.h"
+#include "device/model_file.h"
 
 #include <optional>
 #include <string>
@@ -28,28 +28,10 @@ bool levelsDiffer(const device::Geometry& first, const device::Geometry& second)
 std::optional<UnequalStack> unequalStack(const CellAnalysis& cell, const ConductingPath& path,
                                          const std::string& input, const std::string& what);
 
-// Current of two single devices in series. The lower one has its source on the rail and the inner
-// node x on its drain, and the upper one sees a gate drive lowered by (1 + body) x.
-double seriesCurrent(const device::SizedLaw& lower, const device::SizedLaw& upper, double body,
-                     double lowerDrive, double upperDrive, double across);
-
-// The stack's current on every second |Vgs| and |Vds| step of the 20 mV grid up to 1.1 VDD, from
-// the single law at each level's own geometry in series, and at the switching level's geometry.
-std::vector<device::IvPoint> unequalStackPoints(const UnequalStack& stack, const device::CurrentLaw& single,
-                                                double body, double vdd);
-
-struct UnequalLaw {
-    device::CurrentLaw law;        // for the switching level's geometry
-    double body = 0.0;             // V/V, of the upper device
-    double targetWorst = 0.0;      // law against the series solution, over the playback bound
-    std::string targetWhere;
-};
-
-// The equivalent law of an unequal stack: the law form fitted to the single devices in series.
-// `railStack` is the two-high kind that switches at the rail, which sets the body coefficient as
-// it does for an inner node. Kept for the process, so each stack is fitted once.
-UnequalLaw unequalStackLaw(const UnequalStack& stack, const device::CurrentLaw& single,
-                           const device::CurrentLaw& railStack, double vdd);
+// Error naming the path, `where` the law came from and `make models`, when the levels that the
+// law was fitted on are not the stack's own.
+void requireFittedLevels(const device::UnequalLaw& law, const UnequalStack& stack, const std::string& what,
+                         const std::string& where);
 
 // One path of a cell's arcs with unequal levels, as the reduction meets it.
 struct UnequalPath {

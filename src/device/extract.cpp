@@ -5,6 +5,7 @@
 #include "cell/reduce.h"
 #include "core/text.h"
 #include "device/kind.h"
+#include "device/unequal_kind.h"
 #include "fit_code_hash.h"
 
 #include <Eigen/Dense>
@@ -13,6 +14,7 @@
 #include <future>
 #include <cmath>
 #include <cstdio>
+#include <optional>
 #include <random>
 #include <set>
 
@@ -563,6 +565,12 @@ ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
             decks.push_back(cvDeck("cv_" + kind.name + "_" + corner.name + "_" + std::to_string(c), corner, kind,
                                    cvCases[k][c], cvCount));
     }
+    // The laws of the cells' paths of unequal levels go with every run but a subset's.
+    std::optional<UnequalExtraction> unequal;
+    if (options.kinds.empty()) {
+        unequal.emplace(corner, options.buildDir);
+        unequal->addSweeps(decks);
+    }
     std::vector<spice::DeckResult> first = runner.run(decks);
     std::string failed = failures(first);
     if (!failed.empty())
@@ -588,6 +596,8 @@ ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
         double vdd = corner.vdd;
         fits.push_back(std::async(std::launch::async, [training, vdd]() { return fitLaw(training, vdd); }));
     }
+    if (unequal)
+        unequal->startFits(first);
 
     for (size_t k = 0; k < specs.size(); ++k) {
         KindResult entry;
@@ -627,6 +637,10 @@ ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
     for (const KindResult& kind : result.kinds)
         if (!kind.lawMet)
             result.model.missed[kind.spec.name] = missFigure(kind);
+    if (unequal) {
+        result.unequal = unequal->finish(runner);
+        recordUnequal(result.model, result.unequal);
+    }
     return result;
 }
 
@@ -666,6 +680,8 @@ ExtractResult playbackModel(const Corner& corner, const DeviceModel& model, cons
                     " that the cells switch through");
     }
 
+    std::vector<UnequalCase> unequal = committedUnequal(model, options.buildDir);
+
     spice::RunnerOptions runnerOptions;
     runnerOptions.buildDir = options.buildDir;
     runnerOptions.workers = options.workers;
@@ -686,6 +702,7 @@ ExtractResult playbackModel(const Corner& corner, const DeviceModel& model, cons
         strides.push_back(model.missed.count(name) ? 1 : gateStride);
     }
     runPlayback(corner, result.kinds, runner, strides);
+    result.unequal = playUnequalLaws(corner, unequal, runner);
     return result;
 }
 

@@ -103,10 +103,21 @@ struct KindResult {
     bool chargeMet = false;
 };
 
+// The law of a path of unequal levels (device/unequal_kind.h).
+struct UnequalKindResult {
+    UnequalLaw law;
+    std::string path;          // "sg13g2_a21oi_1 pull-up of B1 to Y with A1=0 A2=0"
+    std::string levels;        // "w=2.24u/2 l=0.13u, w=1.12u/1 l=0.13u, switching at 2"
+    LawFit fit;                // empty when a committed law is played back
+    PlaybackSummary playback;  // the points that the fit left out
+    bool lawMet = false;
+};
+
 struct ExtractResult {
     Corner corner;
     DeviceModel model;
     std::vector<KindResult> kinds;
+    std::vector<UnequalKindResult> unequal;   // none for a run with --kinds
     int gateStride = 1;                 // every gate row of the bias grid, or every n-th
     bool fitted = true;                 // false: the playback of a committed model
 };
@@ -122,13 +133,15 @@ struct ExtractOptions {
 // Error for a wanted kind that `all` lacks or a kind named twice.
 std::vector<std::string> chosenKinds(const std::vector<std::string>& all, const std::vector<std::string>& wanted);
 
-// Sweeps, fits and plays back every kind of cellKinds, or those of options.kinds. Throws Error naming
-// every failed deck when any deck fails.
+// Sweeps, fits and plays back every kind of cellKinds, or those of options.kinds, and the law of
+// every path of unequal levels in the covered cells unless options.kinds names some. Throws Error
+// naming every failed deck when any deck fails.
 ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options);
 
 // Plays the laws of a committed model back at every `gateStride`-th gate row of the points the fit
-// left out, for every kind of cellKinds. The model must name this corner, the current kit stamp
-// and fitting code, and hold every kind, or it is an Error with its file and line.
+// left out, for every kind of cellKinds, and each unequal law on every point its fit left out. The
+// model must name this corner, the current kit stamp and fitting code, and hold every kind and
+// unequal law, or it is an Error with its file and line.
 ExtractResult playbackModel(const Corner& corner, const DeviceModel& model, const ExtractOptions& options,
                             int gateStride);
 

@@ -3,6 +3,7 @@
 #include "core/options.h"
 #include "core/text.h"
 #include "device/extract.h"
+#include "device/unequal_playback.h"
 #include "report/unmet.h"
 
 #include <cstdio>
@@ -20,7 +21,8 @@ void writeOutcomes(const device::ExtractResult& result, const std::string& build
     const Corner& corner = result.corner;
     std::string reportPath = buildDir + "/reports/extract_" + corner.name + suffix + ".txt";
     makeDirectories(buildDir + "/reports");
-    writeFileAtomic(reportPath, device::formatReport(result));
+    writeFileAtomic(reportPath,
+                    device::formatReport(result) + device::formatUnequalReport(result.unequal, result.fitted));
 
     std::vector<report::Outcome> outcomes;
     for (const device::KindResult& kind : result.kinds) {

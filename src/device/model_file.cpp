@@ -5,6 +5,8 @@
 #include "device/kind.h"
 
 #include <algorithm>
+#include <cctype>
+#include <cmath>
 #include <functional>
 #include <map>
 #include <set>
@@ -74,7 +76,91 @@ KindName kindOfName(const std::string& kind, const std::string& where)
     }
 }
 
+// Levels of an unequal law, ahead of its law's parameters
+struct LevelParameter {
+    const char* name;
+    const char* unit;
+    std::function<double(const UnequalLaw&)> get;
+    std::function<void(UnequalLaw&, double)> set;
+    bool count = false;   // a finger count, a whole number from 1
+};
+
+const std::vector<LevelParameter>& levelParameters()
+{
+    static const std::vector<LevelParameter> table = {
+        {"lower_width", "m", [](const UnequalLaw& u) { return u.lower.width; },
+         [](UnequalLaw& u, double v) { u.lower.width = v; }},
+        {"lower_fingers", "1", [](const UnequalLaw& u) { return double(u.lower.fingers); },
+         [](UnequalLaw& u, double v) { u.lower.fingers = static_cast<int>(v); }, true},
+        {"upper_width", "m", [](const UnequalLaw& u) { return u.upper.width; },
+         [](UnequalLaw& u, double v) { u.upper.width = v; }},
+        {"upper_fingers", "1", [](const UnequalLaw& u) { return double(u.upper.fingers); },
+         [](UnequalLaw& u, double v) { u.upper.fingers = static_cast<int>(v); }, true},
+        {"length", "m", [](const UnequalLaw& u) { return u.lower.length; },
+         [](UnequalLaw& u, double v) { u.lower.length = u.upper.length = v; }},
+    };
+    return table;
+}
+
+bool isCellName(const std::string& name)
+{
+    if (name.empty())
+        return false;
+    for (char c : name)
+        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_')
+            return false;
+    return true;
+}
+
+// CELL:KIND:unequal, with KIND a two-high stack kind
+UnequalLaw unequalOfName(const std::string& name, const std::string& where)
+{
+    std::vector<std::string> parts = split(name, ':');
+    std::string form = where + ": '" + name + "' is not of the form CELL:KIND:unequal";
+    if (parts.size() != 3 || !isCellName(parts[0]) || parts[2] != "unequal")
+        throw Error(form);
+    KindName kind = kindOfName(parts[1], where);
+    if (kind.height != 2)
+        throw Error(form + " with a two-high stack kind");
+    UnequalLaw entry;
+    entry.cell = parts[0];
+    entry.kind = kind.text();
+    if (entry.kind != parts[1])
+        throw Error(form);
+    return entry;
+}
+
+std::string entryLines(const UnequalLaw& entry)
+{
+    std::string text;
+    for (const LevelParameter& parameter : levelParameters())
+        text += entry.name() + "." + parameter.name + " " + formatNumber(parameter.get(entry)) + " " +
+                parameter.unit + "\n";
+    DeviceKind kind;
+    kind.law = entry.law;
+    for (const Parameter& parameter : parameters())
+        if (!parameter.capacitance)
+            text += entry.name() + "." + parameter.name + " " + formatNumber(parameter.field(kind)) + " " +
+                    parameter.unit + "\n";
+    return text;
+}
+
 }  // namespace
+
+std::string unequalName(const std::string& cell, const std::string& kind)
+{
+    return cell + ":" + kind + ":unequal";
+}
+
+std::string UnequalLaw::name() const
+{
+    return unequalName(cell, kind);
+}
+
+const Geometry& UnequalLaw::switching() const
+{
+    return parseKindName(kind).position == 1 ? lower : upper;
+}
 
 const DeviceKind& DeviceModel::kind(const std::string& name) const
 {
@@ -83,6 +169,16 @@ const DeviceKind& DeviceModel::kind(const std::string& name) const
             return entry;
     throw Error((path.empty() ? "device model " + corner : path + ":" + std::to_string(lines)) + ": no kind '" + name +
                 "'");
+}
+
+const UnequalLaw& DeviceModel::unequalLaw(const std::string& cell, const std::string& kind) const
+{
+    std::string name = unequalName(cell, kind);
+    for (const UnequalLaw& entry : unequal)
+        if (entry.name() == name)
+            return entry;
+    throw Error((path.empty() ? "device model " + corner : path + ":" + std::to_string(lines)) + ": no law " + name +
+                " for the path of unequal levels; `make models` writes it");
 }
 
 std::string formatModelFile(const DeviceModel& model, const std::string& command)
@@ -98,6 +194,8 @@ std::string formatModelFile(const DeviceModel& model, const std::string& command
                 text += kind.name + "." + parameter.name + " " + formatNumber(parameter.field(kind)) + " " +
                         parameter.unit + "\n";
     }
+    for (const UnequalLaw& entry : model.unequal)
+        text += entryLines(entry);
     return text;
 }
 
@@ -112,8 +210,12 @@ DeviceModel parseModelFile(const std::string& text, const std::string& path)
     for (const Parameter& parameter : parameters())
         byName[parameter.name] = &parameter;
 
+    std::map<std::string, const LevelParameter*> levelByName;
+    for (const LevelParameter& parameter : levelParameters())
+        levelByName[parameter.name] = &parameter;
+
     DeviceModel model;
-    std::map<std::string, size_t> kindIndex;
+    std::map<std::string, size_t> kindIndex, unequalIndex;
     std::map<std::string, std::set<std::string>> seen;
     std::map<std::string, int> firstLine;
     int lineNumber = 0;
@@ -131,8 +233,11 @@ DeviceModel parseModelFile(const std::string& text, const std::string& path)
                 model.kitStamp = words[1];
             else if (words.size() == 3 && words[0] == "fitting" && words[1] == "code")
                 model.codeHash = words[2];
-            else if (words.size() >= 3 && words[0] == "missed")
-                model.missed[kindOfName(words[1], where).text()] = trim(line.substr(line.find(words[1]) + words[1].size()));
+            else if (words.size() >= 3 && words[0] == "missed") {
+                std::string name = words[1].find(':') == std::string::npos ? kindOfName(words[1], where).text()
+                                                                           : unequalOfName(words[1], where).name();
+                model.missed[name] = trim(line.substr(line.find(words[1]) + words[1].size()));
+            }
             else if (!words.empty() && words[0] == "missed")
                 throw Error(where + ": expected '# missed KIND figure', got '" + line + "'");
             continue;
@@ -145,6 +250,41 @@ DeviceModel parseModelFile(const std::string& text, const std::string& path)
         if (dot == std::string::npos || dot == 0)
             throw Error(where + ": parameter '" + fields[0] + "' has no kind prefix");
         std::string kindName = fields[0].substr(0, dot);
+        if (kindName.find(':') != std::string::npos) {
+            UnequalLaw parsed = unequalOfName(kindName, where);
+            std::string parameterName = fields[0].substr(dot + 1);
+            auto level = levelByName.find(parameterName);
+            auto found = byName.find(parameterName);
+            if (level == levelByName.end() && found == byName.end())
+                throw Error(where + ": unknown parameter '" + fields[0] + "'");
+            const char* unit = level != levelByName.end() ? level->second->unit : found->second->unit;
+            double value = parseNumber(fields[1], where);
+            if (fields[2] != unit)
+                throw Error(where + ": " + fields[0] + " has unit '" + fields[2] + "', expected '" + unit + "'");
+            if (found != byName.end() && found->second->capacitance)
+                throw Error(where + ": " + fields[0] + " is a capacitance, which an unequal law does not carry");
+            if (level != levelByName.end() && !(value > 0.0))
+                throw Error(where + ": " + fields[0] + " must be positive");
+            if (level != levelByName.end() && level->second->count && value != std::floor(value))
+                throw Error(where + ": " + fields[0] + " must be a whole number of fingers");
+            if (!unequalIndex.count(kindName)) {
+                unequalIndex[kindName] = model.unequal.size();
+                model.unequal.push_back(parsed);
+                firstLine[kindName] = lineNumber;
+            }
+            if (!seen[kindName].insert(parameterName).second)
+                throw Error(where + ": " + fields[0] + " given twice");
+            UnequalLaw& entry = model.unequal[unequalIndex[kindName]];
+            if (level != levelByName.end()) {
+                level->second->set(entry, value);
+            } else {
+                DeviceKind holder;
+                holder.law = entry.law;
+                found->second->field(holder) = value;
+                entry.law = holder.law;
+            }
+            continue;
+        }
         auto found = byName.find(fields[0].substr(dot + 1));
         if (found == byName.end())
             throw Error(where + ": unknown parameter '" + fields[0] + "'");
@@ -173,14 +313,25 @@ DeviceModel parseModelFile(const std::string& text, const std::string& path)
         throw Error(path + ":1: no '# corner' header line");
     if (model.kinds.empty())
         throw Error(path + ":" + std::to_string(lineNumber) + ": no parameters");
-    for (const auto& [kindName, names] : seen)
+    for (const auto& [kindName, names] : seen) {
+        bool unequal = unequalIndex.count(kindName) > 0;
+        auto lacks = [&](const std::string& parameter) {
+            return Error(path + ":" + std::to_string(lineNumber) + ": " + (unequal ? "unequal law " : "kind ") +
+                         kindName + " (from line " + std::to_string(firstLine[kindName]) + ") lacks " + kindName +
+                         "." + parameter);
+        };
+        if (unequal)
+            for (const LevelParameter& parameter : levelParameters())
+                if (!names.count(parameter.name))
+                    throw lacks(parameter.name);
         for (const Parameter& parameter : parameters())
-            if (!names.count(parameter.name) && !(parameter.capacitance && parseKindName(kindName).stack()))
-                throw Error(path + ":" + std::to_string(lineNumber) + ": kind " + kindName + " (from line " +
-                            std::to_string(firstLine[kindName]) + ") lacks " + kindName + "." + parameter.name);
+            if (!names.count(parameter.name) &&
+                !(parameter.capacitance && (unequal || parseKindName(kindName).stack())))
+                throw lacks(parameter.name);
+    }
     for (const auto& [kindName, figure] : model.missed)
-        if (!kindIndex.count(kindName))
-            throw Error(path + ":" + std::to_string(lineNumber) + ": kind " + kindName +
+        if (!kindIndex.count(kindName) && !unequalIndex.count(kindName))
+            throw Error(path + ":" + std::to_string(lineNumber) + ": " + kindName +
                         " is named as missed but has no parameters");
     model.path = path;
     model.lines = lineNumber;

@@ -8,22 +8,45 @@
 
 namespace ec::device {
 
+// The law of one two-level path of unequal levels in a cell (B1's pull-up in a21oi_1 with A1 and
+// A2 low), fitted at the switching level's geometry to ngspice of the cell's own devices of the
+// path. Its entry in the model file is named CELL:KIND:unequal.
+struct UnequalLaw {
+    std::string cell;        // sg13g2_a21oi_1
+    std::string kind;        // the path's kind, pmos2_2
+    Geometry lower, upper;   // the levels from the rail up, each level's devices together
+    CurrentLaw law;
+
+    std::string name() const;
+    const Geometry& switching() const;   // the level that the kind's position names
+};
+
+// "sg13g2_a21oi_1:pmos2_2:unequal"
+std::string unequalName(const std::string& cell, const std::string& kind);
+
 struct DeviceModel {
     std::string corner;
     std::string kitStamp;
     std::string codeHash;   // of the fitting code that wrote it
     std::vector<DeviceKind> kinds;
-    // Kinds whose playback missed the bound in the extraction that wrote the file, with the figure
+    std::vector<UnequalLaw> unequal;
+    // Kinds and unequal laws whose playback missed the bound in the extraction that wrote the file, with the figure
     std::map<std::string, std::string> missed;
     std::string path;       // the file it was read from, for errors
     int lines = 0;
 
     // Throws Error, with the file and its last line, when the model holds no kind of that name.
     const DeviceKind& kind(const std::string& name) const;
+    // Throws Error, with the file and its last line, naming the entry and `make models`, when the
+    // model holds no law for that cell's path of that kind.
+    const UnequalLaw& unequalLaw(const std::string& cell, const std::string& kind) const;
 };
 
 // One `name value unit` line per parameter under '#' header lines (corner, kit stamp, fitting code
-// hash, command, and one `missed KIND figure` line per kind that missed). Stack kinds carry the law only, single devices the law and their capacitances.
+// hash, command, and one `missed NAME figure` line per kind or unequal law that missed). Stack kinds
+// carry the law only, single devices the law and their capacitances. An unequal law follows the
+// kinds with its levels (lower_width, lower_fingers, upper_width, upper_fingers, length) and the
+// law's parameters.
 std::string formatModelFile(const DeviceModel& model, const std::string& command);
 void writeModelFile(const std::string& path, const DeviceModel& model, const std::string& command);
 

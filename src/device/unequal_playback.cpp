@@ -8,6 +8,7 @@
 #include "core/text.h"
 #include "device/fit.h"
 #include "device/model_file.h"
+#include "device/unequal_kind.h"
 
 #include <cmath>
 #include <cstdio>
@@ -16,31 +17,6 @@
 namespace ec::device {
 
 namespace {
-
-std::string deviceLines(const cell::CellAnalysis& cell, const cell::UnequalPath& path, double vdd)
-{
-    const std::string& rail = path.stack.type == Type::Pmos ? cell.supply : cell.ground;
-    std::map<std::string, std::string> nodes = {{rail, "s"}, {path.path.nets.back(), "d"}};
-    for (size_t level = 0; level + 1 < path.path.nets.size(); ++level)
-        nodes[path.path.nets[level]] = "n" + std::to_string(level + 1);
-    auto node = [&](const std::string& net) {
-        auto it = nodes.find(net);
-        if (it == nodes.end())
-            throw Error(cell.netlist.name + ": net " + net + " of " + path.what + " is not on the path");
-        return it->second;
-    };
-
-    std::string lines = "von on s " + formatNumber(path.stack.type == Type::Nmos ? vdd : -vdd);
-    for (const std::vector<size_t>& level : path.path.levels)
-        for (size_t index : level) {
-            const cell::Device& device = cell.netlist.devices[index];
-            lines += "\n" + device.name + " " + node(device.drain) + " " + (device.gate == path.input ? "g" : "on") +
-                     " " + node(device.source) + " s " + device.model + " w=" + formatNumber(device.w) +
-                     " l=" + formatNumber(device.l) + " ng=" + std::to_string(device.ng) +
-                     " m=" + std::to_string(device.m);
-        }
-    return lines;
-}
 
 std::string pointName(const Geometry& geometry, double vgs, double vds)
 {
@@ -74,7 +50,7 @@ spice::Deck unequalDeck(const std::string& name, const Corner& corner, const cel
         {"stop", formatNumber(pmos ? -stop : stop)},
         {"step", formatNumber(pmos ? -grid.step : grid.step)},
         {"sign", pmos ? "1" : "-1"},
-        {"device", deviceLines(cell, path, corner.vdd)},
+        {"device", unequalDeviceLines(cell, path, corner.vdd)},
         {"law", pmos ? behaviouralSource(law, geometry, "law", "s", "dlaw", "v(s,g)", "v(s,dlaw)")
                      : behaviouralSource(law, geometry, "law", "dlaw", "s", "v(g,s)", "v(dlaw,s)")},
     };
@@ -98,8 +74,10 @@ PointError UnequalPlayback::worst() const
 }
 
 UnequalPlayback compareUnequal(const spice::DeckResult& result, const BiasGrid& grid, const CurrentLaw& law,
-                               const Geometry& geometry, double vdd)
+                               const Geometry& geometry, double vdd, const std::vector<bool>& skipped)
 {
+    if (!skipped.empty() && static_cast<int>(skipped.size()) != grid.size())
+        throw Error("deck " + result.name + ": the mask of skipped points does not match the grid");
     if (static_cast<int>(result.value("points")) != grid.size())
         throw Error("deck " + result.name + ": sweep has " + formatNumber(result.value("points")) +
                     " points, expected " + std::to_string(grid.size()));
@@ -115,9 +93,9 @@ UnequalPlayback compareUnequal(const spice::DeckResult& result, const BiasGrid& 
     for (int gate = 0; gate < grid.count; ++gate)
         for (int drain = 0; drain < grid.count; ++drain) {
             double vgs = grid.voltage(gate), vds = grid.voltage(drain);
-            if (vgs < sized.threshold(vds) - 0.1)
-                continue;
             int index = grid.index(gate, drain);
+            if (vgs < sized.threshold(vds) - 0.1 || (!skipped.empty() && skipped[index]))
+                continue;
             double real = result.value("real_" + std::to_string(index));
             double source = result.value("law_" + std::to_string(index));
             double own = sized.current(vgs, vds);
@@ -132,6 +110,61 @@ UnequalPlayback compareUnequal(const spice::DeckResult& result, const BiasGrid& 
     return playback;
 }
 
+PointError deepLinearError(const spice::DeckResult& result, const BiasGrid& grid, const Geometry& geometry,
+                           double vdd)
+{
+    int full = static_cast<int>(std::lround(vdd / grid.step));
+    int band = static_cast<int>(std::lround(0.1 / grid.step));
+    if (full >= grid.count || full < band)
+        throw Error("deck " + result.name + ": VDD is not on the grid");
+    double ion = result.value("real_" + std::to_string(grid.index(full, full)));
+    PointError worst;
+    bool any = false;
+    for (int gate = full - band; gate <= full; ++gate)
+        for (int drain = 1; drain <= band; ++drain) {
+            int index = grid.index(gate, drain);
+            double real = result.value("real_" + std::to_string(index));
+            double source = result.value("law_" + std::to_string(index));
+            std::string where = pointName(geometry, grid.voltage(gate), grid.voltage(drain));
+            if (!(real > 0.0))
+                throw Error("deck " + result.name + ": no current at " + where);
+            double percent = 100.0 * (source - real) / real;
+            if (!any || std::fabs(percent) > std::fabs(worst.percent))
+                worst = {boundRatio(source, real, ion), percent, where};
+            any = true;
+        }
+    return worst;
+}
+
+std::string formatUnequalReport(const std::vector<UnequalKindResult>& results, bool fitted)
+{
+    std::string text;
+    char line[320];
+    for (const UnequalKindResult& entry : results) {
+        text += "Unequal law " + entry.law.name() + ", " + entry.path + " (levels " + entry.levels + ")\n";
+        if (fitted) {
+            std::snprintf(line, sizeof line,
+                          "  fit to ngspice of the cell's own devices on %d points at the switching level's geometry "
+                          "in %.1f CPU s: rms %.3f, worst %.3f of the bound\n",
+                          entry.fit.points, entry.fit.cpuSeconds, entry.fit.rmsRatio, entry.fit.worstRatio);
+            text += line;
+        }
+        std::snprintf(line, sizeof line,
+                      "  playback over %zu points left out of the fit, |Vgs| from Vth - 0.1 V to 1.1 VDD\n",
+                      entry.playback.spice.size());
+        text += line;
+        text += "  error over the allowed error (3% of Id, or 0.2% of Ion where larger), ngspice B source:\n";
+        text += histogram(entry.playback.spice);
+        text += worstLine("ngspice B source:", worstError(entry.playback.spice));
+        text += worstLine("own arithmetic:  ", worstError(entry.playback.own));
+        std::snprintf(line, sizeof line, "  B source against own arithmetic: largest difference %.2g of the bound\n",
+                      entry.playback.lawDisagreement);
+        text += line;
+        text += std::string("  current law: ") + (entry.lawMet ? "pass" : "miss") + "\n\n";
+    }
+    return text;
+}
+
 }  // namespace ec::device
 
 namespace ec {
@@ -141,8 +174,9 @@ std::string unequalOutcomePath(const std::string& corner)
     return "build/reports/unmet_unequal_" + corner + ".txt";
 }
 
-// Plays back the equivalent law of every two-level path of unequal levels in the covered cells
-// against the cell's own devices, and fails when one misses the bound of the kinds.
+// Plays the committed law of every two-level path of unequal levels in the covered cells back
+// against the cell's own devices on the whole bias grid, and fails when one misses the bound of the
+// kinds.
 int runUnequal(const std::vector<std::string>& args)
 {
     Options options(args, {"corner", "workers", "models"});
@@ -156,32 +190,14 @@ int runUnequal(const std::vector<std::string>& args)
     if (!stale.empty())
         throw Error(modelPath + ":2: written by other code or kit (" + stale.front() + ")");
 
-    struct Case {
-        cell::CellAnalysis cell;
-        cell::UnequalPath path;
-        cell::UnequalLaw law;
-    };
-    std::vector<Case> cases;
-    for (const std::string& name : cell::coveredCells()) {
-        std::string netlist = buildDir + "/netlists/" + name + ".spice";
-        if (!fileExists(netlist))
-            throw Error(netlist + " is missing; `extractcalc netlists` copies it");
-        cell::CellAnalysis analysis = cell::analyzeCell(cell::readSubcircuit(netlist, name));
-        for (const cell::UnequalPath& path : cell::unequalPaths(analysis)) {
-            std::string single = path.stack.type == device::Type::Nmos ? "nmos" : "pmos";
-            cell::UnequalLaw law = cell::unequalStackLaw(path.stack, model.kind(single).law,
-                                                         model.kind(single + "2_1").law, corner.vdd);
-            cases.push_back({analysis, path, law});
-        }
-    }
+    std::vector<device::UnequalCase> cases = device::committedUnequal(model, buildDir);
     if (cases.empty())
         throw Error("no covered cell has a path of unequal levels, so there is nothing to play back");
 
     std::vector<spice::Deck> decks;
-    for (size_t i = 0; i < cases.size(); ++i)
-        decks.push_back(device::unequalDeck("unequal_" + cases[i].path.cell + "_" + std::to_string(i) + "_" +
-                                                corner.name,
-                                            corner, cases[i].cell, cases[i].path, cases[i].law.law));
+    for (const device::UnequalCase& entry : cases)
+        decks.push_back(device::unequalDeck(device::unequalDeckName(entry, corner), corner, entry.cell, entry.path,
+                                            entry.law.law));
     spice::RunnerOptions runnerOptions;
     runnerOptions.buildDir = buildDir;
     runnerOptions.workers = options.integer("workers", 0);
@@ -203,10 +219,10 @@ int runUnequal(const std::vector<std::string>& args)
     std::string worstPath;
     int misses = 0;
     std::map<std::string, std::string> missByCell;
-    for (const Case& entry : cases)
+    for (const device::UnequalCase& entry : cases)
         missByCell[entry.path.cell];
     for (size_t i = 0; i < cases.size(); ++i) {
-        const Case& entry = cases[i];
+        const device::UnequalCase& entry = cases[i];
         const cell::UnequalStack& stack = entry.path.stack;
         device::UnequalPlayback playback =
             device::compareUnequal(results[i], grid, entry.law.law, stack.switching(), corner.vdd);
@@ -217,12 +233,7 @@ int runUnequal(const std::vector<std::string>& args)
             worstPath = name;
         }
         report += name + " (" + entry.path.kind + ", levels " + stack.text() + ")\n";
-        std::snprintf(line, sizeof line,
-                      "  law fitted to the single %s law in series at each level's geometry, body coefficient %.3f\n"
-                      "  fit against that series solution: worst %.3f of the bound at %s\n",
-                      stack.type == device::Type::Nmos ? "nmos" : "pmos", entry.law.body, entry.law.targetWorst,
-                      entry.law.targetWhere.c_str());
-        report += line;
+        report += "  law " + entry.law.name() + " of the model, fitted at extraction to ngspice of these devices\n";
         std::snprintf(line, sizeof line,
                       "  playback against the cell's devices over %zu points, |Vgs| from Vth - 0.1 V to 1.1 VDD\n",
                       playback.spice.size());
@@ -233,6 +244,12 @@ int runUnequal(const std::vector<std::string>& args)
         report += device::worstLine("own arithmetic:  ", device::worstError(playback.own));
         std::snprintf(line, sizeof line, "  B source against own arithmetic: largest difference %.2g of the bound\n",
                       playback.lawDisagreement);
+        report += line;
+        device::PointError deep = device::deepLinearError(results[i], grid, stack.switching(), corner.vdd);
+        std::snprintf(line, sizeof line,
+                      "  deep linear region (|Vgs| from VDD - 0.1 V to VDD, |Vds| up to 0.1 V): largest error "
+                      "%+.2f%% of Id at %s\n",
+                      deep.percent, deep.where.c_str());
         report += line;
         report += std::string("  equivalent law: ") + (playback.met() ? "pass" : "miss") + "\n";
 

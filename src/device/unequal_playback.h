@@ -16,20 +16,25 @@ namespace ec::device {
 spice::Deck unequalDeck(const std::string& name, const Corner& corner, const cell::CellAnalysis& cell,
                         const cell::UnequalPath& path, const CurrentLaw& law);
 
-struct UnequalPlayback {
-    std::vector<PointError> spice;   // B source against the devices
-    std::vector<PointError> own;     // our arithmetic against the devices
-    double lawDisagreement = 0.0;    // largest |B source - own law| over the allowed error
-
+struct UnequalPlayback : PlaybackSummary {
     // The worse of the two worst points, the B source's on a tie.
     PointError worst() const;
     bool met() const { return worst().ratio <= 1.0; }
 };
 
-// Every grid point from the law's Vth - 0.1 V up, against the bound of the kinds (3% of Id, or
-// 0.2% of Ion where larger). Error when the sweep's length differs from the grid or a value is missing.
+// Every grid point from the law's Vth - 0.1 V up that `skipped` does not mark (an empty list marks
+// none), against the bound of the kinds (3% of Id, or 0.2% of Ion where larger). Error when the
+// sweep's length differs from the grid or a value is missing.
 UnequalPlayback compareUnequal(const spice::DeckResult& result, const BiasGrid& grid, const CurrentLaw& law,
-                               const Geometry& geometry, double vdd);
+                               const Geometry& geometry, double vdd, const std::vector<bool>& skipped = {});
+
+// The worst relative error of the law's B source in the deep linear region, |Vgs| from VDD - 0.1 V
+// to VDD and 0 < |Vds| <= 0.1 V, where a shielded π load spends the end of its edge.
+PointError deepLinearError(const spice::DeckResult& result, const BiasGrid& grid, const Geometry& geometry,
+                           double vdd);
+
+// The unequal laws' part of an extraction or playback report.
+std::string formatUnequalReport(const std::vector<UnequalKindResult>& results, bool fitted);
 
 }  // namespace ec::device
 

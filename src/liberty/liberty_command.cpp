@@ -201,7 +201,8 @@ int runLiberty(const std::vector<std::string>& args)
                         throw Error("no calibration for " + key + " in " + calibrationPath);
                     bySide[cell::whenCondition(arc.sideState)].push_back(arcs.size());
                     arcs.push_back(arc);
-                    pairs.push_back(cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd));
+                    pairs.push_back(
+                        cell::switchingPair(analysis, arc, data.kinds, data.model.unequal, data.corner.vdd));
                     for (const std::string& miss : timing::missedKinds(pairs.back(), data.model))
                         if (std::find(work.missedKinds.begin(), work.missedKinds.end(), miss) == work.missedKinds.end())
                             work.missedKinds.push_back(miss);

@@ -89,8 +89,11 @@ int runCalibrate(const std::vector<std::string>& args)
     std::vector<spice::Deck> decks;
     for (const std::string& cellName : cellNames) {
         cell::CellAnalysis analysis = timing::loadCell(cellName);
-        for (const cell::Arc& arc : analysis.arcs)
-            jobs.push_back({analysis, arc, cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd), {}, {}, {}, 0});
+        for (const cell::Arc& arc : analysis.arcs) {
+            cell::SwitchingPair pair =
+                cell::switchingPair(analysis, arc, data.kinds, data.model.unequal, data.corner.vdd);
+            jobs.push_back({analysis, arc, pair, {}, {}, {}, 0});
+        }
     }
     // The sample recalibrates one transition for every kind that opens in some transition.
     if (sample) {

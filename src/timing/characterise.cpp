@@ -325,7 +325,8 @@ std::vector<std::string> missedKinds(const cell::SwitchingPair& pair, const devi
     for (const std::string& kind : kinds) {
         auto missed = model.missed.find(kind);
         if (missed != model.missed.end() && seen.insert(kind).second)
-            lines.push_back("device kind " + kind + " misses its bound in " + model.path + ": " + missed->second);
+            lines.push_back((kind.find(':') == std::string::npos ? "device kind " : "unequal law ") + kind +
+                            " misses its bound in " + model.path + ": " + missed->second);
     }
     return lines;
 }

@@ -58,7 +58,7 @@ int runDelay(const std::vector<std::string>& args)
         factors = row->second.factors;
     }
 
-    cell::SwitchingPair pair = cell::switchingPair(analysis, chosen, data.kinds, data.corner.vdd);
+    cell::SwitchingPair pair = cell::switchingPair(analysis, chosen, data.kinds, data.model.unequal, data.corner.vdd);
     timing::ArcTiming timing = timing::evaluateArc(pair, chosen, factors, point, data);
     liberty::GridSpec grid = liberty::GridSpec::forDrive(timing::driveMultiple(pair));
     for (const std::string& warning : timing::rangeWarnings(point.slew, point.load.c1 + point.load.c2, grid))

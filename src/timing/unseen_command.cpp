@@ -29,7 +29,8 @@ int runUnseen(const std::vector<std::string>& args)
         cell::CellAnalysis analysis = timing::loadCell(cellName);
         for (const cell::Arc& arc : analysis.arcs) {
             std::string key = timing::transitionKey(cellName, arc);
-            cell::SwitchingPair pair = cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd);
+            cell::SwitchingPair pair =
+                cell::switchingPair(analysis, arc, data.kinds, data.model.unequal, data.corner.vdd);
             std::vector<timing::ArcPoint> points = timing::transitionUnseenPoints(key, timing::driveMultiple(pair));
             std::string stem = out + "/" + timing::transitionFileStem(key);
             writeFileAtomic(stem + ".spef", timing::unseenSpef(key, arc.output, points));

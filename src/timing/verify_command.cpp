@@ -106,7 +106,7 @@ int runVerify(const std::vector<std::string>& args)
         std::vector<std::string> opening;
         for (const cell::Arc& arc : analysis.arcs) {
             Transition transition{arc, timing::transitionKey(cellName, arc),
-                                  cell::switchingPair(analysis, arc, data.kinds, data.corner.vdd),
+                                  cell::switchingPair(analysis, arc, data.kinds, data.model.unequal, data.corner.vdd),
                                   timing::arcSetup(kit, arc, data), {}};
             for (const timing::UnseenEntry& entry : list)
                 if (entry.transition == transition.key)

@@ -130,7 +130,7 @@ TEST(Reduce, InverterFunctionArcsAndPair)
         EXPECT_TRUE(arc.singleStage);
         EXPECT_TRUE(arc.sideState.empty());
         EXPECT_NE(arc.inputEdge, arc.outputEdge);
-        SwitchingPair pair = switchingPair(inv, arc, kinds, 1.2);
+        SwitchingPair pair = switchingPair(inv, arc, kinds, {}, 1.2);
         EXPECT_DOUBLE_EQ(pair.vdd, 1.2);
         EXPECT_EQ(pair.pullDownKind.name, "nmos");
         EXPECT_EQ(pair.pullUpKind.name, "pmos");
@@ -146,7 +146,7 @@ TEST(Reduce, InverterFunctionArcsAndPair)
     EXPECT_THROW(pinCapacitance(inv, "Y", kinds), Error);
 
     kinds.erase("pmos");
-    EXPECT_THROW(switchingPair(inv, inv.arcs[0], kinds, 1.2), Error);
+    EXPECT_THROW(switchingPair(inv, inv.arcs[0], kinds, {}, 1.2), Error);
 }
 
 TEST(Reduce, FunctionsOfTheOtherCells)
@@ -202,7 +202,7 @@ TEST(Reduce, Nand2ThroughItsStack)
         throw Error("no arc");
     };
     try {
-        switchingPair(nand2, arcOf("A", timing::Edge::Fall), kinds, 1.2);
+        switchingPair(nand2, arcOf("A", timing::Edge::Fall), kinds, {}, 1.2);
         ADD_FAILURE() << "reduced without the stack kind";
     } catch (const Error& error) {
         EXPECT_NE(std::string(error.what()).find("needs device kind nmos2_2"), std::string::npos) << error.what();
@@ -212,9 +212,9 @@ TEST(Reduce, Nand2ThroughItsStack)
         kinds[name] = kinds["nmos"];
         kinds[name].name = name;
     }
-    SwitchingPair fallA = switchingPair(nand2, arcOf("A", timing::Edge::Fall), kinds, 1.2);
-    SwitchingPair fallB = switchingPair(nand2, arcOf("B", timing::Edge::Fall), kinds, 1.2);
-    SwitchingPair riseA = switchingPair(nand2, arcOf("A", timing::Edge::Rise), kinds, 1.2);
+    SwitchingPair fallA = switchingPair(nand2, arcOf("A", timing::Edge::Fall), kinds, {}, 1.2);
+    SwitchingPair fallB = switchingPair(nand2, arcOf("B", timing::Edge::Fall), kinds, {}, 1.2);
+    SwitchingPair riseA = switchingPair(nand2, arcOf("A", timing::Edge::Rise), kinds, {}, 1.2);
     EXPECT_EQ(fallA.pullDownKind.name, "nmos2_2");
     EXPECT_EQ(fallB.pullDownKind.name, "nmos2_1");
     EXPECT_EQ(riseA.pullDownKind.name, "nmos2_2");
@@ -230,7 +230,7 @@ TEST(Reduce, Nand2ThroughItsStack)
     device::Geometry device{1.44e-6, 130e-9, 2};
     double net1 = device::junctionCapacitance(n, device, 2.736e-13, 2.2e-06) +
                   device::junctionCapacitance(n, device, 4.896e-13, 4.24e-06) + 2 * n.overlapPerWidth * 1.44e-6;
-    SwitchingPair riseB = switchingPair(nand2, arcOf("B", timing::Edge::Rise), kinds, 1.2);
+    SwitchingPair riseB = switchingPair(nand2, arcOf("B", timing::Edge::Rise), kinds, {}, 1.2);
     for (const SwitchingPair* pair : {&fallB, &riseB}) {
         ASSERT_TRUE(pair->pullDownInner.has_value());
         EXPECT_FALSE(pair->pullUpInner.has_value());
@@ -268,29 +268,30 @@ TEST(Reduce, Nand2ThroughItsStack)
     }
 
     CellAnalysis buf8 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_buf_8"));
-    EXPECT_THROW(switchingPair(buf8, buf8.arcs[0], kinds, 1.2), Error);
+    EXPECT_THROW(switchingPair(buf8, buf8.arcs[0], kinds, {}, 1.2), Error);
 
     // A copy whose XN0 has twice the length: the stack takes the mean of its levels' lengths. A copy
-    // whose XN0 is wider: A's path, switching at the output, keeps its kind's name with the law of
-    // cell/unequal_stack.h at XN0's geometry, and B's path, which keeps its inner node, is an error.
+    // whose XN0 is wider: A's path, switching at the output, keeps its kind's name with its unequal
+    // law at XN0's geometry, and B's path, which keeps its inner node, is an error.
     std::string text = readSubcircuit(kitNetlist(), "sg13g2_nand2_2").text;
     std::string longer = text;
     size_t at = longer.find("l=130.00n", longer.find("XN0"));
     longer.replace(at, 9, "l=260.00n");
     CellAnalysis stretched = analyzeCell(parseSubcircuit(longer, "sg13g2_nand2_2", "stretched.spice"));
-    SwitchingPair stretchedFall = switchingPair(stretched, arcOf("A", timing::Edge::Fall), kinds, 1.2);
+    SwitchingPair stretchedFall = switchingPair(stretched, arcOf("A", timing::Edge::Fall), kinds, {}, 1.2);
     EXPECT_NEAR(stretchedFall.pullDown.length, 195e-9, 1e-15);
-    EXPECT_DOUBLE_EQ(switchingPair(stretched, arcOf("A", timing::Edge::Rise), kinds, 1.2).pullUp.length, 130e-9);
+    EXPECT_DOUBLE_EQ(switchingPair(stretched, arcOf("A", timing::Edge::Rise), kinds, {}, 1.2).pullUp.length, 130e-9);
     std::string wider = text;
     at = wider.find("w=1.44u", wider.find("XN0"));
     wider.replace(at, 7, "w=2.00u");
     CellAnalysis widened = analyzeCell(parseSubcircuit(wider, "sg13g2_nand2_2", "widened.spice"));
-    SwitchingPair widenedFall = switchingPair(widened, arcOf("A", timing::Edge::Fall), kinds, 1.2);
+    UnequalLaws widenedLaw = {{"sg13g2_nand2_2", "nmos2_2", {1.44e-6, 130e-9, 2}, {2.00e-6, 130e-9, 2}, {}}};
+    SwitchingPair widenedFall = switchingPair(widened, arcOf("A", timing::Edge::Fall), kinds, widenedLaw, 1.2);
     EXPECT_EQ(widenedFall.pullDownKind.name, "nmos2_2");
     EXPECT_DOUBLE_EQ(widenedFall.pullDown.width, 2.00e-6);
     EXPECT_EQ(widenedFall.pullDown.fingers, 2);
     EXPECT_FALSE(widenedFall.pullDownPrecharged.has_value());
-    EXPECT_THROW(switchingPair(widened, arcOf("B", timing::Edge::Fall), kinds, 1.2), Error);
+    EXPECT_THROW(switchingPair(widened, arcOf("B", timing::Edge::Fall), kinds, widenedLaw, 1.2), Error);
 }
 
 // Where each switching position of a stack keeps its inner node: under the top level, with the
@@ -380,7 +381,7 @@ TEST(Reduce, Nor3ThroughItsThreeHighStack)
         kinds[name].name = name;
     }
     try {
-        switchingPair(nor3, arcOf("B", timing::Edge::Rise), kinds, 1.2);
+        switchingPair(nor3, arcOf("B", timing::Edge::Rise), kinds, {}, 1.2);
         ADD_FAILURE() << "reduced without the lower part's stack kind";
     } catch (const Error& error) {
         EXPECT_NE(std::string(error.what()).find("needs device kind pmos2_2"), std::string::npos) << error.what();
@@ -395,11 +396,11 @@ TEST(Reduce, Nor3ThroughItsThreeHighStack)
     double net = 2 * junction + 2 * p.overlapPerWidth * 1.12e-6;
     double miller = device::millerCapacitance(p, device);
 
-    SwitchingPair riseC = switchingPair(nor3, arcOf("C", timing::Edge::Rise), kinds, 1.2);
+    SwitchingPair riseC = switchingPair(nor3, arcOf("C", timing::Edge::Rise), kinds, {}, 1.2);
     EXPECT_EQ(riseC.pullUpKind.name, "pmos3_3");
     EXPECT_FALSE(riseC.pullUpInner.has_value());
     EXPECT_FALSE(riseC.pullDownInner.has_value());
-    SwitchingPair fallC = switchingPair(nor3, arcOf("C", timing::Edge::Fall), kinds, 1.2);
+    SwitchingPair fallC = switchingPair(nor3, arcOf("C", timing::Edge::Fall), kinds, {}, 1.2);
     double coupling = device::gateCapacitance(p, device) - device::millerCapacitance(p, device);
     for (const SwitchingPair* pair : {&riseC, &fallC}) {
         ASSERT_TRUE(pair->pullUpPrecharged.has_value());
@@ -421,7 +422,7 @@ TEST(Reduce, Nor3ThroughItsThreeHighStack)
     };
     for (const Expected& expected : {Expected{"A", "pmos2_1", 2 * net}, Expected{"B", "pmos2_2", net}}) {
         for (timing::Edge edge : {timing::Edge::Rise, timing::Edge::Fall}) {
-            SwitchingPair pair = switchingPair(nor3, arcOf(expected.input, edge), kinds, 1.2);
+            SwitchingPair pair = switchingPair(nor3, arcOf(expected.input, edge), kinds, {}, 1.2);
             SCOPED_TRACE(std::string(expected.input) + (edge == timing::Edge::Rise ? " rise" : " fall"));
             EXPECT_EQ(pair.pullUpKind.name, std::string("pmos3_") + (expected.input[0] == 'A' ? "1" : "2"));
             EXPECT_EQ(pair.pullDownKind.name, "nmos");
@@ -443,11 +444,11 @@ TEST(Reduce, ParallelDevicesAddWidths)
 {
     // nor3 output rise is a stack; its falls open one device and close the pull-up stack
     CellAnalysis nor3 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_nor3_1"));
-    EXPECT_THROW(switchingPair(nor3, nor3.arcs[0], testKinds(), 1.2), Error);
+    EXPECT_THROW(switchingPair(nor3, nor3.arcs[0], testKinds(), {}, 1.2), Error);
 
     std::string text = readFile("tests/cases/netlist/continued.spice");
     CellAnalysis inv = analyzeCell(parseSubcircuit(text, "cont_inv", "continued.spice"));
-    SwitchingPair pair = switchingPair(inv, inv.arcs[0], testKinds(), 1.2);
+    SwitchingPair pair = switchingPair(inv, inv.arcs[0], testKinds(), {}, 1.2);
     EXPECT_DOUBLE_EQ(pair.pullUp.width, 2 * 1.12e-6);
     EXPECT_EQ(pair.pullUp.fingers, 4);
 }
@@ -560,7 +561,7 @@ TEST(Reduce, A21oiKeepsItsSideNet)
         if (arc.input == "B1" && sideIs(arc, {{"A1", false}, {"A2", false}}))
             continue;
         SCOPED_TRACE(arc.input + (arc.outputEdge == timing::Edge::Rise ? " rise" : " fall"));
-        SwitchingPair pair = switchingPair(a21oi, arc, kinds, 1.2);
+        SwitchingPair pair = switchingPair(a21oi, arc, kinds, {}, 1.2);
         if (arc.input != "B1" || !sideIs(arc, {{"A1", true}, {"A2", false}})) {
             EXPECT_FALSE(pair.side.has_value());
             continue;
@@ -579,7 +580,7 @@ TEST(Reduce, A21oiKeepsItsSideNet)
         // net1 is not counted on the output as well
         for (const Arc& other : a21oi.arcs)
             if (other.input == "B1" && other.outputEdge == arc.outputEdge && sideIs(other, {{"A1", false}, {"A2", true}}))
-                EXPECT_DOUBLE_EQ(pair.outputCapacitance, switchingPair(a21oi, other, kinds, 1.2).outputCapacitance);
+                EXPECT_DOUBLE_EQ(pair.outputCapacitance, switchingPair(a21oi, other, kinds, {}, 1.2).outputCapacitance);
     }
     EXPECT_EQ(kept, 2);
 }
@@ -594,7 +595,7 @@ TEST(Reduce, PmosSideNet)
     for (const Arc& arc : o21ai.arcs) {
         if (arc.input != "B1" || !sideIs(arc, {{"A1", true}, {"A2", false}}))
             continue;
-        SwitchingPair pair = switchingPair(o21ai, arc, kinds, 1.2);
+        SwitchingPair pair = switchingPair(o21ai, arc, kinds, {}, 1.2);
         ASSERT_TRUE(pair.side.has_value());
         EXPECT_EQ(pair.side->joinKind.name, "pmos");
         EXPECT_EQ(pair.side->joinKind.type, device::Type::Pmos);
@@ -639,7 +640,7 @@ TEST(Reduce, SideNetsTheSolverCannotKeep)
         throw Error("no arc");
     };
 
-    SwitchingPair both = switchingPair(chained, arcOf(chained, {{"B", true}, {"C", true}, {"D", false}}), kinds, 1.2);
+    SwitchingPair both = switchingPair(chained, arcOf(chained, {{"B", true}, {"C", true}, {"D", false}}), kinds, {}, 1.2);
     ASSERT_TRUE(both.side.has_value());
     ASSERT_TRUE(both.side->leak.has_value());
     double n1 = 0.0, n2 = 0.0;
@@ -653,19 +654,21 @@ TEST(Reduce, SideNetsTheSolverCannotKeep)
     }
     EXPECT_NEAR(both.side->capacitance, n1 + n2, 1e-6 * (n1 + n2));
 
+    // XP2 and XP3 conduct in parallel under XP0 in that state
+    UnequalLaws chainedLaw = {{"chained", "pmos2_2", {2.24e-6, 130e-9, 2}, {1.12e-6, 130e-9, 1}, {}}};
     try {
-        switchingPair(chained, arcOf(chained, {{"B", true}, {"C", false}, {"D", false}}), kinds, 1.2);
+        switchingPair(chained, arcOf(chained, {{"B", true}, {"C", false}, {"D", false}}), kinds, chainedLaw, 1.2);
         ADD_FAILURE() << "reduced a side net whose way to the rail passes another net";
     } catch (const Error& error) {
         EXPECT_NE(std::string(error.what()).find("has XN2, which is neither on nor an off nmos to VSS"), std::string::npos)
             << error.what();
     }
     try {
-        switchingPair(doubled, arcOf(doubled, {{"B", true}, {"C", false}}), kinds, 1.2);
+        switchingPair(doubled, arcOf(doubled, {{"B", true}, {"C", false}}), kinds, {}, 1.2);
         ADD_FAILURE() << "reduced an output with two side nets";
     } catch (const Error& error) {
         EXPECT_NE(std::string(error.what()).find("2 side nets hang on the output of A to Y"), std::string::npos)
             << error.what();
     }
-    EXPECT_FALSE(switchingPair(doubled, arcOf(doubled, {{"B", false}, {"C", true}}), kinds, 1.2).side.has_value());
+    EXPECT_FALSE(switchingPair(doubled, arcOf(doubled, {{"B", false}, {"C", true}}), kinds, {}, 1.2).side.has_value());
 }

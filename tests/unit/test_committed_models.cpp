@@ -1,5 +1,6 @@
 #include "cell/netlist.h"
 #include "cell/reduce.h"
+#include "cell/unequal_stack.h"
 #include "core/corner.h"
 #include "core/error.h"
 #include "core/text.h"
@@ -69,7 +70,8 @@ TEST(CommittedModels, KindsOfTheCellCopies)
 }
 
 // The header of a committed model must name the current kit and fitting code, and it must hold
-// every kind that the cells switch through. Each check fails before any deck runs.
+// every kind that the cells switch through and the law of every path of unequal levels. Each check
+// fails before any deck runs.
 TEST(CommittedModels, StaleHeaderOrMissingKindFails)
 {
     std::string build = buildWithNetlists();
@@ -95,6 +97,12 @@ TEST(CommittedModels, StaleHeaderOrMissingKindFails)
     std::string message = failureOf(currentModel(corner, fewer), corner, build);
     EXPECT_NE(message.find("committed.model:"), std::string::npos) << message;
     EXPECT_NE(message.find("pmos3_2"), std::string::npos) << message;
+
+    // every kind but no law for a21oi_1's pull-up of unequal levels
+    message = failureOf(model, corner, build);
+    EXPECT_NE(message.find("committed.model:"), std::string::npos) << message;
+    EXPECT_NE(message.find("no law sg13g2_a21oi_1:pmos2_2:unequal"), std::string::npos) << message;
+    EXPECT_NE(message.find("`make models`"), std::string::npos) << message;
 
     EXPECT_NE(failureOf(model, "tt_1p20V_125C", build).find("not tt_1p20V_125C"), std::string::npos);
     EXPECT_THROW(findCorner("nokit_1p00V_27C"), Error);
@@ -143,8 +151,12 @@ TEST(CalibrationSample, OpensEveryKindOfTheBuiltCells)
         cell::CellAnalysis analysis = timing::loadCell(name, build);
         for (const std::string& kind : cell::switchedKinds(analysis))
             switched.insert(kind);
+        // the opening kind needs no law, so the paths of unequal levels take the default one
+        cell::UnequalLaws unequal;
+        for (const cell::UnequalPath& path : cell::unequalPaths(analysis))
+            unequal.push_back({path.cell, path.kind, path.stack.lower, path.stack.upper, {}});
         for (const cell::Arc& arc : analysis.arcs)
-            opening.push_back(timing::openingKind(cell::switchingPair(analysis, arc, kinds, 1.2), arc));
+            opening.push_back(timing::openingKind(cell::switchingPair(analysis, arc, kinds, unequal, 1.2), arc));
     }
     std::set<std::string> sampled;
     for (size_t index : timing::sampleTransitions(opening))
@@ -186,8 +198,7 @@ TEST(MissedKinds, EitherSideOfThePair)
     EXPECT_TRUE(timing::missedKinds(pair, model).empty());
 }
 
-// The parts of an inner node path and the kinds an unequal path's law came from count as well,
-// each named once.
+// The parts of an inner node path and the unequal law of a path count as well, each named once.
 TEST(MissedKinds, InnerPartsAndDerivedLaws)
 {
     device::DeviceModel model;
@@ -210,6 +221,13 @@ TEST(MissedKinds, InnerPartsAndDerivedLaws)
     EXPECT_EQ(timing::missedKinds(pair, model).size(), 1u);
     pair.pullUpInner = inner;
     EXPECT_EQ(timing::missedKinds(pair, model).size(), 1u);
+
+    model.missed["sg13g2_a21oi_1:pmos2_2:unequal"] = "1.02 of the bound";
+    pair.pullUpInner.reset();
+    pair.derivedFrom = {"sg13g2_a21oi_1:pmos2_2:unequal"};
+    lines = timing::missedKinds(pair, model);
+    ASSERT_EQ(lines.size(), 1u);
+    EXPECT_NE(lines[0].find("sg13g2_a21oi_1:pmos2_2:unequal misses its bound"), std::string::npos) << lines[0];
 }
 
 // CI extracts a fixed subset of the kinds afresh. An unknown kind or one named twice is an error,

@@ -276,3 +276,149 @@ TEST(DeviceModelFile, FreshKindsAgainstTheCommittedFile)
     ASSERT_EQ(differing.size(), 1u);
     EXPECT_NE(differing[0].find("pmos2_1: not in"), std::string::npos) << differing[0];
 }
+
+namespace {
+
+DeviceModel unequalModel()
+{
+    DeviceModel model = stackModel();
+    UnequalLaw entry;
+    entry.cell = "sg13g2_a21oi_1";
+    entry.kind = "pmos2_2";
+    entry.lower = {2.24e-6, 130e-9, 2};
+    entry.upper = {1.12e-6, 130e-9, 1};
+    entry.law.vth = 0.39;
+    entry.law.b = 1.5e-4;
+    entry.law.shield = 0.75;
+    model.unequal.push_back(entry);
+    return model;
+}
+
+std::vector<std::string> unequalLines()
+{
+    return split(formatModelFile(unequalModel(), "extractcalc extract"), '\n');
+}
+
+}  // namespace
+
+// The law of a path of unequal levels follows the kinds with its levels and its law, under a name
+// that gives the cell and the path's kind.
+TEST(DeviceModelFile, UnequalLawRoundTrip)
+{
+    std::vector<std::string> lines = unequalLines();
+    size_t first = lineOf(lines, "sg13g2_a21oi_1:pmos2_2:unequal.");
+    EXPECT_EQ(lines[first], "sg13g2_a21oi_1:pmos2_2:unequal.lower_width 2.24e-06 m");
+    EXPECT_EQ(lines[first + 1], "sg13g2_a21oi_1:pmos2_2:unequal.lower_fingers 2 1");
+    EXPECT_EQ(lines[first + 4], "sg13g2_a21oi_1:pmos2_2:unequal.length 1.3e-07 m");
+    EXPECT_EQ(lines[first + 5], "sg13g2_a21oi_1:pmos2_2:unequal.vth 0.39 V");
+    EXPECT_GT(first, lineOf(lines, "nmos2_1.vth "));
+    EXPECT_EQ(join(lines).find("unequal.cgate"), std::string::npos);
+
+    DeviceModel model = parseModelFile(join(lines), "sample.model");
+    ASSERT_EQ(model.unequal.size(), 1u);
+    EXPECT_EQ(model.kinds.size(), 3u);
+    const UnequalLaw& read = model.unequalLaw("sg13g2_a21oi_1", "pmos2_2");
+    EXPECT_EQ(read.name(), "sg13g2_a21oi_1:pmos2_2:unequal");
+    EXPECT_EQ(read.lower.width, 2.24e-6);
+    EXPECT_EQ(read.lower.fingers, 2);
+    EXPECT_EQ(read.upper.width, 1.12e-6);
+    EXPECT_EQ(read.upper.fingers, 1);
+    EXPECT_EQ(read.upper.length, 130e-9);
+    EXPECT_EQ(read.switching().width, 1.12e-6);
+    EXPECT_EQ(read.law.vth, 0.39);
+    EXPECT_EQ(read.law.b, 1.5e-4);
+    EXPECT_EQ(read.law.shield, 0.75);
+    EXPECT_EQ(formatModelFile(model, "extractcalc extract"), join(lines).substr(0, join(lines).size() - 1));
+}
+
+// A model without the entry names it, its file and last line, and `make models`.
+TEST(DeviceModelFile, MissingUnequalLaw)
+{
+    std::string text = formatModelFile(stackModel(), "extractcalc extract");
+    DeviceModel model = parseModelFile(text, "sample.model");
+    try {
+        model.unequalLaw("sg13g2_a21oi_1", "pmos2_2");
+        ADD_FAILURE() << "no error";
+    } catch (const Error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("sample.model:" + std::to_string(split(text, '\n').size()) + ": no law " +
+                               "sg13g2_a21oi_1:pmos2_2:unequal"),
+                  std::string::npos)
+            << message;
+        EXPECT_NE(message.find("`make models`"), std::string::npos) << message;
+    }
+    EXPECT_THROW(parseModelFile(join(unequalLines()), "sample.model").unequalLaw("sg13g2_a21oi_1", "pmos2_1"),
+                 Error);
+}
+
+// Every garbled line of an entry fails with its file and line: the name, a missing or repeated
+// parameter, a finger count that is not whole, a width that is not positive, a unit and a
+// capacitance.
+TEST(DeviceModelFile, GarbledUnequalLaw)
+{
+    const std::string prefix = "sg13g2_a21oi_1:pmos2_2:unequal.";
+    auto expectAt = [&](const std::vector<std::string>& lines, size_t at, const std::string& words) {
+        std::string message = failureOf(join(lines));
+        EXPECT_NE(message.find("sample.model:" + std::to_string(at + 1) + ":"), std::string::npos) << message;
+        EXPECT_NE(message.find(words), std::string::npos) << message;
+    };
+    for (const char* name : {"sg13g2_a21oi_1:pmos2_2:unequl", "sg13g2_a21oi_1:pmos2_2", ":pmos2_2:unequal",
+                             "sg13g2-a21oi_1:pmos2_2:unequal", "sg13g2_a21oi_1:pmos3_2:unequal",
+                             "sg13g2_a21oi_1:pmos:unequal", "sg13g2_a21oi_1:pmos2_02:unequal",
+                             "sg13g2_a21oi_1:pmos2_2:unequal:x"}) {
+        std::vector<std::string> lines = unequalLines();
+        size_t at = lineOf(lines, prefix + "vth ");
+        lines[at] = std::string(name) + ".vth 0.39 V";
+        expectAt(lines, at, "CELL:KIND:unequal");
+    }
+    std::vector<std::string> lines = unequalLines();
+    lines[lineOf(lines, prefix + "vth ")] = "sg13g2_a21oi_1:pmos2_2:unequal.vth 0.39 V";
+    size_t at = lineOf(lines, prefix + "upper_fingers ");
+    lines[at] = prefix + "upper_fingers 1.5 1";
+    expectAt(lines, at, "whole number");
+    lines = unequalLines();
+    lines[at] = prefix + "upper_fingers 0 1";
+    expectAt(lines, at, "positive");
+    lines = unequalLines();
+    at = lineOf(lines, prefix + "lower_width ");
+    lines[at] = prefix + "lower_width 2.24e-06 um";
+    expectAt(lines, at, "unit");
+    lines = unequalLines();
+    lines[at] = prefix + "lower_width 2.24e-0x6 m";
+    expectAt(lines, at, "bad number");
+    lines = unequalLines();
+    lines.insert(lines.begin() + at, prefix + "cgate 0.008 F/m^2");
+    expectAt(lines, at, "capacitance");
+    lines = unequalLines();
+    lines.insert(lines.begin() + at, prefix + "lower_width 2.24e-06 m");
+    expectAt(lines, at + 1, "given twice");
+    lines = unequalLines();
+    lines.insert(lines.begin() + at, prefix + "middle_width 2.24e-06 m");
+    expectAt(lines, at, "unknown parameter");
+
+    for (const std::string& parameter : {"lower_width", "length", "theta", "shield"}) {
+        lines = unequalLines();
+        lines.erase(lines.begin() + lineOf(lines, prefix + parameter + " "));
+        std::string message = failureOf(join(lines));
+        EXPECT_NE(message.find("unequal law sg13g2_a21oi_1:pmos2_2:unequal (from line"), std::string::npos)
+            << message;
+        EXPECT_NE(message.find("lacks " + prefix + parameter), std::string::npos) << message;
+    }
+}
+
+// An unequal law that missed its bound is named in the header like a kind, and it must have an entry.
+TEST(DeviceModelFile, MissedUnequalLawInTheHeader)
+{
+    DeviceModel model = unequalModel();
+    model.missed["sg13g2_a21oi_1:pmos2_2:unequal"] = "1.020 of the bound (+3.06% of Id) at w=1.12u l=0.13u";
+    std::string text = formatModelFile(model, "extractcalc extract");
+    EXPECT_NE(text.find("# missed sg13g2_a21oi_1:pmos2_2:unequal 1.020 of the bound"), std::string::npos);
+    EXPECT_EQ(parseModelFile(text, "sample.model").missed, model.missed);
+
+    std::vector<std::string> lines = unequalLines();
+    lines.insert(lines.begin() + 1, "# missed sg13g2_nor3_1:pmos2_2:unequal 1.2 of the bound");
+    std::string message = failureOf(join(lines));
+    EXPECT_NE(message.find("sg13g2_nor3_1:pmos2_2:unequal is named as missed"), std::string::npos) << message;
+    lines[1] = "# missed sg13g2_a21oi_1:pmos2_2:equal 1.2 of the bound";
+    EXPECT_NE(failureOf(join(lines)).find("sample.model:2:"), std::string::npos) << failureOf(join(lines));
+}

@@ -5,7 +5,10 @@
 #include "core/corner.h"
 #include "core/error.h"
 #include "core/text.h"
+#include "device/extract.h"
+#include "device/fit.h"
 #include "device/model_file.h"
+#include "device/unequal_kind.h"
 #include "device/unequal_playback.h"
 #include "spice/runner.h"
 #include "temporary_folder.h"
@@ -13,6 +16,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
 
 using namespace ec;
 using namespace ec::cell;
@@ -56,11 +60,59 @@ UnequalPath a21oiPullUp(const CellAnalysis& cell)
     return paths.front();
 }
 
+// The path's entry with `law`, as the model holds it.
+device::UnequalLaw entryOf(const UnequalPath& path, const device::CurrentLaw& law)
+{
+    return {path.cell, path.kind, path.stack.lower, path.stack.upper, law};
+}
+
+std::string pairFailure(const CellAnalysis& cell, const Arc& arc, const DeviceKinds& kinds, const UnequalLaws& unequal)
+{
+    try {
+        switchingPair(cell, arc, kinds, unequal, 1.2);
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
 void expectGeometry(const device::Geometry& geometry, double width, double length, int fingers)
 {
     EXPECT_NEAR(geometry.width, width, 1e-15);
     EXPECT_NEAR(geometry.length, length, 1e-15);
     EXPECT_EQ(geometry.fingers, fingers);
+}
+
+// A playback deck's values with the law's own current as the devices', and the B source off by a
+// fraction at the given points.
+spice::DeckResult syntheticSweep(const device::BiasGrid& grid, const device::CurrentLaw& law,
+                                 const device::Geometry& geometry, const std::map<int, double>& offsets)
+{
+    spice::DeckResult result;
+    result.name = "synthetic";
+    result.ok = true;
+    result.values["points"] = grid.size();
+    for (int gate = 0; gate < grid.count; ++gate)
+        for (int drain = 0; drain < grid.count; ++drain) {
+            int index = grid.index(gate, drain);
+            double current = law.current(geometry, grid.voltage(gate), grid.voltage(drain));
+            result.values["real_" + std::to_string(index)] = current;
+            auto offset = offsets.find(index);
+            result.values["law_" + std::to_string(index)] =
+                current * (1.0 + (offset == offsets.end() ? 0.0 : offset->second));
+        }
+    return result;
+}
+
+// A build folder with the covered cells' netlist copies.
+std::string buildWithNetlists()
+{
+    std::string build = temporaryFolder("extractcalc-unequal-build");
+    makeDirectories(build + "/netlists");
+    std::string kit = kitStdcellPath("spice/sg13g2_stdcell.spice");
+    for (const std::string& name : coveredCells())
+        writeFileAtomic(build + "/netlists/" + name + ".spice", readSubcircuit(kit, name).text);
+    return build;
 }
 
 std::string failureOf(const std::vector<std::string>& args)
@@ -77,8 +129,9 @@ std::string failureOf(const std::vector<std::string>& args)
 
 // From the kit's netlist: P0 and P1 (A1, A2) in parallel at VDD, 2.24 um in two fingers, under P2
 // (B1, 1.12 um) at the output. Only the state A1 = A2 = 0 has unequal levels, and its pull-up keeps
-// the kind pmos2_2 at P2's geometry with a law of its own. The other two states take pmos2_2 as it is.
-TEST(UnequalStack, A21oiPullUpFromTheNetlist)
+// the kind pmos2_2 at P2's geometry with the model's law of its own. The other two states take
+// pmos2_2 as it is.
+TEST(UnequalStack, A21oiPullUpTakesTheModelsLaw)
 {
     CellAnalysis cell = a21oi();
     UnequalPath path = a21oiPullUp(cell);
@@ -94,73 +147,64 @@ TEST(UnequalStack, A21oiPullUpFromTheNetlist)
     device::DeviceModel model = device::readModelFile(kCommittedModel);
     DeviceKinds kinds = kindsOf(model);
     const device::CurrentLaw& equal = model.kind("pmos2_2").law;
-    device::Geometry device{1.12e-6, 130e-9, 1};
+    device::CurrentLaw own = equal;
+    own.b *= 1.3;
+    UnequalLaws unequal = {entryOf(path, own)};
     for (timing::Edge edge : {timing::Edge::Rise, timing::Edge::Fall}) {
-        SwitchingPair both = switchingPair(cell, arcOf(cell, "B1", edge, {{"A1", false}, {"A2", false}}), kinds, 1.2);
+        const Arc& arc = arcOf(cell, "B1", edge, {{"A1", false}, {"A2", false}});
+        SwitchingPair both = switchingPair(cell, arc, kinds, unequal, 1.2);
         EXPECT_EQ(both.pullUpKind.name, "pmos2_2");
         expectGeometry(both.pullUp, 1.12e-6, 130e-9, 1);
+        EXPECT_EQ(both.pullUpKind.law.b, own.b);
         EXPECT_EQ(both.pullDownKind.name, "nmos");
         expectGeometry(both.pullDown, 0.74e-6, 130e-9, 1);
-        // A wider rail level is a smaller series resistance: at full drive the path carries about a
-        // third more than the equal stack, and less than P2 alone.
-        double ratio = both.pullUpKind.law.current(device, 1.2, 1.2) / equal.current(device, 1.2, 1.2);
-        EXPECT_GT(ratio, 1.2);
-        EXPECT_LT(ratio, 1.5);
-        EXPECT_LT(both.pullUpKind.law.current(device, 1.2, 1.2), model.kind("pmos").law.current(device, 1.2, 1.2));
+        EXPECT_EQ(both.derivedFrom, (std::vector<std::string>{"sg13g2_a21oi_1:pmos2_2:unequal"}));
 
         for (bool a1 : {false, true}) {
-            SwitchingPair one = switchingPair(cell, arcOf(cell, "B1", edge, {{"A1", a1}, {"A2", !a1}}), kinds, 1.2);
+            SwitchingPair one =
+                switchingPair(cell, arcOf(cell, "B1", edge, {{"A1", a1}, {"A2", !a1}}), kinds, unequal, 1.2);
             EXPECT_EQ(one.pullUpKind.name, "pmos2_2");
             expectGeometry(one.pullUp, 1.12e-6, 130e-9, 1);
             EXPECT_EQ(one.pullUpKind.law.b, equal.b);
-            EXPECT_EQ(one.pullUpKind.law.series, equal.series);
         }
+
+        // a model without the entry, or one fitted on other levels, is refused
+        std::string message = pairFailure(cell, arc, kinds, {});
+        EXPECT_NE(message.find("sg13g2_a21oi_1:pmos2_2:unequal"), std::string::npos) << message;
+        EXPECT_NE(message.find("make models"), std::string::npos) << message;
+        UnequalLaws other = unequal;
+        other.front().lower.width = 2.0e-6;
+        message = pairFailure(cell, arc, kinds, other);
+        EXPECT_NE(message.find("was fitted on w=2.00u/2"), std::string::npos) << message;
+        other = unequal;
+        other.front().kind = "pmos2_1";
+        EXPECT_NE(pairFailure(cell, arc, kinds, other).find("lacks"), std::string::npos);
     }
 }
 
-// The equivalent law at one bias point against the two single PMOS in series, solved here by a
-// scan of the inner node instead of the bisection of the code, and against ngspice on the kit's
-// devices of the path, at the committed model's corner.
-TEST(UnequalStack, LawAgainstTheSeriesByHandAndNgspice)
+// The law fitted to ngspice of the path's own devices, at a bias point that the fit left out deep
+// in the linear region, against the sweep's own value there, at the fast cold corner where the
+// series law of the single devices lay 1.7% high.
+TEST(UnequalStack, FittedLawAgainstTheSweepAtOnePoint)
 {
-    const Corner& corner = findCorner("tt_1p20V_m40C");
-    device::DeviceModel model = device::readModelFile(kCommittedModel);
+    const Corner& corner = findCorner("ff_1p32V_m40C");
     CellAnalysis cell = a21oi();
     UnequalPath path = a21oiPullUp(cell);
-    const device::CurrentLaw& single = model.kind("pmos").law;
-    UnequalLaw law = unequalStackLaw(path.stack, single, model.kind("pmos2_1").law, corner.vdd);
-
-    device::Geometry upper{1.12e-6, 130e-9, 1}, lower{2.24e-6, 130e-9, 2};
-    double body = bodyCoefficient(single.at(upper), single.at(upper), model.kind("pmos2_1").law.at(upper), corner.vdd);
-    EXPECT_DOUBLE_EQ(law.body, body);
-    EXPECT_GT(body, 0.0);
-    EXPECT_LT(body, 1.0);
-    const double vgs = 1.2, vds = 0.6;
-    double best = 0.0, smallest = 1e9;
-    for (int step = 1; step < 60000; ++step) {
-        double inner = vds * step / 60000.0;
-        double through = single.current(upper, vgs - (1.0 + body) * inner, vds - inner);
-        double below = single.current(lower, corner.vdd, inner);
-        if (std::fabs(through - below) < smallest) {
-            smallest = std::fabs(through - below);
-            best = below;
-        }
-    }
-    double equivalent = law.law.current(upper, vgs, vds);
-    EXPECT_NEAR(equivalent, best, 0.01 * best);
-    EXPECT_LT(law.targetWorst, 0.5);
-
-    spice::Deck deck = device::unequalDeck("unequal_test_a21oi_" + corner.name, corner, cell, path, law.law);
-    spice::DeckResult result = spice::Runner().runOne(deck);
-    ASSERT_TRUE(result.ok) << result.error;
     device::BiasGrid grid = device::biasGrid(corner);
-    int point = grid.index(static_cast<int>(std::lround(vgs / grid.step)),
-                           static_cast<int>(std::lround(vds / grid.step)));
-    double real = result.value("real_" + std::to_string(point));
-    EXPECT_NEAR(equivalent, real, 0.03 * real);
-    EXPECT_NEAR(result.value("law_" + std::to_string(point)), equivalent, 1e-4 * equivalent);
-    device::UnequalPlayback playback = device::compareUnequal(result, grid, law.law, upper, corner.vdd);
-    EXPECT_TRUE(playback.met()) << playback.worst().ratio << " at " << playback.worst().where;
+    spice::DeckResult sweep = spice::Runner().runOne(device::ivDeck(
+        "iv_unequal_test_a21oi_" + corner.name, corner, device::Type::Pmos,
+        device::unequalDeviceLines(cell, path, corner.vdd), grid));
+    ASSERT_TRUE(sweep.ok) << sweep.error;
+    std::vector<double> currents = device::ivCurrents(sweep, grid);
+    device::Geometry switching{1.12e-6, 130e-9, 1};
+    device::LawFit fit = device::fitLaw(device::trainingPoints(switching, currents, grid, corner.vdd), corner.vdd);
+
+    // |Vgs| = 1.30 V sits on an odd gate row, which the fit never takes
+    int point = grid.index(65, 5);
+    ASSERT_FALSE(device::fittedBias(grid)[point]);
+    double real = currents[point];
+    EXPECT_GT(real, 50e-6);
+    EXPECT_NEAR(fit.law.current(switching, 1.30, 0.10), real, 0.01 * real);
 }
 
 TEST(UnequalStack, LevelsDifferJustPastOnePercent)
@@ -244,21 +288,7 @@ TEST(UnequalPlayback, ComparesEveryPointAndFailsOnGarbledResults)
     grid.step = 0.4;
     device::CurrentLaw law;
     device::Geometry geometry{1e-6, 130e-9, 1};
-    auto sweep = [&](double offset) {
-        spice::DeckResult result;
-        result.name = "synthetic";
-        result.ok = true;
-        result.values["points"] = grid.size();
-        for (int gate = 0; gate < grid.count; ++gate)
-            for (int drain = 0; drain < grid.count; ++drain) {
-                int index = grid.index(gate, drain);
-                double current = law.current(geometry, grid.voltage(gate), grid.voltage(drain));
-                result.values["real_" + std::to_string(index)] = current;
-                double scale = index == grid.index(3, 2) ? 1.0 + offset : 1.0;
-                result.values["law_" + std::to_string(index)] = current * scale;
-            }
-        return result;
-    };
+    auto sweep = [&](double offset) { return syntheticSweep(grid, law, geometry, {{grid.index(3, 2), offset}}); };
 
     device::UnequalPlayback below = device::compareUnequal(sweep(0.0299), grid, law, geometry, 1.2);
     EXPECT_TRUE(below.met());
@@ -281,6 +311,110 @@ TEST(UnequalPlayback, ComparesEveryPointAndFailsOnGarbledResults)
     failed.error = "deck synthetic: ngspice exited with 1";
     EXPECT_THROW(device::compareUnequal(failed, grid, law, geometry, 1.2), Error);
     EXPECT_THROW(device::compareUnequal(sweep(0.0), grid, law, geometry, 1.1), Error);
+}
+
+// A point of the fit 3.01% off is not judged, and the same point left out of the fit misses.
+TEST(UnequalPlayback, SkipsThePointsOfTheFit)
+{
+    device::BiasGrid grid;
+    grid.count = 4;
+    grid.step = 0.4;
+    device::CurrentLaw law;
+    device::Geometry geometry{1e-6, 130e-9, 1};
+    spice::DeckResult result = syntheticSweep(grid, law, geometry, {{grid.index(3, 2), 0.0301}});
+    std::vector<bool> skipped(grid.size(), false);
+    EXPECT_FALSE(device::compareUnequal(result, grid, law, geometry, 1.2, skipped).met());
+    skipped[grid.index(3, 2)] = true;
+    device::UnequalPlayback left = device::compareUnequal(result, grid, law, geometry, 1.2, skipped);
+    EXPECT_TRUE(left.met());
+    EXPECT_EQ(left.spice.size(), 11u);
+    skipped.pop_back();
+    EXPECT_THROW(device::compareUnequal(result, grid, law, geometry, 1.2, skipped), Error);
+}
+
+// The band's largest error by magnitude, in either order of a +1% and a -2% point, with a larger
+// error just outside the band (|Vds| = 0.12 V, and |Vgs| = VDD - 0.12 V) left alone.
+TEST(UnequalPlayback, DeepLinearBandTakesTheLargestErrorOfEitherSign)
+{
+    device::BiasGrid grid = device::biasGrid(findCorner("tt_1p20V_27C"));
+    device::CurrentLaw law;
+    device::Geometry geometry{1e-6, 130e-9, 1};
+    int full = 60;
+    std::map<int, double> outside = {{grid.index(full, 6), 0.05}, {grid.index(full - 6, 2), 0.05}};
+    for (bool swapped : {false, true}) {
+        std::map<int, double> offsets = outside;
+        offsets[grid.index(full - 1, 2)] = swapped ? -0.02 : 0.01;
+        offsets[grid.index(full, 5)] = swapped ? 0.01 : -0.02;
+        device::PointError worst =
+            device::deepLinearError(syntheticSweep(grid, law, geometry, offsets), grid, geometry, 1.2);
+        EXPECT_NEAR(worst.percent, -2.0, 1e-9);
+        EXPECT_EQ(worst.where, swapped ? "w=1.00u l=0.13u vgs=1.18 vds=0.04" : "w=1.00u l=0.13u vgs=1.20 vds=0.10");
+    }
+    spice::DeckResult missing = syntheticSweep(grid, law, geometry, {});
+    missing.values.erase("real_" + std::to_string(grid.index(full - 2, 3)));
+    EXPECT_THROW(device::deepLinearError(missing, grid, geometry, 1.2), Error);
+}
+
+// A law that missed gets a `missed` line in the model, and one that met gets none.
+TEST(UnequalKind, RecordsTheLawsAndTheirMisses)
+{
+    device::UnequalKindResult met, missed;
+    met.law.cell = "sg13g2_a21oi_1";
+    met.law.kind = "pmos2_2";
+    met.lawMet = true;
+    met.playback.spice = met.playback.own = {{0.9, 2.7, "here"}};
+    missed = met;
+    missed.law.cell = "sg13g2_o21ai_1";
+    missed.lawMet = false;
+    missed.playback.own = {{1.2, -3.6, "there"}};
+    device::DeviceModel model;
+    device::recordUnequal(model, {met, missed});
+    ASSERT_EQ(model.unequal.size(), 2u);
+    ASSERT_EQ(model.missed.size(), 1u);
+    EXPECT_EQ(model.missed.at("sg13g2_o21ai_1:pmos2_2:unequal"), "1.200 of the bound (-3.60% of Id) at there");
+}
+
+// The committed law of every path of the cell copies; a model without it, or with one fitted on
+// other levels, fails before any deck runs.
+TEST(UnequalKind, CommittedLawsOfTheCellCopies)
+{
+    std::string build = buildWithNetlists();
+    CellAnalysis cell = a21oi();
+    UnequalPath path = a21oiPullUp(cell);
+    device::DeviceModel model;
+    model.corner = "tt_1p20V_27C";
+    model.path = "committed.model";
+    model.lines = 40;
+    device::CurrentLaw law;
+    law.b = 3e-4;
+    model.unequal = {entryOf(path, law)};
+    std::vector<device::UnequalCase> cases = device::committedUnequal(model, build);
+    ASSERT_EQ(cases.size(), 1u);
+    EXPECT_EQ(cases[0].law.law.b, 3e-4);
+    EXPECT_EQ(cases[0].path.what, path.what);
+    EXPECT_EQ(device::unequalDeckName(cases[0], findCorner("tt_1p20V_27C")),
+              "unequal_sg13g2_a21oi_1_pmos2_2_tt_1p20V_27C");
+
+    auto failure = [&](const device::DeviceModel& other) {
+        try {
+            device::committedUnequal(other, build);
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+    device::DeviceModel lacking = model;
+    lacking.unequal.clear();
+    std::string message = failure(lacking);
+    EXPECT_NE(message.find("committed.model:40: no law sg13g2_a21oi_1:pmos2_2:unequal"), std::string::npos)
+        << message;
+    EXPECT_NE(message.find("`make models`"), std::string::npos) << message;
+    device::DeviceModel narrower = model;
+    narrower.unequal[0].upper.fingers = 2;
+    message = failure(narrower);
+    EXPECT_NE(message.find("in committed.model was fitted on w=2.24u/2 l=0.13u, w=1.12u/2"), std::string::npos)
+        << message;
+    std::filesystem::remove_all(build);
 }
 
 TEST(UnequalCommand, MissingOrGarbledInputsFail)

@@ -1,5 +1,6 @@
 #include "cell/netlist.h"
 #include "cell/reduce.h"
+#include "cell/unequal_stack.h"
 #include "core/error.h"
 #include "core/text.h"
 #include "parasitics/moments.h"
@@ -35,6 +36,15 @@ cell::DeviceKinds namedKinds()
     return kinds;
 }
 
+// The cell's paths of unequal levels with default laws, for the same reason.
+cell::UnequalLaws namedUnequal(const cell::CellAnalysis& analysis)
+{
+    cell::UnequalLaws laws;
+    for (const cell::UnequalPath& path : cell::unequalPaths(analysis))
+        laws.push_back({path.cell, path.kind, path.stack.lower, path.stack.upper, {}});
+    return laws;
+}
+
 PiLoad literalLoad(const std::string& text, const std::string& id)
 {
     size_t start = text.find(".subckt load_" + id + " ");
@@ -66,7 +76,7 @@ TEST(UnseenSet, OffTheTrainingPointsWithCornersAShieldedPiAndTheBand)
         for (const cell::Arc& arc : analysis.arcs) {
             std::string key = transitionKey(cellName, arc);
             transitions.insert(key);
-            double drive = driveMultiple(cell::switchingPair(analysis, arc, kinds, 1.2));
+            double drive = driveMultiple(cell::switchingPair(analysis, arc, kinds, namedUnequal(analysis), 1.2));
             std::vector<ArcPoint> training = trainingPoints(drive, kTrainingSeed);
             std::string elements = readFile(kSet + "/" + transitionFileStem(key) + ".sp");
             int corners = 0, shielded = 0, lumped = 0, pi = 0, band = 0;
@@ -106,7 +116,7 @@ TEST(UnseenSet, CommittedFilesAreTheGeneratorsOwn)
         cell::CellAnalysis analysis = cell::analyzeCell(cell::readSubcircuit(kit, cellName));
         for (const cell::Arc& arc : analysis.arcs) {
             std::string key = transitionKey(cellName, arc);
-            double drive = driveMultiple(cell::switchingPair(analysis, arc, kinds, 1.2));
+            double drive = driveMultiple(cell::switchingPair(analysis, arc, kinds, namedUnequal(analysis), 1.2));
             std::vector<ArcPoint> points = transitionUnseenPoints(key, drive);
             std::string stem = kSet + "/" + transitionFileStem(key);
             EXPECT_EQ(readFile(stem + ".spef"), unseenSpef(key, arc.output, points)) << key;
