@@ -466,13 +466,58 @@ A stack that switches at its top device uses it in the same way with its prechar
 
 A two-level path whose levels differ in width, such as B1's pull-up in a21oi_1 with A1 and A2 low
 (2.24 um at VDD under 1.12 um), keeps its kind's name but takes a law of its own at the switching
-device's geometry. That law is fitted to the two single devices in series at their own widths, with
-the body coefficient of "Inner node", and ``extractcalc unequal --corner C`` plays it back against the
-cell's own devices on the whole bias grid. Its worst point lies at 0.53, 0.55 and 0.46 of the device
-bound at tt_1p20V_27C, ff_1p32V_m40C and ss_1p08V_125C. pmos2_2 at the harmonic mean of the two widths
-missed there by 7.6 to 8.1 times the bound. Deep in the linear region the law still lies 1.5% above
-ngspice at ff_1p32V_m40C (|Vgs| = VDD, |Vds| = 0.1 V), and the shielded π of B1's rise there, whose
-driving point crawls past 80%, turns that into a slew 19.6% short.
+device's geometry. ``extractcalc extract`` sweeps the cell's own devices of that path on the kinds'
+bias grid, with the rail on the source node, the output on the drain node, the switching input's
+gates swept and every other gate at the full supply. The law is fitted on the points that a kind's
+fit takes at one geometry, and played back beside the devices as a B source on every other point
+from Vth - 0.1 V up, against the bound of the kinds. The model file holds it as an entry of its own,
+named by the cell and the path's kind, with the levels it was fitted on ahead of the law's
+parameters::
+
+    sg13g2_a21oi_1:pmos2_2:unequal.lower_width 2.24e-06 m
+    sg13g2_a21oi_1:pmos2_2:unequal.lower_fingers 2 1
+    sg13g2_a21oi_1:pmos2_2:unequal.upper_width 1.12e-06 m
+    sg13g2_a21oi_1:pmos2_2:unequal.upper_fingers 1 1
+    sg13g2_a21oi_1:pmos2_2:unequal.length 1.3e-07 m
+    sg13g2_a21oi_1:pmos2_2:unequal.vth 0.4267300319965939 V
+    ...
+
+A law that misses its bound is named in the header like a kind (``# missed
+sg13g2_a21oi_1:pmos2_2:unequal ...``). The reduction takes the law from the model, so calibrate,
+verify and liberty fit nothing, and a model that lacks the entry, or whose levels are not those of
+the netlist copy, is an error that names the entry and ``make models``. ``extractcalc playback``
+plays the committed law back on the points that its fit left out, and ``extractcalc unequal
+--corner C`` on the whole grid from Vth - 0.1 V up, where a miss leaves the cell out of the corner's
+library. A run with ``--kinds`` fits no unequal law, so at tt_1p20V_27C CI plays it back with the
+stack kinds. At tt_1p20V_27C the sweep took 0.5 s of ngspice CPU, the fit 1.9 s on 997 points and
+the playback deck 0.9 s. ``playback`` and ``unequal`` render the same playback deck, so the second
+reads it from the run cache.
+
+Before, the law was fitted at run time to the two single laws in series with the body coefficient of
+"Inner node", by each of unequal, calibrate, verify and liberty. The table compares the two laws in
+``extractcalc unequal --corner C --workers 2``, the series law at commit "transitionKey spells the
+side state ..." on its committed models, and the fitted law after ``extractcalc extract --corner C
+--workers 2`` of this design. The deep linear region is ``|Vgs|`` from VDD - 0.1 V to VDD with
+``|Vds|`` from 20 mV to 0.1 V, and its column gives the error of largest size. The worst point is
+given as a share of the bound, with ``|Vgs|`` and ``|Vds|``. Over the whole grid, below
+Vth - 0.1 V too, the worst point of each law is the one in the table.
+
+============= ====== ============================= =========================== ================
+Corner        Law    Worst point                   Deep linear region          At VDD, 0.1 V
+============= ====== ============================= =========================== ================
+tt_1p20V_27C  series 0.528, +1.58% at 0.64, 0.12 V +1.54% at 1.20 V, 20 mV     +1.01%
+tt_1p20V_27C  fitted 0.277, -0.83% at 1.32, 1.32 V +0.77% at 1.14 V, 20 mV     +0.49%
+ff_1p32V_m40C series 0.550, +1.65% at 1.36, 0.04 V +1.73% at 1.32 V, 20 mV     +1.51%
+ff_1p32V_m40C fitted 0.242, -0.72% at 1.44, 1.44 V +0.73% at 1.22 V, 20 mV     +0.39%
+============= ====== ============================= =========================== ================
+
+pmos2_2 at the harmonic mean of the two widths misses at both corners by 7.6 and 7.7 times the
+bound. The shielded π p08 of B1's rise with A1 and A2 low at ff_1p32V_m40C, whose driving point
+crawls past 80%, turned the series law's 1.5% into a driving-point slew 19.7% short (99.70 ps
+against 124.19 ps). With the fitted law and a21oi_1 calibrated again at that corner (``calibrate
+--corner ff_1p32V_m40C --cells sg13g2_a21oi_1``, then ``verify`` of the same cell with those
+factors) the calculator gives 124.34 ps there, and the transition's worst unseen point lies at 0.35
+of the allowance.
 
 Committed models
 ----------------
@@ -483,7 +528,8 @@ calibrate``. A fresh extraction writes the parameter lines of every committed mo
 and ``make release`` checks that at every corner. A model file's header names the kit stamp and the SHA-256
 of the code and deck templates that decide a fitted law (cmake/fit_code_hash.cmake lists them),
 and every reader stops on a model whose header differs from the build. ``extractcalc playback``
-also stops on a committed model that lacks a kind the cells switch through. It then plays every
+also stops on a committed model that lacks a kind the cells switch through or the law of a path of
+unequal levels. It then plays every
 committed law back in ngspice on every fourth gate row of the bias points that the fit left out, so
 a law that no longer meets its bound is reported at every corner in every CI run. A kind that
 missed its bound in the extraction that wrote the file is named in the header with its worst point
@@ -494,7 +540,7 @@ out.
 At tt_1p20V_27C, CI also extracts the single NMOS and PMOS afresh (``extractcalc extract --kinds
 nmos,pmos``, written beside the corner's model as build/models/tt_1p20V_27C.subset.model) and fails
 when either law differs from its committed copy in any digit, so a change of the kit, of ngspice or
-of the fit shows at once. The stack kinds are only played back there. Extracting all nine kinds
+of the fit shows at once. The stack kinds and the unequal law are only played back there. Extracting all nine kinds
 took 4 min 45 s of the 2-core CI run that first held the band points (run E of the README's CI
 table, 47 min 23 s), and this is the cut that the budget names first.
 

@@ -22,9 +22,9 @@ The program writes a device model file, Liberty libraries and short reports, and
 | Subcommand | Purpose | Results |
 |---|---|---|
 | `netlists [--cells X,...]` | copies each cell's subcircuit from the kit | build/netlists/X.spice |
-| `extract --corner C [--kinds K,...]` | I-V and C-V sweeps, law fit and held-out playback of every kind the cells switch through; `--kinds` extracts those kinds only and fails when a law differs from its copy in models/C.model | build/models/C.model, build/reports/extract_C.txt (C.subset.model and extract_C.subset.txt with `--kinds`) |
-| `playback --corner C [--models F] [--stride N]` | checks a committed model (kit stamp, fitting code, kinds), plays its laws back on every N-th gate row (default 4), and on every row for a kind that its header names as missed, and copies it into the build | build/models/C.model, build/reports/extract_C.txt |
-| `unequal --corner C` | plays the law of every two-high path of unequal levels (a21oi_1's pull-up with A1 and A2 low) back against ngspice on the cell's own devices, from Vth - 0.1 V up; a cell whose law misses the device bound is left out of the corner's library | build/reports/unequal_C.txt |
+| `extract --corner C [--kinds K,...]` | I-V and C-V sweeps, law fit and held-out playback of every kind the cells switch through, and the law of every path of unequal levels, fitted to the cell's own devices of the path; `--kinds` extracts those kinds only, with no unequal law, and fails when a law differs from its copy in models/C.model | build/models/C.model, build/reports/extract_C.txt (C.subset.model and extract_C.subset.txt with `--kinds`) |
+| `playback --corner C [--models F] [--stride N]` | checks a committed model (kit stamp, fitting code, kinds, unequal laws), plays its laws back on every N-th gate row (default 4), and on every row for a kind that its header names as missed, plays each unequal law back on every point its fit left out, and copies the model into the build | build/models/C.model, build/reports/extract_C.txt |
+| `unequal --corner C` | plays the committed law of every two-high path of unequal levels (a21oi_1's pull-up with A1 and A2 low) back against ngspice on the cell's own devices, on the whole bias grid from Vth - 0.1 V up; a cell whose law misses the device bound is left out of the corner's library | build/reports/unequal_C.txt |
 | `calibrate --corner C [--cells X,...] [--check] [--sample]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound, unless a row of signoff/pending leaves the cell out at that corner and names the transition; `--sample` recalibrates one transition a kind and compares it with calibration/C.cal within 2% | build/calibration/C.cal, build/reports/calibrate_C.txt |
 | `unseen` | draws the unseen points of the built cells (fixed seeds) and writes them, each load once as KOHM SPEF and once as literal ohm elements | tests/cases/unseen/ |
 | `verify --corner C [--cells X,...] [--sample] [--transitions T,...] [--set DIR] [--strict]` | the unseen gate: the calculator with every load read from its SPEF against ngspice on the kit's own netlist with the literal elements, 5% or 2 ps on delay and slew at the driving point and the far node; `--sample` takes one transition a kind and every transition that a row of signoff/pending names; `--strict` fails on a miss | build/reports/verify_C.txt |
@@ -134,10 +134,11 @@ measured in the unseen gate's decks, delay and charge tables from one solve) wai
 and the sample at the eight other corners already holds only one transition for every kind that
 opens in some transition and every transition that a row of signoff/pending names, which it must
 keep. So no further cut remains, and the three 2-core runs measured 46 to 47.5 minutes, inside the
-60-minute limit. Two costs that are not cuts are still open: every unseen point is a deck of its
-own, whose model load (0.2 s of its 0.64 s of CPU on average) comes to about 550 s a run, and the
-law of a21oi_1's unequal pull-up is fitted again, on one core for 4 s, by each of unequal,
-calibrate, verify and liberty at every corner.
+60-minute limit. One cost that is not a cut is still open: every unseen point is a deck of its
+own, whose model load (0.2 s of its 0.64 s of CPU on average) comes to about 550 s a run. In runs
+E to I the law of a21oi_1's unequal pull-up was also fitted again, on one core for 4 s, by each of
+unequal, calibrate, verify and liberty at every corner. It is now fitted once by `extract` and
+committed in the model file.
 
 The sample CI runs:
 
@@ -150,7 +151,7 @@ The sample CI runs:
   recalibrated for every kind that opens in some transition, and the unseen points of one
   transition for every such kind of each cell and of every transition that a row of
   signoff/pending names;
-- the law of a21oi_1's unequal pull-up played back at all nine corners;
+- the committed law of a21oi_1's unequal pull-up played back at all nine corners;
 - signoff on all nine libraries with its five planted faults, and the unmet run.
 
 Six cells at full coverage add mux2_1 and buf_8 (14 transitions a corner), which by the unit costs
