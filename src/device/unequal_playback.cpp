@@ -2,7 +2,6 @@
 
 #include "report/unmet.h"
 
-#include "cell/netlist.h"
 #include "core/error.h"
 #include "core/options.h"
 #include "core/text.h"
