@@ -485,8 +485,8 @@ the fitted parameters and not an untouched test of the form. The fit weighs ever
 playback bound itself (3% of Id, or 0.2% of Ion where that is larger), starts from four points and
 reweights toward the worst points, first with theta_lateral and its length term held at zero and
 then once more with them free, from the best law so far. Free from the start, they drove the steps
-onto the plausibility bounds at ss_1p08V_m40C. The stack terms are freed last, from two starts at
-the best law so far, so a kind that they do not help keeps that law. A step across a plausibility
+onto the plausibility bounds at ss_1p08V_m40C. The stack terms are freed after the others, from the
+best law so far, so a kind that they do not help keeps that law (see "Stack stage"). A step across a plausibility
 bound ends on the bound rather than failing. Each Levenberg-Marquardt step takes its Jacobian from
 the law's own derivatives. They come out of the same pass as the current for about two fifths more
 time, where forward differences would take 31 more evaluations of the law. The law takes every power
@@ -503,6 +503,78 @@ switching at the rail walked that way to shields of 1e14 at tt_1p20V_m40C, where
 left out of the fit came out at 2.6 times the playback bound. With the shield bounded it is 1.18 times the bound
 in a fit-only run on the same sweeps, so that kind still misses. The shield's bound, like the form,
 was chosen while the playback errors were looked at.
+
+Where the arcs need the law
+---------------------------
+
+The playback bound (3% of Id, or 0.2% of Ion where larger) is the specification's, and the arcs need
+more than it asks in two places. A shielded π holds the driving point in the opening device's deep
+linear region while R drains C2, so the 80% crossing of the driving point rests on the current at
+full gate drive and a few tenths of a volt of drain voltage, and a 1% error there moved the slew of
+such a point by about 16%. A slow input into a light load makes the output follow the gate's DC
+transfer curve, whose tails rest on the opening device's saturated current at 1 to 10% of Ion, where
+the Ion floor of the bound allows relative errors of 5 to 20%. The fit therefore aims for tighter
+local targets in two regions:
+
+================ =========================================================== ==========
+Region           Points                                                      Target
+================ =========================================================== ==========
+deep-linear      |Vgs| from VDD - 0.1 V to VDD, |Vds| above 0 and up to VDD/4 0.5% of Id
+near threshold   |Vds| from VDD/2 up, Id from 1 to 10% of Ion                 3% of Id
+================ =========================================================== ==========
+
+The drain voltage reaches a quarter of VDD so that the 80% crossing of the driving point (a fifth of
+VDD) lies inside the region. The second region is set by the current and not by the law's vth,
+because vth is a parameter of the form and not the device's threshold.
+
+The targets come last in the fit. The law is first fitted to the bound alone, as before, and then the
+residuals of the two regions are taken over the targets, at four times, twice and once their size,
+each step from the best law so far with reweighting rounds. A law of that last part is kept only
+when its worst fitted point over the bound stays within the larger of 0.8 and the worst point of the
+law before it, so the targets never cost the bound. Taken up at full size from the start and over the
+whole fit, with 0.9 as that share, they left 22 kinds of the nine corners above the bound at the
+widths that the fit leaves out (against 3 before), and the unseen gate came out worse for nor3_1 at
+seven of the nine corners (the extraction, calibration and unseen gate at all nine corners of
+2026-12-21 that first took the targets up). A kind whose law already lies above 0.8 of the bound, as most stacks at
+-40 C do, keeps the law fitted to the bound alone.
+
+Every extraction report gives both figures for every kind beside the bound, as the worst relative
+error of the B source against the device over the played-back points of each region, and lists every
+parameter that ends on a plausibility bound.
+
+Stack stage
+-----------
+
+The series term, the ceiling, its sharpness and the shield start from twelve points: the shield at
+0.5, 2 and 8 times 1/VDD, the series term at the whole and a quarter of the saturation voltage at full
+drive, each with the law as it stands and with the law reshaped to n = 2.5 and theta = 0. Each start
+takes one Levenberg-Marquardt run, and the two of lowest cost are reweighted toward their worst points
+before the length, width and slope terms are freed. The stage first had two starts (the shield at
+2/VDD and the series term at the whole, with and without the reshaping), and from them pmos3_1 at
+tt_1p20V_m40C and pmos3_2 and pmos3_3 at ss_1p08V_m40C stopped at 1.18, 1.10 and 1.09 of the bound.
+In fit-only runs on the same sweeps (2026-12-21), the start of lowest cost was a shield of 0.5/VDD
+for pmos3_1 and 8/VDD for pmos3_2 and pmos3_3, the original start was the worst of the twelve for
+pmos3_1 and pmos3_3, and the fit ended at 0.83, 0.87 and 0.67 of the bound over the fitted points.
+The starts are a fixed list, so the fit stays the same from run to run, and they cost about a second
+of CPU each.
+
+Exponent and length reduction
+-----------------------------
+
+The NMOS exponent ends on its bound of 4 at most corners, with dl of -0.1 to -0.36 um, which no
+0.13 um device has. The bound is not what holds it there. In fit-only runs with the bound raised to 8
+(2026-12-21, the same sweeps), n ended inside it at 4.31 at tt_1p20V_27C and 4.23 at ff_1p32V_m40C,
+with worst points left out of the fit of 0.62 and 0.51 of the bound against 0.59 and 0.49 with the
+bound at 4, and dl stayed at -0.06 and -0.36 um. The form is what makes neither a physical value. The
+ceiling on the saturation current takes the part of velocity saturation, so n no longer sets the
+strong-inversion slope and is left to shape moderate inversion together with the softplus width (the
+subthreshold slope of the law is w ln 10 / n). The scale B (Wf - dW') / (L - dL) then shares the
+length dependence with the length terms of the ceiling and of the series resistance, and with only
+two lengths swept, dL is whatever sets the ratio of their currents, which is weaker than 1/L for a
+velocity-saturated device. The bound stays at 4, and n and dL are read as parameters of the form, like
+vth. Every extraction report lists the parameters that end on a bound. In the extraction of
+2026-12-21 those are n of nmos, nmos2_1 and nmos2_2 at several corners, the ceiling's sharpness of
+pmos and some PMOS stacks on its lower bound of 0.5, and m of nmos2_1 at ss_1p08V_125C.
 
 Stack kinds
 -----------
@@ -593,8 +665,8 @@ Committed models
 
 The model files of all nine corners are committed under models/ by ``make models``, and the
 calibration factors of the eight corners other than tt_1p20V_27C under calibration/ by ``make
-calibrate``. A fresh extraction writes the parameter lines of every committed model file again byte for byte,
-and ``make release`` checks that at every corner. A model file's header names the kit stamp and the SHA-256
+calibrate``. A fresh extraction on the host that wrote them writes the parameter lines of every committed
+model file again byte for byte, and ``make release`` checks that at every corner. A model file's header names the kit stamp and the SHA-256
 of the code and deck templates that decide a fitted law (cmake/fit_code_hash.cmake lists them),
 and every reader stops on a model whose header differs from the build. ``extractcalc playback``
 also stops on a committed model that lacks a kind the cells switch through or the law of a path of
@@ -608,8 +680,12 @@ out.
 
 At tt_1p20V_27C, CI also extracts the single NMOS and PMOS afresh (``extractcalc extract --kinds
 nmos,pmos``, written beside the corner's model as build/models/tt_1p20V_27C.subset.model) and fails
-when either law differs from its committed copy in any digit, so a change of the kit, of ngspice or
-of the fit shows at once. The stack kinds and the unequal law are only played back there. Extracting all nine kinds
+when either law differs from its committed copy by more than 1e-6 of the playback bound at any point
+of the bias grid of the ten swept geometries, or a capacitance by more than 1e-6 of itself, so a
+change of the kit, of ngspice or of the fit shows at once. The comparison first took every digit of
+the parameter lines, but an extraction at tt_1p20V_27C on another host of the same kind, with the same
+kit stamp and code, gave parameters about 1e-11 apart from the committed ones (nmos.vth
+0.34277008391930053 against 0.3427700839488338), which would have failed every CI run there. The stack kinds and the unequal law are only played back there. Extracting all nine kinds
 took 4 min 45 s of the 2-core CI run that first held the band points (run E of the README's CI
 table, 47 min 23 s), and this is the cut that the budget names first.
 

@@ -514,6 +514,11 @@ void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Ru
             kind.playback.spice.push_back({boundRatio(law, real, ion), real > 0 ? percent * (law - real) / real : 0.0, where});
             kind.playback.own.push_back({boundRatio(own, real, ion), real > 0 ? percent * (own - real) / real : 0.0, where});
             kind.playback.lawDisagreement = std::max(kind.playback.lawDisagreement, boundRatio(law, own, ion));
+            IvPoint point{entry.geometry, vgs, vds, real, ion};
+            if (real > 0.0 && deepLinear(point, corner.vdd))
+                kind.playback.deepLinear.push_back({std::fabs(law / real - 1.0), 100.0 * (law - real) / real, where});
+            if (real > 0.0 && nearThreshold(point, corner.vdd))
+                kind.playback.nearThreshold.push_back({std::fabs(law / real - 1.0), 100.0 * (law - real) / real, where});
         }
     }
     for (KindResult& kind : kinds)
@@ -706,6 +711,25 @@ ExtractResult playbackModel(const Corner& corner, const DeviceModel& model, cons
     return result;
 }
 
+std::string regionFigure(const std::vector<PointError>& errors)
+{
+    if (errors.empty())
+        return "no point";
+    PointError worst = worstError(errors);
+    char text[160];
+    std::snprintf(text, sizeof text, "worst %+.2f%% at %s (%zu points)", worst.percent, worst.where.c_str(), errors.size());
+    return text;
+}
+
+std::string regionLines(const PlaybackSummary& playback)
+{
+    FitTargets targets;
+    return "  where the arcs need it, relative error of the B source (the fit aims for " +
+           formatNumber(100.0 * targets.deepLinear) + "% and " + formatNumber(100.0 * targets.nearThreshold) + "%):\n" +
+           "    deep-linear, |Vgs| from VDD - 0.1 V to VDD, |Vds| up to VDD / 4: " + regionFigure(playback.deepLinear) + "\n" +
+           "    near threshold, 1 to 10% of Ion with |Vds| from VDD / 2:       " + regionFigure(playback.nearThreshold) + "\n";
+}
+
 std::string formatReport(const ExtractResult& result)
 {
     const Corner& corner = result.corner;
@@ -756,6 +780,12 @@ std::string formatReport(const ExtractResult& result)
         std::snprintf(line, sizeof line, "  B source against own arithmetic: largest difference %.2g of the bound\n",
                       kind.playback.lawDisagreement);
         text += line;
+        text += regionLines(kind.playback);
+        std::vector<std::string> bounded = parametersOnBounds(kind.kind.law);
+        for (const std::string& entry : bounded)
+            text += "  on a bound: " + kind.spec.name + "." + entry + "\n";
+        if (bounded.empty())
+            text += "  on a bound: none\n";
         text += std::string("  current law: ") + (kind.lawMet ? "pass" : "miss") + "\n";
 
         if (kind.charges.empty()) {

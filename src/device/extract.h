@@ -83,7 +83,16 @@ struct PlaybackSummary {
     std::vector<PointError> spice;   // B source against the device, per checked point
     std::vector<PointError> own;     // our arithmetic against the device
     double lawDisagreement = 0.0;    // largest |B source - own law| over the allowed error
+    // B source against the device in the regions of deepLinear and nearThreshold, with the
+    // relative error as the ratio
+    std::vector<PointError> deepLinear;
+    std::vector<PointError> nearThreshold;
 };
+
+// The worst relative error of a region, "no point" for an empty one.
+std::string regionFigure(const std::vector<PointError>& errors);
+// The report lines of both regions of a playback.
+std::string regionLines(const PlaybackSummary& playback);
 
 struct ChargeCheck {
     std::string quantity;   // gate, miller, junction

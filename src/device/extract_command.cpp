@@ -97,7 +97,7 @@ int runExtract(const std::vector<std::string>& args)
     if (!subset)
         return 0;
 
-    std::vector<std::string> differing = device::differingKinds(result.model, committed);
+    std::vector<std::string> differing = device::differingKinds(result.model, committed, corner);
     for (const std::string& line : differing)
         std::printf("fresh law differs: %s\n", line.c_str());
     if (!differing.empty())

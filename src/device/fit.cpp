@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <limits>
 
 #include <time.h>
@@ -90,6 +91,19 @@ constexpr int kStackCore = 4;
 // Past it the shield and the DIBL and lambda terms grow together without changing the current, and
 // the stack fit at tt_1p20V_m40C spent its steps walking out to shields of 1e14 along that valley.
 constexpr double kShieldLimit = 20.0;
+// Starts of the stack stage: the shield at these multiples of 1 / VDD, and the series term at
+// these shares of the saturation voltage at full drive, each with and without the reshaped law.
+constexpr double kShieldStarts[] = {2.0, 0.5, 8.0};
+constexpr double kSeriesStarts[] = {1.0, 0.25};
+constexpr size_t kStackReweighted = 2;
+// The local targets may take a law's worst fitted point up to this share of the playback bound, or
+// to the worst point of the law without them where that is larger. At 0.9, chosen over the whole
+// fit, 22 kinds of the nine corners missed the bound at the widths that the fit leaves out.
+constexpr double kBoundShare = 0.8;
+constexpr double kTargetSteps[] = {4.0, 2.0, 1.0};
+// An entry within this share of its bound (in the units of lawParameters) is reported on it. The
+// projection leaves a bounded entry 1e-6 inside.
+constexpr double kOnBound = 1e-4;
 
 bool sameGeometry(const Geometry& a, const Geometry& b)
 {
@@ -165,13 +179,8 @@ double parameterSlopes(const ChainTerms& terms, double vgs, double vds, double* 
     return id;
 }
 
-double allowedError(const IvPoint& point)
-{
-    return std::max(kLocalBound * point.id, kIonBound * point.ion);
-}
-
 void ratios(const CurrentLaw& law, const std::vector<IvPoint>& points, const std::vector<double>& weights,
-            Eigen::VectorXd& out)
+            const std::vector<double>& allowed, Eigen::VectorXd& out)
 {
     if (!plausibleLaw(law)) {
         out.setConstant(1e6);
@@ -186,12 +195,12 @@ void ratios(const CurrentLaw& law, const std::vector<IvPoint>& points, const std
             sized = law.at(*geometry);
         }
         out[static_cast<Eigen::Index>(i)] =
-            weights[i] * (sized.current(point.vgs, point.vds) - point.id) / allowedError(point);
+            weights[i] * (sized.current(point.vgs, point.vds) - point.id) / allowed[i];
     }
 }
 
 void ratioSlopes(const CurrentLaw& law, const std::vector<IvPoint>& points, const std::vector<double>& weights,
-                 Eigen::MatrixXd& out)
+                 const std::vector<double>& allowed, Eigen::MatrixXd& out)
 {
     if (!plausibleLaw(law)) {
         out.setZero();
@@ -207,7 +216,7 @@ void ratioSlopes(const CurrentLaw& law, const std::vector<IvPoint>& points, cons
             terms = chainTerms(law, *geometry);
         }
         parameterSlopes(terms, point.vgs, point.vds, slopes);
-        double factor = weights[i] / allowedError(point);
+        double factor = weights[i] / allowed[i];
         Eigen::Index row = static_cast<Eigen::Index>(i);
         for (int j = 0; j < kLawParameterCount; ++j)
             out(row, j) = factor * slopes[j];
@@ -227,7 +236,7 @@ double startScale(const std::vector<IvPoint>& points, double vdd, double vth, do
 // drive, the ceiling at the saturation current there and the shield at 2 / VDD. `reshaped` also
 // puts n at 2.5 and theta at 0 with b set for the same current at full drive, because the best law
 // without the ceiling often has theta in the thousands, from where no step reaches a law with one.
-Eigen::VectorXd stackStart(Eigen::VectorXd x, double vdd, bool reshaped)
+Eigen::VectorXd stackStart(Eigen::VectorXd x, double vdd, bool reshaped, double shield, double series)
 {
     double full = lawFromParameters(x).effectiveOverdrive(vdd - x[0]);
     if (reshaped) {
@@ -241,22 +250,87 @@ Eigen::VectorXd stackStart(Eigen::VectorXd x, double vdd, bool reshaped)
     double saturated = std::pow(full, x[2]) / (1.0 + x[14] * full);
     double vdsat = x[3] * std::pow(full, x[4]) / (1.0 + x[16] * full);
     x.tail(kStackParameters).setZero();
-    x[kStackFirst] = std::sqrt(vdsat / saturated);
+    x[kStackFirst] = std::sqrt(series * vdsat / saturated);
     x[kStackFirst + 1] = std::sqrt(1.0 / saturated);
-    x[kStackFirst + 2] = std::sqrt(2.0 / vdd);
+    x[kStackFirst + 2] = std::sqrt(shield / vdd);
     x[kStackFirst + 3] = 2.0;
     return x;
 }
 
 }  // namespace
 
+namespace {
+
+constexpr double kNone = std::numeric_limits<double>::infinity();
+
+// The plausibility bounds in the units of the law, each with its entry in lawParameters.
+struct ParameterBound {
+    const char* name;
+    double CurrentLaw::*field;
+    int index;
+    double low;
+    double high;
+};
+
+const ParameterBound kBounds[] = {
+    {"n", &CurrentLaw::n, 2, 0.3, 4.0},
+    {"k", &CurrentLaw::k, 3, 0.01, kNone},
+    {"m", &CurrentLaw::m, 4, 0.05, 2.0},
+    {"dw", &CurrentLaw::dw, 6, -kNone, 0.3e-6},
+    {"dl", &CurrentLaw::dl, 7, -kNone, 0.1e-6},
+    {"moderate_width", &CurrentLaw::moderateWidth, 13, 1e-3, 1.0},
+    {"theta", &CurrentLaw::theta, 14, -0.5, kNone},
+    {"shape", &CurrentLaw::shape, 15, 0.5, 20.0},
+    {"kappa", &CurrentLaw::kappa, 16, -0.7, kNone},
+    {"shield", &CurrentLaw::shield, 25, -kNone, kShieldLimit},
+    {"ceiling_sharpness", &CurrentLaw::ceilingSharpness, 26, 0.5, 10.0},
+    {"ceiling_slope", &CurrentLaw::ceilingSlope, 27, -0.5, kNone},
+};
+
+// A bound in the units of lawParameters: widths and lengths in um, the log of moderateWidth and
+// the square root of the shield.
+double entryUnits(int index, double value)
+{
+    if (std::isinf(value))
+        return value;
+    if (index == 6 || index == 7)
+        return value * 1e6;
+    if (index == 13)
+        return std::log(value);
+    if (index == 25)
+        return std::sqrt(value);
+    return value;
+}
+
+}  // namespace
+
 bool plausibleLaw(const CurrentLaw& law)
 {
-    return law.n > 0.3 && law.n < 4.0 && law.k > 0.01 && law.m > 0.05 && law.m < 2.0 &&
-           law.moderateWidth > 1e-3 && law.moderateWidth < 1.0 && law.dl < 0.1e-6 && law.dw < 0.3e-6 &&
-           law.theta > -0.5 && law.shape > 0.5 && law.shape < 20.0 && law.kappa > -0.7 &&
-           law.ceilingSharpness > 0.5 && law.ceilingSharpness < 10.0 && law.ceilingSlope > -0.5 &&
-           law.shield < kShieldLimit;
+    for (const ParameterBound& bound : kBounds) {
+        double value = law.*bound.field;
+        if (!(value > bound.low && value < bound.high))
+            return false;
+    }
+    return true;
+}
+
+std::vector<std::string> parametersOnBounds(const CurrentLaw& law)
+{
+    std::vector<std::string> found;
+    Eigen::VectorXd x = lawParameters(law);
+    for (const ParameterBound& bound : kBounds) {
+        double value = x[bound.index];
+        for (double edge : {bound.low, bound.high}) {
+            double limit = entryUnits(bound.index, edge);
+            if (std::isinf(limit) || std::fabs(value - limit) > kOnBound * std::max(1.0, std::fabs(limit)))
+                continue;
+            char text[160];
+            std::snprintf(text, sizeof text, "%s %.7g on its %s bound of %g", bound.name, law.*bound.field,
+                          edge == bound.low ? "lower" : "upper", edge);
+            found.push_back(text);
+        }
+    }
+    return found;
 }
 
 // A step across a bound used to fail, which stopped the fit of the stack terms on the bounds of
@@ -266,31 +340,15 @@ void projectParameters(Eigen::VectorXd& x)
     if (x.size() != kLawParameterCount)
         throw Error("fit: a parameter vector needs " + std::to_string(kLawParameterCount) + " entries");
     constexpr double margin = 1e-6;
-    auto above = [&](int j, double low) { x[j] = std::max(x[j], low + margin); };
-    auto below = [&](int j, double high) { x[j] = std::min(x[j], high - margin); };
-
-    // n, k, m, dW and dL in um, log moderateWidth, theta, shape, kappa
-    above(2, 0.3);
-    below(2, 4.0);
-    above(3, 0.01);
-    above(4, 0.05);
-    below(4, 2.0);
-    below(6, 0.3);
-    below(7, 0.1);
-    above(13, std::log(1e-3));
-    below(13, 0.0);
-    above(14, -0.5);
-    above(15, 0.5);
-    below(15, 20.0);
-    above(16, -0.7);
-
-    // square roots of series, ceilingInverse and shield, then the ceiling's sharpness and slope
     for (int j = kStackFirst; j < kStackFirst + 3; ++j)
         x[j] = std::fabs(x[j]);
-    below(kStackFirst + 2, std::sqrt(kShieldLimit));
-    above(26, 0.5);
-    below(26, 10.0);
-    above(27, -0.5);
+    for (const ParameterBound& bound : kBounds) {
+        double low = entryUnits(bound.index, bound.low), high = entryUnits(bound.index, bound.high);
+        if (!std::isinf(low))
+            x[bound.index] = std::max(x[bound.index], low + margin);
+        if (!std::isinf(high))
+            x[bound.index] = std::min(x[bound.index], high - margin);
+    }
 }
 
 Eigen::VectorXd lawParameters(const CurrentLaw& law)
@@ -361,21 +419,59 @@ double threadCpuSeconds()
 
 }  // namespace
 
-LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
+bool deepLinear(const IvPoint& point, double vdd)
+{
+    constexpr double slack = 1e-9;
+    return point.vgs >= vdd - kDeepLinearGate - slack && point.vgs <= vdd + slack && point.vds > slack &&
+           point.vds <= kDeepLinearDrainShare * vdd + slack;
+}
+
+bool nearThreshold(const IvPoint& point, double vdd)
+{
+    return point.vds >= 0.5 * vdd - 1e-9 && point.id >= kThresholdLow * point.ion && point.id <= kThresholdHigh * point.ion;
+}
+
+double allowedError(const IvPoint& point)
+{
+    return std::max(kLocalBound * point.id, kIonBound * point.ion);
+}
+
+double targetError(const IvPoint& point, double vdd, const FitTargets& targets)
+{
+    double allowed = allowedError(point);
+    if (deepLinear(point, vdd))
+        allowed = std::min(allowed, targets.deepLinear * point.id);
+    if (nearThreshold(point, vdd))
+        allowed = std::min(allowed, targets.nearThreshold * point.id);
+    return allowed;
+}
+
+LawFit fitLaw(const std::vector<IvPoint>& points, double vdd, const FitTargets& targets)
 {
     if (points.size() < 50)
         throw Error("fit: too few I-V points (" + std::to_string(points.size()) + ")");
+    if (!(targets.deepLinear > 0.0) || !(targets.nearThreshold > 0.0))
+        throw Error("fit: the local targets must be positive");
     const double startCpu = threadCpuSeconds();
+
+    // Each residual is the error over the point's allowance: the playback bound in the first part of
+    // the fit, and the tighter local target in the deep-linear and near-threshold regions in the last.
+    std::vector<double> bound(points.size()), target(points.size());
+    for (size_t i = 0; i < points.size(); ++i) {
+        bound[i] = allowedError(points[i]);
+        target[i] = targetError(points[i], vdd, targets);
+    }
+    const std::vector<double>* allowed = &bound;
     std::vector<double> weights(points.size(), 1.0);
     Residuals residuals;
     residuals.count = static_cast<int>(points.size());
     residuals.evaluate = [&](const Eigen::VectorXd& x, Eigen::VectorXd& out) {
-        ratios(lawFromParameters(x), points, weights, out);
+        ratios(lawFromParameters(x), points, weights, *allowed, out);
     };
     bool lateralFree = false;
     int stackFree = 0;   // how many of the stack terms are free
     residuals.jacobian = [&](const Eigen::VectorXd& x, Eigen::MatrixXd& out) {
-        ratioSlopes(lawFromParameters(x), points, weights, out);
+        ratioSlopes(lawFromParameters(x), points, weights, *allowed, out);
         if (!lateralFree)
             out.middleCols(kLateralFirst, kLateralParameters).setZero();
         out.middleCols(kStackFirst + stackFree, kStackParameters - stackFree).setZero();
@@ -402,16 +498,41 @@ LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
             best = trial;
     }
 
+    // Worst points of a law over the bound and over the targets. `current` is left holding the
+    // unweighted residuals of the allowance in use.
     Eigen::VectorXd current(residuals.count);
-    auto worstAt = [&](const Eigen::VectorXd& x) {
+    struct Score {
+        double bound = 0.0;
+        double target = 0.0;
+    };
+    auto scoreOf = [&](const Eigen::VectorXd& x) {
         std::fill(weights.begin(), weights.end(), 1.0);
         residuals.evaluate(x, current);
-        return current.cwiseAbs().maxCoeff();
+        Score score;
+        for (Eigen::Index i = 0; i < current.size(); ++i) {
+            double error = std::fabs(current[i]) * (*allowed)[i];
+            score.bound = std::max(score.bound, error / bound[i]);
+            score.target = std::max(score.target, error / target[i]);
+        }
+        return score;
     };
-    double bestWorst = worstAt(best.x);
+    // The first part keeps the law of the smallest worst error over the bound. The last keeps one of
+    // a smaller worst error over the targets only while its worst error over the bound stays within
+    // `ceiling`.
+    bool local = false;
+    double ceiling = 0.0;
+    Score bestScore = scoreOf(best.x);
+    auto offer = [&](const MinimizerResult& trial, const Score& score) {
+        bool better = local ? score.bound <= ceiling && score.target < bestScore.target : score.bound < bestScore.bound;
+        if (better) {
+            bestScore = score;
+            best = trial;
+        }
+    };
 
     // Reweighting rounds towards the worst points (Lawson's scheme): the weights accumulate, so
     // the least-squares fit moves towards the smallest worst error rather than the smallest rms.
+    // `current` must hold the unweighted residuals of x on entry.
     auto reweight = [&](Eigen::VectorXd x) {
         std::vector<double> accumulated(points.size(), 1.0);
         for (int round = 0; round < kReweightRounds; ++round) {
@@ -425,62 +546,71 @@ LawFit fitLaw(const std::vector<IvPoint>& points, double vdd)
             weights = accumulated;
             MinimizerResult refined = levenbergMarquardt(residuals, x, kRoundIterations);
             x = refined.x;
-            double worst = worstAt(x);
-            if (worst < bestWorst) {
-                bestWorst = worst;
-                best = refined;
-            }
+            offer(refined, scoreOf(x));
         }
     };
     reweight(best.x);
 
     lateralFree = true;
     MinimizerResult freed = levenbergMarquardt(residuals, best.x);
-    double freedWorst = worstAt(freed.x);
-    if (freedWorst < bestWorst) {
-        bestWorst = freedWorst;
-        best = freed;
-    }
+    offer(freed, scoreOf(freed.x));
     reweight(freed.x);
 
     // The stack terms come last, from the best law so far, which they leave unchanged at zero.
-    // The series term, the ceiling, its sharpness and the shield are freed first, from two starts,
-    // and the one of lower cost is reweighted. Their length, width and slope terms follow.
+    // The series term, the ceiling, its sharpness and the shield are freed first, from a fixed set
+    // of starts, and the two of lowest cost are reweighted. Their length, width and slope terms
+    // follow from the best law.
     stackFree = kStackCore;
     Eigen::VectorXd base = best.x;
-    MinimizerResult chosen;
-    chosen.cost = std::numeric_limits<double>::infinity();
-    for (bool reshaped : {false, true}) {
-        std::fill(weights.begin(), weights.end(), 1.0);
-        MinimizerResult trial = levenbergMarquardt(residuals, stackStart(base, vdd, reshaped));
-        double trialWorst = worstAt(trial.x);
-        if (trialWorst < bestWorst) {
-            bestWorst = trialWorst;
-            best = trial;
-        }
-        if (trial.cost < chosen.cost)
-            chosen = trial;
+    std::vector<MinimizerResult> trials;
+    for (bool reshaped : {false, true})
+        for (double shield : kShieldStarts)
+            for (double series : kSeriesStarts) {
+                std::fill(weights.begin(), weights.end(), 1.0);
+                MinimizerResult trial = levenbergMarquardt(residuals, stackStart(base, vdd, reshaped, shield, series));
+                offer(trial, scoreOf(trial.x));
+                trials.push_back(trial);
+            }
+    std::stable_sort(trials.begin(), trials.end(),
+                     [](const MinimizerResult& a, const MinimizerResult& b) { return a.cost < b.cost; });
+    for (size_t i = 0; i < trials.size() && i < kStackReweighted; ++i) {
+        scoreOf(trials[i].x);
+        reweight(trials[i].x);
     }
-    worstAt(chosen.x);
-    reweight(chosen.x);
 
     stackFree = kStackParameters;
     std::fill(weights.begin(), weights.end(), 1.0);
     MinimizerResult whole = levenbergMarquardt(residuals, best.x);
-    double wholeWorst = worstAt(whole.x);
-    if (wholeWorst < bestWorst) {
-        bestWorst = wholeWorst;
-        best = whole;
-    }
+    offer(whole, scoreOf(whole.x));
     reweight(whole.x);
 
+    // The local targets last, from the best law over the bound, which they may not take past the
+    // larger of kBoundShare and its own worst point. They are taken up in steps from four times
+    // their size, because the full targets at once often moved the law past that ceiling at the
+    // first step, where a looser pull stays inside it.
     LawFit fit;
+    fit.plainRatio = bestScore.bound;
+    local = true;
+    ceiling = std::max(kBoundShare, bestScore.bound);
+    std::vector<double> scaled(points.size());
+    allowed = &scaled;
+    for (double scale : kTargetSteps) {
+        for (size_t i = 0; i < points.size(); ++i)
+            scaled[i] = std::min(bound[i], scale * target[i]);
+        if (scale == kTargetSteps[0])
+            bestScore = scoreOf(best.x);
+        MinimizerResult tightened = levenbergMarquardt(residuals, best.x, kRoundIterations);
+        offer(tightened, scoreOf(tightened.x));
+        reweight(tightened.x);
+    }
+
     fit.law = lawFromParameters(best.x);
     fit.iterations = best.iterations;
     std::fill(weights.begin(), weights.end(), 1.0);
-    residuals.evaluate(best.x, current);
+    ratios(fit.law, points, weights, bound, current);
     fit.rmsRatio = std::sqrt(current.squaredNorm() / current.size());
     fit.worstRatio = current.cwiseAbs().maxCoeff();
+    fit.targetRatio = bestScore.target;
     fit.points = static_cast<int>(points.size());
     fit.cpuSeconds = threadCpuSeconds() - startCpu;
     return fit;

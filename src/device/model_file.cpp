@@ -2,11 +2,14 @@
 
 #include "core/error.h"
 #include "core/text.h"
+#include "device/extract.h"
+#include "device/fit.h"
 #include "device/kind.h"
 
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <cstdio>
 #include <functional>
 #include <map>
 #include <set>
@@ -347,21 +350,22 @@ DeviceModel readModelFile(const std::string& path)
 
 namespace {
 
-std::vector<std::string> parameterLines(const DeviceKind& kind)
+// Capacitances of a kind, for the comparison of a fresh kind with its committed copy
+std::vector<double> capacitances(const CapacitanceModel& model)
 {
-    DeviceModel one;
-    one.kinds.push_back(kind);
-    std::vector<std::string> lines;
-    for (const std::string& line : split(formatModelFile(one, ""), '\n'))
-        if (!line.empty() && line[0] != '#')
-            lines.push_back(line);
-    return lines;
+    return {model.gatePerArea, model.gatePerWidth, model.overlapPerWidth, model.millerPerArea,
+            model.junctionPerArea, model.junctionPerPerimeter, model.drainPerArea};
 }
 
 }  // namespace
 
-std::vector<std::string> differingKinds(const DeviceModel& fresh, const DeviceModel& committed)
+std::vector<std::string> differingKinds(const DeviceModel& fresh, const DeviceModel& committed, const Corner& corner)
 {
+    BiasGrid grid = biasGrid(corner);
+    std::vector<double> widths = trainingWidths();
+    for (double width : heldOutWidths())
+        widths.push_back(width);
+
     std::vector<std::string> differing;
     for (const DeviceKind& kind : fresh.kinds) {
         auto match = std::find_if(committed.kinds.begin(), committed.kinds.end(),
@@ -370,15 +374,43 @@ std::vector<std::string> differingKinds(const DeviceModel& fresh, const DeviceMo
             differing.push_back(kind.name + ": not in " + committed.path);
             continue;
         }
-        std::vector<std::string> now = parameterLines(kind);
-        std::vector<std::string> before = parameterLines(*match);
-        for (size_t i = 0; i < std::max(now.size(), before.size()); ++i) {
-            std::string a = i < now.size() ? now[i] : "(none)";
-            std::string b = i < before.size() ? before[i] : "(none)";
-            if (a != b) {
-                differing.push_back(kind.name + ": fresh '" + a + "' against '" + b + "' in " + committed.path);
-                break;
+
+        // capacitances
+        std::vector<double> now = capacitances(kind.capacitance), before = capacitances(match->capacitance);
+        bool moved = false;
+        for (size_t i = 0; i < now.size(); ++i)
+            moved = moved || std::fabs(now[i] - before[i]) > kReproduction * std::fabs(before[i]);
+        if (moved) {
+            differing.push_back(kind.name + ": a fresh capacitance differs from the one in " + committed.path);
+            continue;
+        }
+
+        // current on the bias grid of every swept geometry
+        double worst = -1.0;
+        std::string where;
+        for (double length : sweepLengths())
+            for (double width : widths) {
+                Geometry geometry{width, length, 1};
+                SizedLaw a = kind.law.at(geometry), b = match->law.at(geometry);
+                double ion = b.current(corner.vdd, corner.vdd);
+                for (int gate = 0; gate < grid.count; ++gate)
+                    for (int drain = 0; drain < grid.count; ++drain) {
+                        double vgs = grid.voltage(gate), vds = grid.voltage(drain);
+                        double ratio = boundRatio(a.current(vgs, vds), b.current(vgs, vds), ion);
+                        if (!(ratio <= worst)) {
+                            worst = ratio;
+                            char text[96];
+                            std::snprintf(text, sizeof text, "w=%.2fu l=%.2fu vgs=%.2f vds=%.2f", width * 1e6,
+                                          length * 1e6, vgs, vds);
+                            where = text;
+                        }
+                    }
             }
+        if (!(worst <= kReproduction)) {
+            char text[64];
+            std::snprintf(text, sizeof text, "%.3g", worst);
+            differing.push_back(kind.name + ": the fresh law's current differs by " + text + " of the bound at " +
+                                where + " from the law in " + committed.path);
         }
     }
     return differing;

@@ -1,5 +1,6 @@
 #pragma once
 
+#include "core/corner.h"
 #include "device/law.h"
 
 #include <map>
@@ -54,10 +55,16 @@ void writeModelFile(const std::string& path, const DeviceModel& model, const std
 DeviceModel parseModelFile(const std::string& text, const std::string& path);
 DeviceModel readModelFile(const std::string& path);
 
-// One line for each kind of `fresh` whose parameter lines differ from those of the same kind in
-// `committed`, naming the first line that differs, or that `committed` lacks. Empty when every kind
-// of `fresh` agrees with its committed copy byte for byte.
-std::vector<std::string> differingKinds(const DeviceModel& fresh, const DeviceModel& committed);
+// A fresh law is the committed one when its current lies within this share of the playback bound of
+// the committed law's at every point of the bias grid, and its capacitances within this share of
+// their own. Repeated fits on one host agree to the digit, but an extraction at tt_1p20V_27C on
+// another host gave parameters about 1e-11 apart from the committed ones.
+constexpr double kReproduction = 1e-6;
+
+// One line for each kind of `fresh` that differs from the kind of the same name in `committed` by
+// more than kReproduction anywhere on the corner's bias grid of the swept geometries, naming the
+// point, or that `committed` lacks. Empty when every kind of `fresh` agrees with its committed copy.
+std::vector<std::string> differingKinds(const DeviceModel& fresh, const DeviceModel& committed, const Corner& corner);
 
 // The names of `wanted` that the model lacks.
 std::vector<std::string> missingKinds(const DeviceModel& model, const std::vector<std::string>& wanted);

@@ -103,36 +103,15 @@ UnequalPlayback compareUnequal(const spice::DeckResult& result, const BiasGrid& 
             playback.spice.push_back({boundRatio(source, real, ion), percent * (source - real), where});
             playback.own.push_back({boundRatio(own, real, ion), percent * (own - real), where});
             playback.lawDisagreement = std::max(playback.lawDisagreement, boundRatio(source, own, ion));
+            IvPoint point{geometry, vgs, vds, real, ion};
+            if (real > 0.0 && deepLinear(point, vdd))
+                playback.deepLinear.push_back({std::fabs(source / real - 1.0), 100.0 * (source - real) / real, where});
+            if (real > 0.0 && nearThreshold(point, vdd))
+                playback.nearThreshold.push_back({std::fabs(source / real - 1.0), 100.0 * (source - real) / real, where});
         }
     if (playback.spice.empty())
         throw Error("deck " + result.name + ": no grid point lies above the law's Vth - 0.1 V");
     return playback;
-}
-
-PointError deepLinearError(const spice::DeckResult& result, const BiasGrid& grid, const Geometry& geometry,
-                           double vdd)
-{
-    int full = static_cast<int>(std::lround(vdd / grid.step));
-    int band = static_cast<int>(std::lround(0.1 / grid.step));
-    if (full >= grid.count || full < band)
-        throw Error("deck " + result.name + ": VDD is not on the grid");
-    double ion = result.value("real_" + std::to_string(grid.index(full, full)));
-    PointError worst;
-    bool any = false;
-    for (int gate = full - band; gate <= full; ++gate)
-        for (int drain = 1; drain <= band; ++drain) {
-            int index = grid.index(gate, drain);
-            double real = result.value("real_" + std::to_string(index));
-            double source = result.value("law_" + std::to_string(index));
-            std::string where = pointName(geometry, grid.voltage(gate), grid.voltage(drain));
-            if (!(real > 0.0))
-                throw Error("deck " + result.name + ": no current at " + where);
-            double percent = 100.0 * (source - real) / real;
-            if (!any || std::fabs(percent) > std::fabs(worst.percent))
-                worst = {boundRatio(source, real, ion), percent, where};
-            any = true;
-        }
-    return worst;
 }
 
 std::string formatUnequalReport(const std::vector<UnequalKindResult>& results, bool fitted)
@@ -159,6 +138,7 @@ std::string formatUnequalReport(const std::vector<UnequalKindResult>& results, b
         std::snprintf(line, sizeof line, "  B source against own arithmetic: largest difference %.2g of the bound\n",
                       entry.playback.lawDisagreement);
         text += line;
+        text += regionLines(entry.playback);
         text += std::string("  current law: ") + (entry.lawMet ? "pass" : "miss") + "\n\n";
     }
     return text;
@@ -244,12 +224,7 @@ int runUnequal(const std::vector<std::string>& args)
         std::snprintf(line, sizeof line, "  B source against own arithmetic: largest difference %.2g of the bound\n",
                       playback.lawDisagreement);
         report += line;
-        device::PointError deep = device::deepLinearError(results[i], grid, stack.switching(), corner.vdd);
-        std::snprintf(line, sizeof line,
-                      "  deep linear region (|Vgs| from VDD - 0.1 V to VDD, |Vds| up to 0.1 V): largest error "
-                      "%+.2f%% of Id at %s\n",
-                      deep.percent, deep.where.c_str());
-        report += line;
+        report += device::regionLines(playback);
         report += std::string("  equivalent law: ") + (playback.met() ? "pass" : "miss") + "\n";
 
         // the kind's own law at the harmonic mean of the level widths, one finger, for comparison

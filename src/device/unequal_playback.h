@@ -28,11 +28,6 @@ struct UnequalPlayback : PlaybackSummary {
 UnequalPlayback compareUnequal(const spice::DeckResult& result, const BiasGrid& grid, const CurrentLaw& law,
                                const Geometry& geometry, double vdd, const std::vector<bool>& skipped = {});
 
-// The worst relative error of the law's B source in the deep linear region, |Vgs| from VDD - 0.1 V
-// to VDD and 0 < |Vds| <= 0.1 V, where a shielded π load spends the end of its edge.
-PointError deepLinearError(const spice::DeckResult& result, const BiasGrid& grid, const Geometry& geometry,
-                           double vdd);
-
 // The unequal laws' part of an extraction or playback report.
 std::string formatUnequalReport(const std::vector<UnequalKindResult>& results, bool fitted);
 

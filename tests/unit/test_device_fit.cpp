@@ -502,3 +502,95 @@ TEST(DeviceFit, MinimizerEndsOnTheProjectedBound)
     residuals.project = [](Eigen::VectorXd& x) { x[0] = std::max(x[0], 1.0); };
     EXPECT_EQ(levenbergMarquardt(residuals, Eigen::VectorXd::Constant(1, 3.0)).x[0], 1.0);
 }
+
+// The deep-linear region: |Vgs| from VDD - 0.1 V to VDD and 0 < |Vds| <= VDD / 4, just inside and
+// just past each limit
+TEST(DeviceFitRegions, DeepLinearLimits)
+{
+    Geometry geometry{1e-6, 0.13e-6, 1};
+    auto at = [&](double vgs, double vds) { return deepLinear(IvPoint{geometry, vgs, vds, 1e-5, 1e-4}, 1.2); };
+    EXPECT_TRUE(at(1.2, 0.05));
+    EXPECT_TRUE(at(1.1001, 0.2999));
+    EXPECT_FALSE(at(1.0999, 0.05));
+    EXPECT_FALSE(at(1.2001, 0.05));
+    EXPECT_FALSE(at(1.2, 0.3001));
+    EXPECT_FALSE(at(1.2, 0.0));
+}
+
+// Near threshold: 1 to 10% of Ion with |Vds| from VDD / 2, just inside and just past each limit
+TEST(DeviceFitRegions, NearThresholdLimits)
+{
+    Geometry geometry{1e-6, 0.13e-6, 1};
+    auto at = [&](double vds, double share) {
+        return nearThreshold(IvPoint{geometry, 0.5, vds, share * 1e-4, 1e-4}, 1.2);
+    };
+    EXPECT_TRUE(at(0.6, 0.05));
+    EXPECT_TRUE(at(0.6, 0.0101));
+    EXPECT_TRUE(at(1.2, 0.0999));
+    EXPECT_FALSE(at(0.5999, 0.05));
+    EXPECT_FALSE(at(0.6, 0.0099));
+    EXPECT_FALSE(at(0.6, 0.1001));
+}
+
+// The region figure is the worst relative error, in either order, and says so for no point.
+TEST(DeviceFitRegions, FigureTakesTheWorstInBothOrders)
+{
+    PointError small{0.004, -0.4, "a"}, large{0.012, 1.2, "b"};
+    EXPECT_NE(regionFigure({small, large}).find("+1.20% at b"), std::string::npos);
+    EXPECT_NE(regionFigure({large, small}).find("+1.20% at b"), std::string::npos);
+    EXPECT_EQ(regionFigure({}), "no point");
+}
+
+// A parameter 1e-6 inside its bound is on it, one 1e-3 inside is not, for upper and lower bounds.
+TEST(DeviceFitRegions, ParametersOnBounds)
+{
+    CurrentLaw law = syntheticStackLaw();
+    EXPECT_TRUE(parametersOnBounds(law).empty());
+
+    law.n = 4.0 - 1e-6;
+    law.ceilingSharpness = 0.5 + 1e-6;
+    std::vector<std::string> found = parametersOnBounds(law);
+    ASSERT_EQ(found.size(), 2u);
+    EXPECT_EQ(found[0].rfind("n 3.999999 on its upper bound of 4", 0), 0u) << found[0];
+    EXPECT_NE(found[1].find("ceiling_sharpness"), std::string::npos);
+    EXPECT_NE(found[1].find("lower bound of 0.5"), std::string::npos);
+
+    law.n = 4.0 - 1e-3;
+    law.ceilingSharpness = 0.5 + 1e-3;
+    EXPECT_TRUE(parametersOnBounds(law).empty());
+
+    // the shield through its square root, and dl in metres
+    law.shield = 20.0 - 1e-5;
+    law.dl = 0.1e-6 - 1e-13;
+    EXPECT_EQ(parametersOnBounds(law).size(), 2u);
+}
+
+// Tighter targets pull the deep-linear points of a law that the form cannot follow closer than
+// the plain fit does, and a target that is not positive is refused.
+TEST(DeviceFitRegions, TargetsTightenTheDeepLinearRegion)
+{
+    CurrentLaw truth = syntheticLaw();
+    std::vector<IvPoint> points = syntheticPoints(truth, 0.04);
+    // a conductance the form lacks: 3% more current below 0.1 V at full drive
+    for (IvPoint& point : points)
+        if (point.vgs > 1.05 && point.vds > 0.0 && point.vds < 0.1)
+            point.id *= 1.0 + 0.03 * (1.0 - point.vds / 0.1);
+    auto worstLinear = [&](const CurrentLaw& law) {
+        double worst = 0.0;
+        for (const IvPoint& point : points)
+            if (deepLinear(point, 1.2))
+                worst = std::max(worst, std::fabs(law.current(point.geometry, point.vgs, point.vds) / point.id - 1.0));
+        return worst;
+    };
+    FitTargets loose;
+    loose.deepLinear = 1.0;
+    loose.nearThreshold = 1.0;
+    FitTargets tight;
+    tight.deepLinear = 0.002;
+    double plain = worstLinear(fitLaw(points, 1.2, loose).law);
+    double tightened = worstLinear(fitLaw(points, 1.2, tight).law);
+    EXPECT_LT(tightened, 0.8 * plain) << plain << " " << tightened;
+
+    tight.nearThreshold = 0.0;
+    EXPECT_THROW(fitLaw(points, 1.2, tight), Error);
+}

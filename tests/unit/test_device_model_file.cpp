@@ -1,3 +1,4 @@
+#include "core/corner.h"
 #include "core/error.h"
 #include "core/text.h"
 #include "device/model_file.h"
@@ -247,32 +248,41 @@ TEST(DeviceModelFile, MissedKindsInTheHeader)
     EXPECT_NE(failureOf(join(lines)).find("nmos2_1 is named as missed"), std::string::npos) << failureOf(join(lines));
 }
 
-// A fresh law must equal its committed copy to the last digit. The fresh file's header and the
-// kinds that it did not extract do not count, and a fresh kind that the committed file lacks does.
+// A fresh law must give the committed law's current within 1e-6 of the bound on the whole grid.
+// The fresh file's header and the kinds that it did not extract do not count, and a fresh kind that
+// the committed file lacks does.
 TEST(DeviceModelFile, FreshKindsAgainstTheCommittedFile)
 {
+    const Corner& corner = findCorner("tt_1p20V_27C");
     DeviceModel committed = sampleModel();
     committed.path = "models/tt_1p20V_27C.model";
     DeviceModel fresh = sampleModel();
     fresh.kitStamp = "4567ef";
     fresh.kinds.pop_back();
-    EXPECT_TRUE(differingKinds(fresh, committed).empty());
+    EXPECT_TRUE(differingKinds(fresh, committed, corner).empty());
 
-    fresh.kinds[0].law.vth = 0.41000000000000003;
-    std::vector<std::string> differing = differingKinds(fresh, committed);
+    // a last-digit change of a parameter is the same law
+    fresh.kinds[0].law.b *= 1.0 + 1e-12;
+    EXPECT_TRUE(differingKinds(fresh, committed, corner).empty());
+
+    // just past the share: 1% of Id is a third of the bound
+    fresh.kinds[0].law.b = committed.kinds[0].law.b * (1.0 + 4e-8);
+    std::vector<std::string> differing = differingKinds(fresh, committed, corner);
     ASSERT_EQ(differing.size(), 1u);
-    EXPECT_NE(differing[0].find("nmos.vth 0.41000000000000003 V"), std::string::npos) << differing[0];
+    EXPECT_EQ(differing[0].rfind("nmos: the fresh law's current differs by 1.33e-06 of the bound", 0), 0u) << differing[0];
     EXPECT_NE(differing[0].find("models/tt_1p20V_27C.model"), std::string::npos) << differing[0];
+    fresh.kinds[0].law.b = committed.kinds[0].law.b * (1.0 + 2e-8);
+    EXPECT_TRUE(differingKinds(fresh, committed, corner).empty());
 
     // the same in the other direction, and a capacitance
     fresh = sampleModel();
     committed.kinds[1].capacitance.gatePerArea = 8.1e-3;
-    differing = differingKinds(fresh, committed);
+    differing = differingKinds(fresh, committed, corner);
     ASSERT_EQ(differing.size(), 1u);
-    EXPECT_EQ(differing[0].rfind("pmos:", 0), 0u) << differing[0];
+    EXPECT_EQ(differing[0].rfind("pmos: a fresh capacitance", 0), 0u) << differing[0];
 
     fresh.kinds[1].name = "pmos2_1";
-    differing = differingKinds(fresh, committed);
+    differing = differingKinds(fresh, committed, corner);
     ASSERT_EQ(differing.size(), 1u);
     EXPECT_NE(differing[0].find("pmos2_1: not in"), std::string::npos) << differing[0];
 }

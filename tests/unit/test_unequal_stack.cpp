@@ -332,27 +332,28 @@ TEST(UnequalPlayback, SkipsThePointsOfTheFit)
     EXPECT_THROW(device::compareUnequal(result, grid, law, geometry, 1.2, skipped), Error);
 }
 
-// The band's largest error by magnitude, in either order of a +1% and a -2% point, with a larger
-// error just outside the band (|Vds| = 0.12 V, and |Vgs| = VDD - 0.12 V) left alone.
-TEST(UnequalPlayback, DeepLinearBandTakesTheLargestErrorOfEitherSign)
+// The deep-linear region's largest error by magnitude, in either order of a +1% and a -2% point,
+// with a larger error just outside the region (|Vds| = 0.32 V, and |Vgs| = VDD - 0.12 V) left alone.
+TEST(UnequalPlayback, DeepLinearRegionTakesTheLargestErrorOfEitherSign)
 {
     device::BiasGrid grid = device::biasGrid(findCorner("tt_1p20V_27C"));
     device::CurrentLaw law;
     device::Geometry geometry{1e-6, 130e-9, 1};
     int full = 60;
-    std::map<int, double> outside = {{grid.index(full, 6), 0.05}, {grid.index(full - 6, 2), 0.05}};
+    std::map<int, double> outside = {{grid.index(full, 16), 0.05}, {grid.index(full - 6, 2), 0.05}};
     for (bool swapped : {false, true}) {
         std::map<int, double> offsets = outside;
         offsets[grid.index(full - 1, 2)] = swapped ? -0.02 : 0.01;
-        offsets[grid.index(full, 5)] = swapped ? 0.01 : -0.02;
-        device::PointError worst =
-            device::deepLinearError(syntheticSweep(grid, law, geometry, offsets), grid, geometry, 1.2);
+        offsets[grid.index(full, 15)] = swapped ? 0.01 : -0.02;
+        device::UnequalPlayback playback =
+            device::compareUnequal(syntheticSweep(grid, law, geometry, offsets), grid, law, geometry, 1.2);
+        device::PointError worst = device::worstError(playback.deepLinear);
         EXPECT_NEAR(worst.percent, -2.0, 1e-9);
-        EXPECT_EQ(worst.where, swapped ? "w=1.00u l=0.13u vgs=1.18 vds=0.04" : "w=1.00u l=0.13u vgs=1.20 vds=0.10");
+        EXPECT_EQ(worst.where, swapped ? "w=1.00u l=0.13u vgs=1.18 vds=0.04" : "w=1.00u l=0.13u vgs=1.20 vds=0.30");
     }
     spice::DeckResult missing = syntheticSweep(grid, law, geometry, {});
     missing.values.erase("real_" + std::to_string(grid.index(full - 2, 3)));
-    EXPECT_THROW(device::deepLinearError(missing, grid, geometry, 1.2), Error);
+    EXPECT_THROW(device::compareUnequal(missing, grid, law, geometry, 1.2), Error);
 }
 
 // A law that missed gets a `missed` line in the model, and one that met gets none.
