@@ -846,8 +846,10 @@ std::optional<SideNode> sideNode(const CellAnalysis& cell, const Stage& stage, c
     side.join = combine(cell, joining, what);
     if (!leaking.empty())
         side.leak = combine(cell, leaking, what);
-    for (const std::string& each : behind)
+    for (const std::string& each : behind) {
         side.capacitance += nodeCapacitance(cell, kinds, each);
+        side.nets.push_back(each);
+    }
     // The joining device's source is the output or the node, both off its rail, so it takes the
     // body coefficient of the two-high stack's upper device
     std::string stack = type + "2_1";
@@ -1002,6 +1004,57 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
     std::set<std::string> pathNets(down.nets.begin(), down.nets.end());
     pathNets.insert(up.nets.begin(), up.nets.end());
     pair.side = sideNode(cell, stage, arc, before, after, pathNets, kinds, vdd, pair.derivedFrom);
+
+    // Each net's place among the kept nodes, for the devices held on through the edge
+    using Node = HeldChannel::Node;
+    std::map<std::string, HeldChannel::End> places;
+    places[cell.supply] = places[cell.ground] = {Node::Rail, 1.0};
+    for (size_t level = 0; level + 1 < opening.nets.size(); ++level)
+        if (!(kept && level >= kept->first && level <= kept->level) && joined.count(opening.nets[level]))
+            places[opening.nets[level]] = {Node::Output, 1.0};
+    auto placeKept = [&](const ConductingPath& path, const std::string& what, Node node, bool inner, bool precharged) {
+        device::KindName kind = pathKind(cell, path, arc.input, what);
+        if (inner)
+            if (std::optional<InnerSplit> split = innerSplit(kind))
+                for (size_t level = split->first; level <= split->level; ++level)
+                    places[path.nets[level]] = {node, 1.0};
+        if (precharged)
+            if (std::optional<InnerSplit> split = prechargedSplit(kind))
+                for (size_t level = split->first; level <= split->level; ++level)
+                    places[path.nets[level]] = {node, static_cast<double>(level + 1) / static_cast<double>(split->level + 1)};
+    };
+    placeKept(down, downWhat, Node::PullDown, pair.pullDownInner.has_value(), pair.pullDownPrecharged.has_value());
+    placeKept(up, upWhat, Node::PullUp, pair.pullUpInner.has_value(), pair.pullUpPrecharged.has_value());
+    if (pair.side)
+        for (const std::string& net : pair.side->nets)
+            places[net] = {Node::Side, 1.0};
+    places[stage.output] = {Node::Output, 1.0};
+
+    for (size_t index : stage.devices) {
+        const Device& device = cell.netlist.devices[index];
+        if (!conducts(device, before) || !conducts(device, after))
+            continue;
+        auto drain = places.find(device.drain), source = places.find(device.source);
+        if (drain == places.end() || source == places.end() ||
+            (drain->second.node == Node::Rail && source->second.node == Node::Rail))
+            continue;
+        HeldChannel held;
+        held.kind = kindOf(kinds, device);
+        held.geometry = geometryOf(device);
+        held.ends[0] = drain->second;
+        held.ends[1] = source->second;
+        // A source off the rail raises the threshold as the kept node's upper part does
+        bool pmos = held.kind.type == device::Type::Pmos;
+        const auto& inner = pmos ? pair.pullUpInner : pair.pullDownInner;
+        const auto& precharged = pmos ? pair.pullUpPrecharged : pair.pullDownPrecharged;
+        if (inner)
+            held.body = inner->body;
+        else if (precharged)
+            held.body = precharged->body;
+        else if (pair.side && pair.side->joinKind.type == held.kind.type)
+            held.body = pair.side->body;
+        pair.held.push_back(held);
+    }
     return pair;
 }
 

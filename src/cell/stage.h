@@ -30,6 +30,22 @@ struct SideNode {
     std::optional<device::Geometry> leak;  // the off devices from the node's nets to that rail
     double capacitance = 0.0;         // F, junctions and overlaps on the node and the nets behind it
     double body = 0.0;                // V/V, as in InnerNode, on whichever end is the source
+    std::vector<std::string> nets;    // the node and the nets behind it
+};
+
+// A device whose gate sits at its conducting rail for the whole edge. Its channel charge follows its
+// drain and source voltages, so it loads the nodes at its two ends with a capacitance to the gate
+// that depends on its bias (see "Held channels" in the method).
+struct HeldChannel {
+    enum class Node { Output, PullDown, PullUp, Side, Rail };
+    struct End {
+        Node node = Node::Rail;
+        double share = 1.0;  // the end's level over its node's, for nets counted on a node by share
+    };
+    device::DeviceKind kind;          // single device
+    device::Geometry geometry;
+    End ends[2];
+    double body = 0.0;                // V/V, rise of its threshold per volt on its source
 };
 
 // The net under a switching device that sits at the top of its path. Before the device opens, the
@@ -65,6 +81,8 @@ struct SwitchingPair {
     // Kinds whose laws a path's law was fitted from, where the path is not a kind of its own, those a
     // side node takes its law and body coefficient from, and those of a precharged node's parts
     std::vector<std::string> derivedFrom;
+    // Devices held on through the edge whose two ends are both kept nodes or rails
+    std::vector<HeldChannel> held;
 };
 
 // Gate drive of the upper device with its source at `inner`.

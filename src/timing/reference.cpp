@@ -19,7 +19,6 @@ StageResponse integrateStage(const cell::SwitchingPair& pair, Edge outputEdge, c
 
     detail::StageEquations eq = detail::makeEquations(pair, outputEdge, input, load, factors);
     const bool lumped = eq.lumped();
-    const double capacitance = eq.lumpedCapacitance();
 
     struct State {
         double v1, v2;
@@ -29,6 +28,7 @@ StageResponse integrateStage(const cell::SwitchingPair& pair, Edge outputEdge, c
         double vin = eq.input.at(time);
         double current = eq.netCurrent(vin, x.v1, x.inner);
         detail::InnerState innerRate = eq.innerRates(vin, inputSlope, x.v1, x.inner).rate;
+        double capacitance = lumped ? eq.lumpedCapacitance(x.v1, x.inner) : eq.nodeCapacitance(x.v1, x.inner);
         if (lumped) {
             double slope = (eq.miller * inputSlope + current) / capacitance;
             return State{slope, slope, innerRate};

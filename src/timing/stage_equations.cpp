@@ -13,6 +13,8 @@ namespace {
 constexpr double kFadeEnd = 0.5;
 // Range of the stack kind's current over the two parts in series that an inner node path takes
 constexpr double kStackScaleLow = 0.8, kStackScaleHigh = 1.25;
+// Overdrive below which a held device's channel counts as saturated at any drain voltage, in V
+constexpr double kLeastOverdrive = 1e-3;
 
 // A negative drain voltage swaps source and drain, so the current reverses with the gate taken
 // from the other terminal, and the drain voltage moves both of its arguments.
@@ -132,6 +134,75 @@ double PrechargedPath::lowerCurrent(double vdd, double inner, double& slopeInner
 {
     double gate = 0.0;
     return channelCurrent(lower, vdd, inner, gate, slopeInner);
+}
+
+ChannelLoad StageEquations::channelLoad(double v1, const InnerState& inner) const
+{
+    ChannelLoad load;
+    for (const HeldCharge& device : held) {
+        double level[2];
+        for (int end = 0; end < 2; ++end) {
+            const HeldCharge::End& at = device.ends[end];
+            double solver = at.level;
+            switch (at.node) {
+            case HeldCharge::Node::Output: solver = v1; break;
+            case HeldCharge::Node::Opening: solver = at.share * inner.opening; break;
+            case HeldCharge::Node::Closing: solver = vdd - at.share * inner.closing; break;
+            case HeldCharge::Node::Side: solver = inner.side; break;
+            case HeldCharge::Node::Fixed: break;
+            }
+            level[end] = device.mirrored ? vdd - solver : solver;
+        }
+
+        // Meyer's forms in the overdrive, weighted by the softplus slope of the overdrive so that the
+        // charge fades out below threshold. The law's Vdsat in place of the overdrive saturates the
+        // drain side too early (see "Held channels" in the method).
+        int source = level[0] <= level[1] ? 0 : 1;
+        double vds = std::abs(level[0] - level[1]);
+        double vgs = vdd - (1.0 + device.body) * std::max(level[source], 0.0);
+        double overdrive = vgs - device.law.threshold(vds);
+        double inversion = 1.0 / (1.0 + std::exp(-overdrive * device.law.inverseWidth));
+        double ratio = std::min(vds / std::max(overdrive, kLeastOverdrive), 1.0);
+        double sourceSide = (1.0 - ratio) / (2.0 - ratio), drainSide = 1.0 / (2.0 - ratio);
+        double scale = 2.0 / 3.0 * device.channel * inversion;
+        double toEnd[2];
+        toEnd[source] = scale * (1.0 - sourceSide * sourceSide);
+        toEnd[1 - source] = scale * (1.0 - drainSide * drainSide);
+
+        for (int end = 0; end < 2; ++end) {
+            const HeldCharge::End& at = device.ends[end];
+            switch (at.node) {
+            case HeldCharge::Node::Output: load.output += toEnd[end]; break;
+            case HeldCharge::Node::Opening: load.inner.opening += at.share * toEnd[end]; break;
+            case HeldCharge::Node::Closing: load.inner.closing += at.share * toEnd[end]; break;
+            case HeldCharge::Node::Side: load.inner.side += toEnd[end]; break;
+            case HeldCharge::Node::Fixed: break;
+            }
+        }
+    }
+    return load;
+}
+
+InnerState StageEquations::innerCapacitance(double v1, const InnerState& inner) const
+{
+    InnerState capacitance;
+    if (openingInner)
+        capacitance.opening = openingInner->capacitance;
+    if (openingPrecharged)
+        capacitance.opening = openingPrecharged->capacitance;
+    if (closingInner)
+        capacitance.closing = closingInner->capacitance;
+    if (closingPrecharged)
+        capacitance.closing = closingPrecharged->capacitance;
+    if (side)
+        capacitance.side = side->capacitance;
+    if (!held.empty()) {
+        ChannelLoad load = channelLoad(v1, inner);
+        capacitance.opening += load.inner.opening;
+        capacitance.closing += load.inner.closing;
+        capacitance.side += load.inner.side;
+    }
+    return capacitance;
 }
 
 double StageEquations::saturationAt(double vin) const
@@ -281,6 +352,7 @@ StageEquations::InnerRates StageEquations::innerRates(double vin, double inputSl
                                                       const InnerState& inner) const
 {
     InnerRates rates;
+    InnerState capacitances = innerCapacitance(v1, inner);
     double upperInner = 0.0, upperOutput = 0.0, lowerInner = 0.0, lowerDrive = 0.0;
     if (openingInner) {
         double share = factorShare(vin, v1);
@@ -288,7 +360,7 @@ StageEquations::InnerRates StageEquations::innerRates(double vin, double inputSl
         double scale = (1.0 + share * (kdrive - 1.0)) * stack;
         double through = scale * openingInner->upperCurrent(vdd, inner.opening, v1, upperInner, upperOutput);
         double down = stack * openingInner->lowerCurrent(vin, inner.opening, kdrive, share, lowerInner, lowerDrive);
-        double capacitance = openingInner->capacitance;
+        double capacitance = capacitances.opening;
         rates.rate.opening = (openingInner->miller * inputSlope + through - down) / capacitance;
         rates.slope.opening = (scale * upperInner - stack * lowerInner) / capacitance;
         rates.byInput.opening = -stack * lowerDrive / capacitance;
@@ -301,7 +373,7 @@ StageEquations::InnerRates StageEquations::innerRates(double vin, double inputSl
         double slope = 0.0;
         double down = stack * (1.0 + share * (kdrive - 1.0)) * openingPrecharged->lowerCurrent(vdd, inner.opening, slope);
         slope *= stack * (1.0 + share * (kdrive - 1.0));
-        double capacitance = openingPrecharged->capacitance;
+        double capacitance = capacitances.opening;
         rates.rate.opening = (openingPrecharged->coupling * inputSlope + stack * through.current - down) / capacitance;
         rates.slope.opening = (stack * through.slopeInner - slope) / capacitance;
         rates.byInput.opening = stack * through.slopeDrive / capacitance;
@@ -312,7 +384,7 @@ StageEquations::InnerRates StageEquations::innerRates(double vin, double inputSl
             closingPrecharged->upperCurrent(vdd - vin, inner.closing, vdd - v1, 1.0, 0.0);
         double slope = 0.0;
         double down = closingPrecharged->lowerCurrent(vdd, inner.closing, slope);
-        double capacitance = closingPrecharged->capacitance;
+        double capacitance = capacitances.closing;
         rates.rate.closing = (-closingPrecharged->coupling * inputSlope + through.current - down) / capacitance;
         rates.slope.closing = (through.slopeInner - slope) / capacitance;
         rates.byInput.closing = -through.slopeDrive / capacitance;
@@ -321,7 +393,7 @@ StageEquations::InnerRates StageEquations::innerRates(double vin, double inputSl
     if (closingInner) {
         double through = closingInner->upperCurrent(vdd, inner.closing, vdd - v1, upperInner, upperOutput);
         double down = closingInner->lowerCurrent(vdd - vin, inner.closing, 1.0, 0.0, lowerInner, lowerDrive);
-        double capacitance = closingInner->capacitance;
+        double capacitance = capacitances.closing;
         rates.rate.closing = (-closingInner->miller * inputSlope + through - down) / capacitance;
         rates.slope.closing = (upperInner - lowerInner) / capacitance;
         rates.byInput.closing = lowerDrive / capacitance;
@@ -330,9 +402,9 @@ StageEquations::InnerRates StageEquations::innerRates(double vin, double inputSl
     if (side) {
         double bySide = 0.0, byNode = 0.0, leakBySide = 0.0;
         double out = side->current(vdd, inner.side, v1, bySide, byNode) + side->leakCurrent(vdd, inner.side, leakBySide);
-        rates.rate.side = -out / side->capacitance;
-        rates.slope.side = -(bySide + leakBySide) / side->capacitance;
-        rates.byNode.side = -byNode / side->capacitance;
+        rates.rate.side = -out / capacitances.side;
+        rates.slope.side = -(bySide + leakBySide) / capacitances.side;
+        rates.byNode.side = -byNode / capacitances.side;
     }
     return rates;
 }
@@ -360,7 +432,7 @@ InnerState StageEquations::initialInner() const
 
 double StageEquations::initialJump() const
 {
-    return miller * input.v.front() / lumpedCapacitance();
+    return miller * input.v.front() / lumpedCapacitance(vdd, initialInner());
 }
 
 double slopeAfter(const Pwl& waveform, double time)
@@ -478,9 +550,48 @@ StageEquations makeEquations(const cell::SwitchingPair& pair, Edge outputEdge, c
         prechargedPath(equations.mirrored ? pair.pullDownPrecharged : pair.pullUpPrecharged, false);
     if ((equations.openingInner && equations.openingPrecharged) || (equations.closingInner && equations.closingPrecharged))
         throw Error("stage: a path keeps an inner node and a precharged node");
+    for (const cell::HeldChannel& device : pair.held) {
+        HeldCharge charge;
+        charge.law = device.kind.law.at(device.geometry);
+        charge.channel = factors.kout * device.kind.capacitance.gatePerArea * device.geometry.width *
+                         device.geometry.length;
+        charge.body = device.body;
+        bool pmos = device.kind.type == device::Type::Pmos;
+        charge.mirrored = pmos != equations.mirrored;
+        checkFinite(charge.channel, "held channel capacitance", false);
+        if (!std::isfinite(charge.body))
+            throw Error("stage: a held device's body coefficient must be finite");
+        for (int end = 0; end < 2; ++end) {
+            using Node = cell::HeldChannel::Node;
+            const cell::HeldChannel::End& from = device.ends[end];
+            HeldCharge::End& to = charge.ends[end];
+            to.share = from.share;
+            switch (from.node) {
+            case Node::Output: to.node = HeldCharge::Node::Output; break;
+            case Node::PullDown:
+                to.node = equations.mirrored ? HeldCharge::Node::Closing : HeldCharge::Node::Opening;
+                break;
+            case Node::PullUp:
+                to.node = equations.mirrored ? HeldCharge::Node::Opening : HeldCharge::Node::Closing;
+                break;
+            case Node::Side: to.node = HeldCharge::Node::Side; break;
+            case Node::Rail:
+                to.node = HeldCharge::Node::Fixed;
+                to.level = equations.frame(pmos ? pair.vdd : 0.0);
+                break;
+            }
+            bool kept = (to.node == HeldCharge::Node::Opening && (equations.openingInner || equations.openingPrecharged)) ||
+                        (to.node == HeldCharge::Node::Closing && (equations.closingInner || equations.closingPrecharged)) ||
+                        (to.node == HeldCharge::Node::Side && equations.side) ||
+                        to.node == HeldCharge::Node::Output || to.node == HeldCharge::Node::Fixed;
+            if (!kept)
+                throw Error("stage: a held device ends on a node that the stage does not keep");
+        }
+        equations.held.push_back(charge);
+    }
     equations.r = load.r;
     equations.c2 = load.c2;
-    if (!(equations.lumpedCapacitance() > 0.0))
+    if (!(equations.capacitance + (equations.r <= 0.0 ? equations.c2 : 0.0) > 0.0))
         throw Error("stage: the driving point carries no capacitance");
 
     equations.input = input;

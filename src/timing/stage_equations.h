@@ -72,6 +72,28 @@ struct InnerState {
     double side = 0.0;
 };
 
+// A device held on through the edge, as in cell::HeldChannel, with its ends in the solver's frame.
+// Its channel charge loads each end with Meyer's capacitance to the gate, which sits at an AC ground.
+struct HeldCharge {
+    enum class Node { Output, Opening, Closing, Side, Fixed };
+    struct End {
+        Node node = Node::Fixed;
+        double share = 1.0;
+        double level = 0.0;  // V in the solver's frame, for a rail
+    };
+    device::SizedLaw law;
+    double channel = 0.0;   // kout times the gate capacitance per area times W L
+    double body = 0.0;
+    bool mirrored = false;  // the device's own frame is the mirror of the solver's
+    End ends[2];
+};
+
+// Channel capacitance of the held devices on node 1 and on each kept node, in F.
+struct ChannelLoad {
+    double output = 0.0;
+    InnerState inner;
+};
+
 // One stage written for a falling output. A rising output is mirrored (every voltage taken from VDD),
 // so the opening device always pulls node 1 from VDD toward 0 while the input rises from 0.
 struct StageEquations {
@@ -91,8 +113,21 @@ struct StageEquations {
     bool mirrored = false;
     Pwl input;  // in the mirrored frame
 
+    std::vector<HeldCharge> held;
+
     bool lumped() const { return r <= 0.0 || c2 <= 0.0; }
-    double lumpedCapacitance() const { return r <= 0.0 ? capacitance + c2 : capacitance; }
+    // Node 1's capacitance with the held channels at the given levels, and with C2 when R is 0
+    ChannelLoad channelLoad(double v1, const InnerState& inner) const;
+    double nodeCapacitance(double v1, const InnerState& inner) const
+    {
+        return capacitance + (held.empty() ? 0.0 : channelLoad(v1, inner).output);
+    }
+    double lumpedCapacitance(double v1, const InnerState& inner) const
+    {
+        return nodeCapacitance(v1, inner) + (r <= 0.0 ? c2 : 0.0);
+    }
+    // Capacitance of each kept node with its share of the held channels
+    InnerState innerCapacitance(double v1, const InnerState& inner) const;
 
     // Share of kdrive and dvth in the opening device: 1 while v1 is at or above Vdsat(vin) on the
     // opening law, falling smoothly to 0 at half of it, with its slopes by the input and by v1.

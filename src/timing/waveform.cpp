@@ -409,7 +409,9 @@ StageResponse StageSolver::solve()
     StageResponse response;
     const Pwl& input = eq_.input;
     const bool lumped = eq_.lumped();
-    const double capacitance = lumped ? eq_.lumpedCapacitance() : eq_.capacitance;
+    auto capacitanceAt = [&](double v1, const InnerState& inner) {
+        return lumped ? eq_.lumpedCapacitance(v1, inner) : eq_.nodeCapacitance(v1, inner);
+    };
     const double nodeStep = pieceStep_ * eq_.vdd;
     const double tolerance = kTolerance * eq_.vdd;
     response.driving.t.reserve(64);
@@ -450,9 +452,12 @@ StageResponse StageSolver::solve()
         if (count >= kMaxPieces || time_ - input.t.front() > kMaxDuration)
             throw Error("stage: the output did not settle");
 
-        // Slopes at the piece start
+        // Slopes at the piece start. Node 1's capacitance moves with the held channels, and a piece
+        // takes it at the start first and then as the mean of its start and end values.
         double inputSlope = detail::slopeAfter(input, time_);
         double resistorCurrent = lumped ? 0.0 : (v1_ - v2_) / eq_.r;
+        const double startCapacitance = capacitanceAt(v1_, inner_);
+        double capacitance = startCapacitance;
         double slope1 = (eq_.miller * inputSlope + now.net() - resistorCurrent) / capacitance;
         double slope2 = lumped ? slope1 : resistorCurrent / eq_.c2;
 
@@ -480,14 +485,15 @@ StageResponse StageSolver::solve()
         // At an input point the inner levels' slope jumps by the switching device's coupling
         if (hasInner_ && inputSlope != trendInputSlope_) {
             double jump = inputSlope - trendInputSlope_;
+            InnerState held = eq_.innerCapacitance(v1_, inner_);
             if (eq_.openingInner)
-                innerTrend_.opening += eq_.openingInner->miller * jump / eq_.openingInner->capacitance;
+                innerTrend_.opening += eq_.openingInner->miller * jump / held.opening;
             if (eq_.closingInner)
-                innerTrend_.closing -= eq_.closingInner->miller * jump / eq_.closingInner->capacitance;
+                innerTrend_.closing -= eq_.closingInner->miller * jump / held.closing;
             if (eq_.openingPrecharged)
-                innerTrend_.opening += eq_.openingPrecharged->coupling * jump / eq_.openingPrecharged->capacitance;
+                innerTrend_.opening += eq_.openingPrecharged->coupling * jump / held.opening;
             if (eq_.closingPrecharged)
-                innerTrend_.closing -= eq_.closingPrecharged->coupling * jump / eq_.closingPrecharged->capacitance;
+                innerTrend_.closing -= eq_.closingPrecharged->coupling * jump / held.closing;
             trendInputSlope_ = inputSlope;
         }
         // The inner levels enter R with the slope of their stepped trajectory, which for a node that
@@ -497,8 +503,12 @@ StageResponse StageSolver::solve()
                                   now.closingInnerSlope * innerTrend_.closing + now.sideSlope * innerTrend_.side;
         const double closingStartSlope =
             now.closingInputSlope * inputSlope + now.closingInnerSlope * innerTrend_.closing;
-        LinearPiece piece = lumped ? LinearPiece::scalar(conductance, capacitance, slope1)
-                                   : LinearPiece::pi(conductance, capacitance, eq_.r, eq_.c2, slope1, slope2);
+        auto makePiece = [&]() {
+            return lumped ? LinearPiece::scalar(conductance, capacitance, slope1)
+                          : LinearPiece::pi(conductance, capacitance, eq_.r, eq_.c2, slope1, slope2);
+        };
+        LinearPiece piece = makePiece();
+        int averaged = 0;
         LinearPiece::Basis endBasis;
         double end = 0.0, endInput = 0.0, evaluated = 0.0;
         Cubic remainder, closingRest;
@@ -528,6 +538,21 @@ StageResponse StageSolver::solve()
             if (hasInner_)
                 endInner = advanceInner(piece, length, inputSlope, endRate);
             last = eq_.currents(endInput, v1_ + evaluated, endInner);
+            // The mean of the start and end capacitance moves node 1's charge by the trapezoidal
+            // rule over the piece; the piece is solved again with it until it holds within 1e-4
+            if (!eq_.held.empty() && averaged < 4) {
+                double mean = 0.5 * (startCapacitance + capacitanceAt(v1_ + evaluated, endInner));
+                if (std::abs(mean - capacitance) > 1e-4 * capacitance) {
+                    ++averaged;
+                    capacitance = mean;
+                    slope1 = (eq_.miller * inputSlope + now.net() - resistorCurrent) / capacitance;
+                    if (lumped)
+                        slope2 = slope1;
+                    piece = makePiece();
+                    --attempt;
+                    continue;
+                }
+            }
             double endSlope1 = piece.slope(endBasis).first;
             double remainderEnd = last.net() + conductance * evaluated;
             remainder = Cubic::hermite(length, now.net(), startSlope, remainderEnd,

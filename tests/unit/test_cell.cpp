@@ -669,3 +669,91 @@ TEST(Reduce, SideNetsTheSolverCannotKeep)
     }
     EXPECT_FALSE(switchingPair(doubled, arcOf(doubled, {{"B", false}, {"C", true}}), kinds, 1.2).side.has_value());
 }
+
+// The devices held on through an edge load the kept nodes that they touch: the top device of a path
+// that switches below it sits between the output and the inner node, the lower devices of a
+// precharged node between the rail and the node, and a side net's joining device between the output
+// and the side node. A held device with an end on a net that no node keeps is left out.
+TEST(Reduce, HeldChannelsOnTheKeptNodes)
+{
+    DeviceKinds kinds = stackKinds();
+    for (const char* name : {"pmos3_1", "pmos3_2", "pmos3_3"}) {
+        kinds[name] = kinds["pmos"];
+        kinds[name].name = name;
+    }
+    using Node = HeldChannel::Node;
+    struct Seen {
+        Node first, second;
+        double firstShare, secondShare;
+    };
+    auto ends = [](const SwitchingPair& pair) {
+        std::vector<Seen> seen;
+        for (const HeldChannel& held : pair.held) {
+            EXPECT_GT(held.geometry.width * held.geometry.length, 0.0);
+            seen.push_back({held.ends[0].node, held.ends[1].node, held.ends[0].share, held.ends[1].share});
+        }
+        return seen;
+    };
+    auto arcOf = [](const CellAnalysis& cell, const std::string& input, timing::Edge output,
+                    const std::map<std::string, bool>& state = {}) {
+        for (const Arc& arc : cell.arcs)
+            if (arc.input == input && arc.outputEdge == output && sideIs(arc, state))
+                return arc;
+        throw Error("no arc");
+    };
+
+    CellAnalysis inv = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_inv_1"));
+    for (const Arc& arc : inv.arcs)
+        EXPECT_TRUE(switchingPair(inv, arc, kinds, 1.2).held.empty());
+
+    // nor3_1: XP2 (C) from Y to net2, XP1 (B) from net2 to net3, both counted on net2 for A
+    CellAnalysis nor3 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_nor3_1"));
+    for (timing::Edge edge : {timing::Edge::Rise, timing::Edge::Fall}) {
+        SwitchingPair pair = switchingPair(nor3, arcOf(nor3, "A", edge), kinds, 1.2);
+        std::vector<Seen> seen = ends(pair);
+        ASSERT_EQ(seen.size(), 2u);
+        EXPECT_EQ(seen[0].first, Node::Output);
+        EXPECT_EQ(seen[0].second, Node::PullUp);
+        EXPECT_EQ(seen[1].first, Node::PullUp);
+        EXPECT_EQ(seen[1].second, Node::PullUp);
+        EXPECT_EQ(pair.held[0].kind.name, "pmos");
+        EXPECT_DOUBLE_EQ(pair.held[0].body, pair.pullUpInner->body);
+    }
+    // For B, XP0 ends on net3, which no node keeps
+    std::vector<Seen> riseB = ends(switchingPair(nor3, arcOf(nor3, "B", timing::Edge::Rise), kinds, 1.2));
+    ASSERT_EQ(riseB.size(), 1u);
+    EXPECT_EQ(riseB[0].first, Node::Output);
+    // For C, net3 counts on the precharged net2 at half its level
+    std::vector<Seen> riseC = ends(switchingPair(nor3, arcOf(nor3, "C", timing::Edge::Rise), kinds, 1.2));
+    ASSERT_EQ(riseC.size(), 2u);
+    EXPECT_EQ(riseC[0].first, Node::PullUp);
+    EXPECT_DOUBLE_EQ(riseC[0].firstShare, 1.0);
+    EXPECT_DOUBLE_EQ(riseC[0].secondShare, 0.5);
+    EXPECT_EQ(riseC[1].first, Node::PullUp);
+    EXPECT_DOUBLE_EQ(riseC[1].firstShare, 0.5);
+    EXPECT_EQ(riseC[1].second, Node::Rail);
+
+    // nand2_2: XN0 (A) from Y to net1 on B's arcs, XN1 (B) from net1 to ground on A's
+    CellAnalysis nand2 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_nand2_2"));
+    std::vector<Seen> fallB = ends(switchingPair(nand2, arcOf(nand2, "B", timing::Edge::Fall), kinds, 1.2));
+    ASSERT_EQ(fallB.size(), 1u);
+    EXPECT_EQ(fallB[0].first, Node::Output);
+    EXPECT_EQ(fallB[0].second, Node::PullDown);
+    std::vector<Seen> fallA = ends(switchingPair(nand2, arcOf(nand2, "A", timing::Edge::Fall), kinds, 1.2));
+    ASSERT_EQ(fallA.size(), 1u);
+    EXPECT_EQ(fallA[0].first, Node::PullDown);
+    EXPECT_EQ(fallA[0].second, Node::Rail);
+
+    // a21oi_1's B1 with A1 high and A2 low: XN1 joins the side net1 to Y, and XP1 holds the
+    // precharged net2 at VDD
+    CellAnalysis a21oi = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_a21oi_1"));
+    SwitchingPair side = switchingPair(a21oi, arcOf(a21oi, "B1", timing::Edge::Fall, {{"A1", true}, {"A2", false}}),
+                                       kinds, 1.2);
+    std::vector<Seen> seen = ends(side);
+    ASSERT_EQ(seen.size(), 2u);
+    EXPECT_EQ(seen[0].first, Node::Output);
+    EXPECT_EQ(seen[0].second, Node::Side);
+    EXPECT_DOUBLE_EQ(side.held[0].body, side.side->body);
+    EXPECT_EQ(seen[1].first, Node::PullUp);
+    EXPECT_EQ(seen[1].second, Node::Rail);
+}

@@ -626,3 +626,127 @@ INSTANTIATE_TEST_SUITE_P(BothEdges, SideAndPrechargedAgainstReference, ::testing
                          [](const auto& info) {
                              return std::string(info.param == Edge::Fall ? "Fall" : "Rise");
                          });
+
+// The held channels move charge with the node levels, on every kind of kept node and on node 1
+class HeldChannelsAgainstReference : public ::testing::TestWithParam<Edge> {
+protected:
+    void expectEveryCase(const cell::SwitchingPair& pair)
+    {
+        Edge output = GetParam();
+        Edge input = inputEdgeFor(output);
+        expectAgreement(output, rampInput(10 * ps, input, vdd, Thresholds{}), {5 * fF, 0.0, 0.0}, {}, pair);
+        expectAgreement(output, rampInput(2.6e-9, input, vdd, Thresholds{}), {0.5 * fF, 0.0, 0.0}, {}, pair);
+        expectAgreement(output, rampInput(40 * ps, input, vdd, Thresholds{}), {1 * fF, 7e3, 30 * fF}, {}, pair);
+        expectAgreement(output, rampInput(40 * ps, input, vdd, Thresholds{}), {5 * fF, 1e3, 50 * fF},
+                        {1.2, 1.5, 0.7, 0.03}, pair);
+    }
+};
+
+TEST_P(HeldChannelsAgainstReference, InnerNode) { expectEveryCase(test::withHeldChannels(test::stackPair())); }
+TEST_P(HeldChannelsAgainstReference, ThreeHighInnerNode)
+{
+    expectEveryCase(test::withHeldChannels(test::threeHighPair()));
+}
+TEST_P(HeldChannelsAgainstReference, SideNode) { expectEveryCase(test::withHeldChannels(test::sidePair())); }
+TEST_P(HeldChannelsAgainstReference, PrechargedNode)
+{
+    expectEveryCase(test::withHeldChannels(test::prechargedPair()));
+}
+TEST_P(HeldChannelsAgainstReference, ThreeHighPrechargedNode)
+{
+    expectEveryCase(test::withHeldChannels(test::threeHighTopPair()));
+}
+
+INSTANTIATE_TEST_SUITE_P(BothEdges, HeldChannelsAgainstReference, ::testing::Values(Edge::Fall, Edge::Rise),
+                         [](const auto& info) {
+                             return std::string(info.param == Edge::Fall ? "Fall" : "Rise");
+                         });
+
+// Meyer's split of the upper device's channel between the output and the inner node: half each at
+// Vds = 0, two thirds on the source and none on the drain in saturation, and nothing with the gate
+// below threshold. A rise takes the same device on the closing side in the mirrored frame.
+TEST(HeldChannels, MeyerSplitAtEachBias)
+{
+    cell::SwitchingPair pair = test::withHeldChannels(test::stackPair());
+    const cell::HeldChannel& held = pair.held.front();
+    double channel = held.kind.capacitance.gatePerArea * held.geometry.width * held.geometry.length;
+    Pwl rise = rampInput(20 * ps, Edge::Rise, vdd, Thresholds{});
+    detail::StageEquations fall = detail::makeEquations(pair, Edge::Fall, rise, {2 * fF, 0.0, 0.0}, {});
+    ASSERT_EQ(fall.held.size(), 1u);
+
+    detail::InnerState inner;
+    inner.opening = 0.1;
+    detail::ChannelLoad linear = fall.channelLoad(0.1, inner);
+    EXPECT_NEAR(linear.output, 0.5 * channel, 0.01 * channel);
+    EXPECT_NEAR(linear.inner.opening, 0.5 * channel, 0.01 * channel);
+    EXPECT_EQ(linear.inner.closing, 0.0);
+
+    inner.opening = 0.0;
+    detail::ChannelLoad saturated = fall.channelLoad(vdd, inner);
+    EXPECT_EQ(saturated.output, 0.0);
+    EXPECT_NEAR(saturated.inner.opening, 2.0 / 3.0 * channel, 0.01 * channel);
+
+    // Between the two the drain side falls and the source side grows
+    detail::ChannelLoad between = fall.channelLoad(0.3, inner);
+    EXPECT_GT(between.output, 0.0);
+    EXPECT_LT(between.output, linear.output);
+    EXPECT_GT(between.inner.opening, linear.inner.opening);
+    EXPECT_LT(between.inner.opening, saturated.inner.opening);
+
+    inner.opening = 1.1;
+    detail::ChannelLoad off = fall.channelLoad(vdd, inner);
+    EXPECT_LT(off.output + off.inner.opening, 0.01 * channel);
+
+    // kout scales the channel with the rest of the node's capacitance
+    detail::StageEquations scaled = detail::makeEquations(pair, Edge::Fall, rise, {2 * fF, 0.0, 0.0}, {1.0, 1.0, 1.3, 0.0});
+    inner.opening = 0.1;
+    EXPECT_NEAR(scaled.channelLoad(0.1, inner).output, 1.3 * linear.output, 1e-9 * linear.output);
+    EXPECT_NEAR(scaled.nodeCapacitance(0.1, inner), scaled.capacitance + 1.3 * linear.output, 1e-25);
+
+    // Before a rise the output and the node both sit at ground, which is VDD in the solver's frame
+    Pwl fallingInput = rampInput(20 * ps, Edge::Fall, vdd, Thresholds{});
+    detail::StageEquations mirrored = detail::makeEquations(pair, Edge::Rise, fallingInput, {2 * fF, 0.0, 0.0}, {});
+    detail::ChannelLoad rest = mirrored.channelLoad(vdd, {});
+    EXPECT_NEAR(rest.output, 0.5 * channel, 0.01 * channel);
+    EXPECT_NEAR(rest.inner.closing, 0.5 * channel, 0.01 * channel);
+    EXPECT_EQ(rest.inner.opening, 0.0);
+}
+
+// The channels move the answer by far more than the bounds of the comparisons above, except on a
+// precharged node of the closing path, which stays at its rail
+TEST(HeldChannels, ChangeTheResponse)
+{
+    for (Edge output : {Edge::Fall, Edge::Rise}) {
+        Pwl input = rampInput(10 * ps, inputEdgeFor(output), vdd, Thresholds{});
+        Thresholds th;
+        std::vector<cell::SwitchingPair> pairs = {test::stackPair(), test::threeHighPair(), test::sidePair()};
+        pairs.push_back(output == Edge::Fall ? test::prechargedPair() : test::threeHighTopPair());
+        for (const cell::SwitchingPair& pair : pairs) {
+            SCOPED_TRACE(std::to_string(&pair - pairs.data()) + (output == Edge::Fall ? " fall" : " rise"));
+            ArcTiming without = measureArc(input, inputEdgeFor(output), solveStage(pair, output, input, {2 * fF, 0.0, 0.0}, {}),
+                                           output, vdd, th);
+            cell::SwitchingPair heldPair = test::withHeldChannels(pair);
+            ArcTiming with = measureArc(input, inputEdgeFor(output),
+                                        solveStage(heldPair, output, input, {2 * fF, 0.0, 0.0}, {}), output, vdd, th);
+            EXPECT_GT(std::abs(with.slewDriving - without.slewDriving), 0.02 * without.slewDriving);
+        }
+    }
+}
+
+// A held device on a node that the stage does not keep, or with a garbled size, is refused
+TEST(HeldChannels, BadDevicesFail)
+{
+    Pwl rise = rampInput(20 * ps, Edge::Rise, vdd, Thresholds{});
+    cell::SwitchingPair stray = test::withHeldChannels(test::stackPair());
+    stray.pullDownInner.reset();
+    EXPECT_THROW(detail::makeEquations(stray, Edge::Fall, rise, {2 * fF, 0.0, 0.0}, {}), Error);
+    cell::SwitchingPair side = test::withHeldChannels(test::stackPair());
+    side.held.front().ends[1].node = cell::HeldChannel::Node::Side;
+    EXPECT_THROW(detail::makeEquations(side, Edge::Fall, rise, {2 * fF, 0.0, 0.0}, {}), Error);
+    cell::SwitchingPair negative = test::withHeldChannels(test::stackPair());
+    negative.held.front().kind.capacitance.gatePerArea = -1e-2;
+    EXPECT_THROW(detail::makeEquations(negative, Edge::Fall, rise, {2 * fF, 0.0, 0.0}, {}), Error);
+    cell::SwitchingPair body = test::withHeldChannels(test::stackPair());
+    body.held.front().body = std::nan("");
+    EXPECT_THROW(detail::makeEquations(body, Edge::Fall, rise, {2 * fF, 0.0, 0.0}, {}), Error);
+}

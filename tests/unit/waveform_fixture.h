@@ -149,4 +149,41 @@ inline cell::SwitchingPair threeHighTopPair()
     return pair;
 }
 
+// The same pair with the devices that stay on through the edge on its kept nodes, as the reduction
+// finds them in the cells: the upper device of an inner node between it and the output (and the
+// middle one of three inside the node), a precharged node's lower devices down to the rail, and a
+// side node's joining device. Their gate capacitance is larger than the kit's, so the channels move
+// the answer well beyond the bounds of the comparisons.
+inline cell::SwitchingPair withHeldChannels(cell::SwitchingPair pair)
+{
+    using Node = cell::HeldChannel::Node;
+    auto held = [&](const device::DeviceKind& kind, const device::Geometry& geometry, Node first, double firstShare,
+                    Node second, double secondShare, double body) {
+        cell::HeldChannel device;
+        device.kind = kind;
+        device.kind.capacitance.gatePerArea = 1.5e-2;
+        device.geometry = geometry;
+        device.ends[0] = {first, firstShare};
+        device.ends[1] = {second, secondShare};
+        device.body = body;
+        pair.held.push_back(device);
+    };
+    device::DeviceKind nmos = inverterPair().pullDownKind, pmos = inverterPair().pullUpKind;
+    if (pair.pullDownInner)
+        held(nmos, pair.pullDownInner->geometry, Node::Output, 1.0, Node::PullDown, 1.0, pair.pullDownInner->body);
+    if (pair.pullUpInner) {
+        held(pmos, pair.pullUpInner->geometry, Node::Output, 1.0, Node::PullUp, 1.0, pair.pullUpInner->body);
+        held(pmos, pair.pullUpInner->geometry, Node::PullUp, 1.0, Node::PullUp, 1.0, pair.pullUpInner->body);
+    }
+    if (pair.pullDownPrecharged)
+        held(nmos, pair.pullDownPrecharged->geometry, Node::PullDown, 1.0, Node::Rail, 1.0, 0.0);
+    if (pair.pullUpPrecharged) {
+        held(pmos, pair.pullUpPrecharged->geometry, Node::PullUp, 1.0, Node::PullUp, 0.5, pair.pullUpPrecharged->body);
+        held(pmos, pair.pullUpPrecharged->geometry, Node::PullUp, 0.5, Node::Rail, 1.0, 0.0);
+    }
+    if (pair.side)
+        held(pair.side->joinKind, pair.side->join, Node::Output, 1.0, Node::Side, 1.0, pair.side->body);
+    return pair;
+}
+
 }  // namespace ec::test
