@@ -112,6 +112,8 @@ constexpr int kMaxPieces = 200000;
 constexpr double kInnerStep = 0.02;
 constexpr int kMaxInnerSteps = 100000;
 constexpr double kMaxDuration = 1e-3;
+// Largest change of node 1's capacitance across a piece, as a share of its value at the start
+constexpr double kCapacitanceStep = 0.05;
 
 // Terms of a current that grows from its start value as linear t + quadratic t^2 + cubic t^3.
 struct Cubic {
@@ -539,10 +541,22 @@ StageResponse StageSolver::solve()
                 endInner = advanceInner(piece, length, inputSlope, endRate);
             last = eq_.currents(endInput, v1_ + evaluated, endInner);
             // The mean of the start and end capacitance moves node 1's charge by the trapezoidal
-            // rule over the piece; the piece is solved again with it until it holds within 1e-4
-            if (!eq_.held.empty() && averaged < 4) {
-                double mean = 0.5 * (startCapacitance + capacitanceAt(v1_ + evaluated, endInner));
-                if (std::abs(mean - capacitance) > 1e-4 * capacitance) {
+            // rule over the piece; the piece is solved again with it until it holds within 1e-4.
+            // A piece across which the capacitance moves by more than kCapacitanceStep is shortened.
+            if (!eq_.held.empty()) {
+                double endCapacitance = capacitanceAt(v1_ + evaluated, endInner);
+                double mean = 0.5 * (startCapacitance + endCapacitance);
+                if (std::abs(endCapacitance - startCapacitance) > kCapacitanceStep * startCapacitance && attempt < 30) {
+                    length *= 0.5;
+                    averaged = 0;
+                    capacitance = startCapacitance;
+                    slope1 = (eq_.miller * inputSlope + now.net() - resistorCurrent) / capacitance;
+                    if (lumped)
+                        slope2 = slope1;
+                    piece = makePiece();
+                    continue;
+                }
+                if (std::abs(mean - capacitance) > 1e-4 * capacitance && averaged < 4) {
                     ++averaged;
                     capacitance = mean;
                     slope1 = (eq_.miller * inputSlope + now.net() - resistorCurrent) / capacitance;
