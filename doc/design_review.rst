@@ -294,3 +294,95 @@ calculation that shows it.
      - Fixed. The law also carries a quadratic drain term, narrow-width terms and a length-dependent width loss.
        At tt_1p20V_27C the worst held-out errors are 0.99 (NMOS) and 0.79 (PMOS) of the bound, in
        build/reports/extract_tt_1p20V_27C.txt.
+
+Review of the law's local accuracy
+----------------------------------
+
+The method changes for the law where the arcs need it (the local targets of the fit, its stack
+starts, the unequal law fitted to the cell's own devices and the comparison of a fresh law by its
+current) had one independent review by reading before they landed. Its findings and what became of
+each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - The committed models and calibration were written by the code before the change, so every reader
+       would stop on their fitting-code hash, and the figures of the documents mixed two versions.
+     - high
+     - ``make models`` and ``make calibrate`` at all nine corners with the code that lands, and every
+       figure of doc/method.rst taken from that run.
+     - ``CommittedModels.StaleHeaderOrMissingKindFails`` and the playback step of every corner in CI
+   * - LR-2
+     - No figure showed what the chosen targets cost each kind's bound, and the report did not print it.
+     - high
+     - Every fit line of the extraction report gives the worst point over the bound before and after
+       the local targets and the worst over the targets, and doc/method.rst gives the table of both
+       regions at every corner.
+     - the extraction report of every corner; doc/method.rst, "Where the arcs need the law"
+   * - LR-3
+     - The method said that a kind above 0.8 of the bound keeps the law fitted to the bound alone, while
+       the code takes any law within that kind's own worst point.
+     - medium
+     - The text states the rule as coded and that it guards the fitted points only.
+     - doc/method.rst, "Where the arcs need the law"
+   * - LR-4
+     - The last part of the fit could give up bound margin for any gain over the targets, however small.
+     - medium
+     - A law of the last part must lower the worst error over the targets by 2%.
+     - ``DeviceFitRegions.TargetsTightenTheDeepLinearRegion``, which also checks that the fitted worst
+       stays within the larger of 0.8 and the worst before the targets
+   * - LR-5
+     - At one geometry, the unequal law's width and length terms traded freely with the others (dW of
+       -3.9 um, dL on its bound).
+     - medium
+     - A fit whose points share one geometry holds dW, dL and every length and width term at zero, and
+       the unequal law's report lists the parameters on a bound.
+     - the unequal law's lines of every model file (dw and dl of 0), and its report
+   * - LR-6
+     - The unequal law's figures in "Stack kinds" came from a run before the targets, over another
+       drain window.
+     - medium
+     - The figures are those of the run that writes the committed models, and the window is named.
+     - doc/method.rst, "Stack kinds"
+   * - LR-7
+     - A fresh law whose current is not a number at some grid point, or a capacitance that is not a
+       number, passed the comparison with its committed copy.
+     - medium
+     - Such a ratio counts as infinite and a capacitance that is not a number differs.
+     - ``DeviceModelFile.FreshKindsAgainstTheCommittedFile``
+   * - LR-8
+     - The fit of a kind took about four times its earlier CPU, and the README's figures were stale.
+     - medium
+     - The README gives the new fit time and the CI times of a run on 2 cores with the change.
+     - README.md, "CI time"
+   * - LR-9
+     - A point with a current that is not a number, or an on current of zero, divided by zero in the fit.
+     - low
+     - The fit refuses such points.
+     - ``DeviceFitRegions.GarbledPointsFail``
+   * - LR-10
+     - A path of unequal levels of different length would extract and then fail at every use.
+     - low
+     - Such a path is refused when the unequal laws are listed, because the model holds one length.
+     - the message of ``unequalCases``; no covered cell has such a path, and no test builds one
+   * - LR-11
+     - An unequal law that misses at extraction reaches the report and the model's header but no
+       outcome line.
+     - low
+     - Not changed. ``extractcalc unequal`` fails on it in every CI run, which leaves the cell out.
+     - ``UnequalKind.RecordsTheLawsAndTheirMisses``
+   * - LR-12
+     - The report wrote the region limits as literals beside the constants that the fit uses. While
+       the table of both regions was made, the near-threshold figure also turned out to be taken only
+       above the law's own Vth - 0.1 V, so at some corners a stack had no point in the region.
+     - low
+     - The report spells the limits from the constants, and the regions take every point that the
+       playback reads, below the law's threshold too.
+     - the extraction and unequal reports of every corner

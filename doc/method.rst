@@ -245,7 +245,8 @@ at -7.55% in slew, and at ff_1p32V_m40C the factors that the fast points need (k
 0.5 fF to Cout took the bare slew at 17.4 ps into 0.95 fF at tt_1p20V_m40C from -8.4 to +2.6% but
 left the 1.49 ns point at -8.3%, and taking the inner node out of kout, with nor3_1 calibrated
 again on it, moved p02's unseen slew there only from -6.98 to -6.84%. A charge of C's channel on
-the output that follows C's bias is the repair that these runs point to. It is not built. Both
+the output that follows C's bias is the repair that these runs point to, and "Held channels" below
+builds it. Both
 choices were made with p02, the two training points and the unseen gate of the whole of nor3_1 at
 the four corners above in view.
 
@@ -642,7 +643,7 @@ linear region while R drains C2, so the 80% crossing of the driving point rests 
 full gate drive and a few tenths of a volt of drain voltage, and a 1% error there moved the slew of
 such a point by about 16%. A slow input into a light load makes the output follow the gate's DC
 transfer curve, whose tails rest on the opening device's saturated current at 1 to 10% of Ion, where
-the Ion floor of the bound allows relative errors of 5 to 20%. The fit therefore aims for tighter
+the Ion floor of the bound allows relative errors of 3 to 20%. The fit therefore aims for tighter
 local targets in two regions:
 
 ================ =========================================================== ==========
@@ -660,16 +661,44 @@ The targets come last in the fit. The law is first fitted to the bound alone, as
 residuals of the two regions are taken over the targets, at four times, twice and once their size,
 each step from the best law so far with reweighting rounds. A law of that last part is kept only
 when its worst fitted point over the bound stays within the larger of 0.8 and the worst point of the
-law before it, so the targets never cost the bound. Taken up at full size from the start and over the
+law before it, and when it lowers the worst error over the targets by at least 2%, so that bound
+margin is not given up for a gain that does not count. The rule guards the fitted points only. The
+widths and bias points that the fit leaves out are guarded by the playback, and 0.8 was chosen while
+their playback errors were looked at. Taken up at full size from the start and over the
 whole fit, with 0.9 as that share, they left 22 kinds of the nine corners above the bound at the
 widths that the fit leaves out (against 3 before), and the unseen gate came out worse for nor3_1 at
 seven of the nine corners (the extraction, calibration and unseen gate at all nine corners of
-2026-12-21 that first took the targets up). A kind whose law already lies above 0.8 of the bound, as most stacks at
--40 C do, keeps the law fitted to the bound alone.
+2026-12-21 that first took the targets up). For a kind whose law already lies above 0.8 of the bound, as most
+stacks at -40 C do, the ceiling is its own worst point, so the targets can move it only where that
+point does not grow.
 
 Every extraction report gives both figures for every kind beside the bound, as the worst relative
-error of the B source against the device over the played-back points of each region, and lists every
-parameter that ends on a plausibility bound.
+error of the B source against the device over the played-back points of each region (below the law's
+Vth - 0.1 V too), its fit line gives the worst fitted point over the bound before and after the
+targets, and the report lists every parameter that ends on a plausibility bound. The table gives the
+range of each figure over the nine corners, from the extraction of 2026-12-21 that wrote the committed
+models and, before, from the committed laws of commit "transitionKey spells the side state ..." in
+our own arithmetic on the same points (which lies within 2e-4 of the bound of the B source). The
+kinds are grouped, and the unequal law is that of "Stack kinds".
+
+=============================== ============== ============= =============== ===============
+Kinds                           Deep-linear,   now           Near threshold, now
+                                before                       before
+=============================== ============== ============= =============== ===============
+nmos                            1.2 to 1.8%    0.7 to 0.9%   5.1 to 7.8%     3.9 to 6.5%
+pmos                            0.9 to 1.3%    0.4 to 0.6%   4.5 to 6.2%     2.3 to 4.1%
+nmos2_1, nmos2_2                1.4 to 2.4%    0.7 to 1.9%   5.1 to 10.2%    3.5 to 9.2%
+pmos2_1, pmos2_2                0.9 to 2.8%    0.5 to 1.9%   4.1 to 15.5%    2.8 to 7.2%
+pmos3_1, pmos3_2, pmos3_3       1.2 to 2.4%    0.4 to 2.2%   4.2 to 14.6%    3.7 to 10.3%
+a21oi_1's unequal law           (see below)    0.1 to 0.3%   (see below)     0.8 to 1.7%
+=============================== ============== ============= =============== ===============
+
+Every kind now meets the bound at all nine corners, the worst at 0.955 of it (pmos3_2 at
+ss_1p08V_m40C), where three kinds missed before (see "Stack stage"). The targets move the single
+devices and the kinds whose law lay well inside 0.8 of the bound. Kinds such as nmos2_1, pmos2_1 and
+pmos3_1, whose fit to the bound ends near or above 0.8, keep about the figures they had. Over the
+nine corners the worst played-back point of the single devices rose from 0.33 to 0.60 of the bound
+to 0.56 to 0.88.
 
 Stack stage
 -----------
@@ -684,14 +713,16 @@ tt_1p20V_m40C and pmos3_2 and pmos3_3 at ss_1p08V_m40C stopped at 1.18, 1.10 and
 In fit-only runs on the same sweeps (2026-12-21), the start of lowest cost was a shield of 0.5/VDD
 for pmos3_1 and 8/VDD for pmos3_2 and pmos3_3, the original start was the worst of the twelve for
 pmos3_1 and pmos3_3, and the fit ended at 0.83, 0.87 and 0.67 of the bound over the fitted points.
+In the extraction that wrote the committed models their playback lies at 0.861, 0.955 and 0.722 of
+the bound, so all three kinds pass.
 The starts are a fixed list, so the fit stays the same from run to run, and they cost about a second
 of CPU each.
 
 Exponent and length reduction
 -----------------------------
 
-The NMOS exponent ends on its bound of 4 at most corners, with dl of -0.1 to -0.36 um, which no
-0.13 um device has. The bound is not what holds it there. In fit-only runs with the bound raised to 8
+In the models before the local targets, the NMOS exponent ended on its bound of 4 at six corners,
+with dl of -0.1 to -0.36 um, which no 0.13 um device has. The bound is not what holds it there. In fit-only runs with the bound raised to 8
 (2026-12-21, the same sweeps), n ended inside it at 4.31 at tt_1p20V_27C and 4.23 at ff_1p32V_m40C,
 with worst points left out of the fit of 0.62 and 0.51 of the bound against 0.59 and 0.49 with the
 bound at 4, and dl stayed at -0.06 and -0.36 um. The form is what makes neither a physical value. The
@@ -701,9 +732,12 @@ subthreshold slope of the law is w ln 10 / n). The scale B (Wf - dW') / (L - dL)
 length dependence with the length terms of the ceiling and of the series resistance, and with only
 two lengths swept, dL is whatever sets the ratio of their currents, which is weaker than 1/L for a
 velocity-saturated device. The bound stays at 4, and n and dL are read as parameters of the form, like
-vth. Every extraction report lists the parameters that end on a bound. In the extraction of
-2026-12-21 those are n of nmos, nmos2_1 and nmos2_2 at several corners, the ceiling's sharpness of
-pmos and some PMOS stacks on its lower bound of 0.5, and m of nmos2_1 at ss_1p08V_125C.
+vth. Every extraction report lists the parameters that end on a bound. In the extraction that wrote
+the committed models those are n on its upper bound for nmos at four corners, nmos2_1 at seven,
+nmos2_2 at four and pmos3_1 at one, the ceiling's sharpness on its lower bound of 0.5 for pmos at
+eight corners, for some PMOS stacks and nmos2_1 at one corner each or more, and for the unequal law at
+all nine, and m of pmos3_2 on its lower bound at ss_1p08V_m40C. A sharpness of 0.5 is the softest
+ceiling the form allows, which again points at the ceiling doing the work of velocity saturation.
 
 Stack kinds
 -----------

@@ -504,21 +504,25 @@ void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Ru
         for (int index : entry.points) {
             double vgs = grid.voltage(rows.gate(index / grid.count));
             double vds = grid.voltage(index % grid.count);
-            if (vgs < kind.kind.law.threshold(entry.geometry, vds) - 0.1)
-                continue;
             double real = deck.value("real_" + std::to_string(index));
             double law = deck.value("law_" + std::to_string(index));
-            double own = kind.kind.law.current(entry.geometry, vgs, vds);
             std::string where = biasName(entry.geometry, vgs, vds);
-            double percent = real > 0.0 ? 100.0 : 0.0;
-            kind.playback.spice.push_back({boundRatio(law, real, ion), real > 0 ? percent * (law - real) / real : 0.0, where});
-            kind.playback.own.push_back({boundRatio(own, real, ion), real > 0 ? percent * (own - real) / real : 0.0, where});
-            kind.playback.lawDisagreement = std::max(kind.playback.lawDisagreement, boundRatio(law, own, ion));
+
+            // The regions are set by the bias and the current, not by the law's vth, so they take
+            // the points below the bound's Vth - 0.1 V as well.
             IvPoint point{entry.geometry, vgs, vds, real, ion};
             if (real > 0.0 && deepLinear(point, corner.vdd))
                 kind.playback.deepLinear.push_back({std::fabs(law / real - 1.0), 100.0 * (law - real) / real, where});
             if (real > 0.0 && nearThreshold(point, corner.vdd))
                 kind.playback.nearThreshold.push_back({std::fabs(law / real - 1.0), 100.0 * (law - real) / real, where});
+
+            if (vgs < kind.kind.law.threshold(entry.geometry, vds) - 0.1)
+                continue;
+            double own = kind.kind.law.current(entry.geometry, vgs, vds);
+            double percent = real > 0.0 ? 100.0 : 0.0;
+            kind.playback.spice.push_back({boundRatio(law, real, ion), real > 0 ? percent * (law - real) / real : 0.0, where});
+            kind.playback.own.push_back({boundRatio(own, real, ion), real > 0 ? percent * (own - real) / real : 0.0, where});
+            kind.playback.lawDisagreement = std::max(kind.playback.lawDisagreement, boundRatio(law, own, ion));
         }
     }
     for (KindResult& kind : kinds)
@@ -721,13 +725,24 @@ std::string regionFigure(const std::vector<PointError>& errors)
     return text;
 }
 
+std::string boundLines(const std::string& name, const CurrentLaw& law)
+{
+    std::vector<std::string> bounded = parametersOnBounds(law);
+    std::string text;
+    for (const std::string& entry : bounded)
+        text += "  on a bound: " + name + "." + entry + "\n";
+    return bounded.empty() ? "  on a bound: none\n" : text;
+}
+
 std::string regionLines(const PlaybackSummary& playback)
 {
     FitTargets targets;
     return "  where the arcs need it, relative error of the B source (the fit aims for " +
            formatNumber(100.0 * targets.deepLinear) + "% and " + formatNumber(100.0 * targets.nearThreshold) + "%):\n" +
-           "    deep-linear, |Vgs| from VDD - 0.1 V to VDD, |Vds| up to VDD / 4: " + regionFigure(playback.deepLinear) + "\n" +
-           "    near threshold, 1 to 10% of Ion with |Vds| from VDD / 2:       " + regionFigure(playback.nearThreshold) + "\n";
+           "    deep-linear, |Vgs| from VDD - " + formatNumber(kDeepLinearGate) + " V to VDD, |Vds| up to " +
+           formatNumber(kDeepLinearDrainShare) + " VDD: " + regionFigure(playback.deepLinear) + "\n" +
+           "    near threshold, " + formatNumber(100.0 * kThresholdLow) + " to " + formatNumber(100.0 * kThresholdHigh) +
+           "% of Ion with |Vds| from VDD / 2: " + regionFigure(playback.nearThreshold) + "\n";
 }
 
 std::string formatReport(const ExtractResult& result)
@@ -759,8 +774,11 @@ std::string formatReport(const ExtractResult& result)
             if (startsWith(entry, kind.spec.name + "."))
                 text += "    " + entry + "\n";
         if (result.fitted) {
-            std::snprintf(line, sizeof line, "  fit on %d training points in %.1f CPU s: rms %.3f, worst %.3f of the bound\n",
-                          kind.fit.points, kind.fit.cpuSeconds, kind.fit.rmsRatio, kind.fit.worstRatio);
+            std::snprintf(line, sizeof line,
+                          "  fit on %d training points in %.1f CPU s: rms %.3f, worst %.3f of the bound (%.3f before the "
+                          "local targets), worst %.3f of the local targets\n",
+                          kind.fit.points, kind.fit.cpuSeconds, kind.fit.rmsRatio, kind.fit.worstRatio, kind.fit.plainRatio,
+                          kind.fit.targetRatio);
             text += line;
         }
 
@@ -781,11 +799,7 @@ std::string formatReport(const ExtractResult& result)
                       kind.playback.lawDisagreement);
         text += line;
         text += regionLines(kind.playback);
-        std::vector<std::string> bounded = parametersOnBounds(kind.kind.law);
-        for (const std::string& entry : bounded)
-            text += "  on a bound: " + kind.spec.name + "." + entry + "\n";
-        if (bounded.empty())
-            text += "  on a bound: none\n";
+        text += boundLines(kind.spec.name, kind.kind.law);
         text += std::string("  current law: ") + (kind.lawMet ? "pass" : "miss") + "\n";
 
         if (kind.charges.empty()) {

@@ -93,6 +93,8 @@ struct PlaybackSummary {
 std::string regionFigure(const std::vector<PointError>& errors);
 // The report lines of both regions of a playback.
 std::string regionLines(const PlaybackSummary& playback);
+// The report lines of the parameters of a law that lie on a bound, or one that says none does.
+std::string boundLines(const std::string& name, const CurrentLaw& law);
 
 struct ChargeCheck {
     std::string quantity;   // gate, miller, junction

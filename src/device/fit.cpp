@@ -101,6 +101,11 @@ constexpr size_t kStackReweighted = 2;
 // fit, 22 kinds of the nine corners missed the bound at the widths that the fit leaves out.
 constexpr double kBoundShare = 0.8;
 constexpr double kTargetSteps[] = {4.0, 2.0, 1.0};
+// A law of the last part must lower the worst error over the targets by this share, so that bound
+// margin is not spent on a gain that does not count.
+constexpr double kTargetGain = 0.02;
+// dW, dL and the length and width terms in lawParameters
+constexpr int kGeometryTerms[] = {6, 7, 9, 10, 11, 12, 17, 18, 20, 22, 28, 29, 30};
 // An entry within this share of its bound (in the units of lawParameters) is reported on it. The
 // projection leaves a bounded entry 1e-6 inside.
 constexpr double kOnBound = 1e-4;
@@ -452,7 +457,16 @@ LawFit fitLaw(const std::vector<IvPoint>& points, double vdd, const FitTargets& 
         throw Error("fit: too few I-V points (" + std::to_string(points.size()) + ")");
     if (!(targets.deepLinear > 0.0) || !(targets.nearThreshold > 0.0))
         throw Error("fit: the local targets must be positive");
+    for (const IvPoint& point : points)
+        if (!std::isfinite(point.id) || !std::isfinite(point.vgs) || !std::isfinite(point.vds) || !(point.ion > 0.0) ||
+            !std::isfinite(point.ion))
+            throw Error("fit: an I-V point with a current that is not finite or an on current that is not positive");
     const double startCpu = threadCpuSeconds();
+
+    // Points of one geometry leave the length and width terms free to trade with the others, so
+    // they are held at zero there.
+    bool oneGeometry = std::all_of(points.begin(), points.end(),
+                                   [&](const IvPoint& point) { return sameGeometry(point.geometry, points.front().geometry); });
 
     // Each residual is the error over the point's allowance: the playback bound in the first part of
     // the fit, and the tighter local target in the deep-linear and near-threshold regions in the last.
@@ -475,6 +489,9 @@ LawFit fitLaw(const std::vector<IvPoint>& points, double vdd, const FitTargets& 
         if (!lateralFree)
             out.middleCols(kLateralFirst, kLateralParameters).setZero();
         out.middleCols(kStackFirst + stackFree, kStackParameters - stackFree).setZero();
+        if (oneGeometry)
+            for (int column : kGeometryTerms)
+                out.col(column).setZero();
     };
     residuals.project = projectParameters;
 
@@ -523,7 +540,8 @@ LawFit fitLaw(const std::vector<IvPoint>& points, double vdd, const FitTargets& 
     double ceiling = 0.0;
     Score bestScore = scoreOf(best.x);
     auto offer = [&](const MinimizerResult& trial, const Score& score) {
-        bool better = local ? score.bound <= ceiling && score.target < bestScore.target : score.bound < bestScore.bound;
+        bool better = local ? score.bound <= ceiling && score.target < (1.0 - kTargetGain) * bestScore.target
+                            : score.bound < bestScore.bound;
         if (better) {
             bestScore = score;
             best = trial;

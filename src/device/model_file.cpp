@@ -11,6 +11,7 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <limits>
 #include <map>
 #include <set>
 
@@ -379,7 +380,7 @@ std::vector<std::string> differingKinds(const DeviceModel& fresh, const DeviceMo
         std::vector<double> now = capacitances(kind.capacitance), before = capacitances(match->capacitance);
         bool moved = false;
         for (size_t i = 0; i < now.size(); ++i)
-            moved = moved || std::fabs(now[i] - before[i]) > kReproduction * std::fabs(before[i]);
+            moved = moved || !(std::fabs(now[i] - before[i]) <= kReproduction * std::fabs(before[i]));
         if (moved) {
             differing.push_back(kind.name + ": a fresh capacitance differs from the one in " + committed.path);
             continue;
@@ -397,7 +398,9 @@ std::vector<std::string> differingKinds(const DeviceModel& fresh, const DeviceMo
                     for (int drain = 0; drain < grid.count; ++drain) {
                         double vgs = grid.voltage(gate), vds = grid.voltage(drain);
                         double ratio = boundRatio(a.current(vgs, vds), b.current(vgs, vds), ion);
-                        if (!(ratio <= worst)) {
+                        if (!std::isfinite(ratio))
+                            ratio = std::numeric_limits<double>::infinity();
+                        if (ratio > worst) {
                             worst = ratio;
                             char text[96];
                             std::snprintf(text, sizeof text, "w=%.2fu l=%.2fu vgs=%.2f vds=%.2f", width * 1e6,

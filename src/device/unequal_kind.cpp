@@ -68,6 +68,9 @@ std::vector<UnequalCase> unequalCases(const std::string& buildDir)
             throw Error(netlist + " is missing; `extractcalc netlists` copies it");
         cell::CellAnalysis analysis = cell::analyzeCell(cell::readSubcircuit(netlist, name));
         for (const cell::UnequalPath& path : cell::unequalPaths(analysis)) {
+            if (path.stack.lower.length != path.stack.upper.length)
+                throw Error(name + ": " + path.what + " (" + path.stack.text() +
+                            ") has levels of different length, and the model holds one length for an unequal law");
             UnequalCase entry{analysis, path, {}};
             entry.law.cell = path.cell;
             entry.law.kind = path.kind;

@@ -93,21 +93,26 @@ UnequalPlayback compareUnequal(const spice::DeckResult& result, const BiasGrid& 
         for (int drain = 0; drain < grid.count; ++drain) {
             double vgs = grid.voltage(gate), vds = grid.voltage(drain);
             int index = grid.index(gate, drain);
-            if (vgs < sized.threshold(vds) - 0.1 || (!skipped.empty() && skipped[index]))
+            if (!skipped.empty() && skipped[index])
                 continue;
             double real = result.value("real_" + std::to_string(index));
             double source = result.value("law_" + std::to_string(index));
-            double own = sized.current(vgs, vds);
             std::string where = pointName(geometry, vgs, vds);
-            double percent = real > 0.0 ? 100.0 / real : 0.0;
-            playback.spice.push_back({boundRatio(source, real, ion), percent * (source - real), where});
-            playback.own.push_back({boundRatio(own, real, ion), percent * (own - real), where});
-            playback.lawDisagreement = std::max(playback.lawDisagreement, boundRatio(source, own, ion));
+
+            // the regions take the points below Vth - 0.1 V as well
             IvPoint point{geometry, vgs, vds, real, ion};
             if (real > 0.0 && deepLinear(point, vdd))
                 playback.deepLinear.push_back({std::fabs(source / real - 1.0), 100.0 * (source - real) / real, where});
             if (real > 0.0 && nearThreshold(point, vdd))
                 playback.nearThreshold.push_back({std::fabs(source / real - 1.0), 100.0 * (source - real) / real, where});
+
+            if (vgs < sized.threshold(vds) - 0.1)
+                continue;
+            double own = sized.current(vgs, vds);
+            double percent = real > 0.0 ? 100.0 / real : 0.0;
+            playback.spice.push_back({boundRatio(source, real, ion), percent * (source - real), where});
+            playback.own.push_back({boundRatio(own, real, ion), percent * (own - real), where});
+            playback.lawDisagreement = std::max(playback.lawDisagreement, boundRatio(source, own, ion));
         }
     if (playback.spice.empty())
         throw Error("deck " + result.name + ": no grid point lies above the law's Vth - 0.1 V");
@@ -123,8 +128,10 @@ std::string formatUnequalReport(const std::vector<UnequalKindResult>& results, b
         if (fitted) {
             std::snprintf(line, sizeof line,
                           "  fit to ngspice of the cell's own devices on %d points at the switching level's geometry "
-                          "in %.1f CPU s: rms %.3f, worst %.3f of the bound\n",
-                          entry.fit.points, entry.fit.cpuSeconds, entry.fit.rmsRatio, entry.fit.worstRatio);
+                          "in %.1f CPU s: rms %.3f, worst %.3f of the bound (%.3f before the local targets), worst "
+                          "%.3f of the local targets\n",
+                          entry.fit.points, entry.fit.cpuSeconds, entry.fit.rmsRatio, entry.fit.worstRatio,
+                          entry.fit.plainRatio, entry.fit.targetRatio);
             text += line;
         }
         std::snprintf(line, sizeof line,
@@ -139,6 +146,7 @@ std::string formatUnequalReport(const std::vector<UnequalKindResult>& results, b
                       entry.playback.lawDisagreement);
         text += line;
         text += regionLines(entry.playback);
+        text += boundLines(entry.law.name(), entry.law.law);
         text += std::string("  current law: ") + (entry.lawMet ? "pass" : "miss") + "\n\n";
     }
     return text;
@@ -225,6 +233,7 @@ int runUnequal(const std::vector<std::string>& args)
                       playback.lawDisagreement);
         report += line;
         report += device::regionLines(playback);
+        report += device::boundLines(entry.law.name(), entry.law.law);
         report += std::string("  equivalent law: ") + (playback.met() ? "pass" : "miss") + "\n";
 
         // the kind's own law at the harmonic mean of the level widths, one finger, for comparison

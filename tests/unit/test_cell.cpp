@@ -707,12 +707,12 @@ TEST(Reduce, HeldChannelsOnTheKeptNodes)
 
     CellAnalysis inv = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_inv_1"));
     for (const Arc& arc : inv.arcs)
-        EXPECT_TRUE(switchingPair(inv, arc, kinds, 1.2).held.empty());
+        EXPECT_TRUE(switchingPair(inv, arc, kinds, {}, 1.2).held.empty());
 
     // nor3_1: XP2 (C) from Y to net2, XP1 (B) from net2 to net3, both counted on net2 for A
     CellAnalysis nor3 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_nor3_1"));
     for (timing::Edge edge : {timing::Edge::Rise, timing::Edge::Fall}) {
-        SwitchingPair pair = switchingPair(nor3, arcOf(nor3, "A", edge), kinds, 1.2);
+        SwitchingPair pair = switchingPair(nor3, arcOf(nor3, "A", edge), kinds, {}, 1.2);
         std::vector<Seen> seen = ends(pair);
         ASSERT_EQ(seen.size(), 2u);
         EXPECT_EQ(seen[0].first, Node::Output);
@@ -723,11 +723,11 @@ TEST(Reduce, HeldChannelsOnTheKeptNodes)
         EXPECT_DOUBLE_EQ(pair.held[0].body, pair.pullUpInner->body);
     }
     // For B, XP0 ends on net3, which no node keeps
-    std::vector<Seen> riseB = ends(switchingPair(nor3, arcOf(nor3, "B", timing::Edge::Rise), kinds, 1.2));
+    std::vector<Seen> riseB = ends(switchingPair(nor3, arcOf(nor3, "B", timing::Edge::Rise), kinds, {}, 1.2));
     ASSERT_EQ(riseB.size(), 1u);
     EXPECT_EQ(riseB[0].first, Node::Output);
     // For C, net3 counts on the precharged net2 at half its level
-    std::vector<Seen> riseC = ends(switchingPair(nor3, arcOf(nor3, "C", timing::Edge::Rise), kinds, 1.2));
+    std::vector<Seen> riseC = ends(switchingPair(nor3, arcOf(nor3, "C", timing::Edge::Rise), kinds, {}, 1.2));
     ASSERT_EQ(riseC.size(), 2u);
     EXPECT_EQ(riseC[0].first, Node::PullUp);
     EXPECT_DOUBLE_EQ(riseC[0].firstShare, 1.0);
@@ -738,11 +738,11 @@ TEST(Reduce, HeldChannelsOnTheKeptNodes)
 
     // nand2_2: XN0 (A) from Y to net1 on B's arcs, XN1 (B) from net1 to ground on A's
     CellAnalysis nand2 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_nand2_2"));
-    std::vector<Seen> fallB = ends(switchingPair(nand2, arcOf(nand2, "B", timing::Edge::Fall), kinds, 1.2));
+    std::vector<Seen> fallB = ends(switchingPair(nand2, arcOf(nand2, "B", timing::Edge::Fall), kinds, {}, 1.2));
     ASSERT_EQ(fallB.size(), 1u);
     EXPECT_EQ(fallB[0].first, Node::Output);
     EXPECT_EQ(fallB[0].second, Node::PullDown);
-    std::vector<Seen> fallA = ends(switchingPair(nand2, arcOf(nand2, "A", timing::Edge::Fall), kinds, 1.2));
+    std::vector<Seen> fallA = ends(switchingPair(nand2, arcOf(nand2, "A", timing::Edge::Fall), kinds, {}, 1.2));
     ASSERT_EQ(fallA.size(), 1u);
     EXPECT_EQ(fallA[0].first, Node::PullDown);
     EXPECT_EQ(fallA[0].second, Node::Rail);
@@ -751,7 +751,7 @@ TEST(Reduce, HeldChannelsOnTheKeptNodes)
     // precharged net2 at VDD
     CellAnalysis a21oi = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_a21oi_1"));
     SwitchingPair side = switchingPair(a21oi, arcOf(a21oi, "B1", timing::Edge::Fall, {{"A1", true}, {"A2", false}}),
-                                       kinds, 1.2);
+                                       kinds, {}, 1.2);
     std::vector<Seen> seen = ends(side);
     ASSERT_EQ(seen.size(), 2u);
     EXPECT_EQ(seen[0].first, Node::Output);

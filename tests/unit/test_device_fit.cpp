@@ -570,7 +570,7 @@ TEST(DeviceFitRegions, ParametersOnBounds)
 TEST(DeviceFitRegions, TargetsTightenTheDeepLinearRegion)
 {
     CurrentLaw truth = syntheticLaw();
-    std::vector<IvPoint> points = syntheticPoints(truth, 0.04);
+    std::vector<IvPoint> points = syntheticPoints(truth, 0.06);
     // a conductance the form lacks: 3% more current below 0.1 V at full drive
     for (IvPoint& point : points)
         if (point.vgs > 1.05 && point.vds > 0.0 && point.vds < 0.1)
@@ -588,9 +588,25 @@ TEST(DeviceFitRegions, TargetsTightenTheDeepLinearRegion)
     FitTargets tight;
     tight.deepLinear = 0.002;
     double plain = worstLinear(fitLaw(points, 1.2, loose).law);
-    double tightened = worstLinear(fitLaw(points, 1.2, tight).law);
+    LawFit fit = fitLaw(points, 1.2, tight);
+    double tightened = worstLinear(fit.law);
     EXPECT_LT(tightened, 0.8 * plain) << plain << " " << tightened;
+
+    // the targets may not take the worst fitted point past 0.8 of the bound or past its own
+    EXPECT_LE(fit.worstRatio, std::max(0.8, fit.plainRatio) + 1e-12) << fit.worstRatio << " " << fit.plainRatio;
 
     tight.nearThreshold = 0.0;
     EXPECT_THROW(fitLaw(points, 1.2, tight), Error);
+}
+
+// A point whose current is not a number, or whose on current is not positive, is refused.
+TEST(DeviceFitRegions, GarbledPointsFail)
+{
+    std::vector<IvPoint> points = syntheticPoints(syntheticLaw(), 0.08);
+    std::vector<IvPoint> garbled = points;
+    garbled[100].id = std::nan("");
+    EXPECT_THROW(fitLaw(garbled, 1.2), Error);
+    garbled = points;
+    garbled[7].ion = 0.0;
+    EXPECT_THROW(fitLaw(garbled, 1.2), Error);
 }

@@ -5,6 +5,8 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
+
 using namespace ec;
 using namespace ec::device;
 
@@ -280,6 +282,18 @@ TEST(DeviceModelFile, FreshKindsAgainstTheCommittedFile)
     differing = differingKinds(fresh, committed, corner);
     ASSERT_EQ(differing.size(), 1u);
     EXPECT_EQ(differing[0].rfind("pmos: a fresh capacitance", 0), 0u) << differing[0];
+
+    // a current or a capacitance that is not a number is a difference
+    committed = sampleModel();
+    committed.path = "models/tt_1p20V_27C.model";
+    fresh = sampleModel();
+    fresh.kinds[0].law.b = std::nan("");
+    differing = differingKinds(fresh, committed, corner);
+    ASSERT_EQ(differing.size(), 1u);
+    EXPECT_NE(differing[0].find("differs by inf of the bound"), std::string::npos) << differing[0];
+    fresh = sampleModel();
+    fresh.kinds[1].capacitance.gatePerArea = std::nan("");
+    EXPECT_EQ(differingKinds(fresh, committed, corner).size(), 1u);
 
     fresh.kinds[1].name = "pmos2_1";
     differing = differingKinds(fresh, committed, corner);

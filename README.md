@@ -185,4 +185,7 @@ solves the node's level and the third state's rate. The closed form's speed come
 pieces whose length follows an error estimate and that each cost one evaluation of the device pair
 (doc/method.rst, "Pieces"), and the fit's from an analytic Jacobian of the law. The fit of the
 current law, with its 31 parameters, misses the target of a fifth of the first column's CPU time
-(8 s for the nmos) by a factor of 2.3, although it now takes a quarter of the bias points.
+(8 s for the nmos) by a factor of 2.3, although it now takes a quarter of the bias points. The
+local targets and the twelve starts of the stack stage (doc/method.rst, "Where the arcs need the law"
+and "Stack stage") took each kind's fit to 43 to 50 CPU s in the extraction of tt_1p20V_27C of
+2026-12-21 with them, about five times the target.
