@@ -700,6 +700,31 @@ pmos3_1, whose fit to the bound ends near or above 0.8, keep about the figures t
 nine corners the worst played-back point of the single devices rose from 0.33 to 0.60 of the bound
 to 0.56 to 0.88.
 
+Each step was judged on the whole unseen set, every transition of the four built cells with all 19
+points, the band included, at all nine corners, with the extraction, a full calibration and the
+unseen gate run again (the runs of 2026-12-21, in the order the changes were made). The table counts
+the cell-corners that pass the gate, of 36:
+
+=================================================================== =======
+Models and method                                                   Passing
+=================================================================== =======
+committed laws before this work                                     21
+targets over the whole fit, 0.9 of the bound as the share           18
+targets last, 0.8 as the share, twelve stack starts                 25
+the same with the 2% gain and the unequal law of the cell's devices 24
+the same with the held channels                                     29
+=================================================================== =======
+
+The committed laws before this work are those of commit "transitionKey spells the side state ...".
+
+The device playback figures at tt_1p20V_27C, ff_1p32V_m40C, tt_1p20V_m40C and ss_1p08V_m40C were
+in view when the targets, their regions and the share were chosen, and the whole unseen set above
+when the first variant was dropped. The targets cost nor3_1 its pass at tt_1p20V_27C: its A rise
+misses at p00 (10 ps into 0.5 fF) with the delay 6.2% long. With the earlier single PMOS law put
+back at that corner and the rest as committed, the same transition still misses, at p02 with the
+delay 5.7% short, so no single law change explains it. "Held channels" and the rows of
+signoff/pending give the remaining misses.
+
 Stack stage
 -----------
 
@@ -793,27 +818,28 @@ the netlist copy, is an error that names the entry and ``make models``. ``extrac
 plays the committed law back on the points that its fit left out, and ``extractcalc unequal
 --corner C`` on the whole grid from Vth - 0.1 V up, where a miss leaves the cell out of the corner's
 library. A run with ``--kinds`` fits no unequal law, so at tt_1p20V_27C CI plays it back with the
-stack kinds. At tt_1p20V_27C the sweep took 0.5 s of ngspice CPU, the fit 1.9 s on 997 points and
-the playback deck 0.9 s. ``playback`` and ``unequal`` render the same playback deck, so the second
-reads it from the run cache.
+stack kinds. At tt_1p20V_27C the sweep takes 0.5 s of ngspice CPU, the fit 5.3 s on 997 points
+(with the local targets of "Where the arcs need the law") and the playback deck 0.9 s.
+``playback`` and ``unequal`` render the same playback deck, so the second reads it from the run
+cache. A fit on one geometry holds dW, dL and every length and width term at zero, because at one
+geometry they only trade with the others.
 
 Before, the law was fitted at run time to the two single laws in series with the body coefficient of
-"Inner node", by each of unequal, calibrate, verify and liberty. The table compares the two laws in
-``extractcalc unequal --corner C --workers 2``, the series law at commit "transitionKey spells the
-side state ..." on its committed models, and the fitted law after ``extractcalc extract --corner C
---workers 2`` of this design. The deep linear region is ``|Vgs|`` from VDD - 0.1 V to VDD with
-``|Vds|`` from 20 mV to 0.1 V, and its column gives the error of largest size. The worst point is
-given as a share of the bound, with ``|Vgs|`` and ``|Vds|``. Over the whole grid, below
-Vth - 0.1 V too, the worst point of each law is the one in the table.
+"Inner node", by each of unequal, calibrate, verify and liberty. The table compares the two laws over
+the whole grid from Vth - 0.1 V up, the series law in ``extractcalc unequal --corner C --workers 2``
+at commit "transitionKey spells the side state ..." on its committed models, and the fitted law in
+the unequal report of the extraction that wrote the committed models. The series law's deep-linear
+column was taken over ``|Vds|`` from 20 mV to 0.1 V, and the fitted law's over the region of "Where
+the arcs need the law" (``|Vds|`` up to VDD/4). The worst point is given as a share of the bound.
 
-============= ====== ============================= =========================== ================
-Corner        Law    Worst point                   Deep linear region          At VDD, 0.1 V
-============= ====== ============================= =========================== ================
-tt_1p20V_27C  series 0.528, +1.58% at 0.64, 0.12 V +1.54% at 1.20 V, 20 mV     +1.01%
-tt_1p20V_27C  fitted 0.277, -0.83% at 1.32, 1.32 V +0.77% at 1.14 V, 20 mV     +0.49%
-ff_1p32V_m40C series 0.550, +1.65% at 1.36, 0.04 V +1.73% at 1.32 V, 20 mV     +1.51%
-ff_1p32V_m40C fitted 0.242, -0.72% at 1.44, 1.44 V +0.73% at 1.22 V, 20 mV     +0.39%
-============= ====== ============================= =========================== ================
+============= ====== ============================= ============================ ================
+Corner        Law    Worst point                   Deep-linear                  Near threshold
+============= ====== ============================= ============================ ================
+tt_1p20V_27C  series 0.528, +1.58% at 0.64, 0.12 V +1.54% at 1.20 V, 20 mV      not taken
+tt_1p20V_27C  fitted 0.280, -0.84% at 1.32, 1.32 V -0.26% at 1.10 V, 0.30 V     +1.29%
+ff_1p32V_m40C series 0.550, +1.65% at 1.36, 0.04 V +1.73% at 1.32 V, 20 mV      not taken
+ff_1p32V_m40C fitted 0.272, +0.82% at 0.66, 0.14 V +0.17% at 1.22 V, 0.14 V     +1.53%
+============= ====== ============================= ============================ ================
 
 pmos2_2 at the harmonic mean of the two widths misses at both corners by 7.6 and 7.7 times the
 bound. The shielded π p08 of B1's rise with A1 and A2 low at ff_1p32V_m40C, whose driving point
