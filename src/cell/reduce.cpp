@@ -1013,7 +1013,8 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
     // Each net's place among the kept nodes, for the devices held on through the edge
     using Node = HeldChannel::Node;
     std::map<std::string, HeldChannel::End> places;
-    places[cell.supply] = places[cell.ground] = {Node::Rail, 1.0};
+    places[cell.supply] = {Node::Supply, 1.0};
+    places[cell.ground] = {Node::Ground, 1.0};
     for (size_t level = 0; level + 1 < opening.nets.size(); ++level)
         if (!(kept && level >= kept->first && level <= kept->level) && joined.count(opening.nets[level]))
             places[opening.nets[level]] = {Node::Output, 1.0};
@@ -1041,9 +1042,10 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
             continue;
         auto drain = places.find(device.drain), source = places.find(device.source);
         if (drain == places.end() || source == places.end() ||
-            (drain->second.node == Node::Rail && source->second.node == Node::Rail))
+            (isSupply(cell, device.drain) && isSupply(cell, device.source)))
             continue;
         HeldChannel held;
+        held.name = device.name;
         held.kind = kindOf(kinds, device);
         held.geometry = geometryOf(device);
         held.ends[0] = drain->second;

@@ -37,11 +37,12 @@ struct SideNode {
 // drain and source voltages, so it loads the nodes at its two ends with a capacitance to the gate
 // that depends on its bias (see "Held channels" in the method).
 struct HeldChannel {
-    enum class Node { Output, PullDown, PullUp, Side, Rail };
+    enum class Node { Output, PullDown, PullUp, Side, Supply, Ground };
     struct End {
-        Node node = Node::Rail;
+        Node node = Node::Ground;
         double share = 1.0;  // the end's level over its node's, for nets counted on a node by share
     };
+    std::string name;                 // the device's own, for messages
     device::DeviceKind kind;          // single device
     device::Geometry geometry;
     End ends[2];

@@ -1,6 +1,7 @@
 #include "timing/stage_equations.h"
 
 #include "core/error.h"
+#include "core/text.h"
 
 #include <algorithm>
 #include <cmath>
@@ -13,6 +14,8 @@ namespace {
 constexpr double kFadeEnd = 0.5;
 // Range of the stack kind's current over the two parts in series that an inner node path takes
 constexpr double kStackScaleLow = 0.8, kStackScaleHigh = 1.25;
+// Largest change of node 1's capacitance across a piece, as a share of its value at the start
+constexpr double kCapacitanceStep = 0.05;
 // Overdrive below which a held device's channel counts as saturated at any drain voltage, in V
 constexpr double kLeastOverdrive = 1e-3;
 
@@ -411,28 +414,45 @@ StageEquations::InnerRates StageEquations::innerRates(double vin, double inputSl
 
 InnerState StageEquations::initialInner() const
 {
+    // Levels at rest
     InnerState inner;
-    double step = input.v.front();
     if (openingInner)
-        inner.opening = cell::innerLevel(openingInner->lower, openingInner->upper, openingInner->body, vdd, 0.0, vdd) +
-                        openingInner->miller * step / openingInner->capacitance;
-    if (closingInner)
-        inner.closing = -closingInner->miller * step / closingInner->capacitance;
+        inner.opening = cell::innerLevel(openingInner->lower, openingInner->upper, openingInner->body, vdd, 0.0, vdd);
     if (side)
         inner.side = side->restLevel(vdd);
     if (openingPrecharged) {
         const PrechargedPath& node = *openingPrecharged;
-        inner.opening = cell::prechargedLevel(node.lower, node.upper, node.body, vdd, 0.0, vdd) +
-                        node.coupling * step / node.capacitance;
+        inner.opening = cell::prechargedLevel(node.lower, node.upper, node.body, vdd, 0.0, vdd);
     }
+
+    // The step's charge over each node's capacitance at rest with its held channels, as the
+    // solver takes a jump of the input slope later in the edge
+    double step = input.v.front();
+    if (step == 0.0)
+        return inner;
+    InnerState capacitance = innerCapacitance(vdd, inner);
+    if (openingInner)
+        inner.opening += openingInner->miller * step / capacitance.opening;
+    if (closingInner)
+        inner.closing = -closingInner->miller * step / capacitance.closing;
+    if (openingPrecharged)
+        inner.opening += openingPrecharged->coupling * step / capacitance.opening;
     if (closingPrecharged)
-        inner.closing = -closingPrecharged->coupling * step / closingPrecharged->capacitance;
+        inner.closing = -closingPrecharged->coupling * step / capacitance.closing;
     return inner;
 }
 
 double StageEquations::initialJump() const
 {
     return miller * input.v.front() / lumpedCapacitance(vdd, initialInner());
+}
+
+bool capacitanceMovesTooFar(double start, double end)
+{
+    if (!(start > 0.0) || !(end > 0.0) || !std::isfinite(start) || !std::isfinite(end))
+        throw Error("stage: node 1's capacitance must be positive and finite, not " + formatNumber(start) + " and " +
+                    formatNumber(end) + " F");
+    return std::abs(end - start) > kCapacitanceStep * start;
 }
 
 double slopeAfter(const Pwl& waveform, double time)
@@ -551,6 +571,9 @@ StageEquations makeEquations(const cell::SwitchingPair& pair, Edge outputEdge, c
     if ((equations.openingInner && equations.openingPrecharged) || (equations.closingInner && equations.closingPrecharged))
         throw Error("stage: a path keeps an inner node and a precharged node");
     for (const cell::HeldChannel& device : pair.held) {
+        const std::string what = "held device " + device.name;
+        checkFinite(device.geometry.width, what + "'s width", true);
+        checkFinite(device.geometry.length, what + "'s length", true);
         HeldCharge charge;
         charge.law = device.kind.law.at(device.geometry);
         charge.channel = factors.kout * device.kind.capacitance.gatePerArea * device.geometry.width *
@@ -558,13 +581,20 @@ StageEquations makeEquations(const cell::SwitchingPair& pair, Edge outputEdge, c
         charge.body = device.body;
         bool pmos = device.kind.type == device::Type::Pmos;
         charge.mirrored = pmos != equations.mirrored;
-        checkFinite(charge.channel, "held channel capacitance", false);
+        checkFinite(charge.channel, what + "'s channel capacitance", false);
         if (!std::isfinite(charge.body))
-            throw Error("stage: a held device's body coefficient must be finite");
+            throw Error("stage: " + what + "'s body coefficient must be finite");
         for (int end = 0; end < 2; ++end) {
             using Node = cell::HeldChannel::Node;
             const cell::HeldChannel::End& from = device.ends[end];
             HeldCharge::End& to = charge.ends[end];
+            if (!(from.share > 0.0 && from.share <= 1.0))
+                throw Error("stage: " + what + " takes a share of its node's level outside (0, 1]");
+            // The channel's charge is taken with the gate at the rail that turns the device on and
+            // the source end at the other, so a rail end on the wrong one has no model here
+            if ((from.node == Node::Supply && !pmos) || (from.node == Node::Ground && pmos))
+                throw Error("stage: " + what + " is " + (pmos ? "a PMOS" : "an NMOS") + " held on with an end on " +
+                            (pmos ? "ground" : "the supply"));
             to.share = from.share;
             switch (from.node) {
             case Node::Output: to.node = HeldCharge::Node::Output; break;
@@ -575,9 +605,10 @@ StageEquations makeEquations(const cell::SwitchingPair& pair, Edge outputEdge, c
                 to.node = equations.mirrored ? HeldCharge::Node::Opening : HeldCharge::Node::Closing;
                 break;
             case Node::Side: to.node = HeldCharge::Node::Side; break;
-            case Node::Rail:
+            case Node::Supply:
+            case Node::Ground:
                 to.node = HeldCharge::Node::Fixed;
-                to.level = equations.frame(pmos ? pair.vdd : 0.0);
+                to.level = equations.frame(from.node == Node::Supply ? pair.vdd : 0.0);
                 break;
             }
             bool kept = (to.node == HeldCharge::Node::Opening && (equations.openingInner || equations.openingPrecharged)) ||
@@ -585,7 +616,7 @@ StageEquations makeEquations(const cell::SwitchingPair& pair, Edge outputEdge, c
                         (to.node == HeldCharge::Node::Side && equations.side) ||
                         to.node == HeldCharge::Node::Output || to.node == HeldCharge::Node::Fixed;
             if (!kept)
-                throw Error("stage: a held device ends on a node that the stage does not keep");
+                throw Error("stage: " + what + " ends on a node that the stage does not keep");
         }
         equations.held.push_back(charge);
     }

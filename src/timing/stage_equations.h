@@ -186,6 +186,10 @@ private:
 StageEquations makeEquations(const cell::SwitchingPair& pair, Edge outputEdge, const Pwl& input,
                              const PiLoad& load, const Factors& factors);
 
+// Whether node 1's capacitance moves across a piece by more than the trapezoidal mean may take
+// (5% of its start value). A value that is not positive and finite is an error.
+bool capacitanceMovesTooFar(double start, double end);
+
 // Input slope of the segment that holds [time, time + tiny]; 0 outside the waveform.
 double slopeAfter(const Pwl& waveform, double time);
 

@@ -1,6 +1,7 @@
 #include "timing/waveform.h"
 
 #include "core/error.h"
+#include "core/text.h"
 #include "timing/linear_piece.h"
 #include "timing/stage_equations.h"
 
@@ -112,8 +113,10 @@ constexpr int kMaxPieces = 200000;
 constexpr double kInnerStep = 0.02;
 constexpr int kMaxInnerSteps = 100000;
 constexpr double kMaxDuration = 1e-3;
-// Largest change of node 1's capacitance across a piece, as a share of its value at the start
-constexpr double kCapacitanceStep = 0.05;
+// Least share of a piece with held channels that a cut at Vdsat keeps
+constexpr double kLeastCut = 1e-3;
+// Halvings of a piece before a capacitance that still moves too far across it is an error
+constexpr int kMaxHalvings = 30;
 
 // Terms of a current that grows from its start value as linear t + quadratic t^2 + cubic t^3.
 struct Cubic {
@@ -510,7 +513,21 @@ StageResponse StageSolver::solve()
                           : LinearPiece::pi(conductance, capacitance, eq_.r, eq_.c2, slope1, slope2);
         };
         LinearPiece piece = makePiece();
-        int averaged = 0;
+        int averaged = 0, halvings = 0;
+        // A new length starts the mean of node 1's capacitance again from the start value
+        auto restart = [&]() {
+            averaged = 0;
+            if (capacitance == startCapacitance)
+                return;
+            capacitance = startCapacitance;
+            slope1 = (eq_.miller * inputSlope + now.net() - resistorCurrent) / capacitance;
+            if (lumped)
+                slope2 = slope1;
+            piece = makePiece();
+        };
+        const bool saturated = region_ == Region::SaturatedRamp || region_ == Region::SaturatedSettled;
+        bool cut = false;
+        double uncut = 0.0, uncutEnd = 0.0, uncutEstimate = 0.0;
         LinearPiece::Basis endBasis;
         double end = 0.0, endInput = 0.0, evaluated = 0.0;
         Cubic remainder, closingRest;
@@ -532,6 +549,7 @@ StageResponse StageSolver::solve()
             double largest = std::max(std::abs(predicted.first), std::abs(predicted.second));
             if (largest > 1.5 * nodeStep && attempt < 30) {
                 length *= 0.9 * nodeStep / largest;
+                restart();
                 continue;
             }
 
@@ -542,18 +560,19 @@ StageResponse StageSolver::solve()
             last = eq_.currents(endInput, v1_ + evaluated, endInner);
             // The mean of the start and end capacitance moves node 1's charge by the trapezoidal
             // rule over the piece; the piece is solved again with it until it holds within 1e-4.
-            // A piece across which the capacitance moves by more than kCapacitanceStep is shortened.
+            // A piece across which the capacitance moves too far is halved. The capacitance is
+            // continuous in the levels, so a piece that still fails after kMaxHalvings is a fault.
             if (!eq_.held.empty()) {
                 double endCapacitance = capacitanceAt(v1_ + evaluated, endInner);
                 double mean = 0.5 * (startCapacitance + endCapacitance);
-                if (std::abs(endCapacitance - startCapacitance) > kCapacitanceStep * startCapacitance && attempt < 30) {
+                if (detail::capacitanceMovesTooFar(startCapacitance, endCapacitance)) {
+                    if (halvings >= kMaxHalvings)
+                        throw Error("stage: node 1's capacitance moves from " + formatNumber(startCapacitance) +
+                                    " to " + formatNumber(endCapacitance) + " F across a piece of " +
+                                    formatNumber(length) + " s after " + std::to_string(kMaxHalvings) + " halvings");
+                    ++halvings;
                     length *= 0.5;
-                    averaged = 0;
-                    capacitance = startCapacitance;
-                    slope1 = (eq_.miller * inputSlope + now.net() - resistorCurrent) / capacitance;
-                    if (lumped)
-                        slope2 = slope1;
-                    piece = makePiece();
+                    restart();
                     continue;
                 }
                 if (std::abs(mean - capacitance) > 1e-4 * capacitance && averaged < 4) {
@@ -596,20 +615,44 @@ StageResponse StageSolver::solve()
                 double correction = std::abs(charge - closingCarried.integral(length, now.closing));
                 estimate = std::max(estimate, correction / (kChargeTolerance * std::abs(charge) + kChargeFloor));
             }
-            if (estimate <= kRejection || attempt >= 30)
+            if (estimate <= kRejection || attempt >= 30) {
+                // With held channels a piece that node 1 takes below Vdsat is solved again up to
+                // there, so that the mean capacitance is that of the piece kept. Its new end can lie
+                // a hair above Vdsat, and the next piece then crosses at once; that one is kept whole
+                // rather than cut to nothing.
+                if (saturated && !cut && !eq_.held.empty()) {
+                    double offset = saturationEvent(piece, length);
+                    if (offset > kLeastCut * length && offset < length && time_ + offset > time_) {
+                        cut = true;
+                        uncut = length;
+                        uncutEnd = end;
+                        uncutEstimate = estimate;
+                        length = offset;
+                        restart();
+                        continue;
+                    }
+                }
                 break;
+            }
             length *= std::max(0.2, 0.9 * std::pow(estimate, -0.2));
+            restart();
         }
-        // A piece cut at a breakpoint says little about the length the next one can take
-        double grow = estimate > 0.0 ? 0.9 * std::pow(estimate, -0.2) : 4.0;
-        nextLength = std::clamp(grow, 0.2, 4.0) * (end == breakpoint ? std::max(length, attempted) : length);
+        // A piece cut at a breakpoint says little about the length the next one can take, and one cut
+        // at Vdsat grows from its length before the cut
+        if (!cut) {
+            uncut = length;
+            uncutEnd = end;
+            uncutEstimate = estimate;
+        }
+        double grow = uncutEstimate > 0.0 ? 0.9 * std::pow(uncutEstimate, -0.2) : 4.0;
+        nextLength = std::clamp(grow, 0.2, 4.0) * (uncutEnd == breakpoint ? std::max(uncut, attempted) : uncut);
         previous = remainder;
         previous.length = length;
         previousClosing = closingRest;
         previousClosing.length = length;
 
         bool shortened = false;
-        if (region_ == Region::SaturatedRamp || region_ == Region::SaturatedSettled) {
+        if (saturated && eq_.held.empty()) {
             double offset = saturationEvent(piece, length);
             if (offset < length) {
                 shortened = true;

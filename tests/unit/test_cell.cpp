@@ -734,7 +734,7 @@ TEST(Reduce, HeldChannelsOnTheKeptNodes)
     EXPECT_DOUBLE_EQ(riseC[0].secondShare, 0.5);
     EXPECT_EQ(riseC[1].first, Node::PullUp);
     EXPECT_DOUBLE_EQ(riseC[1].firstShare, 0.5);
-    EXPECT_EQ(riseC[1].second, Node::Rail);
+    EXPECT_EQ(riseC[1].second, Node::Supply);
 
     // nand2_2: XN0 (A) from Y to net1 on B's arcs, XN1 (B) from net1 to ground on A's
     CellAnalysis nand2 = analyzeCell(readSubcircuit(kitNetlist(), "sg13g2_nand2_2"));
@@ -745,7 +745,8 @@ TEST(Reduce, HeldChannelsOnTheKeptNodes)
     std::vector<Seen> fallA = ends(switchingPair(nand2, arcOf(nand2, "A", timing::Edge::Fall), kinds, {}, 1.2));
     ASSERT_EQ(fallA.size(), 1u);
     EXPECT_EQ(fallA[0].first, Node::PullDown);
-    EXPECT_EQ(fallA[0].second, Node::Rail);
+    EXPECT_EQ(fallA[0].second, Node::Ground);
+    EXPECT_EQ(switchingPair(nand2, arcOf(nand2, "A", timing::Edge::Fall), kinds, {}, 1.2).held[0].name, "XN1");
 
     // a21oi_1's B1 with A1 high and A2 low: XN1 joins the side net1 to Y, and XP1 holds the
     // precharged net2 at VDD
@@ -758,5 +759,6 @@ TEST(Reduce, HeldChannelsOnTheKeptNodes)
     EXPECT_EQ(seen[0].second, Node::Side);
     EXPECT_DOUBLE_EQ(side.held[0].body, side.side->body);
     EXPECT_EQ(seen[1].first, Node::PullUp);
-    EXPECT_EQ(seen[1].second, Node::Rail);
+    EXPECT_EQ(seen[1].second, Node::Supply);
+    EXPECT_EQ(side.held[1].name, "XP1");
 }

@@ -9,6 +9,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <string>
 
 using namespace ec;
@@ -657,6 +658,20 @@ TEST_P(HeldChannelsAgainstReference, ThreeHighPrechargedNode)
     expectEveryCase(test::withHeldChannels(test::threeHighTopPair()));
 }
 
+// An input that starts part of the way couples its step into the kept nodes at once, over their
+// capacitance with the held channels
+TEST_P(HeldChannelsAgainstReference, StepInput)
+{
+    Edge output = GetParam();
+    Pwl ramp = rampInput(30 * ps, inputEdgeFor(output), vdd, Thresholds{});
+    double start = output == Edge::Fall ? 0.3 * vdd : 0.7 * vdd;
+    Pwl stepped{{0.0, ramp.t.back()}, {start, ramp.v.back()}};
+    for (const cell::SwitchingPair& pair : {test::prechargedPair(), test::threeHighTopPair(), test::stackPair()}) {
+        SCOPED_TRACE(pair.pullDownKind.name + " " + pair.pullUpKind.name);
+        expectAgreement(output, stepped, {3 * fF, 0.0, 0.0}, {}, test::withHeldChannels(pair));
+    }
+}
+
 INSTANTIATE_TEST_SUITE_P(BothEdges, HeldChannelsAgainstReference, ::testing::Values(Edge::Fall, Edge::Rise),
                          [](const auto& info) {
                              return std::string(info.param == Edge::Fall ? "Fall" : "Rise");
@@ -749,4 +764,225 @@ TEST(HeldChannels, BadDevicesFail)
     cell::SwitchingPair body = test::withHeldChannels(test::stackPair());
     body.held.front().body = std::nan("");
     EXPECT_THROW(detail::makeEquations(body, Edge::Fall, rise, {2 * fF, 0.0, 0.0}, {}), Error);
+}
+
+// The jump of a precharged node at a stepped input, worked out from Meyer's split at rest. Before a
+// fall the held device sits from the node, a hair above ground, to ground; before a rise the node
+// and ground both sit at the device's own rail, so half the channel is on the node.
+TEST(HeldChannels, StepJumpTakesTheChannels)
+{
+    cell::SwitchingPair pair = test::withHeldChannels(test::prechargedPair());
+    const cell::PrechargedNode& node = *pair.pullDownPrecharged;
+    const cell::HeldChannel& held = pair.held.front();
+    ASSERT_EQ(held.ends[1].node, cell::HeldChannel::Node::Ground);
+    device::SizedLaw law = held.kind.law.at(held.geometry);
+    double channel = held.kind.capacitance.gatePerArea * held.geometry.width * held.geometry.length;
+    PiLoad load{2 * fF, 0.0, 0.0};
+    double step = 0.3;
+
+    detail::StageEquations fall = detail::makeEquations(pair, Edge::Fall, Pwl{{0.0, 20 * ps}, {step, vdd}}, load, {});
+    device::SizedLaw lower = node.lowerKind.law.at(node.geometry), upper = node.upperKind.law.at(node.geometry);
+    double rest = cell::prechargedLevel(lower, upper, node.body, vdd, 0.0, vdd);
+    double overdrive = vdd - law.threshold(rest);
+    double weight = 1.0 / (1.0 + std::exp(-overdrive * law.inverseWidth));
+    double drainSide = 1.0 / (2.0 - rest / overdrive);
+    double onNode = 2.0 / 3.0 * channel * weight * (1.0 - drainSide * drainSide);
+    EXPECT_NEAR(onNode, 0.5 * channel, 0.01 * channel);
+    EXPECT_NEAR(fall.initialInner().opening, rest + node.couplingCapacitance * step / (node.capacitance + onNode),
+                1e-9);
+    // The node's own capacitance alone would move it by more than half as much again
+    EXPECT_GT(node.couplingCapacitance * step / node.capacitance,
+              1.5 * node.couplingCapacitance * step / (node.capacitance + onNode));
+
+    detail::StageEquations rise =
+        detail::makeEquations(pair, Edge::Rise, Pwl{{0.0, 20 * ps}, {vdd - step, 0.0}}, load, {});
+    overdrive = vdd - law.threshold(0.0);
+    weight = 1.0 / (1.0 + std::exp(-overdrive * law.inverseWidth));
+    onNode = 0.5 * channel * weight;
+    EXPECT_NEAR(rise.initialInner().closing, -node.couplingCapacitance * step / (node.capacitance + onNode), 1e-9);
+
+    // Without a step the node starts at rest
+    detail::StageEquations ramped = detail::makeEquations(pair, Edge::Fall, Pwl{{0.0, 20 * ps}, {0.0, vdd}}, load, {});
+    EXPECT_DOUBLE_EQ(ramped.initialInner().opening, rest);
+}
+
+// Meyer's split against its closed form, with r = Vds / Vov and the channel weighted by the softplus
+// slope of the overdrive: the source end takes 2/3 (1 - ((1 - r) / (2 - r))^2) and the drain end
+// 2/3 (1 - (1 / (2 - r))^2), and at r >= 1 the drain end none. Below 1 mV of overdrive r is taken
+// against 1 mV, so at or below threshold the split is the saturated one times a weight of at most
+// one half.
+TEST(HeldChannels, MeyerSplitAgainstTheClosedForm)
+{
+    cell::SwitchingPair pair = test::withHeldChannels(test::stackPair());
+    const cell::HeldChannel& held = pair.held.front();
+    ASSERT_EQ(held.ends[0].node, cell::HeldChannel::Node::Output);
+    ASSERT_EQ(held.ends[1].node, cell::HeldChannel::Node::PullDown);
+    device::SizedLaw law = held.kind.law.at(held.geometry);
+    double channel = held.kind.capacitance.gatePerArea * held.geometry.width * held.geometry.length;
+    Pwl rise = rampInput(20 * ps, Edge::Rise, vdd, Thresholds{});
+    detail::StageEquations fall = detail::makeEquations(pair, Edge::Fall, rise, {2 * fF, 0.0, 0.0}, {});
+
+    auto weight = [&](double overdrive) { return 1.0 / (1.0 + std::exp(-overdrive * law.inverseWidth)); };
+    auto sourceEnd = [](double r) {
+        double side = (1.0 - std::min(r, 1.0)) / (2.0 - std::min(r, 1.0));
+        return 2.0 / 3.0 * (1.0 - side * side);
+    };
+    auto drainEnd = [](double r) {
+        double side = 1.0 / (2.0 - std::min(r, 1.0));
+        return 2.0 / 3.0 * (1.0 - side * side);
+    };
+    // Load on the output and on the node with the source at `source` V and Vds of `vds`, the source on
+    // the node or on the output
+    struct Split {
+        double source, drain;
+    };
+    auto split = [&](double source, double vds, bool sourceOnNode) {
+        detail::InnerState inner;
+        inner.opening = sourceOnNode ? source : source + vds;
+        detail::ChannelLoad load = fall.channelLoad(sourceOnNode ? source + vds : source, inner);
+        return sourceOnNode ? Split{load.inner.opening, load.output} : Split{load.output, load.inner.opening};
+    };
+    // Source level for an overdrive at a given Vds
+    auto sourceFor = [&](double overdrive, double vds) {
+        return (vdd - law.threshold(vds) - overdrive) / (1.0 + held.body);
+    };
+    // Vds at a given r with the source at `source`, through the threshold's fall with Vds
+    auto vdsAt = [&](double r, double source) {
+        double vds = 0.0;
+        for (int i = 0; i < 50; ++i)
+            vds = r * (vdd - (1.0 + held.body) * source - law.threshold(vds));
+        return vds;
+    };
+
+    const double source = 0.2;
+    for (bool sourceOnNode : {true, false}) {
+        SCOPED_TRACE(sourceOnNode ? "source on the node" : "source on the output");
+        double half = vdsAt(0.5, source);
+        double overdrive = vdd - (1.0 + held.body) * source - law.threshold(half);
+        ASSERT_GT(overdrive, 0.3);
+        Split middle = split(source, half, sourceOnNode);
+        EXPECT_NEAR(middle.source, 16.0 / 27.0 * channel * weight(overdrive), 1e-6 * channel);
+        EXPECT_NEAR(middle.drain, 10.0 / 27.0 * channel * weight(overdrive), 1e-6 * channel);
+
+        // Just below and just above Vov the split is the closed form, and nearly the same
+        Split below = split(source, vdsAt(0.99, source), sourceOnNode);
+        Split above = split(source, vdsAt(1.01, source), sourceOnNode);
+        double belowWeight = weight(vdd - (1.0 + held.body) * source - law.threshold(vdsAt(0.99, source)));
+        double aboveWeight = weight(vdd - (1.0 + held.body) * source - law.threshold(vdsAt(1.01, source)));
+        EXPECT_NEAR(below.source, sourceEnd(0.99) * channel * belowWeight, 1e-6 * channel);
+        EXPECT_NEAR(below.drain, drainEnd(0.99) * channel * belowWeight, 1e-6 * channel);
+        EXPECT_NEAR(above.source, 2.0 / 3.0 * channel * aboveWeight, 1e-6 * channel);
+        EXPECT_EQ(above.drain, 0.0);
+        EXPECT_NEAR(below.source, above.source, 0.001 * channel);
+        EXPECT_NEAR(below.drain, above.drain, 0.02 * channel);
+
+        // Either side of threshold, with Vds of half a millivolt and of 0.1 V
+        for (double overdrive : {-1e-3, 1e-3}) {
+            SCOPED_TRACE(overdrive);
+            Split small = split(sourceFor(overdrive, 0.5e-3), 0.5e-3, sourceOnNode);
+            EXPECT_NEAR(small.source, 16.0 / 27.0 * channel * weight(overdrive), 1e-6 * channel);
+            EXPECT_NEAR(small.drain, 10.0 / 27.0 * channel * weight(overdrive), 1e-6 * channel);
+            Split wide = split(sourceFor(overdrive, 0.1), 0.1, sourceOnNode);
+            EXPECT_NEAR(wide.source, 2.0 / 3.0 * channel * weight(overdrive), 1e-6 * channel);
+            EXPECT_EQ(wide.drain, 0.0);
+        }
+        EXPECT_LT(weight(-1e-3), 0.5);
+        EXPECT_GT(weight(1e-3), 0.5);
+    }
+}
+
+// Which end of a held device is listed first makes no difference to the load on any node
+TEST(HeldChannels, EndsSwapped)
+{
+    std::vector<cell::SwitchingPair> pairs = {test::stackPair(), test::threeHighPair(), test::sidePair(),
+                                              test::prechargedPair(), test::threeHighTopPair()};
+    for (const cell::SwitchingPair& bare : pairs) {
+        cell::SwitchingPair pair = test::withHeldChannels(bare);
+        cell::SwitchingPair swapped = pair;
+        for (cell::HeldChannel& held : swapped.held)
+            std::swap(held.ends[0], held.ends[1]);
+        for (Edge output : {Edge::Fall, Edge::Rise}) {
+            SCOPED_TRACE(bare.pullDownKind.name + " " + bare.pullUpKind.name + (output == Edge::Fall ? " fall" : " rise"));
+            Pwl input = rampInput(20 * ps, inputEdgeFor(output), vdd, Thresholds{});
+            detail::StageEquations first = detail::makeEquations(pair, output, input, {2 * fF, 0.0, 0.0}, {});
+            detail::StageEquations second = detail::makeEquations(swapped, output, input, {2 * fF, 0.0, 0.0}, {});
+            for (double v1 : {0.05, 0.6, 1.15})
+                for (double level : {0.0, 0.03, 0.5, 1.0}) {
+                    detail::InnerState inner{level, 0.8 * level, 1.1 - level};
+                    detail::ChannelLoad a = first.channelLoad(v1, inner), b = second.channelLoad(v1, inner);
+                    double scale = 1e-12 * (a.output + a.inner.opening + a.inner.closing + a.inner.side) + 1e-30;
+                    EXPECT_NEAR(a.output, b.output, scale);
+                    EXPECT_NEAR(a.inner.opening, b.inner.opening, scale);
+                    EXPECT_NEAR(a.inner.closing, b.inner.closing, scale);
+                    EXPECT_NEAR(a.inner.side, b.inner.side, scale);
+                }
+        }
+    }
+}
+
+// A held device with a garbled share or size, or held on with an end on the other rail, is refused
+// with its name
+TEST(HeldChannels, BadSharesSizesAndRails)
+{
+    Pwl rise = rampInput(20 * ps, Edge::Rise, vdd, Thresholds{});
+    auto refused = [&](const cell::SwitchingPair& pair, Edge output, const std::string& part) {
+        Pwl input = output == Edge::Fall ? rise : rampInput(20 * ps, Edge::Fall, vdd, Thresholds{});
+        try {
+            detail::makeEquations(pair, output, input, {2 * fF, 0.0, 0.0}, {});
+            ADD_FAILURE() << "accepted a held device with " << part;
+        } catch (const Error& error) {
+            EXPECT_NE(std::string(error.what()).find("XH"), std::string::npos) << error.what();
+            EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
+        }
+    };
+    const cell::SwitchingPair precharged = test::withHeldChannels(test::threeHighTopPair());
+    ASSERT_EQ(precharged.held.size(), 2u);
+    ASSERT_DOUBLE_EQ(precharged.held[1].ends[0].share, 0.5);
+    for (double share : {std::nan(""), -0.1, 0.0, std::nextafter(1.0, 2.0), 1.5}) {
+        SCOPED_TRACE(share);
+        cell::SwitchingPair pair = precharged;
+        pair.held[1].ends[0].share = share;
+        refused(pair, Edge::Rise, "share");
+    }
+    for (double share : {1e-3, 1.0}) {
+        cell::SwitchingPair pair = precharged;
+        pair.held[1].ends[0].share = share;
+        EXPECT_NO_THROW(detail::makeEquations(pair, Edge::Rise, rampInput(20 * ps, Edge::Fall, vdd, Thresholds{}),
+                                              {2 * fF, 0.0, 0.0}, {}));
+    }
+
+    cell::SwitchingPair narrow = test::withHeldChannels(test::stackPair());
+    narrow.held.front().geometry.width = 0.0;
+    refused(narrow, Edge::Fall, "width");
+    cell::SwitchingPair shortened = test::withHeldChannels(test::stackPair());
+    shortened.held.front().geometry.length = 0.0;
+    refused(shortened, Edge::Fall, "length");
+    cell::SwitchingPair garbled = test::withHeldChannels(test::stackPair());
+    garbled.held.front().geometry.length = std::nan("");
+    refused(garbled, Edge::Fall, "length");
+
+    // An NMOS held on from the node to the supply, and a PMOS from the node to ground
+    cell::SwitchingPair nmos = test::withHeldChannels(test::prechargedPair());
+    nmos.held.front().ends[1].node = cell::HeldChannel::Node::Supply;
+    refused(nmos, Edge::Fall, "an NMOS held on with an end on the supply");
+    refused(nmos, Edge::Rise, "an NMOS held on with an end on the supply");
+    cell::SwitchingPair pmos = precharged;
+    pmos.held[1].ends[1].node = cell::HeldChannel::Node::Ground;
+    refused(pmos, Edge::Rise, "a PMOS held on with an end on ground");
+}
+
+// A piece across which node 1's capacitance moves by 4.9% is kept and one with 5.1% is halved, in
+// either direction
+TEST(HeldChannels, CapacitanceStepLimit)
+{
+    const double start = 4.0 * fF;
+    EXPECT_FALSE(detail::capacitanceMovesTooFar(start, 1.049 * start));
+    EXPECT_TRUE(detail::capacitanceMovesTooFar(start, 1.051 * start));
+    EXPECT_FALSE(detail::capacitanceMovesTooFar(start, 0.951 * start));
+    EXPECT_TRUE(detail::capacitanceMovesTooFar(start, 0.949 * start));
+    EXPECT_FALSE(detail::capacitanceMovesTooFar(start, start));
+    EXPECT_THROW(detail::capacitanceMovesTooFar(start, std::nan("")), Error);
+    EXPECT_THROW(detail::capacitanceMovesTooFar(0.0, start), Error);
+    EXPECT_THROW(detail::capacitanceMovesTooFar(start, -start), Error);
+    EXPECT_THROW(detail::capacitanceMovesTooFar(std::numeric_limits<double>::infinity(), start), Error);
 }

@@ -160,6 +160,7 @@ inline cell::SwitchingPair withHeldChannels(cell::SwitchingPair pair)
     auto held = [&](const device::DeviceKind& kind, const device::Geometry& geometry, Node first, double firstShare,
                     Node second, double secondShare, double body) {
         cell::HeldChannel device;
+        device.name = "XH" + std::to_string(pair.held.size());
         device.kind = kind;
         device.kind.capacitance.gatePerArea = 1.5e-2;
         device.geometry = geometry;
@@ -176,10 +177,10 @@ inline cell::SwitchingPair withHeldChannels(cell::SwitchingPair pair)
         held(pmos, pair.pullUpInner->geometry, Node::PullUp, 1.0, Node::PullUp, 1.0, pair.pullUpInner->body);
     }
     if (pair.pullDownPrecharged)
-        held(nmos, pair.pullDownPrecharged->geometry, Node::PullDown, 1.0, Node::Rail, 1.0, 0.0);
+        held(nmos, pair.pullDownPrecharged->geometry, Node::PullDown, 1.0, Node::Ground, 1.0, 0.0);
     if (pair.pullUpPrecharged) {
         held(pmos, pair.pullUpPrecharged->geometry, Node::PullUp, 1.0, Node::PullUp, 0.5, pair.pullUpPrecharged->body);
-        held(pmos, pair.pullUpPrecharged->geometry, Node::PullUp, 0.5, Node::Rail, 1.0, 0.0);
+        held(pmos, pair.pullUpPrecharged->geometry, Node::PullUp, 0.5, Node::Supply, 1.0, 0.0);
     }
     if (pair.side)
         held(pair.side->joinKind, pair.side->join, Node::Output, 1.0, Node::Side, 1.0, pair.side->body);
