@@ -312,13 +312,15 @@ stays within 33 mV of net2 until the output passes 90%. With the node, km of C's
 Held channels
 -------------
 
-A device whose gate sits at its conducting rail for the whole edge holds a channel charge that
-moves with its drain and source voltages. Cout and the kept nodes' capacitances hold junctions,
+A device whose gate is held at the level that turns it on for the whole edge holds a channel charge
+that moves with its drain and source voltages. Cout and the kept nodes' capacitances hold junctions,
 overlaps and driven gates only, so that charge was missing. In probe decks of nor3_1's A rise
 (A falling) at tt_1p20V_27C, tt_1p20V_m40C and ff_1p32V_m40C, ngspice moved 3.7 to 4.2 fF of charge
 per volt of output while the output passed 20 to 80%, where the bare closed form counted 3.0 to
 3.7 fF, at fast and slow inputs alike. At tt_1p20V_m40C the drain side of C (XP2, between net2 and
-Y) grew from 0.90 to 1.35 fF as C left saturation, against 0.86 fF counted.
+Y) grew from 0.90 to 1.35 fF as C left saturation, against 0.86 fF counted. That probe evidence is
+for a PMOS (XP2 of nor3_1) only. No NMOS held device was probed, so the channels of nand2_2 and of
+a21oi_1's NMOS take the same form without a charge measurement of their own.
 
 Each held device whose two ends lie on node 1, a kept node (inner, precharged or side) or a rail
 loads its two ends with Meyer's capacitances to the gate, which is an AC ground::
@@ -326,15 +328,24 @@ loads its two ends with Meyer's capacitances to the gate, which is an AC ground:
     Cs = 2/3 Cch [1 - ((Vov - Vds) / (2 Vov - Vds))^2]
     Cd = 2/3 Cch [1 - (Vov / (2 Vov - Vds))^2]          (Vds < Vov; beyond it Cs = 2/3 Cch, Cd = 0)
 
-Cch is the kind's gate capacitance per area times W L, and Vov = VDD - (1 + β) Vs - Vth(Vds) comes
-from the device's own single law, with β the body coefficient of the kept node on its path (0 with
-its source on the rail). Both are weighted by 1 / (1 + exp(-Vov / w)), the slope of the law's
-softplus overdrive, so the charge fades out below threshold. At Vds = 0 each end takes Cch / 2, in
-saturation the source takes 2/3 Cch and the drain nothing. For C of nor3_1 at tt_1p20V_m40C, Cch
-is 0.84 fF, so node 1 gains up to 0.42 fF as C leaves saturation, close to the 0.45 fF that the
-probe measured. A net counted on a precharged node by its share of the node's level takes the
-device's capacitance by the same share. A held device with an end on a net that no node keeps is
-left out, as is A's PMOS on nor3_1's B arcs, whose net3 stays near VDD.
+Vov = VDD - (1 + β) Vs - Vth(Vds) comes from the device's own single law, with β the body
+coefficient of the kept node on its path (0 with its source on the rail). Both capacitances are
+weighted by 1 / (1 + exp(-Vov / w)), the slope of the law's softplus overdrive, so the charge fades
+out below threshold. At Vds = 0 each end takes Cch / 2, in saturation the source takes 2/3 Cch and
+the drain nothing. At or below threshold (Vov <= 0) the forms take 1 mV in place of Vov, so any Vds
+past 1 mV gives the saturated split, times a fade weight of at most 0.5. A source kicked past its
+rail, as by the coupled step of an input, counts at the rail in Vov.
+
+Cch is the kind's gate capacitance per area times W L. That figure is the charge-equivalent average
+of Cgg over the 0 to VDD swing with drain, source and bulk tied, so it stands in for the fully-on
+channel, which is larger at full inversion. For C of nor3_1 at tt_1p20V_m40C, Cch is 0.84 fF, so
+node 1 gains up to 0.42 fF as C leaves saturation, close to the 0.45 fF that the probe measured.
+
+A net counted on a precharged node by its share of the node's level takes the device's capacitance
+by the same share. A held device with an end on a net that no node keeps is left out, as is A's PMOS
+on nor3_1's B arcs, whose net3 stays near VDD. The forms take the device's rail end at its own rail
+(VSS for an NMOS, VDD for a PMOS), so a held NMOS with an end on VDD, or a PMOS with one on VSS, is
+refused with its name. So are a share outside (0, 1] and a width or length that is not positive.
 
 =================================== ================= ==========================================
 Arcs                                Held device       Ends
@@ -357,11 +368,27 @@ Meyer's capacitances ignore the transcapacitance between the two ends, so the ch
 not a state function. Node 1 takes the capacitance as a constant on each piece, the mean of its
 values at the piece's start and end, solved again up to four times until it holds within 1e-4, so
 its charge follows the trapezoidal rule. A piece across which the capacitance moves by more than 5%
-is shortened. For a capacitance that moves one way across the piece, that bounds the charge the
-mean can miss at 2.5% of the piece's capacitive charge. The kept nodes take theirs at the start of
-each of their steps, which move no level by more than 2% of VDD. Between a 20% and a 0.2% limit,
-the bare delay and slew of nor3_1's A rise at 10 ps and 2.6 ns into 0.5 fF at tt_1p20V_m40C moved
-by 0.2% at most.
+is halved. For a capacitance that moves one way across the piece, that bounds the charge the mean
+can miss at 2.5% of the piece's capacitive charge. Whenever a piece's length changes (a rejection on
+the error estimate, the cut on a node's largest change, a halving) the mean starts again from the
+start value, and a piece that node 1 takes through Vdsat is solved again up to the crossing rather
+than cut on the longer piece's mean. The solved-again piece can end a hair above Vdsat, and a
+crossing within the first thousandth of the next piece is then left to that piece's end. The
+capacitance is continuous in the levels, so 30 halvings bring any sound piece under the limit, and a
+piece still past it after that is an error rather than kept.
+
+The kept nodes take theirs at the start of each of their steps, which move no level by more than 2%
+of VDD. Between a 20% and a 0.2% limit on a piece, the bare delay and slew of nor3_1's A rise at
+10 ps and 2.6 ns into 0.5 fF at tt_1p20V_m40C moved by 0.2% at most. An input that starts with a
+step moves each kept node by its coupled charge over the node's capacitance with the held channels
+at rest, as a change of the input's slope does later in the edge.
+
+Each pass of node 1's mean evaluates the pair and steps the kept nodes once more, so a piece of a
+cell with held devices costs up to five evaluations where one without costs one, and more where it
+is halved. With every ngspice run taken from the cache, the held channels made ``calibrate`` at
+tt_1p20V_m40C take 30 CPU seconds against 19, and ``liberty`` at tt_1p20V_27C 34 against 29, in the
+runs of 2026-12-21, before the mean was restarted on every change of length. Every table of that
+library stays within the interpolation share, at 30 points an axis at most.
 
 In Meyer's forms the overdrive stands for the saturation voltage of a long channel. The law's
 Vdsat at full gate drive is 0.3 to 0.6 V at the kit corners, against an overdrive of 0.7 to 1.0 V,
@@ -387,18 +414,26 @@ overdrive, every end                              5
 the same with the 5% limit on a piece (built)     4
 ================================================= ===============
 
-The choice was made with the whole unseen set of those five corners in view, so the gate is no
-longer an untouched test of the form. The bare closed form, which no fit touches, speaks for it
-more plainly: over the training points of nand2_2, nor3_1 and a21oi_1 at the nine corners, the rms
-of the bare delay and slew errors per transition fell from 3.6% to 2.4% on average. It fell at
-every corner but ss_1p08V_125C (1.8% to 2.4%). There nor3_1's A rise now comes out too slow in the
-bare form, its delay and slew up to 17% long at 17.4 ps into 0.95 fF, and a kout of 0.82 takes it
-back.
+The form and the 5% limit were both chosen from this table, with the whole unseen set of those five
+corners in view, so the gate there is no longer an untouched test of the form. The fitted factors
+are also sensitive to small changes of the closed form. With the limit set to 2% or 1%, which moves
+no bare figure by more than 0.2%, the refitted km of nor3_1's A rise at ss_1p08V_m40C went from 0.63
+to 0.64 and 0.82, and the worst unseen ratio of a21oi_1's A1 rise at tt_1p20V_m40C from 1.13 to 1.32
+and 1.22. A difference of one cell in the table above, and ratios within about 0.2 of each other,
+therefore lie within the noise that the fit showed when only the piece limit moved, and these runs
+do not tell the last row apart from the two rows of 5.
+
+The bare closed form, which no fit touches, speaks for the form more plainly: over the training
+points of nand2_2, nor3_1 and a21oi_1 at the nine corners, the rms of the bare delay and slew errors
+per transition fell from 3.6% to 2.4% on average. It fell at every corner but ss_1p08V_125C (1.8%
+to 2.4%). There nor3_1's A rise now comes out too slow in the bare form, its delay and slew up to
+17% long at 17.4 ps into 0.95 fF, and a kout of 0.82 takes it back.
 
 With the calibration fitted again at all nine corners, the worst ratio over every transition,
 point and figure of each cell against the allowance moved as follows (a21oi_1 without the B1 rise
 and fall with A1 and A2 low, which stay at 3.94, 1.85, 1.12 and 1.69 of the allowance at
-ff_1p32V_m40C, ff_1p32V_27C, ff_1p32V_125C and ss_1p08V_27C; inv_1 does not move):
+ff_1p32V_m40C, ff_1p32V_27C, ff_1p32V_125C and ss_1p08V_27C; inv_1 does not move). At the five
+corners of the comparison:
 
 ============== ============= ============= =============
 Corner         nand2_2       nor3_1        a21oi_1
@@ -408,11 +443,21 @@ tt_1p20V_m40C  0.45 to 0.41  1.40 to 0.76  1.04 to 1.13
 ff_1p32V_m40C  0.56 to 0.41  1.17 to 0.86  1.22 to 1.07
 ss_1p08V_m40C  1.07 to 0.89  1.67 to 1.12  1.11 to 0.90
 ss_1p08V_125C  0.75 to 0.75  0.66 to 0.73  1.31 to 1.21
+============== ============= ============= =============
+
+The four corners outside that selection played no part in the choice:
+
+============== ============= ============= =============
+Corner         nand2_2       nor3_1        a21oi_1
+============== ============= ============= =============
 tt_1p20V_125C  0.42 to 0.49  1.18 to 0.93  0.82 to 0.63
 ff_1p32V_27C   0.52 to 0.47  1.01 to 0.99  1.01 to 0.91
 ff_1p32V_125C  0.38 to 0.77  1.08 to 1.30  0.72 to 0.67
 ss_1p08V_27C   0.70 to 0.54  0.72 to 0.60  1.23 to 0.88
 ============== ============= ============= =============
+
+Of these, ff_1p32V_125C got worse for two cells, nand2_2's delay from 0.38 to 0.77 of the allowance
+and nor3_1 from 1.08 to 1.30, and tt_1p20V_125C for nand2_2 (0.42 to 0.49).
 
 The transitions past the allowance went from 19 to 7, and no fit ends on a bound at any of the
 nine corners (km of nor3_1's A rise sat on 0.5 at tt_1p20V_m40C before). These misses remain, all
@@ -420,17 +465,9 @@ in delay or slew at the driving point: a21oi_1's A1 rise at p02 in delay (-5.63%
 -6.03% at ss_1p08V_125C) and its A2 rise at p02 in delay (-5.01% at tt_1p20V_m40C), nor3_1's A rise
 at p02 (slew -5.58% at ss_1p08V_m40C, delay +6.50% at ff_1p32V_125C, where it was 0.90 of the
 allowance before), nor3_1's C fall at p08 at ff_1p32V_125C (-5.52%, -5.42% before) and a21oi_1's B1
-rise with A1 low and A2 high at p08 at ff_1p32V_m40C (-5.33%, -5.40% before).
-
-The fitted factors are sensitive to small changes of the closed form. With the 5% limit above set
-to 2% or 1%, which moves no bare figure by more than 0.2%, the refitted km of nor3_1's A rise at
-ss_1p08V_m40C went from 0.63 to 0.64 and 0.82, and the worst unseen ratio of a21oi_1's A1 rise at
-tt_1p20V_m40C from 1.13 to 1.32 and 1.22. Ratios within about 0.2 of each other are therefore not
-told apart by these runs.
-
-With every ngspice run taken from the cache, the held channels made ``calibrate`` at
-tt_1p20V_m40C take 30 CPU seconds against 19, and ``liberty`` at tt_1p20V_27C 34 against 29. Every
-table of that library stays within the interpolation share, at 30 points an axis at most.
+rise with A1 low and A2 high at p08 at ff_1p32V_m40C (-5.33%, -5.40% before). These figures come
+from the runs of 2026-12-21, before the mean was restarted on every change of length and before the
+step took the held channels, and were not run again after those changes.
 
 Output
 ------
