@@ -224,7 +224,7 @@ these findings.
        and nand2_2 at the nine corners before that (28 to 34); the chained cells are not built yet
 
 Review of the plan changes after the four-cell library
------------------------------------------------------
+------------------------------------------------------
 
 A reading of the work items that followed the four-cell library, with small ngspice runs, gave
 these findings among others. The rows below are those of the review repairs; the others belong to

@@ -117,7 +117,7 @@ every φ by one order and τ by one power. A is a positive diagonal matrix times
 its two eigenvalues λ1 and λ2 are real. For the 2 by 2 matrix M = A τ a function is
 f(M) = f(μ1) I + f[μ1, μ2] (M - μ1 I), with μi = λi τ and the divided difference
 f[μ1, μ2] = (f(μ1) - f(μ2)) / (μ1 - μ2). When the two are closer than 1e-6 the divided difference
-is replaced by the derivative at their midpoint, φk' = φk - k φ(k+1). For |z| < 1 the φ functions
+is replaced by the derivative at their midpoint, φk' = φk - k φ(k+1). For ``|z| < 1`` the φ functions
 come from the series of φ5 and φk = z φ(k+1) + 1/k!, because the closed forms cancel there. This
 form needs no inverse of A, so it also holds where the device pair conducts nothing (g = 0).
 
@@ -134,7 +134,7 @@ also gives the conductance g and the input's share of dR/dt. Each piece is built
 
 The change that the correction of b makes at the piece end is the error estimate. The next piece
 is 0.9 (tolerance / estimate)^(1/4) times as long, at most four times, and a piece whose estimate
-passes four tolerances is solved again, shorter. The tolerance is 5e-4 VDD. A piece also ends at the
+passes four tolerances is solved again, shorter. The tolerance is 1e-4 VDD. A piece also ends at the
 next input point and at the threshold crossing in the off region, and it changes v1 or v2 by at most
 a tenth of VDD. A piece that would stop within a quarter of its length of an input point goes on to
 it. The device currents at the end are those of the evaluation, carried over the small distance to
@@ -638,8 +638,8 @@ DIBL and lambda near 1/shield, because the switching device's drain sits at an i
 kind is fitted with these terms, the single devices too, and without them the stacks switching at
 or near the rail missed the bound by up to 2.7 times at the three kit corners.
 
-The fit takes every second |Vgs| step and every second |Vds| step of the points not held out, and
-every |Vds| step below 0.2 V, where the current is small beside the bound's share of the on current.
+The fit takes every second ``|Vgs|`` step and every second ``|Vds|`` step of the points not held out,
+and every ``|Vds|`` step below 0.2 V, where the current is small beside the bound's share of the on current.
 The points between its steps are played back with the held-out ones. In the extraction at
 tt_1p20V_27C of 2026-12-21 each kind's fit took 15 to 19 CPU seconds on 5982 points, where the
 whole grid less the held-out quarter (20100 points a kind) had taken 60 to 91 CPU seconds in the
@@ -683,12 +683,12 @@ transfer curve, whose tails rest on the opening device's saturated current at 1 
 the Ion floor of the bound allows relative errors of 3 to 20%. The fit therefore aims for tighter
 local targets in two regions:
 
-================ =========================================================== ==========
-Region           Points                                                      Target
-================ =========================================================== ==========
-deep-linear      |Vgs| from VDD - 0.1 V to VDD, |Vds| above 0 and up to VDD/4 0.5% of Id
-near threshold   |Vds| from VDD/2 up, Id from 1 to 10% of Ion                 3% of Id
-================ =========================================================== ==========
+============== ===================================================================== ==========
+Region         Points                                                                Target
+============== ===================================================================== ==========
+deep-linear    ``|Vgs|`` from VDD - 0.1 V to VDD, ``|Vds|`` above 0 and up to VDD/4  0.5% of Id
+near threshold ``|Vds|`` from VDD/2 up, Id from 1 to 10% of Ion                      3% of Id
+============== ===================================================================== ==========
 
 The drain voltage reaches a quarter of VDD so that the 80% crossing of the driving point (a fifth of
 VDD) lies inside the region. The second region is set by the current and not by the law's vth,
@@ -749,18 +749,22 @@ committed laws before this work                                     21
 targets over the whole fit, 0.9 of the bound as the share           18
 targets last, 0.8 as the share, twelve stack starts                 25
 the same with the 2% gain and the unequal law of the cell's devices 24
-the same with the held channels                                     29
+the same with the held channels and their review's repairs         29
 =================================================================== =======
 
 The committed laws before this work are those of commit "transitionKey spells the side state ...".
 
 The device playback figures at tt_1p20V_27C, ff_1p32V_m40C, tt_1p20V_m40C and ss_1p08V_m40C were
 in view when the targets, their regions and the share were chosen, and the whole unseen set above
-when the first variant was dropped. The targets cost nor3_1 its pass at tt_1p20V_27C: its A rise
-misses at p00 (10 ps into 0.5 fF) with the delay 6.2% long. With the earlier single PMOS law put
-back at that corner and the rest as committed, the same transition still misses, at p02 with the
-delay 5.7% short, so no single law change explains it. "Held channels" and the rows of
-signoff/pending give the remaining misses.
+when the first variant was dropped. Before the held channels, the targets cost nor3_1 its pass at
+tt_1p20V_27C: its A rise missed at p00 (10 ps into 0.5 fF) with the delay 6.2% long. With the
+earlier single PMOS law put back at that corner and the rest as then committed, the same transition
+still missed, at p02 with the delay 5.7% short, so no single law change explains it. With the held
+channels and the repairs of their review, nor3_1 passes there again (A rise at 0.99 of the
+allowance, p02 delay -4.95%). The last row is the run that wrote the committed calibration. The rows
+of signoff/pending give the seven cell-corners that still miss. Six of them miss on arcs that switch
+at the rail below a fully-on device at the output (nor3_1's A rise, a21oi_1's A1 rise), mostly at
+p02 and the band, and one on a21oi_1's B1 fall with A1 and A2 low at the shielded π p08.
 
 Stack stage
 -----------
