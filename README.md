@@ -144,8 +144,9 @@ The sample CI runs:
 
 - the committed laws of all nine corners played back on every fourth gate row of the bias points
   left out of the fit, and on every row for a kind that missed, with the single NMOS and PMOS of
-  tt_1p20V_27C extracted afresh, which must equal their committed laws in every digit; `make
-  release` extracts every kind at every corner and checks the same;
+  tt_1p20V_27C extracted afresh, whose current must lie within 1e-6 of the bound of their committed
+  laws' at every grid point; `make release` extracts every kind at every corner and checks that
+  the parameter lines are unchanged;
 - at tt_1p20V_27C, calibration of every transition and every unseen point;
 - at the eight other corners, libraries written from committed calibration factors, one transition
   recalibrated for every kind that opens in some transition, and the unseen points of one
@@ -156,6 +157,39 @@ The sample CI runs:
 
 Six cells at full coverage add mux2_1 and buf_8 (14 transitions a corner), which by the unit costs
 above add about 9 minutes on 2 cores, so the chains must bring their own savings.
+
+The law fit with its local targets and twelve stack starts, the unequal law fitted at extraction and
+the held channels (doc/method.rst) were timed in two runs of .ci/run on clean clones of main at
+commit "Calibration of the sampled corners and the pending rows from the run with the held
+channels' repairs ...", side by side on another host of the same kind on 2026-12-21, with an empty
+HOME and empty caches. Both were green with SIGNOFF OPEN, lock and faults passing:
+
+| Run | Cores | Wall |
+|---|---|---|
+| M | 2 (`taskset -c 0,1`) | 19 min 53 s |
+| L | 6 (`taskset -c 2-7`) | 8 min 54 s |
+
+| Step | Unit | M, 2 cores, wall | L, 6 cores, wall | CPU per step (M) |
+|---|---|---|---|---|
+| build (CMake, ccache empty) | | 2 min 19 s | 55 s | 270 s |
+| playback of the committed laws | corner | 11 to 18 s | 5 to 8 s | 21 to 34 s |
+| extract, tt_1p20V_27C, nmos and pmos | | 51 s | 45 s | 96 s |
+| unequal, nine corners (the playback's deck, from the run cache) | corner | under 0.1 s | under 0.1 s | |
+| calibrate, 22 transitions at tt_1p20V_27C | | 47 s | 19 s | 93 s |
+| calibrate, the sample at eight corners | corner | 18 to 24 s | 7 to 12 s | 33 to 42 s |
+| verify, 22 transitions at tt_1p20V_27C | | 57 s | 23 s | 113 s |
+| verify, the sample at eight corners | corner | 31 to 41 s | 12 to 16 s | 60 to 81 s |
+| liberty, nine corners | corner | 12 to 20 s | 6 to 7 s | 24 to 39 s |
+| unit tests | | 1 min 58 s | 43 s | 235 s |
+| `signoff run`, nine corners, four cells, five planted faults | | 58 s | 37 s | 91 s |
+| unmet run and its figures | | 6 s | 4 s | 11 s |
+
+The ngspice decks took about 2.5 times less CPU on this host than in runs E to H (verify at
+tt_1p20V_27C 113 against 299 s), so the wall times of the two hosts do not compare. The fit's own
+cost shows in the steps that fit: the fresh extraction at tt_1p20V_27C, whose two fits took 43 and
+47 CPU s in the extraction that wrote the committed models, and the unit tests, which took 235 CPU s
+against 221 in run H although the ngspice decks among them ran faster. Run M is 25 minutes inside
+the 45 at which the sample shrinks.
 
 ### Speed of the closed form and the law fit
 
