@@ -200,15 +200,6 @@ spice::Deck playbackDeck(const std::string& name, const Corner& corner, const Ki
     return deck;
 }
 
-std::string failures(const std::vector<spice::DeckResult>& results)
-{
-    std::string text;
-    for (const spice::DeckResult& result : results)
-        if (!result.ok)
-            text += "\n  deck " + result.name + ": " + result.error;
-    return text;
-}
-
 }  // namespace
 
 BiasGrid biasGrid(const Corner& corner)
@@ -489,7 +480,7 @@ void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Ru
                 cases.push_back(entry);
             }
     std::vector<spice::DeckResult> results = runner.run(decks);
-    std::string failed = failures(results);
+    std::string failed = spice::failedDecks(results);
     if (!failed.empty())
         throw Error("playback at " + corner.name + ": decks failed:" + failed);
 
@@ -581,7 +572,7 @@ ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
         unequal->addSweeps(decks);
     }
     std::vector<spice::DeckResult> first = runner.run(decks);
-    std::string failed = failures(first);
+    std::string failed = spice::failedDecks(first);
     if (!failed.empty())
         throw Error("extract " + corner.name + ": decks failed:" + failed);
 

@@ -11,15 +11,6 @@ namespace ec::device {
 
 namespace {
 
-std::string failures(const std::vector<spice::DeckResult>& results)
-{
-    std::string text;
-    for (const spice::DeckResult& result : results)
-        if (!result.ok)
-            text += "\n  deck " + result.name + ": " + result.error;
-    return text;
-}
-
 PointError worstOfBoth(const PlaybackSummary& playback)
 {
     PointError spice = worstError(playback.spice);
@@ -106,7 +97,7 @@ std::vector<UnequalKindResult> playUnequalLaws(const Corner& corner, const std::
     for (const UnequalCase& entry : cases)
         decks.push_back(unequalDeck(unequalDeckName(entry, corner), corner, entry.cell, entry.path, entry.law.law));
     std::vector<spice::DeckResult> results = runner.run(decks);
-    std::string failed = failures(results);
+    std::string failed = spice::failedDecks(results);
     if (!failed.empty())
         throw Error("playback of the unequal laws at " + corner.name + ": decks failed:" + failed);
 

@@ -189,10 +189,7 @@ int runUnequal(const std::vector<std::string>& args)
     runnerOptions.buildDir = buildDir;
     runnerOptions.workers = options.integer("workers", 0);
     std::vector<spice::DeckResult> results = spice::Runner(runnerOptions).run(decks);
-    std::string failed;
-    for (const spice::DeckResult& result : results)
-        if (!result.ok)
-            failed += "\n  deck " + result.name + ": " + result.error;
+    std::string failed = spice::failedDecks(results);
     if (!failed.empty())
         throw Error("unequal stacks at " + corner.name + ": decks failed:" + failed);
 

@@ -149,6 +149,15 @@ DeckResult Runner::runOne(const Deck& deck)
     return run({deck}).front();
 }
 
+std::string failedDecks(const std::vector<DeckResult>& results)
+{
+    std::string text;
+    for (const DeckResult& result : results)
+        if (!result.ok)
+            text += "\n  deck " + result.name + ": " + result.error;
+    return text;
+}
+
 std::vector<DeckResult> Runner::run(const std::vector<Deck>& decks)
 {
     std::vector<DeckResult> results(decks.size());

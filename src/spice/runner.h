@@ -54,6 +54,9 @@ private:
     Pool pool_;
 };
 
+// The failed decks of a run, a line "\n  deck NAME: ERROR" each, or "" when every deck ran.
+std::string failedDecks(const std::vector<DeckResult>& results);
+
 // Result lines of an ngspice log. Throws Error when a declared name is missing, not a finite
 // number, or when the log shows an ngspice error.
 std::map<std::string, double> parseResults(const std::string& log,

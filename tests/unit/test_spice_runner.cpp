@@ -242,3 +242,19 @@ TEST_F(SpiceRunner, ZeroResistancePi)
     std::cout << "pi with R = 0: tpd " << results[0].value("tpd") << " s (C2 = 0), " << results[2].value("tpd")
               << " s (C2 = 100 fF)\nliteral R = 0: " << results[1].error << "\n" << results[3].error << "\n";
 }
+
+// Every failed deck is named with its error, in the order of the run, and a run with none gives "".
+TEST(SpiceFailedDecks, NamesEachFailedDeckInOrder)
+{
+    DeckResult good, first, second;
+    good.name = "good";
+    good.ok = true;
+    first.name = "first";
+    first.error = "timestep too small";
+    second.name = "second";
+    second.error = "no value";
+    EXPECT_EQ(failedDecks({good}), "");
+    EXPECT_EQ(failedDecks({}), "");
+    EXPECT_EQ(failedDecks({first, good, second}), "\n  deck first: timestep too small\n  deck second: no value");
+    EXPECT_EQ(failedDecks({second, first}), "\n  deck second: no value\n  deck first: timestep too small");
+}
