@@ -415,17 +415,6 @@ GateRows gateRows(const BiasGrid& grid, int full, int stride)
 }
 
 // The worst playback point of a kind that missed, for the model file header.
-std::string missFigure(const KindResult& kind)
-{
-    PointError worst = worstError(kind.playback.spice);
-    PointError own = worstError(kind.playback.own);
-    if (own.ratio > worst.ratio)
-        worst = own;
-    char text[256];
-    std::snprintf(text, sizeof text, "%.3f of the bound (%+.2f%% of Id) at %s", worst.ratio, worst.percent,
-                  worst.where.c_str());
-    return text;
-}
 
 // Plays every kind's law back beside its devices: the bias points that the fit left out at the
 // training widths (held out, or between its steps), and every point at the widths that it left
@@ -501,11 +490,7 @@ void runPlayback(const Corner& corner, std::vector<KindResult>& kinds, spice::Ru
 
             // The regions are set by the bias and the current, not by the law's vth, so they take
             // the points below the bound's Vth - 0.1 V as well.
-            IvPoint point{entry.geometry, vgs, vds, real, ion};
-            if (real > 0.0 && deepLinear(point, corner.vdd))
-                kind.playback.deepLinear.push_back({std::fabs(law / real - 1.0), 100.0 * (law - real) / real, where});
-            if (real > 0.0 && nearThreshold(point, corner.vdd))
-                kind.playback.nearThreshold.push_back({std::fabs(law / real - 1.0), 100.0 * (law - real) / real, where});
+            addRegionPoint(kind.playback, {entry.geometry, vgs, vds, real, ion}, law, where, corner.vdd);
 
             if (vgs < kind.kind.law.threshold(entry.geometry, vds) - 0.1)
                 continue;
@@ -636,7 +621,7 @@ ExtractResult extractCorner(const Corner& corner, const ExtractOptions& options)
     runPlayback(corner, result.kinds, runner, std::vector<int>(result.kinds.size(), 1));
     for (const KindResult& kind : result.kinds)
         if (!kind.lawMet)
-            result.model.missed[kind.spec.name] = missFigure(kind);
+            result.model.missed[kind.spec.name] = missFigure(kind.playback);
     if (unequal) {
         result.unequal = unequal->finish(runner);
         recordUnequal(result.model, result.unequal);
@@ -706,6 +691,33 @@ ExtractResult playbackModel(const Corner& corner, const DeviceModel& model, cons
     return result;
 }
 
+PointError worstPlayback(const PlaybackSummary& playback)
+{
+    PointError spice = worstError(playback.spice);
+    PointError own = worstError(playback.own);
+    return own.ratio > spice.ratio ? own : spice;
+}
+
+std::string missFigure(const PlaybackSummary& playback)
+{
+    PointError worst = worstPlayback(playback);
+    char text[256];
+    std::snprintf(text, sizeof text, "%.3f of the bound (%+.2f%% of Id) at %s", worst.ratio, worst.percent,
+                  worst.where.c_str());
+    return text;
+}
+
+void addRegionPoint(PlaybackSummary& playback, const IvPoint& point, double law, const std::string& where, double vdd)
+{
+    if (!(point.id > 0.0))
+        return;
+    PointError error{std::fabs(law / point.id - 1.0), 100.0 * (law - point.id) / point.id, where};
+    if (deepLinear(point, vdd))
+        playback.deepLinear.push_back(error);
+    if (nearThreshold(point, vdd))
+        playback.nearThreshold.push_back(error);
+}
+
 std::string regionFigure(const std::vector<PointError>& errors)
 {
     if (errors.empty())
@@ -734,6 +746,24 @@ std::string regionLines(const PlaybackSummary& playback)
            formatNumber(kDeepLinearDrainShare) + " VDD: " + regionFigure(playback.deepLinear) + "\n" +
            "    near threshold, " + formatNumber(100.0 * kThresholdLow) + " to " + formatNumber(100.0 * kThresholdHigh) +
            "% of Ion with |Vds| from VDD / 2: " + regionFigure(playback.nearThreshold) + "\n";
+}
+
+std::string playbackLines(const PlaybackSummary& playback, const std::string& name, const CurrentLaw& law)
+{
+    char line[320];
+    std::string text = "  error over the allowed error (3% of Id, or 0.2% of Ion where larger), ngspice B source:\n";
+    text += histogram(playback.spice);
+    for (auto [label, errors] : {std::pair<const char*, const std::vector<PointError>*>{"ngspice B source:", &playback.spice},
+                                 {"own arithmetic:  ", &playback.own}}) {
+        PointError worst = worstError(*errors);
+        std::snprintf(line, sizeof line, "  worst, %s %.3f of the bound (%+.2f%% of Id) at %s\n", label, worst.ratio,
+                      worst.percent, worst.where.c_str());
+        text += line;
+    }
+    std::snprintf(line, sizeof line, "  B source against own arithmetic: largest difference %.2g of the bound\n",
+                  playback.lawDisagreement);
+    text += line;
+    return text + regionLines(playback) + boundLines(name, law);
 }
 
 std::string formatReport(const ExtractResult& result)
@@ -773,24 +803,10 @@ std::string formatReport(const ExtractResult& result)
             text += line;
         }
 
-        PointError spiceWorst = worstError(kind.playback.spice);
-        PointError ownWorst = worstError(kind.playback.own);
         std::snprintf(line, sizeof line, "  playback over %zu points left out of the fit, |Vgs| from Vth - 0.1 V to 1.1 VDD\n",
                       kind.playback.spice.size());
         text += line;
-        text += "  error over the allowed error (3% of Id, or 0.2% of Ion where larger), ngspice B source:\n";
-        text += histogram(kind.playback.spice);
-        std::snprintf(line, sizeof line, "  worst, ngspice B source: %.3f of the bound (%+.2f%% of Id) at %s\n",
-                      spiceWorst.ratio, spiceWorst.percent, spiceWorst.where.c_str());
-        text += line;
-        std::snprintf(line, sizeof line, "  worst, own arithmetic:   %.3f of the bound (%+.2f%% of Id) at %s\n",
-                      ownWorst.ratio, ownWorst.percent, ownWorst.where.c_str());
-        text += line;
-        std::snprintf(line, sizeof line, "  B source against own arithmetic: largest difference %.2g of the bound\n",
-                      kind.playback.lawDisagreement);
-        text += line;
-        text += regionLines(kind.playback);
-        text += boundLines(kind.spec.name, kind.kind.law);
+        text += playbackLines(kind.playback, kind.spec.name, kind.kind.law);
         text += std::string("  current law: ") + (kind.lawMet ? "pass" : "miss") + "\n";
 
         if (kind.charges.empty()) {

@@ -89,6 +89,16 @@ struct PlaybackSummary {
     std::vector<PointError> nearThreshold;
 };
 
+// The worse of a playback's two worst points, the B source's on a tie.
+PointError worstPlayback(const PlaybackSummary& playback);
+// That point as a model file header gives a kind or law that missed its bound.
+std::string missFigure(const PlaybackSummary& playback);
+// Adds a point with a current to the regions of deepLinear and nearThreshold that hold it, with the
+// relative error of `law` against the point's current.
+void addRegionPoint(PlaybackSummary& playback, const IvPoint& point, double law, const std::string& where, double vdd);
+// The report lines of a playback from its histogram to its parameters on a bound.
+std::string playbackLines(const PlaybackSummary& playback, const std::string& name, const CurrentLaw& law);
+
 // The worst relative error of a region, "no point" for an empty one.
 std::string regionFigure(const std::vector<PointError>& errors);
 // The report lines of both regions of a playback.

@@ -9,17 +9,6 @@
 
 namespace ec::device {
 
-namespace {
-
-PointError worstOfBoth(const PlaybackSummary& playback)
-{
-    PointError spice = worstError(playback.spice);
-    PointError own = worstError(playback.own);
-    return own.ratio > spice.ratio ? own : spice;
-}
-
-}  // namespace
-
 std::string unequalDeviceLines(const cell::CellAnalysis& cell, const cell::UnequalPath& path, double vdd)
 {
     const std::string& rail = path.stack.type == Type::Pmos ? cell.supply : cell.ground;
@@ -123,13 +112,8 @@ void recordUnequal(DeviceModel& model, const std::vector<UnequalKindResult>& res
 {
     for (const UnequalKindResult& result : results) {
         model.unequal.push_back(result.law);
-        if (result.lawMet)
-            continue;
-        PointError worst = worstOfBoth(result.playback);
-        char text[256];
-        std::snprintf(text, sizeof text, "%.3f of the bound (%+.2f%% of Id) at %s", worst.ratio, worst.percent,
-                      worst.where.c_str());
-        model.missed[result.law.name()] = text;
+        if (!result.lawMet)
+            model.missed[result.law.name()] = missFigure(result.playback);
     }
 }
 

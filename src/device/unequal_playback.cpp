@@ -25,14 +25,6 @@ std::string pointName(const Geometry& geometry, double vgs, double vds)
     return text;
 }
 
-std::string worstLine(const char* label, const PointError& worst)
-{
-    char line[256];
-    std::snprintf(line, sizeof line, "  worst, %s %.3f of the bound (%+.2f%% of Id) at %s\n", label, worst.ratio,
-                  worst.percent, worst.where.c_str());
-    return line;
-}
-
 }  // namespace
 
 spice::Deck unequalDeck(const std::string& name, const Corner& corner, const cell::CellAnalysis& cell,
@@ -67,9 +59,7 @@ spice::Deck unequalDeck(const std::string& name, const Corner& corner, const cel
 
 PointError UnequalPlayback::worst() const
 {
-    PointError worstSpice = worstError(spice);
-    PointError worstOwn = worstError(own);
-    return worstOwn.ratio > worstSpice.ratio ? worstOwn : worstSpice;
+    return worstPlayback(*this);
 }
 
 UnequalPlayback compareUnequal(const spice::DeckResult& result, const BiasGrid& grid, const CurrentLaw& law,
@@ -100,11 +90,7 @@ UnequalPlayback compareUnequal(const spice::DeckResult& result, const BiasGrid& 
             std::string where = pointName(geometry, vgs, vds);
 
             // the regions take the points below Vth - 0.1 V as well
-            IvPoint point{geometry, vgs, vds, real, ion};
-            if (real > 0.0 && deepLinear(point, vdd))
-                playback.deepLinear.push_back({std::fabs(source / real - 1.0), 100.0 * (source - real) / real, where});
-            if (real > 0.0 && nearThreshold(point, vdd))
-                playback.nearThreshold.push_back({std::fabs(source / real - 1.0), 100.0 * (source - real) / real, where});
+            addRegionPoint(playback, {geometry, vgs, vds, real, ion}, source, where, vdd);
 
             if (vgs < sized.threshold(vds) - 0.1)
                 continue;
@@ -138,15 +124,7 @@ std::string formatUnequalReport(const std::vector<UnequalKindResult>& results, b
                       "  playback over %zu points left out of the fit, |Vgs| from Vth - 0.1 V to 1.1 VDD\n",
                       entry.playback.spice.size());
         text += line;
-        text += "  error over the allowed error (3% of Id, or 0.2% of Ion where larger), ngspice B source:\n";
-        text += histogram(entry.playback.spice);
-        text += worstLine("ngspice B source:", worstError(entry.playback.spice));
-        text += worstLine("own arithmetic:  ", worstError(entry.playback.own));
-        std::snprintf(line, sizeof line, "  B source against own arithmetic: largest difference %.2g of the bound\n",
-                      entry.playback.lawDisagreement);
-        text += line;
-        text += regionLines(entry.playback);
-        text += boundLines(entry.law.name(), entry.law.law);
+        text += playbackLines(entry.playback, entry.law.name(), entry.law.law);
         text += std::string("  current law: ") + (entry.lawMet ? "pass" : "miss") + "\n\n";
     }
     return text;
@@ -222,15 +200,7 @@ int runUnequal(const std::vector<std::string>& args)
                       "  playback against the cell's devices over %zu points, |Vgs| from Vth - 0.1 V to 1.1 VDD\n",
                       playback.spice.size());
         report += line;
-        report += "  error over the allowed error (3% of Id, or 0.2% of Ion where larger), ngspice B source:\n";
-        report += device::histogram(playback.spice);
-        report += device::worstLine("ngspice B source:", device::worstError(playback.spice));
-        report += device::worstLine("own arithmetic:  ", device::worstError(playback.own));
-        std::snprintf(line, sizeof line, "  B source against own arithmetic: largest difference %.2g of the bound\n",
-                      playback.lawDisagreement);
-        report += line;
-        report += device::regionLines(playback);
-        report += device::boundLines(entry.law.name(), entry.law.law);
+        report += device::playbackLines(playback, entry.law.name(), entry.law.law);
         report += std::string("  equivalent law: ") + (playback.met() ? "pass" : "miss") + "\n";
 
         // the kind's own law at the harmonic mean of the level widths, one finger, for comparison

@@ -610,3 +610,28 @@ TEST(DeviceFitRegions, GarbledPointsFail)
     garbled[7].ion = 0.0;
     EXPECT_THROW(fitLaw(garbled, 1.2), Error);
 }
+
+// The worse of the B source's and our own worst point, in either order, the B source's on a tie, and
+// a point without current adds to no region.
+TEST(DeviceFitRegions, WorstOfThePlaybackInBothOrders)
+{
+    PlaybackSummary playback;
+    playback.spice = {{0.4, 1.2, "spice"}};
+    playback.own = {{0.7, -2.1, "own"}};
+    EXPECT_EQ(worstPlayback(playback).where, "own");
+    EXPECT_EQ(missFigure(playback), "0.700 of the bound (-2.10% of Id) at own");
+    std::swap(playback.spice, playback.own);
+    EXPECT_EQ(worstPlayback(playback).where, "own");
+    playback.spice = playback.own;
+    playback.spice[0].where = "spice";
+    EXPECT_EQ(worstPlayback(playback).where, "spice");
+
+    Geometry geometry{1e-6, 0.13e-6, 1};
+    PlaybackSummary regions;
+    addRegionPoint(regions, {geometry, 1.2, 0.1, 0.0, 1e-4}, 1e-6, "no current", 1.2);
+    EXPECT_TRUE(regions.deepLinear.empty());
+    addRegionPoint(regions, {geometry, 1.2, 0.1, 2e-5, 1e-4}, 2.02e-5, "deep", 1.2);
+    ASSERT_EQ(regions.deepLinear.size(), 1u);
+    EXPECT_NEAR(regions.deepLinear[0].percent, 1.0, 1e-9);
+    EXPECT_TRUE(regions.nearThreshold.empty());
+}
