@@ -565,6 +565,11 @@ rising at 494.5 ps into 0.87 fF that our gate never looked at. Points are only a
 ``UnseenSet.CommittedFilesAreTheGeneratorsOwn`` regenerates the whole set and compares it with the
 committed files. A draw within 10% of a training point in every axis is drawn again.
 
+Points filed against a transition in tests/cases/unseen/filed.txt follow its drawn points. Each was
+filed where a check outside the drawn set found a miss, and the generator refuses one outside the
+tables' range or within 10% of a training point. nor3_1's A rise has six (p19 to p24), at input
+slews from 0.85 to 2 ns into 0.52 and 0.8 fF, between p02 and the band.
+
 The training points of every transition are a grid of 4 slews by 4 lumped loads, a tenth of the
 log range inside its ends, 8 π loads drawn with their own seed, and 2 slews by 2 lumped loads
 inside the same band, at a fifth and four fifths of its log span on each axis (158 and 631 ps in
@@ -595,8 +600,9 @@ misses at a corner is left out of that corner's library like one whose tables mi
 signoff/pending names the transition, point and error. A cell is left out in the same way at a corner where one
 of the kinds that its arcs switch through missed its bound when the model was written, as the
 model's header says. At every corner but tt_1p20V_27C, CI runs ``--sample``, which checks one
-transition for every kind that opens in some transition, and every transition that a row of
-signoff/pending names, so a sample never clears a row whose points it did not run.
+transition for every kind that opens in some transition, every transition with filed points, and
+every transition that a row of signoff/pending names, so a sample never clears a row whose points it
+did not run.
 
 Device law
 ----------

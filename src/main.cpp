@@ -102,7 +102,8 @@ const std::map<std::string, Command>& commands()
           "subset run writes beside them with .subset in the names"}},
         {"unseen",
          {ec::runUnseen, "write the unseen points of the built cells as SPEF and literal elements",
-          {kCorner, kCells, {"--out DIR", "folder to write (default tests/cases/unseen)"}},
+          {kCorner, kCells, {"--out DIR", "folder to write (default tests/cases/unseen)"},
+           {"--filed FILE", "points filed against a transition, appended to its drawn ones (default DIR/filed.txt)"}},
           "DIR/points.txt, and DIR/STEM.spef and DIR/STEM.sp for every transition"}},
         {"verify",
          {ec::runVerify, "the unseen gate: calculator against ngspice on the kit's netlist",
@@ -111,7 +112,7 @@ const std::map<std::string, Command>& commands()
            kPending,
            {"--transitions K,...", "transition keys to run, for example sg13g2_inv_1/A:Y/-/fall"},
            kCalibration,
-           {"--sample", "one transition a kind and every transition a row of the pending list names"},
+           {"--sample", "one transition a kind, every transition with points in DIR/filed.txt and every transition a row of the pending list names"},
            {"--strict", "fail on a miss"}},
           "build/reports/verify_CORNER.txt and unmet_verify_CORNER.txt. A subset run (--cells, --transitions, "
           "--set) writes beside them with .subset in the names"}},

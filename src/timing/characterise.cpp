@@ -256,6 +256,22 @@ std::vector<size_t> sampleTransitions(const std::vector<std::string>& openingKin
     return chosen;
 }
 
+std::vector<size_t> gateSample(const std::vector<std::string>& keys, const std::vector<std::string>& openingKinds,
+                               const std::vector<std::string>& filed,
+                               const std::function<bool(const std::string&)>& named)
+{
+    if (keys.size() != openingKinds.size())
+        throw Error("gate sample: " + std::to_string(keys.size()) + " transitions but " +
+                    std::to_string(openingKinds.size()) + " opening kinds");
+    std::vector<size_t> sample = sampleTransitions(openingKinds);
+    std::vector<size_t> chosen;
+    for (size_t i = 0; i < keys.size(); ++i)
+        if (std::find(sample.begin(), sample.end(), i) != sample.end() ||
+            std::find(filed.begin(), filed.end(), keys[i]) != filed.end() || named(keys[i]))
+            chosen.push_back(i);
+    return chosen;
+}
+
 bool pendingNames(const std::vector<report::PendingRow>& pending, const std::string& cell, const std::string& corner,
                   const std::string& transition)
 {

@@ -8,6 +8,7 @@
 #include "timing/arc_deck.h"
 #include "timing/calibrate.h"
 
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -88,6 +89,12 @@ std::vector<std::string> compareFactors(const CalibrationRow& fresh, const Calib
 // One transition for each kind that opens in some transition, the first of each in the given
 // order, as the CI sample recalibrates them.
 std::vector<size_t> sampleTransitions(const std::vector<std::string>& openingKinds);
+
+// The transitions of one cell that the unseen gate runs at a sampled corner, in order: the sample
+// above, every transition with filed points and every one that `named` holds true for.
+std::vector<size_t> gateSample(const std::vector<std::string>& keys, const std::vector<std::string>& openingKinds,
+                               const std::vector<std::string>& filed,
+                               const std::function<bool(const std::string&)>& named);
 
 // True when signoff/pending leaves `cell` out at `corner` in a row whose reason names `transition`.
 bool pendingNames(const std::vector<report::PendingRow>& pending, const std::string& cell, const std::string& corner,

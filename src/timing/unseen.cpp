@@ -3,6 +3,7 @@
 #include "core/error.h"
 #include "core/text.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
@@ -132,14 +133,75 @@ std::uint32_t keyHash(const std::string& key)
 
 }  // namespace
 
-std::vector<ArcPoint> transitionUnseenPoints(const std::string& key, double driveMultiple)
+std::vector<ArcPoint> transitionUnseenPoints(const std::string& key, double driveMultiple,
+                                             const std::vector<FiledPoint>& filed)
 {
     std::vector<ArcPoint> points =
         unseenPoints(driveMultiple, baseTrainingPoints(driveMultiple, kTrainingSeed), kUnseenSeed ^ keyHash(key));
-    std::vector<ArcPoint> band =
-        bandPoints(driveMultiple, trainingPoints(driveMultiple, kTrainingSeed), kBandSeed ^ keyHash(key));
+    std::vector<ArcPoint> training = trainingPoints(driveMultiple, kTrainingSeed);
+    std::vector<ArcPoint> band = bandPoints(driveMultiple, training, kBandSeed ^ keyHash(key));
     points.insert(points.end(), band.begin(), band.end());
+
+    for (const FiledPoint& entry : filed) {
+        if (entry.transition != key)
+            continue;
+        const ArcPoint& point = entry.point;
+        double load = point.load.c1 + point.load.c2;
+        if (point.slew < kMinSlew || point.slew > kMaxSlew)
+            throw Error(entry.where + ": slew " + formatNumber(point.slew) + " s lies outside the tables' " +
+                        formatNumber(kMinSlew) + " to " + formatNumber(kMaxSlew) + " s");
+        if (load < kMinLoad || load > kMaxLoad * driveMultiple)
+            throw Error(entry.where + ": load " + formatNumber(load) + " F lies outside the tables' " +
+                        formatNumber(kMinLoad) + " to " + formatNumber(kMaxLoad * driveMultiple) + " F");
+        if (nearTraining(point, training))
+            throw Error(entry.where + ": the point lies within 10% of a training point of " + key +
+                        " in every axis, so it is not unseen");
+        points.push_back(point);
+    }
     return points;
+}
+
+std::vector<FiledPoint> parseFiledPoints(const std::string& text, const std::string& path)
+{
+    std::vector<FiledPoint> filed;
+    int number = 0;
+    for (const std::string& raw : split(text, '\n')) {
+        ++number;
+        std::string line = trim(raw);
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::string where = path + ":" + std::to_string(number);
+        std::vector<std::string> fields = splitWhitespace(line);
+        if (fields.size() != 3 && fields.size() != 5)
+            throw Error(where + ": expected 'transition slew c1' or 'transition slew c1 r c2', got '" + line + "'");
+        FiledPoint entry{fields[0], {}, where};
+        entry.point.slew = parseNumber(fields[1], where);
+        entry.point.load.c1 = parseNumber(fields[2], where);
+        if (fields.size() == 5) {
+            entry.point.load.r = parseNumber(fields[3], where);
+            entry.point.load.c2 = parseNumber(fields[4], where);
+            if (!(entry.point.load.r > 0.0 && entry.point.load.c2 > 0.0))
+                throw Error(where + ": a π needs R and C2 above zero");
+        }
+        if (!(entry.point.load.c1 > 0.0))
+            throw Error(where + ": C1 must be above zero");
+        for (const FiledPoint& other : filed)
+            if (other.transition == entry.transition && other.point.slew == entry.point.slew &&
+                other.point.load.c1 == entry.point.load.c1 && other.point.load.r == entry.point.load.r &&
+                other.point.load.c2 == entry.point.load.c2)
+                throw Error(where + ": the same point is filed at " + other.where);
+        filed.push_back(entry);
+    }
+    return filed;
+}
+
+std::vector<std::string> filedTransitions(const std::vector<FiledPoint>& filed)
+{
+    std::vector<std::string> keys;
+    for (const FiledPoint& entry : filed)
+        if (std::find(keys.begin(), keys.end(), entry.transition) == keys.end())
+            keys.push_back(entry.transition);
+    return keys;
 }
 
 std::string pointId(size_t index)

@@ -21,9 +21,23 @@ constexpr std::uint32_t kBandSeed = 20261221u;
 constexpr int kBandPoints = 3;
 std::vector<ArcPoint> bandPoints(double driveMultiple, const std::vector<ArcPoint>& training, std::uint32_t seed);
 
-// The whole set of one transition: the first draw, made against the base training points, and the
-// band points after it. `key` seeds both draws.
-std::vector<ArcPoint> transitionUnseenPoints(const std::string& key, double driveMultiple);
+// A point filed against one transition where a check outside the drawn set found a miss. It must
+// lie inside the tables' range and 10% away from every training point.
+struct FiledPoint {
+    std::string transition;
+    ArcPoint point;
+    std::string where;  // file and line
+};
+// Lines of 'transition slew_s c1_F' for a lumped load or 'transition slew_s c1_F r_ohm c2_F' for a
+// π. Error with file and line for a garbled line or a point listed twice. No lines is no points.
+std::vector<FiledPoint> parseFiledPoints(const std::string& text, const std::string& path);
+// The transitions that the filed points name, once each.
+std::vector<std::string> filedTransitions(const std::vector<FiledPoint>& filed);
+
+// The whole set of one transition: the first draw, made against the base training points, the
+// band points after it, and the points filed against it last. `key` seeds both draws.
+std::vector<ArcPoint> transitionUnseenPoints(const std::string& key, double driveMultiple,
+                                             const std::vector<FiledPoint>& filed);
 
 // True when some training point lies within 10% of `point` in every axis (slew, C1, R, C2).
 bool nearTraining(const ArcPoint& point, const std::vector<ArcPoint>& training);

@@ -87,6 +87,13 @@ int runVerify(const std::vector<std::string>& args)
         return timing::pendingNames(pending, cellName, cornerName, key);
     };
 
+    // A transition with filed points is run whatever the sample, because each was filed on a miss.
+    std::vector<std::string> filed;
+    if (options.has("sample")) {
+        std::string filedPath = set + "/filed.txt";
+        filed = timing::filedTransitions(timing::parseFiledPoints(readFile(filedPath), filedPath));
+    }
+
     std::string kitNetlist = cell::kitStdcellPath("spice/sg13g2_stdcell.spice");
     std::map<std::string, std::vector<Transition>> cells;
     std::vector<spice::Deck> decks;
@@ -126,11 +133,13 @@ int runVerify(const std::vector<std::string>& args)
                 throw Error("--transitions names no transition of " + cellName);
             transitions = chosen;
         } else if (options.has("sample")) {
+            std::vector<std::string> keys;
+            for (const Transition& transition : transitions)
+                keys.push_back(transition.key);
             std::vector<Transition> chosen;
-            std::vector<size_t> sample = timing::sampleTransitions(opening);
-            for (size_t i = 0; i < transitions.size(); ++i)
-                if (std::find(sample.begin(), sample.end(), i) != sample.end() || named(cellName, transitions[i].key))
-                    chosen.push_back(transitions[i]);
+            for (size_t i : timing::gateSample(keys, opening, filed,
+                                               [&](const std::string& key) { return named(cellName, key); }))
+                chosen.push_back(transitions[i]);
             transitions = chosen;
         }
         for (size_t t = 0; t < transitions.size(); ++t) {

@@ -9,6 +9,7 @@
 #include "spice/runner.h"
 #include "temporary_folder.h"
 #include "timing/characterise.h"
+#include "timing/unseen.h"
 
 #include <gtest/gtest.h>
 
@@ -135,6 +136,20 @@ TEST(CalibrationSample, OneTransitionForEveryOpeningKind)
     EXPECT_TRUE(timing::sampleTransitions({}).empty());
 }
 
+// The gate's sample adds every transition with filed points and every one a row names, once each.
+TEST(GateSample, FiledAndNamedTransitionsJoinTheSample)
+{
+    std::vector<std::string> keys = {"c/A:Y/-/fall", "c/A:Y/-/rise", "c/B:Y/-/fall", "c/B:Y/-/rise"};
+    std::vector<std::string> opening = {"nmos", "pmos2_1", "nmos", "pmos2_2"};
+    auto none = [](const std::string&) { return false; };
+    EXPECT_EQ(timing::gateSample(keys, opening, {}, none), (std::vector<size_t>{0, 1, 3}));
+    EXPECT_EQ(timing::gateSample(keys, opening, {"c/B:Y/-/fall"}, none), (std::vector<size_t>{0, 1, 2, 3}));
+    EXPECT_EQ(timing::gateSample(keys, opening, {"c/A:Y/-/rise"}, none), (std::vector<size_t>{0, 1, 3}));
+    EXPECT_EQ(timing::gateSample(keys, opening, {}, [](const std::string& key) { return key == "c/B:Y/-/fall"; }),
+              (std::vector<size_t>{0, 1, 2, 3}));
+    EXPECT_THROW(timing::gateSample(keys, {"nmos"}, {}, none), Error);
+}
+
 // The sample at the corners CI does not calibrate in full must open every kind that the written
 // cells switch through, as the reduction finds them.
 TEST(CalibrationSample, OpensEveryKindOfTheBuiltCells)
@@ -162,6 +177,38 @@ TEST(CalibrationSample, OpensEveryKindOfTheBuiltCells)
     for (size_t index : timing::sampleTransitions(opening))
         sampled.insert(opening.at(index));
     EXPECT_EQ(sampled, switched);
+    std::filesystem::remove_all(build);
+}
+
+// Every transition with points in the committed filed.txt is run by the gate's sample at
+// tt_1p20V_m40C, as by the sample at every corner CI does not gate in full.
+TEST(GateSample, SampledCornersRunTheFiledPoints)
+{
+    std::string build = buildWithNetlists();
+    device::DeviceModel model = device::readModelFile("models/tt_1p20V_m40C.model");
+    cell::DeviceKinds kinds;
+    for (const device::DeviceKind& kind : model.kinds)
+        kinds[kind.name] = kind;
+    std::string filedPath = "tests/cases/unseen/filed.txt";
+    std::vector<std::string> filed = timing::filedTransitions(timing::parseFiledPoints(readFile(filedPath), filedPath));
+    ASSERT_FALSE(filed.empty());
+
+    std::set<std::string> run;
+    for (const std::string& name : timing::builtCells()) {
+        cell::CellAnalysis analysis = timing::loadCell(name, build);
+        cell::UnequalLaws unequal;
+        for (const cell::UnequalPath& path : cell::unequalPaths(analysis))
+            unequal.push_back({path.cell, path.kind, path.stack.lower, path.stack.upper, {}});
+        std::vector<std::string> keys, opening;
+        for (const cell::Arc& arc : analysis.arcs) {
+            keys.push_back(timing::transitionKey(name, arc));
+            opening.push_back(timing::openingKind(cell::switchingPair(analysis, arc, kinds, unequal, 1.2), arc));
+        }
+        for (size_t index : timing::gateSample(keys, opening, filed, [](const std::string&) { return false; }))
+            run.insert(keys[index]);
+    }
+    for (const std::string& key : filed)
+        EXPECT_TRUE(run.count(key)) << key;
     std::filesystem::remove_all(build);
 }
 

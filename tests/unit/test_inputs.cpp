@@ -260,6 +260,27 @@ TEST(VerifyInputs, GarbledSpefFailsBeforeAnyDeck)
     std::filesystem::remove_all(folder);
 }
 
+// A sampled run reads the set's filed points, and without them it fails before any deck.
+TEST(VerifyInputs, SampleWithoutFiledPointsFails)
+{
+    const std::string corner = "tt_1p20V_m40C";
+    std::string folder = probeFolder(corner);
+    {
+        InFolder in(folder);
+        timing::CornerData data = timing::loadCorner(corner);
+        timing::writeCalibration("build/calibration/" + corner + ".cal", corner,
+                                 {{"sg13g2_inv_1/A:Y/-/fall", {}, {}, 1.0}, {"sg13g2_inv_1/A:Y/-/rise", {}, {}, 1.0}},
+                                 "test", data.modelHash);
+        std::string message = errorOf([&] {
+            runVerify({"--corner", corner, "--cells", "sg13g2_inv_1", "--set", "probe", "--pending", "pending",
+                       "--sample"});
+        });
+        EXPECT_NE(message.find("probe/filed.txt"), std::string::npos) << message;
+        EXPECT_FALSE(fileExists("build/runs/cpu.log"));
+    }
+    std::filesystem::remove_all(folder);
+}
+
 // A cell that a row leaves out at the corner is refused with its row, and --allow-unmet computes it
 // all the same, saying so on its first line; the factors are read with their model hash checked.
 TEST(DelayInputs, LeftOutCellOnlyOnRequest)

@@ -16,6 +16,7 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <functional>
 #include <set>
 
 using namespace ec;
@@ -68,6 +69,7 @@ PiLoad literalLoad(const std::string& text, const std::string& id)
 TEST(UnseenSet, OffTheTrainingPointsWithCornersAShieldedPiAndTheBand)
 {
     std::vector<UnseenEntry> list = parseUnseenList(readFile(kSet + "/points.txt"), kSet + "/points.txt");
+    std::vector<FiledPoint> filed = parseFiledPoints(readFile(kSet + "/filed.txt"), kSet + "/filed.txt");
     std::string kit = cell::kitStdcellPath("spice/sg13g2_stdcell.spice");
     cell::DeviceKinds kinds = namedKinds();
     std::set<std::string> transitions;
@@ -93,8 +95,12 @@ TEST(UnseenSet, OffTheTrainingPointsWithCornersAShieldedPiAndTheBand)
                 shielded += entry.pi && point.load.c1 < 2e-15 && point.load.r > 3e3 && point.load.c2 > 200e-15;
                 band += inBand(point, drive);
             }
-            EXPECT_EQ(lumped, 8 + kBandPoints) << key;
-            EXPECT_EQ(pi, 8) << key;
+            int filedLumped = 0, filedPi = 0;
+            for (const FiledPoint& entry : filed)
+                if (entry.transition == key)
+                    (entry.point.load.r > 0.0 ? filedPi : filedLumped) += 1;
+            EXPECT_EQ(lumped, 8 + kBandPoints + filedLumped) << key;
+            EXPECT_EQ(pi, 8 + filedPi) << key;
             EXPECT_EQ(corners, 4) << key;
             EXPECT_GE(shielded, 1) << key;
             EXPECT_GE(band, 3) << key;
@@ -109,6 +115,7 @@ TEST(UnseenSet, OffTheTrainingPointsWithCornersAShieldedPiAndTheBand)
 TEST(UnseenSet, CommittedFilesAreTheGeneratorsOwn)
 {
     std::vector<UnseenEntry> list = parseUnseenList(readFile(kSet + "/points.txt"), kSet + "/points.txt");
+    std::vector<FiledPoint> filed = parseFiledPoints(readFile(kSet + "/filed.txt"), kSet + "/filed.txt");
     std::string kit = cell::kitStdcellPath("spice/sg13g2_stdcell.spice");
     cell::DeviceKinds kinds = namedKinds();
     size_t listed = 0;
@@ -117,7 +124,7 @@ TEST(UnseenSet, CommittedFilesAreTheGeneratorsOwn)
         for (const cell::Arc& arc : analysis.arcs) {
             std::string key = transitionKey(cellName, arc);
             double drive = driveMultiple(cell::switchingPair(analysis, arc, kinds, namedUnequal(analysis), 1.2));
-            std::vector<ArcPoint> points = transitionUnseenPoints(key, drive);
+            std::vector<ArcPoint> points = transitionUnseenPoints(key, drive, filed);
             std::string stem = kSet + "/" + transitionFileStem(key);
             EXPECT_EQ(readFile(stem + ".spef"), unseenSpef(key, arc.output, points)) << key;
             EXPECT_EQ(readFile(stem + ".sp"), unseenElements(key, points)) << key;
@@ -281,4 +288,60 @@ TEST(UnseenGate, WorstPointOfOneFigure)
     EXPECT_EQ(worstPointOf({pi, lumped}, 2).id, "pi");
     EXPECT_THROW(worstPointOf({lumped}, 3), Error);
     EXPECT_THROW(worstPointOf({}, 0), Error);
+}
+
+// Filed points follow the drawn ones in the order filed, and only on their own transition.
+TEST(FiledPoints, AppendedToTheirTransitionOnly)
+{
+    const std::string key = "sg13g2_nor3_1/A:Y/B=0,C=0/rise";
+    std::vector<FiledPoint> filed = parseFiledPoints(key + " 1.2e-9 0.52e-15\n" + key + " 0.9e-9 0.6e-15 2e3 40e-15\n" +
+                                                         "sg13g2_inv_1/A:Y/-/rise 1.2e-9 0.52e-15\n",
+                                                     "filed.txt");
+    std::vector<ArcPoint> drawn = transitionUnseenPoints(key, 1.0, {});
+    std::vector<ArcPoint> points = transitionUnseenPoints(key, 1.0, filed);
+    ASSERT_EQ(points.size(), drawn.size() + 2);
+    for (size_t i = 0; i < drawn.size(); ++i)
+        EXPECT_EQ(points[i].slew, drawn[i].slew);
+    EXPECT_EQ(points[drawn.size()].slew, 1.2e-9);
+    EXPECT_EQ(points[drawn.size()].load.r, 0.0);
+    EXPECT_EQ(points[drawn.size() + 1].load.r, 2e3);
+    EXPECT_EQ(points[drawn.size() + 1].load.c2, 40e-15);
+    EXPECT_EQ(filedTransitions(filed), (std::vector<std::string>{key, "sg13g2_inv_1/A:Y/-/rise"}));
+    EXPECT_TRUE(parseFiledPoints("# comments only\n\n", "filed.txt").empty());
+}
+
+// A garbled line, a point filed twice, a load that is not a lumped C or a whole π, and a point
+// outside the tables' range or near a training point all fail with the file and line.
+TEST(FiledPoints, GarbledOrOutsideFails)
+{
+    const std::string key = "sg13g2_nor3_1/A:Y/B=0,C=0/rise";
+    auto message = [](const std::function<void()>& run) {
+        try {
+            run();
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+    EXPECT_NE(message([&] { parseFiledPoints(key + " 1e-9\n", "f.txt"); }).find("f.txt:1"), std::string::npos);
+    EXPECT_NE(message([&] { parseFiledPoints(key + " 1e-9 0.5e-15 1e3\n", "f.txt"); }).find("f.txt:1"), std::string::npos);
+    EXPECT_NE(message([&] { parseFiledPoints("#\n" + key + " 1e-9 half\n", "f.txt"); }).find("f.txt:2"), std::string::npos);
+    EXPECT_NE(message([&] { parseFiledPoints(key + " 1e-9 0\n", "f.txt"); }).find("f.txt:1"), std::string::npos);
+    EXPECT_NE(message([&] { parseFiledPoints(key + " 1e-9 1e-15 0 5e-15\n", "f.txt"); }).find("f.txt:1"), std::string::npos);
+    EXPECT_NE(message([&] { parseFiledPoints(key + " 1e-9 1e-15\n" + key + " 1.0e-9 1e-15\n", "f.txt"); }).find("f.txt:2"),
+              std::string::npos);
+    EXPECT_THROW(readFile("tests/cases/unseen/no_such_filed.txt"), Error);
+
+    auto appended = [&](double slew, double c1) {
+        std::vector<FiledPoint> filed = {{key, {slew, {c1, 0.0, 0.0}}, "f.txt:7"}};
+        return message([&] { transitionUnseenPoints(key, 1.0, filed); });
+    };
+    EXPECT_EQ(appended(kMaxSlew, kMinLoad), "no error");
+    EXPECT_EQ(appended(kMinSlew, kMaxLoad), "no error");
+    EXPECT_NE(appended(kMaxSlew * 1.001, 1e-15).find("f.txt:7"), std::string::npos);
+    EXPECT_NE(appended(kMinSlew * 0.999, 1e-15).find("f.txt:7"), std::string::npos);
+    EXPECT_NE(appended(1e-9, kMinLoad * 0.999).find("f.txt:7"), std::string::npos);
+    EXPECT_NE(appended(1e-9, kMaxLoad * 1.001).find("f.txt:7"), std::string::npos);
+    ArcPoint training = trainingPoints(1.0, kTrainingSeed).front();
+    EXPECT_NE(appended(training.slew * 1.05, training.load.c1 * 0.95).find("not unseen"), std::string::npos);
 }

@@ -72,3 +72,21 @@ c1 out 0 9.634826165520392e-16
 .subckt load_p18 out
 c1 out 0 1.1172671450472451e-15
 .ends
+.subckt load_p19 out
+c1 out 0 5.2027e-16
+.ends
+.subckt load_p20 out
+c1 out 0 8e-16
+.ends
+.subckt load_p21 out
+c1 out 0 5.2027e-16
+.ends
+.subckt load_p22 out
+c1 out 0 5.2027e-16
+.ends
+.subckt load_p23 out
+c1 out 0 5.2027e-16
+.ends
+.subckt load_p24 out
+c1 out 0 5.2027e-16
+.ends

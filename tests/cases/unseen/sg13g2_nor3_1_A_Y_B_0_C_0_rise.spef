@@ -174,3 +174,45 @@
 1 dut:Y 1.11726715
 *END
 
+*D_NET p19 0.52027
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.52027
+*END
+
+*D_NET p20 0.8
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.8
+*END
+
+*D_NET p21 0.52027
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.52027
+*END
+
+*D_NET p22 0.52027
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.52027
+*END
+
+*D_NET p23 0.52027
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.52027
+*END
+
+*D_NET p24 0.52027
+*CONN
+*I dut:Y O
+*CAP
+1 dut:Y 0.52027
+*END
+
