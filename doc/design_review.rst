@@ -386,3 +386,22 @@ each are below.
      - The report spells the limits from the constants, and the regions take every point that the
        playback reads, below the law's threshold too.
      - the extraction and unequal reports of every corner
+
+Faults found after the reviews
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FA-1
+     - nor3_1 A rise 5.3 to 5.9% short in slew, 0.85 to 2 ns into the lightest load, at tt_1p20V_m40C
+       and tt_1p20V_27C.
+     - high
+     - Kept nodes start at ngspice's operating point.
+     - filed points p19 to p24, ``RestLevels.*``

@@ -168,17 +168,15 @@ the junctions and overlaps on the node, and Cmb is the switching device's drain-
 transcapacitance, as Cm is for node 1. β stands for the body effect of the top device, whose
 source sits on the node. It is set so that the two parts in series carry the stack kind's current
 over gate drives from half the supply up and drain voltages from a tenth of it (a golden-section
-search in [0, 1]). At tt_1p20V_27C it comes out at 0.13. The node starts where the upper device's leakage meets the
-switching device's, which for net1 before B rises is 1.02 V at tt_1p20V_27C, against 1.03 V in the
-operating point of our ngspice run of the kit's cell.
+search in [0, 1]). At tt_1p20V_27C it comes out at 0.13. The node starts at its measured level
+(see "Rest levels").
 
 In nand2_2 the lower part is the single device. In nor3_1 the A and B arcs keep net2, under C, and
 the lower part is the two-high kind with the same switching position (pmos2_1 for A, pmos2_2 for
 B), which was swept in just that arrangement. For A, net3 is counted on net2, because the fully-on
 B joins them. At tt_1p20V_27C the two parts then match pmos3_1 and pmos3_2 within 1.6% and 0.9% over
 the grid above (β 0.14 for both), while keeping net3 for A, with B and C as a two-high law above
-it, matched pmos3_1 within 3.4% at best and left km of A's rise on its bound of 2. Before A falls,
-net2 starts at 0.13 V, against 0.19 V in ngspice.
+it, matched pmos3_1 within 3.4% at best and left km of A's rise on its bound of 2.
 
 We checked that choice again against the misses of A's rise at 2.6 ns into 0.5 fF (unseen point
 p02), which in our runs of 2026-12-21 came out at -6.98% in slew at tt_1p20V_m40C, -8.34% in slew at
@@ -218,7 +216,7 @@ Keeping net3 lengthens the slow-input slews by 2.5 to 4 points at tt_1p20V_m40C,
 up to 3.4 points at the other two corners and shortens the fast-input delay by 1 to 13 points, so
 net3 stays counted on net2.
 
-The miss comes from the charge of the output node. At each output level the currents of C and of
+These runs placed the miss in the charge of the output node. At each output level the currents of C and of
 A's NMOS in the bare closed form lie within 4% of their channel currents in ngspice (7% for C at 20%
 of the 1.49 ns point at tt_1p20V_m40C, and 4 to 15% high for the NMOS at ff_1p32V_m40C), but the
 charge that their difference moves per volt of output is larger in ngspice, at fast and slow inputs
@@ -248,7 +246,9 @@ again on it, moved p02's unseen slew there only from -6.98 to -6.84%. A charge o
 the output that follows C's bias is the repair that these runs point to, and "Held channels" below
 builds it. Both
 choices were made with p02, the two training points and the unseen gate of the whole of nor3_1 at
-the four corners above in view.
+the four corners above in view. These runs and the three-node comparison above started net2 where
+the two parts' leakage meets, 0.1 V below its level in ngspice, and were not repeated after the rest
+levels were measured (see "Rest levels"), which took the larger part of A's slow-input misses away.
 
 Deep in the linear region, where kdrive and dvth fade out (see "Calibration factors"), the path
 takes the stack kind's current instead, because that law was fitted to the stack's own DC sweep. Both
@@ -275,8 +275,8 @@ A net that hangs on the output through fully-on devices while its other way to a
 on neither path, like net1 of a21oi_1 in B1's arcs with A1 high and A2 low. It is kept as a node of
 its own and stepped with the inner nodes. Its charge moves through the joining device, whose gate
 sits at the far rail and whose source is the lower of its two ends, with the body coefficient of
-the two-high stack of its type. The off devices below it only leak, which sets its level before a
-fall to 1.026 V at tt_1p20V_27C (1.031 V in our ngspice run of the kit's cell). Left out, it made
+the two-high stack of its type. The off devices below it only leak, and its level before the edge
+is measured (see "Rest levels"). Left out, it made
 B1's fall in that state 13% short in slew at 2.6 ns into 0.5 fF at tt_1p20V_27C, with km on its
 bound at all three kit corners.
 
@@ -302,12 +302,47 @@ of the path at full gate drive, as the stack kind one level shorter (pmos2_1 for
 device for nand2_2). Cgs is the switching device's gate capacitance less its Miller capacitance.
 The fully-on devices divide the node's level about evenly, so a net below the node is counted on
 it by its share of that level, and nor3_1's net3 counts at half. β is fitted as for the inner node
-(0.14 for both cells at tt_1p20V_27C). The node starts where the two parts' leakage meets, the
+(0.14 for both cells at tt_1p20V_27C). The node starts at its measured level, the
 factors act on it as on an inner node with dvth on the switching device, and the solver steps it in
 the inner node's place. Against ngspice at 17.4 ps into 0.95 fF and 10 ps into 0.5 fF, at
 tt_1p20V_27C and ff_1p32V_125C, the node's deepest level lies within 4 mV of net2's, and the node
 stays within 33 mV of net2 until the output passes 90%. With the node, km of C's rise comes out at
 0.90 to 0.95 at those five corners.
+
+Rest levels
+-----------
+
+Every kept node starts the edge at its level in ngspice's operating point of the cell before the
+edge. The deck (spice/arc_op.sp) holds our netlist copy with the switching input at its starting
+level, the other inputs at their side state and the output unloaded, under the arc transients' own
+options, because their runs start from that point. ``extractcalc calibrate`` runs one for every
+transition whose stage keeps an inner, precharged or side node, and writes the levels into the
+calibration file after the factors:
+
+=============== ==============================================================
+Column          Level before the edge, in V
+=============== ==============================================================
+opening_rest_v  the opening path's inner or precharged node (- where none)
+side_rest_v     the side node (- where none)
+=============== ==============================================================
+
+verify, liberty and ``extractcalc delay`` read the levels from there, ``delay --bare`` as well, and
+refuse a row that lacks a level for a node the stage keeps. A sampled corner measures them again and
+they must agree with the committed file within 1 mV.
+
+A node that floats between an off device and on devices that pass the other rail badly settles
+where subthreshold currents meet, far below the currents that the laws were fitted to. nor3_1's
+net2 under A's and B's rise is one. Balanced on the laws it started at 0.09 V at tt_1p20V_m40C,
+where ngspice puts it at 0.19 V. The stage then had to charge net2 by another 0.1 V before C
+conducted, and at 1.53 ns into 0.52 fF the bare delay of A's rise came out 5.7% long and its slew
+7.8% short, which no set of factors could take out at every training point. From the measured level
+the same point comes out at +1.1% and -3.2% (bare, in the runs of 2026-12-22). Over the nine
+corners the measured levels lie up to 118 mV from the balance for nor3_1's net2, up to 109 mV for
+a21oi_1's net2 under A1's and A2's rise, and up to 33 mV for the nets that NMOS devices hold below
+the supply (nand2_2's and a21oi_1's net1). The precharged nodes agree within 0.1 mV.
+
+tests/unit/test_rest_levels.cpp compares the decks of nor3_1's A rise and nand2_2's B fall at
+tt_1p20V_m40C with a DC sweep of the kit's own cells into the same state, within 1 mV.
 
 Held channels
 -------------
@@ -573,8 +608,12 @@ slews from 0.85 to 2 ns into 0.52 and 0.8 fF, between p02 and the band.
 The training points of every transition are a grid of 4 slews by 4 lumped loads, a tenth of the
 log range inside its ends, 8 π loads drawn with their own seed, and 2 slews by 2 lumped loads
 inside the same band, at a fifth and four fifths of its log span on each axis (158 and 631 ps in
-slew), so the factors are fitted where the band points judge them. The band's training points came after the
-first unseen draw, and they lie 10% away from every earlier unseen point, which
+slew), so the factors are fitted where the band points judge them. Last comes one shielded π, 40 ps
+into C1 1.2 fF, R 5 kΩ and C2 250 fF, because every unseen set judges one (p08) and the fit was free
+to move the driving point's crawl without it. With the rest levels measured, nand2_2's B fall at
+ss_1p08V_m40C was refitted to -5.48% at p08 without that point, and with it to -4.48% (the runs of
+2026-12-22). The band's and the shielded training points came after the first unseen draw, and they
+lie 10% away from every earlier unseen point, which
 ``UnseenSet.OffTheTrainingPointsWithCornersAShieldedPiAndTheBand`` checks for the whole set. Each load is written twice
 (DR-02): as a SPEF net in KOHM and fF, which the calculator reads through the reader and the π
 above, and as literal element lines in ohms and farads, which the reference decks include. The
@@ -756,6 +795,7 @@ targets over the whole fit, 0.9 of the bound as the share           18
 targets last, 0.8 as the share, twelve stack starts                 25
 the same with the 2% gain and the unequal law of the cell's devices 24
 the same with the held channels and their review's repairs         29
+the same with measured rest levels and the shielded training π      34
 =================================================================== =======
 
 The committed laws before this work are those of commit "transitionKey spells the side state ...".
@@ -767,10 +807,12 @@ tt_1p20V_27C: its A rise missed at p00 (10 ps into 0.5 fF) with the delay 6.2% l
 earlier single PMOS law put back at that corner and the rest as then committed, the same transition
 still missed, at p02 with the delay 5.7% short, so no single law change explains it. With the held
 channels and the repairs of their review, nor3_1 passes there again (A rise at 0.99 of the
-allowance, p02 delay -4.95%). The last row is the run that wrote the committed calibration. The rows
-of signoff/pending give the seven cell-corners that still miss. Six of them miss on arcs that switch
-at the rail below a fully-on device at the output (nor3_1's A rise, a21oi_1's A1 rise), mostly at
-p02 and the band, and one on a21oi_1's B1 fall with A1 and A2 low at the shielded π p08.
+allowance, p02 delay -4.95%). The last row comes from the runs of 2026-12-22 (see "Rest levels"),
+which also judged nor3_1's A rise at its six filed points, and it wrote the committed calibration.
+Run with the committed factors and the balanced levels on the same set, the code before it passed
+27 (the filed points failed nor3_1 at tt_1p20V_27C and tt_1p20V_m40C). The rows of signoff/pending
+give the two cell-corners that still miss: nor3_1 at ff_1p32V_125C on A's rise and fall at p02, and
+a21oi_1 at ss_1p08V_27C on B1's fall with A1 and A2 low at the shielded π p08.
 
 Stack stage
 -----------

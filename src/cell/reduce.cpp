@@ -841,6 +841,7 @@ std::optional<SideNode> sideNode(const CellAnalysis& cell, const Stage& stage, c
     }
 
     SideNode side;
+    side.net = net;
     side.joinKind = kindNamed(kinds, type, cell, what);
     side.leakKind = side.joinKind;
     side.join = combine(cell, joining, what);
@@ -936,6 +937,7 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
         inner.lowerKind = kindNamed(kinds, split->lower.text(), cell, what);
         inner.upperKind = kindNamed(kinds, split->upper.text(), cell, what);
         inner.geometry = pathGeometry(cell, path, what);
+        inner.net = path.nets[split->level];
         for (size_t level = split->first; level <= split->level; ++level)
             inner.capacitance += nodeCapacitance(cell, kinds, path.nets[level]);
         for (size_t index : path.levels[split->first]) {
@@ -963,6 +965,7 @@ SwitchingPair switchingPair(const CellAnalysis& cell, const Arc& arc, const Devi
         node.lowerKind = kindNamed(kinds, split->lower.text(), cell, what);
         node.upperKind = kindNamed(kinds, split->upper.text(), cell, what);
         node.geometry = pathGeometry(cell, path, what);
+        node.net = path.nets[split->level];
         // The fully-on levels below divide the node's level about evenly, so a net that many
         // levels above the rail follows that share of it.
         for (size_t level = split->first; level <= split->level; ++level)

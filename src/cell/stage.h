@@ -18,6 +18,8 @@ struct InnerNode {
     double capacitance = 0.0;         // F, junctions and overlaps on the node
     double millerCapacitance = 0.0;   // F, drain-to-gate transcapacitance of the switching device into it
     double body = 0.0;                // V/V, rise of the upper part's threshold per volt on the node
+    std::string net;                  // the kept net
+    std::optional<double> rest;       // V, the net's level before the edge, where measured
 };
 
 // A net that hangs on the output through fully-on devices while its other way to a rail is off, so
@@ -31,6 +33,8 @@ struct SideNode {
     double capacitance = 0.0;         // F, junctions and overlaps on the node and the nets behind it
     double body = 0.0;                // V/V, as in InnerNode, on whichever end is the source
     std::vector<std::string> nets;    // the node and the nets behind it
+    std::string net;                  // the node itself, which the joining devices reach
+    std::optional<double> rest;       // V, its level before the edge, where measured
 };
 
 // A device whose gate sits at its conducting rail for the whole edge. Its channel charge follows its
@@ -61,6 +65,8 @@ struct PrechargedNode {
     double capacitance = 0.0;          // F, junctions and overlaps on the node and the nets below it
     double couplingCapacitance = 0.0;  // F, gate to source of the switching device
     double body = 0.0;                 // V/V, rise of the upper part's threshold per volt on the node
+    std::string net;                   // the kept net
+    std::optional<double> rest;        // V, the net's level before the edge, where measured
 };
 
 // The pair of equivalent devices that one arc switches, with the capacitances of its output node.

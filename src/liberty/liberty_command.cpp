@@ -203,6 +203,7 @@ int runLiberty(const std::vector<std::string>& args)
                     arcs.push_back(arc);
                     pairs.push_back(
                         cell::switchingPair(analysis, arc, data.kinds, data.model.unequal, data.corner.vdd));
+                    timing::applyRestLevels(pairs.back(), arc, row->second.rest, calibrationPath + " " + key);
                     for (const std::string& miss : timing::missedKinds(pairs.back(), data.model))
                         if (std::find(work.missedKinds.begin(), work.missedKinds.end(), miss) == work.missedKinds.end())
                             work.missedKinds.push_back(miss);

@@ -222,6 +222,26 @@ spice::Deck referenceDeck(const ArcSetup& setup, const ArcPoint& point, const st
     return deck;
 }
 
+spice::Deck restDeck(const ArcSetup& setup, const std::vector<std::string>& nets, const std::string& name)
+{
+    if (nets.empty())
+        throw Error(setup.cell + ": a rest deck needs a net to print");
+    std::ostringstream levels;
+    spice::Deck deck;
+    for (size_t i = 0; i < nets.size(); ++i) {
+        std::string result = "rest" + std::to_string(i);
+        levels << "let " << result << " = v(xcell." << nets[i] << ")\nprint " << result << '\n';
+        deck.results.push_back(result);
+    }
+    std::map<std::string, std::string> fields = circuitFields(setup);
+    fields.erase("input_end");
+    fields["levels"] = levels.str();
+    deck.name = name;
+    deck.text = spice::render("arc_op", fields);
+    deck.expectedCpuSeconds = 1.0;
+    return deck;
+}
+
 std::vector<ArcMeasurement> arcMeasurements(const std::vector<spice::Deck>& decks,
                                             const std::vector<spice::DeckResult>& results,
                                             const std::vector<std::vector<size_t>>& pointIndex,

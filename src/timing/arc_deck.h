@@ -56,6 +56,10 @@ std::vector<spice::Deck> arcDecks(const ArcSetup& setup, const std::vector<ArcPo
 spice::Deck referenceDeck(const ArcSetup& setup, const ArcPoint& point, const std::string& loadText,
                           const std::string& loadName, const std::string& name);
 
+// The operating point before the edge, with the input at its starting level and no load, printing
+// the level of each of `nets` inside the cell as rest0, rest1 and so on, in V.
+spice::Deck restDeck(const ArcSetup& setup, const std::vector<std::string>& nets, const std::string& name);
+
 // Reads the measurements back; a point of a failed deck is an Error naming the deck.
 std::vector<ArcMeasurement> arcMeasurements(const std::vector<spice::Deck>& decks,
                                             const std::vector<spice::DeckResult>& results,

@@ -199,11 +199,20 @@ std::vector<ArcPoint> bandTrainingPoints(double driveMultiple)
     return points;
 }
 
+ArcPoint shieldedTrainingPoint()
+{
+    ArcPoint point;
+    point.slew = 40e-12;
+    point.load = {1.2e-15, 5e3, 250e-15};
+    return point;
+}
+
 std::vector<ArcPoint> trainingPoints(double driveMultiple, std::uint32_t seed)
 {
     std::vector<ArcPoint> points = baseTrainingPoints(driveMultiple, seed);
     std::vector<ArcPoint> band = bandTrainingPoints(driveMultiple);
     points.insert(points.end(), band.begin(), band.end());
+    points.push_back(shieldedTrainingPoint());
     return points;
 }
 

@@ -4,6 +4,7 @@
 #include "report/unmet.h"
 #include "spice/runner.h"
 #include "timing/characterise.h"
+#include "timing/unseen.h"
 
 #include <cstdio>
 #include <functional>
@@ -84,6 +85,8 @@ int runCalibrate(const std::vector<std::string>& args)
         std::vector<spice::Deck> decks;
         std::vector<std::vector<size_t>> index;
         size_t firstDeck = 0;
+        timing::RestNets rest;
+        size_t restDeck = 0;
     };
     std::vector<Job> jobs;
     std::vector<spice::Deck> decks;
@@ -92,7 +95,7 @@ int runCalibrate(const std::vector<std::string>& args)
         for (const cell::Arc& arc : analysis.arcs) {
             cell::SwitchingPair pair =
                 cell::switchingPair(analysis, arc, data.kinds, data.model.unequal, data.corner.vdd);
-            jobs.push_back({analysis, arc, pair, {}, {}, {}, 0});
+            jobs.push_back({analysis, arc, pair, {}, {}, {}, 0, timing::restNets(pair, arc), 0});
         }
     }
     // The sample recalibrates one transition for every kind that opens in some transition.
@@ -106,12 +109,33 @@ int runCalibrate(const std::vector<std::string>& args)
         jobs = chosen;
     }
     for (Job& job : jobs) {
+        timing::ArcSetup setup = timing::arcSetup(job.cell, job.arc, data);
         job.points = timing::trainingPoints(timing::driveMultiple(job.pair), timing::kTrainingSeed);
-        job.decks = timing::arcDecks(timing::arcSetup(job.cell, job.arc, data), job.points, job.index);
+        job.decks = timing::arcDecks(setup, job.points, job.index);
         job.firstDeck = decks.size();
         decks.insert(decks.end(), job.decks.begin(), job.decks.end());
+        if (!job.rest.list().empty()) {
+            job.restDeck = decks.size();
+            std::string key = timing::transitionKey(job.cell.netlist.name, job.arc);
+            decks.push_back(timing::restDeck(setup, job.rest.list(),
+                                             "rest_" + timing::transitionFileStem(key) + "_" + cornerName));
+        }
     }
     std::vector<spice::DeckResult> results = runner.run(decks);
+
+    // Each stage starts its kept nodes from the levels of the cell's operating point
+    std::vector<timing::RestLevels> rest(jobs.size());
+    std::vector<std::string> restErrors(jobs.size());
+    for (size_t j = 0; j < jobs.size(); ++j) {
+        if (jobs[j].rest.list().empty())
+            continue;
+        try {
+            rest[j] = timing::readRestLevels(jobs[j].rest, results.at(jobs[j].restDeck));
+            timing::applyRestLevels(jobs[j].pair, jobs[j].arc, rest[j], decks[jobs[j].restDeck].name);
+        } catch (const Error& error) {
+            restErrors[j] = error.what();
+        }
+    }
 
     // The fits are independent, so they run on the workers too; the report keeps the jobs' order.
     struct Fitted {
@@ -127,6 +151,10 @@ int runCalibrate(const std::vector<std::string>& args)
             const Job& job = jobs[j];
             Fitted& out = fitted[j];
             out.key = timing::transitionKey(job.cell.netlist.name, job.arc);
+            if (!restErrors[j].empty()) {
+                out.error = restErrors[j];
+                return;
+            }
             std::vector<spice::DeckResult> own(results.begin() + job.firstDeck,
                                                results.begin() + job.firstDeck + job.decks.size());
             std::vector<timing::ArcMeasurement> measured;
@@ -146,6 +174,10 @@ int runCalibrate(const std::vector<std::string>& args)
             report << out.key << "  kdrive " << formatNumber(fit.factors.kdrive) << " km "
                    << formatNumber(fit.factors.km) << " kout " << formatNumber(fit.factors.kout) << " dvth "
                    << formatNumber(fit.factors.dvth) << '\n';
+            if (rest[j].opening)
+                report << "  " << job.rest.opening << " at rest " << formatNumber(*rest[j].opening) << " V\n";
+            if (rest[j].side)
+                report << "  " << job.rest.side << " at rest " << formatNumber(*rest[j].side) << " V (side node)\n";
             char line[256];
             std::snprintf(line, sizeof line, "  %9s %8s %8s %8s | %9s %9s %9s %9s | %7s %7s %7s %7s\n", "slew_ps",
                           "c1_fF", "r_ohm", "c2_fF", "delay_sp", "slew_sp", "delay_far", "slew_far", "bare_d%",
@@ -175,7 +207,8 @@ int runCalibrate(const std::vector<std::string>& args)
     std::ostringstream report;
     report << "Calibration at " << cornerName << " on training points (ngspice on our netlist copies)\n\n";
     int failed = 0;
-    for (const Fitted& out : fitted) {
+    for (size_t j = 0; j < fitted.size(); ++j) {
+        const Fitted& out = fitted[j];
         if (!out.error.empty()) {
             std::fprintf(stderr, "failed: %s: %s\n", out.key.c_str(), out.error.c_str());
             ++failed;
@@ -185,7 +218,7 @@ int runCalibrate(const std::vector<std::string>& args)
         std::printf("%s kdrive %.4f km %.4f kout %.4f dvth %+.4f worst %.2f%%%s\n", out.key.c_str(),
                     fit.factors.kdrive, fit.factors.km, fit.factors.kout, fit.factors.dvth,
                     fit.worstErrorPercent, fit.onBound.empty() ? "" : "  (ended on a bound)");
-        rows.push_back({out.key, fit.factors, fit.onBound, fit.worstErrorPercent});
+        rows.push_back({out.key, fit.factors, fit.onBound, fit.worstErrorPercent, rest[j]});
         report << out.report;
     }
     if (failed)
@@ -212,15 +245,15 @@ int runCalibrate(const std::vector<std::string>& args)
         misses.insert(misses.end(), some.begin(), some.end());
         report << row.key << ": committed kdrive " << formatNumber(found->second.factors.kdrive) << " km "
                << formatNumber(found->second.factors.km) << " kout " << formatNumber(found->second.factors.kout)
-               << " dvth " << formatNumber(found->second.factors.dvth) << (some.empty() ? ", within 2%" : ", MISS")
-               << '\n';
+               << " dvth " << formatNumber(found->second.factors.dvth)
+               << (some.empty() ? ", within 2% and the rest levels within 1 mV" : ", MISS") << '\n';
     }
     writeFileAtomic(reportPath, report.str());
     for (const std::string& miss : misses)
         std::printf("calibration sample: %s\n", miss.c_str());
     if (!misses.empty())
         throw Error(std::to_string(misses.size()) + " recalibrated factors at " + cornerName +
-                    " differ from " + committedPath + " by more than 2%; `make calibrate` fits them again");
+                    " differ from " + committedPath + " by more than 2% or 1 mV; `make calibrate` fits them again");
     writeFileAtomic(outputPath, readFile(committedPath));
     std::printf("calibration sample: %zu transitions at %s agree with %s, copied to %s\n", rows.size(),
                 cornerName.c_str(), committedPath.c_str(), outputPath.c_str());

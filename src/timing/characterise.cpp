@@ -149,20 +149,77 @@ std::string calibrationPath(const std::string& cornerName, const std::string& bu
     return buildDir + "/calibration/" + cornerName + ".cal";
 }
 
+std::vector<std::string> RestNets::list() const
+{
+    std::vector<std::string> nets;
+    for (const std::string& net : {opening, side})
+        if (!net.empty())
+            nets.push_back(net);
+    return nets;
+}
+
+RestNets restNets(const cell::SwitchingPair& pair, const cell::Arc& arc)
+{
+    bool falling = arc.outputEdge == Edge::Fall;
+    const auto& inner = falling ? pair.pullDownInner : pair.pullUpInner;
+    const auto& precharged = falling ? pair.pullDownPrecharged : pair.pullUpPrecharged;
+    RestNets nets;
+    if (inner)
+        nets.opening = inner->net;
+    else if (precharged)
+        nets.opening = precharged->net;
+    if (pair.side)
+        nets.side = pair.side->net;
+    return nets;
+}
+
+RestLevels readRestLevels(const RestNets& nets, const spice::DeckResult& result)
+{
+    RestLevels levels;
+    size_t index = 0;
+    if (!nets.opening.empty())
+        levels.opening = result.value("rest" + std::to_string(index++));
+    if (!nets.side.empty())
+        levels.side = result.value("rest" + std::to_string(index++));
+    return levels;
+}
+
+void applyRestLevels(cell::SwitchingPair& pair, const cell::Arc& arc, const RestLevels& levels,
+                     const std::string& where)
+{
+    bool falling = arc.outputEdge == Edge::Fall;
+    auto& inner = falling ? pair.pullDownInner : pair.pullUpInner;
+    auto& precharged = falling ? pair.pullDownPrecharged : pair.pullUpPrecharged;
+    RestNets nets = restNets(pair, arc);
+    auto put = [&](const std::string& net, const std::optional<double>& level, std::optional<double>& into,
+                   const char* what) {
+        if (net.empty() && level)
+            throw Error(where + ": a rest level of the " + what + " node, which the stage does not keep");
+        if (!net.empty() && !level)
+            throw Error(where + ": no rest level of " + net + ", the " + what + " node; extractcalc calibrate measures it");
+        into = level;
+    };
+    std::optional<double> unused;
+    put(nets.opening, levels.opening, inner ? inner->rest : precharged ? precharged->rest : unused, "opening path's");
+    put(nets.side, levels.side, pair.side ? pair.side->rest : unused, "side");
+}
+
 void writeCalibration(const std::string& path, const std::string& cornerName,
                       const std::vector<CalibrationRow>& rows, const std::string& command,
                       const std::string& modelHash)
 {
     std::ostringstream out;
     out << "# corner " << cornerName << "\n# written by " << command << "\n# model " << modelHash << "\n"
-        << "# transition kdrive km kout dvth on_bound worst_training_error_pct\n";
+        << "# transition kdrive km kout dvth on_bound worst_training_error_pct opening_rest_v side_rest_v\n";
     for (const CalibrationRow& row : rows) {
         std::string bound;
         for (const std::string& name : row.onBound)
             bound += (bound.empty() ? "" : ",") + name;
         out << row.key << ' ' << formatNumber(row.factors.kdrive) << ' ' << formatNumber(row.factors.km)
             << ' ' << formatNumber(row.factors.kout) << ' ' << formatNumber(row.factors.dvth) << ' '
-            << (bound.empty() ? "none" : bound) << ' ' << formatNumber(row.worstPercent) << '\n';
+            << (bound.empty() ? "none" : bound) << ' ' << formatNumber(row.worstPercent) << ' '
+            << (row.rest.opening ? formatNumber(*row.rest.opening) : "-") << ' '
+            << (row.rest.side ? formatNumber(*row.rest.side) : "-") << '\n';
     }
     writeFileAtomic(path, out.str());
 }
@@ -179,8 +236,8 @@ std::map<std::string, CalibrationRow> readCalibration(const std::string& path)
         if (trim(line).empty() || trim(line)[0] == '#')
             continue;
         auto fields = splitWhitespace(line);
-        if (fields.size() != 7)
-            throw Error(where + ": expected 7 fields, found " + std::to_string(fields.size()));
+        if (fields.size() != 9)
+            throw Error(where + ": expected 9 fields, found " + std::to_string(fields.size()));
         CalibrationRow row;
         row.key = fields[0];
         row.factors = {parseNumber(fields[1], where), parseNumber(fields[2], where),
@@ -188,6 +245,10 @@ std::map<std::string, CalibrationRow> readCalibration(const std::string& path)
         if (fields[5] != "none")
             row.onBound = split(fields[5], ',');
         row.worstPercent = parseNumber(fields[6], where);
+        if (fields[7] != "-")
+            row.rest.opening = parseNumber(fields[7], where);
+        if (fields[8] != "-")
+            row.rest.side = parseNumber(fields[8], where);
         if (!rows.emplace(row.key, row).second)
             throw Error(where + ": transition " + row.key + " appears twice");
     }
@@ -243,6 +304,17 @@ std::vector<std::string> compareFactors(const CalibrationRow& fresh, const Calib
     if (!(std::fabs(fresh.factors.dvth - committed.factors.dvth) <= kShare * span))
         misses.push_back(committed.key + " dvth " + formatNumber(fresh.factors.dvth) + " against " +
                          formatNumber(committed.factors.dvth));
+    constexpr double kRestVolts = 1e-3;
+    auto level = [&](const char* name, const std::optional<double>& now, const std::optional<double>& before) {
+        if (now.has_value() != before.has_value())
+            misses.push_back(committed.key + " " + name + " rest level " + (now ? formatNumber(*now) : "none") +
+                             " against " + (before ? formatNumber(*before) : "none"));
+        else if (now && !(std::fabs(*now - *before) <= kRestVolts))
+            misses.push_back(committed.key + " " + name + " rest level " + formatNumber(*now) + " against " +
+                             formatNumber(*before));
+    };
+    level("opening", fresh.rest.opening, committed.rest.opening);
+    level("side", fresh.rest.side, committed.rest.side);
     return misses;
 }
 

@@ -5,11 +5,13 @@
 #include "cell/reduce.h"
 #include "core/corner.h"
 #include "device/model_file.h"
+#include "spice/runner.h"
 #include "timing/arc_deck.h"
 #include "timing/calibrate.h"
 
 #include <functional>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -58,12 +60,32 @@ ArcTiming evaluateArc(const cell::SwitchingPair& pair, const cell::Arc& arc, con
 // empty list.
 ArcTiming slowestTiming(const std::vector<ArcTiming>& timings);
 
+// Levels before the edge, in V, of the nets that a transition's stage keeps: the opening path's
+// inner or precharged node and the side node, from ngspice's operating point of the cell.
+struct RestLevels {
+    std::optional<double> opening, side;
+};
+
+// The nets that RestLevels measures for one transition, empty where the stage keeps no such node.
+struct RestNets {
+    std::string opening, side;
+    std::vector<std::string> list() const;
+};
+RestNets restNets(const cell::SwitchingPair& pair, const cell::Arc& arc);
+// The levels of a rest deck (arc_deck.h) that printed the nets of `nets.list()` in order.
+RestLevels readRestLevels(const RestNets& nets, const spice::DeckResult& result);
+// Puts the levels on the pair's kept nodes. Error for a kept node without a level or a level
+// without its node, naming `where`.
+void applyRestLevels(cell::SwitchingPair& pair, const cell::Arc& arc, const RestLevels& levels,
+                     const std::string& where);
+
 // One line per transition in build/calibration/<corner>.cal.
 struct CalibrationRow {
     std::string key;
     Factors factors;
     std::vector<std::string> onBound;
     double worstPercent = 0.0;
+    RestLevels rest;
 };
 
 std::string calibrationPath(const std::string& cornerName, const std::string& buildDir = "build");
@@ -83,7 +105,8 @@ std::map<std::string, CalibrationRow> loadCalibration(const std::string& path, c
 std::string subsetPath(const std::string& path);
 
 // Recalibrated factors against committed ones: kdrive, km and kout within 2% of the committed
-// value, dvth within 2% of its allowed span. One line per factor that misses; empty when all agree.
+// value, dvth within 2% of its allowed span, and each rest level within 1 mV. One line per figure
+// that misses; empty when all agree.
 std::vector<std::string> compareFactors(const CalibrationRow& fresh, const CalibrationRow& committed);
 
 // One transition for each kind that opens in some transition, the first of each in the given

@@ -46,19 +46,17 @@ int runDelay(const std::vector<std::string>& args)
     cell::CellAnalysis analysis = timing::loadCell(cellName);
     const cell::Arc& chosen = timing::findArc(analysis, pins[0], pins[1], edge, side);
 
-    timing::Factors factors;
+    // The bare closed form takes the measured rest levels but not the factors
     std::string key = timing::transitionKey(cellName, chosen);
-    if (!options.has("bare")) {
-        std::string calibrationPath = options.text("calibration", timing::calibrationPath(cornerName));
-        auto rows = timing::loadCalibration(calibrationPath, data);
-        auto row = rows.find(key);
-        if (row == rows.end())
-            throw Error("no calibration for " + key + " in " + calibrationPath +
-                        " (use --bare for the uncalibrated closed form)");
-        factors = row->second.factors;
-    }
+    std::string calibrationPath = options.text("calibration", timing::calibrationPath(cornerName));
+    auto rows = timing::loadCalibration(calibrationPath, data);
+    auto row = rows.find(key);
+    if (row == rows.end())
+        throw Error("no calibration for " + key + " in " + calibrationPath);
+    timing::Factors factors = options.has("bare") ? timing::Factors() : row->second.factors;
 
     cell::SwitchingPair pair = cell::switchingPair(analysis, chosen, data.kinds, data.model.unequal, data.corner.vdd);
+    timing::applyRestLevels(pair, chosen, row->second.rest, calibrationPath + " " + key);
     timing::ArcTiming timing = timing::evaluateArc(pair, chosen, factors, point, data);
     liberty::GridSpec grid = liberty::GridSpec::forDrive(timing::driveMultiple(pair));
     for (const std::string& warning : timing::rangeWarnings(point.slew, point.load.c1 + point.load.c2, grid))

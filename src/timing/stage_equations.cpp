@@ -414,15 +414,17 @@ StageEquations::InnerRates StageEquations::innerRates(double vin, double inputSl
 
 InnerState StageEquations::initialInner() const
 {
-    // Levels at rest
+    // Levels at rest: ngspice's where measured, else where the parts' leakage meets
     InnerState inner;
     if (openingInner)
-        inner.opening = cell::innerLevel(openingInner->lower, openingInner->upper, openingInner->body, vdd, 0.0, vdd);
+        inner.opening = openingRest ? *openingRest
+                                    : cell::innerLevel(openingInner->lower, openingInner->upper, openingInner->body,
+                                                       vdd, 0.0, vdd);
     if (side)
-        inner.side = side->restLevel(vdd);
+        inner.side = sideRest ? *sideRest : side->restLevel(vdd);
     if (openingPrecharged) {
         const PrechargedPath& node = *openingPrecharged;
-        inner.opening = cell::prechargedLevel(node.lower, node.upper, node.body, vdd, 0.0, vdd);
+        inner.opening = openingRest ? *openingRest : cell::prechargedLevel(node.lower, node.upper, node.body, vdd, 0.0, vdd);
     }
 
     // The step's charge over each node's capacitance at rest with its held channels, as the
@@ -570,6 +572,23 @@ StageEquations makeEquations(const cell::SwitchingPair& pair, Edge outputEdge, c
         prechargedPath(equations.mirrored ? pair.pullDownPrecharged : pair.pullUpPrecharged, false);
     if ((equations.openingInner && equations.openingPrecharged) || (equations.closingInner && equations.closingPrecharged))
         throw Error("stage: a path keeps an inner node and a precharged node");
+    auto rest = [&](const std::optional<double>& level, const std::string& what) -> std::optional<double> {
+        if (!level)
+            return std::nullopt;
+        // ngspice's operating point can leave a net at a rail a hair beyond it
+        constexpr double kBeyondRail = 1e-3;
+        if (!(*level >= -kBeyondRail && *level <= pair.vdd + kBeyondRail))
+            throw Error("stage: the measured rest level of " + what + " lies outside the rails: " + formatNumber(*level));
+        return equations.frame(std::clamp(*level, 0.0, pair.vdd));
+    };
+    const auto& openingInnerNode = equations.mirrored ? pair.pullUpInner : pair.pullDownInner;
+    const auto& openingPrechargedNode = equations.mirrored ? pair.pullUpPrecharged : pair.pullDownPrecharged;
+    if (openingInnerNode)
+        equations.openingRest = rest(openingInnerNode->rest, openingInnerNode->net);
+    if (openingPrechargedNode)
+        equations.openingRest = rest(openingPrechargedNode->rest, openingPrechargedNode->net);
+    if (pair.side)
+        equations.sideRest = rest(pair.side->rest, pair.side->net);
     for (const cell::HeldChannel& device : pair.held) {
         const std::string what = "held device " + device.name;
         checkFinite(device.geometry.width, what + "'s width", true);

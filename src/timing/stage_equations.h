@@ -105,6 +105,9 @@ struct StageEquations {
     std::optional<InnerPath> openingInner, closingInner;
     std::optional<SidePath> side;
     std::optional<PrechargedPath> openingPrecharged, closingPrecharged;
+    // Measured levels before the edge, in the solver's frame, of the opening path's kept node and
+    // of the side node
+    std::optional<double> openingRest, sideRest;
     double vdd = 0.0;
     double capacitance = 0.0;  // C1 + kout Cout + km Cm
     double miller = 0.0;       // km Cm

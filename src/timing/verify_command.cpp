@@ -146,6 +146,8 @@ int runVerify(const std::vector<std::string>& args)
             auto row = calibration.find(transitions[t].key);
             if (row == calibration.end())
                 throw Error("no calibration for " + transitions[t].key + " in " + calibrationPath);
+            timing::applyRestLevels(transitions[t].pair, transitions[t].arc, row->second.rest,
+                                    calibrationPath + " " + transitions[t].key);
             std::string stem = set + "/" + timing::transitionFileStem(transitions[t].key);
             std::string elements = readFile(stem + ".sp");
             std::string spefPath = stem + ".spef";

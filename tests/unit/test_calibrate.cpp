@@ -77,7 +77,7 @@ TEST(Calibrate, TrainingPointsStayInsideTheRangeAndRepeat)
 {
     auto first = trainingPoints(1.0, 7u);
     auto second = trainingPoints(1.0, 7u);
-    ASSERT_EQ(first.size(), 28u);
+    ASSERT_EQ(first.size(), 29u);
     for (size_t i = 0; i < first.size(); ++i) {
         EXPECT_EQ(first[i].slew, second[i].slew);
         EXPECT_EQ(first[i].load.c2, second[i].load.c2);
@@ -91,8 +91,13 @@ TEST(Calibrate, TrainingPointsStayInsideTheRangeAndRepeat)
         EXPECT_GE(first[i].slew, kMinSlew);
         EXPECT_LE(first[i].slew, kMaxSlew);
     }
-    for (size_t i = 24; i < first.size(); ++i)
+    for (size_t i = 24; i < 28; ++i)
         EXPECT_TRUE(inBand(first[i], 1.0)) << i;
+    const ArcPoint& shielded = first.back();
+    EXPECT_EQ(shielded.slew, 40e-12);
+    EXPECT_LT(shielded.load.c1, 2e-15);
+    EXPECT_GT(shielded.load.r, 3e3);
+    EXPECT_GT(shielded.load.c2, 200e-15);
 }
 
 TEST(Calibrate, RejectsMismatchedMeasurements)

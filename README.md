@@ -25,9 +25,9 @@ The program writes a device model file, Liberty libraries and short reports, and
 | `extract --corner C [--kinds K,...]` | I-V and C-V sweeps, law fit and held-out playback of every kind the cells switch through, and the law of every path of unequal levels, fitted to the cell's own devices of the path; `--kinds` extracts those kinds only, with no unequal law, and fails when a law differs from its copy in models/C.model | build/models/C.model, build/reports/extract_C.txt (C.subset.model and extract_C.subset.txt with `--kinds`) |
 | `playback --corner C [--models F] [--stride N]` | checks a committed model (kit stamp, fitting code, kinds, unequal laws), plays its laws back on every N-th gate row (default 4), and on every row for a kind that its header names as missed, plays each unequal law back on every point its fit left out, and copies the model into the build | build/models/C.model, build/reports/extract_C.txt |
 | `unequal --corner C` | plays the committed law of every two-high path of unequal levels (a21oi_1's pull-up with A1 and A2 low) back against ngspice on the cell's own devices, on the whole bias grid from Vth - 0.1 V up; a cell whose law misses the device bound is left out of the corner's library | build/reports/unequal_C.txt |
-| `calibrate --corner C [--cells X,...] [--check] [--sample]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound, unless a row of signoff/pending leaves the cell out at that corner and names the transition; `--sample` recalibrates one transition a kind and compares it with calibration/C.cal within 2% | build/calibration/C.cal, build/reports/calibrate_C.txt |
+| `calibrate --corner C [--cells X,...] [--check] [--sample]` | per-arc factors against ngspice on training points; `--check` fails with "calibration bound" when a fit ended on a bound, unless a row of signoff/pending leaves the cell out at that corner and names the transition; `--sample` recalibrates one transition a kind and compares it with calibration/C.cal, the factors within 2% and the rest levels of its kept nodes within 1 mV | build/calibration/C.cal, build/reports/calibrate_C.txt |
 | `unseen` | draws the unseen points of the built cells (fixed seeds) and writes them, each load once as KOHM SPEF and once as literal ohm elements | tests/cases/unseen/ |
-| `verify --corner C [--cells X,...] [--sample] [--transitions T,...] [--set DIR] [--strict]` | the unseen gate: the calculator with every load read from its SPEF against ngspice on the kit's own netlist with the literal elements, 5% or 2 ps on delay and slew at the driving point and the far node; `--sample` takes one transition a kind and every transition that a row of signoff/pending names; `--strict` fails on a miss | build/reports/verify_C.txt |
+| `verify --corner C [--cells X,...] [--sample] [--transitions T,...] [--set DIR] [--strict]` | the unseen gate: the calculator with every load read from its SPEF against ngspice on the kit's own netlist with the literal elements, 5% or 2 ps on delay and slew at the driving point and the far node; `--sample` takes one transition a kind, every transition with points in the set's filed.txt and every transition that a row of signoff/pending names; `--strict` fails on a miss | build/reports/verify_C.txt |
 | `liberty --corner C [--cells X,...]` | the corner's library, with every cell whose tables miss the interpolation share, that misses the unseen gate, that switches through a kind that missed its bound or whose calibration ended on a bound left out and written to the unmet library (named extractcalc_unmet_C) instead | build/liberty/extractcalc_C.lib, build/liberty/unmet/extractcalc_C.lib, build/reports/liberty_C.txt |
 | `delay --cell X --arc A:Y --edge E --slew S --c1 C [--r R --c2 C] [--side P=0,...] [--corner C] [--bare]` | delay and slew of one arc at the driving point and the far node, printed in ps | standard output |
 | `pending [--corners C,...]` | compares signoff/pending with what extract and liberty measured, and fails on a missing or stale row | standard output |
@@ -38,7 +38,8 @@ For `delay`, `--edge` is the output edge (rise or fall), `--slew` the input slew
 header states it (the 20 to 80% time, slew derate 1), `--c1` and `--c2` are in farads and `--r` in
 ohms, each with a SPICE scale suffix where wanted (`--slew 100p --c1 5f --r 1k --c2 50f`), and
 `--side` holds the other inputs of an arc that has side states. `--corner` defaults to
-tt_1p20V_27C, and `--bare` gives the closed form without the calibrated factors. A point beyond the
+tt_1p20V_27C, and `--bare` gives the closed form without the calibrated factors, from the rest levels
+that the calibration file holds (doc/method.rst, "Rest levels"). A point beyond the
 slew or load range of the cell's tables is computed with a warning on stderr, and a cell that a row
 of signoff/pending leaves out at the corner is refused unless `--allow-unmet` asks for the number
 anyway. Every reader of a model file refuses one whose kit stamp or fitting-code hash differs from
