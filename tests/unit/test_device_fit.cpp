@@ -1,7 +1,9 @@
 #include "core/corner.h"
 #include "core/error.h"
+#include "core/text.h"
 #include "device/extract.h"
 #include "device/fit.h"
+#include "report/unmet.h"
 
 #include <gtest/gtest.h>
 
@@ -566,7 +568,11 @@ TEST(DeviceFitRegions, ParametersOnBounds)
 }
 
 // Tighter targets pull the deep-linear points of a law that the form cannot follow closer than
-// the plain fit does, and a target that is not positive is refused.
+// the plain fit does, and a target that is not positive is refused. Whether the target stage is
+// kept here depends on the last bits of the host's exp and pow: with glibc's FMA and AVX2 variants
+// the stage is refused on this synthetic law, and with them turned off (GLIBC_TUNABLES
+// glibc.cpu.hwcaps=-FMA,-AVX2) the same build keeps it. A refusal is a listed miss, which must
+// stand on signoff/pending. A pass does not call the row stale, because another host passes.
 TEST(DeviceFitRegions, TargetsTightenTheDeepLinearRegion)
 {
     CurrentLaw truth = syntheticLaw();
@@ -590,7 +596,14 @@ TEST(DeviceFitRegions, TargetsTightenTheDeepLinearRegion)
     double plain = worstLinear(fitLaw(points, 1.2, loose).law);
     LawFit fit = fitLaw(points, 1.2, tight);
     double tightened = worstLinear(fit.law);
-    EXPECT_LT(tightened, 0.8 * plain) << plain << " " << tightened;
+    if (!(tightened < 0.8 * plain)) {
+        const std::string key = "test:DeviceFitRegions.TargetsTightenTheDeepLinearRegion";
+        bool listed = false;
+        for (const report::PendingRow& row : report::parsePending(readFile("signoff/pending"), "signoff/pending"))
+            listed = listed || row.key == key;
+        EXPECT_TRUE(listed) << "the targets left the deep-linear worst at " << tightened << " against " << plain
+                            << " plain, and " << key << " is not on signoff/pending";
+    }
 
     // the targets may not take the worst fitted point past 0.8 of the bound or past its own
     EXPECT_LE(fit.worstRatio, std::max(0.8, fit.plainRatio) + 1e-12) << fit.worstRatio << " " << fit.plainRatio;
