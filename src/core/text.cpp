@@ -220,4 +220,17 @@ void writeFileAtomic(const std::string& path, const std::string& contents)
         throw Error("cannot rename " + temporary + " to " + path + ": " + code.message());
 }
 
+std::vector<ContentLine> contentLines(const std::string& text)
+{
+    std::vector<ContentLine> lines;
+    int number = 0;
+    for (const std::string& raw : split(text, '\n')) {
+        ++number;
+        std::string line = trim(raw);
+        if (!line.empty() && line[0] != '#')
+            lines.push_back({line, number});
+    }
+    return lines;
+}
+
 }  // namespace ec

@@ -9,6 +9,13 @@ namespace ec {
 std::string trim(const std::string& text);
 std::vector<std::string> split(const std::string& text, char separator);
 std::vector<std::string> splitWhitespace(const std::string& text);
+// The lines of a text that hold more than blanks or a comment ('#' first), trimmed, with their
+// numbers counted from 1 over every line.
+struct ContentLine {
+    std::string text;
+    int number = 0;
+};
+std::vector<ContentLine> contentLines(const std::string& text);
 std::string toLower(std::string text);
 bool startsWith(const std::string& text, const std::string& prefix);
 

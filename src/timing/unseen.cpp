@@ -164,13 +164,9 @@ std::vector<ArcPoint> transitionUnseenPoints(const std::string& key, double driv
 std::vector<FiledPoint> parseFiledPoints(const std::string& text, const std::string& path)
 {
     std::vector<FiledPoint> filed;
-    int number = 0;
-    for (const std::string& raw : split(text, '\n')) {
-        ++number;
-        std::string line = trim(raw);
-        if (line.empty() || line[0] == '#')
-            continue;
-        std::string where = path + ":" + std::to_string(number);
+    for (const ContentLine& content : contentLines(text)) {
+        const std::string& line = content.text;
+        std::string where = path + ":" + std::to_string(content.number);
         std::vector<std::string> fields = splitWhitespace(line);
         if (fields.size() != 3 && fields.size() != 5)
             throw Error(where + ": expected 'transition slew c1' or 'transition slew c1 r c2', got '" + line + "'");
@@ -268,17 +264,13 @@ std::vector<UnseenEntry> parseUnseenList(const std::string& text, const std::str
 {
     std::vector<UnseenEntry> entries;
     std::set<std::string> seen;
-    int number = 0;
-    for (const std::string& raw : split(text, '\n')) {
-        ++number;
-        std::string line = trim(raw);
-        if (line.empty() || line[0] == '#')
-            continue;
-        std::string where = path + ":" + std::to_string(number);
+    for (const ContentLine& content : contentLines(text)) {
+        const std::string& line = content.text;
+        std::string where = path + ":" + std::to_string(content.number);
         std::vector<std::string> fields = splitWhitespace(line);
         if (fields.size() != 4 || (fields[3] != "pi" && fields[3] != "lumped"))
             throw Error(where + ": expected 'transition point slew lumped|pi', got '" + line + "'");
-        UnseenEntry entry{fields[0], fields[1], parseNumber(fields[2], where), fields[3] == "pi", number};
+        UnseenEntry entry{fields[0], fields[1], parseNumber(fields[2], where), fields[3] == "pi", content.number};
         if (!(entry.slew >= 0.0))
             throw Error(where + ": the slew must not be negative");
         if (!seen.insert(entry.transition + " " + entry.id).second)

@@ -31,6 +31,29 @@ std::string buildWithNetlists()
     return build;
 }
 
+// One cell's transition keys and the kind that opens in each, on the committed model of
+// tt_1p20V_m40C. The opening kind needs no law, so the paths of unequal levels take the default one.
+struct CellOpening {
+    std::vector<std::string> keys, opening;
+};
+CellOpening cellOpening(const std::string& cellName, const std::string& build)
+{
+    device::DeviceModel model = device::readModelFile("models/tt_1p20V_m40C.model");
+    cell::DeviceKinds kinds;
+    for (const device::DeviceKind& kind : model.kinds)
+        kinds[kind.name] = kind;
+    cell::CellAnalysis analysis = timing::loadCell(cellName, build);
+    cell::UnequalLaws unequal;
+    for (const cell::UnequalPath& path : cell::unequalPaths(analysis))
+        unequal.push_back({path.cell, path.kind, path.stack.lower, path.stack.upper, {}});
+    CellOpening result;
+    for (const cell::Arc& arc : analysis.arcs) {
+        result.keys.push_back(timing::transitionKey(cellName, arc));
+        result.opening.push_back(timing::openingKind(cell::switchingPair(analysis, arc, kinds, unequal, 1.2), arc));
+    }
+    return result;
+}
+
 device::DeviceModel currentModel(const std::string& corner, const std::vector<std::string>& kinds)
 {
     device::DeviceModel model;
@@ -155,23 +178,13 @@ TEST(GateSample, FiledAndNamedTransitionsJoinTheSample)
 TEST(CalibrationSample, OpensEveryKindOfTheBuiltCells)
 {
     std::string build = buildWithNetlists();
-    device::DeviceModel model = device::readModelFile("models/tt_1p20V_m40C.model");
-    cell::DeviceKinds kinds;
-    for (const device::DeviceKind& kind : model.kinds)
-        kinds[kind.name] = kind;
-
     std::vector<std::string> opening;
     std::set<std::string> switched;
     for (const std::string& name : timing::builtCells()) {
-        cell::CellAnalysis analysis = timing::loadCell(name, build);
-        for (const std::string& kind : cell::switchedKinds(analysis))
+        for (const std::string& kind : cell::switchedKinds(timing::loadCell(name, build)))
             switched.insert(kind);
-        // the opening kind needs no law, so the paths of unequal levels take the default one
-        cell::UnequalLaws unequal;
-        for (const cell::UnequalPath& path : cell::unequalPaths(analysis))
-            unequal.push_back({path.cell, path.kind, path.stack.lower, path.stack.upper, {}});
-        for (const cell::Arc& arc : analysis.arcs)
-            opening.push_back(timing::openingKind(cell::switchingPair(analysis, arc, kinds, unequal, 1.2), arc));
+        CellOpening cell = cellOpening(name, build);
+        opening.insert(opening.end(), cell.opening.begin(), cell.opening.end());
     }
     std::set<std::string> sampled;
     for (size_t index : timing::sampleTransitions(opening))
@@ -185,27 +198,15 @@ TEST(CalibrationSample, OpensEveryKindOfTheBuiltCells)
 TEST(GateSample, SampledCornersRunTheFiledPoints)
 {
     std::string build = buildWithNetlists();
-    device::DeviceModel model = device::readModelFile("models/tt_1p20V_m40C.model");
-    cell::DeviceKinds kinds;
-    for (const device::DeviceKind& kind : model.kinds)
-        kinds[kind.name] = kind;
     std::string filedPath = "tests/cases/unseen/filed.txt";
     std::vector<std::string> filed = timing::filedTransitions(timing::parseFiledPoints(readFile(filedPath), filedPath));
     ASSERT_FALSE(filed.empty());
 
     std::set<std::string> run;
     for (const std::string& name : timing::builtCells()) {
-        cell::CellAnalysis analysis = timing::loadCell(name, build);
-        cell::UnequalLaws unequal;
-        for (const cell::UnequalPath& path : cell::unequalPaths(analysis))
-            unequal.push_back({path.cell, path.kind, path.stack.lower, path.stack.upper, {}});
-        std::vector<std::string> keys, opening;
-        for (const cell::Arc& arc : analysis.arcs) {
-            keys.push_back(timing::transitionKey(name, arc));
-            opening.push_back(timing::openingKind(cell::switchingPair(analysis, arc, kinds, unequal, 1.2), arc));
-        }
-        for (size_t index : timing::gateSample(keys, opening, filed, [](const std::string&) { return false; }))
-            run.insert(keys[index]);
+        CellOpening cell = cellOpening(name, build);
+        for (size_t index : timing::gateSample(cell.keys, cell.opening, filed, [](const std::string&) { return false; }))
+            run.insert(cell.keys[index]);
     }
     for (const std::string& key : filed)
         EXPECT_TRUE(run.count(key)) << key;

@@ -63,6 +63,18 @@ TEST(Text, StrictNumbers)
     EXPECT_THROW(parseNumber("1e999", "x"), Error);
 }
 
+// Blank and comment lines drop out, the rest come trimmed with their numbers over every line.
+TEST(Text, ContentLines)
+{
+    std::vector<ContentLine> lines = contentLines("# head\n\n  a b  \n\t# note\nc\n");
+    ASSERT_EQ(lines.size(), 2u);
+    EXPECT_EQ(lines[0].text, "a b");
+    EXPECT_EQ(lines[0].number, 3);
+    EXPECT_EQ(lines[1].text, "c");
+    EXPECT_EQ(lines[1].number, 5);
+    EXPECT_TRUE(contentLines("").empty());
+}
+
 TEST(Corner, TableAndLookup)
 {
     EXPECT_EQ(allCorners().size(), 9u);

@@ -181,6 +181,16 @@ std::string probeFolder(const std::string& corner)
     return folder;
 }
 
+// Bare factors for inv_1's two transitions, fitted on the probe folder's model, in the folder
+// the caller runs in.
+void writeProbeCalibration(const std::string& corner)
+{
+    timing::CornerData data = timing::loadCorner(corner);
+    timing::writeCalibration("build/calibration/" + corner + ".cal", corner,
+                             {{"sg13g2_inv_1/A:Y/-/fall", {}, {}, 1.0}, {"sg13g2_inv_1/A:Y/-/rise", {}, {}, 1.0}},
+                             "test", data.modelHash);
+}
+
 }  // namespace
 
 // A subset run writes beside the corner's own outputs and leaves them as they were: calibrate with
@@ -246,10 +256,7 @@ TEST(VerifyInputs, GarbledSpefFailsBeforeAnyDeck)
     writeFileAtomic(spef, text.replace(at, 9, "1 dut:Y 3x"));
     {
         InFolder in(folder);
-        timing::CornerData data = timing::loadCorner(corner);
-        timing::writeCalibration("build/calibration/" + corner + ".cal", corner,
-                                 {{"sg13g2_inv_1/A:Y/-/fall", {}, {}, 1.0}, {"sg13g2_inv_1/A:Y/-/rise", {}, {}, 1.0}},
-                                 "test", data.modelHash);
+        writeProbeCalibration(corner);
         std::string message = errorOf([&] {
             runVerify({"--corner", corner, "--cells", "sg13g2_inv_1", "--set", "probe", "--pending", "pending"});
         });
@@ -267,10 +274,7 @@ TEST(VerifyInputs, SampleWithoutFiledPointsFails)
     std::string folder = probeFolder(corner);
     {
         InFolder in(folder);
-        timing::CornerData data = timing::loadCorner(corner);
-        timing::writeCalibration("build/calibration/" + corner + ".cal", corner,
-                                 {{"sg13g2_inv_1/A:Y/-/fall", {}, {}, 1.0}, {"sg13g2_inv_1/A:Y/-/rise", {}, {}, 1.0}},
-                                 "test", data.modelHash);
+        writeProbeCalibration(corner);
         std::string message = errorOf([&] {
             runVerify({"--corner", corner, "--cells", "sg13g2_inv_1", "--set", "probe", "--pending", "pending",
                        "--sample"});
