@@ -963,7 +963,11 @@ of the bias grid of the ten swept geometries, or a capacitance by more than 1e-6
 change of the kit, of ngspice or of the fit shows at once. The comparison first took every digit of
 the parameter lines, but an extraction at tt_1p20V_27C on another host of the same kind, with the same
 kit stamp and code, gave parameters about 1e-11 apart from the committed ones (nmos.vth
-0.34277008391930053 against 0.3427700839488338), which would have failed every CI run there. The stack kinds and the unequal law are only played back there. Extracting all nine kinds
+0.34277008391930053 against 0.3427700839488338), which would have failed every CI run there. On an
+AMD EPYC host the fresh nmos law came out 0.082 of the bound away and the pmos law 0.0014, because
+the fit's path follows the last bits of ngspice's and libm's results. That stands on signoff/pending
+as the row ``host:fresh-law``, and while the row stands, a differing law is printed and the run goes
+on. The stack kinds and the unequal law are only played back there. Extracting all nine kinds
 took 4 min 45 s of the 2-core CI run that first held the band points (run E of the README's CI
 table, 47 min 23 s), and this is the cut that the budget names first.
 

@@ -63,13 +63,16 @@ std::string commandLine(const std::string& name, const std::vector<std::string>&
     return command;
 }
 
+// The row of signoff/pending under which a fresh law that differs from its committed copy is listed
+constexpr const char* kFreshLawRow = "host:fresh-law";
+
 }  // namespace
 
 // A run with --kinds extracts those kinds afresh beside the corner's model, and fails when a law
 // differs from the committed one of the same kind, which CI's playback uses for the others.
 int runExtract(const std::vector<std::string>& args)
 {
-    Options options(args, {"corner", "workers", "kinds", "committed"});
+    Options options(args, {"corner", "workers", "kinds", "committed", "pending"});
     const Corner& corner = findCorner(options.text("corner", defaultCorner().name));
     bool subset = options.has("kinds");
     std::string committedPath = options.text("committed", "models/" + corner.name + ".model");
@@ -100,9 +103,16 @@ int runExtract(const std::vector<std::string>& args)
     std::vector<std::string> differing = device::differingKinds(result.model, committed, corner);
     for (const std::string& line : differing)
         std::printf("fresh law differs: %s\n", line.c_str());
-    if (!differing.empty())
-        throw Error(std::to_string(differing.size()) + " freshly extracted kinds at " + corner.name + " differ from " +
-                    committedPath + "; `make models` writes it again");
+    if (!differing.empty()) {
+        std::string what = std::to_string(differing.size()) + " freshly extracted kinds at " + corner.name +
+                           " differ from " + committedPath;
+        // The fit follows the last bits of ngspice's and libm's results, which differ between hosts
+        std::string pendingPath = options.text("pending", "signoff/pending");
+        if (!report::listed(report::parsePending(readFile(pendingPath), pendingPath), kFreshLawRow))
+            throw Error(what + "; `make models` writes it again");
+        std::printf("listed in %s as %s: %s\n", pendingPath.c_str(), kFreshLawRow, what.c_str());
+        return 0;
+    }
     std::printf("%zu freshly extracted kinds at %s equal %s\n", result.model.kinds.size(), corner.name.c_str(),
                 committedPath.c_str());
     return 0;

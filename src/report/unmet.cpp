@@ -92,6 +92,14 @@ std::string cornerKey(const std::string& key)
 
 }  // namespace
 
+bool listed(const std::vector<PendingRow>& pending, const std::string& key)
+{
+    for (const PendingRow& row : pending)
+        if (row.key == key)
+            return true;
+    return false;
+}
+
 std::vector<std::string> compareWithPending(const std::vector<PendingRow>& pending,
                                             const std::vector<Outcome>& outcomes)
 {

@@ -14,6 +14,8 @@ struct PendingRow {
 };
 
 std::vector<PendingRow> parsePending(const std::string& text, const std::string& path);
+// True when a row of the list has exactly this key.
+bool listed(const std::vector<PendingRow>& pending, const std::string& key);
 
 // What a step measured of the parts that can stand on the list: "met KEY" or "unmet KEY reason".
 struct Outcome {

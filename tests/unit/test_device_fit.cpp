@@ -598,9 +598,7 @@ TEST(DeviceFitRegions, TargetsTightenTheDeepLinearRegion)
     double tightened = worstLinear(fit.law);
     if (!(tightened < 0.8 * plain)) {
         const std::string key = "test:DeviceFitRegions.TargetsTightenTheDeepLinearRegion";
-        bool listed = false;
-        for (const report::PendingRow& row : report::parsePending(readFile("signoff/pending"), "signoff/pending"))
-            listed = listed || row.key == key;
+        bool listed = report::listed(report::parsePending(readFile("signoff/pending"), "signoff/pending"), key);
         EXPECT_TRUE(listed) << "the targets left the deep-linear worst at " << tightened << " against " << plain
                             << " plain, and " << key << " is not on signoff/pending";
     }

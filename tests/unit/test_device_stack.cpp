@@ -137,9 +137,7 @@ TEST(DeviceStack, TwoHighNmosAgainstTheSingleDeviceByHand)
     EXPECT_GT(std::abs(at[1] - at[2]), 0.1 * at[2]);
 
     const std::string key = "test:DeviceStack.TwoHighNmosAgainstTheSingleDeviceByHand";
-    bool listed = false;
-    for (const report::PendingRow& row : report::parsePending(readFile("signoff/pending"), "signoff/pending"))
-        listed = listed || row.key == key;
+    bool listed = report::listed(report::parsePending(readFile("signoff/pending"), "signoff/pending"), key);
     if (worst > 0.02)
         EXPECT_TRUE(listed) << "hand check misses 2% by " << 100.0 * worst << "%, and " << key
                             << " is not on signoff/pending";

@@ -18,6 +18,17 @@ TEST(Pending, ParsesRowsAndRejectsGarble)
     EXPECT_THROW(parsePending("step:a one\nstep:a two\n", "p"), Error);
 }
 
+// A key is listed only when a row has it exactly, not as a prefix or a part of a reason.
+TEST(Pending, ListedByExactKey)
+{
+    auto rows = parsePending("host:fresh-law   differs here\ntest:A.B   names host:fresh-law-x\n", "p");
+    EXPECT_TRUE(listed(rows, "host:fresh-law"));
+    EXPECT_TRUE(listed(rows, "test:A.B"));
+    EXPECT_FALSE(listed(rows, "host:fresh"));
+    EXPECT_FALSE(listed(rows, "host:fresh-law-x"));
+    EXPECT_FALSE(listed({}, "host:fresh-law"));
+}
+
 TEST(Pending, OutcomesNeedKeyAndReason)
 {
     auto outcomes = parseOutcomes("met device:pmos/tt\nunmet device:nmos/tt worst 4.9% at vgs=0.66\n", "o");
