@@ -974,7 +974,8 @@ table, 47 min 23 s), and this is the cut that the budget names first.
 A calibration file names the SHA-256 of the model file it was fitted on, and every reader refuses
 one fitted on another model. ``extractcalc calibrate --sample`` recalibrates one transition for
 every kind that opens in some transition, checks the factors against the committed ones within 2%
-(dvth within 2% of its 100 mV span), and writes the library from the committed factors.
+(dvth within 2% of its 100 mV span) and the rest levels within 1 mV, and writes the library from the
+committed factors.
 
 Liberty tables
 --------------
