@@ -405,3 +405,9 @@ Faults found after the reviews
      - high
      - Kept nodes start at ngspice's operating point.
      - filed points p19 to p24, ``RestLevels.*``
+   * - FA-2
+     - Reported, not run again here: a path fanning out into nor3_1 A and a21oi_1 A2 times more
+       than 10% fast, because pin capacitance omits the charge of the stacks' inner nodes.
+     - high
+     - Not changed. Documented in "Liberty tables".
+     - ``step:timed-paths``

@@ -1007,6 +1007,11 @@ meet the share with 24 points an axis. The fit spreads the error over grid point
 about halves the worst miss. A grid entry can therefore differ from the calculator by up to the
 share.
 
+An input pin's capacitance is the gate capacitance of its devices, plus their Miller capacitance
+where a device has a terminal on the output. It is not the charge that the pin draws over a
+transition. The charge drawn through a stack's inner nodes is left out, so nor3_1 A and B and
+a21oi_1 A1 and A2 read low, and nand2_2 A reads high.
+
 Leakage
 -------
 
