@@ -192,6 +192,34 @@ cost shows in the steps that fit: the fresh extraction at tt_1p20V_27C, whose tw
 against 221 in run H although the ngspice decks among them ran faster. Run M is 25 minutes inside
 the 45 at which the sample shrinks.
 
+The measured rest levels, the shielded training point and nor3_1's six filed points
+(doc/method.rst, "Rest levels" and "Unseen gate") were timed in two runs of .ci/run on clean clones
+of main at commit "CI's fresh extraction at tt_1p20V_27C as a listed miss ...", side by side on an
+AMD EPYC host on 2026-12-22, with an empty HOME and empty caches. Q shared the host with P for its
+first 10 minutes.
+Both were green with SIGNOFF OPEN, lock and faults passing, 363 unit tests and the arcs check at
+986 items. On that host the fresh extraction at tt_1p20V_27C does not reproduce the committed laws,
+and the run goes on under the row host:fresh-law of signoff/pending (doc/method.rst, "Committed
+models").
+
+| Run | Cores | Wall |
+|---|---|---|
+| Q | 2 (`taskset -c 0,1`) | 22 min 24 s |
+| P | 6 (`taskset -c 2-7`) | 10 min 15 s |
+
+| Step | Unit | Q, 2 cores, wall | P, 6 cores, wall | CPU per step (Q) |
+|---|---|---|---|---|
+| build (CMake, ccache empty) | | 2 min 27 s | 56 s | 284 s |
+| playback of the committed laws | corner | 18 to 28 s | 7 to 14 s | 34 to 52 s |
+| extract, tt_1p20V_27C, nmos and pmos | | 54 s | 45 s | 105 s |
+| calibrate, 22 transitions at tt_1p20V_27C | | 53 s | 24 s | 104 s |
+| calibrate, the sample at eight corners | corner | 18 to 27 s | 9 to 14 s | 34 to 49 s |
+| verify, 22 transitions at tt_1p20V_27C | | 1 min 7 s | 28 s | 132 s |
+| verify, the sample at eight corners | corner | 36 to 48 s | 15 to 18 s | 71 to 94 s |
+| liberty, nine corners | corner | 13 to 19 s | 5 to 9 s | 25 to 37 s |
+| unit tests | | 1 min 48 s | 40 s | 214 s |
+| `signoff run`, nine corners, four cells, five planted faults | | 1 min 10 s | 43 s | 110 s |
+
 ### Speed of the closed form and the law fit
 
 `make bench` at tt_1p20V_27C, CPU time, model load left out of ngspice. The first two columns are
