@@ -6,6 +6,7 @@
 #include "device/model_file.h"
 #include "spice/digest.h"
 #include "spice/runner.h"
+#include "error_text.h"
 #include "temporary_folder.h"
 #include "timing/characterise.h"
 #include "timing/unseen.h"
@@ -26,16 +27,6 @@ int runDelay(const std::vector<std::string>& args);
 }
 
 namespace {
-
-std::string errorOf(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "no error";
-}
 
 cell::Subcircuit inverter(const std::string& nmosSize, const std::string& pmosSize = "w=1.12u l=0.13u ng=1")
 {

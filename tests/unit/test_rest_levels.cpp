@@ -3,6 +3,7 @@
 #include "core/error.h"
 #include "core/text.h"
 #include "spice/runner.h"
+#include "error_text.h"
 #include "temporary_folder.h"
 #include "timing/arc_deck.h"
 #include "timing/characterise.h"
@@ -49,16 +50,6 @@ Chosen chosenArc(const CornerData& data, const std::string& build, const std::st
             return chosen;
         }
     throw Error("no arc " + input + " of " + cellName);
-}
-
-std::string errorOf(const std::function<void()>& run)
-{
-    try {
-        run();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "no error";
 }
 
 CalibrationRow rowWith(std::optional<double> opening, std::optional<double> side)

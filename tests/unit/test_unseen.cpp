@@ -9,6 +9,7 @@
 #include "timing/characterise.h"
 #include "timing/unseen.h"
 #include "timing/verify.h"
+#include "error_text.h"
 #include "temporary_folder.h"
 
 #include <gtest/gtest.h>
@@ -315,26 +316,18 @@ TEST(FiledPoints, AppendedToTheirTransitionOnly)
 TEST(FiledPoints, GarbledOrOutsideFails)
 {
     const std::string key = "sg13g2_nor3_1/A:Y/B=0,C=0/rise";
-    auto message = [](const std::function<void()>& run) {
-        try {
-            run();
-        } catch (const Error& error) {
-            return std::string(error.what());
-        }
-        return std::string("no error");
-    };
-    EXPECT_NE(message([&] { parseFiledPoints(key + " 1e-9\n", "f.txt"); }).find("f.txt:1"), std::string::npos);
-    EXPECT_NE(message([&] { parseFiledPoints(key + " 1e-9 0.5e-15 1e3\n", "f.txt"); }).find("f.txt:1"), std::string::npos);
-    EXPECT_NE(message([&] { parseFiledPoints("#\n" + key + " 1e-9 half\n", "f.txt"); }).find("f.txt:2"), std::string::npos);
-    EXPECT_NE(message([&] { parseFiledPoints(key + " 1e-9 0\n", "f.txt"); }).find("f.txt:1"), std::string::npos);
-    EXPECT_NE(message([&] { parseFiledPoints(key + " 1e-9 1e-15 0 5e-15\n", "f.txt"); }).find("f.txt:1"), std::string::npos);
-    EXPECT_NE(message([&] { parseFiledPoints(key + " 1e-9 1e-15\n" + key + " 1.0e-9 1e-15\n", "f.txt"); }).find("f.txt:2"),
+    EXPECT_NE(errorOf([&] { parseFiledPoints(key + " 1e-9\n", "f.txt"); }).find("f.txt:1"), std::string::npos);
+    EXPECT_NE(errorOf([&] { parseFiledPoints(key + " 1e-9 0.5e-15 1e3\n", "f.txt"); }).find("f.txt:1"), std::string::npos);
+    EXPECT_NE(errorOf([&] { parseFiledPoints("#\n" + key + " 1e-9 half\n", "f.txt"); }).find("f.txt:2"), std::string::npos);
+    EXPECT_NE(errorOf([&] { parseFiledPoints(key + " 1e-9 0\n", "f.txt"); }).find("f.txt:1"), std::string::npos);
+    EXPECT_NE(errorOf([&] { parseFiledPoints(key + " 1e-9 1e-15 0 5e-15\n", "f.txt"); }).find("f.txt:1"), std::string::npos);
+    EXPECT_NE(errorOf([&] { parseFiledPoints(key + " 1e-9 1e-15\n" + key + " 1.0e-9 1e-15\n", "f.txt"); }).find("f.txt:2"),
               std::string::npos);
     EXPECT_THROW(readFile("tests/cases/unseen/no_such_filed.txt"), Error);
 
     auto appended = [&](double slew, double c1) {
         std::vector<FiledPoint> filed = {{key, {slew, {c1, 0.0, 0.0}}, "f.txt:7"}};
-        return message([&] { transitionUnseenPoints(key, 1.0, filed); });
+        return errorOf([&] { transitionUnseenPoints(key, 1.0, filed); });
     };
     EXPECT_EQ(appended(kMaxSlew, kMinLoad), "no error");
     EXPECT_EQ(appended(kMinSlew, kMaxLoad), "no error");
